@@ -1,0 +1,49 @@
+# ------------------------------------------------------------------------------
+# Makefile    build, benches and sign-off of the towstack link
+# ------------------------------------------------------------------------------
+PYTHON  ?= python3
+CORNER  ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build lane channel plots pytest signoff test clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Build: byte-compile the model and parse every circuit in ngspice
+# ------------------------------------------------------------------------------
+build:
+	$(PYTHON) -m compileall -q model tests
+	$(PYTHON) -m model.lane --check --dir build/check
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+lane: build
+	$(PYTHON) -m model.lane --corner $(CORNER) --plot build/lane/$(CORNER)/eye_$(CORNER).png
+
+channel: build
+	$(PYTHON) -m model.channel_plot --corner $(CORNER) --plot build/channel/$(CORNER)/channel_loss.png
+
+plots: build
+	$(PYTHON) -m model.channel_plot --corner tt --plot doc/plots/channel_loss.png
+	$(PYTHON) -m model.lane --corner tt --plot doc/plots/eye_tt.png
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: build pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+* ------------------------------------------------------------------------------
+* rx_lane.sp    samplers, retiming and 1:8 demultiplexer of one RX lane
+* ------------------------------------------------------------------------------
+.subckt rx_lane din clk rstb q0 q1 q2 q3 q4 q5 q6 q7 ck4 vdd vss
+
+* leaf wire, 40 um
+XC1     clk     vss     cparasitic c=4f
+XR1     clk     clkl    Rparasitic r=20.6
+XC2     clkl    vss     cparasitic c=4f
+
+* data through the replica: drise is din inverted, dfall is din
+Xrep    din     drise   dfall   vdd  vss  rx_replica
+
+* fall sampler clock, loaded like its copy in the replica
+Xclkf   clkl    clkf    vdd  vss  rx_clkbuf scale=1
+XN1     vss     clkf    vss  vss  sg13_lv_nmos w=0.6u  l=0.13u
+
+* samplers
+Xrise   drise   clkl    srise   vdd  vss  rx_flop
+Xfall   dfall   clkf    sfall   vdd  vss  rx_flop
+
+* Undo the replica's inversion ahead of the latch, which also adds one gate to
+* the latch's hold margin against the rise sampler's launch.
+Xpol    srise   seven   vdd  vss  rx_clkbuf scale=1
+Xlatch  seven   clkl    even    vdd  vss  rx_latch
+
+* dividers, 500 MHz from the leaf and 250 MHz from the 500 MHz clock
+Xdiv2   clkl    rstb    c2      c2b     vdd  vss  rx_div2
+Xdiv4   c2      rstb    c4      c4b     vdd  vss  rx_div2
+
+* 500 MHz stage, capturing on leaf rising edges while both streams change on
+* falling edges
+Xeven   even    c2      c2b     e0      e1      vdd  vss  rx_demux2
+Xodd    sfall   c2      c2b     o0      o1      vdd  vss  rx_demux2
+
+* 250 MHz stage; all eight outputs change as c4 falls
+Xq0     e0      c4      c4b     q0      q4      vdd  vss  rx_demux2
+Xq1     o0      c4      c4b     q1      q5      vdd  vss  rx_demux2
+Xq2     e1      c4      c4b     q2      q6      vdd  vss  rx_demux2
+Xq3     o1      c4      c4b     q3      q7      vdd  vss  rx_demux2
+
+* word clock to the logic
+Xck1    c4      ck4b    vdd  vss  rx_clkbuf scale=1
+Xck2    ck4b    ck4     vdd  vss  rx_clkbuf scale=4
+.ends rx_lane

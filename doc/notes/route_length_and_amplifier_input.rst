@@ -1,0 +1,13 @@
+Route length follows the amplifier input
+========================================
+
+The route was first sized to 593 um a tier against a 15 fF stand-in for the amplifier
+input, which gave 3.05 dB. With the real front end (55 fF to 62 fF while its input pair
+was being sized) the loss moved by about 0.012 dB per fF, so the 3.0 to 3.1 dB window
+holds only within about 4 fF.
+
+Cause: the far-end load is part of the insertion loss, and the front end's input pair is
+large for matching. Fix: the channel bench loads every far end with ``rx_frontend`` and
+prints ``amp_input_farad``, and the route is sized against the front end as committed
+(529.4 um a tier for 3 dB, 709 um for 5 dB). Any change of the front end's input pair,
+and its extracted layout later, calls for the route to be sized again.

@@ -1,0 +1,114 @@
+# ------------------------------------------------------------------------------
+# spice.py    corner headers and ngspice runs for project benches
+# ------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
+
+# Corner table, as in the specification's locked limits
+CORNERS = {
+    "tt":      dict(process="tt", res="typ", cap="typ", hbt="typ", temp=27,  vdd=1.20, vdrv=0.40),
+    "ss_hot":  dict(process="ss", res="wcs", cap="wcs", hbt="wcs", temp=125, vdd=1.14, vdrv=0.38),
+    "ss_cold": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", temp=-40, vdd=1.14, vdrv=0.38),
+    "ff_hot":  dict(process="ff", res="bcs", cap="bcs", hbt="bcs", temp=125, vdd=1.26, vdrv=0.42),
+    "ff_cold": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", temp=-40, vdd=1.26, vdrv=0.42),
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ngspice may exit 0 after these
+FATAL = re.compile(r"^(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|singular matrix", re.M)
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / MODELS).is_dir():
+        raise SimulationError(f"PDK_ROOT does not hold {MODELS}")
+    return Path(root)
+
+
+def header(corner="tt", seed=1):
+    """Model sections, temperature and supplies of a named corner."""
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner!r}")
+    c = CORNERS[corner]
+    models = pdk_root() / MODELS
+    process = c["process"]
+    dio = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}[process]
+    lines = [
+        f"* {corner}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{c['res']}",
+        f".lib {models}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {models}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {models}/cornerDIO.lib {dio}",
+        f".include {models}/sg13g2_bondpad.lib",
+        f".option seed={seed}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+        f".param vdrv={c['vdrv']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    """One thread, the kit's OSDI models and the project root on the source path."""
+    osdi = pdk_root() / OSDI
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck_text, folder, name="run", timeout_s=None, raw=None):
+    """Write the deck into its folder, run ngspice in batch mode there and return the log.
+
+    With raw, the analysis vectors are written to that binary raw file in the folder.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        try:
+            command = ["ngspice", "-b"] + (["-r", raw] if raw else []) + [deck.name]
+            result = subprocess.run(command, cwd=folder, stdout=stream,
+                                    stderr=subprocess.STDOUT, timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{deck} timed out") from None
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or FATAL.search(text):
+        raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    if raw and not (folder / raw).is_file():
+        raise SimulationError(f"ngspice wrote no {raw} for {deck}, see {log}")
+    return text
+
+
+def main(argv):
+    import argparse
+    parser = argparse.ArgumentParser(description="Run a block bench at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", required=True)
+    args = parser.parse_args(argv)
+    body = Path(args.deck).read_text()
+    title, _, rest = body.partition("\n")
+    text = f"{title}\n{header(args.corner)}{rest}"
+    log = run(text, args.dir, Path(args.deck).stem)
+    sys.stdout.write(log)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
