@@ -21,11 +21,11 @@ Vdrv vdrv 0 {vdrv}
 Vd3      near_d3      0 dc {vdrv/2} ac 1 pulse(0 0.4 100p 30p 30p 470p 20n)
 Vd3_long near_d3_long 0 dc {vdrv/2} ac 1 pulse(0 0.4 100p 30p 30p 470p 20n)
 
-* routes at the row's default of 529.4 um a tier
+* routes at the row's default of 524.4 um a tier
 Xrow      0 far_d2      near_d3      far_d3      0 far_c      0 far_d4
 +         vdd 0 vdd 0 tsv_row4
 Xrow_long 0 far_d2_long near_d3_long far_d3_long 0 far_c_long 0 far_d4_long
-+         vdd 0 vdd 0 tsv_row4 route_length=709u
++         vdd 0 vdd 0 tsv_row4 route_length=702.3u
 
 * ------------------------------------------------------------------------------
 * Amplifier inputs, cal low and trim code 16

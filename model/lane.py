@@ -24,6 +24,7 @@ CLOCK_R    = 100                     # bench clock source impedance, Ohm
 DATA_R     = 200                     # bench data source impedance, Ohm
 WARMUP     = 40                      # bits dropped before comparison
 COMPARED   = 128                     # bits compared, at least one PRBS7 period
+RECEIVED_WORDS = (WARMUP + COMPARED) // 8
 SEEDS      = {"d3": 0x7F, "d2": 0x35, "d4": 0x5A}
 MAX_STEP   = 5e-12                   # largest time step
 
@@ -126,7 +127,8 @@ def trim_bits(code):
 def flop_timing(header, cells, folder):
     body = (ROOT / "benches/blocks/rx_flop_setup.sp").read_text()
     title, _, rest = body.partition("\n")
-    rest = re.sub(r"^\s*\.include\s+\S*circuits/rx/rx_flop\.sp\s*$", "", rest, flags=re.M | re.I)
+    # the leaves come from the cell netlist, as signoff gives it
+    rest = re.sub(r"^\s*\.include\s+\S*circuits/\S+\s*$", "", rest, flags=re.M | re.I)
     log = spice.run(f"{title}\n{header}{cells}\n{rest}", folder, "flop")
     figures = {}
     for name in ("flop_setup_ps", "flop_hold_ps"):
@@ -170,13 +172,12 @@ def data_pwl(bits, first_launch, step):
 
 def lane_plan():
     """Bits, launch edges and the TX divider's start state."""
-    words = (WARMUP + COMPARED) // bitorder.WORD + PIPELINE_WORDS
+    words = RECEIVED_WORDS + PIPELINE_WORDS
     serial = {lane: measure.prbs7(words * bitorder.WORD, seed) for lane, seed in SEEDS.items()}
     return {
-        "words": words,
         "serial": serial,
         "tree": bitorder.to_tree_inputs(list(serial["d3"])),
-        "stop": I_FIRST_RISE + CK4_FIRST_RISE + LAUNCH_AFTER_CK4 + (words + PIPELINE_WORDS) * WORD_TIME,
+        "stop": T_RSTB + (RECEIVED_WORDS + 2) * WORD_TIME + UI,
     }
 
 
@@ -287,9 +288,10 @@ def lane_deck(header, cells, codes, plan):
     return "\n".join(lines) + "\n"
 
 
-# Bench timing. The dividers start with ck2 and ck4 high, so ck4 first rises
-# about 3.65 ns after the first rising edge of I, and the RTL stand-in changes
-# its outputs 0.5 ns after each ck4 rising edge.
+# Bench timing. The dividers start with ck2 and ck4 high, each master set to
+# agree with its clock's level at time zero, so ck4 first rises about 3.65 ns
+# after the first rising edge of I, and the RTL stand-in changes its outputs
+# 0.5 ns after each ck4 rising edge.
 I_FIRST_RISE     = 0.25e-9
 CK4_FIRST_RISE   = 3.65e-9
 LAUNCH_AFTER_CK4 = 0.5e-9
@@ -297,8 +299,10 @@ AGGRESSOR_LAG    = 0.15e-9
 PIPELINE_WORDS   = 6
 T_RSTB           = 10.5e-9
 D3_LEAF          = 4
-TX_START_STATE   = [".ic v(xclocks.xdiv1.slave)={vdd} v(xclocks.xdiv1.slaveb)=0",
-                    ".ic v(xclocks.xdiv2.slave)={vdd} v(xclocks.xdiv2.slaveb)=0"]
+TX_START_STATE   = [".ic v(xclocks.xdiv1.slave)={vdd} v(xclocks.xdiv1.slaveb)=0"
+                    " v(xclocks.xdiv1.master)={vdd} v(xclocks.xdiv1.masterb)=0",
+                    ".ic v(xclocks.xdiv2.slave)={vdd} v(xclocks.xdiv2.slaveb)=0"
+                    " v(xclocks.xdiv2.master)=0 v(xclocks.xdiv2.masterb)={vdd}"]
 RX_CAPTURE_EDGE  = "rising"
 
 
@@ -322,7 +326,9 @@ def receive(data, vdd):
     """Demux words read on the RX word clock's capture edge, from the reset release on."""
     t = data.scale
     edges = measure.crossings(t, rawfile.vector(data, "v(rx_ck4)"), vdd / 2, RX_CAPTURE_EDGE)
-    edges = edges[(edges > T_RSTB + WORD_TIME) & (edges < t[-1] - 0.1e-9)]
+    edges = edges[edges > T_RSTB + WORD_TIME][:RECEIVED_WORDS]
+    if edges.size < RECEIVED_WORDS:
+        raise LaneError(f"{edges.size} RX word clock edges after the reset release, {RECEIVED_WORDS} needed")
     outputs = {name: list(measure.sample_bits(t, rawfile.vector(data, f"v({name})"), edges, vdd / 2))
                for name in bitorder.RX_OUTPUT}
     return np.array(bitorder.from_demux_outputs(outputs)), edges
@@ -421,6 +427,16 @@ def main(argv=None):
     spice.run(deck, folder, "lane", raw="lane.raw")
     simulated = resource_seconds() - before
     data = rawfile.read(folder / "lane.raw", "tran")
+    report(data, plan, rails, setup, hold, corner, args.plot)
+    print(f"cost: {simulated:.0f} CPU s for {data.scale[-1] * 1e9:.1f} ns ({data.scale[-1] / UI:.0f} bits), "
+          f"{simulated / (data.scale[-1] / UI):.2f} CPU s a bit; whole bench "
+          f"{time.process_time() - started + resource_seconds():.0f} CPU s")
+    return 0
+
+
+def report(data, plan, rails, setup, hold, corner, plot=None):
+    """Measure the lane run and print its figures."""
+    vdd = rails["vdd"]
     t = data.scale
 
     check_launch(data, vdd)
@@ -440,7 +456,6 @@ def main(argv=None):
     fall = sampler_margin(data, vdd, setup, hold, "fall", start)
     mux_setup, mux_hold = final_mux_margin(data, vdd, launch + 2 * WORD_TIME)
     total, parts = energy(data, rails, start, t[-1])
-    bits_simulated = (t[-1] - start) / UI
 
     print(f"bit_errors = {result.bit_errors}")
     print(f"bits_compared = {result.bits_compared}")
@@ -458,13 +473,9 @@ def main(argv=None):
         print(f"  {group:40s} {value:8.4f}  x {share:.3f}")
     print(f"rising sampler: setup margin {rise.setup * 1e12:.1f} ps, hold margin {rise.hold * 1e12:.1f} ps")
     print(f"falling sampler: setup margin {fall.setup * 1e12:.1f} ps, hold margin {fall.hold * 1e12:.1f} ps")
-    print(f"cost: {simulated:.0f} CPU s for {t[-1] * 1e9:.1f} ns ({t[-1] / UI:.0f} bits), "
-          f"{simulated / (t[-1] / UI):.2f} CPU s a bit; whole bench {time.process_time() - started + simulated:.0f} CPU s")
-
-    if args.plot:
-        eye_plot(args.plot, t, differential, t_first, sent, corner, eye)
-        print(f"eye plot written to {args.plot}")
-    return 0
+    if plot:
+        eye_plot(plot, t, differential, t_first, sent, corner, eye)
+        print(f"eye plot written to {plot}")
 
 
 def resource_seconds():

@@ -31,7 +31,6 @@ Xload   q        qload    vdd  0   rx_clkbuf scale=2
 .control
 * Search state lives in the const plot, each trial's run is destroyed after it.
 setplot const
-let vmid = 0.5*1.2
 let result = vector(4)
 
 * Bisect the source offset between a failing and a passing value, then measure

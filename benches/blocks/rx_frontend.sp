@@ -1,6 +1,6 @@
 rx_frontend block bench
 * ------------------------------------------------------------------------------
-* rx_frontend.sp    gain, bandwidth, delay, duty and power of the front end
+* rx_frontend.sp    gain, bandwidth, delay, duty and power of rx_frontend
 * ------------------------------------------------------------------------------
 .include circuits/rx/rx_frontend.sp
 
@@ -8,15 +8,16 @@ rx_frontend block bench
 Vdd      vdd    0      {vdd}
 Vdrv     vdrv   0      {vdrv}
 
-* cal low, trim code 16
+* cal low, trim code 15, the code nearest zero at tt
 Vcal     cal    0      0
-Vtrim4   trim4  0      {vdd}
-Vtrim3   trim3  0      0
-Vtrim2   trim2  0      0
-Vtrim1   trim1  0      0
-Vtrim0   trim0  0      0
+Vtrim4   trim4  0      0
+Vtrim3   trim3  0      {vdd}
+Vtrim2   trim2  0      {vdd}
+Vtrim1   trim1  0      {vdd}
+Vtrim0   trim0  0      {vdd}
 
 * pattern source: 20 bits of 1010, then PRBS7 from seed 1111111
+* It rests at vdrv/2 until 0.94 ns, which is also the operating point of the ac analysis.
 Vsrc     src    0      dc {vdrv/2} ac 1 pwl(
 + 0 {vdrv/2}  0.94n {vdrv/2}  1n {vdrv}  1.47n {vdrv}  1.53n 0  1.97n 0  2.03n {vdrv}
 + 2.47n {vdrv}  2.53n 0  2.97n 0  3.03n {vdrv}  3.47n {vdrv}  3.53n 0  3.97n 0  4.03n {vdrv}
@@ -55,7 +56,7 @@ XCwire   root   0      cparasitic c=4f
 Croot    root   0      15f
 
 .control
-set noaskquit
+* Figures are kept as shell variables, because vectors do not outlive a change of plot.
 
 * gain and bandwidth, pad to outp - outn
 ac dec 40 10meg 20g
@@ -97,6 +98,7 @@ let duty_error_ps = high_sum/5*1e12 - 500
 let duty_error_pct = duty_error_ps/10
 
 * eye of outp - outn and of dout over the PRBS7 bits, best sampling phase
+* The phases span two bits so that the best one is found whatever the delay.
 linearize v(src) v(outp) v(outn) v(dout)
 let vdiff = v(outp) - v(outn)
 let step = 5p

@@ -145,7 +145,8 @@ meas tran ilane avg i(vlane) from=20n to=$&tstop
 
 * Timing windows at every retiming and demultiplexer input: for each capture
 * edge, the last data crossing within one bit before it and the first within
-* one bit after it. The latch closes on clkl rising.
+* one bit after it. The latch closes on clkl rising. Where the data repeats a
+* bit there is no crossing, and that measure reports out of interval.
 set names  = ( latch      demux_even demux_odd   demux_q0q4 demux_q1q5 demux_q2q6 demux_q3q7 sampler_rise sampler_fall )
 set dnodes = ( xlane.seven xlane.even xlane.sfall xlane.e0  xlane.o0   xlane.e1   xlane.o1   xlane.drise  xlane.dfall )
 set clocks = ( xlane.clkl xlane.c2   xlane.c2    xlane.c4   xlane.c4   xlane.c4   xlane.c4   xlane.clkl   xlane.clkf )

@@ -7,7 +7,7 @@
 XbufI  ini  inib  ck1  ck1b  vdd vss tx_clkbuf
 XbufQ  inq  inqb  ckq  ckqb  vdd vss tx_clkbuf
 
-* dividers, see the timing note in tx_serializer
+* dividers: 500 MHz on ck1, 250 MHz on ck2
 Xdiv1  ck1  ck1b  ck2  ck2b  vdd vss tx_div2
 Xdiv2  ck2  ck2b  ck4  ck4b  vdd vss tx_div2
 

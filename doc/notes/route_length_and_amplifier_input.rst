@@ -9,5 +9,5 @@ holds only within about 4 fF.
 Cause: the far-end load is part of the insertion loss, and the front end's input pair is
 large for matching. Fix: the channel bench loads every far end with ``rx_frontend`` and
 prints ``amp_input_farad``, and the route is sized against the front end as committed
-(529.4 um a tier for 3 dB, 709 um for 5 dB). Any change of the front end's input pair,
+(524.4 um a tier for 3 dB, 702.3 um for 5 dB, against a 62.7 fF input). Any change of the front end's input pair,
 and its extracted layout later, calls for the route to be sized again.

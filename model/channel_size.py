@@ -1,0 +1,43 @@
+# ------------------------------------------------------------------------------
+# channel_size.py    route lengths for 3 dB and 5 dB at 1 GHz
+# ------------------------------------------------------------------------------
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from model import spice
+from model.spice import ROOT
+
+TARGET      = {"loss_db": 3.05, "loss_long_db": 5.05}
+SLOPE_DB_UM = 0.0107                 # loss per um of route a tier, near 3 dB
+
+
+def losses(bench, short_um, long_um, folder):
+    text = re.sub(r"^tran .*?(?=^\.endc)", "", bench, flags=re.M | re.S)
+    text = re.sub(r"tsv_row4 route_length=\S+", f"tsv_row4 route_length={long_um:.1f}u", text)
+    text = text.replace("tsv_row4\n", f"tsv_row4 route_length={short_um:.1f}u\n", 1)
+    title, _, rest = text.partition("\n")
+    log = spice.run(f"{title}\n{spice.header('tt')}{rest}", folder, "channel")
+    value = lambda name: float(re.search(rf"^{name} = (\S+)", log, re.M).group(1))
+    return value("loss_db"), value("loss_long_db")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Size the routes of the channel bench at tt")
+    parser.add_argument("short_um", type=float)
+    parser.add_argument("long_um", type=float)
+    parser.add_argument("--dir", default=str(ROOT / "build" / "channel_size"))
+    args = parser.parse_args(argv)
+    bench = (ROOT / "benches" / "channel.sp").read_text()
+    short, long = args.short_um, args.long_um
+    for _ in range(3):
+        loss, loss_long = losses(bench, short, long, Path(args.dir))
+        print(f"{short:.1f} um: {loss:.4f} dB    {long:.1f} um: {loss_long:.4f} dB")
+        short += (TARGET["loss_db"] - loss) / SLOPE_DB_UM
+        long += (TARGET["loss_long_db"] - loss_long) / SLOPE_DB_UM
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
