@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build lane channel plots pytest signoff test clean
+.PHONY: all build lane channel channel-size plots pytest signoff test clean
 
 all: build
 
@@ -25,6 +25,9 @@ lane: build
 
 channel: build
 	$(PYTHON) -m model.channel_plot --corner $(CORNER) --plot build/channel/$(CORNER)/channel_loss.png
+
+channel-size: build
+	$(PYTHON) -m model.channel_size 524.4 702.3
 
 plots: build
 	$(PYTHON) -m model.channel_plot --corner tt --plot doc/plots/channel_loss.png

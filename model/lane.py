@@ -210,6 +210,19 @@ PROBES = {
     "final_b":  "xser.m2b",
 }
 
+# Retiming latch and demux inputs inside rx_lane: (name, data, clocks that take
+# it, unit interval of the data there). Each demux stage takes its input on the
+# rising edges of clk and of clkb.
+DEMUX_INPUTS = [
+    ("latch",      "xrx.seven", ["xrx.clkl"],            2 * UI),
+    ("demux_even", "xrx.even",  ["xrx.c2", "xrx.c2b"],   2 * UI),
+    ("demux_odd",  "xrx.sfall", ["xrx.c2", "xrx.c2b"],   2 * UI),
+    ("demux_e0",   "xrx.e0",    ["xrx.c4", "xrx.c4b"],   4 * UI),
+    ("demux_e1",   "xrx.e1",    ["xrx.c4", "xrx.c4b"],   4 * UI),
+    ("demux_o0",   "xrx.o0",    ["xrx.c4", "xrx.c4b"],   4 * UI),
+    ("demux_o1",   "xrx.o1",    ["xrx.c4", "xrx.c4b"],   4 * UI),
+]
+
 SAVED = ["v(outp_d3)", "v(outn_d3)", "v(rx_ck4)", "v(ck1)", "v(ck4)", "v(leaf4)", "v(dout_c)",
          "v(dout_d3)", "v(near_d3)", "v(far_d3)", "v(near_c)", "v(far_c)"]
 
@@ -281,6 +294,7 @@ def lane_deck(header, cells, codes, plan):
 
     saves = SAVED + [f"v({name})" for name in bitorder.RX_OUTPUT]
     saves += [f"v({node})" for node in PROBES.values()]
+    saves += sorted({f"v({node})" for _, data, clocks, _ in DEMUX_INPUTS for node in [data] + clocks})
     saves += [f"i(v{name})" for name, _, _, _ in SUPPLIES]
     lines.append(".save " + " ".join(saves))
     lines.append(f".tran {MAX_STEP:.1e} {stop:.5e} 0 {MAX_STEP:.1e}")
@@ -342,6 +356,20 @@ def sampler_margin(data, vdd, setup, hold, side, start):
     changes = measure.crossings(t[window], d, vdd / 2, "both")
     edges = measure.crossings(t[window], clk, vdd / 2, "rising")
     return measure.sampling_margin(changes, edges, setup, hold, UI)
+
+
+def demux_slack(data, vdd, setup, hold, start):
+    """Setup and hold slack of the retiming latch and every demux input, against the sampler's own."""
+    t = data.scale
+    window = t > start
+    slack = {}
+    for name, node, clocks, ui in DEMUX_INPUTS:
+        changes = measure.crossings(t[window], rawfile.vector(data, f"v({node})")[window], vdd / 2, "both")
+        for clock in clocks:
+            edges = measure.crossings(t[window], rawfile.vector(data, f"v({clock})")[window], vdd / 2, "rising")
+            margin = measure.sampling_margin(changes, edges, setup, hold, ui)
+            slack[f"{name} on {clock.split('.')[-1]}"] = (margin.setup, margin.hold)
+    return slack
 
 
 def final_mux_margin(data, vdd, start):
@@ -455,6 +483,7 @@ def report(data, plan, rails, setup, hold, corner, plot=None):
     rise = sampler_margin(data, vdd, setup, hold, "rise", start)
     fall = sampler_margin(data, vdd, setup, hold, "fall", start)
     mux_setup, mux_hold = final_mux_margin(data, vdd, launch + 2 * WORD_TIME)
+    slack = demux_slack(data, vdd, setup, hold, start + WORD_TIME)
     total, parts = energy(data, rails, start, t[-1])
 
     print(f"bit_errors = {result.bit_errors}")
@@ -467,10 +496,15 @@ def report(data, plan, rails, setup, hold, corner, plot=None):
     print(f"sample_place_fall_ps = {fall.sample_place * 1e12:.2f}")
     print(f"tx_final_setup_ps = {mux_setup * 1e12:.2f}")
     print(f"tx_final_hold_ps = {mux_hold * 1e12:.2f}")
+    print(f"demux_setup_slack_ps = {min(value[0] for value in slack.values()) * 1e12:.2f}")
+    print(f"demux_hold_slack_ps = {min(value[1] for value in slack.values()) * 1e12:.2f}")
     print(f"energy_pj_per_bit = {total:.4f}")
     print("energy by group, pJ/bit (share counted):")
     for group, share, value in parts:
         print(f"  {group:40s} {value:8.4f}  x {share:.3f}")
+    print("latch and demux inputs, setup and hold slack (ps):")
+    for name, (setup_slack, hold_slack) in slack.items():
+        print(f"  {name:24s} {setup_slack * 1e12:8.1f} {hold_slack * 1e12:8.1f}")
     print(f"rising sampler: setup margin {rise.setup * 1e12:.1f} ps, hold margin {rise.hold * 1e12:.1f} ps")
     print(f"falling sampler: setup margin {fall.setup * 1e12:.1f} ps, hold margin {fall.hold * 1e12:.1f} ps")
     if plot:

@@ -1,0 +1,69 @@
+# ------------------------------------------------------------------------------
+# channel_plot.py    insertion loss of the channel against frequency
+# ------------------------------------------------------------------------------
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import rawfile, spice
+from model.spice import ROOT
+
+
+def sweep(corner, folder):
+    """Loss of the sized and the lengthened route from the channel bench, by ac analysis."""
+    bench = (ROOT / "benches" / "channel.sp").read_text()
+    bench = re.sub(r"^\.control.*?^\.endc\s*$", "", bench, flags=re.M | re.S)
+    bench = bench.replace(".end\n", "")
+    title, _, rest = bench.partition("\n")
+    frontend = (ROOT / "circuits" / "rx" / "rx_frontend.sp").read_text()
+    deck = (f"{title}\n{spice.header(corner)}{frontend}\n{rest}\n"
+            ".save v(near_d3) v(far_d3) v(near_d3_long) v(far_d3_long)\n"
+            ".ac dec 50 10meg 20g\n.end\n")
+    deck = re.sub(r"^\.include circuits/rx/rx_frontend\.sp\s*$", "", deck, flags=re.M)
+    spice.run(deck, folder, "channel_ac", raw="channel_ac.raw")
+    data = rawfile.read(Path(folder) / "channel_ac.raw", "ac")
+    frequency = np.real(data.scale)
+    loss = lambda near, far: 20 * np.log10(np.abs(rawfile.vector(data, near)) / np.abs(rawfile.vector(data, far)))
+    return frequency, loss("v(near_d3)", "v(far_d3)"), loss("v(near_d3_long)", "v(far_d3_long)")
+
+
+def plot(path, corner, frequency, loss, loss_long):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    at_1g = lambda curve: float(np.interp(1e9, frequency, curve))
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=110)
+    axes.semilogx(frequency, -loss, label=f"sized route: {at_1g(loss):.2f} dB at 1 GHz")
+    axes.semilogx(frequency, -loss_long, label=f"lengthened route: {at_1g(loss_long):.2f} dB at 1 GHz")
+    axes.axvline(1e9, color="grey", linewidth=0.6)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("far pad / driver output (dB)")
+    axes.set_title(f"channel insertion loss, {corner}, schematic, far end on rx_frontend", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Plot the channel's insertion loss")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--plot", required=True)
+    parser.add_argument("--dir", default=None)
+    args = parser.parse_args(argv)
+    folder = args.dir or ROOT / "build" / "channel" / args.corner
+    frequency, loss, loss_long = sweep(args.corner, folder)
+    plot(args.plot, args.corner, frequency, loss, loss_long)
+    print(f"loss at 1 GHz, {args.corner}: {np.interp(1e9, frequency, loss):.3f} dB sized, "
+          f"{np.interp(1e9, frequency, loss_long):.3f} dB lengthened; plot in {args.plot}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
