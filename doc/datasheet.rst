@@ -122,22 +122,186 @@ and 4.5 pH to each neighbour), the upper pad and the upper routing. The route is
 524.4 um a tier for 3 dB at 1 GHz and 702.3 um for 5 dB, both sized against the front
 end's 62.7 fF input. Its loss by corner is given below (channel bench, schematic).
 
-CHANNEL_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loss, 524.4 um (dB)
+     - Loss, 702.3 um (dB)
+     - One-bit pulse peak (V)
+   * - tt
+     - 3.05
+     - 5.05
+     - 0.380
+   * - ss_hot
+     - 4.90
+     - 7.51
+     - 0.351
+   * - ss_cold
+     - 2.21
+     - 3.84
+     - 0.391
+   * - ff_hot
+     - 4.28
+     - 6.67
+     - 0.362
+   * - ff_cold
+     - 1.85
+     - 3.27
+     - 0.394
+
+The pulse peak is the far pad's response to one 500 ps bit of 0.4 V from an ideal
+source. The channel's pulse response agrees with the inverse FFT of its ac response
+within 0.02 % of the peak at tt (``tests/test_channel.py``, 15 fF far-end loads).
 
 5 Lane results
 --------------
 
-LANE_TABLE
+The lane bench simulates d3 and the clock lane through four channel paths with both
+neighbours toggling on PRBS7 of other seeds, all on transistors, and compares 128 bits
+after a warm-up of 40. Every figure below comes from ``python3 -m model.lane --corner
+CORNER`` on the schematic with estimated wire loads, trim code 15 from the search at
+typical on both front ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - bit errors / bits compared
+     - 0 / 127
+     - 0 / 128
+     - 0 / 128
+     - 0 / 128
+     - 0 / 128
+     - 0 / 128
+   * - eye height (mV)
+     - 120
+     - 769
+     - 502
+     - 839
+     - 581
+     - 917
+   * - eye width (ps)
+     - 250
+     - 470
+     - 426
+     - 464
+     - 454
+     - 480
+   * - sampling margin, rising (ps)
+     - 0
+     - 207
+     - 152
+     - 186
+     - 204
+     - 225
+   * - sampling margin, falling (ps)
+     - 0
+     - 199
+     - 175
+     - 200
+     - 193
+     - 213
+   * - sampling place, rising (ps)
+     - drift 60
+     - -9.0
+     - -34.4
+     - -16.4
+     - -11.6
+     - -1.3
+   * - sampling place, falling (ps)
+     - drift 60
+     - -14.2
+     - -16.0
+     - -6.6
+     - -20.9
+     - -10.3
+   * - sampler setup / hold (ps)
+     -
+     - 23.8 / -20.2
+     - 29.9 / -28.1
+     - 30.7 / -26.7
+     - 17.7 / -14.3
+     - 16.4 / -15.3
+
+Eye height and width are taken at the amplifier output (outp - outn). The sampling
+margin is the smaller of setup and hold margin over every sampled bit, against the
+sampler's own setup and hold found at the same corner by ``benches/blocks/
+rx_flop_setup.sp``. The sampling place is the clock edge against the centre of the data
+eye at the sampler's input. The samplers sit early by 1 to 34 ps, mostly because
+rx_flop takes its data about 22 ps ahead of its clock pin at tt (see the design notes).
+The bench assumes no quadrature error between I and Q; an error would move the
+sampling place one for one.
 
 6 Energy
 --------
 
-ENERGY_TEXT
+The energy per bit of d3 at tt is 0.93 pJ/bit against a limit of 6 and a budget of
+about 2.0. It is split by supply group below (lane bench at tt). Shared groups count
+one eighth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Energy (pJ/bit)
+     - Counted share
+     - Budget (pJ/bit)
+   * - driver rail
+     - 0.030
+     - 1
+     - 0.15 with the predriver
+   * - predriver
+     - 0.090
+     - 1
+     -
+   * - 8:1 serializer
+     - 0.044
+     - 1
+     - 0.5
+   * - shared TX clock buffers and dividers
+     - 0.983
+     - 1/8
+     - 0.2 (share)
+   * - front end and its reference
+     - 0.330
+     - 1
+     - 0.4
+   * - replica, samplers, demux and RX dividers
+     - 0.201
+     - 1
+     - 0.5
+   * - clock lane TX, driver rail, front end and reference
+     - 0.608
+     - 1/8
+     - 0.25 (share, with the tree)
+   * - clock tree with the other lanes' leaf loads
+     - 0.326
+     - 1/8
+     -
+
+The 16:8 RTL serialiser's share will come from the flow's power report and is not
+counted yet.
 
 7 Timing
 --------
 
-TIMING_TEXT
+The TX tree's first stage takes the stand-in RTL word on the falling edge of the
+returned 250 MHz clock, 2 ns after it changes. The final mux's inputs settle 515 to
+752 ps before the I edge that takes them and change 238 to 461 ps after it over the
+five corners, with I, Q, 500 MHz and 250 MHz loaded by every lane's clock pins and
+400 um of row wire (lane bench). The mux samples 74 to 140 ps ahead of its clock edge
+(tx block bench). Q lags I by 250.3 to 250.7 ps at tt, ss_hot and ff_cold with the
+dummy loads on Q (tx block bench). At the receiver the clock tree and the replica
+differ by 0.07 ps on the rising path and 0.8 ps on the falling path at tt (RX lane
+block bench). The retiming latch and the demux inputs keep at least 466 ps of setup
+slack and 156 ps of hold slack at every corner (lane bench).
 
 8 Not built yet
 ---------------

@@ -29,7 +29,26 @@ that `signoff` runs) on the schematic with estimated wire loads. No block is dra
 so no figure comes from an extracted layout. The channel figures come from
 `signoff sim signoff/towstack.toml channel --corner tt`.
 
-RESULTS_TABLE
+| figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|--------|-------|----|--------|---------|--------|---------|
+| PRBS7 bit errors / bits compared | 0 / at least 127 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
+| eye height at the amplifier output (mV) | at least 120 | 769 | 502 | 839 | 581 | 917 |
+| eye width at the amplifier output (ps) | at least 250 | 470 | 426 | 464 | 454 | 480 |
+| sampling margin, rising / falling sampler (ps) | at least 0 | 207 / 199 | 152 / 175 | 186 / 200 | 204 / 193 | 225 / 213 |
+| sampling place, rising / falling sampler (ps) | drift at most 60 | -9.0 / -14.2 | -34.4 / -16.0 | -16.4 / -6.6 | -11.6 / -20.9 | -1.3 / -10.3 |
+| worst latch and demux slack, setup / hold (ps) | at least 0 | 492 / 219 | 466 / 245 | 478 / 241 | 499 / 164 | 500 / 156 |
+| energy (pJ/bit) | at most 6 at tt | 0.93 | 0.79 | 0.78 | 1.15 | 1.11 |
+| channel loss at 1 GHz (dB) | 3.0 to 3.1 at tt | 3.05 | 4.90 | 2.21 | 4.28 | 1.85 |
+| lengthened channel loss at 1 GHz (dB) | 5.0 to 5.1 at tt (stretch) | 5.05 | 7.51 | 3.84 | 6.67 | 3.27 |
+
+The sampling place is the sampler's clock edge against the centre of the data eye at
+its input; a negative value is early. The largest drift from tt is 25.5 ps (rising
+sampler at ss_hot). The energy counts the driver rail, predriver, 8:1 tree, front end,
+replica, samplers, demux and RX dividers of d3, and one eighth of the shared TX clocks
+and of the clock lane with its tree; the 16:8 RTL serialiser is not built, so its share
+is not included. The trim codes come from the lane's own 5-step search at typical (code
+15 for both front ends at every corner), not yet from the logic. The eye at tt and the
+channel's loss are plotted in `doc/plots/` (made by `make plots`).
 
 A short run proves no low error rate: each corner compares 128 bits of PRBS7 after a
 warm-up of 40 bits. The bit error rate of the link is not estimated yet (no model).
@@ -70,7 +89,19 @@ errors for it, and a case with the true alignment held counts every bit.
 
 ## Cost
 
-COST_TEXT
+The lane deck holds d3, the clock lane with its tree and the other lanes' loads, two
+aggressor drivers, four front ends and four channel paths. It simulates 103 ns (206
+bits) at a largest step of 5 ps on one ngspice thread. Measured with `python3 -m
+model.lane` on this machine, five corners side by side on 8 cores:
+
+| corner | CPU seconds a bit | whole bench (CPU seconds) |
+|--------|-------------------|---------------------------|
+| tt | 7.2 | 1554 |
+| ss_cold | 11.8 | 2507 |
+
+Both are above the 4 CPU seconds a bit planned before the first run, so the lane bench's
+time-out is 90 minutes. The ss_cold run sets the length of a `signoff run`.
+The whole `signoff run signoff/towstack.toml` is timed in CI; see its log.
 
 ## Files
 
