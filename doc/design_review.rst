@@ -30,8 +30,9 @@ each fix; "not covered yet" means no test or run exercises it today.
      - high
      - A latch transparent while the clock is low retimes the rising stream; the
        250 MHz stage launches on the 500 MHz edge opposite its divider's.
-     - Lane bench at tt: setup and hold slack at every demux and latch input in its
-       log, and the PRBS rows. Other corners not run yet.
+     - Lane bench at five corners: setup and hold slack at the latch and every demux
+       input in its log, judged by the project's rows demux_setup_slack and
+       demux_hold_slack, and the PRBS rows.
    * - R3
      - With the clock TSV open, calibration still converges and LANE_ERR keeps a clean
        value, so the link reports ready with no data path.
@@ -57,7 +58,8 @@ each fix; "not covered yet" means no test or run exercises it today.
      - medium
      - Every lane run sweeps the front end under the kit's typical sections,
        temperature and supplies, runs the 5-step search and prints the codes.
-     - Lane bench: the codes line of every run's log.
+     - Lane bench: each corner's run, in its own empty folder, printed code 15 for
+       both front ends.
    * - R7
      - The swing budget was stated at the least lossy slow corner; the route sized for
        3.0 dB at tt loses about 4.8 dB at ss_hot.
@@ -78,14 +80,16 @@ each fix; "not covered yet" means no test or run exercises it today.
      - medium
      - 15 ps budgeted for the pattern term and 10 ps for tree against replica; the
        replica's first stage loads its converter like the tree root.
-     - Lane bench: sample_place_ps and sample_place_fall_ps at tt. Drift goals need
-       the other corners, not run yet.
+     - Lane bench at five corners: sample_place_ps and sample_place_fall_ps with the
+       drift goals. A block run of converter delay into both roots is in the RX lane
+       block bench's notes only, not a gate.
    * - R10
      - The lane's CPU budget of 1 s per bit was too low by a factor of 2 to 18.
      - high
      - 4 CPU seconds per bit at a 5 ps step until measured; lane benches get 45
        minutes; faults aim at short rows.
-     - The lane's measured CPU time per bit at tt and ss_cold in the datasheet.
+     - The lane's measured CPU time per bit at tt (7.2 s) and ss_cold (11.8 s) in the
+       README, with the lane's time-out set from it.
    * - R11
      - Step 5 (256 words) takes 2.048 us against 2.0 us budgeted.
      - low to medium
@@ -103,8 +107,9 @@ each fix; "not covered yet" means no test or run exercises it today.
      - medium
      - Replica root loads its converter like the tree root; Q carries dummies equal to
        I's; every leaf carries the farthest lane's wire, d3's included.
-     - Lane bench at tt (d3 on a leaf with the full wire). I and Q buffer delay run
-       not built yet.
+     - Lane bench at five corners (d3 on a leaf with the full wire). The I and Q
+       buffer delay with their loads is measured by the TX block bench (Q lags I by
+       250.3 to 250.7 ps at tt, ss_hot and ff_cold); it is not a gate.
    * - R14
      - Hand-offs between RTL and transistors, and on the sideband, had no launch or
        capture edge; the TX divider has no reset.
@@ -131,7 +136,8 @@ each fix; "not covered yet" means no test or run exercises it today.
      - high
      - The lane bench loads I, Q, 500 MHz and 250 MHz with the clock-pin gates of the
        other trees and 400 um of row wire; their buffers' share counts in the energy.
-     - Lane bench: final-mux setup and hold margin against I at every run.
+     - Lane bench at five corners: the project's rows tx_final_setup (at least
+       150 ps) and tx_final_hold on the final mux's inputs against I.
    * - C2
      - A front-end bench that trims again at each corner measures only quantisation;
        drift of the trim with gm over temperature is never seen.

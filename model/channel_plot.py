@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import rawfile, spice
+from model import plotting, rawfile, spice
 from model.spice import ROOT
 
 
@@ -31,12 +31,8 @@ def sweep(corner, folder):
 
 
 def plot(path, corner, frequency, loss, loss_long):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     at_1g = lambda curve: float(np.interp(1e9, frequency, curve))
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=110)
+    figure, axes = plotting.new_figure()
     axes.semilogx(frequency, -loss, label=f"sized route: {at_1g(loss):.2f} dB at 1 GHz")
     axes.semilogx(frequency, -loss_long, label=f"lengthened route: {at_1g(loss_long):.2f} dB at 1 GHz")
     axes.axvline(1e9, color="grey", linewidth=0.6)
@@ -45,10 +41,7 @@ def plot(path, corner, frequency, loss, loss_long):
     axes.set_title(f"channel insertion loss, {corner}, schematic, far end on rx_frontend", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
-    plt.close(figure)
+    plotting.save(figure, path)
 
 
 def main(argv=None):

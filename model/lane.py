@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import bitorder, measure, rawfile, spice
+from model import bitorder, measure, plotting, rawfile, spice
 from model.spice import ROOT, SimulationError
 
 # ------------------------------------------------------------------------------
@@ -24,7 +24,7 @@ CLOCK_R    = 100                     # bench clock source impedance, Ohm
 DATA_R     = 200                     # bench data source impedance, Ohm
 WARMUP     = 40                      # bits dropped before comparison
 COMPARED   = 128                     # bits compared, at least one PRBS7 period
-RECEIVED_WORDS = (WARMUP + COMPARED) // 8
+RECEIVED_WORDS = (WARMUP + COMPARED) // bitorder.WORD
 SEEDS      = {"d3": 0x7F, "d2": 0x35, "d4": 0x5A}
 MAX_STEP   = 5e-12                   # largest time step
 
@@ -171,7 +171,7 @@ def data_pwl(bits, first_launch, step):
 
 
 def lane_plan():
-    """Bits, launch edges and the TX divider's start state."""
+    """Bits of every lane and the run's stop time."""
     words = RECEIVED_WORDS + PIPELINE_WORDS
     serial = {lane: measure.prbs7(words * bitorder.WORD, seed) for lane, seed in SEEDS.items()}
     return {
@@ -396,11 +396,7 @@ def energy(data, rails, start, stop):
 
 
 def eye_plot(path, t, v, t_first, bits, corner, eye):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=110)
+    figure, axes = plotting.new_figure()
     for index in range(WARMUP, len(bits) - 2):
         start = t_first + index * UI
         window = (t >= start - 0.25 * UI) & (t <= start + 1.25 * UI)
@@ -411,10 +407,7 @@ def eye_plot(path, t, v, t_first, bits, corner, eye):
     axes.set_title(f"d3 amplifier output, {corner}, schematic: height {eye.height * 1e3:.0f} mV, "
                    f"width {eye.width * 1e12:.0f} ps", fontsize=9)
     axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
-    plt.close(figure)
+    plotting.save(figure, path)
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,14 @@
+Lane deck over its CPU budget
+=============================
+
+The lane deck was planned at 4 CPU seconds a simulated bit at a largest step of 5 ps.
+Its first runs took 7.2 s a bit at tt and 11.8 s at ss_cold (206 bits, one ngspice
+thread each, five corners side by side on 8 cores), so the ss_cold run took 42 minutes
+against the 45 planned for the bench's time-out.
+
+Cause: the deck holds about 1,330 MOS devices, a third more than planned. The RX lane
+alone has 505, of which the six demux stages are 348, and the four front ends have 176
+with wide input pairs and tail devices. At -40 C the slow corner also needs more time
+steps. Fix for now: the lane bench's time-out is 90 minutes and the sign-off run's
+length is set by ss_cold. Sharing the clock inverters inside rx_demux2 is the first
+saving to try when the deck's cost next matters.
