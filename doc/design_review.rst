@@ -88,8 +88,9 @@ each fix; "not covered yet" means no test or run exercises it today.
      - high
      - 4 CPU seconds per bit at a 5 ps step until measured; lane benches get 45
        minutes; faults aim at short rows.
-     - The lane's measured CPU time per bit at tt (7.2 s) and ss_cold (11.8 s) in the
-       README, with the lane's time-out set from it.
+     - The lane's measured CPU time per bit at tt (6.3 s) and ss_cold (11.0 s) in the
+       CI run, recorded in the README with the whole run's time; the lane's time-out
+       is set from it.
    * - R11
      - Step 5 (256 words) takes 2.048 us against 2.0 us budgeted.
      - low to medium

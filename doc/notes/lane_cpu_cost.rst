@@ -3,8 +3,9 @@ Lane deck over its CPU budget
 
 The lane deck was planned at 4 CPU seconds a simulated bit at a largest step of 5 ps.
 Its first runs took 7.2 s a bit at tt and 11.8 s at ss_cold (206 bits, one ngspice
-thread each, five corners side by side on 8 cores), so the ss_cold run took 42 minutes
-against the 45 planned for the bench's time-out.
+thread each, five corners side by side on 8 cores), and 6.3 s and 11.0 s in the CI run,
+so the ss_cold run takes about 40 minutes against the 45 first planned for the bench's
+time-out.
 
 Cause: the deck holds about 1,330 MOS devices, a third more than planned. The RX lane
 alone has 505, of which the six demux stages are 348, and the four front ends have 176

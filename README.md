@@ -90,18 +90,19 @@ errors for it, and a case with the true alignment held counts every bit.
 ## Cost
 
 The lane deck holds d3, the clock lane with its tree and the other lanes' loads, two
-aggressor drivers, four front ends and four channel paths. It simulates 103 ns (206
-bits) at a largest step of 5 ps on one ngspice thread. Measured with `python3 -m
-model.lane` on this machine, five corners side by side on 8 cores:
+aggressor drivers, four front ends and four channel paths, about 1,330 MOS devices. It
+simulates 103 ns (206 bits) at a largest step of 5 ps on one ngspice thread. The cost
+was measured in the CI run of `.ci/run` on a clean clone, on this 8-core machine, with
+the five corners side by side:
 
-| corner | CPU seconds a bit | whole bench (CPU seconds) |
-|--------|-------------------|---------------------------|
-| tt | 7.2 | 1554 |
-| ss_cold | 11.8 | 2507 |
+| corner | CPU seconds a bit | whole lane bench (CPU seconds) |
+|--------|-------------------|--------------------------------|
+| tt | 6.3 | 1357 |
+| ss_cold | 11.0 | 2329 |
 
-Both are above the 4 CPU seconds a bit planned before the first run, so the lane bench's
-time-out is 90 minutes. The ss_cold run sets the length of a `signoff run`.
-The whole `signoff run signoff/towstack.toml` is timed in CI; see its log.
+Both are above the 4 CPU seconds a bit planned before the first run, so the lane
+bench's time-out is 90 minutes. The ss_cold run sets the length of `signoff run`, whose
+spec check took 2332 s. The whole `.ci/run` took 39 minutes 18 seconds.
 
 ## Files
 
