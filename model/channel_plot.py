@@ -16,14 +16,9 @@ def sweep(corner, folder):
     """Loss of the sized and the lengthened route from the channel bench, by ac analysis."""
     bench = (ROOT / "benches" / "channel.sp").read_text()
     bench = re.sub(r"^\.control.*?^\.endc\s*$", "", bench, flags=re.M | re.S)
-    bench = bench.replace(".end\n", "")
-    title, _, rest = bench.partition("\n")
-    frontend = (ROOT / "circuits" / "rx" / "rx_frontend.sp").read_text()
-    deck = (f"{title}\n{spice.header(corner)}{frontend}\n{rest}\n"
-            ".save v(near_d3) v(far_d3) v(near_d3_long) v(far_d3_long)\n"
-            ".ac dec 50 10meg 20g\n.end\n")
-    deck = re.sub(r"^\.include circuits/rx/rx_frontend\.sp\s*$", "", deck, flags=re.M)
-    spice.run(deck, folder, "channel_ac", raw="channel_ac.raw")
+    bench = bench.replace(".end\n", ".save v(near_d3) v(far_d3) v(near_d3_long) v(far_d3_long)\n"
+                                      ".ac dec 50 10meg 20g\n.end\n")
+    spice.run(spice.with_header(bench, spice.header(corner)), folder, "channel_ac", raw="channel_ac.raw")
     data = rawfile.read(Path(folder) / "channel_ac.raw", "ac")
     frequency = np.real(data.scale)
     loss = lambda near, far: 20 * np.log10(np.abs(rawfile.vector(data, near)) / np.abs(rawfile.vector(data, far)))

@@ -17,8 +17,7 @@ def losses(bench, short_um, long_um, folder):
     text = re.sub(r"^tran .*?(?=^\.endc)", "", bench, flags=re.M | re.S)
     text = re.sub(r"tsv_row4 route_length=\S+", f"tsv_row4 route_length={long_um:.1f}u", text)
     text = text.replace("tsv_row4\n", f"tsv_row4 route_length={short_um:.1f}u\n", 1)
-    title, _, rest = text.partition("\n")
-    log = spice.run(f"{title}\n{spice.header('tt')}{rest}", folder, "channel")
+    log = spice.run(spice.with_header(text, spice.header("tt")), folder, "channel")
     value = lambda name: float(re.search(rf"^{name} = (\S+)", log, re.M).group(1))
     return value("loss_db"), value("loss_long_db")
 

@@ -126,10 +126,9 @@ def trim_bits(code):
 # ------------------------------------------------------------------------------
 def flop_timing(header, cells, folder):
     body = (ROOT / "benches/blocks/rx_flop_setup.sp").read_text()
-    title, _, rest = body.partition("\n")
     # the leaves come from the cell netlist, as signoff gives it
-    rest = re.sub(r"^\s*\.include\s+\S*circuits/\S+\s*$", "", rest, flags=re.M | re.I)
-    log = spice.run(f"{title}\n{header}{cells}\n{rest}", folder, "flop")
+    body = re.sub(r"^\s*\.include\s+\S*circuits/\S+\s*$", "", body, flags=re.M | re.I)
+    log = spice.run(spice.with_header(body, header + cells + "\n"), folder, "flop")
     figures = {}
     for name in ("flop_setup_ps", "flop_hold_ps"):
         match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
@@ -348,40 +347,40 @@ def receive(data, vdd):
     return np.array(bitorder.from_demux_outputs(outputs)), edges
 
 
-def sampler_margin(data, vdd, setup, hold, side, start):
+def edge_times(data, vdd, start):
+    """Crossings of saved nodes at vdd/2 after start, each node's computed once."""
     t = data.scale
     window = t > start
-    d = rawfile.vector(data, f"v({PROBES[side + '_d']})")[window]
-    clk = rawfile.vector(data, f"v({PROBES[side + '_clk']})")[window]
-    changes = measure.crossings(t[window], d, vdd / 2, "both")
-    edges = measure.crossings(t[window], clk, vdd / 2, "rising")
-    return measure.sampling_margin(changes, edges, setup, hold, UI)
+    cache = {}
+
+    def times(node, direction):
+        if (node, direction) not in cache:
+            values = rawfile.vector(data, f"v({node})")[window]
+            cache[node, direction] = measure.crossings(t[window], values, vdd / 2, direction)
+        return cache[node, direction]
+    return times
 
 
-def demux_slack(data, vdd, setup, hold, start):
+def sampler_margin(times, setup, hold, side):
+    return measure.sampling_margin(times(PROBES[side + "_d"], "both"), times(PROBES[side + "_clk"], "rising"),
+                                   setup, hold, UI)
+
+
+def demux_slack(times, setup, hold):
     """Setup and hold slack of the retiming latch and every demux input, against the sampler's own."""
-    t = data.scale
-    window = t > start
     slack = {}
     for name, node, clocks, ui in DEMUX_INPUTS:
-        changes = measure.crossings(t[window], rawfile.vector(data, f"v({node})")[window], vdd / 2, "both")
         for clock in clocks:
-            edges = measure.crossings(t[window], rawfile.vector(data, f"v({clock})")[window], vdd / 2, "rising")
-            margin = measure.sampling_margin(changes, edges, setup, hold, ui)
+            margin = measure.sampling_margin(times(node, "both"), times(clock, "rising"), setup, hold, ui)
             slack[f"{name} on {clock.split('.')[-1]}"] = (margin.setup, margin.hold)
     return slack
 
 
-def final_mux_margin(data, vdd, start):
+def final_mux_margin(times):
     """Time from the last change of the final mux's inputs to the I edge that takes them, and on to their next change."""
-    t = data.scale
-    window = t > start
-    edges = measure.crossings(t[window], rawfile.vector(data, "v(ck1)")[window], vdd / 2, "rising")
-    worst = []
-    for side in ("final_a", "final_b"):
-        changes = measure.crossings(t[window], rawfile.vector(data, f"v({PROBES[side]})")[window], vdd / 2, "both")
-        worst.append(measure.sampling_margin(changes, edges, 0.0, 0.0, 2 * PERIOD))
-    return min(m.setup for m in worst), min(m.hold for m in worst)
+    margins = [measure.sampling_margin(times(PROBES[side], "both"), times("ck1", "rising"), 0.0, 0.0, 2 * PERIOD)
+               for side in ("final_a", "final_b")]
+    return min(m.setup for m in margins), min(m.hold for m in margins)
 
 
 def energy(data, rails, start, stop):
@@ -473,10 +472,11 @@ def report(data, plan, rails, setup, hold, corner, plot=None):
     eye = measure.eye(t, differential, sent[: int((t[-1] - t_first) / UI) - 2], t_first, UI, skip=WARMUP)
 
     start = T_RSTB + 2 * WORD_TIME
-    rise = sampler_margin(data, vdd, setup, hold, "rise", start)
-    fall = sampler_margin(data, vdd, setup, hold, "fall", start)
-    mux_setup, mux_hold = final_mux_margin(data, vdd, launch + 2 * WORD_TIME)
-    slack = demux_slack(data, vdd, setup, hold, start + WORD_TIME)
+    receive_side = edge_times(data, vdd, start)
+    rise = sampler_margin(receive_side, setup, hold, "rise")
+    fall = sampler_margin(receive_side, setup, hold, "fall")
+    mux_setup, mux_hold = final_mux_margin(edge_times(data, vdd, launch + 2 * WORD_TIME))
+    slack = demux_slack(edge_times(data, vdd, start + WORD_TIME), setup, hold)
     total, parts = energy(data, rails, start, t[-1])
 
     print(f"bit_errors = {result.bit_errors}")

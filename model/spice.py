@@ -70,6 +70,12 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def with_header(deck_text, header_text):
+    """The deck with header_text placed right after its title line."""
+    title, _, rest = deck_text.partition("\n")
+    return f"{title}\n{header_text}{rest}"
+
+
 def run(deck_text, folder, name="run", timeout_s=None, raw=None):
     """Write the deck into its folder, run ngspice in batch mode there and return the log.
 
@@ -103,9 +109,7 @@ def main(argv):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", required=True)
     args = parser.parse_args(argv)
-    body = Path(args.deck).read_text()
-    title, _, rest = body.partition("\n")
-    text = f"{title}\n{header(args.corner)}{rest}"
+    text = with_header(Path(args.deck).read_text(), header(args.corner))
     log = run(text, args.dir, Path(args.deck).stem)
     sys.stdout.write(log)
 
