@@ -243,7 +243,7 @@ sampling place one for one.
 --------
 
 The energy per bit of d3 at tt is 0.93 pJ/bit against a limit of 6 and a budget of
-about 2.0. It is split by supply group below (lane bench at tt). Shared groups count
+about 2.0. It is split by supply group below (lane bench at tt, schematic). Shared groups count
 one eighth.
 
 .. list-table::
@@ -292,15 +292,17 @@ counted yet.
 7 Timing
 --------
 
+Every figure in this section comes from the schematic with estimated wire loads.
 The TX tree's first stage takes the stand-in RTL word on the falling edge of the
 returned 250 MHz clock, 2 ns after it changes. The final mux's inputs settle 515 to
 752 ps before the I edge that takes them and change 238 to 461 ps after it over the
 five corners, with I, Q, 500 MHz and 250 MHz loaded by every lane's clock pins and
-400 um of row wire (lane bench). The mux samples 74 to 140 ps ahead of its clock edge
-(tx block bench). Q lags I by 250.3 to 250.7 ps at tt, ss_hot and ff_cold with the
-dummy loads on Q (tx block bench). At the receiver the clock tree and the replica
-differ by 0.07 ps on the rising path and 0.8 ps on the falling path at tt (RX lane
-block bench). The retiming latch and the demux inputs keep at least 466 ps of setup
+400 um of row wire (lane bench). The mux samples 74 to 140 ps ahead of its clock
+edge at ff_cold and ss_hot (a sweep of tx_mux2 alone, not kept as a bench). Q lags I by
+250.3 to 250.7 ps at tt, ss_hot and ff_cold with the dummy loads on Q
+(``benches/blocks/tx_lane.sp``). At the receiver the clock tree and the replica differ
+by 0.07 ps on the rising path and 0.8 ps on the falling path at tt
+(``benches/blocks/rx_lane.sp``). The retiming latch and the demux inputs keep at least 466 ps of setup
 slack and 156 ps of hold slack at every corner (lane bench).
 
 8 Not built yet

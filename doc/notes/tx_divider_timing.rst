@@ -10,4 +10,4 @@ Cause: the divider and 500 MHz mux delay was about half a 1 GHz period, so the
 planned opposite-edge clocking put the change on the capture edge. Fix: differential
 latches with weak cross-coupled keepers, output buffers of 10/20 um, and the 500 MHz
 divider clocked on ck1. ck1 to ck2 is now 245 ps, the pair crosses within 10 ps, and the
-final mux has 654 ps of setup and 327 ps of hold at tt (tx block bench).
+final mux has 654 ps of setup and 327 ps of hold at tt (``benches/blocks/tx_lane.sp``, schematic).
