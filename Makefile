@@ -14,24 +14,24 @@ all: build
 # Build: byte-compile the model and parse every circuit in ngspice
 # ------------------------------------------------------------------------------
 build:
-	$(PYTHON) -m compileall -q model tests
-	$(PYTHON) -m model.lane --check --dir build/check
+	$(PYTHON) -m compileall -q sim model tests
+	$(PYTHON) -m sim.lane --check --dir build/check
 
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 lane: build
-	$(PYTHON) -m model.lane --corner $(CORNER) --plot build/lane/$(CORNER)/eye_$(CORNER).png
+	$(PYTHON) -m sim.lane --corner $(CORNER) --plot build/lane/$(CORNER)/eye_$(CORNER).png
 
 channel: build
-	$(PYTHON) -m model.channel_plot --corner $(CORNER) --plot build/channel/$(CORNER)/channel_loss.png
+	$(PYTHON) -m sim.channel_plot --corner $(CORNER) --plot build/channel/$(CORNER)/channel_loss.png
 
 channel-size: build
-	$(PYTHON) -m model.channel_size 524.4 702.3
+	$(PYTHON) -m sim.channel_size 524.4 702.3
 
 plots: build
-	$(PYTHON) -m model.channel_plot --corner tt --plot doc/plots/channel_loss.png
-	$(PYTHON) -m model.lane --corner tt --plot doc/plots/eye_tt.png
+	$(PYTHON) -m sim.channel_plot --corner tt --plot doc/plots/channel_loss.png
+	$(PYTHON) -m sim.lane --corner tt --plot doc/plots/eye_tt.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

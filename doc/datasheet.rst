@@ -159,7 +159,7 @@ within 0.02 % of the peak at tt (``tests/test_channel.py``, 15 fF far-end loads)
 
 The lane bench simulates d3 and the clock lane through four channel paths with both
 neighbours toggling on PRBS7 of other seeds, all on transistors, and compares 128 bits
-after a warm-up of 40. Every figure below comes from ``python3 -m model.lane --corner
+after a warm-up of 40. Every figure below comes from ``python3 -m sim.lane --corner
 CORNER`` on the schematic with estimated wire loads, trim code 15 from the search at
 typical on both front ends.
 

@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from model import spice
-from model.channel_check import (ChannelDataError, compare, pulse_from_ac, pulse_spectrum,
+from sim import spice
+from sim.channel_check import (ChannelDataError, compare, pulse_from_ac, pulse_spectrum,
                                  read_wrdata, uniform_step)
 
 PS = 1e-12

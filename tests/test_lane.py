@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from model import bitorder, lane
+from sim import bitorder, lane
 
 
 def comparator(threshold):

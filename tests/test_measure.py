@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from model.measure import (MeasurementError, align_and_compare, bit_start, crossings,
+from sim.measure import (MeasurementError, align_and_compare, bit_start, crossings,
                            energy_per_bit, eye, find_delay, prbs7, sample_bits, sampling_margin)
 
 UI = 500e-12

@@ -6,8 +6,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from model.measure import energy_per_bit
-from model.rawfile import RawFileError, read, read_plots, vector
+from sim.measure import energy_per_bit
+from sim.rawfile import RawFileError, read, read_plots, vector
 
 RC_DECK = """rc low pass
 v1 in 0 pulse(0 1 100p 50p 50p 1n 2n) ac 1

@@ -1,7 +1,7 @@
 Lane comparison ran past the sent data
 ======================================
 
-The first lane run at tt (``python3 -m model.lane``, schematic) reported 13 bit errors in 208 bits. Every error lay after the
+The first lane run at tt (``python3 -m sim.lane``, schematic) reported 13 bit errors in 208 bits. Every error lay after the
 last word the RTL stand-in sent: the run went on for six more words, and the receive
 side kept reading words while the tree repeated its last inputs.
 

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import plotting, rawfile, spice
-from model.spice import ROOT
+from sim import plotting, rawfile, spice
+from sim.spice import ROOT
 
 
 def sweep(corner, folder):

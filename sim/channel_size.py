@@ -6,8 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-from model import spice
-from model.spice import ROOT
+from sim import spice
+from sim.spice import ROOT
 
 TARGET      = {"loss_db": 3.05, "loss_long_db": 5.05}
 SLOPE_DB_UM = 0.0107                 # loss per um of route a tier, near 3 dB

@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import bitorder, measure, plotting, rawfile, spice
-from model.spice import ROOT, SimulationError
+from sim import bitorder, measure, plotting, rawfile, spice
+from sim.spice import ROOT, SimulationError
 
 # ------------------------------------------------------------------------------
 # Bench constants

@@ -24,7 +24,7 @@ The block diagram of one data lane and the clock lane is given below.
 ## Results
 
 The table gives the figures of data lane d3 and the clock lane on transistors, with
-both neighbours toggling, from `python3 -m model.lane --corner CORNER` (the lane bench
+both neighbours toggling, from `python3 -m sim.lane --corner CORNER` (the lane bench
 that `signoff` runs) on the schematic with estimated wire loads. No block is drawn yet,
 so no figure comes from an extracted layout. The channel figures come from
 `signoff sim signoff/towstack.toml channel --corner tt`.
