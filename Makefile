@@ -6,14 +6,20 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build lane channel channel-size plots pytest signoff test clean
+.PHONY: all setup build lane channel channel-size plots pytest signoff test clean
 
 all: build
 
 # ------------------------------------------------------------------------------
+# Setup: Python packages the project imports
+# ------------------------------------------------------------------------------
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# ------------------------------------------------------------------------------
 # Build: byte-compile the model and parse every circuit in ngspice
 # ------------------------------------------------------------------------------
-build:
+build: setup
 	$(PYTHON) -m compileall -q sim model tests
 	$(PYTHON) -m sim.lane --check --dir build/check
 
@@ -46,7 +52,7 @@ signoff: build
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: build pytest signoff
+test: setup build pytest signoff
 
 clean:
 	rm -rf build
