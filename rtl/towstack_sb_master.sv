@@ -7,6 +7,7 @@ module towstack_sb_master #(
   input  logic        clk,                  // word_clk
   input  logic        rst_n,
 
+  input  logic        abort,                // drops the frame in flight
   input  logic        request,
   input  logic        write,
   input  logic [7:0]  address,
@@ -107,6 +108,14 @@ module towstack_sb_master #(
         default:
           state <= IDLE;
       endcase
+
+      // A restart resets the upper tier, which would take the tail of the
+      // frame in flight for a new one, so the frame ends here.
+      if (abort) begin
+        state   <= IDLE;
+        sb_down <= 1'b0;
+        done    <= 1'b0;
+      end
     end
 
 endmodule

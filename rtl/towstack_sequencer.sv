@@ -411,9 +411,10 @@ module towstack_sequencer
       if (next == READY)
         mode <= MODE_DATA;
 
-      // dead lanes
+      // Dead lanes. A forced repair names one of the nine lanes and never the
+      // clock lane, whose bit would read as a failed clock calibration.
       if (complete && state == S6_CAL_FAIL)
-        dead <= dead | sb_read_data[9:0] | (force_repair ? 10'(1) << force_lane : 10'd0);
+        dead <= dead | sb_read_data[9:0] | {1'b0, force_repair ? 9'(1) << force_lane : 9'd0};
       if (complete && (state == S6_LANE_ERR || state == S8_LANE_ERR))
         dead <= dead | {1'b0, sb_read_data[8:0]};
       if (next == FAILED && (code == ERR_NO_CLOCK || code == ERR_CLOCK_CAL))

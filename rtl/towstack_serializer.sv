@@ -15,7 +15,7 @@ module towstack_serializer
   logic [71:0] upper;
 
   // The low group leaves at the edge that raises word_clk, so the words are read
-  // a whole ck250 period after word_clk launched them.
+  // a whole word_clk period, two ck250 periods, after word_clk launched them.
   always_ff @(posedge ck250 or negedge rst_n)
     if (!rst_n) begin
       tree_d <= '0;

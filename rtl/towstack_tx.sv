@@ -84,6 +84,7 @@ module towstack_tx
   towstack_sb_master u_master (
     .clk        (word_clk),
     .rst_n      (word_rst_n),
+    .abort      (start),
     .request    (seq_request || apb_request),
     .write      (seq_request ? seq_write : pwrite),
     .address    (seq_request ? seq_address : paddr),

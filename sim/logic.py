@@ -51,7 +51,17 @@ CASES += [("dead_spare",         "dead_spare",         {}),
           ("restart_clock_lost", "restart_clock_lost", {}),
           ("reset_mid_read",     "reset_mid_read",     {}),
           ("registers",          "registers",          {}),
-          ("forced_repair",      "forced_repair",      {})]
+          ("forced_repair",      "forced_repair",      {}),
+          ("forced_clock_lane",  "forced_clock_lane",  {}),
+          ("restart_mid_frame",  "restart_mid_frame",  {}),
+          ("late_lane",          "late_lane",          {}),
+          ("late_rotated",       "late_rotated",       {}),
+          ("spare_rotated",      "spare_rotated",      {}),
+          ("spare_cal_fail",     "spare_cal_fail",     {}),
+          ("offset_plus_47",     "offset_plus_47",     {}),
+          ("offset_minus_47",    "offset_minus_47",    {})]
+# the TX divider's other start states under a clean bring-up
+CASES += [(f"tx_div_state_{k}", "clean", {"tx_div_state": k}) for k in (1, 2, 3)]
 # four 1 GHz edges times two 125 MHz phases, each with another lane repaired
 CASES += [(f"release_phase_{k}", "release_phase", {"release_delay_ps": 1000 * k, "lane": k})
           for k in range(8)]

@@ -12,6 +12,7 @@ module towstack_tb;
   localparam real BRING_UP_LIMIT = 60_000_000.0;   // ps, three times the specification's 20 us
   localparam real COMPARE_LIMIT  = 4_000_000.0;    // ps, for 128 words of 8 ns
   localparam real CASE_LIMIT     = 200_000_000.0;  // ps, the longest case's two bring-ups and more
+  localparam real TRAINING_LIMIT = 20_000_000.0;   // ps, the specification's 20 us to ready
 
   // ------------------------------------------------------------------------------
   // Both tiers and the model
@@ -181,6 +182,12 @@ module towstack_tb;
   end
 
   logic [15:0] status, repair, lane_err, cal_fail, rx_state;
+  bit          brought_up = 0;
+  bit          clock_seen = 0;
+
+  always @(posedge u_rx.clock_present)
+    clock_seen = 1;
+
   logic [15:0] control = 16'h0000;      // CTRL bits written with the start
 
   task automatic bring_up(output bit finished);
@@ -199,14 +206,18 @@ module towstack_tb;
     finish_ps = $realtime;
     finished  = irq === 1'b1;
     expect_that(finished, "bring-up finished within 60 us");
+    // Each time-out keeps at least 20 % over the cycles the step took.
     for (int s = 1; s <= 8; s++)
       if (step_cycles[s] != 0) begin
         $display("case %s: step %0d cycles %0d timeout %0d", case_name, s, step_cycles[s],
                  u_tx.u_sequencer.timeout_of(4'(s)));
         expect_that(step_cycles[s] <= u_tx.u_sequencer.timeout_of(4'(s)),
                     $sformatf("step %0d within its time-out", s));
+        expect_that(6 * step_cycles[s] <= 5 * u_tx.u_sequencer.timeout_of(4'(s)),
+                    $sformatf("step %0d time-out at least 1.2 times its %0d cycles", s, step_cycles[s]));
       end
     $display("case %s: bring-up %0.3f us", case_name, (finish_ps - start_ps) / 1.0e6);
+    brought_up = 1;
     apb_read(ADDR_STATUS, status);
     apb_read(ADDR_REPAIR, repair);
     apb_read(ADDR_LANE_ERR, lane_err);
@@ -214,6 +225,9 @@ module towstack_tb;
     apb_read(ADDR_RX_STATE, rx_state);
     $display("case %s: STATUS 0x%04h REPAIR 0x%04h LANE_ERR 0x%03h CAL_FAIL 0x%03h RX_STATE 0x%04h",
              case_name, status, repair, lane_err, cal_fail, rx_state);
+    if (status[4])
+      expect_that(finish_ps - start_ps <= TRAINING_LIMIT,
+                  $sformatf("ready within 20 us of the start (%0.3f us)", (finish_ps - start_ps) / 1.0e6));
   endtask
 
   function automatic bit is_ready();
@@ -329,19 +343,20 @@ module towstack_tb;
     checks_disarm(SAMPLER_WINDOW, 10'h1FF);
     bring_up(finished);
     expect_error(ERR_NO_CLOCK, 10'h200);
+    expect_that(status[3:0] == 4'd4, "no forwarded clock found in step 4");
     expect_that(lane_err[8:0] == 9'h1FF, "LANE_ERR keeps its reset value of all ones");
   endtask
 
   // the forwarded clock is cut once the clock lane has left calibration
   task automatic case_clock_lost();
     bit finished;
-    checks_disarm(CLOCK_STOP, 10'h200);
-    checks_disarm(SAMPLER_WINDOW, 10'h1FF);
     fork
       bring_up(finished);
       begin
         wait (u_rx.rx_div_rstb === 1'b1);
         #(2_000_000);
+        checks_disarm(CLOCK_STOP, 10'h200);
+        checks_disarm(SAMPLER_WINDOW, 10'h1FF);
         lane_open[CLOCK_LANE] = 1'b1;
       end
     join
@@ -519,6 +534,83 @@ module towstack_tb;
     compare_end_to_end();
   endtask
 
+  // Bring-up is started again while the sideband master sends the write that
+  // starts the calibration, so the tail of that frame meets the upper tier
+  // just out of its reset.
+  task automatic case_restart_mid_frame();
+    bit finished;
+    fork
+      bring_up(finished);
+      begin
+        wait (u_tx.u_sequencer.state == u_tx.u_sequencer.S2_CAL && u_tx.u_master.state == u_tx.u_master.SEND);
+        repeat (4) @(posedge word_clk);
+        apb_write(ADDR_CTRL, control | 16'h0001);
+      end
+    join
+    expect_ready(-1);
+    expect_that(lane_err[8:0] == 9'd0 && cal_fail[9:0] == 10'd0, "no lane or calibration error");
+    compare_end_to_end();
+  endtask
+
+  // A lane that passes steps 4 to 7 and fails only the PRBS7 check of step 8,
+  // or only the lane-number check of step 7, after another lane's repair.
+  task automatic case_late_lane(input int repaired, input int late, input bit rotated);
+    bit finished;
+    lane_open[repaired] = 1'b1;
+    checks_disarm(SAMPLER_WINDOW, 10'(1) << repaired);
+    fork
+      bring_up(finished);
+      // a bring-up that ends before the step is left alone
+      begin
+        wait (u_tx.u_sequencer.step == (rotated ? 4'd7 : 4'd8) || irq === 1'b1);
+        if (irq !== 1'b1 && rotated)
+          u_model.lane_skew_ui[late] = 2;
+        else if (irq !== 1'b1) begin
+          checks_disarm(SAMPLER_WINDOW, 10'(1) << late);
+          lane_open[late] = 1'b1;
+        end
+      end
+    join
+    expect_error(ERR_REPAIR, (10'(1) << repaired) | (10'(1) << late));
+    expect_that(lane_err[8:0] == 9'(1) << late, $sformatf("LANE_ERR 0x%03h names the late lane alone", lane_err));
+    expect_that(status[3:0] == 4'd8, "error found in step 8");
+    if (rotated)
+      expect_that(u_rx.align_error[late] === 1'b1 && u_rx.prbs_error[late] === 1'b0,
+                  "lane-number check alone fails the late lane");
+    else
+      expect_that(u_rx.align_error[late] === 1'b0 && u_rx.prbs_error[late] === 1'b1,
+                  "PRBS7 check alone fails the late lane");
+  endtask
+
+  // The spare alone fails the alignment, or its calibration, and passes PRBS7.
+  task automatic case_spare_only(input bit rotated);
+    bit finished;
+    if (rotated)
+      u_model.lane_skew_ui[SPARE] = 2;
+    else begin
+      u_model.fe_offset_mv[SPARE] = 50.0;
+      checks_disarm(SAMPLER_WINDOW, 10'(1) << SPARE);
+    end
+    bring_up(finished);
+    expect_ready(-1);
+    expect_that(status[12:9] == 4'd8 && status[15:13] == 3'd1, "spare named in STATUS");
+    if (rotated)
+      expect_that(lane_err[8:0] == 9'h100 && cal_fail == 16'd0, "spare alone in LANE_ERR");
+    else
+      expect_that(cal_fail == 16'h0100 && lane_err[8:0] == 9'd0, "spare alone in CAL_FAIL");
+    compare_end_to_end();
+  endtask
+
+  // CTRL names the clock lane for a forced repair, which no lane can take.
+  task automatic case_forced_clock_lane();
+    bit finished;
+    control = 16'h0004 | (16'(CLOCK_LANE) << 4);
+    bring_up(finished);
+    expect_ready(-1);
+    expect_that(status[12:9] == 4'hF && status[15:13] == 3'd0, $sformatf("no lane named dead (STATUS 0x%04h)", status));
+    compare_end_to_end();
+  endtask
+
   // ------------------------------------------------------------------------------
   // Calibration and training for the Python API
   // ------------------------------------------------------------------------------
@@ -653,6 +745,22 @@ module towstack_tb;
       case_registers();
     else if (case_name == "forced_repair")
       case_forced_repair(5);
+    else if (case_name == "forced_clock_lane")
+      case_forced_clock_lane();
+    else if (case_name == "restart_mid_frame")
+      case_restart_mid_frame();
+    else if (case_name == "late_lane")
+      case_late_lane(3, 5, 1'b0);
+    else if (case_name == "late_rotated")
+      case_late_lane(3, 6, 1'b1);
+    else if (case_name == "spare_rotated")
+      case_spare_only(1'b1);
+    else if (case_name == "spare_cal_fail")
+      case_spare_only(1'b0);
+    else if (case_name == "offset_plus_47")
+      case_offset_inside(1, 47.0);
+    else if (case_name == "offset_minus_47")
+      case_offset_inside(5, -47.0);
     else if (case_name == "calibrate")
       case_calibrate();
     else if (case_name == "train")
@@ -682,6 +790,15 @@ module towstack_tb;
     $display("case %s: checks armed %0d fired %0d", case_name, armed, fired);
     expect_that(fired == 0, "no model check fired");
     expect_that(armed > 0, "model checks armed");
+
+    // The trim range alone would make the count above; a bring-up that ran
+    // the forwarded clock must also have armed the checks it left armed.
+    if (brought_up && clock_seen) begin
+      if (sampler_window_disarm[8:0] != 9'h1FF)
+        expect_that(checks_armed(SAMPLER_WINDOW) > 0, "SAMPLER_WINDOW checks armed");
+      if (clock_stop_disarm[CLOCK_LANE] !== 1'b1)
+        expect_that(checks_armed(CLOCK_STOP) > 0, "CLOCK_STOP checks armed");
+    end
 
     if (misses == 0)
       $display("case %s: pass", case_name);
