@@ -40,23 +40,39 @@ def header(corner="tt", seed=1):
     """Model sections, temperature and supplies of a named corner."""
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner!r}")
-    c = CORNERS[corner]
+    return settings_header(corner, seed=seed, **CORNERS[corner])
+
+
+def settings_header(label, process, res, cap, hbt, temp, vdd, vdrv, dio=None, seed=1):
+    """Model sections, temperature and supplies from explicit settings.
+
+    The diodes follow the MOS process unless dio names a section of their own.
+    """
+    if process not in ("tt", "ss", "ff"):
+        raise SimulationError(f"unknown MOS process {process!r}")
+    for kind, section in (("res", res), ("cap", cap), ("hbt", hbt)):
+        if section not in ("typ", "bcs", "wcs"):
+            raise SimulationError(f"unknown {kind} section {section!r}")
+    dio = dio or process
+    if dio not in ("tt", "ss", "ff"):
+        raise SimulationError(f"unknown diode section {dio!r}")
+    for name, value in (("temp", temp), ("vdd", vdd), ("vdrv", vdrv)):
+        if not isinstance(value, (int, float)) or value != value:
+            raise SimulationError(f"{name} must be a number, got {value!r}")
     models = pdk_root() / MODELS
-    process = c["process"]
-    dio = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff"}[process]
     lines = [
-        f"* {corner}",
+        f"* {label}",
         f".lib {models}/cornerMOSlv.lib mos_{process}",
         f".lib {models}/cornerMOShv.lib mos_{process}",
-        f".lib {models}/cornerRES.lib res_{c['res']}",
-        f".lib {models}/cornerCAP.lib cap_{c['cap']}",
-        f".lib {models}/cornerHBT.lib hbt_{c['hbt']}",
-        f".lib {models}/cornerDIO.lib {dio}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}",
+        f".lib {models}/cornerDIO.lib dio_{dio}",
         f".include {models}/sg13g2_bondpad.lib",
         f".option seed={seed}",
-        f".temp {c['temp']}",
-        f".param vdd={c['vdd']}",
-        f".param vdrv={c['vdrv']}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".param vdrv={vdrv}",
     ]
     return "\n".join(lines) + "\n"
 
