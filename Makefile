@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build lane channel channel-size plots pytest signoff test clean
+.PHONY: all setup build rtl-check training-plot lane r8 model budget model-plots channel channel-size crossed plots pytest signoff test clean
 
 all: build
 
@@ -19,15 +19,36 @@ setup:
 # ------------------------------------------------------------------------------
 # Build: byte-compile the model and parse every circuit in ngspice
 # ------------------------------------------------------------------------------
-build: setup
+build: setup rtl-check
 	$(PYTHON) -m compileall -q sim model tests
 	$(PYTHON) -m sim.lane --check --dir build/check
+
+# Bit-order package regenerated against the committed copy, both tops read by Yosys
+rtl-check:
+	$(PYTHON) -m sim.bitorder --sv rtl/towstack_bitorder_pkg.sv --check
+	$(PYTHON) -m sim.logic --rtl-check
 
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
-lane: build
+lane: setup build
 	$(PYTHON) -m sim.lane --corner $(CORNER) --plot build/lane/$(CORNER)/eye_$(CORNER).png
+
+# The clock lane's code moved 4 LSB from the code found, at ss_hot; recorded, not judged
+r8: setup build
+	$(PYTHON) -m sim.lane --corner ss_hot --clock-code-offset 4 --dir build/lane/r8
+
+# Block runs, the link model and the training run at one corner
+model: build
+	$(PYTHON) -m sim.model_bench --corner $(CORNER) --dir build/model/$(CORNER)
+
+# Swing and reach budget from block runs at the five corners, one after another
+budget: build
+	$(PYTHON) -m model.budget --dir build/budget
+
+# Bathtub of the link model at ss_hot
+model-plots: build
+	$(PYTHON) -m sim.model_plot --corner ss_hot --dir build/model_plot/ss_hot --plot doc/plots/bathtub_ss_hot.png
 
 channel: build
 	$(PYTHON) -m sim.channel_plot --corner $(CORNER) --plot build/channel/$(CORNER)/channel_loss.png
@@ -35,9 +56,18 @@ channel: build
 channel-size: build
 	$(PYTHON) -m sim.channel_size 524.4 702.3
 
+# Block benches at the crossed corners beside the locked ones; about three hours on one
+# thread, outside CI
+crossed: build
+	$(PYTHON) -m sim.crossed
+
 plots: build
 	$(PYTHON) -m sim.channel_plot --corner tt --plot doc/plots/channel_loss.png
 	$(PYTHON) -m sim.lane --corner tt --plot doc/plots/eye_tt.png
+
+# One bring-up of the logic on the model with lane d3 dead, traced
+training-plot: build
+	$(PYTHON) -m sim.training_plot --plot doc/plots/training_trace.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

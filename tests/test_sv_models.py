@@ -202,6 +202,25 @@ def test_clock_clear_of_the_window_stays_quiet(image, knobs):
     assert "FAIL: sampler window fired 0 times" in text
 
 
+# The flop's hold is negative at every corner: the window then closes before the
+# edge, so a data change 10 ps after the edge is clear, and one 10 ps before it is
+# caught only while the window still reaches it.
+@pytest.mark.parametrize("knobs", [{"pattern_ps": -240.0, "flop_hold_ps": -20.0},
+                                   {"pattern_ps": 240.0, "flop_hold_ps": -20.0}])
+def test_negative_hold_closes_the_window_before_the_edge(image, knobs):
+    failures, counts, text = run(image, "window", **knobs)
+    assert failures == 1 and counts["SAMPLER_WINDOW"][0] > 0 and counts["SAMPLER_WINDOW"][1] == 0
+    assert "FAIL: sampler window fired 0 times" in text
+
+
+def test_negative_hold_still_catches_a_change_inside_the_window(image):
+    failures, counts, text = run(image, "window", pattern_ps=240.0, flop_hold_ps=-5.0)
+    assert failures == 0, text
+    kinds = set(re.findall(r"SAMPLER_WINDOW fired on lane \d at [\d.]+ ns: data changed within the [\d.]+ ps "
+                           r"(setup before the \w+|hold after the \w+) edge", text))
+    assert kinds == {"setup before the rising", "setup before the falling"}
+
+
 def test_unknown_trim_code_fires_trim_range(image):
     failures, counts, text = run(image, "trim_unknown")
     assert failures == 0, text

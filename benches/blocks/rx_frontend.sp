@@ -1,6 +1,6 @@
 rx_frontend block bench
 * ------------------------------------------------------------------------------
-* rx_frontend.sp    gain, bandwidth, delay, duty and power of rx_frontend
+* rx_frontend.sp    gain, delay, duty, headroom and trim of rx_frontend
 * ------------------------------------------------------------------------------
 .include circuits/rx/rx_frontend.sp
 
@@ -8,7 +8,7 @@ rx_frontend block bench
 Vdd      vdd    0      {vdd}
 Vdrv     vdrv   0      {vdrv}
 
-* cal low, trim code 15, the code nearest zero at tt
+* cal low, trim code 15, half a step below the trim's zero
 Vcal     cal    0      0
 Vtrim4   trim4  0      0
 Vtrim3   trim3  0      {vdd}
@@ -148,18 +148,74 @@ meas tran ivdd avg i(vdd) from=11n to=74.5n
 meas tran ivdrv avg i(vdrv) from=11n to=74.5n
 let power_mw = -(ivdd*vdd_v + ivdrv*vdrv_v)*1e3
 let energy_pj_per_bit = power_mw/2
+set power_mw = "$&power_mw"
+set energy_pj_per_bit = "$&energy_pj_per_bit"
+set delay_rise_ps = "$&delay_rise_ps"
+set delay_fall_ps = "$&delay_fall_ps"
+set dout_delay_ps = "$&dout_delay_ps"
+set duty_error_ps = "$&duty_error_ps"
+set duty_error_pct = "$&duty_error_pct"
+let pad_high = vdrv_v
+let pad_lo = vdrv_v/2 - 0.1
+let pad_hi = vdrv_v/2 + 0.1
+set pad_high = "$&pad_high"
+set pad_lo = "$&pad_lo"
+set pad_hi = "$&pad_hi"
+set pad_mid = "$&pad_mid"
+set dout_mid = "$&dout_mid"
+set vdd_level = "$&vdd_v"
+
+* headroom, Vds - Vdsat of the tail and the converter's source, pad high and low
+alter vsrc dc = $pad_high
+op
+let tail_high = @n.x1.xptail.nsg13_lv_pmos[vsat]*1e3
+let conv_high = @n.x1.xpconvtail.nsg13_lv_pmos[vsat]*1e3
+set tail_high = "$&tail_high"
+set conv_high = "$&conv_high"
+alter vsrc dc = 0
+op
+let tail_low = @n.x1.xptail.nsg13_lv_pmos[vsat]*1e3
+let conv_low = @n.x1.xpconvtail.nsg13_lv_pmos[vsat]*1e3
+set tail_low = "$&tail_low"
+set conv_low = "$&conv_low"
+
+* trim span, pad threshold at codes 0 and 31
+alter vtrim3 dc = 0
+alter vtrim2 dc = 0
+alter vtrim1 dc = 0
+alter vtrim0 dc = 0
+dc vsrc $pad_lo $pad_hi 0.25m
+meas dc threshold0 when v(dout)=$dout_mid rise=1
+set threshold0 = "$&threshold0"
+alter vtrim4 dc = $vdd_level
+alter vtrim3 dc = $vdd_level
+alter vtrim2 dc = $vdd_level
+alter vtrim1 dc = $vdd_level
+alter vtrim0 dc = $vdd_level
+dc vsrc $pad_lo $pad_hi 0.25m
+meas dc threshold31 when v(dout)=$dout_mid rise=1
+let trim_low_mv = ($threshold0 - $pad_mid)*1e3
+let trim_high_mv = (threshold31 - $pad_mid)*1e3
+let trim_step_mv = (threshold31 - $threshold0)/31*1e3
 
 echo "gain_db = $gain_db"
 echo "bandwidth_ghz = $bandwidth_ghz"
-echo "delay_rise_ps = $&delay_rise_ps"
-echo "delay_fall_ps = $&delay_fall_ps"
-echo "dout_delay_ps = $&dout_delay_ps"
-echo "duty_error_ps = $&duty_error_ps"
-echo "duty_error_pct = $&duty_error_pct"
+echo "delay_rise_ps = $delay_rise_ps"
+echo "delay_fall_ps = $delay_fall_ps"
+echo "dout_delay_ps = $dout_delay_ps"
+echo "duty_error_ps = $duty_error_ps"
+echo "duty_error_pct = $duty_error_pct"
 echo "eye_height_mv = $eye_height_mv"
 echo "eye_width_ps = $eye_width_ps"
 echo "dout_swing_v = $dout_swing_v"
-echo "power_mw = $&power_mw"
-echo "energy_pj_per_bit = $&energy_pj_per_bit"
+echo "power_mw = $power_mw"
+echo "energy_pj_per_bit = $energy_pj_per_bit"
+echo "tail_headroom_pad_high_mv = $tail_high"
+echo "tail_headroom_pad_low_mv = $tail_low"
+echo "conv_headroom_pad_high_mv = $conv_high"
+echo "conv_headroom_pad_low_mv = $conv_low"
+echo "trim_low_mv = $&trim_low_mv"
+echo "trim_high_mv = $&trim_high_mv"
+echo "trim_step_mv = $&trim_step_mv"
 .endc
 .end

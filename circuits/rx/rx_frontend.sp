@@ -17,62 +17,87 @@ XPtrim1    trimb1      trim1       vdd       vdd       sg13_lv_pmos w=0.6u  l=0.
 XNtrim0    trimb0      trim0       vss       vss       sg13_lv_nmos w=0.3u  l=0.13u
 XPtrim0    trimb0      trim0       vdd       vdd       sg13_lv_pmos w=0.6u  l=0.13u
 
-* reference at vdrv/2, 10 uA
-XRrefhigh  vdrv        ref         vss                 rppd         w=0.5u  l=38u   b=0
-XRreflow   ref         vss         vss                 rppd         w=0.5u  l=38u   b=0
-XCref      ref         vss                             cap_cmim     w=30u   l=30u          $ holds the pair's kickback to 8 mV pk-pk
+* trim ladder from vdrv, 21 uA
+* A code step is vdrv/111, two ladder units. The switched and fine segments are built from
+* one 1/5 um unit, so the steps hold their ratio over corners; only the ends differ.
+* trim4 and trim3 move the fine taps by shorting one of a pair of segments, the pair
+* keeping the ladder's total, and the tree below picks one of the eight fine taps.
+XRbottom   lad0        vss         vss                 rppd         w=1u    l=26u   b=0    $ 80 units
+XRlow4     lad1        lad0        vss                 rppd         w=1u    l=10.24u b=0   $ two units, 0.24 um for the heads of one
+XNlow4     lad1        trimb4      lad0      vss       sg13_lv_nmos w=80u   l=0.13u ng=16  $ 0.3 mV at 21 uA, 0.1 step
+XRlow3     tap0        lad1        vss                 rppd         w=1u    l=5u    b=0
+XNlow3     tap0        trimb3      lad1      vss       sg13_lv_nmos w=80u   l=0.13u ng=16
+XRfine0    tap1        tap0        vss                 rppd         w=1u    l=5u    b=0 m=8  $ one step
+XRfine1    tap2        tap1        vss                 rppd         w=1u    l=5u    b=0 m=8
+XRfine2    tap3        tap2        vss                 rppd         w=1u    l=5u    b=0 m=8
+XRfine3    tap4        tap3        vss                 rppd         w=1u    l=5u    b=0 m=8
+XRfine4    tap5        tap4        vss                 rppd         w=1u    l=5u    b=0 m=8
+XRfine5    tap6        tap5        vss                 rppd         w=1u    l=5u    b=0 m=8
+XRfine6    tap7        tap6        vss                 rppd         w=1u    l=5u    b=0 m=8
+XRhigh3    lad2        tap7        vss                 rppd         w=1u    l=5u    b=0
+XNhigh3    lad2        trim3       tap7      vss       sg13_lv_nmos w=80u   l=0.13u ng=16
+XRhigh4    lad3        lad2        vss                 rppd         w=1u    l=10.24u b=0
+XNhigh4    lad3        trim4       lad2      vss       sg13_lv_nmos w=80u   l=0.13u ng=16
+XRtop      vdrv        lad3        vss                 rppd         w=1u    l=26u   b=0
+
+* fine tap tree, no dc current
+XNsel0a    sel1a       trimb0      tap0      vss       sg13_lv_nmos w=2u    l=0.13u        $ the ladder, not the tree, sets the settling
+XNsel0b    sel1a       trim0       tap1      vss       sg13_lv_nmos w=2u    l=0.13u
+XNsel0c    sel1b       trimb0      tap2      vss       sg13_lv_nmos w=2u    l=0.13u
+XNsel0d    sel1b       trim0       tap3      vss       sg13_lv_nmos w=2u    l=0.13u
+XNsel0e    sel1c       trimb0      tap4      vss       sg13_lv_nmos w=2u    l=0.13u
+XNsel0f    sel1c       trim0       tap5      vss       sg13_lv_nmos w=2u    l=0.13u
+XNsel0g    sel1d       trimb0      tap6      vss       sg13_lv_nmos w=2u    l=0.13u
+XNsel0h    sel1d       trim0       tap7      vss       sg13_lv_nmos w=2u    l=0.13u
+XNsel1a    sel2a       trimb1      sel1a     vss       sg13_lv_nmos w=2u    l=0.13u
+XNsel1b    sel2a       trim1       sel1b     vss       sg13_lv_nmos w=2u    l=0.13u
+XNsel1c    sel2b       trimb1      sel1c     vss       sg13_lv_nmos w=2u    l=0.13u
+XNsel1d    sel2b       trim1       sel1d     vss       sg13_lv_nmos w=2u    l=0.13u
+XNsel2a    ref         trimb2      sel2a     vss       sg13_lv_nmos w=2u    l=0.13u
+XNsel2b    ref         trim2       sel2b     vss       sg13_lv_nmos w=2u    l=0.13u
+XCref      ref         vss                             cap_cmim     w=30u   l=30u          $ holds the pair's kickback
+
+* cal reference, half a step above vdrv/2
+* In cal mode the pad input sits half a step above the middle of the ladder, so the
+* search ends within half a step of zero once cal is low.
+XRcaltop   vdrv        calref      vss                 rppd         w=2u    l=140.2u b=0   $ 110 units, 11 uA
+XRcalbot   calref      vss         vss                 rppd         w=2u    l=142.8u b=0   $ 112 units
 
 * cal switch
 * NMOS only: the pad stays below 0.42 V, where a PMOS switch would not conduct.
 XNsignal   pad_gate    calb        pad       vss       sg13_lv_nmos w=6u    l=0.13u        $ costs 11 % of the bandwidth
-XNtie      pad_gate    cal         ref       vss       sg13_lv_nmos w=0.5u  l=0.13u
+XNtie      pad_gate    cal         calref    vss       sg13_lv_nmos w=0.5u  l=0.13u
 
-* bias
-XPbias     bias        bias        vdd       vdd       sg13_lv_pmos w=5.2u  l=0.5u  ng=13  $ one finger is a trim unit
-XRbias     bias        vss         vss                 rppd         w=0.5u  l=46u   b=0    $ 26 uA
+* bias, unit finger 4/0.3 um
+XPbias     bias        bias        vdd       vdd       sg13_lv_pmos w=16u   l=0.3u  ng=4   $ 34 uA at tt
+XRbias     bias        vss         vss                 rppd         w=0.5u  l=37u   b=0
 
 * input pair
-XPtail     tail        bias        vdd       vdd       sg13_lv_pmos w=83.2u l=0.5u  ng=16  $ 340 uA
-XPpad      outn        pad_gate    tail      vdd       sg13_lv_pmos w=24u   l=0.2u  ng=4   $ 1.4 mV offset sigma
-XPref      outp        ref         tail      vdd       sg13_lv_pmos w=24u   l=0.2u  ng=4
-XRoutp     outp        vss         vss                 rppd         w=1u    l=7.5u  b=0    $ common mode near 0.4 V
-XRoutn     outn        vss         vss                 rppd         w=1u    l=7.5u  b=0
-
-* trim units, 2 uA each
-XPunit0    cell0       bias        vdd       vdd       sg13_lv_pmos w=0.4u  l=0.5u  m=1
-XPunit1    cell1       bias        vdd       vdd       sg13_lv_pmos w=0.4u  l=0.5u  m=2
-XPunit2    cell2       bias        vdd       vdd       sg13_lv_pmos w=0.4u  l=0.5u  m=4
-XPunit3    cell3       bias        vdd       vdd       sg13_lv_pmos w=0.4u  l=0.5u  m=8
-XPunit4    cell4       bias        vdd       vdd       sg13_lv_pmos w=0.4u  l=0.5u  m=16
-
-* trim steering
-* A higher code raises the pad threshold 2.6 mV a step: while dout is high in cal mode, the code must go up.
-XPsteern0  outn        trimb0      cell0     vdd       sg13_lv_pmos w=0.3u  l=0.13u
-XPsteerp0  outp        trim0       cell0     vdd       sg13_lv_pmos w=0.3u  l=0.13u
-XPsteern1  outn        trimb1      cell1     vdd       sg13_lv_pmos w=0.3u  l=0.13u
-XPsteerp1  outp        trim1       cell1     vdd       sg13_lv_pmos w=0.3u  l=0.13u
-XPsteern2  outn        trimb2      cell2     vdd       sg13_lv_pmos w=0.3u  l=0.13u
-XPsteerp2  outp        trim2       cell2     vdd       sg13_lv_pmos w=0.3u  l=0.13u
-XPsteern3  outn        trimb3      cell3     vdd       sg13_lv_pmos w=0.6u  l=0.13u
-XPsteerp3  outp        trim3       cell3     vdd       sg13_lv_pmos w=0.6u  l=0.13u
-XPsteern4  outn        trimb4      cell4     vdd       sg13_lv_pmos w=1.2u  l=0.13u
-XPsteerp4  outp        trim4       cell4     vdd       sg13_lv_pmos w=1.2u  l=0.13u
+* The pair sits in its own n-well on its tail: without the body effect the tail node
+* is lower and the tail keeps its headroom at ss_hot and at vdd 1.14 V with vdrv 0.42 V.
+XPtail     tail        bias        vdd       vdd       sg13_lv_pmos w=160u  l=0.3u  ng=40  $ 350 uA, 2.2 uA/um for a low vdsat
+XPpad      outn        pad_gate    tail      tail      sg13_lv_pmos w=24u   l=0.2u  ng=4   $ 1.4 mV offset sigma
+XPref      outp        ref         tail      tail      sg13_lv_pmos w=24u   l=0.2u  ng=4
+XRoutp     outp        vss         vss                 rppd         w=1u    l=7.8u  b=0    $ common mode 0.37 V at tt
+XRoutn     outn        vss         vss                 rppd         w=1u    l=7.8u  b=0
 
 * converter
-* The pair's bodies sit on its tail node for a lower threshold, as its inputs sit near 0.4 V. Even so
-* the current source keeps only 0.14 V and runs in triode, so its current follows that headroom.
-XPconvtail conv_tail   bias        vdd       vdd       sg13_lv_pmos w=31.2u l=0.5u  ng=6   $ 110 uA at tt, 80 uA at ss_hot
-XPconvp    conv_out    outp        conv_tail conv_tail sg13_lv_pmos w=4u    l=0.2u  ng=2
-XPconvn    conv_mirror outn        conv_tail conv_tail sg13_lv_pmos w=4u    l=0.2u  ng=2
-XNmirror   conv_mirror conv_mirror vss       vss       sg13_lv_nmos w=1.2u  l=0.3u
-XNconv     conv_out    conv_mirror vss       vss       sg13_lv_nmos w=1.2u  l=0.3u
+* Each half of the pair drives its own diode, so the tail node follows the lower input
+* and the current source stays saturated with the pad high or low. Both output
+* mirrors copy twice their diode's current.
+XPconvtail conv_tail   bias        vdd       vdd       sg13_lv_pmos w=48u   l=0.3u  ng=12  $ 105 uA at tt
+XPconvp    conv_p      outp        conv_tail conv_tail sg13_lv_pmos w=8u    l=0.13u ng=2   $ low vgs for the tail's headroom
+XPconvn    conv_n      outn        conv_tail conv_tail sg13_lv_pmos w=8u    l=0.13u ng=2
+XNloadp    conv_p      conv_p      vss       vss       sg13_lv_nmos w=1.2u  l=0.3u
+XNloadn    conv_n      conv_n      vss       vss       sg13_lv_nmos w=1.2u  l=0.3u
+XNpull     conv_out    conv_p      vss       vss       sg13_lv_nmos w=2.4u  l=0.3u  ng=2
+XNturn     turn        conv_n      vss       vss       sg13_lv_nmos w=2.4u  l=0.3u  ng=2
+XPturn     turn        turn        vdd       vdd       sg13_lv_pmos w=6u    l=0.2u  ng=2   $ lifts turn toward conv_n, which keeps the offset drift low
+XPpull     conv_out    turn        vdd       vdd       sg13_lv_pmos w=6u    l=0.2u  ng=2
 
 * output inverters
-* The first stage's P/N of 1.4 makes up for the converter's slower rising edge.
-XNstage1   stage1      conv_out    vss       vss       sg13_lv_nmos w=0.5u  l=0.13u
-XPstage1   stage1      conv_out    vdd       vdd       sg13_lv_pmos w=0.7u  l=0.13u
-XNstage2   stage2      stage1      vss       vss       sg13_lv_nmos w=0.5u  l=0.13u
-XPstage2   stage2      stage1      vdd       vdd       sg13_lv_pmos w=1u    l=0.13u
-XNout      dout        stage2      vss       vss       sg13_lv_nmos w=1.5u  l=0.13u        $ 20 fF of tree root and wire
-XPout      dout        stage2      vdd       vdd       sg13_lv_pmos w=3u    l=0.13u
+XNstage1   stage1      conv_out    vss       vss       sg13_lv_nmos w=0.95u l=0.13u        $ P/N of 1.05 sets the duty cycle
+XPstage1   stage1      conv_out    vdd       vdd       sg13_lv_pmos w=1u    l=0.13u
+XNout      dout        stage1      vss       vss       sg13_lv_nmos w=1.5u  l=0.13u        $ 20 fF of tree root and wire
+XPout      dout        stage1      vdd       vdd       sg13_lv_pmos w=3u    l=0.13u
 .ends rx_frontend

@@ -23,11 +23,9 @@ Converter offset. 0.13 um devices gave 5.7 mV sigma referred to the pad and a fi
 offset from -4.9 mV (ff_hot) to +4.5 mV (ss_cold), from the unequal drain voltages of
 the mirror. Fix: a 4/0.2 um pair and a 1.2/0.3 um mirror, 3.8 mV sigma.
 
-Converter headroom, still open. The converter's current source has 0.14 V across it at
-tt and 0.12 V at ss_hot and runs in triode, so its current follows that headroom (107,
-82 and 139 uA at tt, ss_hot and ff_hot). Tying the converter pair's bodies to its tail
-and lowering the amplifier's output common mode to 0.40 V helped but did not fix it. A
-level shift or a lower output common mode is the next step.
+Converter headroom. The converter's current source ran in triode at every corner. The
+converter, its trim and the tail's headroom were redesigned, as told in the note on the
+front end's trim and headroom; the paragraphs above describe the earlier circuit.
 
 Figures are from the front-end block bench and scratch mismatch runs with the kit's
 mismatch sections at the corners named, on the schematic.

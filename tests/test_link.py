@@ -1,0 +1,401 @@
+# ------------------------------------------------------------------------------
+# test_link.py    link model, its block figures and the SV parameters
+# ------------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from model import link
+from sim import blocks, measure
+
+UI, GRID, BEFORE, WINDOW = 500, 1.0, 100, 2600
+STEP = int(UI / GRID)
+
+
+# ------------------------------------------------------------------------------
+# Known-answer signals
+# ------------------------------------------------------------------------------
+def step_from_cursors(cursors, length=3000):
+    """Rise response whose isolated-bit pulse is flat at each cursor across its UI."""
+    pulse = np.zeros(length)
+    for k, value in enumerate(cursors):
+        pulse[k * STEP:(k + 1) * STEP] = value
+    # r[n] = sum over j >= 0 of p[n - j*step], so that p = r - r[. - step]
+    rise = np.zeros(length)
+    for j in range(length // STEP + 1):
+        rise[j * STEP:] += pulse[: length - j * STEP]
+    return rise
+
+
+@pytest.mark.parametrize("cursors, expected", [([1.0, 0.2, -0.1], 0.7), ([1.0, 0.4, -0.1], 0.5),
+                                               ([1.0, -0.3, 0.0, 0.1], 0.6)])
+def test_eye_of_known_cursors(cursors, expected):
+    rise = step_from_cursors(cursors)
+    bits = link.prbs7(16 + 254 + 8)
+    values = link.superpose(0.0, rise, -rise, bits, STEP)
+    judged = bits[16:16 + 254]
+    assert link.eye(values, judged, 16 * STEP, STEP, GRID).height == pytest.approx(expected, abs=1e-9)
+
+
+def test_pulse_is_rise_plus_delayed_fall():
+    rise = step_from_cursors([1.0, 0.2])
+    pulse = link.pulse(rise, -rise, STEP)
+    assert pulse[10] == pytest.approx(1.0) and pulse[STEP + 10] == pytest.approx(0.2)
+    assert pulse[2 * STEP + 10] == pytest.approx(0.0)
+
+
+def test_superposition_holds_the_last_value():
+    rise = np.concatenate((np.zeros(10), np.ones(10)))
+    values = link.superpose(0.5, rise, -rise, [1, 1, 1], 5)
+    assert values[-1] == pytest.approx(1.5)
+
+
+def test_cursor_sums_bound_a_free_aggressor():
+    pulse = np.zeros(3 * STEP)
+    pulse[10], pulse[STEP + 10], pulse[2 * STEP + 10] = 2.0, -0.5, 0.25
+    upper, lower = link.cursor_sums(pulse, STEP)
+    assert upper[10] == pytest.approx(2.25) and lower[10] == pytest.approx(-0.5)
+    assert upper[11] == 0 and lower[11] == 0
+
+
+def test_eye_shifts_close_it_by_the_coupled_terms():
+    rise = step_from_cursors([1.0, 0.1])
+    bits = link.prbs7(300)
+    values = link.superpose(0.0, rise, -rise, bits, STEP)
+    plain = link.eye(values, bits[16:270], 16 * STEP, STEP, GRID).height
+    shifted = link.eye(values, bits[16:270], 16 * STEP, STEP, GRID, low_shift=-0.05, high_shift=0.02).height
+    assert plain - shifted == pytest.approx(0.07)
+
+
+def test_prbs7_matches_the_lane():
+    assert np.array_equal(link.prbs7(254, 0x35), measure.prbs7(254, 0x35))
+
+
+def test_one_pole_time_constant():
+    steps = np.ones(2000)
+    steps[0] = 0
+    out = link.one_pole(steps, 1.0, 1.0)
+    tau = 1e3 / (2 * math.pi)
+    assert out[int(round(tau))] == pytest.approx(1 - math.exp(-1), abs=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Error rate
+# ------------------------------------------------------------------------------
+def test_ber_of_a_known_gaussian():
+    # Q(7.034) is 1.0e-12; the stated noise is 1 mV
+    assert link.NOISE_MV == 1.0
+    assert link.ber_log10([7.034], [0.0], [np.zeros(1)]) == pytest.approx(-12.0, abs=0.01)
+    assert link.ber_log10([0.0], [0.0], [np.zeros(1)]) == pytest.approx(math.log10(0.5))
+
+
+def test_ber_counts_jitter_through_the_slope():
+    # 1 mV/ps with 3 ps of jitter is 3 mV, so sigma is sqrt(10) mV
+    sigma = math.sqrt(1 + 9)
+    assert link.JITTER_PS == 3.0
+    assert link.ber_log10([7.034 * sigma], [1.0], [np.zeros(1)]) == pytest.approx(-12.0, abs=0.01)
+
+
+def test_ber_averages_the_coupled_patterns():
+    value = link.ber_log10([5.0], [0.0], [np.array([-1.0, 1.0])])
+    expected = math.log10((0.5 * math.erfc(4 / math.sqrt(2)) + 0.5 * math.erfc(6 / math.sqrt(2))) / 2)
+    assert value == pytest.approx(expected, abs=1e-6)
+
+
+def test_log10_q_far_tail_is_continuous():
+    assert link.log10_q(np.array([29.99999]))[0] == pytest.approx(link.log10_q(np.array([30.0]))[0], abs=0.005)
+    assert link.log10_q(np.array([100.0]))[0] < -2000
+
+
+# ------------------------------------------------------------------------------
+# Margins
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("setup, hold, worst", [(30, 10, 220), (10, 30, 220), (50, 5, 200), (5, 50, 200)])
+def test_margin_with_unequal_setup_and_hold(setup, hold, worst):
+    crossings = [0, 500, 1000, 1500]
+    margin = link.sampling_margin(crossings, 0.0, [250, 750, 1250], 0.0, setup, hold, UI)
+    assert margin.setup == pytest.approx(250 - setup)
+    assert margin.hold == pytest.approx(250 - hold)
+    assert margin.worst == pytest.approx(worst)
+
+
+def test_margin_of_a_late_edge_and_its_place():
+    margin = link.sampling_margin([0, 500, 1000], 0.0, [300, 800], 0.0, 20, 10, UI)
+    assert (margin.setup, margin.hold, margin.place) == pytest.approx((280, 190, 50))
+
+
+def test_margin_spreads_count_against_both_sides():
+    margin = link.sampling_margin([0, 500, 1000], 4.0, [250, 750], 3.0, 0, 0, UI)
+    assert (margin.setup, margin.hold) == pytest.approx((243, 243))
+
+
+def test_margin_agrees_with_the_lane_measure():
+    rng = np.random.default_rng(3)
+    bits = link.prbs7(200)
+    times = np.flatnonzero(np.diff(bits)) * 500.0 + rng.normal(0, 8, np.count_nonzero(np.diff(bits)))
+    edges = np.arange(1, 200, 2) * 500.0 - 230 + rng.normal(0, 3, 100)
+    ours = link.sampling_margin(times, 0.0, edges, 0.0, 25, -15, UI)
+    lane = measure.sampling_margin(times * 1e-12, edges * 1e-12, 25e-12, -15e-12, 500e-12)
+    assert ours.setup == pytest.approx(lane.setup * 1e12)
+    assert ours.hold == pytest.approx(lane.hold * 1e12)
+    assert ours.place == pytest.approx(lane.sample_place * 1e12)
+
+
+def test_crossing_directions():
+    times, sense = link.crossings(np.array([0.0, 1.0, 2.0, 1.0, 0.0]), 1.5, 10.0)
+    assert times == pytest.approx([15.0, 25.0]) and list(sense) == [1, -1]
+
+
+# ------------------------------------------------------------------------------
+# Whole model on a synthetic link
+# ------------------------------------------------------------------------------
+def synthetic(**changes):
+    """Figures of an RC-like link with equal paths, every delay known."""
+    tau = np.arange(-BEFORE, WINDOW, GRID)
+    edge = 400 * np.clip(1 - np.exp(-(tau - 150) / 70), 0, None)
+    kick = np.gradient(edge) * 4
+    figures = {
+        "ui_ps": UI, "grid_ps": GRID, "before_ps": BEFORE, "tier_drop_mv": 5, "zero_code": 15.5,
+        "code_typical": 15, "threshold_found_mv": 200.0, "vref_mv": 200.0, "trim_step_mv": 2.5,
+        "offset_mv": 0.0, "gain": 2.7, "bandwidth_ghz": 2.6, "pad_swing_mv": 400.0,
+        "far_low_mv": 0.0, "far_high_mv": 400.0, "far_low_mv_long": 0.0, "far_high_mv_long": 400.0,
+        "amp_low_mv": -540.0, "amp_high_mv": 540.0,
+        "fe_data_rise_ps": 300.0, "fe_data_fall_ps": 300.0, "fe_clock_rise_ps": 300.0, "fe_clock_fall_ps": 300.0,
+        "replica_rise_ps": 200.0, "replica_fall_ps": 200.0, "replica_late_rise_ps": 240.0,
+        "replica_late_fall_ps": 240.0, "tree_rise_ps": 200.0, "tree_fall_ps": 200.0,
+        "tree_late_rise_ps": 240.0, "tree_late_fall_ps": 240.0, "path_rise_ps": 580.0, "path_fall_ps": 580.0,
+        "clock_cross_rise_ps": 250.0, "clock_cross_fall_ps": 250.0,
+        "clock_slope_rise_mv_per_ps": 200 / 70, "clock_slope_fall_mv_per_ps": 200 / 70,
+        "flop_setup_ps": 25.0, "flop_hold_ps": -20.0,
+        "transfer_pad_mv": np.arange(0.0, 451.0), "transfer_out_mv": 2.7 * (np.arange(0.0, 451.0) - 200),
+    }
+    for route in ("", "_long"):
+        figures[f"victim_rise_mv{route}"] = edge
+        figures[f"victim_fall_mv{route}"] = -edge
+        for lane in ("d2", "c"):
+            figures[f"coupling_{lane}_rise_mv{route}"] = kick
+            figures[f"coupling_{lane}_fall_mv{route}"] = -kick
+    figures["amp_rise_mv"], figures["amp_fall_mv"] = 2.7 * edge, -2.7 * edge
+    figures.update(changes)
+    return figures
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return link.predict(synthetic())
+
+
+def test_synthetic_link_is_centred(typical):
+    # equal paths: each sampler sits half a UI after the crossings, less the pattern term
+    assert typical["data_path_ps"] == pytest.approx(500.0)
+    assert typical["clock_path_ps"] == pytest.approx(500.0)
+    assert abs(typical["place_rise_ps"] + typical["pattern_ps"]) < 3
+    assert 150 < typical["sampling_margin_ps"] < 250
+    assert typical["eye_height_mv"] > 0.8 * 2.7 * typical["pad_eye_mv"]
+
+
+def test_threshold_above_mid_delays_rising_edges():
+    # the 1010 crosses mid-swing at (400 - 200) / 70 mV/ps
+    raised = link.predict(synthetic(threshold_found_mv=210.0, vref_mv=205.0))
+    assert raised["duty_edge_ps"] == pytest.approx(3.5)
+    assert raised["offset_residual_mv"] == pytest.approx(5.0)
+    assert raised["threshold_error_mv"] == pytest.approx(5.0)
+    # clkl rises on the pad's falling edge, now early, and falls on its rising edge, now late
+    assert raised["duty_error_ps"] == pytest.approx(7.0, abs=0.3)
+
+
+def test_tree_edges_are_not_swapped(typical):
+    # the rising sampler is clocked through the tree's falling-input path
+    late = link.predict(synthetic(tree_fall_ps=220.0))
+    assert late["setup_rise_ps"] - typical["setup_rise_ps"] == pytest.approx(20.0, abs=0.5)
+    assert late["hold_rise_ps"] - typical["hold_rise_ps"] == pytest.approx(-20.0, abs=0.5)
+    assert late["margin_fall_ps"] == pytest.approx(typical["margin_fall_ps"], abs=0.5)
+
+
+def test_late_replica_moves_the_falling_sampler_only(typical):
+    late = link.predict(synthetic(replica_late_rise_ps=260.0, replica_late_fall_ps=260.0))
+    assert late["setup_fall_ps"] - typical["setup_fall_ps"] == pytest.approx(-20.0, abs=0.5)
+    assert late["margin_rise_ps"] == pytest.approx(typical["margin_rise_ps"], abs=0.5)
+
+
+def test_setup_and_hold_in_both_orders(typical):
+    swapped = link.predict(synthetic(flop_setup_ps=-20.0, flop_hold_ps=25.0))
+    assert swapped["setup_rise_ps"] - typical["setup_rise_ps"] == pytest.approx(45.0, abs=0.5)
+    assert swapped["hold_rise_ps"] - typical["hold_rise_ps"] == pytest.approx(-45.0, abs=0.5)
+
+
+def test_coupling_closes_the_eye(typical):
+    quiet = link.predict(synthetic(**{f"coupling_{lane}_{edge}_mv{route}": np.zeros(BEFORE + WINDOW)
+                                      for lane in ("d2", "c") for edge in ("rise", "fall")
+                                      for route in ("", "_long")}))
+    assert quiet["eye_height_mv"] > typical["eye_height_mv"]
+    assert quiet["sampling_margin_ps"] > typical["sampling_margin_ps"]
+
+
+def test_longer_route_has_a_higher_ber():
+    slow = 400 * np.clip(1 - np.exp(-(np.arange(-BEFORE, WINDOW, GRID) - 200) / 250), 0, None)
+    result = link.predict(synthetic(victim_rise_mv_long=slow, victim_fall_mv_long=-slow))
+    assert result["ber_log10_long"] > result["ber_log10"]
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled figures
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("name", ["flop_setup_ps", "victim_rise_mv", "transfer_out_mv", "coupling_c_fall_mv_long"])
+def test_missing_figure_fails(name):
+    figures = synthetic()
+    del figures[name]
+    with pytest.raises(link.ModelError, match=name):
+        link.predict(figures)
+
+
+@pytest.mark.parametrize("name, value", [("tree_rise_ps", "fast"), ("gain", float("nan")), ("gain", -2.7),
+                                         ("victim_fall_mv", np.zeros(50)), ("victim_rise_mv", "ramp"),
+                                         ("transfer_pad_mv", np.zeros(451))])
+def test_garbled_figure_fails(name, value):
+    with pytest.raises(link.ModelError):
+        link.predict(synthetic(**{name: value}))
+
+
+def test_figures_must_be_a_dict():
+    with pytest.raises(link.ModelError):
+        link.predict([("eye", 1)])
+
+
+# ------------------------------------------------------------------------------
+# Block runs: calibration reading, search and SV parameters
+# ------------------------------------------------------------------------------
+def cal_log(flip, supply=1.2):
+    return "\n".join(f"cal_dout {code} {supply if code < flip else 1e-7} {supply}" for code in range(32))
+
+
+def test_cal_decisions_and_search():
+    high = blocks.cal_decisions(cal_log(16))
+    assert high[15] and not high[16]
+    assert blocks.search(high) == (15, False)
+    assert blocks.search([True] * 32) == (31, True)
+    assert blocks.search([False] * 32) == (0, True)
+    assert blocks.search([True] + [False] * 31) == (0, False)
+
+
+def test_cal_decision_at_the_flip_reads_against_half_supply():
+    high = blocks.cal_decisions(cal_log(16).replace("cal_dout 16 1e-07", "cal_dout 16 0.665"))
+    assert high[16] and not high[17]
+    assert blocks.search(high) == (16, False)
+
+
+@pytest.mark.parametrize("log", [cal_log(16).replace("cal_dout 7 ", "cal_dot 7 "),
+                                 cal_log(16).replace("cal_dout 3 1.2", "cal_dout 3 0.6")
+                                            .replace("cal_dout 20 1e-07", "cal_dout 20 0.5"),
+                                 cal_log(16).replace("cal_dout 5 ", "cal_dout 50 "), ""])
+def test_garbled_cal_log_fails(log):
+    with pytest.raises(blocks.BlockError):
+        blocks.cal_decisions(log)
+
+
+def test_printed_figure_must_be_there():
+    assert blocks.printed("flop_setup_ps = 23.5\n", "flop_setup_ps", "flop") == 23.5
+    with pytest.raises(blocks.BlockError):
+        blocks.printed("flop_setup_ps = \n", "flop_setup_ps", "flop")
+
+
+def trim_inputs(flip, threshold):
+    return {"threshold_highest_mv": 240.0, "threshold_lowest_mv": 162.5, "cal_high": [c < flip for c in range(32)],
+            "code_typical": 15, "threshold_found_mv": threshold, "vref_mv": 200.0}
+
+
+def test_trim_offset_inside_the_cal_bracket():
+    # step 2.5 mV; dout high through code 15 bounds the offset to (-1.25, 1.25) mV
+    found = blocks.trim_figures(trim_inputs(16, 200.5))
+    assert found["trim_step_mv"] == pytest.approx(2.5)
+    assert found["offset_mv"] == pytest.approx(200.5 - 200 + 0.5 * 2.5 - 1.25)
+    clipped = blocks.trim_figures(trim_inputs(16, 205.0))
+    assert -1.25 < clipped["offset_mv"] < 1.25
+
+
+def test_trim_direction_is_checked():
+    with pytest.raises(blocks.BlockError):
+        blocks.trim_figures({**trim_inputs(16, 200.0), "threshold_highest_mv": 150.0})
+    with pytest.raises(blocks.BlockError):
+        blocks.trim_figures({**trim_inputs(16, 200.0), "cal_high": [c % 2 == 0 for c in range(32)]})
+
+
+def test_plusargs_carry_the_contract_names(typical):
+    params = blocks.plusargs(synthetic(), typical)
+    for name in ("swing_mv", "path_delay_ps", "trim_step_mv", "trim_zero_code", "tree_delay_ps",
+                 "replica_delay_ps", "flop_setup_ps", "flop_hold_ps", "duty_error_ps", "pattern_ps",
+                 "fe_offset_mv_0", "fe_offset_mv_9"):
+        assert name in params
+    assert all(type(value) is float for value in params.values())
+    assert params["path_delay_ps"] == pytest.approx(580.0)
+    assert params["tree_delay_ps"] == pytest.approx(200.0)
+    # the synthetic flop's window goes in as measured, a negative hold included
+    assert (params["flop_setup_ps"], params["flop_hold_ps"]) == (25.0, -20.0)
+    swapped = blocks.plusargs(synthetic(flop_setup_ps=-20.0, flop_hold_ps=25.0), typical)
+    assert (swapped["flop_setup_ps"], swapped["flop_hold_ps"]) == (-20.0, 25.0)
+
+
+def test_block_crossing_finds_the_first_after_a_time():
+    t = np.linspace(0, 4e-9, 401)
+    v = np.sin(2 * np.pi * 0.5e9 * t)
+    assert blocks.crossing(t, v, 0.0, "falling", 0.1e-9) == pytest.approx(1e-9, abs=1e-13)
+    assert blocks.crossing(t, v, 0.0, "rising", 1.1e-9) == pytest.approx(2e-9, abs=1e-13)
+    with pytest.raises(blocks.BlockError):
+        blocks.crossing(t, v, 2.0, "rising", 0.0)
+
+
+def test_block_responses_are_taken_from_settled_levels():
+    t = np.arange(0, blocks.T_STOP, 1e-12)
+    edge = lambda start: np.clip((t - start) / 100e-12, 0, 1)
+    v = 0.4 * (edge(blocks.T_RISE) - edge(blocks.T_FALL))
+    low, high, rise, fall = blocks.responses(t, v, 0.4, "test")
+    assert (low, high) == pytest.approx((0.0, 400.0), abs=1e-6)
+    assert rise[-1] == pytest.approx(400.0) and fall[-1] == pytest.approx(-400.0)
+    # still moving before the falling edge: refused
+    slow = 0.4 * (np.clip((t - blocks.T_RISE) / 3e-9, 0, 1) - edge(blocks.T_FALL))
+    with pytest.raises(blocks.BlockError):
+        blocks.responses(t, slow, 0.4, "test")
+
+
+def test_clock_lane_code_apart_moves_only_the_clock(typical):
+    # 4 steps of 2.5 mV on the clock lane alone, at 200/70 mV/ps
+    moved = link.predict(synthetic(clock_threshold_mv=210.0))
+    assert moved["duty_edge_ps"] == pytest.approx(3.5)
+    assert moved["duty_error_ps"] - typical["duty_error_ps"] == pytest.approx(7.0, abs=0.3)
+    assert moved["eye_height_mv"] == pytest.approx(typical["eye_height_mv"])
+    with pytest.raises(link.ModelError):
+        link.predict(synthetic(clock_threshold_mv="high"))
+
+
+def test_clock_row_crossings_drive_the_samplers(typical):
+    # the clock pad's falling crossing clocks the rising sampler, its rising one the falling sampler
+    late = link.predict(synthetic(clock_cross_fall_ps=260.0))
+    assert late["setup_rise_ps"] - typical["setup_rise_ps"] == pytest.approx(10.0, abs=0.5)
+    assert late["margin_fall_ps"] == pytest.approx(typical["margin_fall_ps"], abs=0.5)
+    assert late["pattern_ps"] - typical["pattern_ps"] == pytest.approx(-5.0, abs=0.1)
+    # the lengthened routes sum their own 1010
+    assert late["ber_log10_long"] == pytest.approx(typical["ber_log10_long"])
+
+
+def test_run_before_each_bit():
+    assert list(link.run_before([1, 1, 1, 0, 1, 0, 0])) == [0, 1, 2, 3, 1, 1, 1]
+
+
+def test_settled_converter_delay_moves_setup_only(typical):
+    # long runs leave the converter settled: slower there, the latest crossings come later
+    slow = link.predict(synthetic(fe_data_rise_ps=330.0, fe_data_fall_ps=330.0))
+    assert slow["setup_rise_ps"] - typical["setup_rise_ps"] == pytest.approx(-30.0, abs=0.5)
+    assert slow["hold_rise_ps"] == pytest.approx(typical["hold_rise_ps"], abs=0.5)
+    # after single bits the clock row's delay holds: faster there, the earliest come earlier
+    fast = link.predict(synthetic(fe_clock_rise_ps=280.0, fe_clock_fall_ps=280.0,
+                                  tree_fall_ps=220.0, tree_late_rise_ps=260.0))
+    assert fast["hold_rise_ps"] - typical["hold_rise_ps"] == pytest.approx(-20.0, abs=0.5)
+    assert fast["setup_rise_ps"] == pytest.approx(typical["setup_rise_ps"], abs=0.5)
+
+
+def test_superposition_keeps_its_levels_when_tails_do_not_cancel():
+    rise = np.concatenate((np.zeros(10), np.full(10, 1.0)))
+    fall = np.concatenate((np.zeros(10), np.full(10, -0.9)))
+    values = link.superpose(0.0, rise, fall, [1, 0] * 50, 20)
+    assert values[-1] == pytest.approx(0.0, abs=1e-9)
