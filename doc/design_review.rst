@@ -3,9 +3,13 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were
 given only the specification and the plan. Each fault below was shown with a failing
-case, and the plan was fixed before circuits were drawn. No limit was eased. A later
-review of the plan added cases C1 to C4. The table gives the test or run that covers
-each fix; "not covered yet" means no test or run exercises it today.
+case, and the plan was fixed before circuits were drawn (R1 to R16). A later review of
+the plan added cases C1 to C4. The first transistor lane was reviewed once it carried
+PRBS7 at five corners (L1 to L6), the plan for the logic, the model, the layout and the
+flow was reviewed before that work began (P1 to P7), and the logic was reviewed against
+its bench once it was built (LR1 to LR7). No limit was eased. The table gives the fix as
+built and the test or run that covers it. "Not covered yet" means that no test or run
+exercises it today, and "not fixed yet" that the fault still stands.
 
 .. list-table::
    :header-rows: 1
@@ -22,51 +26,62 @@ each fix; "not covered yet" means no test or run exercises it today.
      - high
      - A training word with 16 distinct rotations that carries the lane number sets
        each lane's rotation; the common one is the majority of five of nine lanes.
-     - Not covered yet (logic not built). The lane bench's own comparison searches the
-       rotation, so it is unaffected.
+     - Logic bench cases release_phase_0 to release_phase_7 (RX divider release on
+       each of the four 1 GHz edges and both 125 MHz phases, a lane repaired, words
+       compared end to end) and the planted lane swap in the unsteering map, which
+       fails 41 of the 46 cases.
    * - R2
      - The rising sampler's stream changes within tens of ps of the 500 MHz capture
        edge, so even bits are taken late or metastable.
      - high
      - A latch transparent while the clock is low retimes the rising stream; the
        250 MHz stage launches on the 500 MHz edge opposite its divider's.
-     - Lane bench at five corners: setup and hold slack at the latch and every demux
-       input in its log, judged by the project's rows demux_setup_slack and
-       demux_hold_slack, and the PRBS rows.
+     - Lane bench at five corners with the redesigned front end: setup and hold slack
+       at the latch and every demux input in its log, judged by the project's rows
+       demux_setup_slack and demux_hold_slack, and the PRBS rows.
+       The SystemVerilog sampler's window check, armed in every bring-up of the logic
+       bench.
    * - R3
      - With the clock TSV open, calibration still converges and LANE_ERR keeps a clean
        value, so the link reports ready with no data path.
      - high
      - RX_STATE is read under step 4's time-out; LANE_ERR resets to all ones and
        clears only after a full clean check; a checker locked on zeros fails.
-     - Not covered yet (logic not built).
+     - Logic bench cases clock_dead, clock_lost, stuck_0 and stuck_1.
    * - R4
      - Alignment that needs all lanes never locks with one lane open, and a dead
        spare can receive a repaired lane.
      - high
      - Per-lane rotation with a majority; the spare is judged like the others.
-     - Not covered yet (logic not built).
+     - Logic bench cases dead_lane_0 to dead_lane_7, dead_spare, spare_and_data,
+       two_dead, spare_rotated and spare_cal_fail.
    * - R5
      - The upper tier had no reset, so every flop starts unknown in simulation and a
        reset in mid-read leaves the slave mid-frame.
      - medium-high
      - A fourth sideband TSV carries sb_rst_n; RX_ID is read before calibration.
-     - Not covered yet (logic not built).
+     - The logic bench's reset test (both tiers joined, every register unknown at
+       time zero, unknown outputs counted) and the case reset_mid_read.
    * - R6
      - Each corner's lane run starts in an empty folder, so extreme corners had no
        typical trim codes.
      - medium
-     - Every lane run sweeps the front end under the kit's typical sections,
-       temperature and supplies, runs the 5-step search and prints the codes.
-     - Lane bench: each corner's run, in its own empty folder, printed code 15 for
-       both front ends.
+     - Every lane run characterises the front end under the kit's typical sections,
+       temperature and supplies, has the logic calibrate on the model with the offset
+       and step found, and prints the codes.
+     - Lane bench at five corners, each run in its own empty folder: each
+       characterised the front end at typical (offset -0.49 mV at dout through the cal
+       switch, step 3.58 mV), had the logic calibrate on the model and printed code 15
+       for all four front ends.
    * - R7
      - The swing budget was stated at the least lossy slow corner; the route sized for
        3.0 dB at tt loses about 4.8 dB at ss_hot.
      - medium
      - Budget stated at ss_hot with the amplifier's pulse response in it.
-     - Channel bench at every corner (loss printed for information). Budget script
-       not written yet.
+     - Channel bench at every corner (loss printed for information); model/budget.py
+       at five corners from the model bench's block figures, with the amplifier's
+       gain, bandwidth and pole; the model's eye row at ss_hot (552.3 mV) and the
+       lane's eye row at ss_hot (526.3 mV), both with the redesigned front end.
    * - R8
      - 15 mV of clock-lane offset at 0.65 mV/ps moves each edge 23 ps, a 46 ps duty
        error against 20 ps allowed.
@@ -80,9 +95,11 @@ each fix; "not covered yet" means no test or run exercises it today.
      - medium
      - 15 ps budgeted for the pattern term and 10 ps for tree against replica; the
        replica's first stage loads its converter like the tree root.
-     - Lane bench at five corners: sample_place_ps and sample_place_fall_ps with the
-       drift goals. A block run of converter delay into both roots is in the RX lane
-       block bench's notes only, not a gate.
+     - Lane bench at five corners with the redesigned front end: sample_place_ps and
+       sample_place_fall_ps with the drift goals. The model bench prints the pattern
+       term (1.4 to 14.6 ps) and the path delays apart at five corners, and its roots
+       run times one converter into a tree root and one into a replica root on the
+       same pad waveform (-0.5 to -1.2 ps apart).
    * - R10
      - The lane's CPU budget of 1 s per bit was too low by a factor of 2 to 18.
      - high
@@ -95,22 +112,26 @@ each fix; "not covered yet" means no test or run exercises it today.
      - Step 5 (256 words) takes 2.048 us against 2.0 us budgeted.
      - low to medium
      - Budget restated; each time-out is cycles plus pipeline plus 20 %.
-     - Not covered yet (logic not built).
+     - Every bring-up case of the logic bench prints each step's cycles against its
+       time-out and fails where a time-out is under 1.2 times the step's cycles; the
+       model bench's training_us at five corners.
    * - R12
      - A search flagging failure by its final code alone rejects a 38 mV offset.
      - low
      - Failure is decided by the comparator's sign at the end code.
-     - Not covered yet (logic not built). The lane bench's own search keeps codes 0
-       and 31 as results.
+     - Logic bench cases offset_plus_39 and offset_minus_39 (pass), offset_plus_47
+       and offset_minus_47 (codes 0 and 30, pass), offset_plus_50, offset_minus_50 and
+       offset_clock_50 (fail).
    * - R13
      - Unequal loads outside the matched paths (replica root, I against Q, leaf
        wires) move the sampling point by up to 43 ps.
      - medium
      - Replica root loads its converter like the tree root; Q carries dummies equal to
        I's; every leaf carries the farthest lane's wire, d3's included.
-     - Lane bench at five corners (d3 on a leaf with the full wire). The I and Q
-       buffer delay with their loads is measured by the TX block bench (Q lags I by
-       250.3 to 250.7 ps at tt, ss_hot and ff_cold); it is not a gate.
+     - Lane bench at five corners with the redesigned front end (d3 on a leaf with the
+       full wire). The I and Q buffer delay with their loads is measured by the TX
+       block bench (Q lags I by 250.3 to 250.7 ps at tt, ss_hot and ff_cold); it is not
+       a gate.
    * - R14
      - Hand-offs between RTL and transistors, and on the sideband, had no launch or
        capture edge; the TX divider has no reset.
@@ -123,14 +144,19 @@ each fix; "not covered yet" means no test or run exercises it today.
      - An offset read at the amplifier output leaves out the converter's own offset.
      - medium
      - Offset is measured at dout through the cal switch, as the logic reads it.
-     - The lane's trim search reads dout. Front-end mismatch bench not built yet.
+     - The frontend bench of signoff/frontend.toml reads dout through the cal switch
+       at every code of the search for each of 30 mismatch samples at five corners,
+       and the lane's characterisation at typical does the same for the offset it
+       hands to the logic.
    * - R16
      - Model figures in a lane run could be judged as transistor figures, and only
        one sampler was judged.
      - low to medium
      - Model figures carry model\_ names; both samplers print sampling_margin_ps; the
        falling sampler's place is sample_place_fall_ps with the project's own rows.
-     - Lane bench log at tt.
+     - Lane bench logs at five corners: model figures appear only under model\_
+       names, both samplers print sampling_margin_ps, and sample_place_fall_ps is
+       judged by the project's rows and drift goals.
    * - C1
      - The lane bench drove only d3's tree from the shared 500 MHz and 250 MHz clocks,
        so the dividers passed at about a ninth of their real load.
@@ -145,18 +171,209 @@ each fix; "not covered yet" means no test or run exercises it today.
      - medium
      - For each mismatch sample the code is searched at the opposite temperature and
        supply extreme and kept, with the same draw, for the corner's measurement.
-     - Not covered yet (front-end mismatch bench not built; on the pending list).
+     - The frontend bench: each of 30 fixed-seed samples at each corner has its code
+       searched at the opposite extreme (-40 C, 1.26 V and 0.42 V for a hot corner,
+       125 C, 1.14 V and 0.38 V for a cold one, both for tt) and is measured at the
+       corner with the same draw. Worst after trim 7.13 mV at ff_cold.
    * - C3
      - A lane rotated by two bits passes PRBS, and no register carries the alignment
        result, so the link goes ready with 16 wrong bits a word.
      - high
      - LANE_ERR is also set by an alignment or lane-number failure and is not cleared
        by the following PRBS check.
-     - Not covered yet (logic not built; on the pending list).
+     - Logic bench cases rotated_lane and late_rotated.
    * - C4
      - A second bring-up without reset reads the first run's status from registers on
        the stopped forwarded clock and reports ready.
      - high
      - Start bring-up asserts sb_rst_n and clears the repair map at both ends before
        step 1.
-     - Not covered yet (logic not built; on the pending list).
+     - Logic bench cases restart_clock_lost and restart_mid_frame.
+   * - L1
+     - The converter's current source had 0.142 V across it against 0.219 V of
+       saturation voltage at tt (0.104 against 0.175 V at ss_cold), so its current,
+       the converter's delay and its duty error followed the headroom.
+     - medium-high
+     - Each half of the converter's PMOS pair drives its own NMOS diode, one mirrored
+       to the output and one through a PMOS mirror, so the source follows the lower
+       input and stays saturated with the pad high or low.
+     - The headroom bench's rows conv_vsd_pad_high, conv_vsd_pad_low and conv_vsd_cal
+       at five corners and four supply pairs each, both crossed supplies included
+       (lowest 208 mV at ss_cold in cal mode, row 170 mV), met on the schematic. Lane
+       eye and margins at five corners with this converter.
+   * - L2
+     - At ss_hot with the pad high the amplifier's tail had 0.259 V against 0.250 V
+       needed, and at vdd 1.14 V with vdrv 0.42 V it was in triode, so the tail
+       current followed the data and kicked the reference.
+     - medium
+     - The input pair's bodies sit on its tail in their own n-well, and the tail runs
+       at 2.2 uA/um.
+     - The headroom bench's rows tail_vsd_pad_high, tail_vsd_pad_low and tail_vsd_cal
+       at five corners and four supply pairs each (lowest 237 mV at ss_cold with the
+       pad high at 1.14 V and 0.42 V, row 170 mV; 273 mV at ss_hot, row 215 mV), met
+       on the schematic.
+   * - L3
+     - The bias diode had 0.4 um fingers and the tails 5.2 um ones, so a drawn ratio
+       of 16 gave 12.3 to 13.7 and the tail ran 15 to 23 % low.
+     - low-medium
+     - The bias diode, the amplifier's tail and the converter's source use one
+       4/0.3 um finger (4, 40 and 12 fingers), which is also the layout's unit cell.
+     - Front-end block bench at five corners (gain, bandwidth, delay and headroom), and
+       the headroom rows. The trim no longer depends on the tail current (L4).
+   * - L4
+     - The trim's step was 1.97 mV at ss_cold and 3.44 mV at ff_hot, so at ss_cold it
+       spanned only -28 to +33 mV, and the search ended 0 to 1 step below zero.
+     - medium
+     - The reference input takes a tap of an rppd ladder from the upper tier's vdrv,
+       so a step is vdrv/111. In cal mode the pad input sees a divider half a step
+       above the ladder's middle, so with cal low the search's code lies within half
+       a step of zero.
+     - Front-end block bench: step 3.39 to 3.78 mV and span at least -50.1 to
+       +54.9 mV at five corners. The frontend bench's offset_after_trim at five
+       corners (worst 7.13 mV over 150 samples). Logic bench cases offset_plus_47 and
+       offset_minus_47.
+   * - L5
+     - The lane bench tied both tiers to one driver rail and one ground, so the 5 mV
+       static drop between the tiers' vdrv never reached the threshold.
+     - medium
+     - The lane bench gives each tier its own vdrv and ground source, the upper vdrv
+       5 mV below the lower, and the model carries the threshold error in its
+       duty-cycle term.
+     - Lane bench at five corners (rails of each tier printed in its log). The model
+       bench's threshold error of -2.53 to -2.60 mV at five corners.
+   * - L6
+     - The lane cost 6.3 CPU s a bit at tt and 11.0 at ss_cold, so the lanes alone
+       need about 70 minutes on a 2-core machine and the whole CI run passes its
+       120-minute limit.
+     - high
+     - Not fixed yet. The lane with the extracted front end must cost at most 3 CPU s
+       a bit at tt and 5 at ss_cold, measured, with the whole CI run's CPU seconds
+       recorded.
+     - Not fixed yet. The lane runs with the redesigned front end on its schematic
+       took 7.24 CPU s a bit at tt, 6.97 at ss_hot, 7.39 at ss_cold, 7.60 at ff_hot
+       and 7.82 at ff_cold (cost lines of their logs). The whole CI run's CPU seconds
+       are not yet recorded.
+   * - P1
+     - After the layout key is set, a circuit fault in the front end's SPICE never
+       reaches the extracted netlist, and each run of it costs the 150-run offset row.
+     - medium-high
+     - Both circuit faults are planted in blocks that stay schematic and aimed at
+       short rows. The front end's own slips are left to the layout fault and LVS.
+     - The faults circuit_driver_pull_down (driver pull-down typed 3.6u for 36u,
+       fails model_sampling_margin at -20.4 ps at ss_hot) and circuit_channel_pad
+       (pad metal typed 79.0 fF for 97.0 fF, fails channel_loss at 2.80 dB), each
+       checked with ``signoff sim`` on a patched copy. Not yet run by ``signoff run``'s
+       fault check.
+   * - P2
+     - The lane met every row with L1 and L2 present, and the crossed supplies ran
+       only once, outside CI.
+     - medium
+     - A headroom bench in signoff/frontend.toml reads the source-drain voltage from
+       the nodes vdd, tail and conv_tail, which the layout labels, with the pad high,
+       the pad low and in cal mode.
+     - The twelve headroom rows of signoff/frontend.toml at every corner, each at
+       vdd 1.14 and 1.26 V with vdrv 0.38 and 0.42 V, both crossed supplies included,
+       met on the schematic and judged on the extraction once the front end is drawn.
+   * - P3
+     - The forwarded clock stops during calibration by design, so concurrent
+       assertions would fire in every clean bring-up, and Icarus 13 rejects them.
+     - medium
+     - Procedural checks, each armed only where it applies. The bench prints armed and
+       fired counts, and a clean case needs none fired with each kind armed (LR3).
+     - Every case of the logic bench prints its counts (clean: 253,690 evaluations
+       armed). No check fired in any of the 46 cases. The SystemVerilog models' own
+       tests make each check fire and stay quiet.
+   * - P4
+     - With the lane at 3 and 5 CPU s a bit, the planned CI run came to about 213 CPU
+       minutes, 107 minutes on 2 cores before the R8 run.
+     - medium
+     - The whole CI run is held to at most 200 CPU minutes and recorded, no fault
+       reruns a 150-run row, the flow takes at most 20 CPU minutes, R8 is a make
+       target and the logic bench is budgeted at its measured cost.
+     - Recorded at the end, from the whole CI run's logs. The bench costs measured so
+       far are in the datasheet (logic bench 415 CPU s, model bench 118 to 124 CPU s a
+       corner, lane 1639 to 1807 CPU s a corner).
+   * - P5
+     - signoff empties and separates every run, so the logic bench had no source for
+       the model's parameters, and a committed copy would go stale.
+     - medium-low
+     - The SystemVerilog models carry nominal parameters declared in their source. The
+       logic bench runs on them and says so, and the model bench and the lane
+       override them with their own block runs.
+     - The logic bench's log ("runs on the model's nominal parameters"). The model
+       bench's training run and the lane's calibration at five corners, on block
+       figures of the same run.
+   * - P6
+     - An MSB-first 5-step search never compares at code 0 and reaches 31 only while
+       asking for more, so R12's rule could not be applied at either end, and a half
+       step added during the search would fail an offset of +39 mV.
+     - low-medium
+     - A sixth comparison at code 0. Ending at 31, or at 0 still asking for lower,
+       fails. The span reaches a step beyond 40 mV at each end. The half step is added
+       only with cal low, and the residual is measured with cal low by a pad sweep.
+     - Logic bench cases offset_plus_39, offset_minus_39, offset_plus_47 and
+       offset_minus_47 (pass, codes 3, 27, 0 and 30), offset_plus_50, offset_minus_50
+       and offset_clock_50 (fail). The frontend bench's pad sweep with cal low, and
+       the span of at least -50.1 to +54.9 mV at five corners.
+   * - P7
+     - R8's covering run had no place in the plan.
+     - low
+     - The R8 lane run is a make target with recorded results.
+     - ``make r8``. R8_STATUS
+   * - LR1
+     - A bring-up started again while the lower tier sent the write that starts the
+       calibration. The master finished its frame, the upper tier left its reset in
+       the middle of it and answered a read of 0x00, and the new RX_ID read was lost,
+       so bring-up ended in step 2 with error code 1.
+     - medium
+     - A start also ends the sideband frame in flight. The master returns to idle with
+       sb_down low, so the upper tier leaves its reset on a quiet line.
+     - Logic bench case restart_mid_frame (ready, 127 words compared end to end,
+       none wrong).
+   * - LR2
+     - A forced repair with CTRL bits 7:4 at 9 marked the clock lane dead, so a clean
+       link ended in step 6 with error code 4 while CAL_FAIL read 0x000.
+     - low
+     - The forced lane enters only the nine-lane dead set, so CTRL bits 7:4 take lanes
+       0 to 8 and values 9 to 15 force nothing.
+     - Logic bench case forced_clock_lane (ready, no repair, 127 words compared, none
+       wrong).
+   * - LR3
+     - The bench asked only that the armed evaluations of all check kinds sum above
+       zero, so a sampler model whose window check never arms passed the clean case.
+     - medium
+     - A bring-up that ran the forwarded clock fails unless the sampler-window and
+       clock-stop checks, wherever a lane of them is left armed, counted evaluations
+       of their own.
+     - Every bring-up case of the logic bench. The same sampler copy fails the clean
+       case.
+   * - LR4
+     - The clock_lost case disarmed the sampler-window and clock-stop checks from time
+       zero, so its 2 us of healthy link were never checked.
+     - low
+     - The case disarms both checks when it opens the clock channel.
+     - Logic bench case clock_lost (36,552 evaluations armed, none fired, error code
+       3).
+   * - LR5
+     - The bench held each step's cycles only against its time-out, so time-outs of
+       the step count plus 5 % passed and R11's 20 % margin was never checked.
+     - low to medium
+     - Every case requires each time-out to be at least 1.2 times the cycles that the
+       step took, and a bring-up that ends ready to do so within 20 us of the start.
+     - Every bring-up case of the logic bench (closest: step 1, 10 cycles against 12).
+       The same 5 % copy fails the clean case.
+   * - LR6
+     - The R12 cases ended on codes 3 and 27, so neither end of the trim's span was
+       tried.
+     - low
+     - Cases at +47 mV (code 0) and -47 mV (code 30) beside those beyond the span. The
+       RTL needed no change.
+     - Logic bench cases offset_plus_47 and offset_minus_47 (no CAL_FAIL, ready).
+   * - LR7
+     - No case tried a lane that fails only in step 7 or 8, the spare failing only its
+       alignment or only its calibration, or the TX divider's start states 1 to 3.
+     - low
+     - Cases added. The RTL needed no change.
+     - Logic bench cases late_lane and late_rotated (error code 7 in step 8, the late
+       lane alone in LANE_ERR), spare_rotated and spare_cal_fail (ready, spare named),
+       tx_div_state_1 to tx_div_state_3 (ready, common rotation 5).

@@ -7,6 +7,7 @@ import re
 import sys
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -81,40 +82,151 @@ def includes():
 
 
 # ------------------------------------------------------------------------------
-# Trim codes at typical: the calibration's 5-step search on the front end
+# Front end at typical, as the calibration on the model sees it
 # ------------------------------------------------------------------------------
-def trim_codes(cells, folder):
-    """Cal-mode comparator output for all 32 codes at typical, then the 5-step search."""
-    lines = ["front end trim sweep, cal mode, typical", spice.header("tt"), cells,
-             "Vvdd  vdd  0 {vdd}", "Vvdrv vdrv 0 {vdrv}", "Vcal  cal  0 {vdd}",
-             "Vhi   hi   0 {vdd}"]
-    for code in range(32):
-        lines.append(f"Rpad{code} pad{code} 0 400")
-        lines.append(f"Xfe{code} pad{code} vdd vdrv 0 cal {trim_bits(code)} outp{code} outn{code} dout{code} rx_frontend")
-        lines.append(f"Cload{code} dout{code} 0 20f")
-    lines += [".control", "op"] + [f"print v(dout{code})" for code in range(32)] + [".endc", ".end"]
-    log = spice.run("\n".join(lines) + "\n", folder, "trim")
+CODES          = 32
+TRIM_ZERO_CODE = 15.5                # middle of the trim, where it adds nothing
+LOGIC_LANES    = 10                  # d0 to d7, the spare and the clock lane
+LOGIC_INDEX    = {"d2": 2, "d3": 3, "d4": 4, "c": 9}
+PAD_SWEEP      = (0.08, 0.32, 0.25e-3)   # pad sweep with cal low: start, stop, step in V
+
+
+class FrontEndTable(NamedTuple):
+    cal_high:  list    # dout high in cal mode, per code
+    cal_diff:  list    # outp - outn in cal mode, per code (V)
+    threshold: list    # pad voltage where dout flips with cal low, per code (V)
+    trip_diff: list    # outp - outn at that flip, per code (V)
+
+
+def frontend_decks(cells):
+    """Cal-mode operating point and cal-low pad sweep of one front end at every code, typical header."""
+    common = [spice.header("tt"), cells, "Vvdd vdd 0 {vdd}", "Vvdrv vdrv 0 {vdrv}", "Vhi hi 0 {vdd}"]
+    cal = ["front end at every trim code, cal mode, typical"] + common + ["Vcal cal 0 {vdd}"]
+    sweep = ["front end at every trim code, pad swept with cal low, typical"] + common
+    sweep.append(f"Vpad src 0 {PAD_SWEEP[0]}")
+    for code in range(CODES):
+        # An idle driver holds the pad low in cal mode; the sweep reaches it through the same 400 Ohm.
+        cal.append(f"Rpad{code} pad{code} 0 400")
+        sweep.append(f"Rpad{code} src pad{code} 400")
+        for lines, control in ((cal, "cal"), (sweep, "0")):
+            lines.append(f"Xfe{code} pad{code} vdd vdrv 0 {control} {trim_bits(code)} "
+                         f"outp{code} outn{code} dout{code} rx_frontend")
+            lines.append(f"Cload{code} dout{code} 0 20f")
+    cal += [".control", "op"]
+    cal += [f"print v(dout{code}) v(outp{code})-v(outn{code})" for code in range(CODES)]
+    cal += [".endc", ".end"]
+    saves = [f"v({node}{code})" for code in range(CODES) for node in ("dout", "outp", "outn")]
+    sweep += [".save " + " ".join(saves), f".dc Vpad {PAD_SWEEP[0]} {PAD_SWEEP[1]} {PAD_SWEEP[2]}", ".end"]
+    return "\n".join(cal) + "\n", "\n".join(sweep) + "\n"
+
+
+def characterise_frontend(cells, folder):
+    """Run both front-end decks at typical and return their table."""
     vdd = spice.CORNERS["tt"]["vdd"]
-    high = []
-    for code in range(32):
+    cal_deck, sweep_deck = frontend_decks(cells)
+    log = spice.run(cal_deck, folder, "cal")
+    cal_high, cal_diff = [], []
+    for code in range(CODES):
         match = re.search(rf"^v\(dout{code}\)\s*=\s*([-+0-9.eE]+)", log, re.M)
-        if not match:
-            raise LaneError(f"trim sweep printed no v(dout{code})")
+        diff = re.search(rf"^v\(outp{code}\)-v\(outn{code}\)\s*=\s*([-+0-9.eE]+)", log, re.M)
+        if not match or not diff:
+            raise LaneError(f"cal-mode run printed no dout or outp - outn at code {code}")
         value = float(match.group(1))
         if 0.2 * vdd < value < 0.8 * vdd:
-            raise LaneError(f"trim sweep: dout{code} = {value:.3f} V is no logic level")
-        high.append(value > vdd / 2)
-    return binary_search(high)
+            raise LaneError(f"cal-mode run: dout{code} = {value:.3f} V is no logic level")
+        cal_high.append(value > vdd / 2)
+        cal_diff.append(float(diff.group(1)))
+
+    spice.run(sweep_deck, folder, "sweep", raw="sweep.raw")
+    data = rawfile.read(folder / "sweep.raw", "dc")
+    pad = data.scale
+    threshold, trip_diff = [], []
+    for code in range(CODES):
+        dout = rawfile.vector(data, f"v(dout{code})")
+        diff = rawfile.vector(data, f"v(outp{code})") - rawfile.vector(data, f"v(outn{code})")
+        flips = measure.crossings(pad, dout, vdd / 2, "both")
+        if flips.size != 1 or not dout[-1] > dout[0]:
+            raise LaneError(f"pad sweep: dout{code} flips {flips.size} times between "
+                            f"{PAD_SWEEP[0]} and {PAD_SWEEP[1]} V, or not upward")
+        threshold.append(float(flips[0]))
+        trip_diff.append(float(np.interp(flips[0], pad, diff)))
+    return FrontEndTable(cal_high, cal_diff, threshold, trip_diff)
 
 
-def binary_search(high):
-    """5-step search from the MSB: a bit is kept while dout stays high, since a higher code lowers the offset."""
-    code = 0
-    for bit in range(4, -1, -1):
-        trial = code | 1 << bit
-        if high[trial]:
-            code = trial
-    return code
+def model_parameters(table, zero_code=TRIM_ZERO_CODE):
+    """Input-referred offset at dout through the cal switch, trim step and zero code, in mV.
+
+    The step is the slope of the cal-low threshold over the codes. The offset comes
+    from the cal-mode run: the code, between the last with dout high and the next,
+    where outp - outn reaches the difference at which the converter flips in the
+    sweep, so the converter's own offset is part of it. With threshold = reference +
+    offset + (code - zero) * step in cal mode, that code is where the threshold
+    meets the reference.
+    """
+    high = [bool(value) for value in table.cal_high]
+    cal_diff, threshold, trip_diff = (np.asarray(values, dtype=float)
+                                      for values in (table.cal_diff, table.threshold, table.trip_diff))
+    if not (len(high) == cal_diff.size == threshold.size == trip_diff.size == CODES):
+        raise LaneError(f"front-end table needs {CODES} codes in every column")
+    if not (np.all(np.isfinite(cal_diff)) and np.all(np.isfinite(threshold)) and np.all(np.isfinite(trip_diff))):
+        raise LaneError("front-end table holds NaN or infinite values")
+    if np.any(np.diff(threshold) <= 0):
+        raise LaneError("cal-low threshold does not rise with every code")
+    codes = np.arange(CODES)
+    step = float(np.polyfit(codes, threshold, 1)[0])
+
+    flips = [code for code in range(CODES - 1) if high[code] != high[code + 1]]
+    if not flips:
+        raise LaneError("cal-mode dout never changes over the codes: the offset lies outside the trim")
+    if len(flips) > 1:
+        raise LaneError(f"cal-mode dout changes {len(flips)} times over the codes")
+    last = flips[0]
+    if not high[last]:
+        raise LaneError("cal-mode dout rises with the code: the trim's direction is swapped")
+    # The sweep's step quantises each code's trip difference by about 0.3 mV; the
+    # converter is the same at every code, so their mean is taken.
+    trip = float(np.mean(trip_diff))
+    span = cal_diff[last + 1] - cal_diff[last]
+    if span == 0:
+        raise LaneError(f"cal-mode outp - outn does not change between codes {last} and {last + 1}")
+    crossing = last + (trip - cal_diff[last]) / span
+    if not last - 0.05 <= crossing <= last + 1.05:
+        raise LaneError(f"cal-mode outp - outn reaches the trip difference at code {crossing:.2f}, "
+                        f"outside codes {last} and {last + 1} where dout changes")
+    return {"offset_mv": float((zero_code - crossing) * step * 1e3),
+            "trim_step_mv": float(step * 1e3),
+            "trim_zero_code": float(zero_code)}
+
+
+def logic_plusargs(frontend):
+    """The SV model's front-end parameters: the four front ends in the deck are one schematic,
+    so every front end the logic calibrates carries the same characterised offset."""
+    params = {f"fe_offset_mv_{n}": round(float(frontend["offset_mv"]), 4) for n in range(LOGIC_LANES)}
+    params["trim_step_mv"] = round(float(frontend["trim_step_mv"]), 4)
+    params["trim_zero_code"] = float(frontend["trim_zero_code"])
+    return params
+
+
+def logic_codes(params, folder):
+    """Codes of the logic's calibration on the model; a failed or missing calibration stops the lane."""
+    try:
+        from sim import logic
+    except ImportError as error:
+        raise LaneError(f"the logic's calibration (sim.logic.calibrate) is not available: {error}") from None
+    try:
+        result = logic.calibrate(params, folder)
+    except (RuntimeError, OSError) as error:
+        raise LaneError(f"the logic's calibration failed to run: {error}") from None
+    codes, failed = result.get("codes"), result.get("cal_fail")
+    if not (isinstance(codes, (list, tuple)) and len(codes) == LOGIC_LANES
+            and all(isinstance(code, int) and 0 <= code < CODES for code in codes)):
+        raise LaneError(f"the logic's calibration returned no {LOGIC_LANES} codes from 0 to 31: {codes!r}")
+    if not (isinstance(failed, (list, tuple)) and len(failed) == LOGIC_LANES):
+        raise LaneError(f"the logic's calibration returned no {LOGIC_LANES} cal_fail flags: {failed!r}")
+    dead = [lane for lane, n in LOGIC_INDEX.items() if failed[n]]
+    if dead:
+        raise LaneError(f"the logic's calibration failed on front ends {', '.join(dead)}")
+    return {lane: codes[n] for lane, n in LOGIC_INDEX.items()}
 
 
 def trim_bits(code):
@@ -122,20 +234,85 @@ def trim_bits(code):
 
 
 # ------------------------------------------------------------------------------
-# Block run: sampler setup and hold at the corner
+# Block runs and the link model at the corner
 # ------------------------------------------------------------------------------
-def flop_timing(header, cells, folder):
-    body = (ROOT / "benches/blocks/rx_flop_setup.sp").read_text()
-    # the leaves come from the cell netlist, as signoff gives it
-    body = re.sub(r"^\s*\.include\s+\S*circuits/\S+\s*$", "", body, flags=re.M | re.I)
-    log = spice.run(spice.with_header(body, header + cells + "\n"), folder, "flop")
-    figures = {}
-    for name in ("flop_setup_ps", "flop_hold_ps"):
-        match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
-        if not match:
-            raise LaneError(f"flop bench printed no {name}")
-        figures[name] = float(match.group(1)) * 1e-12
-    return figures["flop_setup_ps"], figures["flop_hold_ps"]
+def block_figures(header, cells, folder):
+    """Figures of the block runs at the corner, which also give the samplers' setup and hold."""
+    try:
+        from sim import blocks
+    except ImportError as error:
+        raise LaneError(f"the block runs (sim.blocks.characterise) are not available: {error}") from None
+    try:
+        return blocks.characterise(header, cells, folder)
+    except (RuntimeError, ValueError, OSError) as error:
+        raise LaneError(f"the block runs failed: {error}") from None
+
+
+def link_prediction(figures):
+    try:
+        from model import link
+    except ImportError as error:
+        raise LaneError(f"the link model (model.link.predict) is not available: {error}") from None
+    try:
+        return link.predict(figures)
+    except (RuntimeError, ValueError) as error:
+        raise LaneError(f"the link model failed: {error}") from None
+
+
+def moved_clock(figures, prediction, moved_codes):
+    """The model's duty-cycle term with the clock lane's code moved from the code found.
+
+    The clock lane's threshold moves by the codes times the corner's trim step. Its
+    rising pad crossing then moves by that over the rising slope and its falling
+    one the other way over the falling slope. The rising sampler is clocked from
+    the pad's falling edges, the falling sampler from its rising edges, and the
+    tree inverts, so the leaf's high time grows by both shifts.
+    """
+    shift = moved_codes * figures["trim_step_mv"]
+    later_rise = shift / figures["clock_slope_rise_mv_per_ps"]
+    earlier_fall = shift / figures["clock_slope_fall_mv_per_ps"]
+    setup_rise, hold_rise = prediction["setup_rise_ps"] - earlier_fall, prediction["hold_rise_ps"] + earlier_fall
+    setup_fall, hold_fall = prediction["setup_fall_ps"] + later_rise, prediction["hold_fall_ps"] - later_rise
+    return {"threshold_shift_mv": shift, "rise_edge_ps": later_rise, "fall_edge_ps": -earlier_fall,
+            "leaf_high_ps": PERIOD / 2 * 1e12 + prediction["duty_error_ps"] + later_rise + earlier_fall,
+            "margin_rise_ps": min(setup_rise, hold_rise), "margin_fall_ps": min(setup_fall, hold_fall)}
+
+
+def error_pct(model, transistor, name):
+    if not transistor > 0:
+        raise LaneError(f"{name} of the transistors is {transistor:.2f}: no error against it can be stated")
+    return 100 * abs(model - transistor) / transistor
+
+
+def compare(figures, prediction, measured, moved_codes=0):
+    """Print the model's figures under model_ names beside the lane's own."""
+    if moved_codes:
+        moved = moved_clock(figures, prediction, moved_codes)
+        print(f"model with the clock lane's code moved by {moved_codes:+d} (duty-cycle term): threshold "
+              f"{moved['threshold_shift_mv']:+.2f} mV, clock pad crossings rising {moved['rise_edge_ps']:+.1f} ps "
+              f"and falling {moved['fall_edge_ps']:+.1f} ps, leaf high time {moved['leaf_high_ps']:.1f} ps")
+        margins = {"rise": moved["margin_rise_ps"], "fall": moved["margin_fall_ps"]}
+        model_high = moved["leaf_high_ps"]
+    else:
+        margins = {"rise": prediction["margin_rise_ps"], "fall": prediction["margin_fall_ps"]}
+        model_high = PERIOD / 2 * 1e12 + prediction["duty_error_ps"]
+    eye_error = error_pct(prediction["eye_height_mv"], measured["eye_height_mv"], "eye height")
+    margin_errors = {side: error_pct(margins[side], measured[f"margin_{side}_ps"], f"{side} sampler's margin")
+                     for side in margins}
+    worse = max(margin_errors, key=margin_errors.get)
+
+    print(f"model_eye_height_mv = {prediction['eye_height_mv']:.2f}")
+    print(f"model_sampling_margin_ps = {margins['rise']:.2f}")
+    print(f"model_sampling_margin_ps = {margins['fall']:.2f}")
+    print(f"model_eye_error_pct = {eye_error:.2f}")
+    print(f"model_margin_error_pct = {margin_errors[worse]:.2f}")
+    print(f"model against transistors: eye {prediction['eye_height_mv']:.1f} / {measured['eye_height_mv']:.1f} mV; "
+          f"rising sampler {margins['rise']:.1f} / {measured['margin_rise_ps']:.1f} ps "
+          f"({margin_errors['rise']:.1f} %), falling sampler {margins['fall']:.1f} / "
+          f"{measured['margin_fall_ps']:.1f} ps ({margin_errors['fall']:.1f} %), the {worse} sampler printed")
+    print(f"model terms: pattern {prediction['pattern_ps']:.1f} ps, duty edge {prediction['duty_edge_ps']:.1f} ps, "
+          f"duty error {prediction['duty_error_ps']:.1f} ps, threshold error {prediction['threshold_error_mv']:.2f} mV")
+    print(f"leaf high time: model {model_high:.1f} ps, transistors {measured['leaf_high_ps']:.1f} ps")
 
 
 # ------------------------------------------------------------------------------
@@ -183,21 +360,45 @@ def lane_plan():
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
+# Each tier has its own vdd, vdrv and ground source. The upper tier's vdrv sits
+# TIER_DROP below the lower's, the static drop of the power TSVs, which reaches the
+# threshold through the reference.
+TIER_DROP = 5e-3
+TIERS     = ("lower", "upper")
+
 SUPPLIES = [
-    # source    rail    share   group
-    ("txclk",   "vdd",  1 / 8,  "shared TX clock buffers and dividers"),
-    ("ser",     "vdd",  1,      "8:1 serializer"),
-    ("pre",     "vdd",  1,      "predriver"),
-    ("drv",     "vdrv", 1,      "driver rail"),
-    ("fe",      "vdd",  1,      "front end"),
-    ("feref",   "vdrv", 1,      "front-end reference"),
-    ("rx",      "vdd",  1,      "replica, samplers, demux and dividers"),
-    ("ctx",     "vdd",  1 / 8,  "clock lane mux and predriver"),
-    ("cdrv",    "vdrv", 1 / 8,  "clock lane driver rail"),
-    ("cfe",     "vdd",  1 / 8,  "clock lane front end"),
-    ("cferef",  "vdrv", 1 / 8,  "clock lane reference"),
-    ("tree",    "vdd",  1 / 8,  "clock tree"),
+    # source    rail    tier     share   group
+    ("txclk",   "vdd",  "lower", 1 / 8,  "shared TX clock buffers and dividers"),
+    ("ser",     "vdd",  "lower", 1,      "8:1 serializer"),
+    ("pre",     "vdd",  "lower", 1,      "predriver"),
+    ("drv",     "vdrv", "lower", 1,      "driver rail"),
+    ("fe",      "vdd",  "upper", 1,      "front end"),
+    ("feref",   "vdrv", "upper", 1,      "front-end reference"),
+    ("rx",      "vdd",  "upper", 1,      "replica, samplers, demux and dividers"),
+    ("ctx",     "vdd",  "lower", 1 / 8,  "clock lane mux and predriver"),
+    ("cdrv",    "vdrv", "lower", 1 / 8,  "clock lane driver rail"),
+    ("cfe",     "vdd",  "upper", 1 / 8,  "clock lane front end"),
+    ("cferef",  "vdrv", "upper", 1 / 8,  "clock lane reference"),
+    ("tree",    "vdd",  "upper", 1 / 8,  "clock tree"),
 ]
+
+
+def tier_rails(vdd, vdrv):
+    """Volts of each tier's rails, keyed by (rail, tier)."""
+    return {("vdd", "lower"): vdd, ("vdrv", "lower"): vdrv,
+            ("vdd", "upper"): vdd, ("vdrv", "upper"): vdrv - TIER_DROP}
+
+
+def rail_lines(rails):
+    """Text lines naming every rail and counted source of the lane run."""
+    lines = []
+    for tier in TIERS:
+        lines.append(f"{tier} tier: vdd {rails['vdd', tier]:.3f} V, vdrv {rails['vdrv', tier]:.3f} V, "
+                     f"ground vss_{tier}")
+    for name, rail, tier, _, group in SUPPLIES:
+        lines.append(f"  V{name:8s} {rail + '_' + tier:11s} {rails[rail, tier]:.3f} V  {group}")
+    return lines
+
 
 # Samplers' data and clock pins inside rx_lane
 PROBES = {
@@ -230,71 +431,89 @@ def lane_deck(header, cells, codes, plan):
     lines = ["towstack lane: d3 and the clock lane through the channel", header, cells, includes()]
     stop = plan["stop"]
 
-    lines.append("* supplies, one source a counted group")
-    for name, rail, _, _ in SUPPLIES:
-        lines.append(f"V{name} {rail}_{name} 0 {{{rail}}}")
-    lines += ["Vvdd vdd 0 {vdd}", "Vvdrv vdrv 0 {vdrv}", "Vhi hi 0 {vdd}"]
+    lines.append("* tier rails and grounds, the upper vdrv below the lower by the TSVs' static drop")
+    lines.append(f".param vdrv_upper={{vdrv-{TIER_DROP}}}")
+    lines += ["Vvss_lower  vss_lower  0          0",
+              "Vvss_upper  vss_upper  0          0",
+              "Vvdd_lower  vdd_lower  vss_lower  {vdd}",
+              "Vvdrv_lower vdrv_lower vss_lower  {vdrv}",
+              "Vvdd_upper  vdd_upper  vss_upper  {vdd}",
+              "Vvdrv_upper vdrv_upper vss_upper  {vdrv_upper}",
+              "Vhi         hi         vss_upper  {vdd}"]
+    # Every block now returns through a tier's 0 V ground source, and without any
+    # other path to node 0 the operating point fails at ss_cold (gmin and source
+    # stepping both fail). 1 TOhm from each node gives that path; it moves no analog
+    # node of the operating point by more than 0.1 uV.
+    lines.append(".option rshunt=1e12")
+
+    lines.append("* one source a counted group, on its tier's rail and ground")
+    for name, rail, tier, _, _ in SUPPLIES:
+        value = "{vdrv_upper}" if (rail, tier) == ("vdrv", "upper") else f"{{{rail}}}"
+        lines.append(f"V{name} {rail}_{name} vss_{tier} {value}")
 
     lines.append("* bench 1 GHz I and Q")
     for name, first, invert in (("i", I_FIRST_RISE, False), ("ib", I_FIRST_RISE, True),
                                 ("q", I_FIRST_RISE + UI / 2, False), ("qb", I_FIRST_RISE + UI / 2, True)):
-        lines.append(f"Vs{name} s{name} 0 {clock_pwl(first, stop, invert)}")
+        lines.append(f"Vs{name} s{name} vss_lower {clock_pwl(first, stop, invert)}")
         lines.append(f"Rs{name} s{name} in{name} {CLOCK_R}")
 
     lines.append("* shared TX clocks with the other lanes' clock pins and row wire")
-    lines.append("Xclocks ini inib inq inqb ck1 ck1b ckq ckqb ck2 ck2b ck4 ck4b vdd_txclk 0 tx_clocks")
+    lines.append("Xclocks ini inib inq inqb ck1 ck1b ckq ckqb ck2 ck2b ck4 ck4b vdd_txclk vss_lower tx_clocks")
     for clk, clkb, count in TX_LOADS:
-        lines.append(f"Xload_{clk} {clk} {clkb} vdd_txclk 0 tx_clkload m={count}")
-        lines.append(f"Xwire_{clk} {clk} 0 cparasitic c={ROW_WIRE_F:.3e}")
-        lines.append(f"Xwire_{clkb} {clkb} 0 cparasitic c={ROW_WIRE_F:.3e}")
+        lines.append(f"Xload_{clk} {clk} {clkb} vdd_txclk vss_lower tx_clkload m={count}")
+        lines.append(f"Xwire_{clk} {clk} vss_lower cparasitic c={ROW_WIRE_F:.3e}")
+        lines.append(f"Xwire_{clkb} {clkb} vss_lower cparasitic c={ROW_WIRE_F:.3e}")
     lines += TX_START_STATE
 
     lines.append("* d3 tree inputs standing in for the RTL serializer")
     launch = I_FIRST_RISE + CK4_FIRST_RISE + LAUNCH_AFTER_CK4
     for name, stream in plan["tree"].items():
-        lines.append(f"Vtree_{name} stree_{name} 0 {data_pwl(stream, launch, WORD_TIME)}")
+        lines.append(f"Vtree_{name} stree_{name} vss_lower {data_pwl(stream, launch, WORD_TIME)}")
         lines.append(f"Rtree_{name} stree_{name} t_{name} {DATA_R}")
     inputs = " ".join(f"t_{name}" for name in bitorder.TX_INPUT)
-    lines.append(f"Xser {inputs} ck1 ck1b ck2 ck2b ck4 ck4b ser_d3 vdd_ser 0 tx_serializer")
-    lines.append("Xdrv_d3 ser_d3 near_d3 vdd_pre vdrv_drv 0 tx_driver")
+    lines.append(f"Xser {inputs} ck1 ck1b ck2 ck2b ck4 ck4b ser_d3 vdd_ser vss_lower tx_serializer")
+    lines.append("Xdrv_d3 ser_d3 near_d3 vdd_pre vdrv_drv vss_lower tx_driver")
 
     lines.append("* aggressors on their own drivers")
     for lane in ("d2", "d4"):
-        lines.append(f"Vagg_{lane} sagg_{lane} 0 {data_pwl(plan['serial'][lane], I_FIRST_RISE + AGGRESSOR_LAG, UI)}")
+        lines.append(f"Vagg_{lane} sagg_{lane} vss_lower {data_pwl(plan['serial'][lane], I_FIRST_RISE + AGGRESSOR_LAG, UI)}")
         lines.append(f"Ragg_{lane} sagg_{lane} a_{lane} {DATA_R}")
-        lines.append(f"Xdrv_{lane} a_{lane} near_{lane} vdd vdrv 0 tx_driver")
+        lines.append(f"Xdrv_{lane} a_{lane} near_{lane} vdd_lower vdrv_lower vss_lower tx_driver")
 
     lines.append("* clock lane")
-    lines.append("Xclk_tx ckq ckqb near_c vdd_ctx vdrv_cdrv 0 tx_clock_lane")
+    lines.append("Xclk_tx ckq ckqb near_c vdd_ctx vdrv_cdrv vss_lower tx_clock_lane")
 
-    lines.append("* four paths side by side, both tiers on one rail")
-    lines.append("Xrow near_d2 far_d2 near_d3 far_d3 near_c far_c near_d4 far_d4 vdd 0 vdd 0 tsv_row4")
+    lines.append("* four paths side by side, each end on its own tier's rails")
+    lines.append("Xrow near_d2 far_d2 near_d3 far_d3 near_c far_c near_d4 far_d4 "
+                 "vdd_lower vss_lower vdd_upper vss_upper tsv_row4")
 
     lines.append("* front ends with the typical codes, cal low")
-    d3, clock = codes
-    lines.append(f"Xfe_d3 far_d3 vdd_fe vdrv_feref 0 0 {trim_bits(d3)} outp_d3 outn_d3 dout_d3 rx_frontend")
-    lines.append(f"Xfe_c far_c vdd_cfe vdrv_cferef 0 0 {trim_bits(clock)} outp_c outn_c dout_c rx_frontend")
+    lines.append(f"Xfe_d3 far_d3 vdd_fe vdrv_feref vss_upper vss_upper {trim_bits(codes['d3'])} "
+                 "outp_d3 outn_d3 dout_d3 rx_frontend")
+    lines.append(f"Xfe_c far_c vdd_cfe vdrv_cferef vss_upper vss_upper {trim_bits(codes['c'])} "
+                 "outp_c outn_c dout_c rx_frontend")
     for lane in ("d2", "d4"):
-        lines.append(f"Xfe_{lane} far_{lane} vdd vdrv 0 0 {trim_bits(16)} outp_{lane} outn_{lane} dout_{lane} rx_frontend")
-        lines.append(f"Xrep_{lane} dout_{lane} rep_{lane}_rise rep_{lane}_fall vdd 0 rx_replica")
+        lines.append(f"Xfe_{lane} far_{lane} vdd_upper vdrv_upper vss_upper vss_upper {trim_bits(codes[lane])} "
+                     f"outp_{lane} outn_{lane} dout_{lane} rx_frontend")
+        lines.append(f"Xrep_{lane} dout_{lane} rep_{lane}_rise rep_{lane}_fall vdd_upper vss_upper rx_replica")
 
     lines.append("* clock tree: d3 on leaf 4 with the full balanced wire, the other lanes as loads")
     leaves = " ".join(f"leaf{k}" for k in range(9))
-    lines.append(f"Xtree dout_c {leaves} vdd_tree 0 rx_clock_tree")
-    lines += [f"Xleafload{k} leaf{k} vdd_tree 0 rx_leafload" for k in range(9) if k != D3_LEAF]
+    lines.append(f"Xtree dout_c {leaves} vdd_tree vss_upper rx_clock_tree")
+    lines += [f"Xleafload{k} leaf{k} vdd_tree vss_upper rx_leafload" for k in range(9) if k != D3_LEAF]
 
     lines.append("* d3 receive lane, dividers released by the retimed reset")
-    lines.append(f"Vs_rstb s_rstb 0 pwl(0 0 {T_RSTB:.5e} 0 {T_RSTB + EDGE:.5e} {{vdd}})")
+    lines.append(f"Vs_rstb s_rstb vss_upper pwl(0 0 {T_RSTB:.5e} 0 {T_RSTB + EDGE:.5e} {{vdd}})")
     lines.append(f"Rs_rstb s_rstb rstb {DATA_R}")
     outputs = " ".join(bitorder.RX_OUTPUT)
-    lines.append(f"Xrx dout_d3 leaf{D3_LEAF} rstb {outputs} rx_ck4 vdd_rx 0 rx_lane")
-    lines += [f"Cq_{name} {name} 0 5f" for name in bitorder.RX_OUTPUT]
-    lines.append("Cck4 rx_ck4 0 10f")
+    lines.append(f"Xrx dout_d3 leaf{D3_LEAF} rstb {outputs} rx_ck4 vdd_rx vss_upper rx_lane")
+    lines += [f"Cq_{name} {name} vss_upper 5f" for name in bitorder.RX_OUTPUT]
+    lines.append("Cck4 rx_ck4 vss_upper 10f")
 
     saves = SAVED + [f"v({name})" for name in bitorder.RX_OUTPUT]
     saves += [f"v({node})" for node in PROBES.values()]
     saves += sorted({f"v({node})" for _, data, clocks, _ in DEMUX_INPUTS for node in [data] + clocks})
-    saves += [f"i(v{name})" for name, _, _, _ in SUPPLIES]
+    saves += [f"i(v{name})" for name, _, _, _, _ in SUPPLIES]
     lines.append(".save " + " ".join(saves))
     lines.append(f".tran {MAX_STEP:.1e} {stop:.5e} 0 {MAX_STEP:.1e}")
     lines.append(".end")
@@ -361,6 +580,19 @@ def edge_times(data, vdd, start):
     return times
 
 
+def high_time(rises, falls):
+    """Mean time from each rising crossing to the next falling one."""
+    rises, falls = np.sort(np.asarray(rises, dtype=float)), np.sort(np.asarray(falls, dtype=float))
+    following = np.searchsorted(falls, rises, side="right")
+    paired = following < falls.size
+    if not np.any(paired):
+        raise LaneError("no rising crossing is followed by a falling one")
+    ends = falls[following[paired]]
+    if np.any(ends[:-1] > rises[paired][1:]):
+        raise LaneError("the clock rises twice without falling between")
+    return float(np.mean(ends - rises[paired]))
+
+
 def sampler_margin(times, setup, hold, side):
     return measure.sampling_margin(times(PROBES[side + "_d"], "both"), times(PROBES[side + "_clk"], "rising"),
                                    setup, hold, UI)
@@ -387,8 +619,8 @@ def energy(data, rails, start, stop):
     t = data.scale
     span = int((stop - start) / UI) * UI
     total, parts = 0.0, []
-    for name, rail, share, group in SUPPLIES:
-        value = measure.energy_per_bit(t, rawfile.vector(data, f"i(v{name})"), rails[rail], start, start + span)
+    for name, rail, tier, share, group in SUPPLIES:
+        value = measure.energy_per_bit(t, rawfile.vector(data, f"i(v{name})"), rails[rail, tier], start, start + span)
         total += share * value
         parts.append((group, share, value))
     return total, parts
@@ -418,27 +650,52 @@ def main(argv=None):
     parser.add_argument("--dir", default=None)
     parser.add_argument("--plot", default=None, help="write the eye diagram to this PNG")
     parser.add_argument("--check", action="store_true", help="build the deck and run an operating point only")
+    parser.add_argument("--clock-code-offset", type=int, default=0,
+                        help="move the clock lane's trim code this many LSB from the code found")
     args = parser.parse_args(argv)
 
     corner, header, cells, folder, vdd = environment(args.corner, args.dir)
     vdrv = float(os.environ.get("SIGNOFF_VDRV") or spice.CORNERS[corner]["vdrv"])
-    rails = {"vdd": vdd, "vdrv": vdrv}
+    rails = tier_rails(vdd, vdrv)
     print(f"lane bench at {corner}: vdd {vdd} V, vdrv {vdrv} V, run folder {folder}")
-    started = time.process_time()
+    print("rails used:")
+    for line in rail_lines(rails):
+        print("  " + line)
+    started = cpu_seconds()
 
     plan = lane_plan()
     if args.check:
-        deck = lane_deck(header, cells, (16, 16), plan)
+        deck = lane_deck(header, cells, dict.fromkeys(LOGIC_INDEX, 16), plan)
         spice.run(re.sub(r"^\.tran .*$", ".op", deck, flags=re.M), folder, "check")
         print("lane deck builds and has an operating point")
         return 0
 
-    code = trim_codes(cells, folder / "trim")
-    codes = (code, code)
-    print(f"trim codes from the 5-step search at typical: d3 {codes[0]}, clock lane {codes[1]}")
+    spent, mark = {}, cpu_seconds()
+    frontend = model_parameters(characterise_frontend(cells, folder / "frontend"))
+    typical = spice.CORNERS["tt"]
+    print(f"front end characterised under the typical header (mos_{typical['process']}, res_{typical['res']}, "
+          f"cap_{typical['cap']}, {typical['temp']} C, vdd {typical['vdd']} V, vdrv {typical['vdrv']} V): "
+          f"offset at dout through the cal switch {frontend['offset_mv']:.3f} mV at code "
+          f"{frontend['trim_zero_code']}, trim step {frontend['trim_step_mv']:.3f} mV")
+    params = logic_plusargs(frontend)
+    codes = logic_codes(params, folder / "logic")
+    print(f"trim codes from the logic's calibration on the model: d3 {codes['d3']}, clock lane {codes['c']} "
+          f"(d2 {codes['d2']}, d4 {codes['d4']})")
+    if args.clock_code_offset:
+        moved = codes["c"] + args.clock_code_offset
+        if not 0 <= moved < CODES:
+            raise LaneError(f"clock lane code {codes['c']} moved by {args.clock_code_offset} leaves the trim")
+        codes["c"] = moved
+        print(f"clock lane code moved by {args.clock_code_offset:+d} LSB to {moved}")
+    spent["front end at typical and calibration"], mark = cpu_seconds() - mark, cpu_seconds()
 
-    setup, hold = flop_timing(header, cells, folder / "flop")
-    print(f"sampler setup {setup * 1e12:.1f} ps and hold {hold * 1e12:.1f} ps at {corner}")
+    figures = block_figures(header, cells, folder / "blocks")
+    if figures.get("code_typical") != codes["d3"]:
+        raise LaneError(f"the block runs use code {figures.get('code_typical')} at typical, "
+                        f"the logic found {codes['d3']}")
+    setup, hold = figures["flop_setup_ps"] * 1e-12, figures["flop_hold_ps"] * 1e-12
+    print(f"sampler setup {setup * 1e12:.1f} ps and hold {hold * 1e12:.1f} ps at {corner} (block runs)")
+    spent["block runs at the corner"], mark = cpu_seconds() - mark, cpu_seconds()
 
     deck = lane_deck(header, cells, codes, plan)
     print("TX divider start state: ck2 high, ck4 high (" + "; ".join(TX_START_STATE) + ")")
@@ -447,16 +704,20 @@ def main(argv=None):
     spice.run(deck, folder, "lane", raw="lane.raw")
     simulated = resource_seconds() - before
     data = rawfile.read(folder / "lane.raw", "tran")
-    report(data, plan, rails, setup, hold, corner, args.plot)
+    measured = report(data, plan, rails, setup, hold, corner, args.plot)
+    spent["transistor lane and its measurement"], mark = cpu_seconds() - mark, cpu_seconds()
+    compare(figures, link_prediction(figures), measured, args.clock_code_offset)
+    spent["link model"] = cpu_seconds() - mark
     print(f"cost: {simulated:.0f} CPU s for {data.scale[-1] * 1e9:.1f} ns ({data.scale[-1] / UI:.0f} bits), "
           f"{simulated / (data.scale[-1] / UI):.2f} CPU s a bit; whole bench "
-          f"{time.process_time() - started + resource_seconds():.0f} CPU s")
+          f"{cpu_seconds() - started:.0f} CPU s")
+    print("cost by stage: " + ", ".join(f"{stage} {seconds:.0f} CPU s" for stage, seconds in spent.items()))
     return 0
 
 
 def report(data, plan, rails, setup, hold, corner, plot=None):
     """Measure the lane run and print its figures."""
-    vdd = rails["vdd"]
+    vdd = rails["vdd", "upper"]
     t = data.scale
 
     check_launch(data, vdd)
@@ -478,6 +739,7 @@ def report(data, plan, rails, setup, hold, corner, plot=None):
     mux_setup, mux_hold = final_mux_margin(edge_times(data, vdd, launch + 2 * WORD_TIME))
     slack = demux_slack(edge_times(data, vdd, start + WORD_TIME), setup, hold)
     total, parts = energy(data, rails, start, t[-1])
+    leaf_high = high_time(receive_side(PROBES["rise_clk"], "rising"), receive_side(PROBES["rise_clk"], "falling"))
 
     print(f"bit_errors = {result.bit_errors}")
     print(f"bits_compared = {result.bits_compared}")
@@ -500,15 +762,24 @@ def report(data, plan, rails, setup, hold, corner, plot=None):
         print(f"  {name:24s} {setup_slack * 1e12:8.1f} {hold_slack * 1e12:8.1f}")
     print(f"rising sampler: setup margin {rise.setup * 1e12:.1f} ps, hold margin {rise.hold * 1e12:.1f} ps")
     print(f"falling sampler: setup margin {fall.setup * 1e12:.1f} ps, hold margin {fall.hold * 1e12:.1f} ps")
+    print(f"clock high time at d3's leaf clock pin ({PROBES['rise_clk']}): {leaf_high * 1e12:.1f} ps "
+          f"of {PERIOD * 1e12:.0f}")
     if plot:
         eye_plot(plot, t, differential, t_first, sent, corner, eye)
         print(f"eye plot written to {plot}")
+    return {"eye_height_mv": eye.height * 1e3, "margin_rise_ps": rise.worst * 1e12,
+            "margin_fall_ps": fall.worst * 1e12, "leaf_high_ps": leaf_high * 1e12}
 
 
 def resource_seconds():
-    """CPU seconds of finished child processes (ngspice runs)."""
+    """CPU seconds of finished child processes (ngspice and Icarus runs)."""
     usage = os.times()
     return usage.children_user + usage.children_system
+
+
+def cpu_seconds():
+    """CPU seconds of this process and its finished children."""
+    return time.process_time() + resource_seconds()
 
 
 if __name__ == "__main__":

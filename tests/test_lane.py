@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
-# test_lane.py    trim search, stimulus and bit order of the lane bench
+# test_lane.py    front-end parameters, codes, stimulus and bit order
 # ------------------------------------------------------------------------------
 import re
+import sys
 
 import numpy as np
 import pytest
@@ -9,26 +10,175 @@ import pytest
 from sim import bitorder, lane
 
 
-def comparator(threshold):
-    """dout in cal mode is high below the code that corrects the offset."""
-    return [code < threshold for code in range(32)]
+# ------------------------------------------------------------------------------
+# Front end at typical into the model's parameters
+# ------------------------------------------------------------------------------
+def frontend_table(offset_mv, step_mv=2.6, zero=15.5, gain=2.7, trip_mv=3.0, reference=0.2):
+    """Table of a front end whose threshold is reference + offset + (code - zero) * step."""
+    codes = np.arange(32)
+    shift = (offset_mv + (codes - zero) * step_mv) * 1e-3
+    cal_diff = trip_mv * 1e-3 - gain * shift
+    return lane.FrontEndTable(cal_high=list(cal_diff > trip_mv * 1e-3), cal_diff=list(cal_diff),
+                              threshold=list(reference + shift + step_mv * 0.5e-3),
+                              trip_diff=[trip_mv * 1e-3] * 32)
 
 
-@pytest.mark.parametrize("threshold, expected", [(16, 15), (1, 0), (31, 30), (9, 8)])
-def test_search_lands_below_the_flip(threshold, expected):
-    assert lane.binary_search(comparator(threshold)) == expected
+@pytest.mark.parametrize("offset_mv", [1.15, -7.3, 23.0, -38.0])
+def test_offset_and_step_are_recovered(offset_mv):
+    found = lane.model_parameters(frontend_table(offset_mv))
+    assert found["offset_mv"] == pytest.approx(offset_mv, abs=1e-6)
+    assert found["trim_step_mv"] == pytest.approx(2.6, rel=1e-9)
+    assert found["trim_zero_code"] == 15.5
 
 
-def test_search_keeps_both_end_codes():
-    assert lane.binary_search([True] * 32) == 31
-    assert lane.binary_search([False] * 32) == 0
+def test_offset_sign_and_order_are_kept():
+    low, high = (lane.model_parameters(frontend_table(value))["offset_mv"] for value in (-5.0, 9.0))
+    assert low == pytest.approx(-5.0) and high == pytest.approx(9.0)
+    high, low = (lane.model_parameters(frontend_table(value))["offset_mv"] for value in (9.0, -5.0))
+    assert low == pytest.approx(-5.0) and high == pytest.approx(9.0)
 
 
-def test_search_direction_is_not_swapped():
-    # dout high means raise the code: an inverted table must give another answer
-    table = comparator(20)
-    assert lane.binary_search(table) == 19
-    assert lane.binary_search([not high for high in table]) != 19
+def test_converter_offset_is_part_of_the_offset():
+    # a converter that trips 5.4 mV later at a gain of 2.7 adds 2 mV at the input
+    table = frontend_table(4.0, trip_mv=3.0)
+    shifted = table._replace(trip_diff=[8.4e-3] * 32)
+    assert lane.model_parameters(shifted)["offset_mv"] == pytest.approx(6.0, abs=1e-6)
+
+
+def test_step_of_twice_the_slope_is_seen():
+    assert lane.model_parameters(frontend_table(0.0, step_mv=5.2))["trim_step_mv"] == pytest.approx(5.2)
+
+
+@pytest.mark.parametrize("garble", ["no_flip", "two_flips", "swapped", "falling_threshold", "nan", "short"])
+def test_garbled_frontend_table_fails(garble):
+    table = frontend_table(3.0)
+    if garble == "no_flip":
+        table = table._replace(cal_high=[True] * 32)
+    elif garble == "two_flips":
+        table = table._replace(cal_high=[True] * 10 + [False] * 10 + [True] * 12)
+    elif garble == "swapped":
+        table = table._replace(cal_high=[not high for high in table.cal_high])
+    elif garble == "falling_threshold":
+        table = table._replace(threshold=table.threshold[::-1])
+    elif garble == "nan":
+        table = table._replace(cal_diff=[float("nan")] + table.cal_diff[1:])
+    else:
+        table = table._replace(threshold=table.threshold[:31])
+    with pytest.raises(lane.LaneError):
+        lane.model_parameters(table)
+
+
+def test_cal_sign_disagreeing_with_the_trip_fails():
+    # dout flips at 15/16 while outp - outn meets the trip near code 10
+    table = frontend_table(3.0)
+    moved = frontend_table(-10.0)
+    with pytest.raises(lane.LaneError):
+        lane.model_parameters(table._replace(cal_diff=moved.cal_diff))
+
+
+def test_plusargs_name_every_front_end():
+    params = lane.logic_plusargs({"offset_mv": np.float64(-2.5), "trim_step_mv": 2.6, "trim_zero_code": 15.5})
+    assert [params[f"fe_offset_mv_{n}"] for n in range(10)] == [-2.5] * 10
+    assert params["trim_step_mv"] == 2.6 and params["trim_zero_code"] == 15.5
+    # plusargs are written with repr, which must give a bare number
+    assert all(type(value) is float for value in params.values())
+
+
+# ------------------------------------------------------------------------------
+# Codes from the logic's calibration on the model
+# ------------------------------------------------------------------------------
+def comparator_offset(threshold, step_mv=2.6, zero=15.5):
+    """Offset whose cal-mode dout is high for every code below threshold."""
+    return (zero - (threshold - 0.5)) * step_mv
+
+
+def calibrated(offsets, folder, step_mv=2.6):
+    params = {f"fe_offset_mv_{n}": offsets[n] for n in range(10)}
+    params.update(trim_step_mv=step_mv, trim_zero_code=15.5)
+    return lane.logic_codes(params, folder)
+
+
+def test_logic_search_lands_below_the_flip(tmp_path):
+    # one calibration of all front ends at once: flips at 16, 1, 31 and 9
+    offsets = [0.0] * 10
+    for lane_name, threshold in (("d2", 16), ("d3", 1), ("d4", 31), ("c", 9)):
+        offsets[lane.LOGIC_INDEX[lane_name]] = comparator_offset(threshold)
+    assert calibrated(offsets, tmp_path) == {"d2": 15, "d3": 0, "d4": 30, "c": 8}
+
+
+def test_logic_search_direction_is_not_swapped(tmp_path):
+    # unequal offsets on d3 and the clock lane, in both orders
+    offsets = [0.0] * 10
+    offsets[3], offsets[9] = comparator_offset(20), comparator_offset(6)
+    codes = calibrated(offsets, tmp_path / "a")
+    assert (codes["d3"], codes["c"]) == (19, 5)
+    offsets[3], offsets[9] = offsets[9], offsets[3]
+    codes = calibrated(offsets, tmp_path / "b")
+    assert (codes["d3"], codes["c"]) == (5, 19)
+
+
+@pytest.mark.parametrize("offset_mv", [60.0, -60.0])
+def test_logic_failure_outside_the_trim_stops_the_lane(offset_mv, tmp_path):
+    offsets = [0.0] * 10
+    offsets[9] = offset_mv
+    with pytest.raises(lane.LaneError, match="failed on front ends c"):
+        calibrated(offsets, tmp_path)
+
+
+class StandIn:
+    """Calibration result of a fixed shape, for the lane's checks of what it is handed."""
+
+    def __init__(self, result):
+        self.result = result
+
+    def calibrate(self, params, folder):
+        return self.result
+
+
+@pytest.mark.parametrize("result", [
+    {"codes": [15] * 9, "cal_fail": [False] * 10},
+    {"codes": [15] * 9 + [32], "cal_fail": [False] * 10},
+    {"codes": [15] * 9 + [15.0], "cal_fail": [False] * 10},
+    {"codes": [15] * 10},
+    {"codes": [15] * 10, "cal_fail": [False] * 3 + [True] + [False] * 6},
+])
+def test_garbled_or_failed_calibration_stops_the_lane(result, monkeypatch, tmp_path):
+    import sim
+    stand_in = StandIn(result)
+    monkeypatch.setattr(sim, "logic", stand_in, raising=False)
+    monkeypatch.setitem(sys.modules, "sim.logic", stand_in)
+    with pytest.raises(lane.LaneError):
+        lane.logic_codes({}, tmp_path)
+
+
+def test_codes_map_to_the_deck_front_ends(monkeypatch, tmp_path):
+    import sim
+    stand_in = StandIn({"codes": list(range(10, 20)), "cal_fail": [True, True] + [False] * 3 + [True] * 4 + [False]})
+    monkeypatch.setattr(sim, "logic", stand_in, raising=False)
+    monkeypatch.setitem(sys.modules, "sim.logic", stand_in)
+    assert lane.logic_codes({}, tmp_path) == {"d2": 12, "d3": 13, "d4": 14, "c": 19}
+
+
+# ------------------------------------------------------------------------------
+# Leaf clock high time
+# ------------------------------------------------------------------------------
+def test_high_time_of_a_known_duty():
+    rises = np.arange(10) * 1e-9
+    assert lane.high_time(rises, rises + 0.46e-9) == pytest.approx(0.46e-9)
+    assert lane.high_time(rises, rises + 0.54e-9) == pytest.approx(0.54e-9)
+
+
+def test_high_time_starting_high_skips_the_first_fall():
+    rises = 0.3e-9 + np.arange(5) * 1e-9
+    falls = np.arange(6) * 1e-9
+    assert lane.high_time(rises, falls) == pytest.approx(0.7e-9)
+
+
+def test_high_time_of_a_garbled_clock_fails():
+    with pytest.raises(lane.LaneError):
+        lane.high_time([1e-9, 2e-9], [0.5e-9])
+    with pytest.raises(lane.LaneError):
+        lane.high_time([0.0, 0.2e-9, 1e-9], [0.5e-9, 1.5e-9])
 
 
 def test_trim_bits_are_msb_first():
@@ -61,3 +211,56 @@ def test_bit_order_round_trip():
     streams = bitorder.to_tree_inputs(serial)
     outputs = {f"q{k}": streams[f"d{k}"] for k in range(8)}
     assert bitorder.from_demux_outputs(outputs) == serial
+
+
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+FIGURES = {"trim_step_mv": 2.5, "clock_slope_rise_mv_per_ps": 0.5, "clock_slope_fall_mv_per_ps": 0.4}
+PREDICTION = {"eye_height_mv": 480.0, "margin_rise_ps": 150.0, "margin_fall_ps": 170.0,
+              "setup_rise_ps": 150.0, "hold_rise_ps": 250.0, "setup_fall_ps": 170.0, "hold_fall_ps": 240.0,
+              "duty_error_ps": 4.0, "pattern_ps": 9.0, "duty_edge_ps": 1.0, "threshold_error_mv": 0.5}
+
+
+def test_moved_clock_code_shifts_each_edge_by_offset_over_slope():
+    moved = lane.moved_clock(FIGURES, PREDICTION, 4)
+    assert moved["threshold_shift_mv"] == pytest.approx(10.0)
+    assert moved["rise_edge_ps"] == pytest.approx(20.0) and moved["fall_edge_ps"] == pytest.approx(-25.0)
+    assert moved["leaf_high_ps"] == pytest.approx(500.0 + 4.0 + 45.0)
+    assert moved["margin_rise_ps"] == pytest.approx(125.0) and moved["margin_fall_ps"] == pytest.approx(190.0)
+
+
+def test_moved_clock_slopes_are_not_swapped():
+    swapped = dict(FIGURES, clock_slope_rise_mv_per_ps=0.4, clock_slope_fall_mv_per_ps=0.5)
+    moved = lane.moved_clock(swapped, PREDICTION, 4)
+    assert moved["rise_edge_ps"] == pytest.approx(25.0) and moved["fall_edge_ps"] == pytest.approx(-20.0)
+    assert moved["margin_rise_ps"] == pytest.approx(130.0) and moved["margin_fall_ps"] == pytest.approx(195.0)
+    lowered = lane.moved_clock(FIGURES, PREDICTION, -4)
+    assert lowered["leaf_high_ps"] == pytest.approx(500.0 + 4.0 - 45.0)
+
+
+def printed(capsys):
+    return dict(re.findall(r"^(\w+) = ([-0-9.]+)$", capsys.readouterr().out, re.M))
+
+
+def test_model_figures_keep_their_model_names(capsys):
+    measured = {"eye_height_mv": 400.0, "margin_rise_ps": 200.0, "margin_fall_ps": 160.0, "leaf_high_ps": 502.0}
+    lane.compare(FIGURES, PREDICTION, measured)
+    figures = printed(capsys)
+    assert set(figures) == {"model_eye_height_mv", "model_sampling_margin_ps",
+                            "model_eye_error_pct", "model_margin_error_pct"}
+    assert float(figures["model_eye_error_pct"]) == pytest.approx(20.0)
+    # rising 150 against 200 is 25 %, falling 170 against 160 is 6.25 %
+    assert float(figures["model_margin_error_pct"]) == pytest.approx(25.0)
+
+
+def test_worse_sampler_is_printed_in_both_orders(capsys):
+    measured = {"eye_height_mv": 480.0, "margin_rise_ps": 160.0, "margin_fall_ps": 200.0, "leaf_high_ps": 502.0}
+    lane.compare(FIGURES, PREDICTION, measured)
+    assert float(printed(capsys)["model_margin_error_pct"]) == pytest.approx(15.0)
+
+
+def test_no_error_against_a_closed_transistor_margin():
+    measured = {"eye_height_mv": 480.0, "margin_rise_ps": 0.0, "margin_fall_ps": 200.0, "leaf_high_ps": 502.0}
+    with pytest.raises(lane.LaneError):
+        lane.compare(FIGURES, PREDICTION, measured)

@@ -7,7 +7,10 @@ clock. The clock lane and the data lanes pass through the same driver, routing, 
 amplifier, converter and buffer depth, and each data lane reaches its samplers through
 a replica of the clock tree. The sampling point therefore follows process, supply and
 temperature without retraining. The circuits are hand-written SPICE on the kit's
-transistors, resistors and capacitors.
+transistors, resistors and capacitors. The logic of both tiers is SystemVerilog: it
+calibrates the front ends' offset once at bring-up, aligns the words, checks each lane
+with PRBS7 and repairs one dead lane onto the spare. The datasheet is
+`doc/datasheet.rst`.
 
 The block diagram of one data lane and the clock lane is given below.
 
@@ -25,50 +28,86 @@ The block diagram of one data lane and the clock lane is given below.
 
 The table gives the figures of data lane d3 and the clock lane on transistors, with
 both neighbours toggling, from `python3 -m sim.lane --corner CORNER` (the lane bench
-that `signoff` runs) on the schematic with estimated wire loads. No block is drawn yet,
-so no figure comes from an extracted layout. The channel figures come from
-`signoff sim signoff/towstack.toml channel --corner tt`.
+that `signoff` runs) on the schematic with estimated wire loads and the redesigned
+front end (trim as a tap of an rppd ladder on the reference side). No block is drawn
+yet, so no figure comes from an extracted layout. The other rows name their run: the
+channel deck (`signoff sim signoff/towstack.toml channel --corner CORNER`), the
+frontend bench of `signoff/frontend.toml` (`python3 -m sim.frontend`, 30 fixed-seed
+mismatch samples a corner), the model bench (`python3 -m sim.model_bench`, the link
+model on block runs of the schematic and the logic's training on the SystemVerilog
+model) and the logic bench (`python3 -m sim.logic`, both tiers' RTL on the
+SystemVerilog model in Icarus).
 
-| figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|--------|-------|----|--------|---------|--------|---------|
-| PRBS7 bit errors / bits compared | 0 / at least 127 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
-| eye height at the amplifier output (mV) | at least 120 | 769 | 502 | 839 | 581 | 917 |
-| eye width at the amplifier output (ps) | at least 250 | 470 | 426 | 464 | 454 | 480 |
-| sampling margin, rising / falling sampler (ps) | at least 0 | 207 / 199 | 152 / 175 | 186 / 200 | 204 / 193 | 225 / 213 |
-| sampling place, rising / falling sampler (ps) | drift at most 60 | -9.0 / -14.2 | -34.4 / -16.0 | -16.4 / -6.6 | -11.6 / -20.9 | -1.3 / -10.3 |
-| worst latch and demux slack, setup / hold (ps) | at least 0 | 492 / 219 | 466 / 245 | 478 / 241 | 499 / 164 | 500 / 156 |
-| energy (pJ/bit) | at most 6 at tt | 0.93 | 0.79 | 0.78 | 1.15 | 1.11 |
-| channel loss at 1 GHz (dB) | 3.0 to 3.1 at tt | 3.05 | 4.90 | 2.21 | 4.28 | 1.85 |
-| lengthened channel loss at 1 GHz (dB) | 5.0 to 5.1 at tt (stretch) | 5.05 | 7.51 | 3.84 | 6.67 | 3.27 |
+| figure | limit | run | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|--------|-------|-----|----|--------|---------|--------|---------|
+| PRBS7 bit errors / bits compared | 0 / at least 127 | lane bench, schematic | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
+| eye height at the amplifier output (mV) | at least 120 | lane bench, schematic | 773 | 526 | 834 | 533 | 892 |
+| eye width at the amplifier output (ps) | at least 250 | lane bench, schematic | 472 | 433 | 469 | 460 | 485 |
+| sampling margin, rising / falling sampler (ps) | at least 0 | lane bench, schematic | 191 / 185 | 162 / 153 | 153 / 170 | 202 / 165 | 210 / 209 |
+| sampling place, rising / falling sampler (ps) | drift at most 60 | lane bench, schematic | -13.0 / -20.1 | -25.7 / -36.8 | -25.7 / -12.4 | 0.2 / -35.1 | -7.4 / -10.3 |
+| worst latch and demux slack, setup / hold (ps) | at least 0 | lane bench, schematic | 494 / 219 | 496 / 216 | 474 / 245 | 525 / 164 | 494 / 156 |
+| energy (pJ/bit) | at most 6 at tt | lane bench, schematic | 1.01 | 0.86 | 0.81 | 1.32 | 1.22 |
+| model against transistors, eye height (% off) | at most 20 | lane bench, schematic and link model | 3.9 | 5.0 | 3.4 | 3.2 | 4.3 |
+| model against transistors, worse sampler's margin (% off) | at most 20 | lane bench, schematic and link model | 2.7 | 8.1 | 14.0 | 3.9 | 2.1 |
+| channel loss at 1 GHz (dB) | 3.0 to 3.1 at tt | channel deck, schematic | 3.07 | 4.89 | 2.21 | 4.34 | 1.88 |
+| lengthened channel loss at 1 GHz (dB) | 5.0 to 5.1 at tt (stretch) | channel deck, schematic | 5.07 | 7.51 | 3.84 | 6.74 | 3.31 |
+| offset after trim, worst of 30 samples (mV) | at most 10 | frontend bench, schematic | 4.33 | 5.87 | 4.31 | 6.61 | 7.13 |
+| offset before trim, worst of 30 samples (mV) | reported | frontend bench, schematic | 7.40 | 8.76 | 7.06 | 10.12 | 6.31 |
+| eye height at the amplifier output (mV) | at least 120 | model bench, link model | 803 | 552 | 863 | 550 | 930 |
+| sampling margin, rising / falling sampler (ps) | at least 0 | model bench, link model | 188 / 191 | 164 / 165 | 132 / 158 | 206 / 171 | 206 / 212 |
+| training with one dead lane repaired (us) | at most 20 | model bench, logic on the SystemVerilog model | 13.83 | 13.83 | 13.83 | 13.83 | 13.83 |
+| log10 of the BER estimate, routes lengthened to 5 dB | below -12 (stretch) | model bench, link model, 1.0 mV rms noise and 3.0 ps rms jitter assumed | -1276 | -475 | -1124 | -705 | -2422 |
+| logic bench failures / cases run | 0 / at least 4 | logic bench, RTL on the SystemVerilog model, no corners | 0 / 46 | | | | |
+| unknown output bits during and after reset | 0 | logic bench, Icarus, no corners | 0 | | | | |
 
 The sampling place is the sampler's clock edge against the centre of the data eye at
-its input; a negative value is early. The largest drift from tt is 25.5 ps (rising
-sampler at ss_hot). The energy counts the driver rail, predriver, 8:1 tree, front end,
+its input, and a negative value is early. The largest drift from tt is 16.6 ps (falling
+sampler at ss_hot), against 60 ps allowed. The model agrees with the transistors within
+5.0 % on the eye height (ss_hot) and 14.0 % on the sampling margin (rising sampler at
+ss_cold), against the specification's 20 %.
+
+The energy counts the driver rail, predriver, 8:1 tree, front end and its reference,
 replica, samplers, demux and RX dividers of d3, and one eighth of the shared TX clocks
-and of the clock lane with its tree; the 16:8 RTL serialiser is not built, so its share
-is not included. The trim codes come from the lane's own 5-step search at typical (code
-15 for both front ends at every corner), not yet from the logic. The eye at tt and the
-channel's loss are plotted in `doc/plots/` (made by `make plots`).
+and of the clock lane with its tree. The 16:8 RTL serialiser's share comes from the
+flow's power report, which is not run yet, so it is not included. Each lane run
+characterises the front end at typical and takes its trim codes from the logic's
+calibration on the model: code 15 for all four front ends at every corner. The channel
+loss and the eye at tt plotted in `doc/plots/` (`make plots`) were made with the first
+front end. The bathtub at ss_hot (`make model-plots`) and one bring-up with d3 dead
+(`make training-plot`) are plotted there too.
 
 A short run proves no low error rate: each corner compares 128 bits of PRBS7 after a
-warm-up of 40 bits. The bit error rate of the link is not estimated yet (no model).
+warm-up of 40 bits. The bit error rate is only estimated, by the link model from block
+runs of the schematic, with an assumed 1.0 mV rms of noise at the pad (input-referred)
+and 3.0 ps rms of jitter between the sampling clock and the data. Its log10 is -475 at
+ss_hot on the routes lengthened to 5 dB, the worst of the five corners.
 
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its PSP models
-compiled for ngspice), Python 3 with numpy, matplotlib and pytest (`requirements.txt`),
-GNU make, and the sign-off command `signoff`. `signoff run signoff/towstack.toml` judges
-the project against the specification's locked limits, and its last line is the
-verdict. Only SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN: what fails
-is on `signoff/pending`, which lists every row, cell and fault of the specification not
-met or not built, each with its reason.
+compiled for ngspice), Icarus Verilog 13 for the logic bench and the SystemVerilog
+models (Icarus 12 cannot compile the models), Yosys with its built-in `read_slang` for
+`make rtl-check`, Python 3 with numpy, matplotlib and pytest (`requirements.txt`), GNU
+make, and the sign-off command `signoff`. `signoff run signoff/towstack.toml` (the lane,
+model, logic and channel) and `signoff run signoff/frontend.toml` (the front end's
+offset and headroom) judge the project against the specification's locked limits. The
+last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed stands on `signoff/pending`, which lists every row,
+cell and fault of the specification not met or not built, each with its reason.
 
 ## Use
 
 | command | what it does |
 |---------|--------------|
-| `make lane` | the lane at tt (`CORNER=ss_hot` for another corner), prints its figures and writes the eye diagram to `build/lane/` |
-| `make test` | builds the lane deck and solves its operating point, runs the pytest tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
+| `make setup` | installs the Python packages of `requirements.txt` |
+| `make lane` | the lane at tt (`CORNER=ss_hot` for another corner): front end at typical, the logic's calibration on the model, block runs, the transistor lane and its comparison with the model; prints its figures and writes the eye diagram to `build/lane/` |
+| `make test` | reads both RTL tops into Yosys, builds the lane deck and solves its operating point, runs the pytest tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
+| `make model` | the model bench at tt (`CORNER=ss_hot` for another corner): block runs, link model, training on the SystemVerilog model |
+| `make budget` | the swing and reach budget from block runs at the five corners |
+| `make model-plots` | remakes `doc/plots/bathtub_ss_hot.png`, the link model's bathtub at ss_hot |
+| `make training-plot` | remakes `doc/plots/training_trace.png`, one bring-up of the logic on the model with d3 dead |
+| `make r8` | the lane at ss_hot with the clock lane's code moved 4 LSB from the code found, against the model (not a CI bench) |
+| `make crossed` | the channel, TX lane, flop and RX lane block benches at ten crossed corners beside the five locked ones, with a table of their figures (about three hours, not a CI bench; recorded in `doc/notes/crossed_corners.rst`) |
 | `make channel` | the channel's insertion loss against frequency |
 | `make channel-size` | sizes the routes for 3 dB and 5 dB at 1 GHz after a change of the front end's input |
 | `make plots` | remakes `doc/plots/channel_loss.png` and `doc/plots/eye_tt.png` |
@@ -79,8 +118,11 @@ met or not built, each with its reason.
 
 `python3 -m pytest -q tests` runs the tests of the measurement code (PRBS7, alignment
 and comparison, eye height and width, delay search, sampling margin, energy), the raw
-file reader, the lane bench's trim search and stimulus, and the channel's pulse
-response against the inverse FFT of its ac response. Each works on a signal with a
+file reader, the lane bench's front-end parameters, codes from the logic's calibration,
+model comparison and stimulus, the frontend bench's search and offset reading, the link
+model, the SystemVerilog models in Icarus, the logic bench's log reading and bit-order
+package, the crossed-corner tables, and the channel's pulse response against the
+inverse FFT of its ac response. Each works on a signal with a
 known answer and on missing or garbled input, which must fail. One case is a listed
 miss (an expected failure that does not fail CI): an inverted PRBS7 stream is not
 counted as all errors by the free alignment search, because an inverted PRBS7 agrees
@@ -104,14 +146,27 @@ Both are above the 4 CPU seconds a bit planned before the first run, so the lane
 bench's time-out is 90 minutes. The ss_cold run sets the length of `signoff run`, whose
 spec check took 2332 s. The whole `.ci/run` took 39 minutes 18 seconds.
 
+Each lane run now also characterises the front end at typical, runs the logic's
+calibration on the model and makes the block runs of its corner for the model's
+comparison. With the redesigned front end these took 88 to 94 and 104 to 112 CPU s of
+the whole bench's 1639 to 1807 CPU s over the five corners, and the transistor lane
+7.0 to 7.8 CPU s a bit (cost by stage lines of the lane logs, runs side by side with
+other work, outside CI).
+
 ## Files
 
 | folder | contents |
 |--------|----------|
 | `circuits/tx`, `circuits/rx` | leaf cells (one subcircuit a file) and the upper levels that benches include |
 | `circuits/channel` | the channel model, `tsv_path` and the four-path row `tsv_row4` |
-| `benches` | the channel deck and block benches |
-| `model` | the lane bench, the measurement code, raw-file reader and channel scripts |
-| `signoff` | the configuration, the copy of the locked limits and the pending list |
-| `tests` | pytest tests of the measurement code, the lane bench's trim search and stimulus, and the channel |
+| `benches` | the channel deck, the front end's headroom deck and block benches |
+| `sim` | the bench Python: lane, model, frontend, logic and crossed benches, block runs, corner headers and ngspice runs, measurement code, raw-file reader, the bit-order table, channel and plot scripts |
+| `model` | the link model (`link.py`) and the swing and reach budget (`budget.py`) |
+| `model/sv` | the SystemVerilog real-number models of the lane blocks and the channel, with their procedural checks |
+| `rtl` | the SystemVerilog logic of both tiers and the generated bit-order package |
+| `tb` | the logic bench's top and the SystemVerilog models' own bench |
+| `signoff` | the configurations, the copies of the locked limits and the pending list |
+| `signoff/frontend.toml` | the front end's configuration (kind analog): the offset rows and the project's headroom rows |
+| `tests` | pytest tests of the measurement code, the benches' readers and searches, the link model, the SystemVerilog models and the channel, with test inputs in `tests/cases` |
+| `tests/faults` | the planted faults, patches that the fault check applies to a copy |
 | `doc` | the datasheet, the design review, design notes and plots |
