@@ -7,9 +7,60 @@ towstack datasheet
 towstack carries a 128-bit word at 125 MHz from a logic die to a stacked memory die over
 eight 2 Gb/s lanes, with a spare lane for repair and a lane that forwards a 1 GHz
 half-rate clock. It is built in IHP SG13G2 on the 1.2 V core supply and a 0.4 V driver
-rail, each within 5 %, from -40 to 125 C. This edition of the datasheet covers one data
-lane and the clock lane on transistors. The logic, the link model and the layout are
-not built yet (section 8).
+rail, each within 5 %, from -40 to 125 C. The clock lane and the data lanes pass through
+the same driver, channel, amplifier, converter and buffer depth, so the sampling point
+follows process, supply and temperature without retraining. The logic finds each front
+end's offset code once, at bring-up, aligns the words, checks every lane with PRBS7 and
+repairs one dead lane onto the spare.
+
+This edition covers data lane d3 and the clock lane on transistors at five corners, the
+front end's offset and headroom, the link model, the logic of both tiers with its bench
+on the SystemVerilog models, and the budgets. Every circuit figure comes from the
+schematic with estimated wire loads. Nothing is drawn yet, so no figure comes from an
+extracted layout (section 13).
+
+The corners are listed below. The upper tier's driver rail sits 5 mV below the lower
+tier's in the lane bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - R and C
+     - Temperature (C)
+     - vdd (V)
+     - vdrv (V)
+   * - tt
+     - tt
+     - typical
+     - 27
+     - 1.20
+     - 0.40
+   * - ss_hot
+     - ss
+     - wcs
+     - 125
+     - 1.14
+     - 0.38
+   * - ss_cold
+     - ss
+     - wcs
+     - -40
+     - 1.14
+     - 0.38
+   * - ff_hot
+     - ff
+     - bcs
+     - 125
+     - 1.26
+     - 0.42
+   * - ff_cold
+     - ff
+     - bcs
+     - -40
+     - 1.26
+     - 0.42
 
 2 Design choices
 ----------------
@@ -35,12 +86,23 @@ The main choices and their reasons are listed in the next table.
    * - Low-swing NMOS push-pull driver on 0.4 V
      - The channel is short and unterminated, so a 0.4 V swing is enough and costs
        about 0.03 pJ/bit on the driver rail.
-   * - PMOS-input amplifier with rppd loads
-     - The pad sits between 0 and 0.4 V, where a PMOS pair has headroom; rppd loads
-       keep the output common mode and gain over corners.
-   * - 5-bit trim by binary-weighted current steering
-     - Spans -40 to +40 mV in 2.6 mV steps at tt; the code is found once, at bring-up,
-       through the cal switch at the converter output.
+   * - PMOS-input amplifier with rppd loads, its pair's bodies on the tail
+     - The pad sits between 0 and 0.4 V, where a PMOS pair has headroom. The pair sits
+       in its own n-well with its bodies on the tail, which keeps the tail source
+       saturated at vdd 1.14 V with vdrv 0.42 V.
+   * - 5-bit trim as a tap of an rppd ladder on the reference side
+     - A step is vdrv/111 (3.39 to 3.78 mV) and does not follow the pair's gm, so the
+       span reaches beyond +-50 mV at every corner. The code is found once, at
+       bring-up, through the cal switch at the converter output.
+   * - Half step in the cal divider
+     - In cal mode the pad input sees vdrv x 112/222, half a step above the ladder's
+       middle, so the search's code lies within half a step of zero with cal low.
+   * - Converter with a diode for each half of its pair
+     - The converter's source follows the lower input, so it stays saturated with
+       the pad high or low at every corner and supply pair.
+   * - One 4/0.3 um bias finger
+     - The bias diode, the amplifier's tail and the converter's source share one
+       finger, so their ratio holds over corners. It is the layout's unit cell.
    * - Retiming latch on the rising sampler
      - Both sampler streams change on the falling edge, so the 500 MHz demux captures
        half a 1 GHz period away from every data change.
@@ -49,6 +111,14 @@ The main choices and their reasons are listed in the next table.
    * - Shared TX divider chain without reset
      - One chain serves ten trees. The tree's first stage takes the RTL's word on the
        falling edge of the returned 250 MHz clock, 2 ns after it changes.
+   * - Training word for alignment
+     - PRBS7's period of 127 bits shares no factor with 16, so every rotation of a
+       lane's words passes a PRBS7 check. A word whose 16 rotations differ, carrying
+       the lane number, finds each lane's rotation and catches a swapped lane.
+   * - Sideband of four TSVs with its own reset
+     - The fast link runs upward only. sb_rst_n resets the upper tier, and the
+       calibration runs on sb_clk because the forwarded clock stops while the clock
+       lane's front end is in calibration.
 
 3 Blocks and ports
 ------------------
@@ -83,8 +153,9 @@ each are listed below (MOS devices as written; m multiplies a device).
      - predriver on vdd, NMOS pull-up and pull-down on vdrv
    * - rx_frontend
      - pad vdd vdrv vss cal trim4 trim3 trim2 trim1 trim0 outp outn dout
-     - 44
-     - amplifier, rppd loads, rppd reference from vdrv, trim, cal switch, converter
+     - 49
+     - amplifier, rppd loads, rppd trim ladder and cal divider from vdrv, cal switch,
+       converter (besides 18 rppd and one cap_cmim)
    * - rx_clkbuf
      - in out vdd vss (scale)
      - 2
@@ -119,8 +190,10 @@ to Metal5 routing as a ladder of the kit's Rparasitic and cparasitic (0.515 Ohm/
 0.20 fF/um), a landing pad of 150 fF with the kit's ESD diodes, the TSV (2.7 mOhm with a
 skin branch, 17.1 pH, 23.8 fF through its liner with a substrate-loss branch, 4.0 fF
 and 4.5 pH to each neighbour), the upper pad and the upper routing. The route is
-524.4 um a tier for 3 dB at 1 GHz and 702.3 um for 5 dB, both sized against the front
-end's 62.7 fF input. Its loss by corner is given below (channel bench, schematic).
+524.4 um a tier for 3 dB at 1 GHz and 702.3 um for 5 dB, both sized against the first
+front end's 62.7 fF input. The redesigned front end's input is 62.9 fF at tt. The loss
+by corner with the redesigned front end is given below (``signoff sim
+signoff/towstack.toml channel --corner CORNER``, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -129,39 +202,320 @@ end's 62.7 fF input. Its loss by corner is given below (channel bench, schematic
      - Loss, 524.4 um (dB)
      - Loss, 702.3 um (dB)
      - One-bit pulse peak (V)
+     - Front-end input (fF)
    * - tt
-     - 3.05
-     - 5.05
+     - 3.07
+     - 5.07
      - 0.380
+     - 62.9
    * - ss_hot
-     - 4.90
+     - 4.89
      - 7.51
      - 0.351
+     - 58.4
    * - ss_cold
      - 2.21
      - 3.84
      - 0.391
+     - 61.2
    * - ff_hot
-     - 4.28
-     - 6.67
-     - 0.362
+     - 4.34
+     - 6.74
+     - 0.361
+     - 66.7
    * - ff_cold
-     - 1.85
-     - 3.27
+     - 1.88
+     - 3.31
      - 0.394
+     - 68.3
 
 The pulse peak is the far pad's response to one 500 ps bit of 0.4 V from an ideal
 source. The channel's pulse response agrees with the inverse FFT of its ac response
 within 0.02 % of the peak at tt (``tests/test_channel.py``, 15 fF far-end loads).
 
-5 Lane results
+5 Receive front end
+-------------------
+
+Every lane, the clock lane included, has the same front end. Every figure in this
+section comes from the schematic of ``circuits/rx/rx_frontend.sp`` with the kit's
+corner sections. The front end is not drawn yet.
+
+5.1 Topology
+~~~~~~~~~~~~
+
+The pad reaches one gate of a PMOS differential pair through an NMOS signal switch
+(6/0.13 um), and the other gate takes the trim reference. The pair (24/0.2 um, four
+fingers each) sits in its own n-well with its bodies on the tail, and its rppd loads
+(1/7.8 um) to ground set an output common mode of 0.37 V at tt. outp and outn are
+brought out for the eye measurement only.
+
+The converter is a PMOS pair (8/0.13 um) on its own current source. Each half drives
+its own NMOS diode. The diode on the outp side is mirrored to the output as the
+pull-down, and the one on the outn side through a PMOS mirror as the pull-up. Neither
+half is forced to carry current at the high rail, so the source's node follows the
+lower input and the source stays saturated with the pad high or low. Two inverters
+drive dout into the tree root or its replica load.
+
+One bias diode of four 4/0.3 um PMOS fingers and an rppd resistor to ground feed the
+amplifier's tail (40 fingers, 350 uA at tt) and the converter's source (12 fingers,
+105 uA at tt). A 1.35 pF cap_cmim holds the reference against the pair's kickback.
+
+5.2 Trim and calibration
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reference input takes a tap of an rppd ladder from the upper tier's vdrv, so a step
+is vdrv/111 and does not follow the pair's gm. trim2 to trim0 select one of eight fine
+taps through a tree of 2/0.13 um NMOS switches that carries no current. trim4 and trim3
+shift the fine taps by 16 and 8 steps. Each shorts one of a pair of segments, one below
+and one above the fine taps, so the ladder's total resistance does not change. The
+ladder draws 21 uA from vdrv and the cal divider 11 uA.
+
+The cal switch ties the pad input to a separate rppd divider at vdrv x 112/222, half a
+step above the ladder's middle, and never to a node that the code moves. The search
+ends on the code below the comparator's change of sign, so with cal low the threshold
+at that code lies within half a step of the middle of the pad swing. dout is high when
+the pad is above the threshold, and a higher code raises the threshold.
+
+After a code change the reference stays within 0.1 mV of its final value from 87 ns
+after a 16-step change and 77 ns after an 8-step one at ss_hot, the slowest corner, and
+from 58 and 50 ns at ff_cold (transient runs in cal mode at five corners, outside the
+sign-off configuration).
+
+5.3 Headroom
+~~~~~~~~~~~~
+
+The headroom bench (``benches/frontend_headroom.sp`` in ``signoff/frontend.toml``)
+reads the source-drain voltage of the amplifier's tail and of the converter's source
+from the nodes vdd, tail and conv_tail, which the layout will label. It runs with the
+pad high, the pad low and in cal mode, at vdd 1.14 and 1.26 V with vdrv 0.38 and
+0.42 V at each corner, so both crossed supplies are included. The sources' saturation
+voltage is at most 211 mV at the hot corners and 166 mV at tt and the cold ones, and
+the project's rows ask for 215 and 170 mV. The next table gives the lowest value of
+each corner over the four supply pairs and three states (sign-off run of
+``signoff/frontend.toml``), and the margin above saturation at the corner's own
+supplies (front-end block bench ``benches/blocks/rx_frontend.sp``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tail, lowest (mV)
+     - Converter, lowest (mV)
+     - Row (mV)
+     - Tail above saturation, pad high / low (mV)
+     - Converter above saturation, pad high / low (mV)
+   * - tt
+     - 274
+     - 249
+     - 170
+     - 168 / 324
+     - 196 / 170
+   * - ss_hot
+     - 273
+     - 234
+     - 215
+     - 106 / 259
+     - 73 / 61
+   * - ss_cold
+     - 237
+     - 208
+     - 170
+     - 132 / 295
+     - 187 / 176
+   * - ff_hot
+     - 323
+     - 294
+     - 215
+     - 196 / 349
+     - 152 / 134
+   * - ff_cold
+     - 289
+     - 260
+     - 170
+     - 230 / 386
+     - 291 / 238
+
+The tail's lowest value falls with the pad high at vdd 1.14 V and vdrv 0.42 V at every
+corner, and the converter's in cal mode at vdd 1.14 V and vdrv 0.38 V.
+
+5.4 Span, step and dynamic figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The span is the pad threshold at codes 0 and 31 with cal low against the middle of the
+pad swing, and the step is the span over 31. The span must reach 40 mV and one step
+more at each end. The gain and bandwidth are those from pad to outp - outn, the delay
+runs from pad to dout, and the duty error is that of dout on a 1 GHz clock, at code 15.
+The figures are given below (front-end block bench ``benches/blocks/rx_frontend.sp``
+at each corner, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 (mV)
+     - Code 31 (mV)
+     - Step (mV)
+     - Gain (dB)
+     - Bandwidth (GHz)
+     - Delay (ps)
+     - Duty error (ps)
+   * - tt
+     - -54.3
+     - +56.9
+     - 3.59
+     - 9.26
+     - 2.71
+     - 323.7
+     - +0.6
+   * - ss_hot
+     - -50.1
+     - +54.9
+     - 3.39
+     - 8.16
+     - 2.44
+     - 415.6
+     - +6.3
+   * - ss_cold
+     - -50.9
+     - +54.9
+     - 3.41
+     - 9.67
+     - 2.46
+     - 381.9
+     - -10.3
+   * - ff_hot
+     - -58.5
+     - +58.2
+     - 3.76
+     - 7.09
+     - 3.23
+     - 293.6
+     - +35.5
+   * - ff_cold
+     - -58.1
+     - +59.1
+     - 3.78
+     - 10.05
+     - 3.01
+     - 257.7
+     - +1.5
+
+The pad's input capacitance is 62.9 fF at tt and 58.4 fF at ss_hot (ac run at 1 GHz
+with the pad at vdrv/2). The duty error is largest at ff_hot, because the pull-up
+passes two mirrors and the pull-down one. A smaller spread cost offset drift between a
+corner and its search condition, and the drift was kept within about 1 mV instead.
+
+5.5 Offset
+~~~~~~~~~~
+
+Each of 30 fixed-seed mismatch samples at each corner is calibrated as the logic does
+it. dout is read through the cal switch at every code, and the 5-step search from the
+MSB, with a sixth comparison at code 0, runs on those decisions at the opposite
+temperature and supply extreme with the same draw (-40 C, 1.26 V and 0.42 V for a hot
+corner, 125 C, 1.14 V and 0.38 V for a cold one, both for tt, keeping the worse). The
+offset is then read at dout at the corner with cal low, by sweeping the pad through the
+signal switch at the code found. The offset before trim is the same reading with the
+threshold taken midway between codes 15 and 16. The next table gives the worst and
+mean magnitudes (bench frontend, ``python3 -m sim.frontend``, sign-off run of
+``signoff/frontend.toml``, schematic). No sample's calibration failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - After trim, worst (mV)
+     - After trim, mean (mV)
+     - Before trim, worst (mV)
+     - Before trim, mean (mV)
+     - Codes found
+   * - tt
+     - 4.33
+     - 1.43
+     - 7.40
+     - 2.42
+     - 13 to 17
+   * - ss_hot
+     - 5.87
+     - 1.89
+     - 8.76
+     - 2.84
+     - 14 to 16
+   * - ss_cold
+     - 4.31
+     - 1.34
+     - 7.06
+     - 2.23
+     - 13 to 17
+   * - ff_hot
+     - 6.61
+     - 1.92
+     - 10.12
+     - 3.97
+     - 14 to 17
+   * - ff_cold
+     - 7.13
+     - 2.16
+     - 6.31
+     - 2.31
+     - 12 to 18
+
+The specification's limit is 10 mV after trim, so the worst sample of the 150 keeps
+2.9 mV. Without mismatch the offset is -0.1 to +2.4 mV over the corners, and it moves
+by at most 1.2 mV between a corner and its search condition. On the clock lane the
+worst residual at ss_hot (5.9 mV) and half of the 5 mV static drop between the tiers'
+vdrv (2.5 mV) move each clock edge by about 13 ps at the 0.65 mV/ps planned, and by
+about 16 ps at the 0.53 mV/ps that the R8 run measured on transistors (section 6.3),
+against 15 ps budgeted. The sampling margins of that run stay above 137 ps.
+
+6 Lane results
 --------------
 
-The lane bench simulates d3 and the clock lane through four channel paths with both
-neighbours toggling on PRBS7 of other seeds, all on transistors, and compares 128 bits
-after a warm-up of 40. Every figure below comes from ``python3 -m sim.lane --corner
-CORNER`` on the schematic with estimated wire loads, trim code 15 from the search at
-typical on both front ends.
+The lane bench simulates d3 and the clock lane through four channel paths, with both
+neighbours (d2 and d4) toggling on PRBS7 of other seeds from their own drivers, all on
+transistors. The other lanes are present at the tree's leaves as their clock-pin gate
+loads and wire loads. The bench compares 128 bits after a warm-up of 40. Every figure
+in this section comes from ``python3 -m sim.lane --corner CORNER`` on the schematic with
+estimated wire loads and the redesigned front end of section 5.
+
+6.1 Tier rails and trim codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each tier has its own rails and ground source. The lower tier's vdrv is the corner's,
+and the upper tier's is 5 mV below it, the static drop of the power TSVs. The blocks
+that each tier's sources feed are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 60
+
+   * - Tier
+     - Rails at tt
+     - Blocks
+   * - lower
+     - vdd 1.200 V, vdrv 0.400 V
+     - shared TX clock buffers and dividers, 8:1 serializer, drivers of d3, d2 and
+       d4, clock lane mux and driver, near side of the four channel paths
+   * - upper
+     - vdd 1.200 V, vdrv 0.395 V
+     - far side of the four channel paths, four front ends with their references,
+       clock tree and leaf loads, d2 and d4 replicas, d3 receive lane
+
+Every lane run finds its trim codes itself. It characterises the front end under the
+kit's typical sections, temperature and supplies (tt, 27 C, vdd 1.2 V, vdrv 0.4 V). It
+reads the cal-mode output at all 32 codes and the threshold at every code with cal low
+from a pad sweep, which give the offset at dout through the cal switch (-0.49 mV at code
+15.5) and the trim step (3.58 mV). The logic's calibration (``sim.logic.calibrate``)
+then runs on the SystemVerilog model with those parameters. It found code 15 for all
+four front ends in the deck, and every run printed the same codes. The same codes are
+therefore used at every corner.
+
+6.2 Figures
+~~~~~~~~~~~
+
+The lane figures at the five corners are given below. The sampling place is the
+sampler's clock edge against the centre of the data eye at its input, and a negative
+value is early. The sampler's setup and hold come from the flop block run at the same
+corner (``benches/blocks/rx_flop_setup.sp``).
 
 .. list-table::
    :header-rows: 1
@@ -182,69 +536,1166 @@ typical on both front ends.
      - 0 / 128
    * - eye height (mV)
      - 120
-     - 769
-     - 502
-     - 839
-     - 581
-     - 917
+     - 772.5
+     - 526.3
+     - 834.4
+     - 533.1
+     - 891.8
    * - eye width (ps)
      - 250
-     - 470
-     - 426
-     - 464
-     - 454
-     - 480
-   * - sampling margin, rising (ps)
+     - 471.9
+     - 432.7
+     - 468.6
+     - 460.0
+     - 484.9
+   * - sampling margin, rising / falling (ps)
      - 0
-     - 207
-     - 152
-     - 186
-     - 204
-     - 225
-   * - sampling margin, falling (ps)
-     - 0
-     - 199
-     - 175
-     - 200
-     - 193
-     - 213
-   * - sampling place, rising (ps)
-     - drift 60
-     - -9.0
-     - -34.4
-     - -16.4
-     - -11.6
-     - -1.3
-   * - sampling place, falling (ps)
-     - drift 60
-     - -14.2
-     - -16.0
-     - -6.6
-     - -20.9
-     - -10.3
-   * - sampler setup / hold (ps)
+     - 191.1 / 185.4
+     - 161.5 / 152.9
+     - 153.3 / 170.0
+     - 201.9 / 164.6
+     - 210.2 / 209.1
+   * - sampling place, rising / falling (ps)
+     -
+     - -13.0 / -20.1
+     - -25.7 / -36.8
+     - -25.7 / -12.4
+     - 0.2 / -35.1
+     - -7.4 / -10.3
+   * - drift from tt, rising / falling (ps)
+     - 60
+     - 0 / 0
+     - 12.7 / 16.6
+     - 12.7 / 7.7
+     - 13.2 / 14.9
+     - 5.5 / 9.9
+   * - clock high time at d3's leaf (ps)
+     -
+     - 494.7
+     - 491.9
+     - 516.0
+     - 467.0
+     - 498.9
+   * - sampler setup / hold, block run (ps)
      -
      - 23.8 / -20.2
      - 29.9 / -28.1
      - 30.7 / -26.7
      - 17.7 / -14.3
      - 16.4 / -15.3
+   * - TX final mux setup / hold (ps)
+     - 150 / 0
+     - 654.4 / 327.4
+     - 515.2 / 461.4
+     - 528.9 / 449.2
+     - 734.3 / 255.3
+     - 751.7 / 237.8
+   * - latch and demux slack, setup / hold (ps)
+     - 0 / 0
+     - 493.7 / 218.9
+     - 495.7 / 215.8
+     - 474.4 / 244.7
+     - 524.8 / 163.8
+     - 494.2 / 156.1
+   * - energy (pJ/bit)
+     - 6 at tt
+     - 1.013
+     - 0.864
+     - 0.815
+     - 1.318
+     - 1.219
 
 Eye height and width are taken at the amplifier output (outp - outn). The sampling
 margin is the smaller of setup and hold margin over every sampled bit, against the
-sampler's own setup and hold found at the same corner by ``benches/blocks/
-rx_flop_setup.sp``. The sampling place is the clock edge against the centre of the data
-eye at the sampler's input. The samplers sit early by 1 to 34 ps, mostly because
-rx_flop takes its data about 22 ps ahead of its clock pin at tt (see the design notes).
-The bench assumes no quadrature error between I and Q; an error would move the
+sampler's own setup and hold. The samplers sit up to 37 ps early, partly because rx_flop
+takes its data about 22 ps ahead of its clock pin at tt. The leaf clock's high time is
+shortest at ff_hot (467.0 ps), from the converter's duty error at that corner (section
+5.4). The bench assumes no quadrature error between I and Q; an error would move the
 sampling place one for one.
 
-6 Energy
---------
+The largest drift of the sampling place from tt is 16.6 ps (falling sampler at ss_hot),
+against 60 ps allowed and 40 ps budgeted.
 
-The energy per bit of d3 at tt is 0.93 pJ/bit against a limit of 6 and a budget of
-about 2.0. It is split by supply group below (lane bench at tt, schematic). Shared groups count
-one eighth.
+6.3 Clock lane's code moved by 4 LSB
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make r8`` runs the lane at ss_hot with the clock lane's code moved from 15 to 19,
+4 LSB above the code found, and d3 kept at 15 (design note on the clock lane's code
+moved by 4 LSB). It is a recorded run, not a CI bench. Its figures are given below
+against the ss_hot run of section 6.2 and against the model on the same block runs
+(lane bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Code 15 (transistors)
+     - Code 19 (transistors)
+     - Change (transistors)
+     - Change (model)
+   * - leaf clock high time (ps)
+     - 491.9
+     - 542.4
+     - +50.5
+     - +35.3
+   * - rising sampler margin (ps)
+     - 161.5
+     - 137.8
+     - -23.7
+     - -17.5
+   * - falling sampler margin (ps)
+     - 152.9
+     - 179.9
+     - +26.9
+     - +17.8
+   * - rising sampler place (ps)
+     - -25.7
+     - -49.5
+     - -23.8
+     -
+   * - falling sampler place (ps)
+     - -36.8
+     - -9.6
+     - +27.1
+     -
+   * - bit errors / bits compared
+     - 0 / 128
+     - 0 / 128
+     -
+     -
+
+With code 19 the model's margins (146.1 and 183.0 ps) agree with the transistors within
+6.0 % and 1.8 %. Its duty-cycle term moves each edge by 17.5 to 17.8 ps for the
+13.4 mV threshold change, taking the clock's slope at the pad, while the transistors'
+edges moved by 23.8 to 27.1 ps, about 0.53 mV/ps referred to the input. The eye does not
+change with the clock lane's code.
+
+6.4 Cost
+~~~~~~~~
+
+The lane deck holds d3, the clock lane with its tree and the other lanes' loads, two
+aggressor drivers, four front ends and four channel paths. It simulates 103 ns
+(206 bits) at a largest step of 5 ps on one ngspice thread. Each run also characterises
+the front end at typical, runs the logic's calibration and makes the block runs at its
+corner. The CPU seconds of each run are given below, from the cost lines of its log,
+with other runs sharing the 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistor lane (CPU s a bit)
+     - Front end at typical and calibration (CPU s)
+     - Block runs (CPU s)
+     - Whole bench (CPU s)
+     - Wall time (min:s)
+   * - tt
+     - 7.24
+     - 93
+     - 105
+     - 1691
+     - 29:02
+   * - ss_hot
+     - 6.97
+     - 94
+     - 109
+     - 1639
+     - 28:04
+   * - ss_cold
+     - 7.39
+     - 89
+     - 112
+     - 1723
+     - 30:59
+   * - ff_hot
+     - 7.60
+     - 88
+     - 104
+     - 1760
+     - 31:33
+   * - ff_cold
+     - 7.82
+     - 89
+     - 107
+     - 1807
+     - 32:21
+
+The first front end's lane took 6.3 CPU s a bit at tt and 11.0 at ss_cold in the CI run
+of that edition, with all five corners side by side. All runs are above the 3 and
+5 CPU s a bit planned for the lane with the extracted front end (section 13). The lane
+bench's time-out stays at 90 minutes.
+
+7 Link model
+------------
+
+The link model (``model/link.py``, numpy) predicts the eye at the amplifier output, the
+sampling margin of both samplers and the bit error rate of data lane d3 from short block
+runs of the schematic at the same corner (``sim/blocks.py``). The model bench
+(``python3 -m sim.model_bench``, bench model in ``signoff/towstack.toml``) runs the
+block runs, the model and a training run of the logic on the SystemVerilog model at one
+corner. Each lane run makes the same block runs at its corner and prints the model's
+figures under model\_ names beside its own.
+
+7.1 Block runs
+~~~~~~~~~~~~~~
+
+The block runs are listed in the next table. Each takes the corner's header and the
+leaf cells as signoff gives them, on one ngspice thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Run
+     - What it gives
+   * - calibration
+     - dout in cal mode at all 32 codes at typical and at the corner, as the logic
+       reads it
+   * - front end
+     - pad sweep with cal low at the found code, the next code and codes 0 and 31
+       (threshold, trim step, DC transfer), and the ac transfer (gain, -3 dB frequency)
+   * - link
+     - three rows of tx_driver, tsv_row4 and four front ends with the upper tier's vdrv
+       5 mV below the lower's: d3 stepping on the 524.4 um and the 702.3 um routes, and
+       the clock lane on 1010. Far-pad edge responses of the victim and its two
+       neighbours, the clock lane's crossing and slope, converter delays
+   * - roots
+     - one pad waveform into a converter driving the clock tree and into one driving a
+       replica: converter, tree and replica delays to both samplers
+   * - flop
+     - setup and hold of rx_flop (``benches/blocks/rx_flop_setup.sp``)
+
+7.2 Equations
+~~~~~~~~~~~~~
+
+The model sums at the far pad, where driver and channel are close to linear. With r
+and f the far pad's responses to a rising and a falling source edge and b the victim's
+PRBS7 (seed 0x7F, two periods judged after 16 leading bits), the pad voltage is
+``v(t) = v_low + sum_k [(b_k - b_(k-1))+ r(t - kT) + (b_(k-1) - b_k)+ f(t - kT)]``.
+The clock lane's 1010 couples in through its measured coupling responses. The other
+neighbour, d2, is free, and its coupling pulse q adds at each phase between
+``S-(phase) = sum_j min(0, q(phase + jT))`` and
+``S+(phase) = sum_j max(0, q(phase + jT))``.
+
+The front end is its measured DC transfer G at the trim code followed by one pole at its
+-3 dB frequency, ``y = pole(G(v))``, because its gain falls towards the rails. The eye
+height is the largest, over the sampling phase, of the lowest one less the highest zero
+at the amplifier output, with d2's worst terms through the local gain G'(v). It is the
+lane's own definition (``sim/measure.py``).
+
+Each data crossing is where the pad crosses the front end's threshold ``V_th``, and it
+reaches the sampler's data pin after the converter delay and the replica delay. Each
+clock edge is the 1010's crossing of ``V_th`` plus the converter delay into the tree
+root and the tree delay. The margins are ``setup = t_edge - t_left - t_setup`` and
+``hold = t_right - t_edge - t_hold``, each crossing moved against the margin by the free
+neighbour's worst term over the pad's slope. Three terms are printed apart. The pattern
+term is the centre of the data crossings less the 1010's crossing. The duty-cycle term
+is ``(V_th - V_mid) / slope`` on each clock edge, where ``V_th - V_mid`` is the residual
+offset at the typical code plus the threshold error that the upper tier's lower vdrv
+gives. The path delays are those of the converter, replica and tree.
+
+The BER comes from a statistical eye at the decision instants. For bit k with pad
+margin ``x_k = s_k (v_k - V_th)``, ``P_k`` is the mean over d2's patterns c of
+``Q((x_k + s_k c) / sigma_k)``, with ``sigma_k^2 = sigma_v^2 + (|dv/dt|_k sigma_t)^2``,
+and the BER is the mean of ``P_k`` over the 254 bits.
+
+7.3 Assumed noise and jitter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The BER estimate assumes Gaussian noise of 1.0 mV rms at the pad (input-referred),
+Gaussian jitter of 3.0 ps rms of the sampling clock against the data, and no error
+between I and Q. Both are stated in every log of the bench. They are assumptions, not
+measurements, and ngspice's devices are silent in transient.
+
+7.4 Figures per corner
+~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the link model on block runs of the schematic with the
+redesigned front end (``signoff sim signoff/towstack.toml model --corner CORNER``). The
+rows training, model_eye_height and model_sampling_margin are met at every corner, and
+the stretch row on the BER at the 5 dB routes (log10 below -12) is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - eye height (mV)
+     - 120
+     - 802.5
+     - 552.3
+     - 862.5
+     - 550.0
+     - 929.9
+   * - sampling margin, rising / falling (ps)
+     - 0
+     - 187.7 / 190.5
+     - 163.6 / 165.3
+     - 131.8 / 158.3
+     - 206.0 / 171.0
+     - 205.7 / 212.2
+   * - sampling place, rising / falling (ps)
+     -
+     - -15.2 / -14.7
+     - -26.7 / -28.7
+     - -33.9 / -11.1
+     - 0.1 / -32.0
+     - -10.6 / -5.7
+   * - pattern term (ps)
+     -
+     - 5.1
+     - 14.6
+     - 2.2
+     - 10.2
+     - 1.4
+   * - duty-cycle term on each clock edge (ps)
+     -
+     - -2.5
+     - -2.5
+     - -1.7
+     - -4.6
+     - -2.2
+   * - residual offset / threshold error (mV)
+     -
+     - -0.37 / -2.55
+     - 0.65 / -2.56
+     - 0.38 / -2.53
+     - -1.88 / -2.60
+     - -1.13 / -2.54
+   * - clock high time at the leaf less 500 ps (ps)
+     -
+     - 2.7
+     - 1.3
+     - 25.9
+     - -29.2
+     - 6.3
+   * - converter into tree root less into replica root (ps)
+     -
+     - -0.71
+     - -1.23
+     - -0.85
+     - -0.54
+     - -0.58
+   * - log10 BER estimate, 3 dB / 5 dB routes
+     - -12 at 5 dB (stretch)
+     - -2411 / -1276
+     - -1119 / -475
+     - -2050 / -1124
+     - -1642 / -705
+     - -4130 / -2422
+   * - training with d3 dead (us)
+     - 20
+     - 13.826
+     - 13.826
+     - 13.826
+     - 13.826
+     - 13.826
+   * - whole bench (CPU s)
+     -
+     - 121.7
+     - 118.7
+     - 123.9
+     - 117.8
+     - 123.4
+
+The training time is the same at every corner, because the bring-up's steps are counted
+in word-clock cycles. The training runs of this table were made while the
+SystemVerilog sampler still took the flop's window widened to a hold of 0. It now takes
+the measured window unchanged (section 9.4), which does not change the bring-up's
+cycles. The bathtub at ss_hot is ``doc/plots/bathtub_ss_hot.png`` (``make
+model-plots``): on the 3 dB routes the BER estimate stays below 1e-12 from 170 ps before
+to 230 ps after the sampling clock's place.
+
+7.5 Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each lane run compares the model on its own block runs with its transistor figures.
+The margin is compared sampler by sampler, and the worse error is printed. The
+comparison is given below (lane bench, schematic, the model\_ figures of its log).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - eye height, model / transistors (mV)
+     -
+     - 802.5 / 772.5
+     - 552.3 / 526.3
+     - 862.5 / 834.4
+     - 550.0 / 533.1
+     - 929.9 / 891.8
+   * - model_eye_error_pct
+     - 20
+     - 3.89
+     - 4.96
+     - 3.37
+     - 3.18
+     - 4.27
+   * - rising margin, model / transistors (ps)
+     -
+     - 187.7 / 191.1
+     - 163.6 / 161.5
+     - 131.8 / 153.3
+     - 206.0 / 201.9
+     - 205.7 / 210.2
+   * - falling margin, model / transistors (ps)
+     -
+     - 190.5 / 185.4
+     - 165.3 / 152.9
+     - 158.3 / 170.0
+     - 171.0 / 164.6
+     - 212.2 / 209.1
+   * - model_margin_error_pct (worse sampler)
+     - 20
+     - 2.72 (falling)
+     - 8.07 (falling)
+     - 14.01 (rising)
+     - 3.89 (falling)
+     - 2.13 (rising)
+   * - leaf high time, model / transistors (ps)
+     -
+     - 502.7 / 494.7
+     - 501.3 / 491.9
+     - 525.9 / 516.0
+     - 470.8 / 467.0
+     - 506.3 / 498.9
+
+The model agrees with the transistors within 4.96 % on the eye height (ss_hot) and
+14.01 % on the sampling margin (ss_cold, rising sampler), against the specification's
+20 %, so the rows model_eye_agreement and model_margin_agreement are met at every
+corner.
+
+7.6 Swing and reach budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The budget is recomputed by ``model/budget.py`` from the block figures of the five
+runs of section 7.4 (``python3 -m model.budget --figures``). ``make budget`` makes its
+own block runs at the five corners. It was run once, on the first front end. Every
+item meets its allocation at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Allocation
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - pad swing at the driver (mV)
+     - at least 360
+     - 400
+     - 380
+     - 380
+     - 420
+     - 420
+   * - channel main cursor (of swing)
+     - at least 0.65
+     - 0.922
+     - 0.828
+     - 0.933
+     - 0.880
+     - 0.973
+   * - residual ISI and crosstalk, peak (of swing)
+     - at most 0.22
+     - 0.080
+     - 0.162
+     - 0.052
+     - 0.133
+     - 0.036
+   * - inner eye at the far pad (mV)
+     - at least 150
+     - 337
+     - 253
+     - 334
+     - 316
+     - 394
+   * - offset after trim plus threshold error (mV)
+     - at most 15
+     - 2.92
+     - 3.21
+     - 2.91
+     - 4.48
+     - 3.67
+   * - amplifier gain
+     - at least 2
+     - 2.90
+     - 2.56
+     - 3.04
+     - 2.24
+     - 3.18
+   * - amplifier bandwidth (GHz)
+     - at least 1.5
+     - 2.71
+     - 2.44
+     - 2.47
+     - 3.25
+     - 3.01
+   * - amplifier ISI, share of its output eye
+     - at most 0.25
+     - 0.040
+     - 0.086
+     - 0.037
+     - 0.043
+     - 0.017
+   * - eye height at the amplifier output (mV)
+     - at least 200
+     - 803
+     - 552
+     - 863
+     - 550
+     - 930
+
+The offset item is the systematic residual at the typical code plus the threshold
+error. Mismatch is the front-end bench's (section 5.5).
+
+8 Logic and register block
+--------------------------
+
+The logic is synthesisable SystemVerilog at the word clock, one module a file in
+``rtl/``. towstack_tx (lower tier) holds the APB registers, the bring-up sequencer, nine
+PRBS7 generators with distinct seeds, the training words, the repair steering, nine
+16:8 serialisers at 250 MHz and the sideband master. towstack_rx (upper tier) holds the
+sideband slave, the offset calibration on sb_clk, the RX divider release, nine 8:16
+deserialisers with the majority word alignment, nine PRBS7 checkers, the repair
+unsteering and the forwarded clock's presence counter. The bit order onto the trees and
+out of the demuxes comes from ``towstack_bitorder_pkg``, which ``python3 -m sim.bitorder
+--sv`` writes from the project's one bit-order table. Both tops read into Yosys with no
+error, no latch and no multiply driven net (``make rtl-check``). No figure of this
+section comes from a gate-level netlist or a layout.
+
+8.1 Clocks and resets
+~~~~~~~~~~~~~~~~~~~~~
+
+The lower tier divides the returned 250 MHz clock by two for word_clk, and word_clk by
+two for sb_clk (62.5 MHz). The upper tier divides rx_ck250 by two for rx_word_clk. rst_n
+is asserted asynchronously and released through a two-flop synchroniser in each lower
+clock domain. sb_rst_n is asserted with rst_n and by a start of bring-up, and released
+where sb_clk falls, half a period from the upper tier's capture edge. It resets every
+upper-tier register, holds rx_div_rstb low and clears the status. The registers on the
+forwarded clock are reset asynchronously by sb_rst_n or a low rx_div_rstb, and released
+on rx_ck250, because that clock is stopped while either is held.
+
+8.2 Register map
+~~~~~~~~~~~~~~~~
+
+The registers are listed in the next table. Addresses from 0x03 up are in the upper
+tier and are reached over the sideband. An APB access to them holds pready low until the
+frame ends, and waits while bring-up runs. A write to a read-only or unmapped address,
+or to TRIM_n without the override, ends with pslverr and changes nothing. RX_CTRL and
+RX_REPAIR are the sequencer's commands to the upper tier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 44 10 14
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Access
+   * - 0x00
+     - CTRL
+     - 0 start bring-up (reads 0), 1 PRBS7 on the data lanes, 2 force repair,
+       3 trim override, 7:4 lane of the forced repair (0 to 8, other values force
+       nothing)
+     - 0x0000
+     - read/write
+   * - 0x01
+     - STATUS
+     - 3:0 step, 4 ready, 5 error, 8:6 error code, 12:9 lowest dead lane (15 for
+       none, 9 for the clock lane), 15:13 dead lanes counted among the nine
+     - 0x1E00
+     - read
+   * - 0x02
+     - REPAIR
+     - 0 repair on, 4:1 lane moved onto the spare
+     - 0x0000
+     - read
+   * - 0x03
+     - CAL_FAIL
+     - 9:0 failed calibration of front end n (9 is the clock lane)
+     - 0x0000
+     - read
+   * - 0x04
+     - LANE_ERR
+     - 8:0 lane n failed its last alignment, lane-number check or PRBS check
+     - 0x01FF
+     - read
+   * - 0x05
+     - RX_STATE
+     - 0 calibration done, 1 clock present, 2 dividers released, 3 alignment done,
+       4 alignment found, 5 lanes checked, 6 repair on, 7 clock lane's calibration
+       failed, 11:8 common rotation
+     - 0x0000
+     - read
+   * - 0x06
+     - RX_ID
+     - 15:0 identification code 0x7A51
+     - 0x7A51
+     - read
+   * - 0x07
+     - RX_CTRL
+     - 0 calibrate, 1 align, 2 check lane numbers, 3 PRBS check (each a write-one
+       command, reads 0)
+     - 0x0000
+     - write
+   * - 0x08
+     - RX_REPAIR
+     - 0 repair on, 4:1 lane taken from the spare
+     - 0x0000
+     - read/write
+   * - 0x10-0x19
+     - TRIM_n
+     - 4:0 trim code of front end n
+     - 16
+     - read, write under override
+   * - 0x20-0x28
+     - ERRCNT_n
+     - 15:0 saturating PRBS7 bit errors of lane n in the last check
+     - 0x0000
+     - read
+
+The error codes in STATUS are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Code
+     - Meaning
+   * - 0
+     - none
+   * - 1
+     - sideband: no reply within 16 sb_clk cycles, or a wrong RX_ID
+   * - 2
+     - a step ran past its time-out
+   * - 3
+     - no forwarded clock (clock lane named in STATUS)
+   * - 4
+     - the clock lane's calibration failed
+   * - 5
+     - fewer than five lanes agree on one rotation
+   * - 6
+     - two or more dead lanes counting the spare
+   * - 7
+     - a lane still fails after the repair
+
+8.3 Sideband
+~~~~~~~~~~~~
+
+The sideband carries one frame at a time, most significant bit first. The lower tier
+launches sb_down on the falling edge of sb_clk and the upper tier takes it on the rising
+edge. The upper tier launches sb_up on the falling edge and the lower tier takes it on
+the next rising edge. Both lines idle low. The frames are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Frame
+     - Down (sb_down)
+     - Up (sb_up)
+   * - Read
+     - 1 start bit, 0, address[7:0]
+     - 1 start bit, data[15:0]
+   * - Write
+     - 1 start bit, 1, address[7:0], data[15:0]
+     - 1 start bit
+
+A read takes 58 word-clock cycles (0.464 us) and a write 56 (0.448 us), turnaround
+included. The master gives up after 16 sb_clk cycles without a start bit. A start of
+bring-up also ends any frame in flight, and the master returns to idle with sb_down
+low, so the upper tier leaves its reset on a quiet line.
+
+8.4 Calibration
+~~~~~~~~~~~~~~~
+
+All ten front ends are calibrated at once on sb_clk, started by RX_CTRL bit 0. Each
+comparison holds a trial code for 8 sb_clk cycles (128 ns), and dout is read through a
+two-flop synchroniser at least 80 ns after the code changed. The search sets the most
+significant bit first and keeps a bit while dout stays high, so it ends on the last code
+at which the reference lies above the threshold. A sixth comparison is made at the end
+code. The calibration of a front end fails if the search ended at 0 and dout is still
+low there, or if it ended at 31. With cal low the front end adds half a step, so the
+residual lies within half a step of zero. The ten front ends then leave calibration,
+and rx_div_rstb is released 8 sb_clk cycles later. The whole search takes 56 sb_clk
+cycles (0.9 us).
+
+8.5 Word alignment and checks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In step 4 each lane sends a fixed training word, serial bits 0 to 6 being the header
+0111110 and bits 7 to 14 the lane number and its complement. The header is the word's
+only run of five ones, so its 16 rotations all differ. Each lane searches the 16
+rotations of its last two words, and counts a rotation and lane number once it has seen
+them in 8 words running (after 4 words dropped and within 16). The common rotation is
+one that at least five of the nine lanes agree on. A lane that shows no steady
+rotation, another rotation or another lane's number sets its LANE_ERR bit, which is
+kept through the following PRBS check.
+
+The PRBS7 checkers are self-seeding. After 4 words dropped they count bit errors over
+256 words, saturating at 65535. An all-zero word never occurs in PRBS7, so a checker
+that sees one fails its lane. LANE_ERR resets to all ones and clears only after a full
+clean check.
+
+8.6 Bring-up
+~~~~~~~~~~~~
+
+Writing 1 to CTRL bit 0 starts bring-up from any state. Before step 1 the sequencer
+asserts sb_rst_n for 16 cycles and clears REPAIR, and the reset clears RX_REPAIR, so the
+repair map is cleared at both ends. The steps are given in the next table. Each
+time-out is the step's own cycle count, the crossings and flushes of its pipeline
+included, plus a quarter. A step that runs past its time-out ends bring-up with error
+code 2. The cycles are those of the logic bench with one lane repaired (case
+dead_lane_3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 12 12 13 13
+
+   * - Step
+     - Action
+     - Cycles
+     - Time-out
+     - Cycles (us)
+     - Time-out (us)
+   * - 1
+     - sb_rst_n released on sb_clk, upper tier settles
+     - 10
+     - 12
+     - 0.080
+     - 0.096
+   * - 2
+     - RX_ID read, calibration started
+     - 115
+     - 142
+     - 0.920
+     - 1.136
+   * - 3
+     - ten front ends calibrated, RX_STATE read
+     - 190
+     - 237
+     - 1.520
+     - 1.896
+   * - 4
+     - training words sent, alignment started, RX_STATE read (clock present,
+       dividers released, alignment found)
+     - 152
+     - 190
+     - 1.216
+     - 1.520
+   * - 5
+     - PRBS7 sent, check of nine lanes over 256 words, RX_STATE read
+     - 392
+     - 490
+     - 3.136
+     - 3.920
+   * - 6
+     - RX_STATE, CAL_FAIL and LANE_ERR read, repair rule
+     - 175
+     - 217
+     - 1.400
+     - 1.736
+   * - 7
+     - REPAIR and RX_REPAIR written, training words, lane numbers checked again
+     - 209
+     - 260
+     - 1.672
+     - 2.080
+   * - 8
+     - PRBS7 check again, RX_STATE and LANE_ERR read
+     - 450
+     - 562
+     - 3.600
+     - 4.496
+
+A bring-up with no repair ends after step 6 and takes 1,050 cycles (8.4 us) from the
+start write. With one lane repaired it takes 1,709 cycles (13.7 us), within the
+specification's 20 us. Steps 5 and 8 exceed the planned 2.1 and 2.9 us, because each
+also carries a sideband write and one or two reads. A poll of RX_STATE that finds no
+forwarded clock, or the dividers not released, ends bring-up at once with code 3.
+
+8.7 Repair
+~~~~~~~~~~
+
+A lane is dead when its calibration failed, when it failed the alignment or the lane
+number, or when its PRBS check counted an error. The spare is judged like the other
+lanes, and CTRL bit 2 adds the lane in CTRL bits 7:4 as dead. The rule of step 6 is as
+follows.
+
+- No dead lane, or the spare alone: the link is ready with no repair.
+- One dead data lane and a working spare: the lane is repaired onto the spare.
+- Two or more dead lanes counting the spare: error code 6.
+- A failed clock-lane calibration: error code 4. No forwarded clock: error code 3.
+
+A repair switches the steering of the lower tier and then writes RX_REPAIR. The lane
+numbers are checked again on training words after 4 words have been dropped, and the
+error counts are cleared only when the following PRBS check has dropped its first 4
+words. In the error states STATUS names the lowest dead lane and the count, and
+LANE_ERR and CAL_FAIL name every one. irq is high from the end of bring-up, ready or in
+error, until the next start.
+
+8.8 Logic bench
+~~~~~~~~~~~~~~~
+
+``python3 -m sim.logic`` compiles towstack_tx, the SystemVerilog model of both tiers'
+analog path (towstack_phy_model) and towstack_rx at full width into one Icarus 13 bench,
+and runs every case, two at a time at most. The model runs on the nominal parameters
+declared in its source. Each case starts with every register unknown, holds the
+lower-tier reset for 200 ns, and counts the output bits of both tiers that are unknown
+during and after reset. It prints how many of the model's checks were armed and how
+many fired. A case disarms only the checks on the lanes that it breaks on purpose, and
+it fails on any firing, or when a bring-up that ran the forwarded clock leaves the
+sampler-window or the clock-stop check without evaluations of its own. Every case also
+fails when a step's time-out is under 1.2 times the cycles that the step took, or when
+a bring-up that ends ready takes more than 20 us. Words are compared end to end from
+tx_data to rx_data on all eight lanes after the first word is found. The cases and
+their results are given in the next table (RTL on the model, no netlist).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 42 34
+
+   * - Case
+     - What is broken or set
+     - Result
+   * - reset
+     - nothing, unknown outputs counted
+     - 0 unknown output bits
+   * - clean
+     - nothing
+     - ready, 127 words compared, 0 wrong
+   * - dead_lane_0 to dead_lane_7
+     - channel of data lane n open
+     - lane n repaired, 127 words compared, 0 wrong
+   * - dead_spare
+     - spare's channel open
+     - ready with no repair, spare named
+   * - spare_and_data, two_dead
+     - spare and d5 open, d1 and d6 open
+     - error code 6, both named
+   * - clock_dead
+     - clock channel open from the start
+     - error code 3 in step 4, LANE_ERR all ones
+   * - clock_lost
+     - clock channel opened 2 us after the divider release
+     - error code 3 in step 5, checks armed until the channel opens
+   * - stuck_0, stuck_1
+     - d2 stuck at 0, d6 stuck at 1
+     - the PRBS7 check fails the lane, lane repaired, 0 wrong
+   * - offset_plus_39, offset_minus_39
+     - +39 mV on d3, -39 mV on d6
+     - codes 3 and 27, no CAL_FAIL
+   * - offset_plus_47, offset_minus_47
+     - +47 mV on d1, -47 mV on d5
+     - codes 0 and 30, no CAL_FAIL, ready
+   * - offset_plus_50, offset_minus_50
+     - +50 mV on d2, -50 mV on d7
+     - CAL_FAIL set, lane repaired
+   * - offset_clock_50
+     - +50 mV on the clock lane
+     - CAL_FAIL bit 9, error code 4
+   * - rotated_lane
+     - d4 sent two UI late
+     - LANE_ERR bit 4 kept through step 5 with no PRBS7 error, d4 repaired
+   * - late_lane, late_rotated
+     - a lane that fails only in step 8, or only in the lane-number check of step 7
+     - error code 7 in step 8, the late lane alone in LANE_ERR
+   * - spare_rotated, spare_cal_fail
+     - spare fails only its alignment, or only its calibration
+     - ready, spare named, 127 words compared, 0 wrong
+   * - restart_clock_lost
+     - repaired bring-up, then the clock channel opened and bring-up restarted
+     - maps cleared at both ends before step 1, error code 3
+   * - restart_mid_frame
+     - bring-up restarted while the calibration's start is sent
+     - ready, 127 words compared, 0 wrong
+   * - reset_mid_read
+     - lower-tier reset while the upper tier sends a read reply
+     - RX_ID read after reset, clean bring-up
+   * - registers
+     - APB access rules: refused writes, unmapped read, TRIM_3 under the override
+     - as expected
+   * - forced_repair
+     - CTRL forces d5 onto the spare with no lane dead
+     - d5 repaired, 127 words compared, 0 wrong
+   * - forced_clock_lane
+     - CTRL forces lane 9
+     - ready, no repair, 127 words compared, 0 wrong
+   * - tx_div_state_1 to tx_div_state_3
+     - TX divider start states 1 to 3
+     - ready, common rotation 5
+   * - release_phase_0 to release_phase_7
+     - RX divider release 0 to 7 ns late (four 1 GHz edges, both 125 MHz phases),
+       lane k repaired
+     - rotations 5 3 1 15 13 11 9 7, 127 words compared each, 0 wrong
+
+Every case passed. The bench printed ``failures = 0``, ``cases_run = 46`` and
+``reset_unknown_outputs = 0``, which meet the rows logic_failures, logic_cases and
+reset_unknowns, and no check fired in any case. The 46 cases run one at a time took
+414.8 CPU seconds. The planted fault that swaps d6 and d7 in the unsteering map
+(``tests/faults/logic_lane_swap.patch``) fails 41 of the 46 cases. One bring-up with d3
+dead, traced by ``make training-plot`` (``doc/plots/training_trace.png``), takes
+13.83 us from the reset release to ready on the model.
+
+9 SystemVerilog models
+----------------------
+
+The real-number models in ``model/sv/`` join both tiers' analog path at full width, so
+that the RTL of both tiers closes around them in Icarus 13 (``iverilog -g2012``) for
+training and long runs. They hold the bench's 1 GHz clocks in quadrature, the TX divider
+chain, nine 8:1 trees and drivers, the clock lane's final mux and driver, ten channels
+with neighbour crosstalk, ten front ends, the clock tree and the nine replicas, the
+samplers with their retiming latches, the 1:8 demuxes and the RX dividers with their
+release, one block a file, wrapped by ``towstack_phy_model.sv``. They are event-driven,
+with one event a bit or an edge, and take the bit order from ``towstack_bitorder_pkg``.
+Icarus 12 cannot compile them, because it takes no package function inside a constant
+function.
+
+9.1 Ports
+~~~~~~~~~
+
+The wrapper's ports are listed in the next table. Lane n of an 8-bit bus is bits
+[8n+7:8n], of the trim bus [5n+4:5n]. Lanes 0 to 7 are d0 to d7, lane 8 is the spare
+and lane 9 the clock lane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 60
+
+   * - Port
+     - Direction
+     - Width
+     - Meaning
+   * - ck250
+     - out
+     - 1
+     - 250 MHz from the TX divider chain, to towstack_tx
+   * - tree_d
+     - in
+     - 72
+     - tree inputs from towstack_tx, taken on the falling edge of ck250
+   * - fe_cal
+     - in
+     - 10
+     - 1 puts front end n in calibration
+   * - fe_trim
+     - in
+     - 50
+     - trim code of front end n
+   * - fe_dout
+     - out
+     - 10
+     - converter outputs, static while that front end is in cal
+   * - rx_div_rstb
+     - in
+     - 1
+     - 0 holds the RX dividers; the release is retimed on a rising edge of the
+       forwarded clock at the tree root
+   * - rx_ck250
+     - out
+     - 1
+     - 250 MHz from the RX dividers, static low while held
+   * - demux_q
+     - out
+     - 72
+     - demux words, changing after the falling edge of rx_ck250
+   * - lane_open
+     - in
+     - 10
+     - bench fault: channel n open
+   * - lane_stuck, stuck_value
+     - in
+     - 9, 9
+     - bench fault: TX lane n stuck at stuck_value[n]
+
+9.2 Parameters
+~~~~~~~~~~~~~~
+
+The models carry the nominal parameters below, declared as nominal in
+``towstack_phy_model.sv``, and the logic bench runs on them. Each is read at time zero
+from the plusarg of its own name and printed with ``+phy_model_knobs``. The last column
+names the block figure from which the model bench and the lane set it
+(``sim.blocks.plusargs``). The other parameters stay nominal in every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 38 28
+
+   * - Parameter
+     - Nominal
+     - Meaning
+     - Set from
+   * - tx_div_state
+     - 0
+     - TX divider start state, 2 x ck4 + ck2 at time zero
+     - the bench
+   * - quadrature_error_ps
+     - 0 ps
+     - Q later than a quarter period of I
+     - nominal
+   * - tx_div_delay_ps, tx_mux_delay_ps
+     - 245, 100 ps
+     - tx_div2 and final mux clock to output
+     - nominal
+   * - swing_mv
+     - 400 mV
+     - pad swing at the driver
+     - link block run
+   * - vdrv_mv, vref_mv
+     - 400, 200 mV
+     - lower-tier driver rail, front-end reference
+     - nominal
+   * - path_delay_ps
+     - 900 ps
+     - driver input to front-end dout, data and clock lanes alike
+     - link block run
+   * - channel_delay_ps
+     - 600 ps
+     - driver input to the far pad's level, part of path_delay_ps
+     - nominal
+   * - pre_cursor, main_cursor, post_cursor
+     - 0.01, 0.92, 0.07
+     - far-pad share of the next bit, the bit and the bit before
+     - nominal
+   * - crosstalk
+     - 0.01
+     - far-pad step per neighbour edge, as a share of that edge
+     - nominal
+   * - open_pad_mv
+     - 0 mV
+     - far pad of an open channel
+     - the bench
+   * - fe_offset_mv_N
+     - 0 mV
+     - input-referred offset of front end N at the zero code
+     - front-end block run
+   * - trim_step_mv, trim_zero_code
+     - 3.125 mV, 15.5
+     - input-referred trim step, code at which the trim adds nothing
+     - front-end block run
+   * - fe_settle_ns
+     - 50 ns
+     - dout settling after a trim or cal change
+     - nominal
+   * - tree_delay_ps, replica_delay_ps
+     - 350, 350 ps
+     - clock-lane dout to leaf clock, data dout to sampler input
+     - link block run
+   * - duty_error_ps, pattern_ps
+     - 0, 0 ps
+     - leaf high time less 500 ps, clock crossing ahead of the data eye centre
+     - link model
+   * - release_delay_ps
+     - 0 ps
+     - rx_div_rstb ahead of the tree-root retime
+     - the bench
+   * - flop_setup_ps, flop_hold_ps
+     - 30, 20 ps
+     - sampler window, from setup before the edge to hold after it; either may be
+       negative
+     - flop block run, unchanged
+   * - flop_delay_ps, latch_delay_ps
+     - 60, 40 ps
+     - sampler and retiming latch to output
+     - nominal
+   * - rx_div_delay_ps, demux_delay_ps
+     - 80, 100 ps
+     - rx_div2 and rx_demux2 clock to output
+     - nominal
+   * - clock_stop_ns
+     - 4 ns
+     - window of the clock-stop check
+     - nominal
+   * - lane_skew_ui_N
+     - 0 UI
+     - bench fault: lane N sent that many unit intervals late
+     - the bench
+
+9.3 Checks
+~~~~~~~~~~
+
+The package ``towstack_checks`` holds three procedural checks, since Icarus takes no
+concurrent assertions. Each is armed only where it applies, because the forwarded clock
+stops in calibration by design and the first edges after cal is released meet
+converters leaving their static level. A bench reads the counts with
+``checks_armed(kind)`` and ``checks_fired(kind)``, prints them with
+``checks_report()``, and disarms a check on given lanes with ``checks_disarm(kind,
+lanes)``. The checks are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Check
+     - Fires on
+     - Armed
+   * - SAMPLER_WINDOW
+     - a data change at a sampler inside the window from flop_setup_ps before to
+       flop_hold_ps after a leaf edge, judged once the window's later end has passed
+     - for a lane while the retimed reset at its leaf is released and its front end
+       has followed the pad with cal low for at least 1 ns
+   * - TRIM_RANGE
+     - a trim code outside 0 to 31 (an X or Z bit on the 5-bit bus), when a front end
+       takes a code after settling
+     - always
+   * - CLOCK_STOP
+     - no edge of the clock lane's dout for a whole clock_stop_ns window, once per
+       stop
+     - after the release at the tree root and while the clock lane's front end has
+       followed its pad with cal low for at least one window
+
+9.4 Simplifications
+~~~~~~~~~~~~~~~~~~~
+
+The models differ from the transistors in the following ways.
+
+- The far pad holds one level a unit interval. ISI and crosstalk set the level, and so
+  whether the front end decides right, but never the time of a dout edge, which is the
+  bit's edge plus path_delay_ps. The clock edges move only through pattern_ps and
+  duty_error_ps, and a clock-lane offset moves no edge by itself.
+- A neighbour's edge steps the victim's far pad for the rest of that unit interval, not
+  for the length of the coupled pulse.
+- The nine leaves of the balanced tree are one leaf clock, and one divider pair stands
+  for the nine lanes' dividers, so every lane is released on the same edge by
+  construction.
+- The converter switches with no aperture. A sampler takes the value at its edge, and
+  a window violation is reported, not turned into an unknown. The flop's hold is
+  negative at every corner, and the sampler takes the measured window unchanged.
+- During settling after a trim or cal change dout keeps its last value.
+- The pad swing is centred on half of vdrv_mv. The 5 mV drop of the upper tier's rail is
+  part of the front end's offset when the block run sets it.
+- The models run at 2 Gb/s only. Supply, temperature and mismatch enter only through
+  the parameters.
+
+``tests/test_sv_models.py`` compiles the models' own bench (``tb/phy_model_tb.sv``) with
+Icarus and checks the edge times inside the model, PRBS7 on nine lanes after each
+release phase from each TX divider start state, the search against the threshold
+equation, each check firing where it must and staying quiet elsewhere (a window that
+closes before the edge included), a skewed and a stuck lane, and permuted bit-order
+tables. Its soak case (calibration, release and PRBS7 on nine lanes up to 10 us of link
+time) took 2.9 to 4.5 CPU s in ten runs on a shared machine, against about 5 CPU s
+budgeted.
+
+10 Energy
+---------
+
+The energy per bit of d3 at tt is 1.013 pJ/bit against a limit of 6 and a budget of
+about 2.0. It is split by supply group below (lane bench at tt, schematic, redesigned
+front end). Shared groups count one eighth.
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +1705,7 @@ one eighth.
      - Counted share
      - Budget (pJ/bit)
    * - driver rail
-     - 0.030
+     - 0.031
      - 1
      - 0.15 with the predriver
    * - predriver
@@ -269,48 +1720,111 @@ one eighth.
      - 0.983
      - 1/8
      - 0.2 (share)
-   * - front end and its reference
-     - 0.330
+   * - front end
+     - 0.393
      - 1
-     - 0.4
+     - 0.4 with its reference
+   * - front-end reference
+     - 0.006
+     - 1
+     -
    * - replica, samplers, demux and RX dividers
      - 0.201
      - 1
      - 0.5
-   * - clock lane TX, driver rail, front end and reference
-     - 0.608
+   * - clock lane mux and predriver
+     - 0.197
      - 1/8
      - 0.25 (share, with the tree)
+   * - clock lane driver rail
+     - 0.057
+     - 1/8
+     -
+   * - clock lane front end and reference
+     - 0.431
+     - 1/8
+     -
    * - clock tree with the other lanes' leaf loads
      - 0.326
      - 1/8
      -
 
-The 16:8 RTL serialiser's share will come from the flow's power report and is not
-counted yet.
+The energy at the other corners is in section 6.2. The 16:8 RTL serialiser's share
+will come from the flow's power report, which is not run, so it is not counted.
 
-7 Timing
---------
+11 Timing
+---------
 
-Every figure in this section comes from the schematic with estimated wire loads.
-The TX tree's first stage takes the stand-in RTL word on the falling edge of the
-returned 250 MHz clock, 2 ns after it changes. The final mux's inputs settle 515 to
-752 ps before the I edge that takes them and change 238 to 461 ps after it over the
-five corners, with I, Q, 500 MHz and 250 MHz loaded by every lane's clock pins and
-400 um of row wire (lane bench). The mux samples 74 to 140 ps ahead of its clock
-edge at ff_cold and ss_hot (a sweep of tx_mux2 alone, not kept as a bench). Q lags I by
-250.3 to 250.7 ps at tt, ss_hot and ff_cold with the dummy loads on Q
+Every figure in this section comes from the schematic with estimated wire loads. The TX
+tree's first stage takes the stand-in RTL word on the falling edge of the returned
+250 MHz clock, 2 ns after it changes. The final mux's inputs settle 515.2 to 751.7 ps
+before the I edge that takes them and change 237.8 to 461.4 ps after it over the five
+corners, with I, Q, 500 MHz and 250 MHz loaded by every lane's clock pins and 400 um of
+row wire (lane bench). The retiming latch and the demux inputs keep at least 474.4 ps of
+setup slack and 156.1 ps of hold slack at each of those corners (lane bench). The mux
+samples 74 to 140 ps ahead of its clock edge at ff_cold and ss_hot (a sweep of tx_mux2
+alone, not kept as a bench), which sets the project's row tx_final_setup at 150 ps. Q
+lags I by 250.3 to 250.7 ps at tt, ss_hot and ff_cold with the dummy loads on Q
 (``benches/blocks/tx_lane.sp``). At the receiver the clock tree and the replica differ
 by 0.07 ps on the rising path and 0.8 ps on the falling path at tt
-(``benches/blocks/rx_lane.sp``). The retiming latch and the demux inputs keep at least 466 ps of setup
-slack and 156 ps of hold slack at every corner (lane bench).
+(``benches/blocks/rx_lane.sp``).
 
-8 Not built yet
----------------
+On the sideband, sb_down and sb_up are each launched on the falling edge of sb_clk and
+taken on a rising edge, 8 ns later. The demux word is launched where rx_word_clk falls
+and taken by the RTL on the opposite edge. These hand-offs are not yet timed by the
+flow.
 
-The SystemVerilog logic (sequencer, PRBS7 generators and checkers, calibration,
-repair, serialisers and sideband), the link model and budget script, the front-end
-mismatch bench, the 2.5 Gb/s lane, the front-end layout and the four planted faults
-are not built. Until the calibration exists, the lane's trim codes come from its own
-5-step search on the front end at typical. Each of these is listed in
-``signoff/pending``.
+12 Planted faults
+-----------------
+
+Each planted fault is a patch in ``tests/faults/`` that a [[fault]] entry of
+``signoff/towstack.toml`` applies to a copy. They are listed below with the row that
+each must fail and the figure found on a patched copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 16 24
+
+   * - Fault
+     - Slip
+     - Row
+     - Patched copy
+   * - logic_lane_swap
+     - d6 and d7 swapped in the unsteering map
+     - logic_failures
+     - 41 of 46 cases fail
+   * - circuit_driver_pull_down
+     - driver's pull-down typed 3.6u wide for 36u
+     - model_sampling_margin
+     - -20.43 ps at ss_hot (``signoff sim``)
+   * - circuit_channel_pad
+     - landing pad's metal typed 79.0 fF for 97.0 fF
+     - channel_loss
+     - 2.80 dB at tt (``signoff sim``)
+
+Both circuit faults sit in blocks that stay schematic once the front end is drawn, and
+are aimed at short rows. Their figures come from ``signoff sim`` on patched copies, and
+the fault check of ``signoff run`` had not been run on them when this edition was
+written. The layout fault waits for the front end's layout.
+
+13 Not built yet
+----------------
+
+The following parts are not built or not met yet.
+
+- The front end's layout (a klayout.db script), its DRC, LVS and extraction, and the
+  lane and offset rows on the extracted front end. Every figure of this edition comes
+  from the schematic.
+- The stock OpenROAD flow for both tiers, with its rows setup_slack, hold_slack,
+  route_violations and timing_derate, the port budgets of the hand-offs and the power
+  report that gives the 16:8 serialiser's energy.
+- lane25, the lane at 2.5 Gb/s with a 156.25 MHz word clock (stretch rows).
+- The layout fault, which needs the drawn front end.
+- A lane run at the crossing of fast transistors with wcs passives at 125 C, vdd 1.26 V
+  and vdrv 0.42 V, whose channel loses 4.98 dB at 1 GHz, more than at ss_hot (design
+  note on the crossed corners). The lane bench takes only the locked corners.
+- The lane's CPU cost. With the redesigned front end on its schematic the transistor
+  lane took 7.24 CPU s a bit at tt, 6.97 at ss_hot, 7.39 at ss_cold, 7.60 at ff_hot and
+  7.82 at ff_cold. The plan asks for at most 3 CPU s a bit at tt and 5 at ss_cold once
+  the extracted front end joins the lane, so that the whole CI run fits 200 CPU minutes.
+  The whole CI run's CPU seconds are not yet recorded for this edition.

@@ -88,7 +88,9 @@ exercises it today, and "not fixed yet" that the fault still stands.
      - medium
      - Per-edge shift budgeted at 15 ps from the half-eye margin; the clock lane's
        input pair is sized for it.
-     - Not covered yet (the 4 LSB lane run at ss_hot is not built).
+     - ``make r8``: the lane at ss_hot with the clock lane's code moved by 4 LSB, leaf
+       high time and both margins against the model (design note on the clock lane's
+       code moved by 4 LSB). The model's duty-cycle term came out about 30 % small.
    * - R9
      - The 1010 clock crosses earlier than the data eye centre, and the clock lane's
        converter drives the full tree root while a data converter drives a replica.
@@ -319,7 +321,8 @@ exercises it today, and "not fixed yet" that the fault still stands.
      - R8's covering run had no place in the plan.
      - low
      - The R8 lane run is a make target with recorded results.
-     - ``make r8``. R8_STATUS
+     - ``make r8``, run once at ss_hot on the schematic with the redesigned front end
+       and recorded in the design note on the clock lane's code moved by 4 LSB.
    * - LR1
      - A bring-up started again while the lower tier sent the write that starts the
        calibration. The master finished its frame, the upper tier left its reset in

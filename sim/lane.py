@@ -6,7 +6,6 @@ import os
 import re
 import sys
 import time
-from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
@@ -53,28 +52,10 @@ class LaneError(RuntimeError):
 # Environment
 # ------------------------------------------------------------------------------
 def environment(corner_option, folder_option):
-    """Header, cell netlist and run folder: from signoff, or built for a standalone run."""
-    corner = os.environ.get("SIGNOFF_CORNER") or corner_option or "tt"
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    else:
-        header = spice.header(corner)
-        cells = "\n".join((ROOT / leaf_path(cell)).read_text() for cell in LEAF_CELLS)
-        folder = Path(folder_option or ROOT / "build" / "lane" / corner)
-        vdd = spice.CORNERS[corner]["vdd"]
-    missing = [cell for cell in LEAF_CELLS if not re.search(rf"^\.subckt\s+{cell}\b", cells, re.M | re.I)]
-    if missing:
-        raise LaneError(f"cell netlist lacks {', '.join(missing)}")
-    folder.mkdir(parents=True, exist_ok=True)
+    """Header, cell netlist, run folder and supply of the corner."""
+    corner, header, cells, folder = spice.bench_environment("lane", LEAF_CELLS, corner_option, folder_option)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[corner]["vdd"])
     return corner, header, cells, folder, vdd
-
-
-def leaf_path(cell):
-    side = "tx" if cell.startswith("tx_") else "rx"
-    return Path("circuits") / side / f"{cell}.sp"
 
 
 def includes():

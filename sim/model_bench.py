@@ -3,16 +3,13 @@
 # ------------------------------------------------------------------------------
 import argparse
 import json
-import os
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
 from model import link
 from sim import blocks, rawfile, spice
-from sim.spice import ROOT
 
 
 class BenchError(RuntimeError):
@@ -20,24 +17,8 @@ class BenchError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------
-# Environment
+# Figures saved beside the log
 # ------------------------------------------------------------------------------
-def environment(corner_option, folder_option):
-    """Header, cell netlist and run folder: from signoff, or built for a standalone run."""
-    corner = os.environ.get("SIGNOFF_CORNER") or corner_option or "tt"
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        header = spice.header(corner)
-        cells = "\n".join((ROOT / "circuits" / ("tx" if cell.startswith("tx_") else "rx") / f"{cell}.sp").read_text()
-                          for cell in blocks.LEAF_CELLS)
-        folder = Path(folder_option or ROOT / "build" / "model" / corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    return corner, header, cells, folder
-
-
 def plain(value):
     """A figure as JSON takes it: arrays and numpy numbers become lists and floats."""
     if isinstance(value, np.ndarray):
@@ -66,7 +47,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=None)
     args = parser.parse_args(argv)
 
-    corner, header, cells, folder = environment(args.corner, args.dir)
+    corner, header, cells, folder = spice.bench_environment("model", blocks.LEAF_CELLS, args.corner, args.dir)
     print(f"model bench at {corner}, run folder {folder}")
     started = time.process_time()
 

@@ -77,6 +77,29 @@ def settings_header(label, process, res, cap, hbt, temp, vdd, vdrv, dio=None, se
     return "\n".join(lines) + "\n"
 
 
+def leaf_path(cell):
+    side = "tx" if cell.startswith("tx_") else "rx"
+    return Path("circuits") / side / f"{cell}.sp"
+
+
+def bench_environment(name, cells, corner_option=None, folder_option=None):
+    """Corner, header, cell netlist and run folder: from signoff, or built for a standalone run."""
+    corner = os.environ.get("SIGNOFF_CORNER") or corner_option or "tt"
+    if os.environ.get("SIGNOFF_HEADER"):
+        header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        header_text = header(corner)
+        netlist = "\n".join((ROOT / leaf_path(cell)).read_text() for cell in cells)
+        folder = Path(folder_option or ROOT / "build" / name / corner)
+    missing = [cell for cell in cells if not re.search(rf"^\.subckt\s+{cell}\b", netlist, re.M | re.I)]
+    if missing:
+        raise SimulationError(f"cell netlist lacks {', '.join(missing)}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return corner, header_text, netlist, folder
+
+
 def spiceinit(folder):
     """One thread, the kit's OSDI models and the project root on the source path."""
     osdi = pdk_root() / OSDI

@@ -13,3 +13,11 @@ with wide input pairs and tail devices. At -40 C the slow corner also needs more
 steps. Fix for now: the lane bench's time-out is 90 minutes and the sign-off run's
 length is set by ss_cold. Sharing the clock inverters inside rx_demux2 is the first
 saving to try when the deck's cost next matters.
+
+With the tier rails, the front end with the ladder-tap trim and the calls to the logic
+and the model, runs made two at a time took 7.24 CPU seconds a bit at tt, 6.97 at
+ss_hot and 7.53 at ss_cold (``build/lane/CORNER``, schematic). Each run now also spends
+about 90 CPU seconds on the front end at typical and the logic's calibration and about
+110 on the block runs at its corner, 1639 to 1752 CPU seconds for the whole bench. The
+ss_cold run cost less than in the CI run, where five corners shared the machine; the
+two figures were not measured under the same load.

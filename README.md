@@ -106,7 +106,7 @@ cell and fault of the specification not met or not built, each with its reason.
 | `make budget` | the swing and reach budget from block runs at the five corners |
 | `make model-plots` | remakes `doc/plots/bathtub_ss_hot.png`, the link model's bathtub at ss_hot |
 | `make training-plot` | remakes `doc/plots/training_trace.png`, one bring-up of the logic on the model with d3 dead |
-| `make r8` | the lane at ss_hot with the clock lane's code moved 4 LSB from the code found, against the model (not a CI bench) |
+| `make r8` | the lane at ss_hot with the clock lane's code moved 4 LSB from the code found, against the model (recorded in `doc/notes/r8_clock_offset.rst`, not a CI bench) |
 | `make crossed` | the channel, TX lane, flop and RX lane block benches at ten crossed corners beside the five locked ones, with a table of their figures (about three hours, not a CI bench; recorded in `doc/notes/crossed_corners.rst`) |
 | `make channel` | the channel's insertion loss against frequency |
 | `make channel-size` | sizes the routes for 3 dB and 5 dB at 1 GHz after a change of the front end's input |
