@@ -725,6 +725,12 @@ of that edition, with all five corners side by side. All runs are above the 3 an
 5 CPU s a bit planned for the lane with the extracted front end (section 13). The lane
 bench's time-out stays at 90 minutes.
 
+One run of ``.ci/run`` on a clean clone, on the 8-core machine with an empty HOME, took
+40 minutes 15 seconds and 11,303 CPU seconds in all (``/usr/bin/time -v``), of which the
+five lane benches took 8,527 (7.31, 7.03, 6.89, 7.57 and 7.84 CPU s a bit at tt, ss_hot,
+ss_cold, ff_hot and ff_cold). On a 2-core machine the run is estimated at about 100
+minutes.
+
 7 Link model
 ------------
 
@@ -1827,4 +1833,5 @@ The following parts are not built or not met yet.
   lane took 7.24 CPU s a bit at tt, 6.97 at ss_hot, 7.39 at ss_cold, 7.60 at ff_hot and
   7.82 at ff_cold. The plan asks for at most 3 CPU s a bit at tt and 5 at ss_cold once
   the extracted front end joins the lane, so that the whole CI run fits 200 CPU minutes.
-  The whole CI run's CPU seconds are not yet recorded for this edition.
+  The whole CI run took 11,303 CPU seconds (188 CPU minutes, section 6.4), inside the
+  200 held but with the layout, its extraction and the flow still to come.

@@ -132,26 +132,30 @@ errors for it, and a case with the true alignment held counts every bit.
 ## Cost
 
 The lane deck holds d3, the clock lane with its tree and the other lanes' loads, two
-aggressor drivers, four front ends and four channel paths, about 1,330 MOS devices. It
-simulates 103 ns (206 bits) at a largest step of 5 ps on one ngspice thread. The cost
-was measured in the CI run of `.ci/run` on a clean clone, on this 8-core machine, with
-the five corners side by side:
+aggressor drivers, four front ends and four channel paths. It simulates 103 ns (206
+bits) at a largest step of 5 ps on one ngspice thread. Each lane run also characterises
+the front end at typical, runs the logic's calibration on the model and makes the block
+runs of its corner for the model's comparison. The costs below were measured in one run
+of `.ci/run` on a clean clone with `../shared` beside it, on this 8-core machine, with
+an empty HOME (`/usr/bin/time -v bash .ci/run`; the lane logs' cost lines).
 
-| corner | CPU seconds a bit | whole lane bench (CPU seconds) |
-|--------|-------------------|--------------------------------|
-| tt | 6.3 | 1357 |
-| ss_cold | 11.0 | 2329 |
+| corner | transistor lane, CPU s a bit | whole lane bench (CPU s) |
+|--------|------------------------------|--------------------------|
+| tt | 7.31 | 1704 |
+| ss_hot | 7.03 | 1644 |
+| ss_cold | 6.89 | 1617 |
+| ff_hot | 7.57 | 1750 |
+| ff_cold | 7.84 | 1812 |
 
-Both are above the 4 CPU seconds a bit planned before the first run, so the lane
-bench's time-out is 90 minutes. The ss_cold run sets the length of `signoff run`, whose
-spec check took 2332 s. The whole `.ci/run` took 39 minutes 18 seconds.
-
-Each lane run now also characterises the front end at typical, runs the logic's
-calibration on the model and makes the block runs of its corner for the model's
-comparison. With the redesigned front end these took 88 to 94 and 104 to 112 CPU s of
-the whole bench's 1639 to 1807 CPU s over the five corners, and the transistor lane
-7.0 to 7.8 CPU s a bit (cost by stage lines of the lane logs, runs side by side with
-other work, outside CI).
+The whole `.ci/run` took 40 minutes 15 seconds of wall time and 11,303 CPU seconds
+(188 CPU minutes, user and system). The lanes take 8,527 of them, the five model bench
+runs about 600, the front end's 150 mismatch runs and headroom deck about 100 s of wall
+time, and the three planted faults 297 s of wall time. On a 2-core machine the five
+lanes alone run in three rounds of about 30 minutes, so the whole run is estimated at
+about 100 minutes, inside the 120 allowed but with little margin. The lane is above the
+4 CPU seconds a bit planned before its first run, and above the 3 at tt and 5 at
+ss_cold planned once the front end's extraction joins it, so the lane bench's time-out
+stays at 90 minutes.
 
 ## Files
 
