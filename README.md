@@ -72,8 +72,9 @@ and of the clock lane with its tree. The 16:8 RTL serialiser's share comes from 
 flow's power report, which is not run yet, so it is not included. Each lane run
 characterises the front end at typical and takes its trim codes from the logic's
 calibration on the model: code 15 for all four front ends at every corner. The channel
-loss and the eye at tt plotted in `doc/plots/` (`make plots`) were made with the first
-front end. The bathtub at ss_hot (`make model-plots`) and one bring-up with d3 dead
+loss and the eye at tt plotted in `doc/plots/` come from `make plots` on the schematic
+with the redesigned front end (the lane's tt run there gave the same figures as the
+table's). The bathtub at ss_hot (`make model-plots`) and one bring-up with d3 dead
 (`make training-plot`) are plotted there too.
 
 A short run proves no low error rate: each corner compares 128 bits of PRBS7 after a
