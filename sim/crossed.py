@@ -296,6 +296,14 @@ def same_receiver(folder, case, values, bench):
     return None, None
 
 
+def flop_window(results):
+    """The flop's setup and hold at this case, which the RX lane bench needs."""
+    flop = results.get("rx_flop_setup")
+    if not flop or "failed" in flop:
+        raise CrossedError("no setup and hold of the flop at this case")
+    return flop
+
+
 def run_case(case, folder, benches=BENCHES, resume=False):
     """Every chosen bench once at one corner or crossing; figures by bench.
 
@@ -327,10 +335,7 @@ def run_case(case, folder, benches=BENCHES, resume=False):
             elif bench == "rx_flop_setup":
                 figures = run_flop(header, where, values)
             elif bench == "rx_lane":
-                flop = results.get("rx_flop_setup")
-                if not flop or "failed" in flop:
-                    raise CrossedError("no setup and hold of the flop at this case")
-                figures = run_rx_lane(header, where, values, flop)
+                figures = run_rx_lane(header, where, values, flop_window(results))
             else:
                 raise CrossedError(f"unknown bench {bench!r}")
         except (spice.SimulationError, CrossedError, measure.MeasurementError) as error:
@@ -370,10 +375,7 @@ def case_from_logs(case, folder):
             if spice.FATAL.search(checked):
                 raise CrossedError(f"ngspice failed on {where / bench}.sp, see {log}")
             if bench == "rx_lane":
-                flop = results.get("rx_flop_setup")
-                if not flop or "failed" in flop:
-                    raise CrossedError("no setup and hold of the flop at this case")
-                figures = rx_lane_figures(text, where, values, flop)
+                figures = rx_lane_figures(text, where, values, flop_window(results))
             else:
                 figures = readers[bench](text, where, values)
         except (CrossedError, measure.MeasurementError) as error:

@@ -108,16 +108,22 @@ def search_deck(header, cells):
     return "\n".join(lines) + "\n"
 
 
-def read_decisions(path):
-    """dout in cal mode for every code, as booleans (high asks for a higher code)."""
+def load_table(path, what):
+    """Columns that ngspice's wrdata wrote, all finite."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
-        raise FrontendError(f"cannot read decisions {path}: {error}") from None
+        raise FrontendError(f"cannot read {what} {path}: {error}") from None
+    if not np.all(np.isfinite(data)):
+        raise FrontendError(f"{what} {path} hold a non-finite value")
+    return data
+
+
+def read_decisions(path):
+    """dout in cal mode for every code, as booleans (high asks for a higher code)."""
+    data = load_table(path, "decisions")
     if data.shape != (CODES, 4):
         raise FrontendError(f"decisions {path} hold {data.shape}, expected {CODES} codes of code, dout, code, vdd")
-    if not np.all(np.isfinite(data)):
-        raise FrontendError(f"decisions {path} hold a non-finite value")
     if not np.allclose(data[:, 0], np.arange(CODES)):
         raise FrontendError(f"decisions {path} are not codes 0 to {CODES - 1} in order")
     return [bool(dout > vdd / 2) for dout, vdd in data[:, [1, 3]]]
@@ -139,14 +145,9 @@ def sweep_deck(header, cells, windows):
 
 def read_sweep(path):
     """Pad voltage, dout, vdd and vdrv columns that ngspice's wrdata wrote."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise FrontendError(f"cannot read sweep {path}: {error}") from None
+    data = load_table(path, "sweep")
     if data.shape[0] < 2 or data.shape[1] != 6:
         raise FrontendError(f"sweep {path} holds {data.shape}, expected pad, dout, vdd and vdrv columns")
-    if not np.all(np.isfinite(data)):
-        raise FrontendError(f"sweep {path} holds a non-finite value")
     return data[:, 0], data[:, 1], float(np.median(data[:, 3])), float(np.median(data[:, 5]))
 
 
