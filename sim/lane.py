@@ -22,11 +22,11 @@ WORD_TIME  = bitorder.WORD * UI      # 4 ns, one 250 MHz period
 EDGE       = 40e-12                  # bench clock and data edges
 CLOCK_R    = 100                     # bench clock source impedance, Ohm
 DATA_R     = 200                     # bench data source impedance, Ohm
-WARMUP     = 40                      # bits dropped before comparison
+WARMUP     = 16                      # bits dropped before comparison, two words
 COMPARED   = 128                     # bits compared, at least one PRBS7 period
 RECEIVED_WORDS = (WARMUP + COMPARED) // bitorder.WORD
 SEEDS      = {"d3": 0x7F, "d2": 0x35, "d4": 0x5A}
-MAX_STEP   = 5e-12                   # largest time step
+MAX_STEP   = 20e-12                  # largest time step
 
 LEAF_CELLS = ["tx_clkbuf", "tx_div2", "tx_mux2", "tx_driver",
               "rx_frontend", "rx_clkbuf", "rx_flop", "rx_latch", "rx_demux2", "rx_div2"]
@@ -427,6 +427,11 @@ def lane_deck(header, cells, codes, plan):
     # node of the operating point by more than 0.1 uV.
     lines.append(".option rshunt=1e12")
 
+    # reltol and trtol at 2e-3 and 12, not ngspice's 1e-3 and 7, each take about a
+    # tenth fewer Newton iterations and move no lane figure by 2 % or more.
+    # acct prints the solver's counts for the cost line.
+    lines.append(".options reltol=2e-3 trtol=12 acct")
+
     lines.append("* one source a counted group, on its tier's rail and ground")
     for name, rail, tier, _, _ in SUPPLIES:
         value = "{vdrv_upper}" if (rail, tier) == ("vdrv", "upper") else f"{{{rail}}}"
@@ -455,9 +460,13 @@ def lane_deck(header, cells, codes, plan):
     lines.append(f"Xser {inputs} ck1 ck1b ck2 ck2b ck4 ck4b ser_d3 vdd_ser vss_lower tx_serializer")
     lines.append("Xdrv_d3 ser_d3 near_d3 vdd_pre vdrv_drv vss_lower tx_driver")
 
+    # The aggressors' streams are B sources on the same pwl points. A V source sets a
+    # breakpoint at every corner, and ngspice restarts from a tenth of the step after
+    # each. The aggressors' corners fall between the clocks' and cost 9 % of the run.
     lines.append("* aggressors on their own drivers")
     for lane in ("d2", "d4"):
-        lines.append(f"Vagg_{lane} sagg_{lane} vss_lower {data_pwl(plan['serial'][lane], I_FIRST_RISE + AGGRESSOR_LAG, UI)}")
+        points = data_pwl(plan["serial"][lane], I_FIRST_RISE + AGGRESSOR_LAG, UI)[4:-1].split()
+        lines.append(f"Bagg_{lane} sagg_{lane} vss_lower V = pwl(time, {', '.join(points)})")
         lines.append(f"Ragg_{lane} sagg_{lane} a_{lane} {DATA_R}")
         lines.append(f"Xdrv_{lane} a_{lane} near_{lane} vdd_lower vdrv_lower vss_lower tx_driver")
 
@@ -476,7 +485,7 @@ def lane_deck(header, cells, codes, plan):
     for lane in ("d2", "d4"):
         lines.append(f"Xfe_{lane} far_{lane} vdd_upper vdrv_upper vss_upper vss_upper {trim_bits(codes[lane])} "
                      f"outp_{lane} outn_{lane} dout_{lane} rx_frontend")
-        lines.append(f"Xrep_{lane} dout_{lane} rep_{lane}_rise rep_{lane}_fall vdd_upper vss_upper rx_replica")
+        lines.append(f"Xrep_{lane} dout_{lane} vdd_upper vss_upper rx_replica_load")
 
     lines.append("* clock tree: d3 on leaf 4 with the full balanced wire, the other lanes as loads")
     leaves = " ".join(f"leaf{k}" for k in range(9))
@@ -496,6 +505,10 @@ def lane_deck(header, cells, codes, plan):
     saves += sorted({f"v({node})" for _, data, clocks, _ in DEMUX_INPUTS for node in [data] + clocks})
     saves += [f"i(v{name})" for name, _, _, _, _ in SUPPLIES]
     lines.append(".save " + " ".join(saves))
+    # The truncation error does not shorten the step at the transistors' edges. The
+    # breakpoints at the clock, tree and reset sources' corners and MAX_STEP do. At
+    # 40 ps a sampler's margin moved 2.7 %, and without those breakpoints the RX
+    # dividers stopped.
     lines.append(f".tran {MAX_STEP:.1e} {stop:.5e} 0 {MAX_STEP:.1e}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -623,6 +636,28 @@ def eye_plot(path, t, v, t_first, bits, corner, eye):
 
 
 # ------------------------------------------------------------------------------
+# Solver statistics
+# ------------------------------------------------------------------------------
+SOLVER_LINES = {"accepted":   "Accepted timepoints",
+                "rejected":   "Rejected timepoints",
+                "iterations": "Transient iterations"}
+
+
+def solver_statistics(log):
+    """Accepted and rejected time points and Newton iterations of the transient, from the acct lines."""
+    found = {}
+    for key, label in SOLVER_LINES.items():
+        values = re.findall(rf"^{label}\s*=\s*(\d+)\s*$", log, re.M)
+        if len(values) != 1:
+            raise LaneError(f"the lane run's log holds {len(values)} '{label}' lines, one expected")
+        found[key] = int(values[0])
+    if found["accepted"] == 0 or found["iterations"] < found["accepted"]:
+        raise LaneError(f"the lane run's log gives {found['accepted']} accepted time points and "
+                        f"{found['iterations']} iterations: no transient was run")
+    return found
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 def main(argv=None):
@@ -682,7 +717,7 @@ def main(argv=None):
     print("TX divider start state: ck2 high, ck4 high (" + "; ".join(TX_START_STATE) + ")")
 
     before = resource_seconds()
-    spice.run(deck, folder, "lane", raw="lane.raw")
+    solver = solver_statistics(spice.run(deck, folder, "lane", raw="lane.raw"))
     simulated = resource_seconds() - before
     data = rawfile.read(folder / "lane.raw", "tran")
     measured = report(data, plan, rails, setup, hold, corner, args.plot)
@@ -693,6 +728,9 @@ def main(argv=None):
           f"{simulated / (data.scale[-1] / UI):.2f} CPU s a bit; whole bench "
           f"{cpu_seconds() - started:.0f} CPU s")
     print("cost by stage: " + ", ".join(f"{stage} {seconds:.0f} CPU s" for stage, seconds in spent.items()))
+    tried = solver["accepted"] + solver["rejected"]
+    print(f"lane transient: {solver['accepted']} time points accepted, {solver['rejected']} rejected, "
+          f"{solver['iterations']} Newton iterations ({solver['iterations'] / tried:.2f} a time point tried)")
     return 0
 
 

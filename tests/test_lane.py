@@ -206,6 +206,19 @@ def test_clock_pwl_period_and_polarity():
     assert float(rising[3][0]) - float(rising[1][0]) == pytest.approx(lane.PERIOD / 2)
 
 
+def test_aggressors_are_b_sources_on_their_own_pwl_points():
+    plan = lane.lane_plan()
+    deck = lane.lane_deck("* header", "", dict.fromkeys(lane.LOGIC_INDEX, 15), plan)
+    for name in ("d2", "d4"):
+        line = next(line for line in deck.splitlines() if line.startswith(f"Bagg_{name} "))
+        values = line.partition(" V = pwl(time, ")[2][:-1].split(", ")
+        waveform = lane.data_pwl(plan["serial"][name], lane.I_FIRST_RISE + lane.AGGRESSOR_LAG, lane.UI)
+        assert list(zip(values[0::2], values[1::2])) == pwl_points(waveform)
+    assert not re.search(r"^Vagg_", deck, re.M)
+    # the clocks keep the breakpoints that resolve the transistors' edges
+    assert re.search(r"^Vsi si vss_lower pwl\(", deck, re.M)
+
+
 def test_bit_order_round_trip():
     serial = list(np.random.default_rng(1).integers(0, 2, 64))
     streams = bitorder.to_tree_inputs(serial)
@@ -264,3 +277,36 @@ def test_no_error_against_a_closed_transistor_margin():
     measured = {"eye_height_mv": 480.0, "margin_rise_ps": 0.0, "margin_fall_ps": 200.0, "leaf_high_ps": 502.0}
     with pytest.raises(lane.LaneError):
         lane.compare(FIGURES, PREDICTION, measured)
+
+
+# ------------------------------------------------------------------------------
+# Solver statistics of the lane run
+# ------------------------------------------------------------------------------
+ACCT_LOG = """Total iterations = 40510
+Transient iterations = 40123
+Circuit Equations = 5448
+Transient timepoints = 10323
+Accepted timepoints = 9557
+Rejected timepoints = 766
+Total analysis time (seconds) = 679.652
+"""
+
+
+def test_solver_statistics_are_read():
+    assert lane.solver_statistics(ACCT_LOG) == {"accepted": 9557, "rejected": 766, "iterations": 40123}
+
+
+def test_total_iterations_are_not_taken_for_the_transient_ones():
+    log = ACCT_LOG.replace("Transient iterations = 40123\n", "")
+    with pytest.raises(lane.LaneError):
+        lane.solver_statistics(log)
+
+
+@pytest.mark.parametrize("garble", ["missing", "twice", "no_transient", "garbled"])
+def test_garbled_solver_statistics_fail(garble):
+    log = {"missing":      ACCT_LOG.replace("Rejected timepoints = 766\n", ""),
+           "twice":        ACCT_LOG + "Accepted timepoints = 12\n",
+           "no_transient": ACCT_LOG.replace("Accepted timepoints = 9557", "Accepted timepoints = 0"),
+           "garbled":      ACCT_LOG.replace("Accepted timepoints = 9557", "Accepted timepoints = 9.5e3")}[garble]
+    with pytest.raises(lane.LaneError):
+        lane.solver_statistics(log)

@@ -8,13 +8,10 @@ XC1     clk     vss     cparasitic c=4f
 XR1     clk     pins    Rparasitic r=20.6
 XC2     pins    vss     cparasitic c=4f
 
-* rise sampler, fall clock inverter, retiming latch and 500 MHz divider
-XN1     vss     pins    vss  vss  sg13_lv_nmos w=0.4u  l=0.13u
-XP1     vdd     pins    vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u
-XN2     vss     pins    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u
-XP2     vdd     pins    vdd  vdd  sg13_lv_pmos w=1u    l=0.13u
-XN3     vss     pins    vss  vss  sg13_lv_nmos w=0.4u  l=0.13u
-XP3     vdd     pins    vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u
-XN4     vss     pins    vss  vss  sg13_lv_nmos w=0.4u  l=0.13u
-XP4     vdd     pins    vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u
+* The four clock pins as one device of each type, which ngspice evaluates once.
+* The rise sampler, the retiming latch and the 500 MHz divider take 0.4/0.8 um
+* each and the fall clock inverter 0.5/1 um. Four in parallel at the mean width
+* keep the total gate width and the count of device edges.
+XN1     vss     pins    vss  vss  sg13_lv_nmos w=0.425u l=0.13u m=4  $ 1.7 um of NMOS gate
+XP1     vdd     pins    vdd  vdd  sg13_lv_pmos w=0.85u  l=0.13u m=4  $ 3.4 um of PMOS gate
 .ends rx_leafload

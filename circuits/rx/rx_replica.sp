@@ -52,3 +52,35 @@ XC31    out_rise vss    cparasitic c=2f
 * copy of the fall sampler's clock inverter, with the same load
 X4      out_rise out_fall vdd vss rx_clkbuf scale=1
 .ends rx_replica
+
+* ------------------------------------------------------------------------------
+* Input stage of the replica as the load of an aggressor's front end
+* ------------------------------------------------------------------------------
+* The aggressors' replicas drive nothing that is measured, so only the load
+* their front ends see is kept. That is the root stage with its dummy gate, its
+* three trunks, and the second stage's gate where the live trunk ends.
+.subckt rx_replica_load in vdd vss
+
+* root stage, with the tree root's input load
+X1      in      root    vdd  vss  rx_clkbuf scale=5
+XN1     vss     in      vss  vss  sg13_lv_nmos w=2.5u  l=0.13u
+XP1     vdd     in      vdd  vdd  sg13_lv_pmos w=5u    l=0.13u
+
+* live trunk, 120 um
+XC10    root    vss     cparasitic c=2f
+XR10    root    ta      Rparasitic r=41.2
+XC11    ta      vss     cparasitic c=4f
+XR11    ta      tb      Rparasitic r=41.2
+XC12    tb      vss     cparasitic c=4f
+XR12    tb      trunk   Rparasitic r=41.2
+XC13    trunk   vss     cparasitic c=2f
+
+* other two trunks
+XC14    root    vss     cparasitic c=24f
+XN10    vss     root    vss  vss  sg13_lv_nmos w=2u    l=0.13u
+XP10    vdd     root    vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
+
+* second stage's gate, scale 2
+XN2     vss     trunk   vss  vss  sg13_lv_nmos w=1u    l=0.13u
+XP2     vdd     trunk   vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
+.ends rx_replica_load

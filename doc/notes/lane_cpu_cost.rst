@@ -16,8 +16,348 @@ saving to try when the deck's cost next matters.
 
 With the tier rails, the front end with the ladder-tap trim and the calls to the logic
 and the model, runs made two at a time took 7.24 CPU seconds a bit at tt, 6.97 at
-ss_hot and 7.53 at ss_cold (``build/lane/CORNER``, schematic). Each run now also spends
-about 90 CPU seconds on the front end at typical and the logic's calibration and about
-110 on the block runs at its corner, 1639 to 1752 CPU seconds for the whole bench. The
-ss_cold run cost less than in the CI run, where five corners shared the machine; the
-two figures were not measured under the same load.
+ss_hot and 7.53 at ss_cold (``build/lane/CORNER``, schematic).
+
+Where the time went
+-------------------
+
+A new baseline ran at tt on the same deck (``build/lanecost/baseline``, schematic, one
+ngspice thread). Its transistor lane took 1,385 CPU seconds for 103 ns (206 bits), 6.72
+a bit, and the whole bench 1,545. It stored 24,052 time points, 4.3 ps apart on average
+against the largest step of 5 ps. The same deck run to 20.5 ns with ngspice's acct
+option (``build/lanecost/profile``) took 4,804 time points, rejected none, and needed
+15,397 Newton iterations, 3.2 a point. Loading the device equations took 85 % of its
+279 s of analysis, factoring 8.5 %, solving 2.8 % and the truncation error 2.4 %. The
+largest step set nearly every step, and the cost is Newton iterations times devices.
+
+The deck's 1,327 MOS devices, an instance with a multiplier counted once as ngspice
+evaluates it, lie in the blocks given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - MOS devices
+   * - Shared TX clock buffers and dividers, with the other lanes' clock-pin loads
+     - 140
+   * - d3 serializer
+     - 280
+   * - d3 and aggressor drivers, clock lane mux and driver
+     - 88
+   * - Four front ends (besides 72 rppd and 4 cap_cmim)
+     - 196
+   * - Aggressors' replicas on d2 and d4
+     - 28
+   * - Clock tree and the eight other lanes' leaf loads
+     - 90
+   * - d3 receive lane (six demux stages 348, two dividers 72, samplers 48, latch 14, replica 14, others 9)
+     - 505
+
+Attempts
+--------
+
+Each attempt made one change and ran at tt in its own folder under
+``build/lanecost/``, on the schematic, with up to four of them and other work sharing
+the 8-core machine. Under that load a Newton iteration cost between 16.8 and 20.6 ms of
+CPU from run to run, and the same deck run twice took 17.3 and 18.9 ms. A change of less
+than about a tenth is therefore read from the iteration and device counts rather than
+from the CPU seconds. The attempts after ``step40`` kept the 20 ps step and are set
+against ``step20`` for their cost, and the last four against ``finalA-tt``. Every
+figure is set against the baseline. The sample places and the model's error
+percentages lie near zero. The places are compared in ps against 2 % of the 500 ps unit
+interval (10 ps), and the error percentages in points against 2 points, which a 2 %
+move of the transistor figure they are taken from gives. The attempts are given in
+the next table, with their largest moves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (folder)
+     - Change
+     - CPU s a bit
+     - Lane CPU s
+     - Bench CPU s
+     - Points accepted
+     - Points rejected
+     - Newton iterations
+     - Largest moves against the baseline
+     - Kept
+   * - ``step10``
+     - largest step 10 ps
+     - 4.26
+     - 878
+     - 1,055
+     - 13,752
+     - 0
+     - 51,092
+     - none by more than 0.3 %
+     - no, 20 ps is cheaper
+   * - ``step20``
+     - largest step 20 ps
+     - 3.32
+     - 683
+     - 871
+     - 9,557
+     - 766
+     - 40,123
+     - demux setup slack -4.5 ps (0.9 %), rising margin -1.5 ps (0.8 %), places -1.1 and +1.0 ps, model errors +0.40 and -0.32 points
+     - yes
+   * - ``step40``
+     - largest step 40 ps
+     - 3.45
+     - 711
+     - 872
+     - 8,915
+     - 1,314
+     - 40,545
+     - rising margin -5.1 ps (2.7 %), falling margin -4.1 ps (2.2 %), model margin error +2.3 points
+     - no, as many iterations and margins moved over 2 %
+   * - ``reltol``
+     - reltol 2e-3 instead of 1e-3
+     - 3.22
+     - 664
+     - 843
+     - 8,726
+     - 320
+     - 35,179
+     - falling margin +2.1 ps (1.1 %), eye height -5.7 mV (0.7 %), places -1.0 and +1.5 ps, model errors +0.77 and -1.15 points
+     - yes, 12 % fewer iterations
+   * - ``trtol``
+     - trtol 12 instead of 7
+     - 3.27
+     - 674
+     - 854
+     - 8,768
+     - 282
+     - 35,909
+     - falling margin +1.9 ps (1.0 %), one demux input's hold slack +4.7 ps (1.6 %), places -1.0 and +1.5 ps
+     - yes, 10 % fewer iterations
+   * - ``segments``
+     - vntol 1e-5 or abstol 1e-10 on the reltol deck, 25 ns only
+     - not run
+     - 159 and 183, against 164
+     - not run
+     - 2,145
+     - 81
+     - 8,387 and 8,464, against 8,499
+     - not measured
+     - no, 1 % fewer iterations or none
+   * - ``leafload``
+     - each leaf load's eight gate-only devices as one NMOS and one PMOS of four fingers with the same total width, 48 devices fewer
+     - 3.36
+     - 692
+     - 864
+     - 9,557
+     - 766
+     - 40,123
+     - none, every figure as in ``step20`` and the waveforms within 0.1 uV of it
+     - yes
+   * - ``aggload``
+     - the aggressors' replicas cut to the load their front ends see (``rx_replica_load``), 12 devices fewer
+     - 3.43
+     - 706
+     - 888
+     - 9,557
+     - 766
+     - 40,010
+     - none, every figure as in ``step20``
+     - yes
+   * - ``demux``
+     - one set of clock-phase inverters for each demux clock, shared by its two or four stages with an estimated phase wire, 32 devices fewer
+     - 3.55
+     - 731
+     - 920
+     - 9,557
+     - 764
+     - 40,031
+     - energy +0.021 pJ a bit (2.1 %), 250 MHz setup slacks -11 to -13 ps (1.3 %)
+     - no, see below
+   * - ``warmup``
+     - warm-up of 16 bits instead of 40, stop at 91 ns (182 bits)
+     - 3.57
+     - 650
+     - 853
+     - 8,470
+     - 673
+     - 35,481
+     - eye height -3.7 mV (0.5 %), places -1.2 and +0.7 ps, still 128 bits compared
+     - yes, 12 % fewer iterations for the bench
+   * - ``rel3-tt``
+     - reltol 3e-3 on the final deck below
+     - 3.06
+     - 557
+     - 753
+     - 7,604
+     - 0
+     - 29,176
+     - falling margin +1.8 ps (1.0 %), eye height -6.7 mV (0.9 %), one demux input's hold slack +6.0 ps (2.0 %)
+     - no, 2 % fewer iterations
+   * - ``tr20-tt``
+     - trtol 20 on the final deck below
+     - 3.06
+     - 557
+     - 755
+     - 7,443
+     - 0
+     - 29,154
+     - eye height -6.9 mV (0.9 %), falling margin +1.6 ps (0.9 %), one demux input's hold slack +6.0 ps (2.0 %)
+     - no, 2 % fewer iterations
+   * - ``aggb-tt``
+     - the aggressors' streams as B sources on the same pwl points, on the ``finalA`` deck below
+     - 3.09
+     - 562
+     - 775
+     - 6,820
+     - 0
+     - 27,218
+     - falling margin +2.4 ps (1.3 %), eye height -7.2 mV (0.9 %), against ``finalA-tt`` no figure by more than 0.2 % and the places by 0.4 ps
+     - yes, 8.6 % fewer iterations
+   * - ``finalB-tt``
+     - every bench source as a B source on the same pwl points, on the ``finalA`` deck below
+     - no cost line
+     - no cost line
+     - no cost line
+     - 4,558
+     - 0
+     - 19,983
+     - none, the RX dividers stopped 3 ns after their release and the bench failed
+     - no
+
+The CPU seconds of ``leafload``, ``aggload`` and ``demux`` are above those of
+``step20`` although their device counts are lower and their iterations equal. Those
+runs met a busier machine, and a saving of 1 to 4 % lies inside the spread.
+
+The shared demux clock phases were dropped. Their 32 devices are 2.4 % of the deck and
+gave no saving that the CPU seconds show. The phase wire along two or four stages,
+25 and 50 um estimated at 0.2 fF/um, which the local inverters do without, made the
+inverters a quarter wider than the stages' sum and added 2.1 % to the lane's energy.
+They also change the ports of rx_demux2, a cell the block runs and the model use.
+
+The B sources showed how the step is set. ngspice sets a breakpoint at every corner of
+a V source's pwl and restarts from a tenth of the step after each. Without them a
+25 ns piece of the deck (``build/lanecost/segments2``) took 1,258 time points and 5,441
+iterations instead of 2,103 and 8,113. In the whole run (``finalB-tt``) 4,548 of its 4,557 steps were at
+the 20 ps limit, none was rejected, and the RX dividers stopped. The truncation error
+therefore does not shorten the step at the transistors' edges. The sources' breakpoints
+and the largest step do, which is also why the largest step set the baseline's steps.
+
+Result
+------
+
+The kept changes together are a largest step of 20 ps, reltol 2e-3, trtol 12, the
+merged leaf loads, the aggressors' replica loads, a warm-up of 16 bits and the
+aggressors' streams as B sources. The clock, tree input and reset sources keep their
+breakpoints. The runs of the combinations are given in the next table, ``combo``
+without the shorter warm-up and the B sources, ``finalA`` without the B sources, and
+``aggb`` and ``final`` with every kept change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (folder)
+     - Bits
+     - CPU s a bit
+     - Lane CPU s
+     - Whole bench CPU s
+     - Points accepted
+     - Points rejected
+     - Newton iterations
+   * - baseline, tt (``baseline``)
+     - 206
+     - 6.72
+     - 1,385
+     - 1,545
+     - 24,052 stored
+     - not counted
+     - not counted
+   * - ``combo-tt``
+     - 206
+     - 2.70
+     - 556
+     - 720
+     - 8,550
+     - 77
+     - 33,627
+   * - ``combo-ss_cold``
+     - 206
+     - 2.69
+     - 553
+     - 724
+     - 8,399
+     - 0
+     - 32,696
+   * - ``finalA-tt``
+     - 182
+     - 2.83
+     - 515
+     - 662
+     - 7,582
+     - 71
+     - 29,774
+   * - ``finalA-tt-repeat``
+     - 182
+     - 3.10
+     - 564
+     - 759
+     - 7,582
+     - 71
+     - 29,774
+   * - ``finalA-ss_cold``
+     - 182
+     - 2.79
+     - 507
+     - 681
+     - 7,445
+     - 0
+     - 28,942
+   * - ``aggb-tt``
+     - 182
+     - 3.09
+     - 562
+     - 775
+     - 6,820
+     - 0
+     - 27,218
+   * - ``aggb-ss_cold``
+     - 182
+     - 2.79
+     - 508
+     - 721
+     - 6,682
+     - 0
+     - 26,636
+   * - ``final-tt``
+     - 182
+     - 2.94
+     - 535
+     - 734
+     - 6,820
+     - 0
+     - 27,218
+
+``finalA-tt-repeat`` ran the deck of ``finalA-tt`` again and printed the same figures
+and counts, but took 9.5 % more CPU seconds, with the machine fully loaded. The
+``aggb`` runs met the same load. ``final-tt`` ran the ``aggb`` deck again from the
+final sources with less other work on the machine. It printed the same figures and
+counts in 5 % fewer CPU seconds.
+
+At tt the final deck (``aggb-tt`` and ``final-tt``) moved no printed figure by 2 % or more against the
+baseline. The falling sampler's margin moved +2.4 ps (1.3 %), the eye height -7.2 mV
+(0.9 %), the rising margin -1.6 ps (0.8 %) and the energy -0.2 %. Of the latch and demux
+inputs' slacks, one hold slack moved +4.2 ps (1.4 %). The sample places moved -0.7 and
++1.7 ps, and the model's eye and margin errors +0.98 and -1.28 points, as the transistor
+eye and margins they are taken from moved. There were no bit errors in 128 bits. At
+ss_cold (``aggb-ss_cold``), set against the earlier run at that corner
+(``build/lane/ss_cold``, 7.53 CPU s a bit), no printed figure moved by more than 0.7 %,
+the places by -0.19 and +0.65 ps and the model's errors by +0.67 and +0.30 points, with
+no bit errors in 128 bits.
+
+The final deck takes 27,218 Newton iterations at tt and 26,636 at ss_cold, against
+about 77,000 that the baseline's 20.5 ns piece gives for its 103 ns. Its CPU seconds a
+bit, 2.94 at tt and 2.79 at ss_cold, are inside the 3 and 5 planned for the
+lane, and the whole bench takes about half its former CPU seconds. At tt the margin
+depends on the load beside the run. At the 20.6 ms an iteration cost in ``aggb-tt`` the
+same deck took 3.09 a bit. The leaf loads are also in the block runs, and the model
+bench at tt (``build/lanecost/model-tt``) printed the same 19 figures as on the former
+tree (``build/lanecost/model-tt-baseline``). The front end's extraction is not in these
+runs, and the other corners were not run with the final deck.
