@@ -232,11 +232,11 @@ def run_expecting(text, folder, name, expected):
     try:
         return spice.run(text, folder, name)
     except spice.SimulationError as error:
-        log = Path(folder) / f"{name}.log"
-        if "(exit 0)" not in str(error) or not log.is_file():
+        log, errors = Path(folder) / f"{name}.log", Path(folder) / f"{name}.err"
+        if "(exit 0)" not in str(error) or not log.is_file() or not errors.is_file():
             raise
         text = log.read_text(errors="replace")
-        if spice.FATAL.search(expected.sub("", text)):
+        if spice.FATAL.search(expected.sub("", text + errors.read_text(errors="replace"))):
             raise
         return text
 

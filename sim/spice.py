@@ -36,14 +36,18 @@ def pdk_root():
     return Path(root)
 
 
-def header(corner="tt", seed=1):
+# Solver of the lane and model benches, as in signoff/towstack.toml's [spice] options
+SOLVER = "klu noopiter"
+
+
+def header(corner="tt", seed=1, solver=SOLVER):
     """Model sections, temperature and supplies of a named corner."""
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner!r}")
-    return settings_header(corner, seed=seed, **CORNERS[corner])
+    return settings_header(corner, seed=seed, solver=solver, **CORNERS[corner])
 
 
-def settings_header(label, process, res, cap, hbt, temp, vdd, vdrv, dio=None, seed=1):
+def settings_header(label, process, res, cap, hbt, temp, vdd, vdrv, dio=None, seed=1, solver=SOLVER):
     """Model sections, temperature and supplies from explicit settings.
 
     The diodes follow the MOS process unless dio names a section of their own.
@@ -69,7 +73,7 @@ def settings_header(label, process, res, cap, hbt, temp, vdd, vdrv, dio=None, se
         f".lib {models}/cornerHBT.lib hbt_{hbt}",
         f".lib {models}/cornerDIO.lib dio_{dio}",
         f".include {models}/sg13g2_bondpad.lib",
-        f".option seed={seed}",
+        f".option seed={seed} {solver}".rstrip(),
         f".temp {temp}",
         f".param vdd={vdd}",
         f".param vdrv={vdrv}",
@@ -126,16 +130,19 @@ def run(deck_text, folder, name="run", timeout_s=None, raw=None):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    with open(log, "w") as stream:
+    errors = folder / f"{name}.err"
+
+    # Notes on stderr land inside printed lines when both streams share one file
+    with open(log, "w") as stream, open(errors, "w") as error_stream:
         try:
             command = ["ngspice", "-b"] + (["-r", raw] if raw else []) + [deck.name]
             result = subprocess.run(command, cwd=folder, stdout=stream,
-                                    stderr=subprocess.STDOUT, timeout=timeout_s)
+                                    stderr=error_stream, timeout=timeout_s)
         except subprocess.TimeoutExpired:
             raise SimulationError(f"{deck} timed out") from None
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or FATAL.search(text):
-        raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    if result.returncode != 0 or FATAL.search(text) or FATAL.search(errors.read_text(errors="replace")):
+        raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}), see {log} and {errors}")
     if raw and not (folder / raw).is_file():
         raise SimulationError(f"ngspice wrote no {raw} for {deck}, see {log}")
     return text
