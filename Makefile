@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build rtl-check training-plot lane r8 model budget model-plots channel channel-size crossed plots pytest signoff test clean
+.PHONY: all setup build rtl-check training-plot lane r8 model budget model-plots channel channel-size crossed plots layout layout-plot extract pytest signoff test clean
 
 all: build
 
@@ -70,12 +70,28 @@ training-plot: build
 	$(PYTHON) -m sim.training_plot --plot doc/plots/training_trace.png
 
 # ------------------------------------------------------------------------------
+# Layout: the front end and its abstract from the kit's PCells, never committed, and its plot
+# ------------------------------------------------------------------------------
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/rx_frontend.py
+
+layout-plot: layout
+	$(KLAYOUT) -r layout/plot.py
+
+# Magic's extraction through the kit's match, then the fingers merged for simulation
+extract: layout
+	signoff extract signoff/frontend.toml rx_frontend -D extracted=
+	$(PYTHON) -m sim.extracted build/extracted/rx_frontend.spice build/extracted/rx_frontend_merged.spice
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build extract
 	@status=0; for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \

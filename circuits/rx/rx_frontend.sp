@@ -59,9 +59,17 @@ XCref      ref         vss                             cap_cmim     w=30u   l=30
 
 * cal reference, half a step above vdrv/2
 * In cal mode the pad input sits half a step above the middle of the ladder, so the
-* search ends within half a step of zero once cal is low.
-XRcaltop   vdrv        calref      vss                 rppd         w=2u    l=140.2u b=0   $ 110 units, 11 uA
-XRcalbot   calref      vss         vss                 rppd         w=2u    l=142.8u b=0   $ 112 units
+* search ends within half a step of zero once cal is low. Each half is four series
+* segments, drawn in common centroid. A segment is shorter than a quarter of the
+* single bar it replaces by the length of its extra heads, which keeps both halves.
+XRcaltop1  vdrv        c1          vss                 rppd         w=2u    l=34.85u b=0   $ 110 units in four, 11 uA
+XRcaltop2  c1          c2          vss                 rppd         w=2u    l=34.85u b=0
+XRcaltop3  c2          c3          vss                 rppd         w=2u    l=34.85u b=0
+XRcaltop4  c3          calref      vss                 rppd         w=2u    l=34.85u b=0
+XRcalbot1  calref      d1          vss                 rppd         w=2u    l=35.5u  b=0   $ 112 units in four
+XRcalbot2  d1          d2          vss                 rppd         w=2u    l=35.5u  b=0
+XRcalbot3  d2          d3          vss                 rppd         w=2u    l=35.5u  b=0
+XRcalbot4  d3          vss         vss                 rppd         w=2u    l=35.5u  b=0
 
 * cal switch
 * NMOS only: the pad stays below 0.42 V, where a PMOS switch would not conduct.
