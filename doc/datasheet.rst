@@ -236,9 +236,11 @@ within 0.02 % of the peak at tt (``tests/test_channel.py``, 15 fF far-end loads)
 5 Receive front end
 -------------------
 
-Every lane, the clock lane included, has the same front end. Every figure in this
-section comes from the schematic of ``circuits/rx/rx_frontend.sp`` with the kit's
-corner sections. The front end is not drawn yet.
+Every lane, the clock lane included, has the same front end. It is drawn by
+``layout/rx_frontend.py`` (section 5.6), and the sign-off runs of ``signoff/frontend.toml``
+simulate its extraction. Sections 5.1, 5.2 and 5.4 give figures of the schematic of
+``circuits/rx/rx_frontend.sp`` with the kit's corner sections. Sections 5.3, 5.5 and 5.6
+say for each figure whether it comes from the schematic or the extracted layout.
 
 5.1 Topology
 ~~~~~~~~~~~~
@@ -466,6 +468,84 @@ worst residual at ss_hot (5.9 mV) and half of the 5 mV static drop between the t
 vdrv (2.5 mV) move each clock edge by about 13 ps at the 0.65 mV/ps planned, and by
 about 16 ps at the 0.53 mV/ps that the R8 run measured on transistors (section 6.3),
 against 15 ps budgeted. The sampling margins of that run stay above 137 ps.
+
+5.6 Layout
+~~~~~~~~~~
+
+``layout/rx_frontend.py`` draws the front end from the kit's PCells (``make layout``,
+``build/gds/rx_frontend.gds``) and writes its abstract (``build/lef/rx_frontend.lef``,
+CLASS BLOCK, 13 pins). It is 105.0 um by 136.0 um (14,279 um2) with 867 fF of wiring
+capacitance in Magic's extraction (sign-off run ``build/layout2/signoff-full``, which
+passed DRC, LVS, extraction and the abstract check). Its plot is
+``doc/plots/rx_frontend_layout.png`` (``make layout-plot``).
+
+The bottom band holds the 30 x 30 um reference capacitor, the cal divider, the trim unit
+array, the ladder ends and the bias resistor. Above them sit the four shorting switches,
+the fine tap tree, the amplifier row and the source row. The converter and output stage
+form one group beside the loads, wired on Metal1 and Metal2 alone. The matched devices
+are drawn as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Arrangement
+   * - Input pair
+     - ref pad pad ref with a dummy at either end, in its own n-well on tail
+   * - Converter pair
+     - p n n p with a dummy at either end, in its own n-well on conv_tail
+   * - Loads
+     - outn and outp side by side between two dummies
+   * - Cal divider
+     - four series segments a half, T B B T T B B T, a dummy at either end
+   * - Trim units
+     - one row of eight parallel units a fine step, trim3's units in the middle of the
+       rows above and below, dummy columns at both sides
+   * - Bias, tail and converter source
+     - one 4/0.3 um finger in one row
+
+``make extract`` takes Magic's netlist through the kit's match (``signoff extract``) and
+merges each device's fingers into one device of m fingers, dropping dummies whose
+terminals are all one net and keeping every capacitor (``sim/extracted.py``). The merged
+netlist simulated a front end's pad-to-dout transient within 1 ps of Magic's at a third
+of the CPU time, and every configuration simulates it. The first layout routed the
+converter's nodes through the shared channels, with 17 to 25 fF on each, and its
+pad-to-dout delay was 370 ps longer than the schematic's. The converter and output stage
+were then redrawn as a local group, with 1.2 to 5.5 fF on each of their nodes
+(``doc/notes/frontend_layout.rst``).
+
+The delay deck (``benches/frontend_delay.sp``) drives the pad through 400 Ohm with a
+2 Gb/s pattern of runs and lone bits from 0.1 to 0.9 vdrv, at trim code 15 with cal low
+and dout loaded like the clock tree's root. The next table gives its figures in ps on
+the extracted layout (``build/layout2/signoff-full``) and on the schematic
+(``build/layout2/signoff-delay-sch``), each as rising delay / falling delay / widest
+spread of one edge direction / duty distortion. The rows are printed and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted layout
+     - Schematic
+   * - tt
+     - 330.8 / 323.9 / 22.2 / 6.9
+     - 316.5 / 309.6 / 18.3 / 6.9
+   * - ss_hot
+     - 428.7 / 420.8 / 17.9 / 7.9
+     - 402.4 / 400.6 / 14.0 / 1.8
+   * - ss_cold
+     - 413.1 / 386.0 / 50.7 / 27.0
+     - 390.2 / 367.1 / 43.0 / 23.1
+   * - ff_hot
+     - 265.2 / 308.5 / 7.1 / 43.4
+     - 258.8 / 296.2 / 5.8 / 37.4
+   * - ff_cold
+     - 254.6 / 258.0 / 18.5 / 3.4
+     - 249.2 / 247.5 / 15.7 / 1.7
+
+The extraction adds 5 to 26 ps of delay, most at ss_hot. The data lane and the clock
+lane have the same front end, so the added delay is common to both, and the sampling
+place follows it (section 6).
 
 6 Lane results
 --------------

@@ -7,7 +7,9 @@ case, and the plan was fixed before circuits were drawn (R1 to R16). A later rev
 the plan added cases C1 to C4. The first transistor lane was reviewed once it carried
 PRBS7 at five corners (L1 to L6), the plan for the logic, the model, the layout and the
 flow was reviewed before that work began (P1 to P7), and the logic was reviewed against
-its bench once it was built (LR1 to LR7). No limit was eased. The table gives the fix as
+its bench once it was built (LR1 to LR7). The drawn front end and its extraction were
+reviewed against the schematic once they ran in the benches (FL1 to FL4). No limit was
+eased. The table gives the fix as
 built and the test or run that covers it. "Not covered yet" means that no test or run
 exercises it today, and "not fixed yet" that the fault still stands.
 
@@ -255,6 +257,44 @@ exercises it today, and "not fixed yet" that the fault still stands.
        took 7.24 CPU s a bit at tt, 6.97 at ss_hot, 7.39 at ss_cold, 7.60 at ff_hot
        and 7.82 at ff_cold (cost lines of their logs). The whole CI run's CPU seconds
        are not yet recorded.
+   * - FL1
+     - The first layout routed conv_p, conv_n, turn, conv_out, stage1 and dout through
+       the shared channels with 11 to 25 fF each. On the extraction dout came 638 ps
+       after the amplifier's crossing against 266 ps on the schematic, and lone bits
+       were lost at ss_hot and ss_cold. The offset and headroom rows are dc and could
+       not see it.
+     - high
+     - The converter and output stage redrawn as one local group on Metal1 and Metal2,
+       1.2 to 5.5 fF a node. A delay deck with printed rows compares the extraction
+       with the schematic at every corner.
+     - benches/frontend_delay.sp in signoff/frontend.toml (5 to 26 ps over the
+       schematic); the lane at five corners on the extraction.
+   * - FL2
+     - Magic's netlist holds every finger and dummy as a device of its own, 288 a front
+       end against 76 after merging, and the default solver's factor time grows a
+       hundredfold over its 1,178 coupling capacitors. The model bench's link run of
+       twelve front ends did not finish in its 15 minutes.
+     - high
+     - make extract merges each device's fingers into one of m fingers with the mean
+       junctions a finger, drops dummies whose terminals are all one net and keeps
+       every capacitor (sim/extracted.py); merging with ng instead moved the delay by
+       20 ps and was dropped. The lane and model benches solve with KLU.
+     - tests/test_extracted.py; a front end's transient on both netlists within 1 ps;
+       the model bench at five corners on the extraction.
+   * - FL3
+     - With KLU the front end's trim search met a singular matrix at an inner node of
+       a resistor or transistor in 141 of 150 samples, and the bench failed them.
+     - medium
+     - The front end's configuration and bench keep ngspice's default solver.
+     - The frontend bench's 150 samples in the sign-off run of signoff/frontend.toml.
+   * - FL4
+     - ngspice's notes on stderr landed inside printed lines when both streams shared
+       the log, so the calibration deck at ff_hot printed 31 codes of 32.
+     - medium
+     - The runner writes stderr to a file of its own beside the log and looks for
+       fatal lines in both.
+     - The model bench at ff_hot on the extraction; tests/test_crossed.py (expected
+       errors read from both files).
    * - P1
      - After the layout key is set, a circuit fault in the front end's SPICE never
        reaches the extracted netlist, and each run of it costs the 150-run offset row.

@@ -10,7 +10,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from sim import bitorder, measure, plotting, rawfile, spice
+from sim import bitorder, extracted, measure, plotting, rawfile, spice
 from sim.spice import ROOT, SimulationError
 
 # ------------------------------------------------------------------------------
@@ -636,6 +636,24 @@ def eye_plot(path, t, v, t_first, bits, corner, eye):
 
 
 # ------------------------------------------------------------------------------
+# Front end netlist
+# ------------------------------------------------------------------------------
+def frontend_netlist(cells):
+    """Whether the cell netlist's rx_frontend is the schematic or an extraction, with its size."""
+    match = re.search(r"^\.subckt\s+rx_frontend\b.*?^\.ends\b", cells, re.M | re.S | re.I)
+    if not match:
+        raise LaneError("the cell netlist holds no rx_frontend")
+    lines = match.group(0).splitlines()[1:-1]
+    devices = sum(1 for line in lines if line[:1].lower() == "x")
+    capacitors = [line.split() for line in lines if line[:1].lower() == "c"]
+    if not capacitors:
+        return f"schematic, {devices} devices"
+    wiring = sum(extracted.value(fields[3]) for fields in capacitors)
+    return (f"extracted layout, {devices} devices and {len(capacitors)} capacitors "
+            f"of {wiring * 1e15:.0f} fF wiring")
+
+
+# ------------------------------------------------------------------------------
 # Solver statistics
 # ------------------------------------------------------------------------------
 SOLVER_LINES = {"accepted":   "Accepted timepoints",
@@ -674,6 +692,7 @@ def main(argv=None):
     vdrv = float(os.environ.get("SIGNOFF_VDRV") or spice.CORNERS[corner]["vdrv"])
     rails = tier_rails(vdd, vdrv)
     print(f"lane bench at {corner}: vdd {vdd} V, vdrv {vdrv} V, run folder {folder}")
+    print(f"front end netlist: {frontend_netlist(cells)}")
     print("rails used:")
     for line in rail_lines(rails):
         print("  " + line)

@@ -310,3 +310,20 @@ def test_garbled_solver_statistics_fail(garble):
            "garbled":      ACCT_LOG.replace("Accepted timepoints = 9557", "Accepted timepoints = 9.5e3")}[garble]
     with pytest.raises(lane.LaneError):
         lane.solver_statistics(log)
+
+
+# ------------------------------------------------------------------------------
+# Front end netlist
+# ------------------------------------------------------------------------------
+def test_frontend_netlist_tells_schematic_from_extraction():
+    schematic = (lane.ROOT / "circuits/rx/rx_frontend.sp").read_text()
+    assert lane.frontend_netlist(schematic).startswith("schematic, ")
+    extraction = (".subckt rx_frontend pad vdd\nXM0 a b c d sg13_lv_nmos w=1u l=0.13u\n"
+                  "C0 a b 1.5f\nC1 a vss 2e-15\n.ends\n")
+    assert lane.frontend_netlist(extraction) == \
+        "extracted layout, 1 devices and 2 capacitors of 4 fF wiring"
+
+
+def test_frontend_netlist_without_frontend_fails():
+    with pytest.raises(lane.LaneError, match="no rx_frontend"):
+        lane.frontend_netlist(".subckt rx_flop d clk q vdd vss\n.ends\n")

@@ -275,16 +275,18 @@ build/layout2/signoff-full``, all on the extracted layout (capacitance only, Mag
 
 DRC, LVS, pex and lef passed in that run, and the planted layout fault
 (``tests/faults/frontend_layout_pair_gate.patch``) failed LVS as it should.
-In that run the frontend bench gave no value on 141 of its 150 samples, and it gave
-none on the layout before this one either (three samples at tt). The shared
-configuration and ``sim/spice.py`` run ngspice with ``klu noopiter``, under which the
-trim search warns of a singular matrix, and ``sim/spice.py`` treats that warning as a
-failure. offset_after_trim therefore comes from a copy of the work tree with the
-committed ``sim/spice.py`` and without the ``[spice]`` options, on the same extracted
-netlist (``signoff run --only spec``, kept as ``build/layout2/signoff-spec-sparse``).
-Its worst values over 30 samples are 3.70 / 4.36 / 2.37 / 6.13 / 4.87 mV at tt /
-ss_hot / ss_cold / ff_hot / ff_cold, with sigmas of 1.01 / 1.41 / 0.57 / 1.25 /
-1.32 mV, against the limit of 10 mV. Its headroom and delay rows equal those of the
-whole run.
+In that run the frontend bench gave no value on 141 of its 150 samples. The
+configuration then solved every deck with KLU, which in some samples meets a singular
+matrix at an inner node of a resistor or transistor during the trim search, and the
+bench's runner fails on that warning. The front end's configuration and its bench
+now keep ngspice's default solver; only the lane and model benches, whose transients
+gain most, use KLU. offset_after_trim below comes from a run with the default solver
+on the same extracted netlist (``signoff run --only spec``, kept as
+``build/layout2/signoff-spec-sparse``). Its worst values over 30 samples are 3.70 /
+4.36 / 2.37 / 6.13 / 4.87 mV at tt / ss_hot / ss_cold / ff_hot / ff_cold, with sigmas
+of 1.01 / 1.41 / 0.57 / 1.25 / 1.32 mV, against the limit of 10 mV. Its headroom and
+delay rows equal those of the whole run. A later run at ff_hot with the committed
+code (``signoff sim signoff/frontend.toml frontend --corner ff_hot``,
+``build/coord/fe-ffhot``) gave the same 6.13 mV.
 
 ``doc/plots/rx_frontend_layout.png`` is made from the GDS by ``make layout-plot``.

@@ -88,10 +88,11 @@ ss_hot on the routes lengthened to 5 dB, the worst of the five corners.
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its PSP models
 compiled for ngspice), Icarus Verilog 13 for the logic bench and the SystemVerilog
 models (Icarus 12 cannot compile the models), Yosys with its built-in `read_slang` for
-`make rtl-check`, Python 3 with numpy, matplotlib and pytest (`requirements.txt`), GNU
-make, and the sign-off command `signoff`. `signoff run signoff/towstack.toml` (the lane,
-model, logic and channel) and `signoff run signoff/frontend.toml` (the front end's
-offset and headroom) judge the project against the specification's locked limits. The
+`make rtl-check`, KLayout with the kit's PCells for `make layout`, Magic and Netgen for
+the extraction and LVS that `signoff` runs, Python 3 with numpy, matplotlib and pytest
+(`requirements.txt`), GNU make, and the sign-off command `signoff`. `signoff run signoff/towstack.toml` (the lane,
+model, logic and channel) and `signoff run signoff/frontend.toml` (the drawn front end's
+DRC, LVS, extraction, abstract, offset, headroom and delay) judge the project against the specification's locked limits. The
 last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands on `signoff/pending`, which lists every row,
 cell and fault of the specification not met or not built, each with its reason.
@@ -102,7 +103,7 @@ cell and fault of the specification not met or not built, each with its reason.
 |---------|--------------|
 | `make setup` | installs the Python packages of `requirements.txt` |
 | `make lane` | the lane at tt (`CORNER=ss_hot` for another corner): front end at typical, the logic's calibration on the model, block runs, the transistor lane and its comparison with the model; prints its figures and writes the eye diagram to `build/lane/` |
-| `make test` | reads both RTL tops into Yosys, builds the lane deck and solves its operating point, runs the pytest tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
+| `make test` | reads both RTL tops into Yosys, builds the lane deck and solves its operating point, runs the pytest tests, draws and extracts the front end, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 | `make model` | the model bench at tt (`CORNER=ss_hot` for another corner): block runs, link model, training on the SystemVerilog model |
 | `make budget` | the swing and reach budget from block runs at the five corners |
 | `make model-plots` | remakes `doc/plots/bathtub_ss_hot.png`, the link model's bathtub at ss_hot |
@@ -112,6 +113,9 @@ cell and fault of the specification not met or not built, each with its reason.
 | `make channel` | the channel's insertion loss against frequency |
 | `make channel-size` | sizes the routes for 3 dB and 5 dB at 1 GHz after a change of the front end's input |
 | `make plots` | remakes `doc/plots/channel_loss.png` and `doc/plots/eye_tt.png` |
+| `make layout` | draws the front end from the kit's PCells (`layout/rx_frontend.py`) into `build/gds/rx_frontend.gds`, with its abstract `build/lef/rx_frontend.lef` |
+| `make extract` | Magic's extraction of the front end through the kit's match (`signoff extract`), then its fingers merged for simulation into `build/extracted/rx_frontend_merged.spice`, which every configuration simulates |
+| `make layout-plot` | remakes `doc/plots/rx_frontend_layout.png` from the GDS |
 
 `.ci/run` installs the Python packages and calls `make test`.
 
@@ -122,8 +126,9 @@ and comparison, eye height and width, delay search, sampling margin, energy), th
 file reader, the lane bench's front-end parameters, codes from the logic's calibration,
 model comparison and stimulus, the frontend bench's search and offset reading, the link
 model, the SystemVerilog models in Icarus, the logic bench's log reading and bit-order
-package, the crossed-corner tables, and the channel's pulse response against the
-inverse FFT of its ac response. Each works on a signal with a
+package, the crossed-corner tables, the finger merge of the extracted netlist, the front end's
+delay measures, and the channel's pulse response against the inverse FFT of its ac
+response. Each works on a signal with a
 known answer and on missing or garbled input, which must fail. One case is a listed
 miss (an expected failure that does not fail CI): an inverted PRBS7 stream is not
 counted as all errors by the free alignment search, because an inverted PRBS7 agrees
@@ -164,14 +169,15 @@ stays at 90 minutes.
 |--------|----------|
 | `circuits/tx`, `circuits/rx` | leaf cells (one subcircuit a file) and the upper levels that benches include |
 | `circuits/channel` | the channel model, `tsv_path` and the four-path row `tsv_row4` |
-| `benches` | the channel deck, the front end's headroom deck and block benches |
-| `sim` | the bench Python: lane, model, frontend, logic and crossed benches, block runs, corner headers and ngspice runs, measurement code, raw-file reader, the bit-order table, channel and plot scripts |
+| `benches` | the channel deck, the front end's headroom and delay decks and block benches |
+| `sim` | the bench Python: lane, model, frontend, logic and crossed benches, block runs, corner headers and ngspice runs, measurement code, raw-file reader, the bit-order table, the extracted netlist's finger merge, channel and plot scripts |
 | `model` | the link model (`link.py`) and the swing and reach budget (`budget.py`) |
 | `model/sv` | the SystemVerilog real-number models of the lane blocks and the channel, with their procedural checks |
 | `rtl` | the SystemVerilog logic of both tiers and the generated bit-order package |
 | `tb` | the logic bench's top and the SystemVerilog models' own bench |
 | `signoff` | the configurations, the copies of the locked limits and the pending list |
-| `signoff/frontend.toml` | the front end's configuration (kind analog): the offset rows and the project's headroom rows |
+| `signoff/frontend.toml` | the front end's configuration (kind analog): its layout and abstract, the offset rows, the project's headroom rows and the printed delay rows |
+| `layout` | the front end's layout script and its plot script |
 | `tests` | pytest tests of the measurement code, the benches' readers and searches, the link model, the SystemVerilog models and the channel, with test inputs in `tests/cases` |
 | `tests/faults` | the planted faults, patches that the fault check applies to a copy |
 | `doc` | the datasheet, the design review, design notes and plots |
