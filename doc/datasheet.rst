@@ -14,10 +14,11 @@ end's offset code once, at bring-up, aligns the words, checks every lane with PR
 repairs one dead lane onto the spare.
 
 This edition covers data lane d3 and the clock lane on transistors at five corners, the
-front end's offset and headroom, the link model, the logic of both tiers with its bench
-on the SystemVerilog models, and the budgets. Every circuit figure comes from the
-schematic with estimated wire loads. Nothing is drawn yet, so no figure comes from an
-extracted layout (section 13).
+drawn front end with its offset, headroom and delay, the link model, the logic of both
+tiers with its bench on the SystemVerilog models, and the budgets. The front end is the
+only block drawn. Its figures and the lane's come from its extracted layout where a
+section says so, and every other block is simulated from its schematic with estimated
+wire loads (section 13 lists what is not built).
 
 The corners are listed below. The upper tier's driver rail sits 5 mV below the lower
 tier's in the lane bench.
@@ -553,9 +554,14 @@ place follows it (section 6).
 The lane bench simulates d3 and the clock lane through four channel paths, with both
 neighbours (d2 and d4) toggling on PRBS7 of other seeds from their own drivers, all on
 transistors. The other lanes are present at the tree's leaves as their clock-pin gate
-loads and wire loads. The bench compares 128 bits after a warm-up of 40. Every figure
-in this section comes from ``python3 -m sim.lane --corner CORNER`` on the schematic with
-estimated wire loads and the redesigned front end of section 5.
+loads and wire loads, and d2's and d4's replicas as the load that their front ends
+drive. The bench compares 128 bits after a warm-up of 16. Every front end in the deck,
+in d3, the clock lane and both aggressors, is the extracted layout of section 5.6, and
+the other blocks are schematics with estimated wire loads. Sections 6.2 and 6.4 give
+the figures of ``signoff sim signoff/towstack.toml lane --corner CORNER`` (runs
+``build/coord/lx-CORNER``), which the lane bench of the sign-off run repeats, and
+section 6.3 sets them against the same bench on the schematic (``--schematic``, runs
+``build/coord/ls-CORNER``).
 
 6.1 Tier rails and trim codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -595,7 +601,8 @@ therefore used at every corner.
 The lane figures at the five corners are given below. The sampling place is the
 sampler's clock edge against the centre of the data eye at its input, and a negative
 value is early. The sampler's setup and hold come from the flop block run at the same
-corner (``benches/blocks/rx_flop_setup.sp``).
+corner (``benches/blocks/rx_flop_setup.sp``). The model's errors compare the link model
+on the block runs of the same corner with the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -616,46 +623,46 @@ corner (``benches/blocks/rx_flop_setup.sp``).
      - 0 / 128
    * - eye height (mV)
      - 120
-     - 772.5
-     - 526.3
-     - 834.4
-     - 533.1
-     - 891.8
+     - 759.7
+     - 514.0
+     - 817.5
+     - 532.9
+     - 886.0
    * - eye width (ps)
      - 250
-     - 471.9
-     - 432.7
-     - 468.6
-     - 460.0
+     - 473.7
+     - 430.8
+     - 465.2
+     - 462.1
      - 484.9
    * - sampling margin, rising / falling (ps)
      - 0
-     - 191.1 / 185.4
-     - 161.5 / 152.9
-     - 153.3 / 170.0
-     - 201.9 / 164.6
-     - 210.2 / 209.1
+     - 188.0 / 185.4
+     - 152.5 / 150.1
+     - 148.5 / 166.4
+     - 201.2 / 160.2
+     - 213.2 / 208.9
    * - sampling place, rising / falling (ps)
      -
-     - -13.0 / -20.1
-     - -25.7 / -36.8
-     - -25.7 / -12.4
-     - 0.2 / -35.1
-     - -7.4 / -10.3
+     - -14.2 / -19.2
+     - -31.0 / -35.4
+     - -27.6 / -12.4
+     - 1.5 / -38.0
+     - -5.8 / -12.0
    * - drift from tt, rising / falling (ps)
      - 60
      - 0 / 0
-     - 12.7 / 16.6
-     - 12.7 / 7.7
-     - 13.2 / 14.9
-     - 5.5 / 9.9
+     - 16.8 / 16.2
+     - 13.3 / 6.8
+     - 15.8 / 18.8
+     - 8.5 / 7.2
    * - clock high time at d3's leaf (ps)
      -
-     - 494.7
-     - 491.9
-     - 516.0
-     - 467.0
-     - 498.9
+     - 497.2
+     - 498.4
+     - 517.6
+     - 462.1
+     - 495.4
    * - sampler setup / hold, block run (ps)
      -
      - 23.8 / -20.2
@@ -665,35 +672,42 @@ corner (``benches/blocks/rx_flop_setup.sp``).
      - 16.4 / -15.3
    * - TX final mux setup / hold (ps)
      - 150 / 0
-     - 654.4 / 327.4
-     - 515.2 / 461.4
-     - 528.9 / 449.2
-     - 734.3 / 255.3
-     - 751.7 / 237.8
+     - 653.0 / 328.4
+     - 514.2 / 462.3
+     - 528.4 / 449.7
+     - 732.8 / 256.2
+     - 750.3 / 237.8
    * - latch and demux slack, setup / hold (ps)
      - 0 / 0
-     - 493.7 / 218.9
-     - 495.7 / 215.8
-     - 474.4 / 244.7
-     - 524.8 / 163.8
-     - 494.2 / 156.1
+     - 489.0 / 219.4
+     - 488.6 / 223.6
+     - 471.8 / 247.7
+     - 527.0 / 166.5
+     - 495.3 / 158.5
    * - energy (pJ/bit)
      - 6 at tt
-     - 1.013
-     - 0.864
-     - 0.815
-     - 1.318
-     - 1.219
+     - 1.012
+     - 0.863
+     - 0.812
+     - 1.317
+     - 1.214
+   * - model against transistors, eye height / margin (% off)
+     - 20 / 20
+     - 5.4 / 1.7
+     - 6.7 / 8.0
+     - 5.0 / 16.8
+     - 3.9 / 3.2
+     - 5.0 / 2.4
 
 Eye height and width are taken at the amplifier output (outp - outn). The sampling
 margin is the smaller of setup and hold margin over every sampled bit, against the
-sampler's own setup and hold. The samplers sit up to 37 ps early, partly because rx_flop
+sampler's own setup and hold. The samplers sit up to 38 ps early, partly because rx_flop
 takes its data about 22 ps ahead of its clock pin at tt. The leaf clock's high time is
-shortest at ff_hot (467.0 ps), from the converter's duty error at that corner (section
-5.4). The bench assumes no quadrature error between I and Q; an error would move the
+shortest at ff_hot (462.1 ps), from the converter's duty error at that corner (sections
+5.4 and 5.6). The bench assumes no quadrature error between I and Q; an error would move the
 sampling place one for one.
 
-The largest drift of the sampling place from tt is 16.6 ps (falling sampler at ss_hot),
+The largest drift of the sampling place from tt is 18.8 ps (falling sampler at ff_hot),
 against 60 ps allowed and 40 ps budgeted.
 
 6.3 Clock lane's code moved by 4 LSB
@@ -810,6 +824,75 @@ One run of ``.ci/run`` on a clean clone, on the 8-core machine with an empty HOM
 five lane benches took 8,527 (7.31, 7.03, 6.89, 7.57 and 7.84 CPU s a bit at tt, ss_hot,
 ss_cold, ff_hot and ff_cold). On a 2-core machine the run is estimated at about 100
 minutes.
+
+6.5 Extracted front end against the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same lane bench with the front end's schematic in its four places (``--schematic``,
+runs ``build/coord/ls-CORNER``, the same code and deck) gives the figures below beside
+those of section 6.2, as extracted / schematic. No bit error occurred in either.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - eye height (mV)
+     - 759.7 / 765.3
+     - 514.0 / 522.8
+     - 817.5 / 829.1
+     - 532.9 / 530.0
+     - 886.0 / 887.8
+   * - rising sampler margin (ps)
+     - 188.0 / 189.5
+     - 152.5 / 159.1
+     - 148.5 / 153.8
+     - 201.2 / 203.2
+     - 213.2 / 210.8
+   * - falling sampler margin (ps)
+     - 185.4 / 187.8
+     - 150.1 / 152.9
+     - 166.4 / 170.8
+     - 160.2 / 165.3
+     - 208.9 / 208.3
+   * - rising / falling sampling place (ps)
+     - -14.2 / -13.7, -19.2 / -18.5
+     - -31.0 / -27.7, -35.4 / -36.5
+     - -27.6 / -25.9, -12.4 / -11.8
+     - 1.5 / 0.3, -38.0 / -35.8
+     - -5.8 / -7.3, -12.0 / -10.6
+   * - leaf clock high time (ps)
+     - 497.2 / 496.7
+     - 498.4 / 493.5
+     - 517.6 / 516.3
+     - 462.1 / 465.5
+     - 495.4 / 498.9
+   * - energy (pJ/bit)
+     - 1.012 / 1.011
+     - 0.863 / 0.862
+     - 0.812 / 0.812
+     - 1.317 / 1.317
+     - 1.214 / 1.214
+   * - model error, eye / margin (%)
+     - 5.4 / 4.9, 1.7 / 1.4
+     - 6.7 / 5.6, 8.0 / 8.1
+     - 5.0 / 4.0, 16.8 / 14.3
+     - 3.9 / 3.8, 3.2 / 3.4
+     - 5.0 / 4.7, 2.4 / 2.4
+
+At tt every figure stays within 2 % of the schematic's: the eye is 0.7 % lower, the
+margins 0.8 % and 1.3 % smaller and the sampling places 0.6 and 0.7 ps earlier. The
+slow corners move most. At ss_hot the rising margin falls by 6.6 ps (4.1 %) and the eye
+by 8.8 mV (1.7 %), at ss_cold the rising margin by 5.3 ps (3.4 %). The extraction puts
+8 to 10 fF of wire on each amplifier output, and the front end's delay grows by 5 to
+26 ps (section 5.6), the most at the slow corners. The data and clock lanes share that
+delay, and the sampling place moves by at most 3.3 ps. The model's margin error at
+ss_cold rises from 14.3 to 16.8 %, still under the 20 % allowed; which of its terms
+moved was not traced.
 
 7 Link model
 ------------

@@ -94,7 +94,8 @@ def gate_load(name, node, nmos_w, pmos_w):
 
 
 def link_deck(header, cells, code):
-    lines = ["link block run: pulse, coupling and clock-lane responses", header, cells, includes()]
+    lines = ["link block run: pulse, coupling and clock-lane responses", header, spice.KLU,
+             cells, includes()]
     lines += ["Vvdd    vdd    0 {vdd}",
               "Vvdrv   vdrv   0 {vdrv}",
               f"Vvdrvup vdrvup 0 {{vdrv-{TIER_DROP}}}",
@@ -184,7 +185,7 @@ def root_load(name, dout):
 def calibration_deck(header, cells):
     """dout of every code in cal mode, pad held low by the idle driver, one front end."""
     bits = " ".join(f"trim{bit}" for bit in range(4, -1, -1))
-    lines = ["front end in cal mode, every code", header, cells,
+    lines = ["front end in cal mode, every code", header, spice.KLU, cells,
              "Vvdd    vdd    0 {vdd}", "Vvdrv   vdrv   0 {vdrv}",
              f"Vvdrvup vdrvup 0 {{vdrv-{TIER_DROP}}}", "Vcal    cal    0 {vdd}",
              "Rpad    pad    0 400"]
@@ -207,7 +208,7 @@ def calibration_deck(header, cells):
 def frontend_deck(header, cells, code):
     """Pad sweep with cal low at four codes, and the small-signal transfer at the found code."""
     sweep_codes = sweep_codes_for(code)
-    lines = ["front end: threshold sweep and transfer", header, cells,
+    lines = ["front end: threshold sweep and transfer", header, spice.KLU, cells,
              "Vvdd    vdd    0 {vdd}", "Vvdrv   vdrv   0 {vdrv}",
              f"Vvdrvup vdrvup 0 {{vdrv-{TIER_DROP}}}", "Vhi     hi     0 {vdd}",
              "Vsweep  sweep  0 dc 0",
@@ -244,7 +245,7 @@ ROOTS_STOP = 5.0e-9
 
 def roots_deck(header, cells, code):
     """Two front ends on copies of one 1010 pad waveform, one into the clock tree, one into a replica."""
-    lines = ["converter into the tree root and into a replica root", header, cells, includes(),
+    lines = ["converter into the tree root and into a replica root", header, spice.KLU, cells, includes(),
              "Vvdd    vdd    0 {vdd}", f"Vvdrvup vdrvup 0 {{vdrv-{TIER_DROP}}}",
              f"Vsrc    src    0 {edge_pwl(clock_edges()[clock_edges() < ROOTS_STOP - 0.5e-9], 0).replace('{vdd}', '{vdrv}')}"]
     for name in ("tree", "replica"):

@@ -58,12 +58,8 @@ def retarget(header, temp, vdd, vdrv):
 
 
 def mismatch_header(corner, seed):
-    """A standalone header with the kit's mismatch sections, as signoff writes one.
-
-    The default solver, as in signoff/frontend.toml: in some samples KLU meets a
-    singular matrix at a resistor's or transistor's inner node in the search.
-    """
-    text = spice.header(corner, seed, solver="")
+    """A standalone header with the kit's mismatch sections, as signoff writes one."""
+    text = spice.header(corner, seed)
     return re.sub(r"^(\.lib\s+\S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+\S+)$", r"\1_mismatch",
                   text, flags=re.M)
 

@@ -81,7 +81,8 @@ class FrontEndTable(NamedTuple):
 
 def frontend_decks(cells):
     """Cal-mode operating point and cal-low pad sweep of one front end at every code, typical header."""
-    common = [spice.header("tt"), cells, "Vvdd vdd 0 {vdd}", "Vvdrv vdrv 0 {vdrv}", "Vhi hi 0 {vdd}"]
+    common = [spice.header("tt"), spice.KLU, cells,
+              "Vvdd vdd 0 {vdd}", "Vvdrv vdrv 0 {vdrv}", "Vhi hi 0 {vdd}"]
     cal = ["front end at every trim code, cal mode, typical"] + common + ["Vcal cal 0 {vdd}"]
     sweep = ["front end at every trim code, pad swept with cal low, typical"] + common
     sweep.append(f"Vpad src 0 {PAD_SWEEP[0]}")
@@ -426,6 +427,7 @@ def lane_deck(header, cells, codes, plan):
     # stepping both fail). 1 TOhm from each node gives that path; it moves no analog
     # node of the operating point by more than 0.1 uV.
     lines.append(".option rshunt=1e12")
+    lines.append(spice.KLU)
 
     # reltol and trtol at 2e-3 and 12, not ngspice's 1e-3 and 7, each take about a
     # tenth fewer Newton iterations and move no lane figure by 2 % or more.
@@ -700,8 +702,11 @@ def main(argv=None):
 
     plan = lane_plan()
     if args.check:
+        # Two steps of the transient, whose operating point takes the dividers' .ic:
+        # a plain .op, which leaves the .ic out, did not converge under KLU.
         deck = lane_deck(header, cells, dict.fromkeys(LOGIC_INDEX, 16), plan)
-        spice.run(re.sub(r"^\.tran .*$", ".op", deck, flags=re.M), folder, "check")
+        short = f".tran {MAX_STEP:.1e} {2 * MAX_STEP:.1e} 0 {MAX_STEP:.1e}"
+        spice.run(re.sub(r"^\.tran .*$", short, deck, flags=re.M), folder, "check", raw="check.raw")
         print("lane deck builds and has an operating point")
         return 0
 

@@ -36,18 +36,21 @@ def pdk_root():
     return Path(root)
 
 
-# Solver of the lane and model benches, as in signoff/towstack.toml's [spice] options
-SOLVER = "klu noopiter"
+# Solver of the lane and model decks that hold front ends. Over the extraction's
+# coupling capacitors the default solver's factor time grows up to a hundredfold.
+# KLU's first Newton attempt meets a singular matrix at inner nodes of some operating
+# points, so they start from gmin stepping, which reaches the same solution.
+KLU = ".option klu noopiter"
 
 
-def header(corner="tt", seed=1, solver=SOLVER):
+def header(corner="tt", seed=1):
     """Model sections, temperature and supplies of a named corner."""
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner!r}")
-    return settings_header(corner, seed=seed, solver=solver, **CORNERS[corner])
+    return settings_header(corner, seed=seed, **CORNERS[corner])
 
 
-def settings_header(label, process, res, cap, hbt, temp, vdd, vdrv, dio=None, seed=1, solver=SOLVER):
+def settings_header(label, process, res, cap, hbt, temp, vdd, vdrv, dio=None, seed=1):
     """Model sections, temperature and supplies from explicit settings.
 
     The diodes follow the MOS process unless dio names a section of their own.
@@ -73,7 +76,7 @@ def settings_header(label, process, res, cap, hbt, temp, vdd, vdrv, dio=None, se
         f".lib {models}/cornerHBT.lib hbt_{hbt}",
         f".lib {models}/cornerDIO.lib dio_{dio}",
         f".include {models}/sg13g2_bondpad.lib",
-        f".option seed={seed} {solver}".rstrip(),
+        f".option seed={seed}",
         f".temp {temp}",
         f".param vdd={vdd}",
         f".param vdrv={vdrv}",

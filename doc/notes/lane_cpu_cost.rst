@@ -361,3 +361,56 @@ same deck took 3.09 a bit. The leaf loads are also in the block runs, and the mo
 bench at tt (``build/lanecost/model-tt``) printed the same 19 figures as on the former
 tree (``build/lanecost/model-tt-baseline``). The front end's extraction is not in these
 runs, and the other corners were not run with the final deck.
+
+With the extracted front end
+----------------------------
+
+The front end's extraction joined the lane in all four of its places, as Magic's netlist
+with each device's fingers merged (``make extract``, 76 devices and 1,078 capacitors a
+front end), and the lane and model benches now solve with KLU. The next table gives the
+cost lines of the lane at the five corners on the extraction
+(``signoff sim signoff/towstack.toml lane --corner CORNER``, runs ``build/coord/lx-CORNER``)
+and on the schematic (``--schematic``, runs ``build/coord/ls-CORNER``), all ten run side
+by side on the 8-core machine, each on one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted, CPU s a bit
+     - Extracted, whole bench (CPU s)
+     - Schematic, CPU s a bit
+     - Schematic, whole bench (CPU s)
+   * - tt
+     - 3.08
+     - 795
+     - 2.76
+     - 715
+   * - ss_hot
+     - 2.75
+     - 736
+     - 2.62
+     - 694
+   * - ss_cold
+     - 2.83
+     - 751
+     - 2.73
+     - 712
+   * - ff_hot
+     - 3.41
+     - 850
+     - 3.16
+     - 789
+   * - ff_cold
+     - 3.21
+     - 823
+     - 3.09
+     - 777
+
+The extraction takes the same time points and Newton iterations as the schematic
+(27,150 against 27,218 at tt, 26,492 against 26,636 at ss_cold). Its factor time is
+about a third longer over the extraction's capacitors, and its CPU seconds a bit 4 to
+11 % more. At tt an iteration cost 20.6 ms on the extraction and 18.5 ms on the
+schematic in these runs, and the schematic's ranged from 16.8 to 20.6 ms with the
+machine's load in the attempts above. The tt figure on the extraction therefore sits at
+the 3 planned and follows the load beside the run. ss_cold stays well inside its 5.
