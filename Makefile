@@ -53,8 +53,8 @@ model-plots: build
 channel: build
 	$(PYTHON) -m sim.channel_plot --corner $(CORNER) --plot build/channel/$(CORNER)/channel_loss.png
 
-channel-size: build
-	$(PYTHON) -m sim.channel_size 524.4 702.3
+channel-size: build extract
+	$(PYTHON) -m sim.channel_size 531.0 709.4
 
 # Block benches at the crossed corners beside the locked ones; about three hours on one
 # thread, outside CI

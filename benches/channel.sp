@@ -21,11 +21,11 @@ Vdrv vdrv 0 {vdrv}
 Vd3      near_d3      0 dc {vdrv/2} ac 1 pulse(0 0.4 100p 30p 30p 470p 20n)
 Vd3_long near_d3_long 0 dc {vdrv/2} ac 1 pulse(0 0.4 100p 30p 30p 470p 20n)
 
-* routes at the row's default of 524.4 um a tier
+* routes at the row's default of 531.0 um a tier
 Xrow      0 far_d2      near_d3      far_d3      0 far_c      0 far_d4
 +         vdd 0 vdd 0 tsv_row4
 Xrow_long 0 far_d2_long near_d3_long far_d3_long 0 far_c_long 0 far_d4_long
-+         vdd 0 vdd 0 tsv_row4 route_length=702.3u
++         vdd 0 vdd 0 tsv_row4 route_length=709.4u
 
 * ------------------------------------------------------------------------------
 * Amplifier inputs, cal low and trim code 16
@@ -50,6 +50,9 @@ Xfe_probe probe vdd vdrv 0 0 vdd 0 0 0 0 outp_probe outn_probe dout_probe rx_fro
 * Run from a control block: ngspice 45 in batch mode drops .meas ac results
 * when a .tran follows in the same deck.
 
+* KLU with gmin stepping first, as the lane's front-end decks: nine extracted front
+* ends under the default solver take half an hour for the 3 ns pulse
+.option klu noopiter
 .option noinit
 .control
 ac dec 50 10meg 100g

@@ -289,14 +289,15 @@ sign-off configuration).
 
 The headroom bench (``benches/frontend_headroom.sp`` in ``signoff/frontend.toml``)
 reads the source-drain voltage of the amplifier's tail and of the converter's source
-from the nodes vdd, tail and conv_tail, which the layout will label. It runs with the
+from the nodes vdd, tail and conv_tail, which the layout labels. It runs with the
 pad high, the pad low and in cal mode, at vdd 1.14 and 1.26 V with vdrv 0.38 and
 0.42 V at each corner, so both crossed supplies are included. The sources' saturation
 voltage is at most 211 mV at the hot corners and 166 mV at tt and the cold ones, and
 the project's rows ask for 215 and 170 mV. The next table gives the lowest value of
-each corner over the four supply pairs and three states (sign-off run of
-``signoff/frontend.toml``), and the margin above saturation at the corner's own
-supplies (front-end block bench ``benches/blocks/rx_frontend.sp``).
+each corner over the four supply pairs and three states on the extracted layout
+(sign-off run of ``signoff/frontend.toml`` in ``.ci/run`` on commit d3bb949), which
+equal the schematic's to 1 mV, and the margin above saturation at the corner's own
+supplies (front-end block bench ``benches/blocks/rx_frontend.sp``, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -419,8 +420,9 @@ corner, 125 C, 1.14 V and 0.38 V for a cold one, both for tt, keeping the worse)
 offset is then read at dout at the corner with cal low, by sweeping the pad through the
 signal switch at the code found. The offset before trim is the same reading with the
 threshold taken midway between codes 15 and 16. The next table gives the worst and
-mean magnitudes (bench frontend, ``python3 -m sim.frontend``, sign-off run of
-``signoff/frontend.toml``, schematic). No sample's calibration failed.
+mean magnitudes on the extracted layout (bench frontend, ``python3 -m sim.frontend``,
+sign-off run of ``signoff/frontend.toml`` in ``.ci/run`` on commit d3bb949). No
+sample's calibration failed.
 
 .. list-table::
    :header-rows: 1
@@ -432,42 +434,48 @@ mean magnitudes (bench frontend, ``python3 -m sim.frontend``, sign-off run of
      - Before trim, mean (mV)
      - Codes found
    * - tt
-     - 4.33
-     - 1.43
-     - 7.40
-     - 2.42
-     - 13 to 17
+     - 3.70
+     - 1.13
+     - 9.84
+     - 3.48
+     - 12 to 17
    * - ss_hot
-     - 5.87
-     - 1.89
-     - 8.76
-     - 2.84
-     - 14 to 16
-   * - ss_cold
-     - 4.31
-     - 1.34
-     - 7.06
-     - 2.23
+     - 4.36
+     - 1.73
+     - 12.28
+     - 4.24
      - 13 to 17
+   * - ss_cold
+     - 2.37
+     - 0.95
+     - 11.11
+     - 3.72
+     - 12 to 17
    * - ff_hot
-     - 6.61
-     - 1.92
-     - 10.12
-     - 3.97
-     - 14 to 17
+     - 6.13
+     - 1.49
+     - 8.29
+     - 3.79
+     - 13 to 17
    * - ff_cold
-     - 7.13
-     - 2.16
-     - 6.31
-     - 2.31
-     - 12 to 18
+     - 4.87
+     - 1.70
+     - 7.99
+     - 3.00
+     - 13 to 17
+
+The extraction carries more mismatch instances than the schematic (the cal divider's
+segments, the merged fingers), so the fixed seeds draw other samples than the
+schematic's run of the former edition (worst 7.13 mV after trim, at ff_cold), and the
+two sets are not compared sample by sample.
 
 The specification's limit is 10 mV after trim, so the worst sample of the 150 keeps
-2.9 mV. Without mismatch the offset is -0.1 to +2.4 mV over the corners, and it moves
-by at most 1.2 mV between a corner and its search condition. On the clock lane the
-worst residual at ss_hot (5.9 mV) and half of the 5 mV static drop between the tiers'
-vdrv (2.5 mV) move each clock edge by about 13 ps at the 0.65 mV/ps planned, and by
-about 16 ps at the 0.53 mV/ps that the R8 run measured on transistors (section 6.3),
+3.9 mV. Without mismatch the offset is -0.1 to +2.4 mV over the corners, and it moves
+by at most 1.2 mV between a corner and its search condition (schematic, former
+edition). On the clock lane the worst residual at ss_hot (4.4 mV on the extracted
+layout, 5.9 mV in the schematic's run) and half of the 5 mV static drop between the
+tiers' vdrv (2.5 mV) move each clock edge by about 11 ps at the 0.65 mV/ps planned, and
+by about 13 ps at the 0.53 mV/ps that the R8 run measured on transistors (section 6.3),
 against 15 ps budgeted. The sampling margins of that run stay above 137 ps.
 
 5.6 Layout

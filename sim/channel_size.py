@@ -13,8 +13,9 @@ TARGET      = {"loss_db": 3.05, "loss_long_db": 5.05}
 SLOPE_DB_UM = 0.0107                 # loss per um of route a tier, near 3 dB
 
 
-def losses(bench, short_um, long_um, folder):
+def losses(bench, short_um, long_um, folder, frontend):
     text = re.sub(r"^tran .*?(?=^\.endc)", "", bench, flags=re.M | re.S)
+    text = text.replace(".include circuits/rx/rx_frontend.sp", f".include {frontend}")
     text = re.sub(r"tsv_row4 route_length=\S+", f"tsv_row4 route_length={long_um:.1f}u", text)
     text = text.replace("tsv_row4\n", f"tsv_row4 route_length={short_um:.1f}u\n", 1)
     log = spice.run(spice.with_header(text, spice.header("tt")), folder, "channel")
@@ -27,11 +28,13 @@ def main(argv=None):
     parser.add_argument("short_um", type=float)
     parser.add_argument("long_um", type=float)
     parser.add_argument("--dir", default=str(ROOT / "build" / "channel_size"))
+    parser.add_argument("--frontend", default=str(ROOT / "build" / "extracted" / "rx_frontend_merged.spice"),
+                        help="front end netlist that loads the routes (make extract)")
     args = parser.parse_args(argv)
     bench = (ROOT / "benches" / "channel.sp").read_text()
     short, long = args.short_um, args.long_um
     for _ in range(3):
-        loss, loss_long = losses(bench, short, long, Path(args.dir))
+        loss, loss_long = losses(bench, short, long, Path(args.dir), Path(args.frontend).resolve(strict=True))
         print(f"{short:.1f} um: {loss:.4f} dB    {long:.1f} um: {loss_long:.4f} dB")
         short += (TARGET["loss_db"] - loss) / SLOPE_DB_UM
         long += (TARGET["loss_long_db"] - loss_long) / SLOPE_DB_UM

@@ -93,7 +93,7 @@ Csilicon   bulk   sub   16.5f
 * The TSV's silicon is the lower tier's substrate. The default route is the row's.
 
 .subckt tsv_path near far pad_lower pad_upper vdd_lower vss_lower vdd_upper vss_upper
-+ route_length=524.4u
++ route_length=531.0u
 Xlower      near      pad_lower vdd_lower vss_lower tier_access length={route_length}
 Xliner_low  pad_lower vss_lower tsv_liner
 Xskin       pad_lower skin      tsv_skin
@@ -111,7 +111,7 @@ Xupper      far       pad_upper vdd_upper vss_upper tier_access length={route_le
 * route gives 3.05 dB at 1 GHz and tt into the amplifier input.
 
 .subckt tsv_row4 near_d2 far_d2 near_d3 far_d3 near_c far_c near_d4 far_d4
-+ vdd_lower vss_lower vdd_upper vss_upper route_length=524.4u
++ vdd_lower vss_lower vdd_upper vss_upper route_length=531.0u
 
 * lower tier
 Xlower_d2 near_d2 bottom_d2 vdd_lower vss_lower tier_access length={route_length}
