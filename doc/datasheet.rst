@@ -191,44 +191,46 @@ to Metal5 routing as a ladder of the kit's Rparasitic and cparasitic (0.515 Ohm/
 0.20 fF/um), a landing pad of 150 fF with the kit's ESD diodes, the TSV (2.7 mOhm with a
 skin branch, 17.1 pH, 23.8 fF through its liner with a substrate-loss branch, 4.0 fF
 and 4.5 pH to each neighbour), the upper pad and the upper routing. The route is
-524.4 um a tier for 3 dB at 1 GHz and 702.3 um for 5 dB, both sized against the first
-front end's 62.7 fF input. The redesigned front end's input is 62.9 fF at tt. The loss
-by corner with the redesigned front end is given below (``signoff sim
-signoff/towstack.toml channel --corner CORNER``, schematic).
+531.0 um a tier for 3 dB at 1 GHz and 709.4 um for 5 dB, both sized against the
+extracted front end's input of 59.3 fF at tt (``make channel-size``); the schematic's
+input was 62.9 fF, and the routes sized for it (524.4 and 702.3 um) gave 2.98 dB into
+the extraction. The loss by corner into the extracted front end is given below
+(``signoff sim signoff/towstack.toml channel --corner CORNER``, runs
+``build/coord/ch5`` and ``build/coord/ch-CORNER``).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Loss, 524.4 um (dB)
-     - Loss, 702.3 um (dB)
+     - Loss, 531.0 um (dB)
+     - Loss, 709.4 um (dB)
      - One-bit pulse peak (V)
      - Front-end input (fF)
    * - tt
-     - 3.07
-     - 5.07
+     - 3.05
+     - 5.05
      - 0.380
-     - 62.9
+     - 59.3
    * - ss_hot
-     - 4.89
+     - 4.90
      - 7.51
-     - 0.351
-     - 58.4
+     - 0.350
+     - 56.1
    * - ss_cold
-     - 2.21
+     - 2.20
      - 3.84
      - 0.391
-     - 61.2
+     - 58.2
    * - ff_hot
-     - 4.34
-     - 6.74
+     - 4.30
+     - 6.69
      - 0.361
-     - 66.7
+     - 62.0
    * - ff_cold
-     - 1.88
-     - 3.31
+     - 1.85
+     - 3.27
      - 0.394
-     - 68.3
+     - 63.4
 
 The pulse peak is the far pad's response to one 500 ps bit of 0.4 V from an ideal
 source. The channel's pulse response agrees with the inverse FFT of its ac response
@@ -404,8 +406,8 @@ at each corner, schematic).
      - 257.7
      - +1.5
 
-The pad's input capacitance is 62.9 fF at tt and 58.4 fF at ss_hot (ac run at 1 GHz
-with the pad at vdrv/2). The duty error is largest at ff_hot, because the pull-up
+The pad's input capacitance is 62.9 fF at tt and 58.4 fF at ss_hot on the schematic,
+and 59.3 and 56.1 fF on the extracted layout (ac run at 1 GHz with the pad at vdrv/2). The duty error is largest at ff_hot, because the pull-up
 passes two mirrors and the pull-down one. A smaller spread cost offset drift between a
 corner and its search condition, and the drift was kept within about 1 mV instead.
 
@@ -566,10 +568,9 @@ loads and wire loads, and d2's and d4's replicas as the load that their front en
 drive. The bench compares 128 bits after a warm-up of 16. Every front end in the deck,
 in d3, the clock lane and both aggressors, is the extracted layout of section 5.6, and
 the other blocks are schematics with estimated wire loads. Sections 6.2 and 6.4 give
-the figures of ``signoff sim signoff/towstack.toml lane --corner CORNER`` (runs
-``build/coord/lx-CORNER``), which the lane bench of the sign-off run repeats, and
-section 6.3 sets them against the same bench on the schematic (``--schematic``, runs
-``build/coord/ls-CORNER``).
+the figures of the lane bench in the sign-off run of ``.ci/run`` on commit 7e8e976,
+with the routes sized for the extraction (531.0 um). Section 6.5 sets the extraction
+against the schematic in runs made just before, on the routes of 524.4 um.
 
 6.1 Tier rails and trim codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -631,46 +632,46 @@ on the block runs of the same corner with the transistors.
      - 0 / 128
    * - eye height (mV)
      - 120
-     - 759.7
-     - 514.0
-     - 817.5
-     - 532.9
-     - 886.0
+     - 755.7
+     - 506.7
+     - 814.4
+     - 528.8
+     - 884.4
    * - eye width (ps)
      - 250
-     - 473.7
-     - 430.8
-     - 465.2
-     - 462.1
-     - 484.9
+     - 473.1
+     - 428.9
+     - 464.8
+     - 460.2
+     - 484.6
    * - sampling margin, rising / falling (ps)
      - 0
-     - 188.0 / 185.4
-     - 152.5 / 150.1
-     - 148.5 / 166.4
-     - 201.2 / 160.2
-     - 213.2 / 208.9
+     - 187.6 / 185.2
+     - 151.2 / 148.9
+     - 148.1 / 166.3
+     - 200.5 / 158.8
+     - 212.9 / 209.2
    * - sampling place, rising / falling (ps)
      -
-     - -14.2 / -19.2
-     - -31.0 / -35.4
-     - -27.6 / -12.4
-     - 1.5 / -38.0
-     - -5.8 / -12.0
+     - -14.5 / -19.6
+     - -31.6 / -36.0
+     - -27.8 / -12.4
+     - 1.3 / -38.9
+     - -5.9 / -11.7
    * - drift from tt, rising / falling (ps)
      - 60
      - 0 / 0
-     - 16.8 / 16.2
-     - 13.3 / 6.8
-     - 15.8 / 18.8
-     - 8.5 / 7.2
+     - 17.1 / 16.4
+     - 13.3 / 7.3
+     - 15.8 / 19.2
+     - 8.7 / 7.9
    * - clock high time at d3's leaf (ps)
      -
-     - 497.2
-     - 498.4
+     - 497.0
+     - 498.3
      - 517.6
-     - 462.1
-     - 495.4
+     - 462.0
+     - 495.5
    * - sampler setup / hold, block run (ps)
      -
      - 23.8 / -20.2
@@ -683,39 +684,39 @@ on the block runs of the same corner with the transistors.
      - 653.0 / 328.4
      - 514.2 / 462.3
      - 528.4 / 449.7
-     - 732.8 / 256.2
+     - 732.8 / 255.9
      - 750.3 / 237.8
    * - latch and demux slack, setup / hold (ps)
      - 0 / 0
-     - 489.0 / 219.4
-     - 488.6 / 223.6
-     - 471.8 / 247.7
-     - 527.0 / 166.5
-     - 495.3 / 158.5
+     - 489.2 / 219.4
+     - 488.7 / 223.6
+     - 471.9 / 247.6
+     - 527.3 / 166.0
+     - 495.5 / 158.4
    * - energy (pJ/bit)
      - 6 at tt
      - 1.012
      - 0.863
      - 0.812
      - 1.317
-     - 1.214
+     - 1.215
    * - model against transistors, eye height / margin (% off)
      - 20 / 20
      - 5.4 / 1.7
-     - 6.7 / 8.0
-     - 5.0 / 16.8
-     - 3.9 / 3.2
+     - 6.9 / 8.0
+     - 4.9 / 16.8
+     - 3.8 / 3.6
      - 5.0 / 2.4
 
 Eye height and width are taken at the amplifier output (outp - outn). The sampling
 margin is the smaller of setup and hold margin over every sampled bit, against the
-sampler's own setup and hold. The samplers sit up to 38 ps early, partly because rx_flop
+sampler's own setup and hold. The samplers sit up to 39 ps early, partly because rx_flop
 takes its data about 22 ps ahead of its clock pin at tt. The leaf clock's high time is
-shortest at ff_hot (462.1 ps), from the converter's duty error at that corner (sections
+shortest at ff_hot (462.0 ps), from the converter's duty error at that corner (sections
 5.4 and 5.6). The bench assumes no quadrature error between I and Q; an error would move the
 sampling place one for one.
 
-The largest drift of the sampling place from tt is 18.8 ps (falling sampler at ff_hot),
+The largest drift of the sampling place from tt is 19.2 ps (falling sampler at ff_hot),
 against 60 ps allowed and 40 ps budgeted.
 
 6.3 Clock lane's code moved by 4 LSB
@@ -776,11 +777,13 @@ change with the clock lane's code.
 ~~~~~~~~
 
 The lane deck holds d3, the clock lane with its tree and the other lanes' loads, two
-aggressor drivers, four front ends and four channel paths. It simulates 103 ns
-(206 bits) at a largest step of 5 ps on one ngspice thread. Each run also characterises
-the front end at typical, runs the logic's calibration and makes the block runs at its
-corner. The CPU seconds of each run are given below, from the cost lines of its log,
-with other runs sharing the 8-core machine.
+aggressor drivers with their front ends and replica loads, four extracted front ends and
+four channel paths. It simulates 91 ns (182 bits) at a largest step of 20 ps with
+reltol 2e-3 and trtol 12, on one ngspice thread with KLU (design note on the lane's CPU
+cost). Each run also characterises the front end at typical, runs the logic's
+calibration and makes the block runs at its corner. The CPU seconds of each run in the
+sign-off run of ``.ci/run`` on commit 7e8e976 are given below, from the cost lines of
+its log, with the five corners and the other benches sharing the 8-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -792,53 +795,53 @@ with other runs sharing the 8-core machine.
      - Whole bench (CPU s)
      - Wall time (min:s)
    * - tt
-     - 7.24
-     - 93
-     - 105
-     - 1691
-     - 29:02
+     - 2.82
+     - 100
+     - 128
+     - 742
+     - 12:45
    * - ss_hot
-     - 6.97
-     - 94
-     - 109
-     - 1639
-     - 28:04
-   * - ss_cold
-     - 7.39
-     - 89
-     - 112
-     - 1723
-     - 30:59
-   * - ff_hot
-     - 7.60
-     - 88
+     - 2.72
      - 104
-     - 1760
-     - 31:33
+     - 130
+     - 730
+     - 12:29
+   * - ss_cold
+     - 2.69
+     - 99
+     - 131
+     - 721
+     - 12:23
+   * - ff_hot
+     - 2.97
+     - 104
+     - 128
+     - 773
+     - 13:18
    * - ff_cold
-     - 7.82
-     - 89
-     - 107
-     - 1807
-     - 32:21
+     - 3.24
+     - 101
+     - 113
+     - 805
+     - 13:43
 
-The first front end's lane took 6.3 CPU s a bit at tt and 11.0 at ss_cold in the CI run
-of that edition, with all five corners side by side. All runs are above the 3 and
-5 CPU s a bit planned for the lane with the extracted front end (section 13). The lane
-bench's time-out stays at 90 minutes.
+The lane is held to at most 3 CPU s a bit at tt and 5 at ss_cold, and met both in this
+run. The Newton iterations of the transient are the steady measure (27,190 at tt and
+26,510 at ss_cold), while an iteration's CPU time follows the load beside the run. The
+same deck took 3.08 at tt with ten lanes on the eight cores and 3.31 in a CI run with
+more work beside it, so on a loaded machine the tt figure can pass 3. The lane bench's
+time-out is 40 minutes.
 
-One run of ``.ci/run`` on a clean clone, on the 8-core machine with an empty HOME, took
-40 minutes 15 seconds and 11,303 CPU seconds in all (``/usr/bin/time -v``), of which the
-five lane benches took 8,527 (7.31, 7.03, 6.89, 7.57 and 7.84 CPU s a bit at tt, ss_hot,
-ss_cold, ff_hot and ff_cold). On a 2-core machine the run is estimated at about 100
-minutes.
+The CPU seconds and wall time of the whole ``.ci/run`` are given in the README.
 
 6.5 Extracted front end against the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The same lane bench with the front end's schematic in its four places (``--schematic``,
-runs ``build/coord/ls-CORNER``, the same code and deck) gives the figures below beside
-those of section 6.2, as extracted / schematic. No bit error occurred in either.
+The lane bench was run on the extraction (``signoff sim signoff/towstack.toml lane
+--corner CORNER``, runs ``build/coord/lx-CORNER``) and with the front end's schematic in
+its four places (``--schematic``, runs ``build/coord/ls-CORNER``), with the same code and
+deck, on the routes of 524.4 um that were sized for the schematic's input. Their
+figures are given below as extracted / schematic. No bit error occurred in either.
 
 .. list-table::
    :header-rows: 1
@@ -933,7 +936,7 @@ leaf cells as signoff gives them, on one ngspice thread.
        (threshold, trim step, DC transfer), and the ac transfer (gain, -3 dB frequency)
    * - link
      - three rows of tx_driver, tsv_row4 and four front ends with the upper tier's vdrv
-       5 mV below the lower's: d3 stepping on the 524.4 um and the 702.3 um routes, and
+       5 mV below the lower's: d3 stepping on the 531.0 um and the 709.4 um routes, and
        the clock lane on 1010. Far-pad edge responses of the victim and its two
        neighbours, the clock lane's crossing and slope, converter delays
    * - roots
@@ -1955,7 +1958,7 @@ flow.
 -----------------
 
 Each planted fault is a patch in ``tests/faults/`` that a [[fault]] entry of
-``signoff/towstack.toml`` applies to a copy. They are listed below with the row that
+``signoff/towstack.toml`` or ``signoff/frontend.toml`` applies to a copy. They are listed below with the row that
 each must fail and the figure found on a patched copy.
 
 .. list-table::
@@ -1977,32 +1980,30 @@ each must fail and the figure found on a patched copy.
    * - circuit_channel_pad
      - landing pad's metal typed 79.0 fF for 97.0 fF
      - channel_loss
-     - 2.80 dB at tt (``signoff sim``)
+     - 2.80 dB at tt (``signoff sim``, former routes)
+   * - layout_pair_gate
+     - in the layout script's placement table, the fourth half of the input pair, a
+       ref device, given its gate on pad_gate
+     - lvs
+     - 18 PMOS in the layout against 17 in the schematic, unmatched nets
 
 Both circuit faults sit in blocks that stay schematic once the front end is drawn, and
-are aimed at short rows. Their figures come from ``signoff sim`` on patched copies, and
-the fault check of ``signoff run`` had not been run on them when this edition was
-written. The layout fault waits for the front end's layout.
+are aimed at short rows. The layout fault is rebuilt with ``make layout`` and caught by
+LVS, so it reruns no bench. The circuit faults' figures come from ``signoff sim`` on
+patched copies, and the layout fault's from its LVS report; the fault checks of both
+configurations caught all four in the sign-off run of ``.ci/run``.
 
 13 Not built yet
 ----------------
 
 The following parts are not built or not met yet.
 
-- The front end's layout (a klayout.db script), its DRC, LVS and extraction, and the
-  lane and offset rows on the extracted front end. Every figure of this edition comes
-  from the schematic.
 - The stock OpenROAD flow for both tiers, with its rows setup_slack, hold_slack,
   route_violations and timing_derate, the port budgets of the hand-offs and the power
   report that gives the 16:8 serialiser's energy.
 - lane25, the lane at 2.5 Gb/s with a 156.25 MHz word clock (stretch rows).
-- The layout fault, which needs the drawn front end.
 - A lane run at the crossing of fast transistors with wcs passives at 125 C, vdd 1.26 V
   and vdrv 0.42 V, whose channel loses 4.98 dB at 1 GHz, more than at ss_hot (design
   note on the crossed corners). The lane bench takes only the locked corners.
-- The lane's CPU cost. With the redesigned front end on its schematic the transistor
-  lane took 7.24 CPU s a bit at tt, 6.97 at ss_hot, 7.39 at ss_cold, 7.60 at ff_hot and
-  7.82 at ff_cold. The plan asks for at most 3 CPU s a bit at tt and 5 at ss_cold once
-  the extracted front end joins the lane, so that the whole CI run fits 200 CPU minutes.
-  The whole CI run took 11,303 CPU seconds (188 CPU minutes, section 6.4), inside the
-  200 held but with the layout, its extraction and the flow still to come.
+- The link model's duty-cycle term, about 30 % smaller than the transistors' in the R8
+  run (section 6.3).

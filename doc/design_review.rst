@@ -250,13 +250,13 @@ exercises it today, and "not fixed yet" that the fault still stands.
        need about 70 minutes on a 2-core machine and the whole CI run passes its
        120-minute limit.
      - high
-     - Not fixed yet. The lane with the extracted front end must cost at most 3 CPU s
-       a bit at tt and 5 at ss_cold, measured, with the whole CI run's CPU seconds
-       recorded.
-     - Not fixed yet. The lane runs with the redesigned front end on its schematic
-       took 7.24 CPU s a bit at tt, 6.97 at ss_hot, 7.39 at ss_cold, 7.60 at ff_hot
-       and 7.82 at ff_cold (cost lines of their logs). The whole CI run's CPU seconds
-       are not yet recorded.
+     - A 20 ps largest step with reltol 2e-3 and trtol 12, the leaf loads merged, the
+       aggressors' replicas as their input load, a 16-bit warm-up and KLU; the
+       extracted front end's fingers merged (FL2). Every tt figure stayed within 2 %
+       of the run it replaced.
+     - The CI run on commit 7e8e976: 2.82 CPU s a bit at tt and 2.69 at ss_cold on the
+       extracted front end, the whole run 8,265 CPU s (138 CPU minutes). Attempts and
+       their figures in the design note on the lane's CPU cost.
    * - FL1
      - The first layout routed conv_p, conv_n, turn, conv_out, stage1 and dout through
        the shared channels with 11 to 25 fF each. On the extraction dout came 638 ps

@@ -27,44 +27,52 @@ The block diagram of one data lane and the clock lane is given below.
 ## Results
 
 The table gives the figures of data lane d3 and the clock lane on transistors, with
-both neighbours toggling, from `python3 -m sim.lane --corner CORNER` (the lane bench
-that `signoff` runs) on the schematic with estimated wire loads and the redesigned
-front end (trim as a tap of an rppd ladder on the reference side). No block is drawn
-yet, so no figure comes from an extracted layout. The other rows name their run: the
-channel deck (`signoff sim signoff/towstack.toml channel --corner CORNER`), the
-frontend bench of `signoff/frontend.toml` (`python3 -m sim.frontend`, 30 fixed-seed
-mismatch samples a corner), the model bench (`python3 -m sim.model_bench`, the link
-model on block runs of the schematic and the logic's training on the SystemVerilog
-model) and the logic bench (`python3 -m sim.logic`, both tiers' RTL on the
-SystemVerilog model in Icarus).
+both neighbours toggling, from the sign-off run of `.ci/run` on commit 7e8e976 (the
+lane bench, `python3 -m sim.lane`). The front end in every lane of the deck is its
+extracted layout (Magic's capacitance, `make extract`), and the other blocks are
+schematics with estimated wire loads. The other rows name their run: the channel deck
+(`signoff sim signoff/towstack.toml channel --corner CORNER`, into the extracted front
+end), the frontend bench of `signoff/frontend.toml` (`python3 -m sim.frontend`, 30
+fixed-seed mismatch samples a corner on the extraction), the model bench
+(`python3 -m sim.model_bench`, the link model on block runs with the extracted front end
+and the logic's training on the SystemVerilog model) and the logic bench
+(`python3 -m sim.logic`, both tiers' RTL on the SystemVerilog model in Icarus).
 
 | figure | limit | run | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |--------|-------|-----|----|--------|---------|--------|---------|
-| PRBS7 bit errors / bits compared | 0 / at least 127 | lane bench, schematic | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
-| eye height at the amplifier output (mV) | at least 120 | lane bench, schematic | 773 | 526 | 834 | 533 | 892 |
-| eye width at the amplifier output (ps) | at least 250 | lane bench, schematic | 472 | 433 | 469 | 460 | 485 |
-| sampling margin, rising / falling sampler (ps) | at least 0 | lane bench, schematic | 191 / 185 | 162 / 153 | 153 / 170 | 202 / 165 | 210 / 209 |
-| sampling place, rising / falling sampler (ps) | drift at most 60 | lane bench, schematic | -13.0 / -20.1 | -25.7 / -36.8 | -25.7 / -12.4 | 0.2 / -35.1 | -7.4 / -10.3 |
-| worst latch and demux slack, setup / hold (ps) | at least 0 | lane bench, schematic | 494 / 219 | 496 / 216 | 474 / 245 | 525 / 164 | 494 / 156 |
-| energy (pJ/bit) | at most 6 at tt | lane bench, schematic | 1.01 | 0.86 | 0.81 | 1.32 | 1.22 |
-| model against transistors, eye height (% off) | at most 20 | lane bench, schematic and link model | 3.9 | 5.0 | 3.4 | 3.2 | 4.3 |
-| model against transistors, worse sampler's margin (% off) | at most 20 | lane bench, schematic and link model | 2.7 | 8.1 | 14.0 | 3.9 | 2.1 |
-| channel loss at 1 GHz (dB) | 3.0 to 3.1 at tt | channel deck, schematic | 3.07 | 4.89 | 2.21 | 4.34 | 1.88 |
-| lengthened channel loss at 1 GHz (dB) | 5.0 to 5.1 at tt (stretch) | channel deck, schematic | 5.07 | 7.51 | 3.84 | 6.74 | 3.31 |
-| offset after trim, worst of 30 samples (mV) | at most 10 | frontend bench, schematic | 4.33 | 5.87 | 4.31 | 6.61 | 7.13 |
-| offset before trim, worst of 30 samples (mV) | reported | frontend bench, schematic | 7.40 | 8.76 | 7.06 | 10.12 | 6.31 |
-| eye height at the amplifier output (mV) | at least 120 | model bench, link model | 803 | 552 | 863 | 550 | 930 |
-| sampling margin, rising / falling sampler (ps) | at least 0 | model bench, link model | 188 / 191 | 164 / 165 | 132 / 158 | 206 / 171 | 206 / 212 |
+| PRBS7 bit errors / bits compared | 0 / at least 127 | lane bench, extracted front end | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
+| eye height at the amplifier output (mV) | at least 120 | lane bench, extracted front end | 756 | 507 | 814 | 529 | 884 |
+| eye width at the amplifier output (ps) | at least 250 | lane bench, extracted front end | 473 | 429 | 465 | 460 | 485 |
+| sampling margin, rising / falling sampler (ps) | at least 0 | lane bench, extracted front end | 188 / 185 | 151 / 149 | 148 / 166 | 201 / 159 | 213 / 209 |
+| sampling place, rising / falling sampler (ps) | drift at most 60 | lane bench, extracted front end | -14.5 / -19.6 | -31.6 / -36.0 | -27.8 / -12.4 | 1.3 / -38.9 | -5.9 / -11.7 |
+| worst latch and demux slack, setup / hold (ps) | at least 0 | lane bench, extracted front end | 489 / 219 | 489 / 224 | 472 / 248 | 527 / 166 | 495 / 158 |
+| energy (pJ/bit) | at most 6 at tt | lane bench, extracted front end | 1.01 | 0.86 | 0.81 | 1.32 | 1.21 |
+| model against transistors, eye height (% off) | at most 20 | lane bench and link model, extracted front end | 5.4 | 6.9 | 4.9 | 3.8 | 5.0 |
+| model against transistors, worse sampler's margin (% off) | at most 20 | lane bench and link model, extracted front end | 1.7 | 8.0 | 16.8 | 3.6 | 2.4 |
+| channel loss at 1 GHz (dB) | 3.0 to 3.1 at tt | channel deck, extracted front end | 3.05 | 4.90 | 2.20 | 4.30 | 1.85 |
+| lengthened channel loss at 1 GHz (dB) | 5.0 to 5.1 at tt (stretch) | channel deck, extracted front end | 5.05 | 7.51 | 3.84 | 6.69 | 3.27 |
+| offset after trim, worst of 30 samples (mV) | at most 10 | frontend bench, extracted layout | 3.70 | 4.36 | 2.37 | 6.13 | 4.87 |
+| offset before trim, worst of 30 samples (mV) | reported | frontend bench, extracted layout | 9.84 | 12.28 | 11.11 | 8.29 | 7.99 |
+| pad to dout delay, rising / falling (ps) | reported | delay deck, extracted layout | 331 / 324 | 429 / 421 | 413 / 386 | 265 / 309 | 255 / 258 |
+| eye height at the amplifier output (mV) | at least 120 | model bench, link model | 797 | 542 | 854 | 549 | 928 |
+| sampling margin, rising / falling sampler (ps) | at least 0 | model bench, link model | 184 / 188 | 155 / 161 | 123 / 150 | 204 / 164 | 208 / 210 |
 | training with one dead lane repaired (us) | at most 20 | model bench, logic on the SystemVerilog model | 13.83 | 13.83 | 13.83 | 13.83 | 13.83 |
-| log10 of the BER estimate, routes lengthened to 5 dB | below -12 (stretch) | model bench, link model, 1.0 mV rms noise and 3.0 ps rms jitter assumed | -1276 | -475 | -1124 | -705 | -2422 |
+| log10 of the BER estimate, routes lengthened to 5 dB | below -12 (stretch) | model bench, link model, 1.0 mV rms noise and 3.0 ps rms jitter assumed | -1264 | -440 | -1084 | -706 | -2419 |
 | logic bench failures / cases run | 0 / at least 4 | logic bench, RTL on the SystemVerilog model, no corners | 0 / 46 | | | | |
 | unknown output bits during and after reset | 0 | logic bench, Icarus, no corners | 0 | | | | |
 
+The front end is drawn by `layout/rx_frontend.py` in 105.0 by 136.0 um (14,279 um2) with
+867 fF of extracted wiring, and `signoff run signoff/frontend.toml` passes DRC, LVS,
+extraction, its abstract (LEF), every row and its planted layout fault (SIGNOFF PASS in
+the same run). Its plot is `doc/plots/rx_frontend_layout.png`.
+
 The sampling place is the sampler's clock edge against the centre of the data eye at
-its input, and a negative value is early. The largest drift from tt is 16.6 ps (falling
-sampler at ss_hot), against 60 ps allowed. The model agrees with the transistors within
-5.0 % on the eye height (ss_hot) and 14.0 % on the sampling margin (rising sampler at
-ss_cold), against the specification's 20 %.
+its input, and a negative value is early. The largest drift from tt is 19.2 ps (falling
+sampler at ff_hot), against 60 ps allowed. The model agrees with the transistors within
+6.9 % on the eye height (ss_hot) and 16.8 % on the sampling margin (rising sampler at
+ss_cold), against the specification's 20 %. Against the front end's schematic on the
+same deck (at the former routes), the extraction moves no tt figure by 2 % or more, and
+the margins at the slow corners by up to 4.1 % (datasheet, section 6.5).
 
 The energy counts the driver rail, predriver, 8:1 tree, front end and its reference,
 replica, samplers, demux and RX dividers of d3, and one eighth of the shared TX clocks
@@ -73,15 +81,15 @@ flow's power report, which is not run yet, so it is not included. Each lane run
 characterises the front end at typical and takes its trim codes from the logic's
 calibration on the model: code 15 for all four front ends at every corner. The channel
 loss and the eye at tt plotted in `doc/plots/` come from `make plots` on the schematic
-with the redesigned front end (the lane's tt run there gave the same figures as the
-table's). The bathtub at ss_hot (`make model-plots`) and one bring-up with d3 dead
-(`make training-plot`) are plotted there too.
+front end of the former edition and are not yet remade on the extraction. The bathtub at
+ss_hot (`make model-plots`) and one bring-up with d3 dead (`make training-plot`) are
+plotted there too.
 
 A short run proves no low error rate: each corner compares 128 bits of PRBS7 after a
-warm-up of 40 bits. The bit error rate is only estimated, by the link model from block
-runs of the schematic, with an assumed 1.0 mV rms of noise at the pad (input-referred)
-and 3.0 ps rms of jitter between the sampling clock and the data. Its log10 is -475 at
-ss_hot on the routes lengthened to 5 dB, the worst of the five corners.
+warm-up of 16 bits. The bit error rate is only estimated, by the link model from block
+runs with the extracted front end, with an assumed 1.0 mV rms of noise at the pad
+(input-referred) and 3.0 ps rms of jitter between the sampling clock and the data. Its
+log10 is -440 at ss_hot on the routes lengthened to 5 dB, the worst of the five corners.
 
 ## Tools
 
@@ -138,30 +146,32 @@ errors for it, and a case with the true alignment held counts every bit.
 ## Cost
 
 The lane deck holds d3, the clock lane with its tree and the other lanes' loads, two
-aggressor drivers, four front ends and four channel paths. It simulates 103 ns (206
-bits) at a largest step of 5 ps on one ngspice thread. Each lane run also characterises
-the front end at typical, runs the logic's calibration on the model and makes the block
-runs of its corner for the model's comparison. The costs below were measured in one run
-of `.ci/run` on a clean clone with `../shared` beside it, on this 8-core machine, with
-an empty HOME (`/usr/bin/time -v bash .ci/run`; the lane logs' cost lines).
+aggressor drivers with their front ends and replica loads, four extracted front ends and
+four channel paths. It simulates 91 ns (182 bits) at a largest step of 20 ps on one
+ngspice thread with KLU. Each lane run also characterises the front end at typical,
+runs the logic's calibration on the model and makes the block runs of its corner. The
+costs below were measured in one run of `.ci/run` on a clean clone of commit 7e8e976
+with `../shared` beside it, on this 8-core machine, with an empty HOME
+(`/usr/bin/time -v bash .ci/run`; the lane logs' cost lines).
 
 | corner | transistor lane, CPU s a bit | whole lane bench (CPU s) |
 |--------|------------------------------|--------------------------|
-| tt | 7.31 | 1704 |
-| ss_hot | 7.03 | 1644 |
-| ss_cold | 6.89 | 1617 |
-| ff_hot | 7.57 | 1750 |
-| ff_cold | 7.84 | 1812 |
+| tt | 2.82 | 742 |
+| ss_hot | 2.72 | 730 |
+| ss_cold | 2.69 | 721 |
+| ff_hot | 2.97 | 773 |
+| ff_cold | 3.24 | 805 |
 
-The whole `.ci/run` took 40 minutes 15 seconds of wall time and 11,303 CPU seconds
-(188 CPU minutes, user and system). The lanes take 8,527 of them, the five model bench
-runs about 600, the front end's 150 mismatch runs and headroom deck about 100 s of wall
-time, and the three planted faults 297 s of wall time. On a 2-core machine the five
-lanes alone run in three rounds of about 30 minutes, so the whole run is estimated at
-about 100 minutes, inside the 120 allowed but with little margin. The lane is above the
-4 CPU seconds a bit planned before its first run, and above the 3 at tt and 5 at
-ss_cold planned once the front end's extraction joins it, so the lane bench's time-out
-stays at 90 minutes.
+The whole `.ci/run` took 26 minutes 6 seconds of wall time and 8,265 CPU seconds
+(138 CPU minutes, user and system), against the 200 CPU minutes it is held to. The five
+lanes take 3,771 of them, the front end's configuration (drawing, extraction, DRC, LVS,
+150 mismatch runs, headroom and delay decks, its fault) about 5 minutes of wall time,
+and the towstack configuration's three planted faults 352 s of wall time. On a 2-core
+machine the run is estimated at about 70 minutes: its CPU seconds over two cores, with
+the lanes in three rounds of about 13 minutes. The lane met its 3 CPU s a bit at tt and
+5 at ss_cold in this run. An iteration's CPU time follows the load beside a run, and the
+same deck took 3.08 at tt with ten lanes on eight cores (design note on the lane's CPU
+cost).
 
 ## Files
 
