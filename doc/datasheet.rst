@@ -297,7 +297,7 @@ pad high, the pad low and in cal mode, at vdd 1.14 and 1.26 V with vdrv 0.38 and
 voltage is at most 211 mV at the hot corners and 166 mV at tt and the cold ones, and
 the project's rows ask for 215 and 170 mV. The next table gives the lowest value of
 each corner over the four supply pairs and three states on the extracted layout
-(sign-off run of ``signoff/frontend.toml`` in ``.ci/run`` on commit d3bb949), which
+(sign-off run of ``signoff/frontend.toml`` in ``.ci/run`` on commit 7e8e976), which
 equal the schematic's to 1 mV, and the margin above saturation at the corner's own
 supplies (front-end block bench ``benches/blocks/rx_frontend.sp``, schematic).
 
@@ -423,7 +423,7 @@ offset is then read at dout at the corner with cal low, by sweeping the pad thro
 signal switch at the code found. The offset before trim is the same reading with the
 threshold taken midway between codes 15 and 16. The next table gives the worst and
 mean magnitudes on the extracted layout (bench frontend, ``python3 -m sim.frontend``,
-sign-off run of ``signoff/frontend.toml`` in ``.ci/run`` on commit d3bb949). No
+sign-off run of ``signoff/frontend.toml`` in ``.ci/run`` on commit 7e8e976). No
 sample's calibration failed.
 
 .. list-table::
