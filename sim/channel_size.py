@@ -15,7 +15,10 @@ SLOPE_DB_UM = 0.0107                 # loss per um of route a tier, near 3 dB
 
 def losses(bench, short_um, long_um, folder, frontend):
     text = re.sub(r"^tran .*?(?=^\.endc)", "", bench, flags=re.M | re.S)
-    text = text.replace(".include circuits/rx/rx_frontend.sp", f".include {frontend}")
+    schematic = ".include circuits/rx/rx_frontend.sp"
+    if text.count(schematic) != 1:
+        raise SystemExit(f"benches/channel.sp must include the front end once as '{schematic}'")
+    text = text.replace(schematic, f".include {frontend}")
     text = re.sub(r"tsv_row4 route_length=\S+", f"tsv_row4 route_length={long_um:.1f}u", text)
     text = text.replace("tsv_row4\n", f"tsv_row4 route_length={short_um:.1f}u\n", 1)
     log = spice.run(spice.with_header(text, spice.header("tt")), folder, "channel")
