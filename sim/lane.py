@@ -317,7 +317,7 @@ def clock_pwl(first_rise, stop, invert=False):
     return pwl(points)
 
 
-def data_pwl(bits, first_launch, step):
+def data_points(bits, first_launch, step):
     """NRZ bits with bench edges; bit k is launched at first_launch + k * step."""
     level = lambda bit: "{vdd}" if bit else "0"
     points = [(0.0, level(bits[0]))]
@@ -325,7 +325,11 @@ def data_pwl(bits, first_launch, step):
         if bits[index] != bits[index - 1]:
             t = first_launch + index * step
             points += [(t, level(bits[index - 1])), (t + EDGE, level(bits[index]))]
-    return pwl(points)
+    return points
+
+
+def data_pwl(bits, first_launch, step):
+    return pwl(data_points(bits, first_launch, step))
 
 
 def lane_plan():
@@ -467,8 +471,9 @@ def lane_deck(header, cells, codes, plan):
     # each. The aggressors' corners fall between the clocks' and cost 9 % of the run.
     lines.append("* aggressors on their own drivers")
     for lane in ("d2", "d4"):
-        points = data_pwl(plan["serial"][lane], I_FIRST_RISE + AGGRESSOR_LAG, UI)[4:-1].split()
-        lines.append(f"Bagg_{lane} sagg_{lane} vss_lower V = pwl(time, {', '.join(points)})")
+        points = data_points(plan["serial"][lane], I_FIRST_RISE + AGGRESSOR_LAG, UI)
+        values = ", ".join(f"{t:.5e}, {v}" for t, v in points)
+        lines.append(f"Bagg_{lane} sagg_{lane} vss_lower V = pwl(time, {values})")
         lines.append(f"Ragg_{lane} sagg_{lane} a_{lane} {DATA_R}")
         lines.append(f"Xdrv_{lane} a_{lane} near_{lane} vdd_lower vdrv_lower vss_lower tx_driver")
 
@@ -647,12 +652,11 @@ def frontend_netlist(cells):
         raise LaneError("the cell netlist holds no rx_frontend")
     lines = match.group(0).splitlines()[1:-1]
     devices = sum(1 for line in lines if line[:1].lower() == "x")
-    capacitors = [line.split() for line in lines if line[:1].lower() == "c"]
+    capacitors = sum(1 for line in lines if line[:1].lower() == "c")
     if not capacitors:
         return f"schematic, {devices} devices"
-    wiring = sum(extracted.value(fields[3]) for fields in capacitors)
-    return (f"extracted layout, {devices} devices and {len(capacitors)} capacitors "
-            f"of {wiring * 1e15:.0f} fF wiring")
+    return (f"extracted layout, {devices} devices and {capacitors} capacitors "
+            f"of {extracted.capacitance(match.group(0)) * 1e15:.0f} fF wiring")
 
 
 # ------------------------------------------------------------------------------
