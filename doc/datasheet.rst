@@ -910,7 +910,8 @@ moved was not traced.
 
 The link model (``model/link.py``, numpy) predicts the eye at the amplifier output, the
 sampling margin of both samplers and the bit error rate of data lane d3 from short block
-runs of the schematic at the same corner (``sim/blocks.py``). The model bench
+runs at the same corner (``sim/blocks.py``), with the extracted front end and the other
+blocks' schematics. The model bench
 (``python3 -m sim.model_bench``, bench model in ``signoff/towstack.toml``) runs the
 block runs, the model and a training run of the logic on the SystemVerilog model at one
 corner. Each lane run makes the same block runs at its corner and prints the model's
@@ -990,10 +991,11 @@ measurements, and ngspice's devices are silent in transient.
 7.4 Figures per corner
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the link model on block runs of the schematic with the
-redesigned front end (``signoff sim signoff/towstack.toml model --corner CORNER``). The
-rows training, model_eye_height and model_sampling_margin are met at every corner, and
-the stretch row on the BER at the 5 dB routes (log10 below -12) is met at every corner.
+The figures below come from the link model on block runs with the extracted front end
+and the other blocks' schematics, on the routes of 531.0 and 709.4 um (model bench in
+the sign-off run of ``.ci/run`` on commit 7e8e976). The rows training,
+model_eye_height and model_sampling_margin are met at every corner, and the stretch row
+on the BER at the 5 dB routes (log10 below -12) is met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -1007,32 +1009,32 @@ the stretch row on the BER at the 5 dB routes (log10 below -12) is met at every 
      - ff_cold
    * - eye height (mV)
      - 120
-     - 802.5
-     - 552.3
-     - 862.5
-     - 550.0
-     - 929.9
+     - 796.7
+     - 541.7
+     - 854.5
+     - 548.9
+     - 928.1
    * - sampling margin, rising / falling (ps)
      - 0
-     - 187.7 / 190.5
-     - 163.6 / 165.3
-     - 131.8 / 158.3
-     - 206.0 / 171.0
-     - 205.7 / 212.2
+     - 184.4 / 187.5
+     - 154.8 / 160.8
+     - 123.2 / 149.9
+     - 203.7 / 164.5
+     - 207.8 / 210.0
    * - sampling place, rising / falling (ps)
      -
-     - -15.2 / -14.7
-     - -26.7 / -28.7
-     - -33.9 / -11.1
-     - 0.1 / -32.0
-     - -10.6 / -5.7
+     - -16.7 / -16.0
+     - -31.7 / -29.5
+     - -37.1 / -14.0
+     - 1.3 / -34.6
+     - -9.1 / -8.7
    * - pattern term (ps)
      -
-     - 5.1
-     - 14.6
+     - 4.8
+     - 14.5
      - 2.2
-     - 10.2
-     - 1.4
+     - 9.8
+     - 0.9
    * - duty-cycle term on each clock edge (ps)
      -
      - -2.5
@@ -1049,25 +1051,25 @@ the stretch row on the BER at the 5 dB routes (log10 below -12) is met at every 
      - -1.13 / -2.54
    * - clock high time at the leaf less 500 ps (ps)
      -
-     - 2.7
-     - 1.3
-     - 25.9
-     - -29.2
-     - 6.3
+     - 2.9
+     - 5.6
+     - 26.2
+     - -32.7
+     - 1.9
    * - converter into tree root less into replica root (ps)
      -
-     - -0.71
-     - -1.23
+     - -0.69
+     - -1.25
      - -0.85
-     - -0.54
-     - -0.58
+     - -0.51
+     - -0.46
    * - log10 BER estimate, 3 dB / 5 dB routes
      - -12 at 5 dB (stretch)
-     - -2411 / -1276
-     - -1119 / -475
-     - -2050 / -1124
-     - -1642 / -705
-     - -4130 / -2422
+     - -2262 / -1264
+     - -1080 / -440
+     - -2029 / -1084
+     - -1481 / -706
+     - -4118 / -2419
    * - training with d3 dead (us)
      - 20
      - 13.826
@@ -1077,26 +1079,25 @@ the stretch row on the BER at the 5 dB routes (log10 below -12) is met at every 
      - 13.826
    * - whole bench (CPU s)
      -
-     - 121.7
-     - 118.7
-     - 123.9
-     - 117.8
-     - 123.4
+     - 143.1
+     - 154.7
+     - 146.1
+     - 133.4
+     - 125.5
 
 The training time is the same at every corner, because the bring-up's steps are counted
-in word-clock cycles. The training runs of this table were made while the
-SystemVerilog sampler still took the flop's window widened to a hold of 0. It now takes
-the measured window unchanged (section 9.4), which does not change the bring-up's
-cycles. The bathtub at ss_hot is ``doc/plots/bathtub_ss_hot.png`` (``make
-model-plots``): on the 3 dB routes the BER estimate stays below 1e-12 from 170 ps before
-to 230 ps after the sampling clock's place.
+in word-clock cycles. The bathtub at ss_hot is ``doc/plots/bathtub_ss_hot.png`` (``make
+model-plots``, schematic front end of the former edition): on the 3 dB routes the BER
+estimate stayed below 1e-12 from 170 ps before to 230 ps after the sampling clock's
+place.
 
 7.5 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each lane run compares the model on its own block runs with its transistor figures.
 The margin is compared sampler by sampler, and the worse error is printed. The
-comparison is given below (lane bench, schematic, the model\_ figures of its log).
+comparison is given below (lane bench in the sign-off run of ``.ci/run`` on commit
+7e8e976, extracted front end, the model\_ figures of its log).
 
 .. list-table::
    :header-rows: 1
@@ -1110,51 +1111,52 @@ comparison is given below (lane bench, schematic, the model\_ figures of its log
      - ff_cold
    * - eye height, model / transistors (mV)
      -
-     - 802.5 / 772.5
-     - 552.3 / 526.3
-     - 862.5 / 834.4
-     - 550.0 / 533.1
-     - 929.9 / 891.8
+     - 796.7 / 755.7
+     - 541.7 / 506.7
+     - 854.5 / 814.4
+     - 548.9 / 528.8
+     - 928.1 / 884.4
    * - model_eye_error_pct
      - 20
-     - 3.89
-     - 4.96
-     - 3.37
-     - 3.18
-     - 4.27
+     - 5.42
+     - 6.91
+     - 4.92
+     - 3.81
+     - 4.95
    * - rising margin, model / transistors (ps)
      -
-     - 187.7 / 191.1
-     - 163.6 / 161.5
-     - 131.8 / 153.3
-     - 206.0 / 201.9
-     - 205.7 / 210.2
+     - 184.4 / 187.6
+     - 154.8 / 151.2
+     - 123.2 / 148.1
+     - 203.7 / 200.5
+     - 207.8 / 212.9
    * - falling margin, model / transistors (ps)
      -
-     - 190.5 / 185.4
-     - 165.3 / 152.9
-     - 158.3 / 170.0
-     - 171.0 / 164.6
-     - 212.2 / 209.1
+     - 187.5 / 185.2
+     - 160.8 / 148.9
+     - 149.9 / 166.3
+     - 164.5 / 158.8
+     - 210.0 / 209.2
    * - model_margin_error_pct (worse sampler)
      - 20
-     - 2.72 (falling)
-     - 8.07 (falling)
-     - 14.01 (rising)
-     - 3.89 (falling)
-     - 2.13 (rising)
+     - 1.73 (rising)
+     - 7.99 (falling)
+     - 16.77 (rising)
+     - 3.56 (falling)
+     - 2.39 (rising)
    * - leaf high time, model / transistors (ps)
      -
-     - 502.7 / 494.7
-     - 501.3 / 491.9
-     - 525.9 / 516.0
-     - 470.8 / 467.0
-     - 506.3 / 498.9
+     - 502.9 / 497.0
+     - 505.6 / 498.3
+     - 526.2 / 517.6
+     - 467.4 / 462.0
+     - 501.9 / 495.5
 
-The model agrees with the transistors within 4.96 % on the eye height (ss_hot) and
-14.01 % on the sampling margin (ss_cold, rising sampler), against the specification's
+The model agrees with the transistors within 6.91 % on the eye height (ss_hot) and
+16.77 % on the sampling margin (ss_cold, rising sampler), against the specification's
 20 %, so the rows model_eye_agreement and model_margin_agreement are met at every
-corner.
+corner. On the schematic front end of the former edition the worst errors were 4.96 and
+14.01 %.
 
 7.6 Swing and reach budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
