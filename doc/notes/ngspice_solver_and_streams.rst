@@ -7,8 +7,11 @@ showed. Each stopped a bench, and none changed a figure once mended.
 1. Factor time. Magic's netlist of one front end holds 1,078 coupling capacitors. With
    ngspice's default solver a front end's 3 ns transient took 2.4 s against 0.6 s with
    KLU, the front-end block deck 64 s against 9 s, and the link block run of twelve
-   front ends did not finish in the model bench's 15 minutes. The lane and model decks
-   that hold front ends now carry ``.option klu`` (``spice.KLU``). The lane's own
+   front ends did not finish in the model bench's 15 minutes. The channel deck, whose
+   nine paths each end in a front end, ran for over 30 minutes in a CI run until it was
+   stopped; with KLU it takes 59 CPU s at tt. The lane and model decks that hold front
+   ends now carry ``.option klu noopiter`` (``spice.KLU``), and
+   ``benches/channel.sp`` sets the same. The lane's own
    transient gains less: the first 12 ns of the former 5 ps deck with the extraction
    took 171 CPU s with KLU and 193 without, as device evaluation takes 85 % of the
    lane's time (profile in the design note on the lane's CPU cost).
