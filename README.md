@@ -150,28 +150,27 @@ aggressor drivers with their front ends and replica loads, four extracted front 
 four channel paths. It simulates 91 ns (182 bits) at a largest step of 20 ps on one
 ngspice thread with KLU. Each lane run also characterises the front end at typical,
 runs the logic's calibration on the model and makes the block runs of its corner. The
-costs below were measured in one run of `.ci/run` on a clean clone of commit 7e8e976
-with `../shared` beside it, on this 8-core machine, with an empty HOME
-(`/usr/bin/time -v bash .ci/run`; the lane logs' cost lines).
+costs below were measured in one run of `.ci/run` on a clean clone of commit c6734c9
+with `../shared` beside it, on this 8-core machine, with an empty HOME and CI=true
+(`/usr/bin/time -v bash .ci/run`; the lane logs' cost lines). Its lane, model and
+front-end figures equal those of the run on 7e8e976 that the Results name.
 
 | corner | transistor lane, CPU s a bit | whole lane bench (CPU s) |
 |--------|------------------------------|--------------------------|
-| tt | 2.82 | 742 |
-| ss_hot | 2.72 | 730 |
-| ss_cold | 2.69 | 721 |
-| ff_hot | 2.97 | 773 |
-| ff_cold | 3.24 | 805 |
+| tt | 2.64 | 698 |
+| ss_hot | 2.63 | 695 |
+| ss_cold | 2.65 | 705 |
+| ff_hot | 2.83 | 728 |
+| ff_cold | 3.06 | 754 |
 
-The whole `.ci/run` took 26 minutes 6 seconds of wall time and 8,265 CPU seconds
-(138 CPU minutes, user and system), against the 200 CPU minutes it is held to. The five
-lanes take 3,771 of them, the front end's configuration (drawing, extraction, DRC, LVS,
-150 mismatch runs, headroom and delay decks, its fault) about 5 minutes of wall time,
-and the towstack configuration's three planted faults 352 s of wall time. On a 2-core
-machine the run is estimated at about 70 minutes: its CPU seconds over two cores, with
-the lanes in three rounds of about 13 minutes. The lane met its 3 CPU s a bit at tt and
-5 at ss_cold in this run. An iteration's CPU time follows the load beside a run, and the
-same deck took 3.08 at tt with ten lanes on eight cores (design note on the lane's CPU
-cost).
+The whole `.ci/run` took 24 minutes 52 seconds of wall time and 7,883 CPU seconds
+(131 CPU minutes, user and system), against the 200 CPU minutes it is held to. The five
+lanes take 3,580 of them, and the towstack configuration's three planted faults 376 s of
+wall time. On a 2-core machine the run is estimated at about 70 minutes: its CPU
+seconds over two cores, with the lanes in three rounds of about 12 minutes. The lane met
+its 3 CPU s a bit at tt and 5 at ss_cold in this run. An iteration's CPU time follows
+the load beside a run, and the same deck took 3.08 at tt with ten lanes on eight cores
+(design note on the lane's CPU cost).
 
 ## Files
 
