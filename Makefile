@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build rtl-check training-plot lane r8 model budget model-plots channel channel-size crossed plots layout layout-plot extract pytest signoff test clean
+.PHONY: all setup build rtl-check training-plot lane r8 model budget model-plots channel channel-size crossed plots channel-plot eye-tt eye-ss_hot layout layout-plot extract pytest signoff test clean
 
 all: build
 
@@ -61,9 +61,24 @@ channel-size: build extract
 crossed: build
 	$(PYTHON) -m sim.crossed
 
-plots: build
+# Channel loss and the eyes at tt and ss_hot on the extracted front end (make -j2 plots
+# runs both lanes at once). A lane run alone takes the front end's schematic, so each eye
+# run is handed the header and cell netlist that signoff gives its benches.
+EYES      := eye-tt eye-ss_hot
+EYE_CELLS := $(foreach cell,tx_clkbuf tx_div2 tx_mux2 tx_driver,circuits/tx/$(cell).sp) \
+             $(foreach cell,rx_clkbuf rx_flop rx_latch rx_demux2 rx_div2,circuits/rx/$(cell).sp)
+
+plots: channel-plot $(EYES)
+
+channel-plot: build extract
 	$(PYTHON) -m sim.channel_plot --corner tt --plot doc/plots/channel_loss.png
-	$(PYTHON) -m sim.lane --corner tt --plot doc/plots/eye_tt.png
+
+$(EYES): eye-%: build extract
+	mkdir -p build/plots/eye_$*
+	cat build/extracted/rx_frontend_merged.spice $(EYE_CELLS) > build/plots/eye_$*/cells.spice
+	$(PYTHON) -c "from sim import spice; print(spice.header('$*'), end='')" > build/plots/eye_$*/header.spice
+	SIGNOFF_HEADER=build/plots/eye_$*/header.spice SIGNOFF_NETLIST=build/plots/eye_$*/cells.spice \
+	SIGNOFF_DIR=build/plots/eye_$* $(PYTHON) -m sim.lane --corner $* --plot doc/plots/eye_$*.png
 
 # One bring-up of the logic on the model with lane d3 dead, traced
 training-plot: build

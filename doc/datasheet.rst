@@ -124,8 +124,9 @@ The main choices and their reasons are listed in the next table.
 3 Blocks and ports
 ------------------
 
-Each leaf block is one SPICE subcircuit in one file. The ports and the device count of
-each are listed below (MOS devices as written; m multiplies a device).
+Each leaf block is one SPICE subcircuit in one file. The ports of each and the MOS
+devices of its schematic, counted as written with m multiplying a device, are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +197,8 @@ extracted front end's input of 59.3 fF at tt (``make channel-size``); the schema
 input was 62.9 fF, and the routes sized for it (524.4 and 702.3 um) gave 2.98 dB into
 the extraction. The loss by corner into the extracted front end is given below
 (``signoff sim signoff/towstack.toml channel --corner CORNER``, runs
-``build/coord/ch5`` and ``build/coord/ch-CORNER``).
+``build/coord/ch5`` and ``build/coord/ch-CORNER``). The channel deck in the sign-off run
+of ``.ci/run`` on commit c6734c9 gave the same 3.05 and 5.05 dB at tt.
 
 .. list-table::
    :header-rows: 1
@@ -236,6 +238,15 @@ The pulse peak is the far pad's response to one 500 ps bit of 0.4 V from an idea
 source. The channel's pulse response agrees with the inverse FFT of its ac response
 within 0.02 % of the peak at tt (``tests/test_channel.py``, 15 fF far-end loads).
 
+The loss of both routes against frequency at tt is plotted below.
+
+.. figure:: plots/channel_loss.png
+   :width: 90 %
+
+   Insertion loss of d3 from the driver output to the far pad at tt, on the sized and
+   the lengthened route, with the extracted front end at every far pad (``make plots``,
+   ac run of the channel deck by ``sim/channel_plot.py`` in ``build/channel/tt``).
+
 5 Receive front end
 -------------------
 
@@ -251,7 +262,7 @@ say for each figure whether it comes from the schematic or the extracted layout.
 The pad reaches one gate of a PMOS differential pair through an NMOS signal switch
 (6/0.13 um), and the other gate takes the trim reference. The pair (24/0.2 um, four
 fingers each) sits in its own n-well with its bodies on the tail, and its rppd loads
-(1/7.8 um) to ground set an output common mode of 0.37 V at tt. outp and outn are
+(1/7.8 um) to ground set an output common mode of 0.38 V at tt. outp and outn are
 brought out for the eye measurement only.
 
 The converter is a PMOS pair (8/0.13 um) on its own current source. Each half drives
@@ -262,8 +273,10 @@ lower input and the source stays saturated with the pad high or low. Two inverte
 drive dout into the tree root or its replica load.
 
 One bias diode of four 4/0.3 um PMOS fingers and an rppd resistor to ground feed the
-amplifier's tail (40 fingers, 350 uA at tt) and the converter's source (12 fingers,
-105 uA at tt). A 1.35 pF cap_cmim holds the reference against the pair's kickback.
+amplifier's tail (40 fingers, 364 uA at tt) and the converter's source (12 fingers,
+104 uA at tt). The currents and the common mode come from an operating point of the
+schematic at tt with the pad at vdrv/2, cal low and code 15. A 1.35 pF cap_cmim holds
+the reference against the pair's kickback.
 
 5.2 Trim and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -486,9 +499,17 @@ against 15 ps budgeted. The sampling margins of that run stay above 137 ps.
 ``layout/rx_frontend.py`` draws the front end from the kit's PCells (``make layout``,
 ``build/gds/rx_frontend.gds``) and writes its abstract (``build/lef/rx_frontend.lef``,
 CLASS BLOCK, 13 pins). It is 105.0 um by 136.0 um (14,279 um2) with 867 fF of wiring
-capacitance in Magic's extraction (sign-off run ``build/layout2/signoff-full``, which
-passed DRC, LVS, extraction and the abstract check). Its plot is
-``doc/plots/rx_frontend_layout.png`` (``make layout-plot``).
+capacitance in Magic's extraction. The sign-off run of ``signoff/frontend.toml`` in
+``.ci/run`` on commit c6734c9 passed DRC, LVS (74 devices and 13 ports matched), the
+extraction, the abstract check and the planted layout fault. The drawn layout is plotted
+below.
+
+.. figure:: plots/rx_frontend_layout.png
+   :width: 70 %
+
+   The front end as drawn by ``layout/rx_frontend.py``, 105.0 by 136.0 um, plotted from
+   the GDS of ``make layout`` by ``make layout-plot``. It is the layout whose extraction
+   every bench simulates.
 
 The bottom band holds the 30 x 30 um reference capacitor, the cal divider, the trim unit
 array, the ladder ends and the bias resistor. Above them sit the four shorting switches,
@@ -523,14 +544,16 @@ of the CPU time, and every configuration simulates it. The first layout routed t
 converter's nodes through the shared channels, with 17 to 25 fF on each, and its
 pad-to-dout delay was 370 ps longer than the schematic's. The converter and output stage
 were then redrawn as a local group, with 1.2 to 5.5 fF on each of their nodes
-(``doc/notes/frontend_layout.rst``).
+(design note on the front-end layout).
 
 The delay deck (``benches/frontend_delay.sp``) drives the pad through 400 Ohm with a
 2 Gb/s pattern of runs and lone bits from 0.1 to 0.9 vdrv, at trim code 15 with cal low
 and dout loaded like the clock tree's root. The next table gives its figures in ps on
-the extracted layout (``build/layout2/signoff-full``) and on the schematic
-(``build/layout2/signoff-delay-sch``), each as rising delay / falling delay / widest
-spread of one edge direction / duty distortion. The rows are printed and gate nothing.
+the extracted layout (sign-off run of ``signoff/frontend.toml`` in ``.ci/run`` on
+commit c6734c9, equal to the run on 7e8e976) and on the schematic (the same deck with
+the schematic in the extraction's place, run ``build/layout2/signoff-delay-sch``), each
+as rising delay / falling delay / widest spread of one edge direction / duty
+distortion. The rows are printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -567,10 +590,12 @@ transistors. The other lanes are present at the tree's leaves as their clock-pin
 loads and wire loads, and d2's and d4's replicas as the load that their front ends
 drive. The bench compares 128 bits after a warm-up of 16. Every front end in the deck,
 in d3, the clock lane and both aggressors, is the extracted layout of section 5.6, and
-the other blocks are schematics with estimated wire loads. Sections 6.2 and 6.4 give
-the figures of the lane bench in the sign-off run of ``.ci/run`` on commit 7e8e976,
-with the routes sized for the extraction (531.0 um). Section 6.5 sets the extraction
-against the schematic in runs made just before, on the routes of 524.4 um.
+the other blocks are schematics with estimated wire loads. Section 6.2 gives the
+figures of the lane bench in the sign-off run of ``.ci/run`` on commit 7e8e976, with
+the routes sized for the extraction (531.0 um), and the run on commit c6734c9 gave the
+same figures. Section 6.4 gives the cost in the run on c6734c9. Section 6.5 sets the
+extraction against the schematic in runs made just before, on the routes of 524.4 um,
+and section 6.6 plots the eyes at tt and ss_hot.
 
 6.1 Tier rails and trim codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -782,8 +807,9 @@ four channel paths. It simulates 91 ns (182 bits) at a largest step of 20 ps wit
 reltol 2e-3 and trtol 12, on one ngspice thread with KLU (design note on the lane's CPU
 cost). Each run also characterises the front end at typical, runs the logic's
 calibration and makes the block runs at its corner. The CPU seconds of each run in the
-sign-off run of ``.ci/run`` on commit 7e8e976 are given below, from the cost lines of
-its log, with the five corners and the other benches sharing the 8-core machine.
+sign-off run of ``.ci/run`` on commit c6734c9 are given below, from the cost lines of
+its log, with the five corners and the other benches sharing the 8-core machine. The
+wall time runs from the start of the bench's command to the last line of its log.
 
 .. list-table::
    :header-rows: 1
@@ -795,44 +821,45 @@ its log, with the five corners and the other benches sharing the 8-core machine.
      - Whole bench (CPU s)
      - Wall time (min:s)
    * - tt
-     - 2.82
-     - 100
-     - 128
-     - 742
-     - 12:45
+     - 2.64
+     - 97
+     - 119
+     - 698
+     - 12:00
    * - ss_hot
-     - 2.72
-     - 104
-     - 130
-     - 730
-     - 12:29
+     - 2.63
+     - 94
+     - 122
+     - 695
+     - 11:58
    * - ss_cold
-     - 2.69
-     - 99
-     - 131
-     - 721
-     - 12:23
+     - 2.65
+     - 95
+     - 127
+     - 705
+     - 12:06
    * - ff_hot
-     - 2.97
-     - 104
-     - 128
-     - 773
-     - 13:18
+     - 2.83
+     - 95
+     - 118
+     - 728
+     - 12:29
    * - ff_cold
-     - 3.24
-     - 101
-     - 113
-     - 805
-     - 13:43
+     - 3.06
+     - 91
+     - 105
+     - 754
+     - 12:57
 
 The lane is held to at most 3 CPU s a bit at tt and 5 at ss_cold, and met both in this
 run. The Newton iterations of the transient are the steady measure (27,190 at tt and
-26,510 at ss_cold), while an iteration's CPU time follows the load beside the run. The
-same deck took 3.08 at tt with ten lanes on the eight cores and 3.31 in a CI run with
-more work beside it, so on a loaded machine the tt figure can pass 3. The lane bench's
-time-out is 40 minutes.
+26,510 at ss_cold, as in the run on 7e8e976), while an iteration's CPU time follows the
+load beside the run. The run on 7e8e976 took 2.82 CPU s a bit at tt and 2.69 at
+ss_cold, the same deck took 3.08 at tt with ten lanes on the eight cores, and 3.31 in a
+CI run with more work beside it, so on a loaded machine the tt figure can pass 3. The
+lane bench's time-out is 40 minutes.
 
-The CPU seconds and wall time of the whole ``.ci/run`` are given in the README.
+The cost of the other benches and of the whole ``.ci/run`` is given in section 14.
 
 6.5 Extracted front end against the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -904,6 +931,75 @@ by 8.8 mV (1.7 %), at ss_cold the rising margin by 5.3 ps (3.4 %). The extractio
 delay, and the sampling place moves by at most 3.3 ps. The model's margin error at
 ss_cold rises from 14.3 to 16.8 %, still under the 20 % allowed; which of its terms
 moved was not traced.
+
+6.6 Eye diagrams
+~~~~~~~~~~~~~~~~
+
+``make plots`` runs the lane bench at tt and at ss_hot with the eye plotted, each in its
+own folder (``build/plots/eye_tt`` and ``build/plots/eye_ss_hot``). A lane run started
+alone would take the front end's schematic, so the target hands each run the corner's
+header and a cell netlist of the merged extraction and the other blocks' schematics, as
+signoff does. The figures that both runs printed are given below beside those of the
+sign-off run of ``.ci/run`` on commit c6734c9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, ``make plots``
+     - tt, CI run
+     - ss_hot, ``make plots``
+     - ss_hot, CI run
+   * - bit errors / bits compared
+     - 0 / 128
+     - 0 / 128
+     - 0 / 128
+     - 0 / 128
+   * - eye height (mV)
+     - 755.74
+     - 755.74
+     - 506.74
+     - 506.74
+   * - eye width (ps)
+     - 473.06
+     - 473.06
+     - 428.93
+     - 428.93
+   * - sampling margin, rising / falling (ps)
+     - 187.61 / 185.15
+     - 187.61 / 185.15
+     - 151.16 / 148.86
+     - 151.16 / 148.86
+   * - sampling place, rising / falling (ps)
+     - -14.52 / -19.64
+     - -14.52 / -19.64
+     - -31.60 / -36.00
+     - -31.60 / -36.00
+   * - whole bench (CPU s)
+     - 679
+     - 698
+     - 645
+     - 695
+
+Every figure equals the CI run's, and only the CPU time differs with the load beside the
+runs. The eyes are plotted below.
+
+.. figure:: plots/eye_tt.png
+   :width: 90 %
+
+   Eye of d3 at the amplifier output (outp - outn) at tt, with both neighbours toggling,
+   on transistors with the extracted front end in all four places (``make plots``, run
+   ``build/plots/eye_tt``). It overlays the 150 whole unit intervals after the warm-up
+   of 16 bits, of which the bench compares 128, and the red line marks the phase of the
+   largest opening.
+
+.. figure:: plots/eye_ss_hot.png
+   :width: 90 %
+
+   Eye of d3 at the amplifier output at ss_hot, the corner of the smallest eye, on the
+   same deck with the extracted front end (``make plots``, run
+   ``build/plots/eye_ss_hot``). It overlays 149 unit intervals after the warm-up, of
+   which the bench compares 128.
 
 7 Link model
 ------------
@@ -1090,6 +1186,14 @@ in word-clock cycles. The bathtub at ss_hot is ``doc/plots/bathtub_ss_hot.png`` 
 model-plots``, schematic front end of the former edition): on the 3 dB routes the BER
 estimate stayed below 1e-12 from 170 ps before to 230 ps after the sampling clock's
 place.
+
+.. figure:: plots/bathtub_ss_hot.png
+   :width: 90 %
+
+   Bathtub of d3 at ss_hot from the link model (``make model-plots``, run
+   ``build/model_plot/ss_hot``) on block runs of the former edition with the front
+   end's schematic, on the routes then sized for 3 and 5 dB, with 1.0 mV rms of noise
+   and 3.0 ps rms of jitter assumed. It is not yet remade on the extraction.
 
 7.5 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1625,13 +1729,22 @@ their results are given in the next table (RTL on the model, no netlist).
        lane k repaired
      - rotations 5 3 1 15 13 11 9 7, 127 words compared each, 0 wrong
 
-Every case passed. The bench printed ``failures = 0``, ``cases_run = 46`` and
-``reset_unknown_outputs = 0``, which meet the rows logic_failures, logic_cases and
-reset_unknowns, and no check fired in any case. The 46 cases run one at a time took
-414.8 CPU seconds. The planted fault that swaps d6 and d7 in the unsteering map
+Every case passed in the sign-off run of ``.ci/run`` on commit c6734c9. The bench
+printed ``failures = 0``, ``cases_run = 46`` and ``reset_unknown_outputs = 0``, which
+meet the rows logic_failures, logic_cases and reset_unknowns, and no check fired in any
+case. The 46 cases took 605.0 CPU seconds and 326 s of wall time, two at a time. The
+planted fault that swaps d6 and d7 in the unsteering map
 (``tests/faults/logic_lane_swap.patch``) fails 41 of the 46 cases. One bring-up with d3
-dead, traced by ``make training-plot`` (``doc/plots/training_trace.png``), takes
-13.83 us from the reset release to ready on the model.
+dead, traced by ``make training-plot``, takes 13.83 us from the reset release to ready
+on the model. It is plotted below.
+
+.. figure:: plots/training_trace.png
+   :width: 90 %
+
+   Step, trim codes and LANE_ERR during one bring-up with d3's channel open
+   (``make training-plot``, the RTL of both tiers on the SystemVerilog model in Icarus,
+   front-end offsets of -32 to +32 mV and the model's other parameters nominal, at no
+   analog corner).
 
 9 SystemVerilog models
 ----------------------
@@ -1960,8 +2073,9 @@ flow.
 -----------------
 
 Each planted fault is a patch in ``tests/faults/`` that a [[fault]] entry of
-``signoff/towstack.toml`` or ``signoff/frontend.toml`` applies to a copy. They are listed below with the row that
-each must fail and the figure found on a patched copy.
+``signoff/towstack.toml`` or ``signoff/frontend.toml`` applies to a copy. They are listed
+below with the row that each must fail and the figure that the fault checks of the
+sign-off run of ``.ci/run`` on commit c6734c9 found on the patched copy.
 
 .. list-table::
    :header-rows: 1
@@ -1970,7 +2084,7 @@ each must fail and the figure found on a patched copy.
    * - Fault
      - Slip
      - Row
-     - Patched copy
+     - Figure on the patched copy
    * - logic_lane_swap
      - d6 and d7 swapped in the unsteering map
      - logic_failures
@@ -1978,22 +2092,21 @@ each must fail and the figure found on a patched copy.
    * - circuit_driver_pull_down
      - driver's pull-down typed 3.6u wide for 36u
      - model_sampling_margin
-     - -20.43 ps at ss_hot (``signoff sim``)
+     - -27.88 ps at ss_hot (model bench)
    * - circuit_channel_pad
      - landing pad's metal typed 79.0 fF for 97.0 fF
      - channel_loss
-     - 2.80 dB at tt (``signoff sim``, former routes)
+     - 2.80 dB at tt (channel deck)
    * - layout_pair_gate
      - in the layout script's placement table, the fourth half of the input pair, a
        ref device, given its gate on pad_gate
      - lvs
-     - 18 PMOS in the layout against 17 in the schematic, unmatched nets
+     - 18 PMOS in the layout against 17 in the schematic, net tail unmatched
 
 Both circuit faults sit in blocks that stay schematic once the front end is drawn, and
 are aimed at short rows. The layout fault is rebuilt with ``make layout`` and caught by
-LVS, so it reruns no bench. The circuit faults' figures come from ``signoff sim`` on
-patched copies, and the layout fault's from its LVS report; the fault checks of both
-configurations caught all four in the sign-off run of ``.ci/run``.
+LVS, so it reruns no bench. The fault checks caught all four, in 376 s of wall time for
+the three of ``signoff/towstack.toml`` and 6 s for the layout fault.
 
 13 Not built yet
 ----------------
@@ -2009,3 +2122,107 @@ The following parts are not built or not met yet.
   note on the crossed corners). The lane bench takes only the locked corners.
 - The link model's duty-cycle term, about 30 % smaller than the transistors' in the R8
   run (section 6.3).
+
+14 Cost
+-------
+
+The costs below were measured in one sign-off run of ``.ci/run`` on a clean clone of
+commit c6734c9, on the 8-core machine with an empty HOME (``/usr/bin/time -v`` on the
+whole run, the cost lines of the benches' logs and the check times that ``signoff``
+prints). The whole run took 24 minutes 52 seconds of wall time and 7,883 CPU seconds
+(131 CPU minutes, user and system) against the 200 CPU minutes that it is held to, with
+5.3 cores busy on average. Its parts are given in the next table. The benches of one
+configuration run side by side, so their wall times overlap. A bench's wall time runs
+from the start of its command to the last line of its log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 24 30
+
+   * - Part
+     - CPU s
+     - Wall time
+   * - lane bench, five corners
+     - 3,580 (695 to 754 a corner)
+     - 11:58 to 12:57 a corner
+   * - model bench, five corners
+     - 651 (121.5 to 140.3 a corner)
+     - 2:05 to 2:21 a corner
+   * - logic bench, 46 cases
+     - 605
+     - 5:26
+   * - rows of ``signoff/towstack.toml`` (lane, model, logic and channel benches)
+     - 4,836 in the three above, and the channel deck
+     - 13:00
+   * - fault checks of ``signoff/towstack.toml`` (three planted faults)
+     - not logged
+     - 6:16
+   * - rows of ``signoff/frontend.toml`` (offset of 150 samples, headroom, delay)
+     - not logged
+     - 3:44
+   * - DRC, LVS, extraction, abstract and layout fault of the front end
+     - not logged
+     - 0:21
+   * - pytest tests (331 passed, one listed miss)
+     - not logged
+     - 1:03
+
+On a 2-core machine the run is estimated at about 70 minutes, its CPU seconds over two
+cores, with the lanes in three rounds of about 12 minutes. The lane's cost by stage is
+given in section 6.4. Outside CI, the two lane runs of ``make plots`` (section 6.6)
+took 12 minutes side by side under ``make -j2`` and 1,365 CPU s with the build, the
+layout and the extraction, and its channel run took 19 CPU s. ``make crossed`` takes
+about three hours on one thread (design note on the crossed corners).
+
+15 Design review
+----------------
+
+The design was reviewed at six points: the plan before circuits were drawn, the plan
+once more after that, the first transistor lane at five corners, the plan for the
+logic, the model, the layout and the flow, the logic against its bench, and the drawn
+front end with its extraction. Each finding was shown with a failing case, and no limit
+was eased to meet one. The findings, their fixes and the test or run that covers each
+are tabled in the design review (its table of findings). They are summarised by
+severity in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 30 48
+
+   * - Severity
+     - Count
+     - Findings
+     - Covered by
+   * - high
+     - 11
+     - R1 to R4, R10, C1, C3, C4, L6, FL1, FL2
+     - logic bench and its planted lane swap (R1, R3, R4, C3, C4), lane bench at five
+       corners on the extraction (R2, C1, FL1), the front end's delay deck (FL1), the
+       finger merge's tests and the model bench on the extraction (FL2), the lane's
+       recorded cost (R10, L6)
+   * - medium-high
+     - 3
+     - R5, L1, P1
+     - logic bench's reset test and case reset_mid_read (R5), headroom rows of
+       ``signoff/frontend.toml`` (L1), fault checks of the sign-off run (P1)
+   * - medium
+     - 18
+     - R6 to R9, R13 to R15, C2, L2, L4, L5, FL3, FL4, P2 to P4, LR1, LR3
+     - lane, model, front-end and logic benches of the sign-off run, the TX block bench
+       (R13), ``make r8`` (R8), the cost recorded in section 14 (P4)
+   * - low to medium
+     - 6
+     - R11, R16, L3, P5, P6, LR5
+     - logic bench cases, lane and model bench logs, front-end block bench (L3)
+   * - low
+     - 6
+     - R12, P7, LR2, LR4, LR6, LR7
+     - logic bench cases, ``make r8`` (P7)
+
+Every finding has its fix in the design, and all but two are covered by benches of the
+sign-off run of ``.ci/run`` or by recorded runs beside it. R8 stays open, because its
+covering run (``make r8``, section 6.3) found the link model's duty-cycle term about
+30 % smaller than the transistors'. R14 is covered in part, because the hand-offs into
+the RTL are not yet timed by the flow, which is not built (section 13). The fault
+checks that P1 names as not yet run were run in the sign-off run on c6734c9 and caught
+both circuit faults (section 12).

@@ -628,16 +628,28 @@ def energy(data, rails, start, stop):
 
 
 def eye_plot(path, t, v, t_first, bits, corner, eye):
+    # The front end as bench_environment takes it: signoff's cell netlist, else the schematic
+    if os.environ.get("SIGNOFF_HEADER"):
+        with open(os.environ["SIGNOFF_NETLIST"]) as stream:
+            cells = stream.read()
+    else:
+        cells = (ROOT / spice.leaf_path("rx_frontend")).read_text()
+    netlist = frontend_netlist(cells).split(",")[0]
+
     figure, axes = plotting.new_figure()
+    drawn = 0
     for index in range(WARMUP, len(bits) - 2):
         start = t_first + index * UI
+        if start + 1.25 * UI > t[-1]:
+            break
         window = (t >= start - 0.25 * UI) & (t <= start + 1.25 * UI)
         axes.plot((t[window] - start) * 1e12, v[window] * 1e3, color="tab:blue", linewidth=0.5, alpha=0.4)
+        drawn += 1
     axes.axvline(eye.phase * 1e12, color="tab:red", linewidth=0.8)
     axes.set_xlabel("time in unit interval (ps)")
     axes.set_ylabel("outp - outn (mV)")
-    axes.set_title(f"d3 amplifier output, {corner}, schematic: height {eye.height * 1e3:.0f} mV, "
-                   f"width {eye.width * 1e12:.0f} ps", fontsize=9)
+    axes.set_title(f"d3 amplifier output, {corner}, front end's {netlist}, {drawn} bits of PRBS7\n"
+                   f"height {eye.height * 1e3:.0f} mV, width {eye.width * 1e12:.0f} ps", fontsize=9)
     axes.grid(True, linewidth=0.3)
     plotting.save(figure, path)
 
