@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build rtl-check training-plot lane r8 model budget model-plots channel channel-size crossed plots layout layout-plot extract pytest signoff test clean
+.PHONY: all setup build rtl-check training-plot lane lane25 r8 model budget model-plots channel channel-size crossed plots layout layout-plot extract pytest signoff test clean
 
 all: build
 
@@ -33,6 +33,10 @@ rtl-check:
 # ------------------------------------------------------------------------------
 lane: setup build
 	$(PYTHON) -m sim.lane --corner $(CORNER) --plot build/lane/$(CORNER)/eye_$(CORNER).png
+
+# The same lane at 2.5 Gb/s with 1.25 GHz I and Q, for the stretch rows at tt
+lane25: setup build
+	$(PYTHON) -m sim.lane --corner $(CORNER) --rate 2.5 --dir build/lane25/$(CORNER) --plot build/lane25/$(CORNER)/eye_$(CORNER).png
 
 # The clock lane's code moved 4 LSB from the code found, at ss_hot; recorded, not judged
 r8: setup build

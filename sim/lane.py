@@ -16,9 +16,8 @@ from sim.spice import ROOT, SimulationError
 # ------------------------------------------------------------------------------
 # Bench constants
 # ------------------------------------------------------------------------------
-UI         = 500e-12
-PERIOD     = 2 * UI                  # 1 GHz half-rate clock
-WORD_TIME  = bitorder.WORD * UI      # 4 ns, one 250 MHz period
+RATE       = 2.0                     # Gb/s, the link's own rate
+RATES      = (2.0, 2.5)              # Gb/s, rates whose bench timing has been run
 EDGE       = 40e-12                  # bench clock and data edges
 CLOCK_R    = 100                     # bench clock source impedance, Ohm
 DATA_R     = 200                     # bench data source impedance, Ohm
@@ -256,7 +255,7 @@ def moved_clock(figures, prediction, moved_codes):
     setup_rise, hold_rise = prediction["setup_rise_ps"] - earlier_fall, prediction["hold_rise_ps"] + earlier_fall
     setup_fall, hold_fall = prediction["setup_fall_ps"] + later_rise, prediction["hold_fall_ps"] - later_rise
     return {"threshold_shift_mv": shift, "rise_edge_ps": later_rise, "fall_edge_ps": -earlier_fall,
-            "leaf_high_ps": PERIOD / 2 * 1e12 + prediction["duty_error_ps"] + later_rise + earlier_fall,
+            "leaf_high_ps": figures["ui_ps"] + prediction["duty_error_ps"] + later_rise + earlier_fall,
             "margin_rise_ps": min(setup_rise, hold_rise), "margin_fall_ps": min(setup_fall, hold_fall)}
 
 
@@ -277,7 +276,7 @@ def compare(figures, prediction, measured, moved_codes=0):
         model_high = moved["leaf_high_ps"]
     else:
         margins = {"rise": prediction["margin_rise_ps"], "fall": prediction["margin_fall_ps"]}
-        model_high = PERIOD / 2 * 1e12 + prediction["duty_error_ps"]
+        model_high = figures["ui_ps"] + prediction["duty_error_ps"]
     eye_error = error_pct(prediction["eye_height_mv"], measured["eye_height_mv"], "eye height")
     margin_errors = {side: error_pct(margins[side], measured[f"margin_{side}_ps"], f"{side} sampler's margin")
                      for side in margins}
@@ -304,8 +303,8 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.5e} {v}" for t, v in points) + ")"
 
 
-def clock_pwl(first_rise, stop, invert=False):
-    """1 GHz square wave with bench edges, first rising edge at first_rise."""
+def clock_pwl(first_rise, stop, period, invert=False):
+    """Square wave of the given period with bench edges, first rising edge at first_rise."""
     high, low = ("0", "{vdd}") if invert else ("{vdd}", "0")
     points = [(0.0, low)]
     t, level = first_rise, low
@@ -313,7 +312,7 @@ def clock_pwl(first_rise, stop, invert=False):
         other = high if level == low else low
         points += [(t, level), (t + EDGE, other)]
         level = other
-        t += PERIOD / 2
+        t += period / 2
     return pwl(points)
 
 
@@ -332,14 +331,15 @@ def data_pwl(bits, first_launch, step):
     return pwl(data_points(bits, first_launch, step))
 
 
-def lane_plan():
-    """Bits of every lane and the run's stop time."""
+def lane_plan(timing):
+    """Bits of every lane, the bench timing and the run's stop time."""
     words = RECEIVED_WORDS + PIPELINE_WORDS
     serial = {lane: measure.prbs7(words * bitorder.WORD, seed) for lane, seed in SEEDS.items()}
     return {
+        "timing": timing,
         "serial": serial,
         "tree": bitorder.to_tree_inputs(list(serial["d3"])),
-        "stop": T_RSTB + (RECEIVED_WORDS + 2) * WORD_TIME + UI,
+        "stop": timing.rstb + (RECEIVED_WORDS + 2) * timing.word_time + timing.ui,
     }
 
 
@@ -397,16 +397,16 @@ PROBES = {
 }
 
 # Retiming latch and demux inputs inside rx_lane: (name, data, clocks that take
-# it, unit interval of the data there). Each demux stage takes its input on the
-# rising edges of clk and of clkb.
+# it, bits a value is held there). Each demux stage takes its input on the rising
+# edges of clk and of clkb.
 DEMUX_INPUTS = [
-    ("latch",      "xrx.seven", ["xrx.clkl"],            2 * UI),
-    ("demux_even", "xrx.even",  ["xrx.c2", "xrx.c2b"],   2 * UI),
-    ("demux_odd",  "xrx.sfall", ["xrx.c2", "xrx.c2b"],   2 * UI),
-    ("demux_e0",   "xrx.e0",    ["xrx.c4", "xrx.c4b"],   4 * UI),
-    ("demux_e1",   "xrx.e1",    ["xrx.c4", "xrx.c4b"],   4 * UI),
-    ("demux_o0",   "xrx.o0",    ["xrx.c4", "xrx.c4b"],   4 * UI),
-    ("demux_o1",   "xrx.o1",    ["xrx.c4", "xrx.c4b"],   4 * UI),
+    ("latch",      "xrx.seven", ["xrx.clkl"],            2),
+    ("demux_even", "xrx.even",  ["xrx.c2", "xrx.c2b"],   2),
+    ("demux_odd",  "xrx.sfall", ["xrx.c2", "xrx.c2b"],   2),
+    ("demux_e0",   "xrx.e0",    ["xrx.c4", "xrx.c4b"],   4),
+    ("demux_e1",   "xrx.e1",    ["xrx.c4", "xrx.c4b"],   4),
+    ("demux_o0",   "xrx.o0",    ["xrx.c4", "xrx.c4b"],   4),
+    ("demux_o1",   "xrx.o1",    ["xrx.c4", "xrx.c4b"],   4),
 ]
 
 SAVED = ["v(outp_d3)", "v(outn_d3)", "v(rx_ck4)", "v(ck1)", "v(ck4)", "v(leaf4)", "v(dout_c)",
@@ -415,7 +415,7 @@ SAVED = ["v(outp_d3)", "v(outn_d3)", "v(rx_ck4)", "v(ck1)", "v(ck4)", "v(leaf4)"
 
 def lane_deck(header, cells, codes, plan):
     lines = ["towstack lane: d3 and the clock lane through the channel", header, cells, includes()]
-    stop = plan["stop"]
+    timing, stop = plan["timing"], plan["stop"]
 
     lines.append("* tier rails and grounds, the upper vdrv below the lower by the TSVs' static drop")
     lines.append(f".param vdrv_upper={{vdrv-{TIER_DROP}}}")
@@ -443,10 +443,11 @@ def lane_deck(header, cells, codes, plan):
         value = "{vdrv_upper}" if (rail, tier) == ("vdrv", "upper") else f"{{{rail}}}"
         lines.append(f"V{name} {rail}_{name} vss_{tier} {value}")
 
-    lines.append("* bench 1 GHz I and Q")
-    for name, first, invert in (("i", I_FIRST_RISE, False), ("ib", I_FIRST_RISE, True),
-                                ("q", I_FIRST_RISE + UI / 2, False), ("qb", I_FIRST_RISE + UI / 2, True)):
-        lines.append(f"Vs{name} s{name} vss_lower {clock_pwl(first, stop, invert)}")
+    lines.append(f"* bench {timing.rate / 2:g} GHz I and Q")
+    quadrature = timing.i_rise + timing.ui / 2
+    for name, first, invert in (("i", timing.i_rise, False), ("ib", timing.i_rise, True),
+                                ("q", quadrature, False), ("qb", quadrature, True)):
+        lines.append(f"Vs{name} s{name} vss_lower {clock_pwl(first, stop, timing.period, invert)}")
         lines.append(f"Rs{name} s{name} in{name} {CLOCK_R}")
 
     lines.append("* shared TX clocks with the other lanes' clock pins and row wire")
@@ -458,9 +459,8 @@ def lane_deck(header, cells, codes, plan):
     lines += TX_START_STATE
 
     lines.append("* d3 tree inputs standing in for the RTL serializer")
-    launch = I_FIRST_RISE + CK4_FIRST_RISE + LAUNCH_AFTER_CK4
     for name, stream in plan["tree"].items():
-        lines.append(f"Vtree_{name} stree_{name} vss_lower {data_pwl(stream, launch, WORD_TIME)}")
+        lines.append(f"Vtree_{name} stree_{name} vss_lower {data_pwl(stream, timing.launch, timing.word_time)}")
         lines.append(f"Rtree_{name} stree_{name} t_{name} {DATA_R}")
     inputs = " ".join(f"t_{name}" for name in bitorder.TX_INPUT)
     lines.append(f"Xser {inputs} ck1 ck1b ck2 ck2b ck4 ck4b ser_d3 vdd_ser vss_lower tx_serializer")
@@ -471,7 +471,7 @@ def lane_deck(header, cells, codes, plan):
     # each. The aggressors' corners fall between the clocks' and cost 9 % of the run.
     lines.append("* aggressors on their own drivers")
     for lane in ("d2", "d4"):
-        points = data_points(plan["serial"][lane], I_FIRST_RISE + AGGRESSOR_LAG, UI)
+        points = data_points(plan["serial"][lane], timing.aggressor, timing.ui)
         values = ", ".join(f"{t:.5e}, {v}" for t, v in points)
         lines.append(f"Bagg_{lane} sagg_{lane} vss_lower V = pwl(time, {values})")
         lines.append(f"Ragg_{lane} sagg_{lane} a_{lane} {DATA_R}")
@@ -500,7 +500,7 @@ def lane_deck(header, cells, codes, plan):
     lines += [f"Xleafload{k} leaf{k} vdd_tree vss_upper rx_leafload" for k in range(9) if k != D3_LEAF]
 
     lines.append("* d3 receive lane, dividers released by the retimed reset")
-    lines.append(f"Vs_rstb s_rstb vss_upper pwl(0 0 {T_RSTB:.5e} 0 {T_RSTB + EDGE:.5e} {{vdd}})")
+    lines.append(f"Vs_rstb s_rstb vss_upper pwl(0 0 {timing.rstb:.5e} 0 {timing.rstb + EDGE:.5e} {{vdd}})")
     lines.append(f"Rs_rstb s_rstb rstb {DATA_R}")
     outputs = " ".join(bitorder.RX_OUTPUT)
     lines.append(f"Xrx dout_d3 leaf{D3_LEAF} rstb {outputs} rx_ck4 vdd_rx vss_upper rx_lane")
@@ -521,16 +521,19 @@ def lane_deck(header, cells, codes, plan):
     return "\n".join(lines) + "\n"
 
 
-# Bench timing. The dividers start with ck2 and ck4 high, each master set to
-# agree with its clock's level at time zero, so ck4 first rises about 3.65 ns
-# after the first rising edge of I, and the RTL stand-in changes its outputs
-# 0.5 ns after each ck4 rising edge.
-I_FIRST_RISE     = 0.25e-9
-CK4_FIRST_RISE   = 3.65e-9
-LAUNCH_AFTER_CK4 = 0.5e-9
-AGGRESSOR_LAG    = 0.15e-9
+# Bench timing, in unit intervals where no unit is given. The dividers start with
+# ck2 and ck4 high, each master set to agree with its clock's level at time zero,
+# so ck4 first rises three I periods and the two dividers' delay after the first
+# rising edge of I. The RTL stand-in changes its outputs one UI after each ck4
+# rising edge.
+I_FIRST_RISE     = 0.5
+CK4_FIRST_RISE   = 6
+DIVIDER_DELAY    = 0.65e-9           # I to ck4 at tt, s
+LAUNCH_AFTER_CK4 = 1
+LAUNCH_WINDOW    = (0.4, 3)          # checked launch after a ck4 rising edge
+AGGRESSOR_LAG    = 0.3
+T_RSTB           = 21                # RX dividers' reset release
 PIPELINE_WORDS   = 6
-T_RSTB           = 10.5e-9
 D3_LEAF          = 4
 TX_START_STATE   = [".ic v(xclocks.xdiv1.slave)={vdd} v(xclocks.xdiv1.slaveb)=0"
                     " v(xclocks.xdiv1.master)={vdd} v(xclocks.xdiv1.masterb)=0",
@@ -539,27 +542,50 @@ TX_START_STATE   = [".ic v(xclocks.xdiv1.slave)={vdd} v(xclocks.xdiv1.slaveb)=0"
 RX_CAPTURE_EDGE  = "rising"
 
 
+class Timing(NamedTuple):
+    rate:      float                 # Gb/s
+    ui:        float                 # s, as every time below
+    period:    float                 # I and Q
+    word_time: float                 # ck4 and the RX word clock
+    i_rise:    float                 # first rising edge of I
+    launch:    float                 # first word of the RTL stand-in
+    aggressor: float                 # first bit of the aggressors
+    rstb:      float                 # RX dividers' reset release
+
+
+def bench_timing(rate=RATE):
+    """Bench times at a rate in Gb/s; a rate whose timing has not been run fails."""
+    if not any(abs(rate - served) < 1e-9 for served in RATES):
+        raise LaneError(f"the lane bench serves {' and '.join(f'{served:g}' for served in RATES)} Gb/s, "
+                        f"not {rate!r}")
+    ui = 1e-9 / rate
+    i_rise = I_FIRST_RISE * ui
+    launch = i_rise + CK4_FIRST_RISE * ui + DIVIDER_DELAY + LAUNCH_AFTER_CK4 * ui
+    return Timing(rate=float(rate), ui=ui, period=2 * ui, word_time=bitorder.WORD * ui, i_rise=i_rise,
+                  launch=launch, aggressor=i_rise + AGGRESSOR_LAG * ui, rstb=T_RSTB * ui)
+
+
 # ------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------
-def check_launch(data, vdd):
-    """Every stand-in word must change between 0.2 and 1.5 ns after a rising edge of ck4."""
+def check_launch(data, vdd, timing):
+    """Every stand-in word must change inside LAUNCH_WINDOW after a rising edge of ck4."""
     t = data.scale
     rises = measure.crossings(t, rawfile.vector(data, "v(ck4)"), vdd / 2, "rising")
-    launch = I_FIRST_RISE + CK4_FIRST_RISE + LAUNCH_AFTER_CK4
-    launches = launch + WORD_TIME * np.arange(1, int((t[-1] - launch) / WORD_TIME))
+    launches = timing.launch + timing.word_time * np.arange(1, int((t[-1] - timing.launch) / timing.word_time))
+    earliest, latest = (bits * timing.ui for bits in LAUNCH_WINDOW)
     for when in launches:
         before = rises[rises <= when]
-        if before.size == 0 or not 0.2e-9 <= when - before[-1] <= 1.5e-9:
+        if before.size == 0 or not earliest <= when - before[-1] <= latest:
             raise LaneError(f"stand-in word at {when * 1e9:.2f} ns is not launched just after a ck4 rising edge")
     return rises
 
 
-def receive(data, vdd):
+def receive(data, vdd, timing):
     """Demux words read on the RX word clock's capture edge, from the reset release on."""
     t = data.scale
     edges = measure.crossings(t, rawfile.vector(data, "v(rx_ck4)"), vdd / 2, RX_CAPTURE_EDGE)
-    edges = edges[edges > T_RSTB + WORD_TIME][:RECEIVED_WORDS]
+    edges = edges[edges > timing.rstb + timing.word_time][:RECEIVED_WORDS]
     if edges.size < RECEIVED_WORDS:
         raise LaneError(f"{edges.size} RX word clock edges after the reset release, {RECEIVED_WORDS} needed")
     outputs = {name: list(measure.sample_bits(t, rawfile.vector(data, f"v({name})"), edges, vdd / 2))
@@ -594,44 +620,45 @@ def high_time(rises, falls):
     return float(np.mean(ends - rises[paired]))
 
 
-def sampler_margin(times, setup, hold, side):
+def sampler_margin(times, setup, hold, side, ui):
     return measure.sampling_margin(times(PROBES[side + "_d"], "both"), times(PROBES[side + "_clk"], "rising"),
-                                   setup, hold, UI)
+                                   setup, hold, ui)
 
 
-def demux_slack(times, setup, hold):
+def demux_slack(times, setup, hold, ui):
     """Setup and hold slack of the retiming latch and every demux input, against the sampler's own."""
     slack = {}
-    for name, node, clocks, ui in DEMUX_INPUTS:
+    for name, node, clocks, bits in DEMUX_INPUTS:
         for clock in clocks:
-            margin = measure.sampling_margin(times(node, "both"), times(clock, "rising"), setup, hold, ui)
+            margin = measure.sampling_margin(times(node, "both"), times(clock, "rising"), setup, hold, bits * ui)
             slack[f"{name} on {clock.split('.')[-1]}"] = (margin.setup, margin.hold)
     return slack
 
 
-def final_mux_margin(times):
+def final_mux_margin(times, period):
     """Time from the last change of the final mux's inputs to the I edge that takes them, and on to their next change."""
-    margins = [measure.sampling_margin(times(PROBES[side], "both"), times("ck1", "rising"), 0.0, 0.0, 2 * PERIOD)
+    margins = [measure.sampling_margin(times(PROBES[side], "both"), times("ck1", "rising"), 0.0, 0.0, 2 * period)
                for side in ("final_a", "final_b")]
     return min(m.setup for m in margins), min(m.hold for m in margins)
 
 
-def energy(data, rails, start, stop):
+def energy(data, rails, start, stop, timing):
     t = data.scale
-    span = int((stop - start) / UI) * UI
+    span = int((stop - start) / timing.ui) * timing.ui
     total, parts = 0.0, []
     for name, rail, tier, share, group in SUPPLIES:
-        value = measure.energy_per_bit(t, rawfile.vector(data, f"i(v{name})"), rails[rail, tier], start, start + span)
+        value = measure.energy_per_bit(t, rawfile.vector(data, f"i(v{name})"), rails[rail, tier], start,
+                                       start + span, bit_rate=timing.rate * 1e9)
         total += share * value
         parts.append((group, share, value))
     return total, parts
 
 
-def eye_plot(path, t, v, t_first, bits, corner, eye):
+def eye_plot(path, t, v, t_first, bits, corner, eye, ui):
     figure, axes = plotting.new_figure()
     for index in range(WARMUP, len(bits) - 2):
-        start = t_first + index * UI
-        window = (t >= start - 0.25 * UI) & (t <= start + 1.25 * UI)
+        start = t_first + index * ui
+        window = (t >= start - 0.25 * ui) & (t <= start + 1.25 * ui)
         axes.plot((t[window] - start) * 1e12, v[window] * 1e3, color="tab:blue", linewidth=0.5, alpha=0.4)
     axes.axvline(eye.phase * 1e12, color="tab:red", linewidth=0.8)
     axes.set_xlabel("time in unit interval (ps)")
@@ -692,19 +719,26 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true", help="build the deck and run an operating point only")
     parser.add_argument("--clock-code-offset", type=int, default=0,
                         help="move the clock lane's trim code this many LSB from the code found")
+    parser.add_argument("--rate", type=float, default=RATE, help="bit rate in Gb/s")
     args = parser.parse_args(argv)
+    timing = bench_timing(args.rate)
+    if args.clock_code_offset and timing.rate != RATE:
+        parser.error(f"--clock-code-offset is set against the link model, which is compared at {RATE:g} Gb/s only")
 
     corner, header, cells, folder, vdd = environment(args.corner, args.dir)
     vdrv = float(os.environ.get("SIGNOFF_VDRV") or spice.CORNERS[corner]["vdrv"])
     rails = tier_rails(vdd, vdrv)
     print(f"lane bench at {corner}: vdd {vdd} V, vdrv {vdrv} V, run folder {folder}")
+    print(f"bit rate {timing.rate:g} Gb/s: UI {timing.ui * 1e12:.0f} ps, I and Q at {timing.rate / 2:g} GHz, "
+          f"TX dividers at {timing.rate / 4 * 1e3:g} and {timing.rate / 8 * 1e3:g} MHz, "
+          f"RTL word clock {timing.rate / 16 * 1e3:g} MHz (not simulated)")
     print(f"front end netlist: {frontend_netlist(cells)}")
     print("rails used:")
     for line in rail_lines(rails):
         print("  " + line)
     started = cpu_seconds()
 
-    plan = lane_plan()
+    plan = lane_plan(timing)
     if args.check:
         # Two steps of the transient, whose operating point takes the dividers' .ic:
         # a plain .op, which leaves the .ic out, did not converge under KLU.
@@ -750,10 +784,18 @@ def main(argv=None):
     data = rawfile.read(folder / "lane.raw", "tran")
     measured = report(data, plan, rails, setup, hold, corner, args.plot)
     spent["transistor lane and its measurement"], mark = cpu_seconds() - mark, cpu_seconds()
-    compare(figures, link_prediction(figures), measured, args.clock_code_offset)
-    spent["link model"] = cpu_seconds() - mark
-    print(f"cost: {simulated:.0f} CPU s for {data.scale[-1] * 1e9:.1f} ns ({data.scale[-1] / UI:.0f} bits), "
-          f"{simulated / (data.scale[-1] / UI):.2f} CPU s a bit; whole bench "
+    # The block runs clock the link model's channel and clock-lane responses at their
+    # own unit interval, so the model is compared only with a lane at that rate.
+    if abs(figures["ui_ps"] - timing.ui * 1e12) < 1e-6:
+        compare(figures, link_prediction(figures), measured, args.clock_code_offset)
+        spent["link model"] = cpu_seconds() - mark
+    else:
+        print(f"link model not run and not compared: its block runs are made at a {figures['ui_ps']:.0f} ps "
+              f"unit interval ({1e3 / figures['ui_ps']:g} Gb/s) and this lane runs at {timing.ui * 1e12:.0f} ps, "
+              f"so no model_ figure is printed")
+    bits = data.scale[-1] / timing.ui
+    print(f"cost: {simulated:.0f} CPU s for {data.scale[-1] * 1e9:.1f} ns ({bits:.0f} bits), "
+          f"{simulated / bits:.2f} CPU s a bit; whole bench "
           f"{cpu_seconds() - started:.0f} CPU s")
     print("cost by stage: " + ", ".join(f"{stage} {seconds:.0f} CPU s" for stage, seconds in spent.items()))
     tried = solver["accepted"] + solver["rejected"]
@@ -767,25 +809,26 @@ def report(data, plan, rails, setup, hold, corner, plot=None):
     vdd = rails["vdd", "upper"]
     t = data.scale
 
-    check_launch(data, vdd)
-    received, edges = receive(data, vdd)
+    timing = plan["timing"]
+    check_launch(data, vdd, timing)
+    received, edges = receive(data, vdd, timing)
     period = measure.prbs7(127, SEEDS["d3"])
     result = measure.align_and_compare(received, period, word=bitorder.WORD, warmup=WARMUP, minimum=127)
     print(f"alignment: rotation {result.rotation}, offset {result.offset}, {len(received) // 8} words read")
 
     sent = plan["serial"]["d3"]
     differential = rawfile.vector(data, "v(outp_d3)") - rawfile.vector(data, "v(outn_d3)")
-    launch = I_FIRST_RISE + CK4_FIRST_RISE + LAUNCH_AFTER_CK4
-    t_first = measure.find_delay(t, differential, sent, launch, launch + 4 * WORD_TIME)
-    eye = measure.eye(t, differential, sent[: int((t[-1] - t_first) / UI) - 2], t_first, UI, skip=WARMUP)
+    ui, word_time = timing.ui, timing.word_time
+    t_first = measure.find_delay(t, differential, sent, timing.launch, timing.launch + 4 * word_time, ui)
+    eye = measure.eye(t, differential, sent[: int((t[-1] - t_first) / ui) - 2], t_first, ui, skip=WARMUP)
 
-    start = T_RSTB + 2 * WORD_TIME
+    start = timing.rstb + 2 * word_time
     receive_side = edge_times(data, vdd, start)
-    rise = sampler_margin(receive_side, setup, hold, "rise")
-    fall = sampler_margin(receive_side, setup, hold, "fall")
-    mux_setup, mux_hold = final_mux_margin(edge_times(data, vdd, launch + 2 * WORD_TIME))
-    slack = demux_slack(edge_times(data, vdd, start + WORD_TIME), setup, hold)
-    total, parts = energy(data, rails, start, t[-1])
+    rise = sampler_margin(receive_side, setup, hold, "rise", ui)
+    fall = sampler_margin(receive_side, setup, hold, "fall", ui)
+    mux_setup, mux_hold = final_mux_margin(edge_times(data, vdd, timing.launch + 2 * word_time), timing.period)
+    slack = demux_slack(edge_times(data, vdd, start + word_time), setup, hold, ui)
+    total, parts = energy(data, rails, start, t[-1], timing)
     leaf_high = high_time(receive_side(PROBES["rise_clk"], "rising"), receive_side(PROBES["rise_clk"], "falling"))
 
     print(f"bit_errors = {result.bit_errors}")
@@ -810,9 +853,9 @@ def report(data, plan, rails, setup, hold, corner, plot=None):
     print(f"rising sampler: setup margin {rise.setup * 1e12:.1f} ps, hold margin {rise.hold * 1e12:.1f} ps")
     print(f"falling sampler: setup margin {fall.setup * 1e12:.1f} ps, hold margin {fall.hold * 1e12:.1f} ps")
     print(f"clock high time at d3's leaf clock pin ({PROBES['rise_clk']}): {leaf_high * 1e12:.1f} ps "
-          f"of {PERIOD * 1e12:.0f}")
+          f"of {timing.period * 1e12:.0f}")
     if plot:
-        eye_plot(plot, t, differential, t_first, sent, corner, eye)
+        eye_plot(plot, t, differential, t_first, sent, corner, eye, ui)
         print(f"eye plot written to {plot}")
     return {"eye_height_mv": eye.height * 1e3, "margin_rise_ps": rise.worst * 1e12,
             "margin_fall_ps": fall.worst * 1e12, "leaf_high_ps": leaf_high * 1e12}

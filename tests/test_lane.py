@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_lane.py    front-end parameters, codes, stimulus and bit order
+# test_lane.py    front-end parameters, codes, stimulus, bit rate and bit order
 # ------------------------------------------------------------------------------
 import re
 import sys
@@ -199,20 +199,21 @@ def test_data_pwl_edges_at_launch_times():
 
 
 def test_clock_pwl_period_and_polarity():
-    rising = pwl_points(lane.clock_pwl(0.25e-9, 3e-9))
-    falling = pwl_points(lane.clock_pwl(0.25e-9, 3e-9, invert=True))
+    rising = pwl_points(lane.clock_pwl(0.25e-9, 3e-9, 1e-9))
+    falling = pwl_points(lane.clock_pwl(0.25e-9, 3e-9, 1e-9, invert=True))
     assert float(rising[1][0]) == pytest.approx(0.25e-9)
     assert rising[2][1] == "{vdd}" and falling[2][1] == "0"
-    assert float(rising[3][0]) - float(rising[1][0]) == pytest.approx(lane.PERIOD / 2)
+    assert float(rising[3][0]) - float(rising[1][0]) == pytest.approx(0.5e-9)
 
 
 def test_aggressors_are_b_sources_on_their_own_pwl_points():
-    plan = lane.lane_plan()
+    timing = lane.bench_timing()
+    plan = lane.lane_plan(timing)
     deck = lane.lane_deck("* header", "", dict.fromkeys(lane.LOGIC_INDEX, 15), plan)
     for name in ("d2", "d4"):
         line = next(line for line in deck.splitlines() if line.startswith(f"Bagg_{name} "))
         values = line.partition(" V = pwl(time, ")[2][:-1].split(", ")
-        waveform = lane.data_pwl(plan["serial"][name], lane.I_FIRST_RISE + lane.AGGRESSOR_LAG, lane.UI)
+        waveform = lane.data_pwl(plan["serial"][name], timing.aggressor, timing.ui)
         assert list(zip(values[0::2], values[1::2])) == pwl_points(waveform)
     assert not re.search(r"^Vagg_", deck, re.M)
     # the clocks keep the breakpoints that resolve the transistors' edges
@@ -227,9 +228,149 @@ def test_bit_order_round_trip():
 
 
 # ------------------------------------------------------------------------------
+# Bit rate
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("rate, ui, period, word_time", [(2.0, 500e-12, 1.0e-9, 4.0e-9),
+                                                         (2.5, 400e-12, 0.8e-9, 3.2e-9)])
+def test_clock_period_and_word_time_follow_the_rate(rate, ui, period, word_time):
+    timing = lane.bench_timing(rate)
+    assert (timing.ui, timing.period, timing.word_time) == pytest.approx((ui, period, word_time), rel=1e-12)
+
+
+def test_default_rate_is_the_links_own():
+    assert lane.bench_timing() == lane.bench_timing(2.0)
+    assert lane.bench_timing(2.5) != lane.bench_timing(2.0)
+
+
+@pytest.mark.parametrize("rate", [3.0, 2.4, 1.0, 0.0, -2.5, float("nan"), float("inf")])
+def test_rate_that_cannot_be_served_fails(rate):
+    with pytest.raises(lane.LaneError, match="serves 2 and 2.5 Gb/s"):
+        lane.bench_timing(rate)
+
+
+def test_unserved_or_garbled_rate_stops_the_bench_before_any_run(tmp_path):
+    with pytest.raises(lane.LaneError):
+        lane.main(["--rate", "3", "--dir", str(tmp_path)])
+    with pytest.raises(SystemExit):
+        lane.main(["--rate", "2,5", "--dir", str(tmp_path)])
+    # the moved clock code is judged against the link model, which runs at 2 Gb/s
+    with pytest.raises(SystemExit):
+        lane.main(["--rate", "2.5", "--clock-code-offset", "4", "--dir", str(tmp_path)])
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("rate, launch, rstb, stop", [(2.0, 4.40e-9, 10.5e-9, 91.0e-9),
+                                                      (2.5, 3.65e-9, 8.4e-9, 72.8e-9)])
+def test_launch_reset_and_stop_follow_the_rate(rate, launch, rstb, stop):
+    timing = lane.bench_timing(rate)
+    assert timing.launch == pytest.approx(launch, abs=1e-15)
+    assert timing.rstb == pytest.approx(rstb, abs=1e-15)
+    assert lane.lane_plan(timing)["stop"] == pytest.approx(stop, abs=1e-15)
+
+
+def edge_starts(deck, name):
+    """Start times of a deck source's edges, from its pwl points."""
+    line = next(line for line in deck.splitlines() if line.startswith(f"{name} "))
+    if " V = pwl(time, " in line:
+        values = line.partition(" V = pwl(time, ")[2][:-1].split(", ")
+        times = [float(value) for value in values[0::2]]
+    else:
+        times = [float(t) for t, _ in pwl_points(line[line.index("pwl("):])]
+    return np.array(times[1::2])
+
+
+@pytest.mark.parametrize("rate", [2.0, 2.5])
+def test_deck_sources_follow_the_rate(rate):
+    timing = lane.bench_timing(rate)
+    plan = lane.lane_plan(timing)
+    deck = lane.lane_deck("* header", "", dict.fromkeys(lane.LOGIC_INDEX, 15), plan)
+    assert f"* bench {rate / 2:g} GHz I and Q\n" in deck
+
+    # I and Q: half a period between edges, Q a quarter period after I
+    i_edges, q_edges = edge_starts(deck, "Vsi"), edge_starts(deck, "Vsq")
+    assert i_edges[0] == pytest.approx(timing.ui / 2, abs=1e-15)
+    assert q_edges[0] - i_edges[0] == pytest.approx(timing.period / 4, abs=1e-15)
+    assert np.diff(i_edges) == pytest.approx(timing.period / 2, abs=1e-13)
+    assert i_edges[-1] < plan["stop"] <= i_edges[-1] + timing.period / 2
+
+    # stand-in words a word time apart from the launch, aggressor bits a UI apart
+    for name in ("Vtree_d0", "Vtree_d5", "Bagg_d2", "Bagg_d4"):
+        start, step = (timing.launch, timing.word_time) if name.startswith("V") else (timing.aggressor, timing.ui)
+        steps = (edge_starts(deck, name) - start) / step
+        assert steps.min() > 1 - 1e-4 and steps == pytest.approx(np.round(steps), abs=1e-4)
+
+    assert f"Vs_rstb s_rstb vss_upper pwl(0 0 {timing.rstb:.5e} 0 " in deck
+    assert deck.splitlines()[-2] == f".tran 2.0e-11 {plan['stop']:.5e} 0 2.0e-11"
+
+
+def square(t, period, first_rise, vdd=1.2):
+    return np.where(((t - first_rise) % period) < period / 2, vdd, 0.0)
+
+
+def run_of(timing, **vectors):
+    t = np.arange(0.0, lane.lane_plan(timing)["stop"], 5e-12)
+    waves = {"time": t}
+    waves.update({name: wave(t) for name, wave in vectors.items()})
+    return lane.rawfile.Plot("lane", "Transient Analysis", "time", waves)
+
+
+@pytest.mark.parametrize("rate", [2.0, 2.5])
+def test_compare_window_follows_the_rate(rate):
+    timing = lane.bench_timing(rate)
+    quiet = {f"v(q{k})": np.zeros_like for k in range(8)}
+    # the first edge read comes one word time and 0.1 ns after the reset release
+    first = timing.rstb + timing.word_time + 0.1e-9
+    run = run_of(timing, **{"v(rx_ck4)": lambda t: square(t, timing.word_time, first)}, **quiet)
+    bits, edges = lane.receive(run, 1.2, timing)
+    assert bits.size == 8 * lane.RECEIVED_WORDS and edges.size == lane.RECEIVED_WORDS
+    assert edges[0] == pytest.approx(first, abs=6e-12)
+    assert np.diff(edges) == pytest.approx(timing.word_time, abs=6e-12)
+
+
+def test_word_clock_of_the_other_rate_is_too_short_a_run():
+    fast, slow = lane.bench_timing(2.5), lane.bench_timing(2.0)
+    quiet = {f"v(q{k})": np.zeros_like for k in range(8)}
+    run = run_of(fast, **{"v(rx_ck4)": lambda t: square(t, slow.word_time, 0.3e-9)}, **quiet)
+    with pytest.raises(lane.LaneError, match="RX word clock edges"):
+        lane.receive(run, 1.2, fast)
+
+
+@pytest.mark.parametrize("after_rise, served", [(0.41e-9, (2.0, 2.5)), (1.3e-9, (2.0,)), (0.18e-9, (2.5,)),
+                                                (0.1e-9, ())])
+def test_launch_window_follows_the_rate(after_rise, served):
+    # 1.3 ns after a ck4 rising edge lies inside 3 UI at 2 Gb/s and outside it at
+    # 2.5; 0.18 ns comes before 0.4 UI at 2 Gb/s and after it at 2.5
+    for rate in (2.0, 2.5):
+        timing = lane.bench_timing(rate)
+        run = run_of(timing, **{"v(ck4)": lambda t: square(t, timing.word_time, timing.launch - after_rise)})
+        if rate in served:
+            lane.check_launch(run, 1.2, timing)
+        else:
+            with pytest.raises(lane.LaneError, match="not launched just after"):
+                lane.check_launch(run, 1.2, timing)
+
+
+def test_energy_counts_bits_at_the_rate():
+    # 1 mA from every source: 1.2 mW on vdd is 0.6 pJ a bit at 2 Gb/s and 0.48 at 2.5
+    rails = lane.tier_rails(1.2, 0.4)
+    for rate, expected in ((2.0, 0.6), (2.5, 0.48)):
+        timing = lane.bench_timing(rate)
+        currents = {f"i(v{name})": (lambda t: np.full_like(t, -1e-3)) for name, *_ in lane.SUPPLIES}
+        run = run_of(timing, **currents)
+        _, parts = lane.energy(run, rails, timing.rstb, run.scale[-1], timing)
+        assert dict((group, value) for group, _, value in parts)["8:1 serializer"] == pytest.approx(expected)
+
+
+def test_model_leaf_high_time_is_the_block_runs_unit_interval():
+    moved = lane.moved_clock(dict(FIGURES, ui_ps=400.0), PREDICTION, 4)
+    assert moved["leaf_high_ps"] == pytest.approx(400.0 + 4.0 + 45.0)
+
+
+# ------------------------------------------------------------------------------
 # Model against transistors
 # ------------------------------------------------------------------------------
-FIGURES = {"trim_step_mv": 2.5, "clock_slope_rise_mv_per_ps": 0.5, "clock_slope_fall_mv_per_ps": 0.4}
+FIGURES = {"trim_step_mv": 2.5, "clock_slope_rise_mv_per_ps": 0.5, "clock_slope_fall_mv_per_ps": 0.4,
+           "ui_ps": 500.0}
 PREDICTION = {"eye_height_mv": 480.0, "margin_rise_ps": 150.0, "margin_fall_ps": 170.0,
               "setup_rise_ps": 150.0, "hold_rise_ps": 250.0, "setup_fall_ps": 170.0, "hold_fall_ps": 240.0,
               "duty_error_ps": 4.0, "pattern_ps": 9.0, "duty_edge_ps": 1.0, "threshold_error_mv": 0.5}
