@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build rtl-check training-plot lane r8 model budget model-plots channel channel-size crossed plots layout layout-plot extract pytest signoff test clean
+.PHONY: all setup build rtl-check training-plot lane r8 clock-edge lane-crossed model budget model-plots channel channel-size crossed plots layout layout-plot extract pytest signoff test clean
 
 all: build
 
@@ -34,9 +34,21 @@ rtl-check:
 lane: setup build
 	$(PYTHON) -m sim.lane --corner $(CORNER) --plot build/lane/$(CORNER)/eye_$(CORNER).png
 
-# The clock lane's code moved 4 LSB from the code found, at ss_hot; recorded, not judged
+# The clock lane's code moved 4 LSB from the code found, at ss_hot, on the extracted
+# front end; recorded, not judged
 r8: setup build
-	$(PYTHON) -m sim.lane --corner ss_hot --clock-code-offset 4 --dir build/lane/r8
+	$(PYTHON) -m sim.lane --corner ss_hot --clock-code-offset 4 --extracted --dir build/lane/r8
+
+# Clock lane's dout edge shift per mV of threshold at the five corners, on the extracted
+# front end; about 5 CPU minutes, outside CI
+clock-edge: setup build
+	$(PYTHON) -m sim.clock_edge --dir build/clock_edge
+
+# The lane at a crossed corner of sim/crossed.py on the extracted front end; about 12 CPU
+# minutes, outside CI, and no crossing enters the sign-off corners
+CROSSING ?= ff_wcs_hot
+lane-crossed: setup build
+	$(PYTHON) -m sim.lane --corner $(CROSSING) --extracted --dir build/lane_crossed/$(CROSSING)
 
 # Block runs, the link model and the training run at one corner
 model: build

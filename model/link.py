@@ -28,7 +28,8 @@ SCALARS   = ["ui_ps", "grid_ps", "before_ps", "tier_drop_mv", "zero_code", "code
              "replica_rise_ps", "replica_fall_ps", "replica_late_rise_ps", "replica_late_fall_ps",
              "tree_rise_ps", "tree_fall_ps", "tree_late_rise_ps", "tree_late_fall_ps",
              "path_rise_ps", "path_fall_ps", "clock_cross_rise_ps", "clock_cross_fall_ps",
-             "clock_slope_rise_mv_per_ps", "clock_slope_fall_mv_per_ps", "flop_setup_ps", "flop_hold_ps"]
+             "clock_slope_rise_mv_per_ps", "clock_slope_fall_mv_per_ps",
+             "clock_edge_slope_rise_mv_per_ps", "clock_edge_slope_fall_mv_per_ps", "flop_setup_ps", "flop_hold_ps"]
 RESPONSES = [f"{kind}_{edge}_mv{route}" for route in ("", "_long") for edge in ("rise", "fall")
              for kind in ("victim", "coupling_d2", "coupling_c")] + ["amp_rise_mv", "amp_fall_mv"]
 TRANSFER  = ["transfer_pad_mv", "transfer_out_mv"]
@@ -93,7 +94,8 @@ def checked(figures):
     if clean["transfer_pad_mv"].size != clean["transfer_out_mv"].size or np.any(np.diff(clean["transfer_pad_mv"]) <= 0):
         raise ModelError("front-end transfer is not a rising sweep with one output a point")
     for name in ("ui_ps", "grid_ps", "gain", "bandwidth_ghz", "pad_swing_mv", "trim_step_mv",
-                 "clock_slope_rise_mv_per_ps", "clock_slope_fall_mv_per_ps"):
+                 "clock_slope_rise_mv_per_ps", "clock_slope_fall_mv_per_ps",
+                 "clock_edge_slope_rise_mv_per_ps", "clock_edge_slope_fall_mv_per_ps"):
         if clean[name] <= 0:
             raise ModelError(f"block figure {name} must be positive, got {clean[name]}")
     if abs(clean["ui_ps"] / clean["grid_ps"] - round(clean["ui_ps"] / clean["grid_ps"])) > 1e-6:
@@ -394,13 +396,16 @@ def route_model(f, route, bits, judged, step, before, shift_ps=0.0):
         cross[name] = float(np.mean(after_launch(clock_times[keep], reference, before, grid, ui)))
         cross[f"mid_{name}"] = cross[f"superposed_{name}"]
 
-    # On the routes the clock row ran, its own mid-swing crossings, moved to the
-    # threshold by the duty-cycle term
+    # On the routes the clock row ran, its own mid-swing crossings, moved to the threshold
+    # that the converter delays were measured at along the pad's edge. A clock-lane
+    # threshold apart from that one moves the edges by the duty-cycle term, whose slope
+    # is the one where the converter decides.
     if route == "":
-        shift = clock_threshold - mid
+        found = threshold - mid
+        later, earlier = threshold_edge_shift(f, clock_threshold - threshold)
         cross["mid_rise"], cross["mid_fall"] = f["clock_cross_rise_ps"], f["clock_cross_fall_ps"]
-        cross["rise"] = cross["mid_rise"] + shift / f["clock_slope_rise_mv_per_ps"]
-        cross["fall"] = cross["mid_fall"] - shift / f["clock_slope_fall_mv_per_ps"]
+        cross["rise"] = cross["mid_rise"] + found / f["clock_slope_rise_mv_per_ps"] + later
+        cross["fall"] = cross["mid_fall"] - found / f["clock_slope_fall_mv_per_ps"] - earlier
     clock_spread = {name: (coupled_peak(f, route, step, before, cross[name] + ui / 2)
                            / f[f"clock_slope_{name}_mv_per_ps"]) for name in ("rise", "fall")}
 
@@ -418,7 +423,6 @@ def route_model(f, route, bits, judged, step, before, shift_ps=0.0):
     # Terms apart: pattern, duty cycle, path delays
     data_centre = (mid_delay.min() + mid_delay.max()) / 2
     clock_mid = (cross["mid_rise"] + cross["mid_fall"]) / 2
-    slope = (f["clock_slope_rise_mv_per_ps"] + f["clock_slope_fall_mv_per_ps"]) / 2
     converter_data = (f["fe_data_rise_ps"] + f["fe_data_fall_ps"]) / 2
     converter_clock = (f["fe_clock_rise_ps"] + f["fe_clock_fall_ps"]) / 2
     replica = (f["replica_rise_ps"] + f["replica_fall_ps"]) / 2
@@ -429,7 +433,7 @@ def route_model(f, route, bits, judged, step, before, shift_ps=0.0):
         "clock_cross_fall_ps": cross["mid_fall"],
         "clock_cross_superposed_rise_ps": cross["superposed_rise"],
         "clock_cross_superposed_fall_ps": cross["superposed_fall"],
-        "duty_edge_ps": (clock_threshold - mid) / slope,
+        "duty_edge_ps": float(np.mean(threshold_edge_shift(f, clock_threshold - mid))),
         "offset_residual_mv": clock_threshold - f["vref_mv"],
         "threshold_error_mv": f["vref_mv"] - mid,
         "converter_data_ps": converter_data,
@@ -484,6 +488,16 @@ def route_model(f, route, bits, judged, step, before, shift_ps=0.0):
     result["ber_log10"] = ber_log10(flat(margins), flat(slopes),
                                     [c * s for c, s in zip(flat(coupled), signs)])
     return result
+
+
+def threshold_edge_shift(f, change_mv):
+    """Clock-lane dout edges' shift for a threshold change: rising edges later, falling earlier (ps).
+
+    shift = change / s, with s the edge's slope referred to the pad where the converter
+    decides (clock rows with the code moved), not the pad's own slope.
+    """
+    return (change_mv / f["clock_edge_slope_rise_mv_per_ps"],
+            change_mv / f["clock_edge_slope_fall_mv_per_ps"])
 
 
 def run_before(bits):

@@ -38,12 +38,16 @@ UPPER_LEVELS = ["circuits/channel/tsv_path.sp", "circuits/rx/rx_clock_tree.sp",
 
 ROW_LANES = ["d2", "d3", "c", "d4"]
 D3_LEAF   = 4
+MOVE      = 4                     # clock lane codes moved either way for its edge slope
 
-# Rows of the link deck: (row, route length, lane driven, pattern)
+# Rows of the link deck: (row, route length, lane driven, pattern, clock lane's code
+# against the code found: moved down, kept or moved up)
 ROWS = [
-    ("s", None,       "d3", "edges"),
-    ("c", None,       "c",  "clock"),
-    ("l", LONG_ROUTE, "d3", "edges"),
+    ("s",  None,       "d3", "edges", 0),
+    ("c",  None,       "c",  "clock", 0),
+    ("l",  LONG_ROUTE, "d3", "edges", 0),
+    ("cl", None,       "c",  "clock", -1),
+    ("ch", None,       "c",  "clock", 1),
 ]
 
 
@@ -101,7 +105,8 @@ def link_deck(header, cells, code):
               f"Vvdrvup vdrvup 0 {{vdrv-{TIER_DROP}}}",
               "Vhi     hi     0 {vdd}"]
 
-    for row, route, driven, pattern in ROWS:
+    lowered, raised = moved_codes(code)
+    for row, route, driven, pattern, move in ROWS:
         lines.append(f"* row {row}: {driven} driven ({pattern}), the others held low")
         for lane in ROW_LANES:
             net = f"{row}_{lane}"
@@ -119,7 +124,8 @@ def link_deck(header, cells, code):
         lines.append(f"Xrow_{row} {ports} vdd 0 vdd 0 tsv_row4{length}")
         for lane in ROW_LANES:
             net = f"{row}_{lane}"
-            lines.append(f"Xfe_{net} far_{net} vdd vdrvup 0 0 {trim_bits(code)} "
+            trim = {-1: lowered, 0: code, 1: raised}[move] if lane == "c" else code
+            lines.append(f"Xfe_{net} far_{net} vdd vdrvup 0 0 {trim_bits(trim)} "
                          f"outp_{net} outn_{net} dout_{net} rx_frontend")
             lines += converter_load(row, lane, driven)
     lines.append(".save " + " ".join(saved()))
@@ -159,7 +165,7 @@ def lane_leaf(leaf):
 
 def saved():
     names = []
-    for row, _, _, _ in ROWS:
+    for row, _, _, _, _ in ROWS:
         for lane in ROW_LANES:
             net = f"{row}_{lane}"
             names += [f"v(outp_{net})", f"v(outn_{net})", f"v(far_{net})"]
@@ -235,6 +241,11 @@ def frontend_deck(header, cells, code):
 def sweep_codes_for(code):
     return {"found": code, "above": min(code + 1, CODES - 1) if code < CODES - 1 else code - 1,
             "lowest": 0, "highest": CODES - 1}
+
+
+def moved_codes(code):
+    """The clock lane's codes MOVE below and above the code found, kept inside the trim."""
+    return max(code - MOVE, 0), min(code + MOVE, CODES - 1)
 
 
 # ------------------------------------------------------------------------------
@@ -446,6 +457,49 @@ def measure_link(data, threshold, vdd):
     return figures
 
 
+def measure_edge_slopes(data, change_mv, vdd):
+    """Clock lane's edge slope referred to the pad where the converter decides, per direction.
+
+    The clock rows with the clock lane's code moved down and up differ only in its
+    threshold, by change_mv. Each dout edge moves by the threshold change over this
+    slope, which is slower than the pad's: the amplifier's pole and the converter's
+    input pair both slow the edge before the decision.
+    """
+    t = data.scale
+    if not change_mv > 0:
+        raise BlockError(f"the raised code's threshold is {change_mv:.3f} mV above the lowered one's")
+    lowered, raised = rawfile.vector(data, "v(dout_cl_c)"), rawfile.vector(data, "v(dout_ch_c)")
+    figures = {}
+    for direction, sense in (("rise", "rising"), ("fall", "falling")):
+        shifts = []
+        for index, source in enumerate(clock_edges()):
+            if (index % 2 == 0) != (direction == "rise") or source < SETTLED or source > T_STOP - 1.2e-9:
+                continue
+            low_time = crossing(t, lowered, vdd / 2, sense, source)
+            high_time = crossing(t, raised, vdd / 2, sense, source)
+            if max(low_time, high_time) > source + 2 * UI:
+                raise BlockError(f"clock rows: a {sense} dout edge later than two unit intervals after its source")
+            shifts.append(high_time - low_time)
+        if len(shifts) < 2:
+            raise BlockError(f"clock rows: {len(shifts)} settled {sense} edges")
+        figures[f"clock_edge_slope_{direction}_mv_per_ps"] = edge_slope(change_mv, float(np.mean(shifts)) * 1e12,
+                                                                         direction)
+    return figures
+
+
+def edge_slope(change_mv, shift_ps, direction):
+    """Slope (mV/ps) that moved an edge by shift_ps for a threshold raised by change_mv.
+
+    A raised threshold delays rising edges and advances falling ones; an edge that
+    moved the other way, or not at all, is refused.
+    """
+    later = shift_ps if direction == "rise" else -shift_ps
+    if change_mv <= 0 or not later > 0:
+        raise BlockError(f"a threshold raised by {change_mv:.3f} mV moved the {direction} edges by "
+                         f"{shift_ps:+.3f} ps, against its sense")
+    return change_mv / later
+
+
 def measure_frontend(dc, fine, ac):
     """Thresholds at four codes, transfer at the found code, gain and bandwidth."""
     sweep = rawfile.vector(fine, "v(sweep)")
@@ -524,6 +578,8 @@ def characterise(header, cells, folder):
     timed("link", lambda: spice.run(link_deck(header, cells, code), folder / "link", "link", raw="link.raw"))
     data = rawfile.read(folder / "link" / "link.raw", "tran")
     figures.update(measure_link(data, figures["threshold_found_mv"] / 1e3, vdd))
+    lowered, raised = moved_codes(code)
+    figures.update(measure_edge_slopes(data, (raised - lowered) * figures["trim_step_mv"], vdd))
 
     # Converter into both roots from one pad waveform
     timed("roots", lambda: spice.run(roots_deck(header, cells, code), folder / "roots", "roots", raw="roots.raw"))

@@ -10,7 +10,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from sim import bitorder, extracted, measure, plotting, rawfile, spice
+from sim import bitorder, crossed, extracted, measure, plotting, rawfile, spice
 from sim.spice import ROOT, SimulationError
 
 # ------------------------------------------------------------------------------
@@ -51,11 +51,14 @@ class LaneError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Environment
 # ------------------------------------------------------------------------------
-def environment(corner_option, folder_option):
-    """Header, cell netlist, run folder and supply of the corner."""
-    corner, header, cells, folder = spice.bench_environment("lane", LEAF_CELLS, corner_option, folder_option)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[corner]["vdd"])
-    return corner, header, cells, folder, vdd
+def environment(corner_option, folder_option, use_extraction=False):
+    """Header, cell netlist, run folder and supplies of the corner or crossing."""
+    corner, header, cells, folder = spice.bench_environment("lane", LEAF_CELLS, corner_option, folder_option,
+                                                            crossed.CROSSINGS, use_extraction)
+    values = crossed.settings(corner)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or values["vdd"])
+    vdrv = float(os.environ.get("SIGNOFF_VDRV") or values["vdrv"])
+    return corner, header, cells, folder, vdd, vdrv
 
 
 def includes():
@@ -245,14 +248,15 @@ def moved_clock(figures, prediction, moved_codes):
     """The model's duty-cycle term with the clock lane's code moved from the code found.
 
     The clock lane's threshold moves by the codes times the corner's trim step. Its
-    rising pad crossing then moves by that over the rising slope and its falling
-    one the other way over the falling slope. The rising sampler is clocked from
-    the pad's falling edges, the falling sampler from its rising edges, and the
-    tree inverts, so the leaf's high time grows by both shifts.
+    rising dout edge then moves by that over the rising edge's slope where the
+    converter decides, and its falling one the other way over the falling edge's.
+    The rising sampler is clocked from the pad's falling edges, the falling sampler
+    from its rising edges, and the tree inverts, so the leaf's high time grows by
+    both shifts.
     """
+    from model import link
     shift = moved_codes * figures["trim_step_mv"]
-    later_rise = shift / figures["clock_slope_rise_mv_per_ps"]
-    earlier_fall = shift / figures["clock_slope_fall_mv_per_ps"]
+    later_rise, earlier_fall = link.threshold_edge_shift(figures, shift)
     setup_rise, hold_rise = prediction["setup_rise_ps"] - earlier_fall, prediction["hold_rise_ps"] + earlier_fall
     setup_fall, hold_fall = prediction["setup_fall_ps"] + later_rise, prediction["hold_fall_ps"] - later_rise
     return {"threshold_shift_mv": shift, "rise_edge_ps": later_rise, "fall_edge_ps": -earlier_fall,
@@ -271,8 +275,13 @@ def compare(figures, prediction, measured, moved_codes=0):
     if moved_codes:
         moved = moved_clock(figures, prediction, moved_codes)
         print(f"model with the clock lane's code moved by {moved_codes:+d} (duty-cycle term): threshold "
-              f"{moved['threshold_shift_mv']:+.2f} mV, clock pad crossings rising {moved['rise_edge_ps']:+.1f} ps "
-              f"and falling {moved['fall_edge_ps']:+.1f} ps, leaf high time {moved['leaf_high_ps']:.1f} ps")
+              f"{moved['threshold_shift_mv']:+.2f} mV, clock dout edges rising {moved['rise_edge_ps']:+.1f} ps "
+              f"and falling {moved['fall_edge_ps']:+.1f} ps at {figures['clock_edge_slope_rise_mv_per_ps']:.3f} "
+              f"and {figures['clock_edge_slope_fall_mv_per_ps']:.3f} mV/ps (pad {figures['clock_slope_rise_mv_per_ps']:.3f} "
+              f"and {figures['clock_slope_fall_mv_per_ps']:.3f}), leaf high time {moved['leaf_high_ps']:.1f} ps")
+        print(f"model before the move: rising sampler setup {prediction['setup_rise_ps']:.1f} ps, hold "
+              f"{prediction['hold_rise_ps']:.1f} ps; falling sampler setup {prediction['setup_fall_ps']:.1f} ps, "
+              f"hold {prediction['hold_fall_ps']:.1f} ps")
         margins = {"rise": moved["margin_rise_ps"], "fall": moved["margin_fall_ps"]}
         model_high = moved["leaf_high_ps"]
     else:
@@ -692,10 +701,11 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true", help="build the deck and run an operating point only")
     parser.add_argument("--clock-code-offset", type=int, default=0,
                         help="move the clock lane's trim code this many LSB from the code found")
+    parser.add_argument("--extracted", action="store_true",
+                        help="outside signoff, simulate the front end's extraction (make extract)")
     args = parser.parse_args(argv)
 
-    corner, header, cells, folder, vdd = environment(args.corner, args.dir)
-    vdrv = float(os.environ.get("SIGNOFF_VDRV") or spice.CORNERS[corner]["vdrv"])
+    corner, header, cells, folder, vdd, vdrv = environment(args.corner, args.dir, args.extracted)
     rails = tier_rails(vdd, vdrv)
     print(f"lane bench at {corner}: vdd {vdd} V, vdrv {vdrv} V, run folder {folder}")
     print(f"front end netlist: {frontend_netlist(cells)}")

@@ -118,7 +118,9 @@ def report(corner, figures, prediction, params):
           f"{figures['clock_cross_fall_ps']:.1f} ps after its source edges (block run), "
           f"{prediction['clock_cross_superposed_rise_ps']:.1f} / {prediction['clock_cross_superposed_fall_ps']:.1f} ps "
           f"(superposed, used on the lengthened routes only); "
-          f"slope {figures['clock_slope_rise_mv_per_ps']:.3f} / {figures['clock_slope_fall_mv_per_ps']:.3f} mV/ps")
+          f"slope {figures['clock_slope_rise_mv_per_ps']:.3f} / {figures['clock_slope_fall_mv_per_ps']:.3f} mV/ps; "
+          f"referred to the pad where the converter decides (clock rows with its code moved either way) "
+          f"{figures['clock_edge_slope_rise_mv_per_ps']:.3f} / {figures['clock_edge_slope_fall_mv_per_ps']:.3f} mV/ps")
     print(f"sampler setup {figures['flop_setup_ps']:.1f} ps, hold {figures['flop_hold_ps']:.1f} ps")
     print("plusargs for the SystemVerilog model: " +
           " ".join(f"+{name}={value:.4g}" for name, value in params.items()))

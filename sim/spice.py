@@ -89,16 +89,36 @@ def leaf_path(cell):
     return Path("circuits") / side / f"{cell}.sp"
 
 
-def bench_environment(name, cells, corner_option=None, folder_option=None):
-    """Corner, header, cell netlist and run folder: from signoff, or built for a standalone run."""
+# Drawn cells' extractions as the sign-off configurations name them (make extract)
+EXTRACTED = {"rx_frontend": ROOT / "build" / "extracted" / "rx_frontend_merged.spice"}
+
+
+def cell_text(cell, extracted=False):
+    """A leaf cell's netlist: its schematic, or with extracted its extraction where it is drawn."""
+    if extracted and cell in EXTRACTED:
+        if not EXTRACTED[cell].is_file():
+            raise SimulationError(f"no extraction {EXTRACTED[cell]} of {cell}: run make extract")
+        return EXTRACTED[cell].read_text()
+    return (ROOT / leaf_path(cell)).read_text()
+
+
+def bench_environment(name, cells, corner_option=None, folder_option=None, crossings=None, extracted=False):
+    """Corner, header, cell netlist and run folder: from signoff, or built for a standalone run.
+
+    A standalone run may also name one of crossings (name to settings), which no
+    sign-off run knows, and may simulate the drawn cells' extractions.
+    """
     corner = os.environ.get("SIGNOFF_CORNER") or corner_option or "tt"
     if os.environ.get("SIGNOFF_HEADER"):
         header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
-        header_text = header(corner)
-        netlist = "\n".join((ROOT / leaf_path(cell)).read_text() for cell in cells)
+        if crossings and corner in crossings and corner not in CORNERS:
+            header_text = settings_header(corner, **crossings[corner])
+        else:
+            header_text = header(corner)
+        netlist = "\n".join(cell_text(cell, extracted) for cell in cells)
         folder = Path(folder_option or ROOT / "build" / name / corner)
     missing = [cell for cell in cells if not re.search(rf"^\.subckt\s+{cell}\b", netlist, re.M | re.I)]
     if missing:

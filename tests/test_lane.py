@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from sim import bitorder, lane
+from sim import bitorder, crossed, lane, spice
 
 
 # ------------------------------------------------------------------------------
@@ -229,13 +229,15 @@ def test_bit_order_round_trip():
 # ------------------------------------------------------------------------------
 # Model against transistors
 # ------------------------------------------------------------------------------
-FIGURES = {"trim_step_mv": 2.5, "clock_slope_rise_mv_per_ps": 0.5, "clock_slope_fall_mv_per_ps": 0.4}
+FIGURES = {"trim_step_mv": 2.5, "clock_slope_rise_mv_per_ps": 0.75, "clock_slope_fall_mv_per_ps": 0.75,
+           "clock_edge_slope_rise_mv_per_ps": 0.5, "clock_edge_slope_fall_mv_per_ps": 0.4}
 PREDICTION = {"eye_height_mv": 480.0, "margin_rise_ps": 150.0, "margin_fall_ps": 170.0,
               "setup_rise_ps": 150.0, "hold_rise_ps": 250.0, "setup_fall_ps": 170.0, "hold_fall_ps": 240.0,
               "duty_error_ps": 4.0, "pattern_ps": 9.0, "duty_edge_ps": 1.0, "threshold_error_mv": 0.5}
 
 
-def test_moved_clock_code_shifts_each_edge_by_offset_over_slope():
+def test_moved_clock_code_shifts_each_edge_by_offset_over_the_deciding_slope():
+    # the pad's slope of 0.75 mV/ps would give 13.3 ps on each edge
     moved = lane.moved_clock(FIGURES, PREDICTION, 4)
     assert moved["threshold_shift_mv"] == pytest.approx(10.0)
     assert moved["rise_edge_ps"] == pytest.approx(20.0) and moved["fall_edge_ps"] == pytest.approx(-25.0)
@@ -244,7 +246,7 @@ def test_moved_clock_code_shifts_each_edge_by_offset_over_slope():
 
 
 def test_moved_clock_slopes_are_not_swapped():
-    swapped = dict(FIGURES, clock_slope_rise_mv_per_ps=0.4, clock_slope_fall_mv_per_ps=0.5)
+    swapped = dict(FIGURES, clock_edge_slope_rise_mv_per_ps=0.4, clock_edge_slope_fall_mv_per_ps=0.5)
     moved = lane.moved_clock(swapped, PREDICTION, 4)
     assert moved["rise_edge_ps"] == pytest.approx(25.0) and moved["fall_edge_ps"] == pytest.approx(-20.0)
     assert moved["margin_rise_ps"] == pytest.approx(130.0) and moved["margin_fall_ps"] == pytest.approx(195.0)
@@ -327,3 +329,40 @@ def test_frontend_netlist_tells_schematic_from_extraction():
 def test_frontend_netlist_without_frontend_fails():
     with pytest.raises(lane.LaneError, match="no rx_frontend"):
         lane.frontend_netlist(".subckt rx_flop d clk q vdd vss\n.ends\n")
+
+
+# ------------------------------------------------------------------------------
+# Environment: crossings and the extraction outside signoff
+# ------------------------------------------------------------------------------
+@pytest.fixture
+def standalone(tmp_path, monkeypatch):
+    (tmp_path / spice.MODELS).mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_VDRV"):
+        monkeypatch.delenv(name, raising=False)
+    return tmp_path
+
+
+def test_crossing_runs_with_its_own_header_and_supplies(standalone):
+    corner, header, cells, folder, vdd, vdrv = lane.environment("ff_wcs_hot", standalone / "run")
+    assert corner == "ff_wcs_hot" and (vdd, vdrv) == (1.26, 0.42)
+    assert "mos_ff" in header and "res_wcs" in header and ".temp 125" in header
+    assert header == spice.settings_header("ff_wcs_hot", **crossed.CROSSINGS["ff_wcs_hot"])
+    corner, header, _, _, vdd, vdrv = lane.environment("ss_hot", standalone / "run")
+    assert header == spice.header("ss_hot") and (vdd, vdrv) == (1.14, 0.38)
+    with pytest.raises(spice.SimulationError):
+        lane.environment("ff_warm", standalone / "run")
+
+
+def test_extraction_replaces_only_the_drawn_front_end(standalone, monkeypatch):
+    drawn = standalone / "rx_frontend_merged.spice"
+    drawn.write_text(".subckt rx_frontend pad vdd\nC1 pad 0 1f\n.ends rx_frontend\n")
+    monkeypatch.setitem(spice.EXTRACTED, "rx_frontend", drawn)
+    _, _, cells, _, _, _ = lane.environment("tt", standalone / "run", use_extraction=True)
+    assert "C1 pad 0 1f" in cells and ".subckt tx_driver" in cells
+    assert lane.frontend_netlist(cells).startswith("extracted layout")
+    _, _, cells, _, _, _ = lane.environment("tt", standalone / "run")
+    assert "C1 pad 0 1f" not in cells and lane.frontend_netlist(cells).startswith("schematic")
+    monkeypatch.setitem(spice.EXTRACTED, "rx_frontend", standalone / "missing.spice")
+    with pytest.raises(spice.SimulationError, match="make extract"):
+        lane.environment("tt", standalone / "run", use_extraction=True)

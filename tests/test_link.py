@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from model import link
-from sim import blocks, measure
+from sim import blocks, measure, rawfile
 
 UI, GRID, BEFORE, WINDOW = 500, 1.0, 100, 2600
 STEP = int(UI / GRID)
@@ -167,6 +167,7 @@ def synthetic(**changes):
         "tree_late_rise_ps": 240.0, "tree_late_fall_ps": 240.0, "path_rise_ps": 580.0, "path_fall_ps": 580.0,
         "clock_cross_rise_ps": 250.0, "clock_cross_fall_ps": 250.0,
         "clock_slope_rise_mv_per_ps": 200 / 70, "clock_slope_fall_mv_per_ps": 200 / 70,
+        "clock_edge_slope_rise_mv_per_ps": 200 / 70, "clock_edge_slope_fall_mv_per_ps": 200 / 70,
         "flop_setup_ps": 25.0, "flop_hold_ps": -20.0,
         "transfer_pad_mv": np.arange(0.0, 451.0), "transfer_out_mv": 2.7 * (np.arange(0.0, 451.0) - 200),
     }
@@ -376,6 +377,88 @@ def test_clock_row_crossings_drive_the_samplers(typical):
     assert late["pattern_ps"] - typical["pattern_ps"] == pytest.approx(-5.0, abs=0.1)
     # the lengthened routes sum their own 1010
     assert late["ber_log10_long"] == pytest.approx(typical["ber_log10_long"])
+
+
+def test_threshold_edge_shift_is_change_over_the_deciding_slope():
+    figures = synthetic(clock_edge_slope_rise_mv_per_ps=0.5, clock_edge_slope_fall_mv_per_ps=0.4)
+    assert link.threshold_edge_shift(figures, 10.0) == pytest.approx((20.0, 25.0))
+    assert link.threshold_edge_shift(figures, -10.0) == pytest.approx((-20.0, -25.0))
+    # half the slope, twice the shift
+    slower = synthetic(clock_edge_slope_rise_mv_per_ps=0.25, clock_edge_slope_fall_mv_per_ps=0.4)
+    assert link.threshold_edge_shift(slower, 10.0) == pytest.approx((40.0, 25.0))
+
+
+def test_clock_code_apart_moves_edges_over_the_deciding_slope_not_the_pad_slope(typical):
+    # pad at 200/70 mV/ps, decision at 1 mV/ps: 10 mV moves each edge 10 ps, not 3.5
+    slow = {"clock_edge_slope_rise_mv_per_ps": 1.0, "clock_edge_slope_fall_mv_per_ps": 1.0}
+    base = link.predict(synthetic(**slow))
+    assert base["duty_error_ps"] == pytest.approx(typical["duty_error_ps"])
+    assert base["margin_rise_ps"] == pytest.approx(typical["margin_rise_ps"])
+    moved = link.predict(synthetic(clock_threshold_mv=210.0, **slow))
+    assert moved["duty_edge_ps"] == pytest.approx(10.0)
+    assert moved["duty_error_ps"] - base["duty_error_ps"] == pytest.approx(20.0, abs=0.3)
+    # the rising sampler's clock comes from the pad's falling edge, now 10 ps early
+    assert moved["setup_rise_ps"] - base["setup_rise_ps"] == pytest.approx(-10.0, abs=0.5)
+    assert moved["setup_fall_ps"] - base["setup_fall_ps"] == pytest.approx(10.0, abs=0.5)
+    # a lower clock threshold moves them the other way
+    lowered = link.predict(synthetic(clock_threshold_mv=190.0, **slow))
+    assert lowered["duty_error_ps"] - base["duty_error_ps"] == pytest.approx(-20.0, abs=0.3)
+
+
+@pytest.mark.parametrize("value", [0.0, -0.5, float("nan"), "steep"])
+def test_garbled_deciding_slope_fails(value):
+    with pytest.raises(link.ModelError):
+        link.predict(synthetic(clock_edge_slope_fall_mv_per_ps=value))
+
+
+def test_missing_deciding_slope_fails():
+    figures = synthetic()
+    del figures["clock_edge_slope_rise_mv_per_ps"]
+    with pytest.raises(link.ModelError, match="clock_edge_slope_rise_mv_per_ps"):
+        link.predict(figures)
+
+
+def clock_rows(shift_rise, shift_fall, slope=0.5e9, vdd=1.2):
+    """dout of the clock rows with the code moved down and up: ramps at the source edges plus a delay."""
+    t = np.arange(0, blocks.T_STOP, 1e-12)
+    def dout(rise_delay, fall_delay):
+        v = np.zeros_like(t)
+        for index, source in enumerate(blocks.clock_edges()):
+            delay = rise_delay if index % 2 == 0 else fall_delay
+            ramp = np.clip((t - source - delay) * 1e10 * vdd + vdd / 2, 0, vdd)
+            v = np.maximum(v, ramp) if index % 2 == 0 else np.minimum(v, vdd - ramp)
+        return v
+    vectors = {"time": t, "v(dout_cl_c)": dout(400e-12, 400e-12),
+               "v(dout_ch_c)": dout(400e-12 + shift_rise, 400e-12 + shift_fall)}
+    return rawfile.Plot("clock rows", "tran", "time", vectors)
+
+
+def test_block_edge_slopes_from_the_moved_clock_rows():
+    # 20 mV between the codes: rising edges 40 ps later and falling 25 ps earlier
+    figures = blocks.measure_edge_slopes(clock_rows(40e-12, -25e-12), 20.0, 1.2)
+    assert figures["clock_edge_slope_rise_mv_per_ps"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["clock_edge_slope_fall_mv_per_ps"] == pytest.approx(0.8, rel=1e-3)
+    # swapped directions are refused, as is a threshold that did not rise
+    with pytest.raises(blocks.BlockError):
+        blocks.measure_edge_slopes(clock_rows(-40e-12, 25e-12), 20.0, 1.2)
+    with pytest.raises(blocks.BlockError):
+        blocks.measure_edge_slopes(clock_rows(40e-12, -25e-12), -20.0, 1.2)
+    with pytest.raises(rawfile.RawFileError):
+        blocks.measure_edge_slopes(rawfile.Plot("x", "tran", "time", {"time": np.arange(10.0)}), 20.0, 1.2)
+
+
+def test_block_edge_slope_sense():
+    assert blocks.edge_slope(10.0, 20.0, "rise") == pytest.approx(0.5)
+    assert blocks.edge_slope(10.0, -40.0, "fall") == pytest.approx(0.25)
+    for shift, direction in ((-20.0, "rise"), (20.0, "fall"), (0.0, "rise")):
+        with pytest.raises(blocks.BlockError):
+            blocks.edge_slope(10.0, shift, direction)
+
+
+def test_block_moved_codes_stay_in_the_trim():
+    assert blocks.moved_codes(15) == (11, 19)
+    assert blocks.moved_codes(2) == (0, 6)
+    assert blocks.moved_codes(30) == (26, 31)
 
 
 def test_run_before_each_bit():

@@ -7,9 +7,10 @@ independent and the passives need not follow the transistors, so ten crossings o
 settings were run once with the shortest bench of each block: the channel deck,
 ``benches/blocks/tx_lane.sp``, ``benches/blocks/rx_flop_setup.sp`` and
 ``benches/blocks/rx_lane.sp``. The five locked corners were run the same way to give
-the spread that the crossings are held against. Every figure below is from the
-schematic with estimated wire loads, made by ``python3 -m sim.crossed`` (``make
-crossed``, outside CI) in ``build/crossed/``. The front end's own bench was not run.
+the spread that the crossings are held against. Every figure below but those of the last
+section is from the schematic with estimated wire loads, made by ``python3 -m
+sim.crossed`` (``make crossed``, outside CI) in ``build/crossed/``. The front end's own
+bench was not run.
 
 The crossings and the reason for each are given in the next table. The diodes follow
 the MOS process, and the HBT section, which no block uses, follows the passives.
@@ -361,8 +362,8 @@ route), and its one-bit pulse peaks at 0.349 V against 0.351 V. ss_bcs_cold lose
 1.81 dB against 1.85 dB at ff_cold. The fast front end's input is larger (64.4 fF at
 ff_wcs_hot, 58.8 fF at ss_hot), and wcs adds 10 % to the pad metal's and routes' capacitance
 while 125 C raises the routes' resistance, a pairing that no locked corner makes. The
-swing and reach budget is stated at ss_hot, so a lane run at ff_wcs_hot is listed as a
-pending case. The lane bench takes only the named corners, so it was not run here.
+swing and reach budget is stated at ss_hot, so the lane was run at ff_wcs_hot
+afterwards, as the last section gives.
 Three crossings keep more retiming hold slack than any locked corner (236 ps at
 ss_cold_hv, 246 ps at tt_lo_hi and 252 ps at ss_hot_hi_lo, against 156 to 232 ps), which
 is on the safe side.
@@ -377,3 +378,96 @@ front end.
 An rx_lane run took 9 to 13 minutes on one thread, tx_lane 5 to 8.5, the flop bench
 about 1 and the channel deck under 40 s, so ``make crossed`` takes about three hours.
 
+
+Lane at ff_wcs_hot
+------------------
+
+The channel of ff_wcs_hot loses more than that of ss_hot, where the swing and reach
+budget is stated, so the whole lane was run there once. ``make lane-crossed`` runs
+``python3 -m sim.lane --corner ff_wcs_hot --extracted --dir
+build/lane_crossed/ff_wcs_hot``. The lane bench takes the crossing's settings from
+``sim/crossed.py`` and builds its header with ``spice.settings_header``, and
+``--extracted`` puts the front end's extraction (``make extract``, Magic's capacitance
+with the fingers merged) in every lane of the deck, as the sign-off configuration does.
+The other blocks are schematics with estimated wire loads. The run is outside CI, and no
+crossing enters the sign-off corners. Its front end at typical, the logic's calibration
+(code 15 for all four front ends) and the block runs at ff_wcs_hot are made as in every
+lane run.
+
+The figures are given in the next table beside those of ff_hot from the sign-off run of
+``.ci/run`` on commit 7e8e976 that the README's results name. The drift of the sampling
+place is taken from that run's tt figures (-14.5 and -19.6 ps). The CPU seconds of
+ff_hot are those of the CI run on commit c6734c9 in the README's cost table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ff_wcs_hot
+     - ff_hot
+   * - PRBS7 bit errors / bits compared
+     - 0 / at least 127
+     - 0 / 128
+     - 0 / 128
+   * - eye height at the amplifier output (mV)
+     - at least 120
+     - 481.4
+     - 529
+   * - eye width at the amplifier output (ps)
+     - at least 250
+     - 450.8
+     - 460
+   * - sampling margin, rising / falling sampler (ps)
+     - at least 0
+     - 186.2 / 131.6
+     - 201 / 159
+   * - sampling place, rising / falling sampler (ps)
+     - drift at most 60
+     - 2.3 / -50.2
+     - 1.3 / -38.9
+   * - drift of the sampling place from tt, rising / falling (ps)
+     - at most 60
+     - 16.8 / -30.6
+     - 15.8 / -19.2
+   * - worst latch and demux slack, setup / hold (ps)
+     - at least 0
+     - 539.4 / 167.6
+     - 527 / 166
+   * - final TX mux setup / hold (ps)
+     - reported
+     - 727.8 / 262.2
+     -
+   * - energy (pJ/bit)
+     - at most 6 at tt
+     - 1.24
+     - 1.32
+   * - model against transistors, eye height / worse sampler's margin (% off)
+     - at most 20
+     - 2.7 / 5.0
+     - 3.8 / 3.6
+   * - clock high time at d3's leaf clock pin (ps)
+     - reported
+     - 450.5
+     -
+   * - transistor lane, CPU s a bit
+     - 3 at tt, 5 at ss_cold
+     - 2.79
+     - 2.83
+   * - whole lane bench (CPU s)
+     - reported
+     - 740
+     - 728
+
+The lane passes at ff_wcs_hot, and the case of its channel's loss is closed. Its eye is
+48 mV lower than at ff_hot, where the channel loses 0.68 dB less, and stays four times
+the 120 mV required. The falling sampler has the least margin, 131.6 ps against 159 ps
+at ff_hot. It samples 50.2 ps early, 30.6 ps further than at tt against the 60 ps
+allowed, and the clock at d3's leaf is high for only 450.5 ps of the 1000 ps period. The
+link model follows the transistors within 2.7 % on the eye and 5.0 % on the falling
+sampler's margin (model 494.5 mV, 190.4 and 138.2 ps). The run's 740 CPU seconds split
+into 100 for the front end at typical and the calibration, 131 for the block runs and
+509 for the transistor lane (6,919 time points, none rejected). The model's block runs
+in this run already hold the two clock rows with the clock lane's code moved either way
+(design note on the clock lane's code moved at ss_hot), which the lane's own figures do
+not use.
