@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build rtl-check training-plot lane lane25 r8 model budget model-plots channel channel-size crossed plots channel-plot eye-tt eye-ss_hot layout layout-plot extract pytest signoff test clean
+.PHONY: all setup build rtl-check training-plot lane lane25 r8 clock-edge lane-crossed model budget model-plots channel channel-size crossed plots channel-plot eye-tt eye-ss_hot layout layout-plot extract pytest signoff test clean
 
 all: build
 
@@ -38,9 +38,21 @@ lane: setup build
 lane25: setup build
 	$(PYTHON) -m sim.lane --corner $(CORNER) --rate 2.5 --dir build/lane25/$(CORNER) --plot build/lane25/$(CORNER)/eye_$(CORNER).png
 
-# The clock lane's code moved 4 LSB from the code found, at ss_hot; recorded, not judged
+# The clock lane's code moved 4 LSB from the code found, at ss_hot, on the extracted
+# front end; recorded, not judged
 r8: setup build
-	$(PYTHON) -m sim.lane --corner ss_hot --clock-code-offset 4 --dir build/lane/r8
+	$(PYTHON) -m sim.lane --corner ss_hot --clock-code-offset 4 --extracted --dir build/lane/r8
+
+# Clock lane's dout edge shift per mV of threshold at the five corners, on the extracted
+# front end; about 5 CPU minutes, outside CI
+clock-edge: setup build
+	$(PYTHON) -m sim.clock_edge --dir build/clock_edge
+
+# The lane at a crossed corner of sim/crossed.py on the extracted front end; about 12 CPU
+# minutes, outside CI, and no crossing enters the sign-off corners
+CROSSING ?= ff_wcs_hot
+lane-crossed: setup build
+	$(PYTHON) -m sim.lane --corner $(CROSSING) --extracted --dir build/lane_crossed/$(CROSSING)
 
 # Block runs, the link model and the training run at one corner
 model: build
@@ -66,11 +78,8 @@ crossed: build
 	$(PYTHON) -m sim.crossed
 
 # Channel loss and the eyes at tt and ss_hot on the extracted front end (make -j2 plots
-# runs both lanes at once). A lane run alone takes the front end's schematic, so each eye
-# run is handed the header and cell netlist that signoff gives its benches.
-EYES      := eye-tt eye-ss_hot
-EYE_CELLS := $(foreach cell,tx_clkbuf tx_div2 tx_mux2 tx_driver,circuits/tx/$(cell).sp) \
-             $(foreach cell,rx_clkbuf rx_flop rx_latch rx_demux2 rx_div2,circuits/rx/$(cell).sp)
+# runs both lanes at once)
+EYES := eye-tt eye-ss_hot
 
 plots: channel-plot $(EYES)
 
@@ -78,11 +87,7 @@ channel-plot: build extract
 	$(PYTHON) -m sim.channel_plot --corner tt --plot doc/plots/channel_loss.png
 
 $(EYES): eye-%: build extract
-	mkdir -p build/plots/eye_$*
-	cat build/extracted/rx_frontend_merged.spice $(EYE_CELLS) > build/plots/eye_$*/cells.spice
-	$(PYTHON) -c "from sim import spice; print(spice.header('$*'), end='')" > build/plots/eye_$*/header.spice
-	SIGNOFF_HEADER=build/plots/eye_$*/header.spice SIGNOFF_NETLIST=build/plots/eye_$*/cells.spice \
-	SIGNOFF_DIR=build/plots/eye_$* $(PYTHON) -m sim.lane --corner $* --plot doc/plots/eye_$*.png
+	$(PYTHON) -m sim.lane --corner $* --extracted --dir build/plots/eye_$* --plot doc/plots/eye_$*.png
 
 # One bring-up of the logic on the model with lane d3 dead, traced
 training-plot: build

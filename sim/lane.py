@@ -10,7 +10,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from sim import bitorder, extracted, measure, plotting, rawfile, spice
+from sim import bitorder, crossed, extracted, measure, plotting, rawfile, spice
 from sim.spice import ROOT, SimulationError
 
 # ------------------------------------------------------------------------------
@@ -50,11 +50,14 @@ class LaneError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Environment
 # ------------------------------------------------------------------------------
-def environment(corner_option, folder_option):
-    """Header, cell netlist, run folder and supply of the corner."""
-    corner, header, cells, folder = spice.bench_environment("lane", LEAF_CELLS, corner_option, folder_option)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.CORNERS[corner]["vdd"])
-    return corner, header, cells, folder, vdd
+def environment(corner_option, folder_option, use_extraction=False):
+    """Header, cell netlist, run folder and supplies of the corner or crossing."""
+    corner, header, cells, folder = spice.bench_environment("lane", LEAF_CELLS, corner_option, folder_option,
+                                                            crossed.CROSSINGS, use_extraction)
+    values = crossed.settings(corner)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or values["vdd"])
+    vdrv = float(os.environ.get("SIGNOFF_VDRV") or values["vdrv"])
+    return corner, header, cells, folder, vdd, vdrv
 
 
 def includes():
@@ -244,14 +247,15 @@ def moved_clock(figures, prediction, moved_codes):
     """The model's duty-cycle term with the clock lane's code moved from the code found.
 
     The clock lane's threshold moves by the codes times the corner's trim step. Its
-    rising pad crossing then moves by that over the rising slope and its falling
-    one the other way over the falling slope. The rising sampler is clocked from
-    the pad's falling edges, the falling sampler from its rising edges, and the
-    tree inverts, so the leaf's high time grows by both shifts.
+    rising dout edge then moves by that over the rising edge's slope where the
+    converter decides, and its falling one the other way over the falling edge's.
+    The rising sampler is clocked from the pad's falling edges, the falling sampler
+    from its rising edges, and the tree inverts, so the leaf's high time grows by
+    both shifts.
     """
+    from model import link
     shift = moved_codes * figures["trim_step_mv"]
-    later_rise = shift / figures["clock_slope_rise_mv_per_ps"]
-    earlier_fall = shift / figures["clock_slope_fall_mv_per_ps"]
+    later_rise, earlier_fall = link.threshold_edge_shift(figures, shift)
     setup_rise, hold_rise = prediction["setup_rise_ps"] - earlier_fall, prediction["hold_rise_ps"] + earlier_fall
     setup_fall, hold_fall = prediction["setup_fall_ps"] + later_rise, prediction["hold_fall_ps"] - later_rise
     return {"threshold_shift_mv": shift, "rise_edge_ps": later_rise, "fall_edge_ps": -earlier_fall,
@@ -270,8 +274,13 @@ def compare(figures, prediction, measured, moved_codes=0):
     if moved_codes:
         moved = moved_clock(figures, prediction, moved_codes)
         print(f"model with the clock lane's code moved by {moved_codes:+d} (duty-cycle term): threshold "
-              f"{moved['threshold_shift_mv']:+.2f} mV, clock pad crossings rising {moved['rise_edge_ps']:+.1f} ps "
-              f"and falling {moved['fall_edge_ps']:+.1f} ps, leaf high time {moved['leaf_high_ps']:.1f} ps")
+              f"{moved['threshold_shift_mv']:+.2f} mV, clock dout edges rising {moved['rise_edge_ps']:+.1f} ps "
+              f"and falling {moved['fall_edge_ps']:+.1f} ps at {figures['clock_edge_slope_rise_mv_per_ps']:.3f} "
+              f"and {figures['clock_edge_slope_fall_mv_per_ps']:.3f} mV/ps (pad {figures['clock_slope_rise_mv_per_ps']:.3f} "
+              f"and {figures['clock_slope_fall_mv_per_ps']:.3f}), leaf high time {moved['leaf_high_ps']:.1f} ps")
+        print(f"model before the move: rising sampler setup {prediction['setup_rise_ps']:.1f} ps, hold "
+              f"{prediction['hold_rise_ps']:.1f} ps; falling sampler setup {prediction['setup_fall_ps']:.1f} ps, "
+              f"hold {prediction['hold_fall_ps']:.1f} ps")
         margins = {"rise": moved["margin_rise_ps"], "fall": moved["margin_fall_ps"]}
         model_high = moved["leaf_high_ps"]
     else:
@@ -654,15 +663,7 @@ def energy(data, rails, start, stop, timing):
     return total, parts
 
 
-def eye_plot(path, t, v, t_first, bits, corner, eye, ui):
-    # The front end as bench_environment takes it: signoff's cell netlist, else the schematic
-    if os.environ.get("SIGNOFF_HEADER"):
-        with open(os.environ["SIGNOFF_NETLIST"]) as stream:
-            cells = stream.read()
-    else:
-        cells = (ROOT / spice.leaf_path("rx_frontend")).read_text()
-    netlist = frontend_netlist(cells).split(",")[0]
-
+def eye_plot(path, t, v, t_first, bits, corner, eye, ui, netlist):
     figure, axes = plotting.new_figure()
     drawn = 0
     for index in range(WARMUP, len(bits) - 2):
@@ -732,13 +733,14 @@ def main(argv=None):
     parser.add_argument("--clock-code-offset", type=int, default=0,
                         help="move the clock lane's trim code this many LSB from the code found")
     parser.add_argument("--rate", type=float, default=RATE, help="bit rate in Gb/s")
+    parser.add_argument("--extracted", action="store_true",
+                        help="outside signoff, simulate the front end's extraction (make extract)")
     args = parser.parse_args(argv)
     timing = bench_timing(args.rate)
     if args.clock_code_offset and timing.rate != RATE:
         parser.error(f"--clock-code-offset is set against the link model, which is compared at {RATE:g} Gb/s only")
 
-    corner, header, cells, folder, vdd = environment(args.corner, args.dir)
-    vdrv = float(os.environ.get("SIGNOFF_VDRV") or spice.CORNERS[corner]["vdrv"])
+    corner, header, cells, folder, vdd, vdrv = environment(args.corner, args.dir, args.extracted)
     rails = tier_rails(vdd, vdrv)
     print(f"lane bench at {corner}: vdd {vdd} V, vdrv {vdrv} V, run folder {folder}")
     print(f"bit rate {timing.rate:g} Gb/s: UI {timing.ui * 1e12:.0f} ps, I and Q at {timing.rate / 2:g} GHz, "
@@ -794,7 +796,8 @@ def main(argv=None):
     solver = solver_statistics(spice.run(deck, folder, "lane", raw="lane.raw"))
     simulated = resource_seconds() - before
     data = rawfile.read(folder / "lane.raw", "tran")
-    measured = report(data, plan, rails, setup, hold, corner, args.plot)
+    netlist = frontend_netlist(cells).split(",")[0]
+    measured = report(data, plan, rails, setup, hold, corner, netlist, args.plot)
     spent["transistor lane and its measurement"], mark = cpu_seconds() - mark, cpu_seconds()
     # The block runs clock the link model's channel and clock-lane responses at their
     # own unit interval, so the model is compared only with a lane at that rate.
@@ -816,7 +819,7 @@ def main(argv=None):
     return 0
 
 
-def report(data, plan, rails, setup, hold, corner, plot=None):
+def report(data, plan, rails, setup, hold, corner, netlist, plot=None):
     """Measure the lane run and print its figures."""
     vdd = rails["vdd", "upper"]
     t = data.scale
@@ -867,7 +870,7 @@ def report(data, plan, rails, setup, hold, corner, plot=None):
     print(f"clock high time at d3's leaf clock pin ({PROBES['rise_clk']}): {leaf_high * 1e12:.1f} ps "
           f"of {timing.period * 1e12:.0f}")
     if plot:
-        eye_plot(plot, t, differential, t_first, sent, corner, eye, ui)
+        eye_plot(plot, t, differential, t_first, sent, corner, eye, ui, netlist)
         print(f"eye plot written to {plot}")
     return {"eye_height_mv": eye.height * 1e3, "margin_rise_ps": rise.worst * 1e12,
             "margin_fall_ps": fall.worst * 1e12, "leaf_high_ps": leaf_high * 1e12}
