@@ -63,8 +63,8 @@ budget: build
 	$(PYTHON) -m model.budget --dir build/budget
 
 # Bathtub of the link model at ss_hot
-model-plots: build
-	$(PYTHON) -m sim.model_plot --corner ss_hot --dir build/model_plot/ss_hot --plot doc/plots/bathtub_ss_hot.png
+model-plots: build extract
+	$(PYTHON) -m sim.model_plot --corner ss_hot --extracted --dir build/model_plot/ss_hot --plot doc/plots/bathtub_ss_hot.png
 
 channel: build
 	$(PYTHON) -m sim.channel_plot --corner $(CORNER) --plot build/channel/$(CORNER)/channel_loss.png

@@ -1182,18 +1182,17 @@ on the BER at the 5 dB routes (log10 below -12) is met at every corner.
      - 125.5
 
 The training time is the same at every corner, because the bring-up's steps are counted
-in word-clock cycles. The bathtub at ss_hot is ``doc/plots/bathtub_ss_hot.png`` (``make
-model-plots``, schematic front end of the former edition): on the 3 dB routes the BER
-estimate stayed below 1e-12 from 170 ps before to 230 ps after the sampling clock's
-place.
+in word-clock cycles. The bathtub at ss_hot (``make model-plots``, block runs on the
+front end's extracted layout, routes for 3.05 and 5.05 dB) keeps the BER estimate below
+1e-12 from 170 ps before to 240 ps after the sampling clock's place on the 3 dB routes.
 
 .. figure:: plots/bathtub_ss_hot.png
    :width: 90 %
 
    Bathtub of d3 at ss_hot from the link model (``make model-plots``, run
-   ``build/model_plot/ss_hot``) on block runs of the former edition with the front
-   end's schematic, on the routes then sized for 3 and 5 dB, with 1.0 mV rms of noise
-   and 3.0 ps rms of jitter assumed. It is not yet remade on the extraction.
+   ``build/model_plot/ss_hot``) on block runs with the front end's extracted layout, on
+   the routes sized for 3 and 5 dB, with 1.0 mV rms of noise and 3.0 ps rms of jitter
+   assumed.
 
 7.5 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

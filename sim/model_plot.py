@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from model import link
-from sim import blocks, plotting, spice
+from sim import blocks, lane, plotting, spice
 from sim.spice import ROOT
 
 
@@ -27,12 +27,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="ss_hot")
     parser.add_argument("--dir", default=None)
     parser.add_argument("--plot", required=True)
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate the front end's extraction (make extract)")
     args = parser.parse_args(argv)
 
-    folder = Path(args.dir or ROOT / "build" / "model_plot" / args.corner)
-    cells = "\n".join((ROOT / "circuits" / ("tx" if cell.startswith("tx_") else "rx") / f"{cell}.sp").read_text()
-                      for cell in blocks.LEAF_CELLS)
-    figures = blocks.characterise(spice.header(args.corner), cells, folder)
+    corner, header, cells, folder = spice.bench_environment("model_plot", blocks.LEAF_CELLS, args.corner,
+                                                            args.dir, extracted=args.extracted)
+    netlist = lane.frontend_netlist(cells).split(",")[0]
+    figures = blocks.characterise(header, cells, folder)
     offsets = np.arange(-300.0, 301.0, 10.0)
     default, long = bathtub(figures, offsets)
 
@@ -46,16 +48,16 @@ def main(argv=None):
     axes.set_ylabel(f"log10 BER (held at {floor:.0f} below)")
     axes.set_ylim(floor - 1, 0.5)
     where = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
-    axes.set_title(f"Bathtub at {args.corner} from the link model on block runs of the schematic\n"
+    axes.set_title(f"Bathtub at {corner} from the link model on block runs, front end's {netlist}\n"
                    f"python3 -m sim.model_plot, run in {where}\n"
                    f"noise {link.NOISE_MV} mV rms at the pad, jitter {link.JITTER_PS} ps rms", fontsize=8)
     axes.legend(fontsize=8)
     axes.grid(True, linewidth=0.3)
     plotting.save(figure, args.plot)
     width = offsets[default <= -12]
-    print(f"bathtub at {args.corner}: BER at most 1e-12 from {width.min():.0f} to {width.max():.0f} ps "
+    print(f"bathtub at {corner}: BER at most 1e-12 from {width.min():.0f} to {width.max():.0f} ps "
           f"(3 dB routes); plot written to {args.plot}" if width.size else
-          f"bathtub at {args.corner}: BER never reaches 1e-12; plot written to {args.plot}")
+          f"bathtub at {corner}: BER never reaches 1e-12; plot written to {args.plot}")
     return 0
 
 
