@@ -749,9 +749,11 @@ against 60 ps allowed and 40 ps budgeted.
 
 ``make r8`` runs the lane at ss_hot with the clock lane's code moved from 15 to 19,
 4 LSB above the code found, and d3 kept at 15 (design note on the clock lane's code
-moved by 4 LSB). It is a recorded run, not a CI bench. Its figures are given below
-against the ss_hot run of section 6.2 and against the model on the same block runs
-(lane bench, schematic).
+moved by 4 LSB). It is a recorded run, not a CI bench, made on the front end's extracted
+layout (``build/lane/r8``) against the plain ss_hot lane on the same netlist
+(``build/lane/ss_hot_extracted``). Its figures are given below with the model's on the
+same block runs, whose duty-cycle term takes the clock edge's slope where the converter
+decides (section 7.2).
 
 .. list-table::
    :header-rows: 1
@@ -762,29 +764,29 @@ against the ss_hot run of section 6.2 and against the model on the same block ru
      - Change (transistors)
      - Change (model)
    * - leaf clock high time (ps)
-     - 491.9
-     - 542.4
-     - +50.5
-     - +35.3
+     - 498.3
+     - 551.3
+     - +53.0
+     - +52.0
    * - rising sampler margin (ps)
-     - 161.5
-     - 137.8
-     - -23.7
-     - -17.5
+     - 151.2
+     - 126.3
+     - -24.9
+     - -25.1
    * - falling sampler margin (ps)
-     - 152.9
-     - 179.9
+     - 148.9
+     - 177.0
+     - +28.1
      - +26.9
-     - +17.8
    * - rising sampler place (ps)
-     - -25.7
-     - -49.5
-     - -23.8
+     - -31.6
+     - -56.6
+     - -25.0
      -
    * - falling sampler place (ps)
-     - -36.8
-     - -9.6
-     - +27.1
+     - -36.0
+     - -8.2
+     - +27.8
      -
    * - bit errors / bits compared
      - 0 / 128
@@ -792,11 +794,15 @@ against the ss_hot run of section 6.2 and against the model on the same block ru
      -
      -
 
-With code 19 the model's margins (146.1 and 183.0 ps) agree with the transistors within
-6.0 % and 1.8 %. Its duty-cycle term moves each edge by 17.5 to 17.8 ps for the
-13.4 mV threshold change, taking the clock's slope at the pad, while the transistors'
-edges moved by 23.8 to 27.1 ps, about 0.53 mV/ps referred to the input. The eye does not
-change with the clock lane's code.
+With code 19 the model agrees with the transistors within 6.9 % on the eye and 6.0 % on
+the worse sampler's margin. Taken with the clock's slope at the pad, as the model did
+before, the term gave +35.3 ps on the high time, a third short, because the edge slows
+in the amplifier and the converter's input pair before the converter decides. The clock
+edge bench (``make clock-edge``) measured that slope at 0.50 to 1.27 mV/ps over the
+corners, 24 to 41 % below the pad's. With the worst residual offset after trim at each
+corner and the upper tier's 2.5 mV reference drop, each clock edge moves by at most
+13.9 ps (ss_hot) against the 15 ps allocated. The eye does not change with the clock
+lane's code.
 
 6.4 Cost
 ~~~~~~~~
@@ -1001,6 +1007,103 @@ runs. The eyes are plotted below.
    ``build/plots/eye_ss_hot``). It overlays 149 unit intervals after the warm-up, of
    which the bench compares 128.
 
+6.7 Lane at 2.5 Gb/s
+~~~~~~~~~~~~~~~~~~~~
+
+The lane25 bench runs the same deck at 2.5 Gb/s at tt (``python3 -m sim.lane --rate
+2.5``): 1.25 GHz I and Q, 625 and 312.5 MHz from the TX dividers, and the RTL's
+156.25 MHz word clock, which the bench does not simulate. Circuits, routes for 3 dB,
+aggressors and trim codes are those of the 2 Gb/s lane, and the front end is its
+extracted layout. The figures below come from
+``signoff sim signoff/towstack.toml lane25 --corner tt`` and the lane bench run beside it
+(design note on the lane at 2.5 Gb/s). The limits are those of the 2 Gb/s rows, given
+for reference, since the specification asks only for no errors at 2.5 Gb/s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit at 2 Gb/s
+     - 2.5 Gb/s
+     - 2 Gb/s
+   * - bit errors / bits compared
+     - 0 / at least 127
+     - 0 / 128
+     - 0 / 128
+   * - eye height / width at the amplifier output (mV, ps)
+     - at least 120 / 250
+     - 655.4 / 363.5
+     - 755.7 / 473.1
+   * - sampling margin, rising / falling sampler (ps)
+     - at least 0
+     - 129.0 / 123.8
+     - 187.6 / 185.2
+   * - sampling place, rising / falling sampler (ps)
+     - drift at most 60
+     - -19.5 / -25.4
+     - -14.5 / -19.6
+   * - final TX mux setup / hold (ps)
+     - at least 150 / at least 0
+     - 453.9 / 327.8
+     - 653.0 / 328.4
+   * - worst latch and demux slack, setup / hold (ps)
+     - at least 0
+     - 391.7 / 203.0
+     - 489.2 / 219.4
+   * - energy (pJ/bit)
+     - at most 6
+     - 0.925
+     - 1.012
+
+The samplers lose about 60 ps of margin, 50 ps of it the shorter half unit interval. The
+link model is not run at 2.5 Gb/s, because its block runs drive the channel at a 500 ps
+unit interval, and the lane's log says so.
+
+6.8 Lane at a crossed corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Fast transistors with wcs passives at 125 C, vdd 1.26 V and vdrv 0.42 V (ff_wcs_hot) give
+a channel of 4.98 dB at 1 GHz, more than the 4.90 dB of ss_hot, where the swing and reach
+budget is stated. ``make lane-crossed`` runs the whole lane there once on the extracted
+front end, outside CI (``build/lane_crossed/ff_wcs_hot``, 740 CPU s; design note on the
+crossed corners). The next table gives its figures beside ff_hot from the CI run that
+section 6.2 names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ff_wcs_hot
+     - ff_hot
+   * - bit errors / bits compared
+     - 0 / at least 127
+     - 0 / 128
+     - 0 / 128
+   * - eye height / width (mV, ps)
+     - at least 120 / 250
+     - 481.4 / 450.8
+     - 529 / 460
+   * - sampling margin, rising / falling sampler (ps)
+     - at least 0
+     - 186.2 / 131.6
+     - 201 / 159
+   * - drift of the sampling place from tt, rising / falling (ps)
+     - at most 60
+     - 16.8 / -30.6
+     - 15.8 / -19.2
+   * - worst latch and demux slack, setup / hold (ps)
+     - at least 0
+     - 539.4 / 167.6
+     - 527 / 166
+   * - energy (pJ/bit)
+     - reported
+     - 1.24
+     - 1.32
+
+The lane meets every limit there. Its model agrees within 2.7 % on the eye and 5.0 % on
+the margin.
+
 7 Link model
 ------------
 
@@ -1069,7 +1172,8 @@ neighbour's worst term over the pad's slope. Three terms are printed apart. The 
 term is the centre of the data crossings less the 1010's crossing. The duty-cycle term
 is ``(V_th - V_mid) / slope`` on each clock edge, where ``V_th - V_mid`` is the residual
 offset at the typical code plus the threshold error that the upper tier's lower vdrv
-gives. The path delays are those of the converter, replica and tree.
+gives, and the slope is the clock edge's where the converter decides. The block runs
+measure it with the clock lane's code moved 4 LSB below and above the code found. The path delays are those of the converter, replica and tree.
 
 The BER comes from a statistical eye at the decision instants. For bit k with pad
 margin ``x_k = s_k (v_k - V_th)``, ``P_k`` is the mean over d2's patterns c of
