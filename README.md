@@ -110,17 +110,20 @@ cell and fault of the specification not met or not built, each with its reason.
 | command | what it does |
 |---------|--------------|
 | `make setup` | installs the Python packages of `requirements.txt` |
-| `make lane` | the lane at tt (`CORNER=ss_hot` for another corner): front end at typical, the logic's calibration on the model, block runs, the transistor lane and its comparison with the model; prints its figures and writes the eye diagram to `build/lane/` |
+| `make lane` | the lane at tt (`CORNER=ss_hot` for another corner), standalone on the front end's schematic: front end at typical, the logic's calibration on the model, block runs, the transistor lane and its comparison with the model; prints its figures and writes the eye diagram to `build/lane/` (`python3 -m sim.lane --extracted` takes the extraction) |
 | `make test` | reads both RTL tops into Yosys, builds the lane deck and solves its operating point, runs the pytest tests, draws and extracts the front end, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 | `make model` | the model bench at tt (`CORNER=ss_hot` for another corner): block runs, link model, training on the SystemVerilog model |
 | `make budget` | the swing and reach budget from block runs at the five corners |
-| `make model-plots` | remakes `doc/plots/bathtub_ss_hot.png`, the link model's bathtub at ss_hot |
+| `make model-plots` | remakes `doc/plots/bathtub_ss_hot.png`, the link model's bathtub at ss_hot on block runs with the extracted front end |
 | `make training-plot` | remakes `doc/plots/training_trace.png`, one bring-up of the logic on the model with d3 dead |
-| `make r8` | the lane at ss_hot with the clock lane's code moved 4 LSB from the code found, against the model (recorded in `doc/notes/r8_clock_offset.rst`, not a CI bench) |
+| `make lane25` | the lane at 2.5 Gb/s (1.25 GHz I and Q), tt by default, standalone on the front end's schematic; CI runs it as the lane25 bench on the extraction |
+| `make r8` | the lane at ss_hot on the extracted front end with the clock lane's code moved 4 LSB from the code found, against the model (recorded in `doc/notes/r8_clock_offset.rst`, not a CI bench) |
+| `make clock-edge` | the clock lane's dout edge shift per mV of threshold at the five corners on the extracted front end (about 5 CPU minutes, not a CI bench) |
+| `make lane-crossed` | the lane at a crossed corner of `sim/crossed.py` (`CROSSING=ff_wcs_hot` by default) on the extracted front end (not a CI bench; recorded in `doc/notes/crossed_corners.rst`) |
 | `make crossed` | the channel, TX lane, flop and RX lane block benches at ten crossed corners beside the five locked ones, with a table of their figures (about three hours, not a CI bench; recorded in `doc/notes/crossed_corners.rst`) |
 | `make channel` | the channel's insertion loss against frequency |
 | `make channel-size` | sizes the routes for 3 dB and 5 dB at 1 GHz after a change of the front end's input |
-| `make plots` | remakes `doc/plots/channel_loss.png` and `doc/plots/eye_tt.png` |
+| `make plots` | remakes `doc/plots/channel_loss.png`, `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` on the extracted front end (`make -j2 plots` runs both lanes at once) |
 | `make layout` | draws the front end from the kit's PCells (`layout/rx_frontend.py`) into `build/gds/rx_frontend.gds`, with its abstract `build/lef/rx_frontend.lef` |
 | `make extract` | Magic's extraction of the front end through the kit's match (`signoff extract`), then its fingers merged for simulation into `build/extracted/rx_frontend_merged.spice`, which every configuration simulates |
 | `make layout-plot` | remakes `doc/plots/rx_frontend_layout.png` from the GDS |
