@@ -92,7 +92,12 @@ exercises it today, and "not fixed yet" that the fault still stands.
        input pair is sized for it.
      - ``make r8``: the lane at ss_hot with the clock lane's code moved by 4 LSB, leaf
        high time and both margins against the model (design note on the clock lane's
-       code moved by 4 LSB). The model's duty-cycle term came out about 30 % small.
+       code moved by 4 LSB). The model's duty-cycle term first came out a third
+       short, because it took the clock's slope at the pad. It now takes the slope
+       where the converter decides, from block runs with the code moved both ways, and
+       matches the transistors' high-time change within 2 % on the extraction. With
+       each corner's worst residual after trim, each edge moves at most 13.9 ps
+       (ss_hot, design note sections 5 and 6).
    * - R9
      - The 1010 clock crosses earlier than the data eye centre, and the clock lane's
        converter drives the full tree root while a data converter drives a replica.
@@ -304,8 +309,8 @@ exercises it today, and "not fixed yet" that the fault still stands.
      - The faults circuit_driver_pull_down (driver pull-down typed 3.6u for 36u,
        fails model_sampling_margin at -20.4 ps at ss_hot) and circuit_channel_pad
        (pad metal typed 79.0 fF for 97.0 fF, fails channel_loss at 2.80 dB), each
-       checked with ``signoff sim`` on a patched copy. Not yet run by ``signoff run``'s
-       fault check.
+       checked with ``signoff sim`` on a patched copy and caught by ``signoff run``'s
+       fault check in every CI run since.
    * - P2
      - The lane met every row with L1 and L2 present, and the crossed supplies ran
        only once, outside CI.
@@ -361,8 +366,9 @@ exercises it today, and "not fixed yet" that the fault still stands.
      - R8's covering run had no place in the plan.
      - low
      - The R8 lane run is a make target with recorded results.
-     - ``make r8``, run once at ss_hot on the schematic with the redesigned front end
-       and recorded in the design note on the clock lane's code moved by 4 LSB.
+     - ``make r8``, run at ss_hot on the schematic with the redesigned front end and
+       again on its extraction, recorded in the design note on the clock lane's code
+       moved by 4 LSB.
    * - LR1
      - A bring-up started again while the lower tier sent the write that starts the
        calibration. The master finished its frame, the upper tier left its reset in
