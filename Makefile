@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build rtl-check training-plot lane r8 model budget model-plots channel channel-size crossed plots layout layout-plot extract pytest signoff test clean
+.PHONY: all setup build rtl-check training-plot lane r8 model budget model-plots channel channel-size crossed plots flow flow-plot layout layout-plot extract pytest signoff test clean
 
 all: build
 
@@ -68,6 +68,15 @@ plots: build
 # One bring-up of the logic on the model with lane d3 dead, traced
 training-plot: build
 	$(PYTHON) -m sim.training_plot --plot doc/plots/training_trace.png
+
+# Both tiers' logic through the stock OpenROAD flow into build/flow, with slack,
+# route violations, derate and the serialisers' energy
+flow: build
+	$(PYTHON) flow/run.py --dir build/flow
+
+# The lower tier's routed layout from the flow's own picture, after make flow
+flow-plot:
+	$(PYTHON) flow/plot.py --dir build/flow --plot doc/plots/logic_tx_layout.png
 
 # ------------------------------------------------------------------------------
 # Layout: the front end and its abstract from the kit's PCells, never committed, and its plot

@@ -106,7 +106,13 @@ module towstack_rx
   logic [3:0] quiet;
   logic       clock_present;
 
-  always_ff @(posedge rx_word_clk or negedge rx_rst_n)
+  // The counter's clock leaves the divider through a gate, so that its tree is
+  // built apart from the divider's output, which also enables every word
+  // register. sb_rst_n holds the divider low, so the gate passes it unchanged.
+  logic beat_clk;
+  assign beat_clk = rx_word_clk && sb_rst_n;
+
+  always_ff @(posedge beat_clk or negedge rx_rst_n)
     if (!rx_rst_n)
       beat <= '0;
     else

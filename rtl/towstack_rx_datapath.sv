@@ -69,6 +69,14 @@ module towstack_rx_datapath
   logic [3:0]  detected_id  [LANES];
   logic [15:0] aligned_next [LANES];
 
+  // The search's result is held at the word edge and counted at the next one,
+  // because search and count together took more than one rx_ck250 period at the
+  // slow corner. ALIGN flushes its first words, so the count covers as many words,
+  // one word earlier.
+  logic        seen         [LANES];
+  logic [3:0]  seen_rot     [LANES];
+  logic [3:0]  seen_id      [LANES];
+
   // The search is gated to the alignment state, the only one that reads it. It
   // is the costliest logic to simulate, and the gate cuts the bench's time by
   // more than half.
@@ -181,6 +189,9 @@ module towstack_rx_datapath
       zero_seen       <= '0;
       rx_data         <= '0;
       for (int p = 0; p < LANES; p++) begin
+        seen[p]     <= 1'b0;
+        seen_rot[p] <= '0;
+        seen_id[p]  <= '0;
         lane_rot[p] <= '0;
         lane_id[p]  <= '0;
         steady[p]   <= '0;
@@ -189,6 +200,13 @@ module towstack_rx_datapath
         previous[p] <= '0;
       end
     end else if (word_edge) begin
+
+      // search results of this word
+      for (int p = 0; p < LANES; p++) begin
+        seen[p]     <= detected[p];
+        seen_rot[p] <= detected_rot[p];
+        seen_id[p]  <= detected_id[p];
+      end
 
       // aligned and unsteered words
       for (int p = 0; p < LANES; p++)
@@ -221,11 +239,11 @@ module towstack_rx_datapath
         ALIGN: begin
           word_count <= word_count + 9'd1;
           for (int p = 0; p < LANES; p++) begin
-            lane_rot[p] <= detected_rot[p];
-            lane_id[p]  <= detected_id[p];
-            if (!detected[p])
+            lane_rot[p] <= seen_rot[p];
+            lane_id[p]  <= seen_id[p];
+            if (!seen[p])
               steady[p] <= '0;
-            else if (detected_rot[p] != lane_rot[p] || detected_id[p] != lane_id[p])
+            else if (seen_rot[p] != lane_rot[p] || seen_id[p] != lane_id[p])
               steady[p] <= 4'd1;
             else if (steady[p] != 4'(STEADY))
               steady[p] <= steady[p] + 4'd1;

@@ -35,19 +35,30 @@ module towstack_tx
   // Clocks and resets
   // ----------------------------------------------------------------------------
   logic ck250_rst_n, word_rst_n;
-  logic word_phase;
+  logic word_phase, word_select;
 
   towstack_reset_sync u_ck250_reset (.clk(ck250), .rst_n, .rst_sync_n(ck250_rst_n));
 
+  // The serialisers' 144 selects take a copy of the phase, so that the divider
+  // drives only the word clock's gate and the port.
   always_ff @(posedge ck250 or negedge ck250_rst_n)
-    if (!ck250_rst_n)
-      word_phase <= 1'b0;
-    else
-      word_phase <= !word_phase;
+    if (!ck250_rst_n) begin
+      word_phase  <= 1'b0;
+      word_select <= 1'b0;
+    end else begin
+      word_phase  <= !word_phase;
+      word_select <= !word_select;
+    end
 
   assign word_clk = word_phase;
 
-  towstack_reset_sync u_word_reset (.clk(word_clk), .rst_n, .rst_sync_n(word_rst_n));
+  // The word registers' clock tree starts at a gate after the divider, because
+  // the tree builder skipped the divider's own output, which also feeds the
+  // word_clk port. The reset holds word_phase low, so the gate passes it unchanged.
+  logic word_root;
+  assign word_root = word_phase && rst_n;
+
+  towstack_reset_sync u_word_reset (.clk(word_root), .rst_n, .rst_sync_n(word_rst_n));
 
   // ----------------------------------------------------------------------------
   // Sequencer and sideband master
@@ -68,7 +79,7 @@ module towstack_tx
   logic        running;
 
   towstack_sequencer u_sequencer (
-    .clk           (word_clk),
+    .clk           (word_root),
     .rst_n         (word_rst_n),
     .start,
     .force_repair  (control[2]),
@@ -82,7 +93,7 @@ module towstack_tx
     .finished      (irq));
 
   towstack_sb_master u_master (
-    .clk        (word_clk),
+    .clk        (word_root),
     .rst_n      (word_rst_n),
     .abort      (start),
     .request    (seq_request || apb_request),
@@ -97,7 +108,7 @@ module towstack_tx
 
   // Released only where sb_clk falls, half a period from the upper tier's
   // capture edge.
-  always_ff @(posedge word_clk or negedge word_rst_n)
+  always_ff @(posedge word_root or negedge word_rst_n)
     if (!word_rst_n)
       sb_rst_n <= 1'b0;
     else if (sb_hold)
@@ -129,7 +140,7 @@ module towstack_tx
                         !running && !sb_busy && !seq_request;
   assign start        = access && pwrite && paddr == ADDR_CTRL && pwdata[0];
 
-  always_ff @(posedge word_clk or negedge word_rst_n)
+  always_ff @(posedge word_root or negedge word_rst_n)
     if (!word_rst_n) begin
       apb_state     <= APB_IDLE;
       control       <= '0;
@@ -192,7 +203,7 @@ module towstack_tx
         logical[l] = tx_data[16 * l +: 16];
     end
 
-  always_ff @(posedge word_clk or negedge word_rst_n)
+  always_ff @(posedge word_root or negedge word_rst_n)
     if (!word_rst_n) begin
       words <= '0;
       for (int l = 0; l < LANES; l++)
@@ -209,6 +220,6 @@ module towstack_tx
   // Serialisers
   // ----------------------------------------------------------------------------
   towstack_serializer u_serializer (
-    .ck250, .rst_n(ck250_rst_n), .word_phase, .words, .tree_d);
+    .ck250, .rst_n(ck250_rst_n), .word_phase(word_select), .words, .tree_d);
 
 endmodule
