@@ -142,8 +142,8 @@ every cell, 35 % core utilisation and a placement density of 0.60. Pin access th
 violations, nearly all on Metal2. Lower tiers at 25 % and 50 % utilisation (same run
 otherwise) kept 405 and 478 after the second iteration against 400 at 35 %, so the
 utilisation is not the lever. Metal2 carries
-about half of the wire on both tiers and Metal4 and Metal5 little, so a larger
-global-routing adjustment on Metal2 is the next change to try.
+about half of the wire on both tiers and Metal4 and Metal5 little. Section 5 gives
+the attempts on the upper tier's routing cost.
 
 The flow's own final report, with both corners in one session, gives the lower tier
 18 hold misses down to -0.457 ns. Its fast-corner paths take the slow corner's
@@ -287,3 +287,71 @@ bench on the extracted front end, CI run on commit c6734c9), so a lane costs abo
 2.93 pJ/bit against the specification's 6 pJ/bit. The deserialiser's figure holds
 its word-alignment muxes and the word_edge enable tree, which most of the upper
 tier's word registers share, so it is an upper bound for the datapath words alone.
+
+5 Routing cost
+--------------
+
+With 0.3 of adjustment on every layer the flow bench took 100 CPU minutes, 74 of them
+in the upper tier's detailed routing, against the 20 that the bench is allotted. The
+attempts below ran the upper tier's flow alone on one thread (``make -C $FLOW_HOME``
+with the tier's config.mk and the change on the command line, run folders
+``build/exp/NAME`` of the flow's worktree). Runs stopped early are marked so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - Global route (mm)
+     - Detailed routing
+   * - baseline
+     - none
+     - 931
+     - 5,855 violations after the first iteration (22 CPU min), 64.7 CPU min in all
+   * - A
+     - demux_q and the front end's ports on the bottom edge, rx_data on the top, in
+       lane order
+     - 966
+     - stopped, 803 violations at 30 % of the first iteration
+   * - B
+     - A with 55 % utilisation and a density of 0.70
+     - 910
+     - stopped, 1,092 violations at 40 %
+   * - C
+     - 55 % utilisation and a density of 0.70
+     - 881
+     - stopped, 3,100 violations at 80 %
+   * - D
+     - A with 45 %, a density of 0.65 and no cell padding
+     - 853
+     - stopped, 1,260 violations at 30 %
+   * - E
+     - adjustment 0.6 on Metal2 and 0.4 on Metal3
+     - 951
+     - 2,975, 506, 420 and 0 violations, 29.7 CPU min; whole flow 2,808 CPU s
+   * - E2
+     - adjustment 0.8 on Metal2 and 0.5 on Metal3
+     -
+     - stopped, 2,462 violations after the first iteration (6.7 CPU min)
+   * - F
+     - E with ABC's area script and 45 % utilisation
+     -
+     - the clock tree builder crashed (signal 11)
+   * - G
+     - vias allowed inside Metal1 pins
+     -
+     - global routing failed
+
+Neither the floorplan nor the pins shorten the wire much: the search and the
+alignment reach every lane's history, so the wire follows the logic, not the pins.
+The adjustment on Metal2 and Metal3 halved the router's time, because it keeps the
+global routes off the layers that the cells' pins crowd. The lower tier with E's
+adjustment took 684 CPU s in all (960 before), with 0.497 ns of setup slack at the
+slow corner, 0.041 ns of hold slack at the fast one and no violation. The upper tier
+with E's adjustment routed clean but missed setup by 0.277 ns at the slow corner:
+one nand4_1 of the training search into seen_id took 1.43 ns behind a long route that
+the flow's repair after global routing had not seen. A run of E with 0.5 ns of setup margin in the flow's repair (E3, four threads,
+3,052 CPU s) missed by 0.400 ns at the same place, so the miss comes from the detailed
+router's detours, which no repair before it sees. The flow therefore keeps 0.3 on every
+layer, and its cost stays over its allotment.
+

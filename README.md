@@ -98,8 +98,8 @@ compiled for ngspice), Icarus Verilog 13 for the logic bench and the SystemVeril
 models (Icarus 12 cannot compile the models), Yosys with its built-in `read_slang` for
 `make rtl-check`, KLayout with the kit's PCells for `make layout`, Magic and Netgen for
 the extraction and LVS that `signoff` runs, Python 3 with numpy, matplotlib and pytest
-(`requirements.txt`), GNU make, and the sign-off command `signoff`. `signoff run signoff/towstack.toml` (the lane,
-model, logic and channel) and `signoff run signoff/frontend.toml` (the drawn front end's
+(`requirements.txt`), GNU make, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (the kit's stock flow for platform ihp-sg13g2, whose Yosys has `read_slang` built in) for the logic of both tiers, and the sign-off command `signoff`. `signoff run signoff/towstack.toml` (the lane,
+the lane at 2.5 Gb/s, model, logic, flow and channel) and `signoff run signoff/frontend.toml` (the drawn front end's
 DRC, LVS, extraction, abstract, offset, headroom and delay) judge the project against the specification's locked limits. The
 last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands on `signoff/pending`, which lists every row,
@@ -127,6 +127,8 @@ cell and fault of the specification not met or not built, each with its reason.
 | `make layout` | draws the front end from the kit's PCells (`layout/rx_frontend.py`) into `build/gds/rx_frontend.gds`, with its abstract `build/lef/rx_frontend.lef` |
 | `make extract` | Magic's extraction of the front end through the kit's match (`signoff extract`), then its fingers merged for simulation into `build/extracted/rx_frontend_merged.spice`, which every configuration simulates |
 | `make layout-plot` | remakes `doc/plots/rx_frontend_layout.png` from the GDS |
+| `make flow` | both tiers' RTL through the stock OpenROAD flow into `build/flow`, then slack at the slow and the fast corner one corner at a time, route violations, derate and the serialisers' power at typical |
+| `make flow-plot` | remakes `doc/plots/logic_tx_layout.png`, the lower tier's routed layout, after `make flow` |
 
 `.ci/run` installs the Python packages and calls `make test`.
 
@@ -189,6 +191,7 @@ the load beside a run, and the same deck took 3.08 at tt with ten lanes on eight
 | `tb` | the logic bench's top and the SystemVerilog models' own bench |
 | `signoff` | the configurations, the copies of the locked limits and the pending list |
 | `signoff/frontend.toml` | the front end's configuration (kind analog): its layout and abstract, the offset rows, the project's headroom rows and the printed delay rows |
+| `flow` | the stock OpenROAD flow's design folders of both tiers (`towstack_tx`, `towstack_rx`: config.mk and constraint.sdc), their shared settings, the flow script `run.py` and its timing and power reports |
 | `layout` | the front end's layout script and its plot script |
 | `tests` | pytest tests of the measurement code, the benches' readers and searches, the link model, the SystemVerilog models and the channel, with test inputs in `tests/cases` |
 | `tests/faults` | the planted faults, patches that the fault check applies to a copy |
