@@ -15,10 +15,11 @@ repairs one dead lane onto the spare.
 
 This edition covers data lane d3 and the clock lane on transistors at five corners, the
 drawn front end with its offset, headroom and delay, the link model, the logic of both
-tiers with its bench on the SystemVerilog models, and the budgets. The front end is the
-only block drawn. Its figures and the lane's come from its extracted layout where a
-section says so, and every other block is simulated from its schematic with estimated
-wire loads (section 13 lists what is not built).
+tiers with its bench on the SystemVerilog models and through the stock OpenROAD flow,
+the lane at 2.5 Gb/s, and the budgets. The front end is the only transistor block
+drawn. Its figures and the lane's come from its extracted layout where a section says
+so, and every other transistor block is simulated from its schematic with estimated
+wire loads (section 13 lists the open items).
 
 The corners are listed below. The upper tier's driver rail sits 5 mV below the lower
 tier's in the lane bench.
@@ -2147,8 +2148,43 @@ front end). Shared groups count one eighth.
      - 1/8
      -
 
-The energy at the other corners is in section 6.2. The 16:8 RTL serialiser's share
-will come from the flow's power report, which is not run, so it is not counted.
+The energy at the other corners is in section 6.2.
+
+The 16:8 serialiser and the 8:16 deserialiser are logic of the two tiers. Their share
+comes from the flow's power report at the typical Liberty corner on the routed layout
+with its extracted parasitics (flow bench, design note on the logic through the stock
+flow, section 4). PRBS data are assumed: a register that takes a new bit toggles 0.5
+times a 250 MHz period, one that loads once a word 0.25 times. The nine lanes' slices
+and the shares of the shared clock trees are charged to the payload of the eight data
+lanes, 16 Gb/s. The figures are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power (mW)
+     - Energy (pJ/bit)
+     - Source
+   * - transistor lane (this section's table)
+     -
+     - 1.01
+     - lane bench at tt, extracted front end
+   * - 16:8 serialiser, lower tier
+     - 5.25
+     - 0.33
+     - flow bench, typical Liberty, routed
+   * - 8:16 deserialiser with word alignment, upper tier
+     - 25.50
+     - 1.59
+     - flow bench, typical Liberty, routed
+   * - sum
+     -
+     - 2.93
+     - against 6 pJ/bit
+
+The deserialiser's figure holds the word-alignment muxes and the word_edge enable that
+most of the upper tier's word registers share, so it bounds the datapath words from
+above.
 
 11 Timing
 ---------
@@ -2168,9 +2204,104 @@ by 0.07 ps on the rising path and 0.8 ps on the falling path at tt
 (``benches/blocks/rx_lane.sp``).
 
 On the sideband, sb_down and sb_up are each launched on the falling edge of sb_clk and
-taken on a rising edge, 8 ns later. The demux word is launched where rx_word_clk falls
-and taken by the RTL on the opposite edge. These hand-offs are not yet timed by the
-flow.
+taken on a rising edge, 8 ns later. The demux word is launched on the falling edge of
+the demux's 250 MHz and taken by the RTL on the rising edge, 2 ns later. The RTL's
+tree_d change on the rising edge of the returned 250 MHz and the tree takes them on
+the falling edge.
+
+11.1 Logic through the stock flow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 flow/run.py`` (the flow bench, ``make flow``) takes both tiers through the
+kit's stock OpenROAD flow, platform ihp-sg13g2, from the design folders
+``flow/towstack_tx`` and ``flow/towstack_rx``. The flow repairs the slow (1.08 V,
+125 C) and the fast (1.32 V, -40 C) Liberty corners together. The script then reads each
+routed layout with its extracted parasitics at one corner at a time and prints the
+worst slack over both tiers and both corners. Every cell and net delay carries a 5 %
+derate, early and late. The hand-offs above are port budgets in the SDC, given in the
+next table with the clocks that own them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Launch
+     - Capture
+     - Budget outside the tier (ns)
+   * - tree_d (72)
+     - ck250 rising
+     - ck250 falling, 2 ns later
+     - 0.5 setup, 0.2 hold
+   * - demux_q (72)
+     - rx_ck250 falling
+     - rx_ck250 rising, 2 ns later
+     - 1.0
+   * - sb_clk, sb_down, sb_rst_n out of the lower tier
+     - word_clk, where sb_clk falls
+     - where sb_clk rises, 8 ns later
+     - 4.0
+   * - sb_down, sb_rst_n into the upper tier
+     - sb_clk falling
+     - sb_clk rising, 8 ns later
+     - 4.0
+   * - sb_up
+     - sb_clk falling
+     - where sb_clk rises, 8 ns later
+     - 4.0 on each tier
+
+The figures below come from one run of the flow bench on the flow's settings as
+committed (``signoff sim signoff/towstack.toml flow``, one thread a tier, as signoff
+gives the bench), on the routed layouts with their extracted parasitics and the 5 %
+derate. The four rows of the flow are met: worst setup slack 0.098 ns (upper tier, slow
+corner, the training search into seen), worst hold slack 0.052 ns (lower tier, fast
+corner), no detailed-route violation and a derate of 5 %. The slack of each tier and
+corner is given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tier
+     - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+     - Die (um2)
+     - Cells, fill excluded
+   * - lower (towstack_tx)
+     - slow
+     - 0.464
+     - 0.208
+     - 163,531
+     - 3,471
+   * - lower (towstack_tx)
+     - fast
+     - 1.053
+     - 0.052
+     -
+     -
+   * - upper (towstack_rx)
+     - slow
+     - 0.098
+     - 0.186
+     - 586,572
+     - 14,113
+   * - upper (towstack_rx)
+     - fast
+     - 1.359
+     - 0.080
+     -
+     -
+
+One buffer of the upper tier drives nine loads against Liberty's fanout limit of
+eight, and no row judges it (section 13). The bench took 5,997 CPU seconds and
+83 minutes of wall time, 74 CPU minutes of it in the upper tier's detailed routing,
+against the 20 CPU minutes it is allotted (section 13 and the design note on the logic
+through the stock flow). The lower tier's routed layout is plotted below.
+
+.. figure:: plots/logic_tx_layout.png
+   :width: 70 %
+
+   The lower tier (towstack_tx) routed by the stock flow, the flow's own picture of the
+   run above (``make flow-plot`` after ``make flow``).
 
 12 Planted faults
 -----------------
@@ -2211,20 +2342,20 @@ are aimed at short rows. The layout fault is rebuilt with ``make layout`` and ca
 LVS, so it reruns no bench. The fault checks caught all four, in 376 s of wall time for
 the three of ``signoff/towstack.toml`` and 6 s for the layout fault.
 
-13 Not built yet
-----------------
+13 Open items
+-------------
 
-The following parts are not built or not met yet.
+Every row, cell and fault of the specification is built. The following items stand
+open in the pending list that CI prints.
 
-- The stock OpenROAD flow for both tiers, with its rows setup_slack, hold_slack,
-  route_violations and timing_derate, the port budgets of the hand-offs and the power
-  report that gives the 16:8 serialiser's energy.
-- lane25, the lane at 2.5 Gb/s with a 156.25 MHz word clock (stretch rows).
-- A lane run at the crossing of fast transistors with wcs passives at 125 C, vdd 1.26 V
-  and vdrv 0.42 V, whose channel loses 4.98 dB at 1 GHz, more than at ss_hot (design
-  note on the crossed corners). The lane bench takes only the locked corners.
-- The link model's duty-cycle term, about 30 % smaller than the transistors' in the R8
-  run (section 6.3).
+- The flow bench takes about 100 CPU minutes against the 20 it is allotted, most of it
+  the upper tier's detailed routing, and the whole CI run exceeds its 200 CPU minutes
+  (section 14). Larger global-routing adjustments on Metal2 and Metal3 halved the
+  routing time but left setup misses of 0.28 and 0.40 ns at the slow corner behind the
+  router's detours, and floorplan, density and pin changes did not shorten the wire
+  (design note on the logic through the stock flow, section 5).
+- One buffer of the upper tier drives nine loads against Liberty's fanout limit of
+  eight. No row judges it.
 
 14 Cost
 -------
@@ -2270,8 +2401,12 @@ from the start of its command to the last line of its log.
      - not logged
      - 1:03
 
-On a 2-core machine the run is estimated at about 70 minutes, its CPU seconds over two
-cores, with the lanes in three rounds of about 12 minutes. The lane's cost by stage is
+On a 2-core machine that run is estimated at about 70 minutes, its CPU seconds over
+two cores, with the lanes in three rounds of about 12 minutes. The run on commit
+4f17c44 adds the lane25 bench (615 CPU s), two clock rows in the block runs of every
+lane and model bench, and the flow bench (5,997 CPU s and 83 minutes of wall time in
+its own run, section 11.1), which brings the whole run to about 245 CPU minutes, over
+the 200 it is held to, and past 120 minutes on two cores (section 13). The lane's cost by stage is
 given in section 6.4. Outside CI, the two lane runs of ``make plots`` (section 6.6)
 took 12 minutes side by side under ``make -j2`` and 1,365 CPU s with the build, the
 layout and the extraction, and its channel run took 19 CPU s. ``make crossed`` takes
@@ -2322,10 +2457,9 @@ severity in the next table.
      - R12, P7, LR2, LR4, LR6, LR7
      - logic bench cases, ``make r8`` (P7)
 
-Every finding has its fix in the design, and all but two are covered by benches of the
-sign-off run of ``.ci/run`` or by recorded runs beside it. R8 stays open, because its
-covering run (``make r8``, section 6.3) found the link model's duty-cycle term about
-30 % smaller than the transistors'. R14 is covered in part, because the hand-offs into
-the RTL are not yet timed by the flow, which is not built (section 13). The fault
-checks that P1 names as not yet run were run in the sign-off run on c6734c9 and caught
-both circuit faults (section 12).
+Every finding has its fix in the design and is covered by benches of the sign-off run
+of ``.ci/run`` or by recorded runs beside it. R8's covering run (``make r8``, section
+6.3) first found the link model's duty-cycle term a third short, and the term now takes
+the edge's slope where the converter decides. R14's hand-offs are port budgets of the
+flow's SDC (section 11.1). P4's budget of 20 CPU minutes for the flow is not met
+(section 13).

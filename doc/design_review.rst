@@ -148,7 +148,7 @@ exercises it today, and "not fixed yet" that the fault still stands.
      - Launch on one edge and capture on the opposite one; one bit-order table; the
        lane bench sets and prints the TX divider's start state.
      - Lane bench (start state printed, stand-in data launched after the returned
-       250 MHz rising edge). Flow port budgets not built yet.
+       250 MHz rising edge). The flow's SDC holds the hand-offs as port budgets, met at the slow and the fast corner by the flow bench.
    * - R15
      - An offset read at the amplifier output leaves out the converter's own offset.
      - medium

@@ -57,9 +57,16 @@ and the logic's training on the SystemVerilog model) and the logic bench
 | eye height at the amplifier output (mV) | at least 120 | model bench, link model | 797 | 542 | 854 | 549 | 928 |
 | sampling margin, rising / falling sampler (ps) | at least 0 | model bench, link model | 184 / 188 | 155 / 161 | 123 / 150 | 204 / 164 | 208 / 210 |
 | training with one dead lane repaired (us) | at most 20 | model bench, logic on the SystemVerilog model | 13.83 | 13.83 | 13.83 | 13.83 | 13.83 |
-| log10 of the BER estimate, routes lengthened to 5 dB | below -12 (stretch) | model bench, link model, 1.0 mV rms noise and 3.0 ps rms jitter assumed | -1264 | -440 | -1084 | -706 | -2419 |
+| log10 of the BER estimate, routes lengthened to 5 dB | below -12 (stretch) | model bench of the run on 4f17c44, link model with the new duty-cycle term, 1.0 mV rms noise and 3.0 ps rms jitter assumed | -1266 | -440 | -1084 | -681 | -2547 |
+| PRBS7 bit errors / bits compared at 2.5 Gb/s | 0 / at least 127 (stretch) | lane25 bench, extracted front end | 0 / 128 | | | | |
+| eye height / width at 2.5 Gb/s (mV, ps) | reported | lane25 bench, extracted front end | 655 / 363 | | | | |
+| sampling margin at 2.5 Gb/s, rising / falling sampler (ps) | reported | lane25 bench, extracted front end | 129 / 124 | | | | |
 | logic bench failures / cases run | 0 / at least 4 | logic bench, RTL on the SystemVerilog model, no corners | 0 / 46 | | | | |
 | unknown output bits during and after reset | 0 | logic bench, Icarus, no corners | 0 | | | | |
+| worst setup / hold slack, both tiers, slow and fast Liberty corners (ns) | at least 0 | flow bench, routed logic with extracted parasitics, 5 % derate | 0.098 / 0.052 | | | | |
+| detailed-route violations, both tiers | 0 | flow bench | 0 | | | | |
+| derate on cells and nets (%) | at least 5 | flow bench | 5 | | | | |
+| energy of the 16:8 serialiser and 8:16 deserialiser (pJ/bit) | reported | flow bench, typical Liberty, routed, PRBS activity | 1.92 | | | | |
 
 The front end is drawn by `layout/rx_frontend.py` in 105.0 by 136.0 um (14,279 um2) with
 867 fF of extracted wiring, and `signoff run signoff/frontend.toml` passes DRC, LVS,
@@ -76,14 +83,17 @@ the margins at the slow corners by up to 4.1 % (datasheet, section 6.5).
 
 The energy counts the driver rail, predriver, 8:1 tree, front end and its reference,
 replica, samplers, demux and RX dividers of d3, and one eighth of the shared TX clocks
-and of the clock lane with its tree. The 16:8 RTL serialiser's share comes from the
-flow's power report, which is not run yet, so it is not included. Each lane run
-characterises the front end at typical and takes its trim codes from the logic's
-calibration on the model: code 15 for all four front ends at every corner. The channel
-loss and the eye at tt plotted in `doc/plots/` come from `make plots` on the schematic
-front end of the former edition and are not yet remade on the extraction. The bathtub at
-ss_hot (`make model-plots`) and one bring-up with d3 dead (`make training-plot`) are
-plotted there too.
+and of the clock lane with its tree. The 16:8 serialiser and the 8:16 deserialiser with
+the word alignment add 1.92 pJ/bit from the flow's power report at the typical Liberty corner
+(0.33 pJ/bit for the serialiser and 1.59 for the deserialiser), so a lane costs about 2.93 pJ/bit against the specification's 6.
+Each lane run characterises the front end at typical and takes its trim codes from the
+logic's calibration on the model: code 15 for all four front ends at every corner. The
+channel loss, the eyes at tt and ss_hot and the bathtub at ss_hot in `doc/plots/` are
+remade on the extracted front end (`make plots`, `make model-plots`), beside one
+bring-up with d3 dead (`make training-plot`) and both layouts.
+
+Both tiers' logic goes through the kit's stock OpenROAD flow (`python3 flow/run.py`):
+both tiers route with no violation, with at least 0.098 ns of setup slack and 0.052 ns of hold slack at the slow and the fast Liberty corner under a 5 % derate. The flow bench takes about 100 CPU minutes, over the 20 it is allotted, and stands on the pending list with its attempts (design note on the logic through the stock flow). These flow figures come from one run of the flow bench on the settings as committed (`signoff sim signoff/towstack.toml flow`), and the 2.5 Gb/s figures from the lane25 bench of a later run of `.ci/run` on commit 4f17c44, read from its log while that run's flow bench was still routing. That run's lane, model and logic benches printed the figures of the table again, except the BER estimates, which follow the model's new duty-cycle term.
 
 A short run proves no low error rate: each corner compares 128 bits of PRBS7 after a
 warm-up of 16 bits. The bit error rate is only estimated, by the link model from block
@@ -169,13 +179,14 @@ front-end figures equal those of the run on 7e8e976 that the Results name.
 | ff_cold | 3.06 | 754 |
 
 The whole `.ci/run` took 24 minutes 52 seconds of wall time and 7,883 CPU seconds
-(131 CPU minutes, user and system), against the 200 CPU minutes it is held to. The five
-lanes take 3,580 of them, and the towstack configuration's three planted faults 376 s of
-wall time. On a 2-core machine the run is estimated at about 70 minutes: its CPU
-seconds over two cores, with the lanes in three rounds of about 12 minutes. The lane met
-its 3 CPU s a bit at tt and 5 at ss_cold in this run. An iteration's CPU time follows
-the load beside a run, and the same deck took 3.08 at tt with ten lanes on eight cores
-(design note on the lane's CPU cost).
+(131 CPU minutes, user and system) on c6734c9, before the flow and the 2.5 Gb/s lane
+were added. The run on 4f17c44 adds the lane25 bench (615 CPU s), two clock rows in
+every model and lane bench's block runs (about 25 CPU s each) and the flow bench, which
+took 5,997 CPU s and 83 minutes of wall time in its own run, one thread a tier as
+signoff gives it. The whole run is therefore estimated at about 245 CPU minutes, over
+the 200 it is held to, and at more than 120 minutes on a 2-core machine. That run had
+not finished when this table was written, so its total is not recorded here. The
+flow's cost stands on `signoff/pending` with the attempts made to cut it.
 
 ## Files
 
