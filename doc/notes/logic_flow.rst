@@ -295,7 +295,7 @@ With 0.3 of adjustment on every layer the flow bench took 100 CPU minutes, 74 of
 in the upper tier's detailed routing, against the 20 that the bench is allotted. The
 attempts below ran the upper tier's flow alone on one thread (``make -C $FLOW_HOME``
 with the tier's config.mk and the change on the command line, run folders
-``build/exp/NAME`` of the flow's worktree). Runs stopped early are marked so.
+``build/exp/NAME``). Runs stopped early are marked so.
 
 .. list-table::
    :header-rows: 1
