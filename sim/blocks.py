@@ -97,6 +97,31 @@ def gate_load(name, node, nmos_w, pmos_w):
             f"XP{name} vdd {node} vdd vdd sg13_lv_pmos w={pmos_w} l=0.13u"]
 
 
+def row_lines(row, route, driven, pattern, trims):
+    """One row of four channel paths: the driven lane's source, drivers, tsv_row4, front ends at trims."""
+    lines = []
+    for lane in ROW_LANES:
+        net = f"{row}_{lane}"
+        if lane != driven:
+            lines.append(f"Rq_{net} din_{net} 0 {SOURCE_R}")
+        elif pattern == "edges":
+            lines.append(f"Vs_{net} src_{net} 0 {edge_pwl([T_RISE, T_FALL], 0)}")
+            lines.append(f"Rs_{net} src_{net} din_{net} {SOURCE_R}")
+        else:
+            lines.append(f"Vs_{net} src_{net} 0 {edge_pwl(clock_edges(), 0)}")
+            lines.append(f"Rs_{net} src_{net} din_{net} {SOURCE_R}")
+        lines.append(f"Xdrv_{net} din_{net} near_{net} vdd vdrv 0 tx_driver")
+    ports = " ".join(f"near_{row}_{lane} far_{row}_{lane}" for lane in ROW_LANES)
+    length = f" route_length={route}" if route else ""
+    lines.append(f"Xrow_{row} {ports} vdd 0 vdd 0 tsv_row4{length}")
+    for lane in ROW_LANES:
+        net = f"{row}_{lane}"
+        lines.append(f"Xfe_{net} far_{net} vdd vdrvup 0 0 {trim_bits(trims[lane])} "
+                     f"outp_{net} outn_{net} dout_{net} rx_frontend")
+        lines += converter_load(row, lane, driven)
+    return lines
+
+
 def link_deck(header, cells, code):
     lines = ["link block run: pulse, coupling and clock-lane responses", header, spice.KLU,
              cells, includes()]
@@ -108,26 +133,9 @@ def link_deck(header, cells, code):
     lowered, raised = moved_codes(code)
     for row, route, driven, pattern, move in ROWS:
         lines.append(f"* row {row}: {driven} driven ({pattern}), the others held low")
-        for lane in ROW_LANES:
-            net = f"{row}_{lane}"
-            if lane != driven:
-                lines.append(f"Rq_{net} din_{net} 0 {SOURCE_R}")
-            elif pattern == "edges":
-                lines.append(f"Vs_{net} src_{net} 0 {edge_pwl([T_RISE, T_FALL], 0)}")
-                lines.append(f"Rs_{net} src_{net} din_{net} {SOURCE_R}")
-            else:
-                lines.append(f"Vs_{net} src_{net} 0 {edge_pwl(clock_edges(), 0)}")
-                lines.append(f"Rs_{net} src_{net} din_{net} {SOURCE_R}")
-            lines.append(f"Xdrv_{net} din_{net} near_{net} vdd vdrv 0 tx_driver")
-        ports = " ".join(f"near_{row}_{lane} far_{row}_{lane}" for lane in ROW_LANES)
-        length = f" route_length={route}" if route else ""
-        lines.append(f"Xrow_{row} {ports} vdd 0 vdd 0 tsv_row4{length}")
-        for lane in ROW_LANES:
-            net = f"{row}_{lane}"
-            trim = {-1: lowered, 0: code, 1: raised}[move] if lane == "c" else code
-            lines.append(f"Xfe_{net} far_{net} vdd vdrvup 0 0 {trim_bits(trim)} "
-                         f"outp_{net} outn_{net} dout_{net} rx_frontend")
-            lines += converter_load(row, lane, driven)
+        clock_code = {-1: lowered, 0: code, 1: raised}[move]
+        lines += row_lines(row, route, driven, pattern, {lane: clock_code if lane == "c" else code
+                                                          for lane in ROW_LANES})
     lines.append(".save " + " ".join(saved()))
     lines.append(f".tran {MAX_STEP:.1e} {T_STOP:.4e} 0 {MAX_STEP:.1e}")
     lines.append(".end")

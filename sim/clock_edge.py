@@ -59,22 +59,7 @@ def edge_deck(header, cells, found, codes):
     for code in codes:
         row = f"k{code}"
         lines.append(f"* row {row}: the clock lane at code {code} toggling, the others held low")
-        for lane in LANES:
-            net = f"{row}_{lane}"
-            if lane == "c":
-                lines.append(f"Vs_{net} src_{net} 0 {blocks.edge_pwl(blocks.clock_edges(), 0)}")
-                lines.append(f"Rs_{net} src_{net} din_{net} {blocks.SOURCE_R}")
-            else:
-                lines.append(f"Rq_{net} din_{net} 0 {blocks.SOURCE_R}")
-            lines.append(f"Xdrv_{net} din_{net} near_{net} vdd vdrv 0 tx_driver")
-        ports = " ".join(f"near_{row}_{lane} far_{row}_{lane}" for lane in LANES)
-        lines.append(f"Xrow_{row} {ports} vdd 0 vdd 0 tsv_row4")
-        for lane in LANES:
-            net = f"{row}_{lane}"
-            trim = code if lane == "c" else found
-            lines.append(f"Xfe_{net} far_{net} vdd vdrvup 0 0 {blocks.trim_bits(trim)} "
-                         f"outp_{net} outn_{net} dout_{net} rx_frontend")
-            lines += blocks.converter_load(row, lane, "c")
+        lines += blocks.row_lines(row, None, "c", "clock", {lane: code if lane == "c" else found for lane in LANES})
     saved = [f"v({node}_k{code}_c)" for code in codes for node in ("far", "outp", "outn", "dout")]
     saved += [f"v(xfe_k{code}_c.{node})" for code in codes for node in ("conv_p", "conv_n")]
     lines.append(".save " + " ".join(saved + ["v(vdd)"]))
