@@ -1554,7 +1554,8 @@ RX_REPAIR are the sequencer's commands to the upper tier.
      - read, write under override
    * - 0x20-0x28
      - ERRCNT_n
-     - 15:0 saturating PRBS7 bit errors of lane n in the last check
+     - 12:0 saturating PRBS7 bit errors of lane n in the last check (a check's
+       4,096 bits never reach the limit), 0 while a PRBS check is pending
      - 0x0000
      - read
 
@@ -1629,17 +1630,27 @@ cycles (0.9 us).
 
 In step 4 each lane sends a fixed training word, serial bits 0 to 6 being the header
 0111110 and bits 7 to 14 the lane number and its complement. The header is the word's
-only run of five ones, so its 16 rotations all differ. Each lane searches the 16
-rotations of its last two words, and counts a rotation and lane number once it has seen
-them in 8 words running (after 4 words dropped and within 16). The common rotation is
-one that at least five of the nine lanes agree on. A lane that shows no steady
-rotation, another rotation or another lane's number sets its LANE_ERR bit, which is
-kept through the following PRBS check.
+only run of five ones, so exactly one of the 16 rotations of a training stream shows
+it. Each lane compares the header alone at the 16 rotations of its last three groups,
+registers the one-hot match at the word edge, and counts a rotation once it has seen
+it in 8 words running (after 4 words dropped and within 16). The common rotation is
+one that at least five of the nine lanes agree on. Such a rotation is held by one of
+lanes 0 to 4, so their rotations are tried in turn, one a word, over 5 words. The
+word shifter then turns every lane to the common rotation. It spans 8 rotations, and a
+rotation of 8 or more is taken one 250 MHz period after the word edge. After 4 words
+dropped, the unsteered word of each lane must equal its own training word in each of
+8 words. A lane that shows no steady rotation, another rotation or another lane's
+number fails this check and sets its LANE_ERR bit, which is kept through the following
+PRBS check. The lane numbers of step 7 are checked in the same way at the rotation
+already found. An alignment takes 38 words and a check of the lane numbers 13.
 
 The PRBS7 checkers are self-seeding. After 4 words dropped they count bit errors over
-256 words, saturating at 65535. An all-zero word never occurs in PRBS7, so a checker
-that sees one fails its lane. LANE_ERR resets to all ones and clears only after a full
-clean check.
+256 words in 13 bits. A check compares 4,096 bits, so a count never reaches its limit
+and serves as a saturating one. ERRCNT_n reads the count straight from the forwarded
+clock's domain, zero-extended, and reads 0 from a PRBS check command until its
+acknowledge has crossed, so it never shows a count in motion. An all-zero word never
+occurs in PRBS7, so a checker that sees one fails its lane. LANE_ERR resets to all
+ones and clears only after a full clean check.
 
 8.6 Bring-up
 ~~~~~~~~~~~~
@@ -1683,10 +1694,10 @@ dead_lane_3).
    * - 4
      - training words sent, alignment started, RX_STATE read (clock present,
        dividers released, alignment found)
-     - 152
-     - 190
-     - 1.216
-     - 1.520
+     - 170
+     - 211
+     - 1.360
+     - 1.688
    * - 5
      - PRBS7 sent, check of nine lanes over 256 words, RX_STATE read
      - 392
@@ -1701,10 +1712,10 @@ dead_lane_3).
      - 1.736
    * - 7
      - REPAIR and RX_REPAIR written, training words, lane numbers checked again
-     - 209
-     - 260
-     - 1.672
-     - 2.080
+     - 201
+     - 250
+     - 1.608
+     - 2.000
    * - 8
      - PRBS7 check again, RX_STATE and LANE_ERR read
      - 450
@@ -1712,11 +1723,12 @@ dead_lane_3).
      - 3.600
      - 4.496
 
-A bring-up with no repair ends after step 6 and takes 1,050 cycles (8.4 us) from the
-start write. With one lane repaired it takes 1,709 cycles (13.7 us), within the
-specification's 20 us. Steps 5 and 8 exceed the planned 2.1 and 2.9 us, because each
-also carries a sideband write and one or two reads. A poll of RX_STATE that finds no
-forwarded clock, or the dividers not released, ends bring-up at once with code 3.
+A bring-up with no repair ends after step 6 and takes 1,068 cycles (8.5 us) from the
+start write. With one lane repaired it takes 1,719 cycles (13.8 us), within the
+specification's 20 us. Steps 4, 5 and 8 exceed the planned 0.8, 2.1 and 2.9 us,
+because each also carries a sideband write and one or two reads. A poll of RX_STATE
+that finds no forwarded clock, or the dividers not released, ends bring-up at once
+with code 3.
 
 8.7 Repair
 ~~~~~~~~~~
@@ -1827,20 +1839,22 @@ their results are given in the next table (RTL on the model, no netlist).
      - ready, no repair, 127 words compared, 0 wrong
    * - tx_div_state_1 to tx_div_state_3
      - TX divider start states 1 to 3
-     - ready, common rotation 5
+     - ready, common rotation 13
    * - release_phase_0 to release_phase_7
      - RX divider release 0 to 7 ns late (four 1 GHz edges, both 125 MHz phases),
        lane k repaired
-     - rotations 5 3 1 15 13 11 9 7, 127 words compared each, 0 wrong
+     - rotations 13 11 9 7 5 3 1 15, 127 words compared each, 0 wrong
 
-Every case passed in the sign-off run of ``.ci/run`` on commit c6734c9. The bench
-printed ``failures = 0``, ``cases_run = 46`` and ``reset_unknown_outputs = 0``, which
-meet the rows logic_failures, logic_cases and reset_unknowns, and no check fired in any
-case. The 46 cases took 605.0 CPU seconds and 326 s of wall time, two at a time. The
-planted fault that swaps d6 and d7 in the unsteering map
-(``tests/faults/logic_lane_swap.patch``) fails 41 of the 46 cases. One bring-up with d3
-dead, traced by ``make training-plot``, takes 13.83 us from the reset release to ready
-on the model. It is plotted below.
+Every case passed in a run of ``python3 -m sim.logic`` on the RTL with the header
+search of section 8.5 (run folder ``build/logic/final``, outside a sign-off run). The
+bench printed ``failures = 0``, ``cases_run = 46`` and ``reset_unknown_outputs = 0``,
+which meet the rows logic_failures, logic_cases and reset_unknowns, and no check fired
+in any case. The 46 cases took 621.2 CPU seconds and 312 s of wall time, two at a time,
+on a machine shared with other runs. The planted fault that swaps d6 and d7 in the
+unsteering map (``tests/faults/logic_lane_swap.patch``) fails 41 of the 46 cases in the
+same bench (``build/logic/fault_swap``). One bring-up with d3 dead, traced by ``make
+training-plot``, takes 13.91 us from the reset release to ready on the model. It is
+plotted below.
 
 .. figure:: plots/training_trace.png
    :width: 90 %

@@ -425,4 +425,4 @@ exercises it today, and "not fixed yet" that the fault still stands.
      - Cases added. The RTL needed no change.
      - Logic bench cases late_lane and late_rotated (error code 7 in step 8, the late
        lane alone in LANE_ERR), spare_rotated and spare_cal_fail (ready, spare named),
-       tx_div_state_1 to tx_div_state_3 (ready, common rotation 5).
+       tx_div_state_1 to tx_div_state_3 (ready, common rotation 13).

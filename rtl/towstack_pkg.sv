@@ -28,12 +28,15 @@ package towstack_pkg;
   // ----------------------------------------------------------------------------
   // Upper-tier timing known to the sequencer
   // ----------------------------------------------------------------------------
-  localparam int CAL_SLOT    = 8;      // sb_clk cycles per comparison
-  localparam int CAL_EXIT    = 8;      // sb_clk cycles from cal low to the release
-  localparam int FLUSH       = 4;      // words dropped after a command
-  localparam int ALIGN_WORDS = 16;     // words watched for a steady rotation
-  localparam int STEADY      = 8;      // equal detections that make a rotation
-  localparam int CHECK_WORDS = 256;    // words of one PRBS check
+  localparam int CAL_SLOT     = 8;              // sb_clk cycles per comparison
+  localparam int CAL_EXIT     = 8;              // sb_clk cycles from cal low to the release
+  localparam int FLUSH        = 4;              // words dropped after a command
+  localparam int ALIGN_WORDS  = 16;             // words watched for a steady rotation
+  localparam int STEADY       = 8;              // equal detections that make a rotation
+  localparam int VOTE_WORDS   = 5;              // lanes whose rotations are tried for the majority
+  localparam int VERIFY_WORDS = FLUSH + STEADY; // lane numbers checked after a flush
+  localparam int CHECK_WORDS  = 256;            // words of one PRBS check
+  localparam int ERRCNT_BITS  = 13;             // holds the 4,096 errors of a whole check
 
   // RX_STATE bits
   localparam int RXS_CAL_DONE      = 0;

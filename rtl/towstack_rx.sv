@@ -76,7 +76,7 @@ module towstack_rx
   logic          align_found;
   logic [3:0]    common_rotation;
   logic [8:0]    align_error, prbs_error;
-  logic [143:0]  error_count;
+  logic [LANES * ERRCNT_BITS - 1:0] error_count;
 
   towstack_sync #(.WIDTH(3)) u_request_sync (
     .clk(rx_ck250), .rst_n(rx_rst_n),
@@ -140,7 +140,6 @@ module towstack_rx
   logic         align_pending, lane_check_pending, check_pending;
   logic         align_done, checked;
   logic [8:0]   lane_error;
-  logic [143:0] error_count_sb;
   logic         align_found_sb;
   logic [3:0]   rotation_sb;
 
@@ -155,7 +154,6 @@ module towstack_rx
       align_done         <= 1'b0;
       checked            <= 1'b0;
       lane_error         <= '1;
-      error_count_sb     <= '0;
       align_found_sb     <= 1'b0;
       rotation_sb        <= '0;
       repair_enable      <= 1'b0;
@@ -214,7 +212,6 @@ module towstack_rx
       if (check_pending && check_ack_sb == check_request) begin
         check_pending  <= 1'b0;
         checked        <= 1'b1;
-        error_count_sb <= error_count;
         lane_error     <= align_error | prbs_error;
       end
     end
@@ -237,6 +234,11 @@ module towstack_rx
     rx_state[11:8]              = rotation_sb;
   end
 
+  // The error counts are read straight from the forwarded clock's domain.
+  // They count only between a check command and its acknowledge, and read as
+  // zero while check_pending covers that span, so the crossing is quasi-static.
+  // Each TRIM_n and ERRCNT_n address is decoded on its own, which keeps a
+  // multiplier out of the index.
   always_comb begin
     read_data = '0;
     case (address)
@@ -245,11 +247,14 @@ module towstack_rx
       ADDR_RX_STATE:  read_data = rx_state;
       ADDR_RX_ID:     read_data = RX_ID_CODE;
       ADDR_RX_REPAIR: read_data = {11'd0, repair_lane, repair_enable};
-      default:
-        if (address >= ADDR_TRIM && address < ADDR_TRIM + 8'd10)
-          read_data = 16'(fe_trim[5 * (address - ADDR_TRIM) +: 5]);
-        else if (address >= ADDR_ERRCNT && address < ADDR_ERRCNT + 8'd9)
-          read_data = error_count_sb[16 * (address - ADDR_ERRCNT) +: 16];
+      default: begin
+        for (int n = 0; n < FRONT_ENDS; n++)
+          if (address == ADDR_TRIM + 8'(n))
+            read_data = 16'(fe_trim[5 * n +: 5]);
+        for (int n = 0; n < LANES; n++)
+          if (address == ADDR_ERRCNT + 8'(n) && !check_pending)
+            read_data = 16'(error_count[ERRCNT_BITS * n +: ERRCNT_BITS]);
+      end
     endcase
   end
 

@@ -25,10 +25,10 @@ module towstack_rx_datapath
   output logic [3:0]     common_rotation,
   output logic [8:0]     align_error,
   output logic [8:0]     prbs_error,
-  output logic [143:0]   error_count
+  output logic [LANES * ERRCNT_BITS - 1:0] error_count
 );
 
-  typedef enum logic [2:0] {IDLE, ALIGN, DECIDE, FLUSH_CHECK, CHECK} state_t;
+  typedef enum logic [2:0] {IDLE, SEARCH, VOTE, VERIFY, FLUSH_CHECK, CHECK} state_t;
 
   // ----------------------------------------------------------------------------
   // Deserialisers
@@ -40,83 +40,69 @@ module towstack_rx_datapath
   logic              half;
   logic              word_edge;
   logic [7:0]        group   [LANES];
-  logic [31:0]       history [LANES];
+  logic [23:0]       history [LANES];
+  logic [15:0]       aligned [LANES];
 
   assign rx_word_clk = half;
   assign word_edge   = half;          // rx_word_clk falls at this edge
 
+  // A rotation of 8 or more is taken one rx_ck250 period after the word edge,
+  // once the word has moved down by a group, so the shifter spans 8 rotations
+  // and the history three groups. aligned therefore loads on either edge.
   always_ff @(posedge rx_ck250 or negedge rst_n)
     if (!rst_n) begin
       half <= 1'b0;
       for (int p = 0; p < LANES; p++) begin
         group[p]   <= '0;
         history[p] <= '0;
+        aligned[p] <= '0;
       end
     end else begin
       half <= !half;
       for (int p = 0; p < LANES; p++) begin
         for (int k = 0; k < WORD; k++)
           group[p][k] <= demux_q[8 * p + demux_output(k)];
-        history[p] <= {group[p], history[p][31:8]};
+        history[p] <= {group[p], history[p][23:8]};
+        if (half != common_rotation[3])
+          aligned[p] <= history[p][common_rotation[2:0] +: 16];
       end
     end
 
   // ----------------------------------------------------------------------------
-  // Training word search, every rotation of every lane
+  // Header search over the 16 rotations
   // ----------------------------------------------------------------------------
-  logic        detected     [LANES];
-  logic [3:0]  detected_rot [LANES];
-  logic [3:0]  detected_id  [LANES];
-  logic [15:0] aligned_next [LANES];
+  // The header holds the training word's only run of five ones, so exactly one
+  // rotation of a training stream matches it and the match is one-hot. It is
+  // registered at the word edge before it is encoded, which keeps the path
+  // from the history, one rx_ck250 period, to a single comparison.
+  logic [15:0] match    [LANES];
+  logic        seen     [LANES];
+  logic [3:0]  seen_rot [LANES];
 
-  // The search's result is held at the word edge and counted at the next one,
-  // because search and count together took more than one rx_ck250 period at the
-  // slow corner. ALIGN flushes its first words, so the count covers as many words,
-  // one word earlier.
-  logic        seen         [LANES];
-  logic [3:0]  seen_rot     [LANES];
-  logic [3:0]  seen_id      [LANES];
-
-  // The search is gated to the alignment state, the only one that reads it. It
-  // is the costliest logic to simulate, and the gate cuts the bench's time by
-  // more than half.
   always_comb
     for (int p = 0; p < LANES; p++) begin
-      detected[p]     = 1'b0;
-      detected_rot[p] = '0;
-      detected_id[p]  = '0;
-      if (state == ALIGN)
-        for (int r = 15; r >= 0; r--)
-          if (training_valid(history[p][r +: 16])) begin
-            detected[p]     = 1'b1;
-            detected_rot[p] = 4'(r);
-            detected_id[p]  = history[p][r + 7 +: 4];
-          end
-      aligned_next[p] = history[p][common_rotation +: 16];
+      seen[p]     = |match[p];
+      seen_rot[p] = '0;
+      for (int r = 0; r < 16; r++)
+        if (match[p][r])
+          seen_rot[p] = seen_rot[p] | 4'(r);
     end
 
   // ----------------------------------------------------------------------------
   // Majority rotation
   // ----------------------------------------------------------------------------
-  logic [3:0] lane_rot  [LANES];
-  logic [3:0] lane_id   [LANES];
-  logic [3:0] steady    [LANES];
-  logic       majority_found;
-  logic [3:0] majority_rot;
+  // A rotation that five of the nine lanes hold is held by one of lanes 0 to 4,
+  // so their rotations are tried in turn, one a word.
+  logic [3:0] lane_rot [LANES];
+  logic [3:0] steady   [LANES];
+  logic [3:0] candidate;
+  logic [3:0] agree;
 
   always_comb begin
-    logic [3:0] votes;
-    majority_found = 1'b0;
-    majority_rot   = '0;
-    for (int r = 0; r < 16; r++) begin
-      votes = '0;
-      for (int p = 0; p < LANES; p++)
-        votes = votes + 4'(steady[p] == 4'(STEADY) && lane_rot[p] == 4'(r));
-      if (votes >= 4'd5) begin
-        majority_found = 1'b1;
-        majority_rot   = 4'(r);
-      end
-    end
+    candidate = lane_rot[word_count[2:0]];
+    agree     = '0;
+    for (int p = 0; p < LANES; p++)
+      agree = agree + 4'(steady[p] == 4'(STEADY) && lane_rot[p] == candidate);
   end
 
   // ----------------------------------------------------------------------------
@@ -124,7 +110,6 @@ module towstack_rx_datapath
   // ----------------------------------------------------------------------------
   logic        map_enable;
   logic [3:0]  map_lane;
-  logic [15:0] aligned  [LANES];
   logic [15:0] logical  [LANES];
   logic [15:0] previous [LANES];
 
@@ -133,44 +118,17 @@ module towstack_rx_datapath
   endfunction
 
   // ----------------------------------------------------------------------------
-  // Lane numbers after unsteering
-  // ----------------------------------------------------------------------------
-  // A lane fails when it shows no steady rotation, another rotation than the
-  // common one, or another lane's number. The spare carrying a repaired lane is
-  // judged as that lane.
-  logic       found;
-  logic [3:0] rotation;
-  logic [8:0] lane_wrong;
-
-  always_comb begin
-    found    = keep_rotation ? align_found : majority_found;
-    rotation = keep_rotation ? common_rotation : majority_rot;
-    for (int l = 0; l < LANES; l++)
-      if (l == SPARE && map_enable)
-        lane_wrong[l] = 1'b0;
-      else
-        lane_wrong[l] = !(found && steady[source_of(l, map_enable, map_lane)] == 4'(STEADY) &&
-                          lane_rot[source_of(l, map_enable, map_lane)] == rotation &&
-                          lane_id[source_of(l, map_enable, map_lane)] == 4'(l));
-  end
-
-  // ----------------------------------------------------------------------------
   // PRBS7 error counts
   // ----------------------------------------------------------------------------
-  logic [4:0]   word_errors [LANES];
-  logic [143:0] count_next;
+  logic [4:0] word_errors [LANES];
 
   always_comb
-    for (int l = 0; l < LANES; l++) begin
+    for (int l = 0; l < LANES; l++)
       word_errors[l] = prbs7_errors(previous[l][15:9], logical[l]);
-      count_next[16 * l +: 16] = error_count[16 * l +: 16] > 16'hFFFF - 16'(word_errors[l])
-                               ? 16'hFFFF : error_count[16 * l +: 16] + 16'(word_errors[l]);
-    end
 
   // ----------------------------------------------------------------------------
   // Sequencing of the commands
   // ----------------------------------------------------------------------------
-
   always_ff @(posedge rx_ck250 or negedge rst_n)
     if (!rst_n) begin
       state           <= IDLE;
@@ -189,28 +147,15 @@ module towstack_rx_datapath
       zero_seen       <= '0;
       rx_data         <= '0;
       for (int p = 0; p < LANES; p++) begin
-        seen[p]     <= 1'b0;
-        seen_rot[p] <= '0;
-        seen_id[p]  <= '0;
+        match[p]    <= '0;
         lane_rot[p] <= '0;
-        lane_id[p]  <= '0;
         steady[p]   <= '0;
-        aligned[p]  <= '0;
         logical[p]  <= '0;
         previous[p] <= '0;
       end
     end else if (word_edge) begin
 
-      // search results of this word
-      for (int p = 0; p < LANES; p++) begin
-        seen[p]     <= detected[p];
-        seen_rot[p] <= detected_rot[p];
-        seen_id[p]  <= detected_id[p];
-      end
-
-      // aligned and unsteered words
-      for (int p = 0; p < LANES; p++)
-        aligned[p] <= aligned_next[p];
+      // unsteered words
       for (int l = 0; l < LANES; l++) begin
         logical[l]  <= aligned[source_of(l, map_enable, map_lane)];
         previous[l] <= logical[l];
@@ -221,13 +166,18 @@ module towstack_rx_datapath
       case (state)
         IDLE: begin
           word_count <= '0;
-          if (align_request != align_ack || lane_check_request != lane_check_ack) begin
-            keep_rotation <= lane_check_request != lane_check_ack;
+          if (lane_check_request != lane_check_ack) begin
+            keep_rotation <= 1'b1;
             map_enable    <= repair_enable;
             map_lane      <= repair_lane;
-            for (int p = 0; p < LANES; p++)
-              steady[p] <= '0;
-            state <= ALIGN;
+            state         <= VERIFY;
+          end else if (align_request != align_ack) begin
+            keep_rotation   <= 1'b0;
+            map_enable      <= repair_enable;
+            map_lane        <= repair_lane;
+            align_found     <= 1'b0;
+            common_rotation <= '0;
+            state           <= SEARCH;
           end else if (check_request != check_ack) begin
             map_enable <= repair_enable;
             map_lane   <= repair_lane;
@@ -235,35 +185,58 @@ module towstack_rx_datapath
           end
         end
 
-        // a lane's rotation and number count once seen STEADY times in a row
-        ALIGN: begin
+        // a lane's rotation counts once seen STEADY times in a row
+        SEARCH: begin
           word_count <= word_count + 9'd1;
           for (int p = 0; p < LANES; p++) begin
+            for (int r = 0; r < 16; r++)
+              match[p][r] <= history[p][r +: 7] == TRAIN_HEADER;
             lane_rot[p] <= seen_rot[p];
-            lane_id[p]  <= seen_id[p];
-            if (!seen[p])
+            if (word_count < 9'(FLUSH) || !seen[p])
               steady[p] <= '0;
-            else if (seen_rot[p] != lane_rot[p] || seen_id[p] != lane_id[p])
+            else if (seen_rot[p] != lane_rot[p])
               steady[p] <= 4'd1;
             else if (steady[p] != 4'(STEADY))
               steady[p] <= steady[p] + 4'd1;
           end
-          if (word_count == 9'(FLUSH + ALIGN_WORDS - 1))
-            state <= DECIDE;
-          else if (word_count < 9'(FLUSH))
-            for (int p = 0; p < LANES; p++)
-              steady[p] <= '0;
+          if (word_count == 9'(FLUSH + ALIGN_WORDS - 1)) begin
+            word_count <= '0;
+            state      <= VOTE;
+          end
         end
 
-        DECIDE: begin
-          align_found     <= found;
-          common_rotation <= rotation;
-          align_error     <= lane_wrong;
-          if (keep_rotation)
-            lane_check_ack <= lane_check_request;
-          else
-            align_ack <= align_request;
-          state <= IDLE;
+        VOTE: begin
+          word_count <= word_count + 9'd1;
+          if (agree >= 4'd5) begin
+            align_found     <= 1'b1;
+            common_rotation <= candidate;
+          end
+          if (word_count == 9'(VOTE_WORDS - 1)) begin
+            word_count <= '0;
+            state      <= VERIFY;
+          end
+        end
+
+        // A lane fails unless its word at the common rotation, after
+        // unsteering, is its own training word in each of STEADY words, which
+        // catches no steady rotation, another rotation and another lane's
+        // number alike. The spare carrying a repaired lane is judged as that lane.
+        VERIFY: begin
+          word_count <= word_count + 9'd1;
+          for (int l = 0; l < LANES; l++)
+            if (l == SPARE && map_enable)
+              align_error[l] <= 1'b0;
+            else if (word_count == 9'd0)
+              align_error[l] <= !align_found;
+            else if (word_count >= 9'(FLUSH))
+              align_error[l] <= align_error[l] || logical[l] != training_word(4'(l));
+          if (word_count == 9'(VERIFY_WORDS - 1)) begin
+            if (keep_rotation)
+              lane_check_ack <= lane_check_request;
+            else
+              align_ack <= align_request;
+            state <= IDLE;
+          end
         end
 
         // the counts are cleared only once the words after the map change are gone
@@ -277,19 +250,23 @@ module towstack_rx_datapath
           end
         end
 
-        // An all-zero word never occurs in PRBS7, so it marks a stuck lane that a
-        // self-seeding checker would pass.
+        // The counts are saturating in meaning: CHECK_WORDS words of 16 bits
+        // give at most 4,096 errors, which 13 bits hold, so no count reaches
+        // its limit within a check. An all-zero word never occurs in PRBS7, so
+        // it marks a stuck lane that a self-seeding checker would pass.
         CHECK: begin
           word_count <= word_count + 9'd1;
-          error_count <= count_next;
-          for (int l = 0; l < LANES; l++)
+          for (int l = 0; l < LANES; l++) begin
+            error_count[ERRCNT_BITS * l +: ERRCNT_BITS] <=
+              error_count[ERRCNT_BITS * l +: ERRCNT_BITS] + ERRCNT_BITS'(word_errors[l]);
             if (logical[l] == 16'h0000)
               zero_seen[l] <= 1'b1;
+          end
           if (word_count == 9'(CHECK_WORDS - 1)) begin
             state <= IDLE;
             for (int l = 0; l < LANES; l++)
-              prbs_error[l] <= count_next[16 * l +: 16] != 16'd0 || zero_seen[l] ||
-                               logical[l] == 16'h0000;
+              prbs_error[l] <= error_count[ERRCNT_BITS * l +: ERRCNT_BITS] != '0 ||
+                               word_errors[l] != '0 || zero_seen[l] || logical[l] == 16'h0000;
             check_ack <= check_request;
           end
         end

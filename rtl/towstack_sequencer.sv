@@ -44,7 +44,8 @@ module towstack_sequencer
   localparam int SETTLE     = 8;            // after the release
   localparam int CROSSING   = 16;           // command and acknowledge crossings, slave latency
   localparam int WAIT_CAL   = 2 * (6 * CAL_SLOT + CAL_EXIT + 2) + CROSSING;
-  localparam int WAIT_ALIGN = FLUSH + ALIGN_WORDS + 2 + CROSSING;
+  localparam int WAIT_ALIGN = FLUSH + ALIGN_WORDS + VOTE_WORDS + VERIFY_WORDS + 2 + CROSSING;
+  localparam int WAIT_LANES = VERIFY_WORDS + 2 + CROSSING;
   localparam int WAIT_CHECK = FLUSH + CHECK_WORDS + 2 + CROSSING;
 
   localparam int STEP1 = 2 + SETTLE;
@@ -53,7 +54,7 @@ module towstack_sequencer
   localparam int STEP4 = SB_WRITE + WAIT_ALIGN + SB_READ;
   localparam int STEP5 = SB_WRITE + WAIT_CHECK + SB_READ;
   localparam int STEP6 = 3 * SB_READ;
-  localparam int STEP7 = 2 * SB_WRITE + WAIT_ALIGN + SB_READ;
+  localparam int STEP7 = 2 * SB_WRITE + WAIT_LANES + SB_READ;
   localparam int STEP8 = SB_WRITE + WAIT_CHECK + 2 * SB_READ;
 
   // each time-out is its step plus a quarter
@@ -287,7 +288,7 @@ module towstack_sequencer
         if (complete)
           next = S7_WAIT;
       S7_WAIT:
-        if (wait_count == 9'(WAIT_ALIGN - 1))
+        if (wait_count == 9'(WAIT_LANES - 1))
           next = S7_POLL;
       S7_POLL:
         if (complete && clock_lost) begin

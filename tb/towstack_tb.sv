@@ -423,7 +423,7 @@ module towstack_tb;
       begin
         wait (u_tx.u_sequencer.step == 4'd6);
         expect_that(u_rx.lane_error[lane] === 1'b1, "LANE_ERR bit of the rotated lane kept through the PRBS check");
-        expect_that(u_rx.error_count_sb[16 * lane +: 16] === 16'd0, "rotated lane passes PRBS7 on its own");
+        expect_that(u_rx.error_count[ERRCNT_BITS * lane +: ERRCNT_BITS] === '0, "rotated lane passes PRBS7 on its own");
       end
     join
     expect_ready(lane);

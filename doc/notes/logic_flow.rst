@@ -130,7 +130,8 @@ above fixed them. The training search and its count still missed by 0.74 ns at t
 slow corner (history to steady, one rx_ck250 period, after global routing). Fix: the
 search's result is registered at the word edge (seen, seen_rot, seen_id) and counted
 at the next one. ALIGN flushes its first words, so the count covers as many words,
-one word earlier. After
+one word earlier. The search has since been cut to the header alone, with its one-hot
+match registered (design note on the upper tier's logic size). After
 the three RTL changes of this note, ``make rtl-check`` passed and the logic bench
 (``python3 -m sim.logic``, RTL on the model's nominal parameters) ran 46 cases with no
 failure and no unknown output in 489 CPU seconds (``build/logic/run2``).

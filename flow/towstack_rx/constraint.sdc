@@ -45,6 +45,11 @@ set_max_delay 4.0 -ignore_clock_latency -from [get_clocks {rx_ck250 rx_word_clk}
 set_false_path -hold -from [get_clocks sb_clk] -to [get_clocks {rx_ck250 rx_word_clk}]
 set_false_path -hold -from [get_clocks {rx_ck250 rx_word_clk}] -to [get_clocks sb_clk]
 
+# The read mux takes the error counts straight from the forwarded clock's
+# domain. They read as zero from a check command until its acknowledge has
+# crossed and are static otherwise, so the path has one sb_clk period.
+set_max_delay 16.0 -ignore_clock_latency -from [get_cells {u_datapath.error_count*}] -to [get_clocks sb_clk]
+
 # The release of sb_rst_n into the receive lanes' synchroniser is asynchronous
 # too, and keeps one rx_ck250 period inside the tier after its input budget.
 set_max_delay 8.0 -ignore_clock_latency -from [get_ports sb_rst_n] -to [get_clocks rx_ck250]
@@ -57,19 +62,29 @@ set_false_path -hold -from [get_clocks rx_ck250] -to [get_clocks rx_word_clk]
 # ------------------------------------------------------------------------------
 # Word registers
 # ------------------------------------------------------------------------------
-# Every deserialiser register but the groups, the history and the divider loads
-# only where word_edge is high, at every second rx_ck250 edge, so paths among
-# them have two periods.
+# Every deserialiser register but the groups, the history, the aligned words and
+# the divider loads only where word_edge is high, at every second rx_ck250 edge,
+# so paths among them have two periods. The aligned words load on the other edge
+# at rotations of 8 and more, so they keep one period.
 set word_registers {}
 foreach register [get_cells {u_datapath.*$_DFF*}] {
     set name [get_full_name $register]
     if {![string match u_datapath.group* $name] && ![string match u_datapath.history* $name]
+        && ![string match u_datapath.aligned* $name]
         && ![string match u_datapath.rx_word_clk* $name]} {
         lappend word_registers $register
     }
 }
 set_multicycle_path -setup 2 -from $word_registers -to $word_registers
 set_multicycle_path -hold  1 -from $word_registers -to $word_registers
+
+# The common rotation changes at a word edge and only during an alignment, whose
+# words are dropped for 4 words before they are judged, so its paths into the
+# aligned words keep two periods too.
+set rotation [get_cells {u_datapath.common_rotation*}]
+set aligned  [get_cells {u_datapath.aligned*}]
+set_multicycle_path -setup 2 -from $rotation -to $aligned
+set_multicycle_path -hold  1 -from $rotation -to $aligned
 
 # ------------------------------------------------------------------------------
 # Demux word from the transistors
