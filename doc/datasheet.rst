@@ -2250,12 +2250,12 @@ next table with the clocks that own them.
      - 4.0 on each tier
 
 The figures below come from one run of the flow bench on the flow's settings as
-committed (``signoff sim signoff/towstack.toml flow``, one thread a tier, as signoff
-gives the bench), on the routed layouts with their extracted parasitics and the 5 %
-derate. The four rows of the flow are met: worst setup slack 0.098 ns (upper tier, slow
-corner, the training search into seen), worst hold slack 0.052 ns (lower tier, fast
-corner), no detailed-route violation and a derate of 5 %. The slack of each tier and
-corner is given in the next table.
+committed (``signoff sim signoff/towstack.toml flow --out build/signoff-flow -j 1``,
+one thread a tier), on the routed layouts with their extracted parasitics and the 5 %
+derate, with the RTL before the upper tier's slimmer training search. The four rows of
+the flow are met: worst setup slack 0.189 ns (upper tier, slow corner), worst hold
+slack 0.033 ns (lower tier, fast corner), no detailed-route violation and a derate of
+5 %. The slack of each tier and corner is given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -2268,34 +2268,34 @@ corner is given in the next table.
      - Cells, fill excluded
    * - lower (towstack_tx)
      - slow
-     - 0.464
-     - 0.208
+     - 0.490
+     - 0.136
      - 163,531
-     - 3,471
+     - 3,636
    * - lower (towstack_tx)
      - fast
-     - 1.053
-     - 0.052
+     - 1.065
+     - 0.033
      -
      -
    * - upper (towstack_rx)
      - slow
-     - 0.098
-     - 0.186
+     - 0.189
+     - 0.203
      - 586,572
-     - 14,113
+     - 14,936
    * - upper (towstack_rx)
      - fast
-     - 1.359
-     - 0.080
+     - 1.321
+     - 0.082
      -
      -
 
-One buffer of the upper tier drives nine loads against Liberty's fanout limit of
-eight, and no row judges it (section 13). The bench took 5,997 CPU seconds and
-83 minutes of wall time, 74 CPU minutes of it in the upper tier's detailed routing,
-against the 20 CPU minutes it is allotted (section 13 and the design note on the logic
-through the stock flow). The lower tier's routed layout is plotted below.
+No net drives more than Liberty's fanout limit of eight loads. The bench took 3,566
+CPU seconds and 49 minutes of wall time, 40 CPU minutes of it in the upper tier's
+detailed routing, against the 20 CPU minutes it is allotted (section 13 and the design
+note on the logic through the stock flow, sections 3 and 5). The lower tier's routed
+layout, from an earlier run, is plotted below.
 
 .. figure:: plots/logic_tx_layout.png
    :width: 70 %
@@ -2348,14 +2348,11 @@ the three of ``signoff/towstack.toml`` and 6 s for the layout fault.
 Every row, cell and fault of the specification is built. The following items stand
 open in the pending list that CI prints.
 
-- The flow bench takes about 100 CPU minutes against the 20 it is allotted, most of it
-  the upper tier's detailed routing, and the whole CI run exceeds its 200 CPU minutes
-  (section 14). Larger global-routing adjustments on Metal2 and Metal3 halved the
-  routing time but left setup misses of 0.28 and 0.40 ns at the slow corner behind the
-  router's detours, and floorplan, density and pin changes did not shorten the wire
-  (design note on the logic through the stock flow, section 5).
-- One buffer of the upper tier drives nine loads against Liberty's fanout limit of
-  eight. No row judges it.
+- The flow bench takes about 59 CPU minutes against the 20 it is allotted, 40 of them
+  the upper tier's detailed routing (section 11.1). Global routes held off Metal2 and
+  Metal3 and the upper tier's pins in lane order cut it from 100 CPU minutes with every
+  row met, and the upper tier's slimmer RTL took 31 CPU minutes for both tiers in a
+  separate run of each tier (design note on the logic through the stock flow, section 5).
 
 14 Cost
 -------
@@ -2405,8 +2402,11 @@ On a 2-core machine that run is estimated at about 70 minutes, its CPU seconds o
 two cores, with the lanes in three rounds of about 12 minutes. The run on commit
 4f17c44 adds the lane25 bench (615 CPU s), two clock rows in the block runs of every
 lane and model bench, and the flow bench (5,997 CPU s and 83 minutes of wall time in
-its own run, section 11.1), which brings the whole run to about 245 CPU minutes, over
-the 200 it is held to, and past 120 minutes on two cores (section 13). The lane's cost by stage is
+its own run), which brings the whole run to about 245 CPU minutes, over
+the 200 it is held to, and past 120 minutes on two cores (section 13). With the
+flow's settings of section 11.1 the flow bench took 3,566 CPU s, and the whole run is
+estimated at about 205 CPU minutes, still over the 200, and about 103 minutes on two
+cores if its benches pack without gaps. The lane's cost by stage is
 given in section 6.4. Outside CI, the two lane runs of ``make plots`` (section 6.6)
 took 12 minutes side by side under ``make -j2`` and 1,365 CPU s with the build, the
 layout and the extraction, and its channel run took 19 CPU s. ``make crossed`` takes

@@ -9,6 +9,23 @@ read_sdc    $::env(FLOW_RESULTS)/6_final.sdc
 read_spef   $::env(FLOW_RESULTS)/6_final.spef
 set_propagated_clock [all_clocks]
 
+# The constraints hold the resizer to seven loads a net, so that a diode of the
+# antenna repair after routing still fits Liberty's limit. The check is
+# Liberty's own limit of eight.
+set_max_fanout 8 [current_design]
+
+# Size, fill excluded
+set block [ord::get_db_block]
+set die   [$block getDieArea]
+set cells 0
+foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getType] ne "CORE_SPACER"} {
+        incr cells
+    }
+}
+puts "die area [format %.1f [expr {double([$die dx]) * [$die dy] / [$block getDbUnitsPerMicron] ** 2}]]"
+puts "cells $cells"
+
 # Slack
 puts "corner $::env(FLOW_CORNER)"
 report_worst_slack -max -digits 4

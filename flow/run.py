@@ -22,6 +22,9 @@ LIBERTY  = {"slow":    "sg13g2_stdcell_slow_1p08V_125C.lib",
             "typical": "sg13g2_stdcell_typ_1p20V_25C.lib"}
 CORNERS  = ["slow", "fast"]
 
+# One thread a tier, as the bench is budgeted, on any machine
+THREADS  = 1
+
 # Payload of the eight data lanes at 2 Gb/s, in bits per ns
 PAYLOAD_BITS_PER_NS = 8 * 2.0
 
@@ -69,20 +72,13 @@ def parse_route(metrics):
     return int(value)
 
 
-def parse_size(metrics):
-    """Die area (um2) and standard-cell count from the final step's metrics (JSON text)."""
-    try:
-        data = json.loads(metrics)
-    except json.JSONDecodeError as error:
-        raise FlowError(f"final metrics unreadable: {error}") from None
-    if not isinstance(data, dict):
-        raise FlowError("final metrics are not a table")
-    area = data.get("finish__design__die__area")
-    cells = data.get("finish__design__instance__count__stdcell")
-    for name, value in (("die area", area), ("cell count", cells)):
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
-            raise FlowError(f"final metrics: no {name} ({value!r})")
-    return float(area), int(cells)
+def parse_size(text):
+    """Die area (um2) and standard-cell count, fill excluded, from a timing report."""
+    area = number(text, rf"^die area ({NUMBER})\s*$", "die area")
+    cells = number(text, r"^cells (\d+)\s*$", "cell count")
+    if area <= 0 or cells <= 0:
+        raise FlowError(f"size out of range: {area} um2, {cells:.0f} cells")
+    return area, int(cells)
 
 
 def parse_derate(sdc):
@@ -196,13 +192,6 @@ def flow_home():
     return Path(home)
 
 
-def cores():
-    result = subprocess.run([tool("nproc")], capture_output=True, text=True)
-    if result.returncode != 0 or not result.stdout.strip().isdigit():
-        raise FlowError(f"nproc gave {result.stdout.strip()!r}")
-    return max(1, int(result.stdout))
-
-
 def folders(work, tier):
     base = Path(work) / tier
     return {"work":    base,
@@ -211,14 +200,14 @@ def folders(work, tier):
             "reports": base / "reports" / PLATFORM / tier / "base"}
 
 
-def run_tier(tier, work, threads):
+def run_tier(tier, work):
     """The stock flow from RTL to the routed, filled layout of one tier."""
     paths = folders(work, tier)
     shutil.rmtree(paths["work"], ignore_errors=True)
     paths["work"].mkdir(parents=True)
     command = [tool("make"), "-C", str(flow_home()),
                f"DESIGN_CONFIG={FLOW / tier / 'config.mk'}",
-               f"WORK_HOME={paths['work']}", f"NUM_CORES={threads}"]
+               f"WORK_HOME={paths['work']}", f"NUM_CORES={THREADS}"]
     log = paths["work"] / "flow.log"
     with open(log, "w") as stream:
         result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT)
@@ -247,16 +236,13 @@ def report_tier(tier, paths):
                "FLOW_LIBERTY": str(libraries / LIBERTY[corner])}
         text = openroad(FLOW / "report.tcl", env, paths["work"] / f"timing_{corner}.log")
         figures["timing"][corner] = parse_timing(text)
+        if corner == CORNERS[0]:
+            figures["die_area_um2"], figures["cells"] = parse_size(text)
 
     route = paths["logs"] / "5_2_route.json"
     if not route.is_file():
         raise FlowError(f"no route metrics {route}")
     figures["route_violations"] = parse_route(route.read_text())
-
-    final = paths["logs"] / "6_report.json"
-    if not final.is_file():
-        raise FlowError(f"no final metrics {final}")
-    figures["die_area_um2"], figures["cells"] = parse_size(final.read_text())
 
     sdc = paths["results"] / "6_final.sdc"
     if not sdc.is_file():
@@ -333,9 +319,8 @@ def main(argv=None):
         if args.report_only:
             paths = {tier: folders(work, tier) for tier in TIERS}
         else:
-            threads = max(1, cores() // len(TIERS))
             with ThreadPoolExecutor(max_workers=len(TIERS)) as pool:
-                runs = {tier: pool.submit(run_tier, tier, work, threads) for tier in TIERS}
+                runs = {tier: pool.submit(run_tier, tier, work) for tier in TIERS}
                 paths = {tier: run.result() for tier, run in runs.items()}
         figures = {tier: report_tier(tier, paths[tier]) for tier in TIERS}
         lines = summary(figures)

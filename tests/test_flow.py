@@ -86,14 +86,14 @@ def test_route_missing_or_garbled_fails(text):
 
 
 def test_size_known_answer():
-    metrics = json.dumps({"finish__design__die__area": 160000.5,
-                          "finish__design__instance__count__stdcell": 5123})
-    assert run.parse_size(metrics) == (160000.5, 5123)
+    text = "die area 163531.3\ncells 3471\n" + TIMING
+    assert run.parse_size(text) == (pytest.approx(163531.3), 3471)
 
 
-@pytest.mark.parametrize("text", ["", json.dumps({"finish__design__die__area": 1.0}),
-                                  json.dumps({"finish__design__die__area": "1",
-                                              "finish__design__instance__count__stdcell": 3})])
+@pytest.mark.parametrize("text", ["", TIMING, "die area 163531.3\n",
+                                  "die area 0.0\ncells 3471\n",
+                                  "die area 1.6e5x\ncells 3471\n",
+                                  "die area 163531.3\ncells 3471\ncells 12\n"])
 def test_size_missing_or_garbled_fails(text):
     with pytest.raises(run.FlowError):
         run.parse_size(text)
@@ -225,6 +225,31 @@ def test_missing_corner_fails():
     del broken["towstack_rx"]["timing"]["fast"]
     with pytest.raises(run.FlowError):
         run.summary(broken)
+
+
+def test_each_tier_runs_on_one_thread(tmp_path, monkeypatch):
+    commands = []
+
+    def fake_run(command, **options):
+        commands.append(command)
+        return type("Result", (), {"returncode": 0})()
+    monkeypatch.setattr(run.subprocess, "run", fake_run)
+    monkeypatch.setattr(run, "tool", lambda name: name)
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    (tmp_path / "Makefile").write_text("")
+    run.run_tier("towstack_rx", tmp_path / "work")
+    assert "NUM_CORES=1" in commands[0]
+    assert not any(word.startswith("NUM_CORES=") and word != "NUM_CORES=1" for word in commands[0])
+
+
+def test_failed_flow_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(run.subprocess, "run",
+                        lambda command, **options: type("Result", (), {"returncode": 2})())
+    monkeypatch.setattr(run, "tool", lambda name: name)
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    (tmp_path / "Makefile").write_text("")
+    with pytest.raises(run.FlowError):
+        run.run_tier("towstack_tx", tmp_path / "work")
 
 
 def test_failed_report_prints_no_figure(tmp_path, monkeypatch, capsys):

@@ -9,8 +9,8 @@ flow bench of ``signoff/towstack.toml``). The design folders are ``flow/towstack
 SystemVerilog through the flow's own slang switch, which calls the built-in
 ``read_slang``. The flow repairs the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C)
 Liberty corners together, with 50 ps of setup and hold margin. Each tier runs in its own
-work folder under ``build/flow`` (or the bench's run folder) on half of the cores that
-``nproc`` reports.
+work folder under ``build/flow`` (or the bench's run folder) on one thread, as the
+bench is budgeted.
 
 After the flow, ``flow/report.tcl`` reads the routed, filled layout with its extracted
 parasitics (``6_final.spef``) and one corner's Liberty at a time, because a session with
@@ -155,17 +155,32 @@ The power report came out some fifty times too high when the activities were set
 before the first power calculation. Fix: ``flow/power.tcl`` computes the tier's power
 first and sets the activities after.
 
+One buffer of the upper tier (fanout785) drove nine loads against Liberty's limit of
+eight. The resizer had left it eight, and the antenna repair after detailed routing
+hung a diode on its net, which counts as a load. Fix: both SDCs hold every net to
+seven loads (``set_max_fanout 7``), so that a diode still fits, and
+``flow/report.tcl`` judges Liberty's own limit of eight.
+
+With Metal2 and Metal3 held back for the detailed router (section 5), the upper tier
+missed setup by 0.046 ns at the slow corner (run U4), again on the training search
+into seen_id. One nand4_1 took 1.24 ns into a long net: the placer had spread the
+lanes' history after pins that it placed itself. Holding Metal4 and
+Metal5 back as well made it worse: the flow's own worst slack after global routing
+was -1.03 ns against -0.12 ns. Fix: ``flow/towstack_rx/io.tcl`` puts demux_q and the
+front ends' ports on the bottom edge and rx_data on the top, each in lane order, and
+Metal4 and Metal5 keep their full capacity. The same run then met setup with
+0.189 ns (run P1).
+
 3 Results
 ---------
 
-The figures below come from one run of the flow bench, ``signoff sim
-signoff/towstack.toml flow --out build/signoff-flow -j 3``, with ``nproc`` held to two
-so that each tier ran on one thread (run folder ``build/signoff-flow/spec/flow/tt``).
-Every figure is from the routed layout with its extracted parasitics and a 5 % derate
-on every cell and net. The run met the four rows of the flow: setup slack 0.098 ns,
-hold slack 0.052 ns, no route violation and a derate of 5 %. A copy of the upper
-tier's global-routed state routed again on two threads (``build/flow/rxfast``) gave
-the same wire and the same figures. The slack of both tiers at each corner is given in the next table.
+The figures below come from one run of the flow bench on the settings as committed,
+``signoff sim signoff/towstack.toml flow --out build/signoff-flow -j 1``, one thread a
+tier (run folder ``build/signoff-flow/spec/flow/tt``), on the RTL before the upper
+tier's slimmer training search. Every figure is from the routed layout with its
+extracted parasitics and a 5 % derate on every cell and net. The run met the four
+rows of the flow: setup slack 0.189 ns, hold slack 0.033 ns, no route violation and
+a derate of 5 %. The slack of both tiers at each corner is given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -177,63 +192,75 @@ the same wire and the same figures. The slack of both tiers at each corner is gi
      - Slew, capacitance, fanout violations
    * - lower
      - slow
-     - 0.464
-     - 0.208
+     - 0.490
+     - 0.136
      - 0, 0, 0
    * - lower
      - fast
-     - 1.053
-     - 0.052
+     - 1.065
+     - 0.033
      - 0, 0, 0
    * - upper
      - slow
-     - 0.098
-     - 0.186
-     - 0, 0, 1
+     - 0.189
+     - 0.203
+     - 0, 0, 0
    * - upper
      - fast
-     - 1.359
-     - 0.080
-     - 0, 0, 1
+     - 1.321
+     - 0.082
+     - 0, 0, 0
 
-The worst setup slack is the upper tier's 0.098 ns at the slow corner, on the
-training search into seen, and the worst hold slack the lower tier's 0.052 ns at the
-fast corner. One buffer of the upper tier (fanout785) drives nine loads against
-Liberty's eight; no row judges it, and it is left open. Both tiers route with no
-violation. Their size and cost are given in the next table, as the CPU seconds (user
-and system) of every step of the flow.
+The worst setup slack is the upper tier's 0.189 ns at the slow corner, and the worst
+hold slack the lower tier's 0.033 ns at the fast corner. No net drives more than
+Liberty's eight loads. Both tiers route with no violation, the upper tier after three
+antenna diodes and a second routing. Their size and cost are given in the next table,
+as the CPU seconds (user and system) of every step of the flow.
 
 .. list-table::
    :header-rows: 1
 
-   * - Tier
-     - Die (um2)
-     - Cells, fill excluded
-     - Router iterations
-     - Detailed routing (CPU s)
-     - Whole flow (CPU s)
-   * - lower
-     - 163,531
-     - 3,471
-     - 4
-     - 770
-     - 960
-   * - upper
-     - 586,572
-     - 14,113
-     - 7
-     - 4,427
-     - 4,877
+   * - Step
+     - Lower tier (CPU s)
+     - Upper tier (CPU s)
+   * - synthesis
+     - 17
+     - 71
+   * - floorplan
+     - 5
+     - 13
+   * - placement
+     - 15
+     - 64
+   * - clock tree and its repair
+     - 35
+     - 38
+   * - global routing and its repair
+     - 85
+     - 168
+   * - detailed routing (the upper tier's second routing included)
+     - 423
+     - 2,401
+   * - fill, GDS merge and the flow's final report
+     - 18
+     - 39
+   * - whole flow
+     - 599
+     - 2,794
+   * - die (um2) and cells, fill excluded
+     - 163,531 and 3,636
+     - 586,572 and 14,936
 
-The whole bench took 5,997 CPU seconds (``/usr/bin/time -v`` on the ``signoff sim``
-command, user and system, children included), 100 CPU minutes against the 20 that the
-flow is allotted, and 83 minutes of wall time. The upper tier's detailed routing alone
-took 74 CPU minutes. The whole CI run would grow from 131 to about 231 CPU minutes,
-over its 200. The router starts the upper tier from about 6,000 violations, nearly all
-of them Metal2 spacing and shorts, and Metal2 and Metal3 carry 586 of the 674 mm of
-wire. Reading both tiers' reports took 53 s of wall time.
+The two tiers' reports (``flow/report.tcl`` at both corners and ``flow/power.tcl``)
+took 59 CPU s more. The whole bench took 3,566 CPU seconds (``/usr/bin/time -v`` on
+the ``signoff sim`` command, user and system, children included), 59 CPU minutes
+against the 20 that the flow is allotted, and 49 minutes of wall time. The upper
+tier's detailed routing took 27.6 CPU minutes before the antenna repair and 9.0 after
+it. The machine was shared with other runs, and the same settings gave steps that
+summed to 2,345 and 618 CPU s in runs P1 and L3 of section 5, against 2,794 and 599
+here, with the same routing and slack. Before these settings the bench took 5,997 CPU seconds (section 5).
 
-The lower tier's routed layout, the flow's own picture from this run, is
+The lower tier's routed layout, the flow's own picture from an earlier run, is
 ``doc/plots/logic_tx_layout.png`` (``make flow-plot`` after ``make flow``).
 
 4 Energy of the serialiser and deserialiser
@@ -352,6 +379,115 @@ with E's adjustment routed clean but missed setup by 0.277 ns at the slow corner
 one nand4_1 of the training search into seen_id took 1.43 ns behind a long route that
 the flow's repair after global routing had not seen. A run of E with 0.5 ns of setup margin in the flow's repair (E3, four threads,
 3,052 CPU s) missed by 0.400 ns at the same place, so the miss comes from the detailed
-router's detours, which no repair before it sees. The flow therefore keeps 0.3 on every
-layer, and its cost stays over its allotment.
+router's detours, which no repair before it sees.
+
+The attempts below ran each tier's flow alone on one thread with ``OR_SEED`` 42, in
+run folders ``build/exp/NAME``, with the metrics that every step reports for itself
+and the final IR drop analysis left out (``SKIP_REPORT_METRICS``, empty
+``PWR_NETS_VOLTAGES`` and ``GND_NETS_VOLTAGES``). Slack comes from
+``flow/report.tcl`` on the routed layout with its extracted parasitics, and the
+whole flow's CPU seconds (user and system) from ``/usr/bin/time -v`` on ``make``.
+All runs but U1, U3 and L1 hold every net to seven loads (section 2). The machine was shared
+by other runs, and the same step took up to half as long again as in the run of 100
+CPU minutes (the upper tier's synthesis 71 to 78 s against 51 s), so the figures
+compare best within this table. Runs S1 to S3 take the RTL with the upper tier's
+slimmer training search, no longer a one-cycle path through sixteen parallel
+matchers, whose logic bench had reported no failure in its 46 cases, beside the flow
+settings of this note. The table gives the attempts, the upper tier unless marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - Detailed routing: violations after each iteration, CPU s
+     - Whole flow (CPU s)
+     - Setup / hold slack (ns)
+   * - U1
+     - E2's adjustment (0.8 on Metal2, 0.5 on Metal3, 0.3 on Metal4 and Metal5)
+     - stopped, 2,462 after the first iteration (598 s); the flow's own worst
+       slack after global routing -1.025 ns
+     - 452 up to global routing
+     -
+   * - U2
+     - 0.9 on Metal2, 0.6 on Metal3, 0.2 on Metal4 and Metal5
+     - stopped, 2,265 after the first iteration (610 s); -0.702 ns after global
+       routing
+     - 452 up to global routing
+     -
+   * - U3
+     - U1 with two sites of padding
+     - stopped, 2,630 after the first iteration (546 s); -0.852 ns after global
+       routing
+     - 425 up to global routing
+     -
+   * - U4
+     - 0.8 on Metal2, 0.5 on Metal3, none on Metal4 and Metal5
+     - 2,518, 326, 208, 6, 0 (1,440 s); three diodes and a second routing (372 s);
+       -0.117 ns after global routing
+     - 2,498
+     - -0.046 / 0.076
+   * - P1
+     - U4 with the pins in lane order (``flow/towstack_rx/io.tcl``)
+     - 2,548, 236, 141, 1, 0 (1,295 s); three diodes and a second routing (462 s);
+       0.000 ns after global routing
+     - 2,408
+     - 0.189 / 0.082
+   * - U5
+     - U4 with timing-driven global routing (``-critical_nets_percentage 10`` in
+       ``GLOBAL_ROUTE_ARGS``)
+     - stopped; the same 957 mm of global routes and -0.117 ns after global routing
+       as U4
+     -
+     -
+   * - L1
+     - lower tier, U2's adjustment
+     - 539, 21, 19, 0 (340 s)
+     - 649
+     - 0.485 / 0.035
+   * - L2
+     - L1 with 55 % utilisation and a density of 0.75
+     - 632, 48, 30, 0 (565 s); two diodes and a second routing (187 s)
+     - 1,131
+     - -0.028 / 0.031
+   * - L3
+     - lower tier, U4's adjustment
+     - 478, 41, 11, 0 (381 s)
+     - 677
+     - 0.490 / 0.033
+   * - L4
+     - L3 with 25 % utilisation (222,845 um2)
+     - 540, 54, 23, 0 (346 s)
+     - 633
+     - 0.497 / 0.062
+   * - S1
+     - slimmer RTL, U4's adjustment
+     - 1,697, 155, 103, 0 (707 s); one diode and a second routing (204 s)
+     - 1,346
+     - 0.328 / 0.093
+   * - S2
+     - lower tier beside the slimmer RTL, U4's adjustment
+     - 551, 35, 16, 0 (226 s)
+     - 468
+     - 0.378 / 0.078
+   * - S3
+     - slimmer RTL, the settings as committed (P1's)
+     - 1,591, 138, 88, 1, 0 (972 s)
+     - 1,417
+     - 0.303 / 0.091
+
+The settings as committed are P1's on the upper tier and L3's on the lower one:
+0.8 of adjustment on Metal2 and 0.5 on Metal3, none on Metal4 and Metal5, the upper
+tier's pins in lane order, nets held to seven loads, and no per-step metrics or IR
+drop analysis. Stronger adjustments (U2), more padding (U3), timing-driven global
+routing (U5) and another utilisation (L2, L4) did not route faster, and 55 % made the
+lower tier slower and missed setup. The router's second iteration took nearly as
+long as its first with a tenth of the violations left, so its time follows the
+die's cells and pins more than the violations. Each tier's pin access took 29 to
+66 s, once in global and once in detailed routing. An antenna repair after routing
+(one to three diodes in four of the runs) routes the whole die once more, 3 to 8
+minutes on the upper tier. The skipped metrics and IR drop analysis saved about a
+minute on the upper tier's last step (89 s before, 28 s in P1 and 35 s in U4). With the
+slimmer RTL both tiers took 1,885 CPU s (S2 and S3), 31 CPU minutes, still over the
+20 that the bench is allotted.
 

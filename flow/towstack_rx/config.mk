@@ -12,3 +12,4 @@ export VERILOG_FILES = $(addprefix $(TOWSTACK_ROOT)/rtl/, \
 
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60
+export IO_CONSTRAINTS   = $(dir $(DESIGN_CONFIG))io.tcl

@@ -32,6 +32,10 @@ set_load 0.010 [all_outputs]
 # sb_up carries a TSV and a landing pad with ESD at both ends
 set_load 0.330 [get_ports sb_up]
 
+# The antenna repair after routing may hang a diode on a net, which counts as a
+# load, so the resizer keeps one of Liberty's eight loads free.
+set_max_fanout 7 [current_design]
+
 # ------------------------------------------------------------------------------
 # Clock crossings
 # ------------------------------------------------------------------------------

@@ -63,7 +63,7 @@ and the logic's training on the SystemVerilog model) and the logic bench
 | sampling margin at 2.5 Gb/s, rising / falling sampler (ps) | reported | lane25 bench, extracted front end | 129 / 124 | | | | |
 | logic bench failures / cases run | 0 / at least 4 | logic bench, RTL on the SystemVerilog model, no corners | 0 / 46 | | | | |
 | unknown output bits during and after reset | 0 | logic bench, Icarus, no corners | 0 | | | | |
-| worst setup / hold slack, both tiers, slow and fast Liberty corners (ns) | at least 0 | flow bench, routed logic with extracted parasitics, 5 % derate | 0.098 / 0.052 | | | | |
+| worst setup / hold slack, both tiers, slow and fast Liberty corners (ns) | at least 0 | flow bench, routed logic with extracted parasitics, 5 % derate | 0.189 / 0.033 | | | | |
 | detailed-route violations, both tiers | 0 | flow bench | 0 | | | | |
 | derate on cells and nets (%) | at least 5 | flow bench | 5 | | | | |
 | energy of the 16:8 serialiser and 8:16 deserialiser (pJ/bit) | reported | flow bench, typical Liberty, routed, PRBS activity | 1.92 | | | | |
@@ -93,7 +93,7 @@ remade on the extracted front end (`make plots`, `make model-plots`), beside one
 bring-up with d3 dead (`make training-plot`) and both layouts.
 
 Both tiers' logic goes through the kit's stock OpenROAD flow (`python3 flow/run.py`):
-both tiers route with no violation, with at least 0.098 ns of setup slack and 0.052 ns of hold slack at the slow and the fast Liberty corner under a 5 % derate. The flow bench takes about 100 CPU minutes, over the 20 it is allotted, and stands on the pending list with its attempts (design note on the logic through the stock flow). These flow figures come from one run of the flow bench on the settings as committed (`signoff sim signoff/towstack.toml flow`), and the 2.5 Gb/s figures from the lane25 bench of a later run of `.ci/run` on commit 4f17c44, read from its log while that run's flow bench was still routing. That run's lane, model and logic benches printed the figures of the table again, except the BER estimates, which follow the model's new duty-cycle term.
+both tiers route with no violation, with at least 0.189 ns of setup slack and 0.033 ns of hold slack at the slow and the fast Liberty corner under a 5 % derate. The flow bench took 59 CPU minutes and 49 minutes of wall time, one thread a tier, down from 100 CPU minutes but over the 20 it is allotted, and stands on the pending list with its attempts (design note on the logic through the stock flow). The slack, violation and derate figures come from one run of the flow bench on the settings as committed (`signoff sim signoff/towstack.toml flow --out build/signoff-flow -j 1`), on the RTL before the upper tier's slimmer training search. That run gave the serialisers 2.06 pJ/bit (0.33 and 1.73), and the energy figures here are from the flow bench's earlier run. The 2.5 Gb/s figures from the lane25 bench of a later run of `.ci/run` on commit 4f17c44, read from its log while that run's flow bench was still routing. That run's lane, model and logic benches printed the figures of the table again, except the BER estimates, which follow the model's new duty-cycle term.
 
 A short run proves no low error rate: each corner compares 128 bits of PRBS7 after a
 warm-up of 16 bits. The bit error rate is only estimated, by the link model from block
@@ -185,8 +185,11 @@ every model and lane bench's block runs (about 25 CPU s each) and the flow bench
 took 5,997 CPU s and 83 minutes of wall time in its own run, one thread a tier as
 signoff gives it. The whole run is therefore estimated at about 245 CPU minutes, over
 the 200 it is held to, and at more than 120 minutes on a 2-core machine. That run had
-not finished when this table was written, so its total is not recorded here. The
-flow's cost stands on `signoff/pending` with the attempts made to cut it.
+not finished when this table was written, so its total is not recorded here. With the
+flow's settings as committed the flow bench took 3,566 CPU s and 49 minutes of wall
+time, which brings the estimate to about 205 CPU minutes, and to about 103 minutes on
+two cores if the benches pack without gaps. The flow's cost stands on `signoff/pending`
+with the attempts made to cut it.
 
 ## Files
 
@@ -202,7 +205,7 @@ flow's cost stands on `signoff/pending` with the attempts made to cut it.
 | `tb` | the logic bench's top and the SystemVerilog models' own bench |
 | `signoff` | the configurations, the copies of the locked limits and the pending list |
 | `signoff/frontend.toml` | the front end's configuration (kind analog): its layout and abstract, the offset rows, the project's headroom rows and the printed delay rows |
-| `flow` | the stock OpenROAD flow's design folders of both tiers (`towstack_tx`, `towstack_rx`: config.mk and constraint.sdc), their shared settings, the flow script `run.py` and its timing and power reports |
+| `flow` | the stock OpenROAD flow's design folders of both tiers (`towstack_tx`, `towstack_rx`: config.mk and constraint.sdc, and the upper tier's pin order io.tcl), their shared settings, the flow script `run.py` and its timing and power reports |
 | `layout` | the front end's layout script and its plot script |
 | `tests` | pytest tests of the measurement code, the benches' readers and searches, the link model, the SystemVerilog models and the channel, with test inputs in `tests/cases` |
 | `tests/faults` | the planted faults, patches that the fault check applies to a copy |
