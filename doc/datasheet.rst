@@ -1273,11 +1273,11 @@ on the BER at the 5 dB routes (log10 below -12) is met at every corner.
      - -4118 / -2419
    * - training with d3 dead (us)
      - 20
-     - 13.826
-     - 13.826
-     - 13.826
-     - 13.826
-     - 13.826
+     - 13.906
+     - 13.906
+     - 13.906
+     - 13.906
+     - 13.906
    * - whole bench (CPU s)
      -
      - 143.1
@@ -1287,7 +1287,9 @@ on the BER at the 5 dB routes (log10 below -12) is met at every corner.
      - 125.5
 
 The training time is the same at every corner, because the bring-up's steps are counted
-in word-clock cycles. The bathtub at ss_hot (``make model-plots``, block runs on the
+in word-clock cycles. Its row comes from the model bench of the run on commit eff4708,
+with the upper tier's alignment of section 8.5, and the other rows from the run on
+7e8e976. The bathtub at ss_hot (``make model-plots``, block runs on the
 front end's extracted layout, routes for 3.05 and 5.05 dB) keeps the BER estimate below
 1e-12 from 170 ps before to 240 ps after the sampling clock's place on the 3 dB routes.
 
@@ -2184,16 +2186,16 @@ lanes, 16 Gb/s. The figures are given in the next table.
      - 1.01
      - lane bench at tt, extracted front end
    * - 16:8 serialiser, lower tier
-     - 5.25
+     - 5.31
      - 0.33
      - flow bench, typical Liberty, routed
    * - 8:16 deserialiser with word alignment, upper tier
-     - 25.50
-     - 1.59
+     - 21.34
+     - 1.33
      - flow bench, typical Liberty, routed
    * - sum
      -
-     - 2.93
+     - 2.68
      - against 6 pJ/bit
 
 The deserialiser's figure holds the word-alignment muxes and the word_edge enable that
@@ -2263,13 +2265,12 @@ next table with the clocks that own them.
      - where sb_clk rises, 8 ns later
      - 4.0 on each tier
 
-The figures below come from one run of the flow bench on the flow's settings as
-committed (``signoff sim signoff/towstack.toml flow --out build/signoff-flow -j 1``,
+The figures below come from one run of the flow bench on the RTL and flow settings of
+commit eff4708 (``signoff sim signoff/towstack.toml flow --out build/signoff-flow -j 1``,
 one thread a tier), on the routed layouts with their extracted parasitics and the 5 %
-derate, with the RTL before the upper tier's slimmer training search. The four rows of
-the flow are met: worst setup slack 0.189 ns (upper tier, slow corner), worst hold
-slack 0.033 ns (lower tier, fast corner), no detailed-route violation and a derate of
-5 %. The slack of each tier and corner is given in the next table.
+derate. The four rows of the flow are met: worst setup slack 0.303 ns (upper tier,
+slow corner), worst hold slack 0.078 ns (lower tier, fast corner), no detailed-route
+violation and a derate of 5 %. The slack of each tier and corner is given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -2282,31 +2283,31 @@ slack 0.033 ns (lower tier, fast corner), no detailed-route violation and a dera
      - Cells, fill excluded
    * - lower (towstack_tx)
      - slow
-     - 0.490
-     - 0.136
-     - 163,531
+     - 0.378
+     - 0.232
+     - 164,228
      - 3,636
    * - lower (towstack_tx)
      - fast
-     - 1.065
-     - 0.033
+     - 1.020
+     - 0.078
      -
      -
    * - upper (towstack_rx)
      - slow
-     - 0.189
-     - 0.203
-     - 586,572
-     - 14,936
+     - 0.303
+     - 0.227
+     - 431,025
+     - 9,973
    * - upper (towstack_rx)
      - fast
-     - 1.321
-     - 0.082
+     - 1.234
+     - 0.091
      -
      -
 
-No net drives more than Liberty's fanout limit of eight loads. The bench took 3,566
-CPU seconds and 49 minutes of wall time, 40 CPU minutes of it in the upper tier's
+No net drives more than Liberty's fanout limit of eight loads. The bench took 2,111
+CPU seconds and 24 minutes of wall time, 18 CPU minutes of it in the upper tier's
 detailed routing, against the 20 CPU minutes it is allotted (section 13 and the design
 note on the logic through the stock flow, sections 3 and 5). The lower tier's routed
 layout, from an earlier run, is plotted below.
@@ -2362,23 +2363,41 @@ the three of ``signoff/towstack.toml`` and 6 s for the layout fault.
 Every row, cell and fault of the specification is built. The following items stand
 open in the pending list that CI prints.
 
-- The flow bench takes about 59 CPU minutes against the 20 it is allotted, 40 of them
-  the upper tier's detailed routing (section 11.1). Global routes held off Metal2 and
-  Metal3 and the upper tier's pins in lane order cut it from 100 CPU minutes with every
-  row met, and the upper tier's slimmer RTL took 31 CPU minutes for both tiers in a
-  separate run of each tier (design note on the logic through the stock flow, section 5).
+- The flow bench takes 35 CPU minutes against the 20 it is allotted, 18 of them the
+  upper tier's detailed routing (section 11.1). Global routes held off Metal2 and
+  Metal3 and an upper tier 35 % smaller in cells (design note on the upper tier's logic
+  size) cut it from 100 CPU minutes with every row met. Floorplan, pin, padding and
+  utilisation changes did not shorten the routing further (design note on the logic
+  through the stock flow, section 5).
 
 14 Cost
 -------
 
-The costs below were measured in one sign-off run of ``.ci/run`` on a clean clone of
-commit c6734c9, on the 8-core machine with an empty HOME (``/usr/bin/time -v`` on the
-whole run, the cost lines of the benches' logs and the check times that ``signoff``
-prints). The whole run took 24 minutes 52 seconds of wall time and 7,883 CPU seconds
-(131 CPU minutes, user and system) against the 200 CPU minutes that it is held to, with
-5.3 cores busy on average. Its parts are given in the next table. The benches of one
-configuration run side by side, so their wall times overlap. A bench's wall time runs
-from the start of its command to the last line of its log.
+The costs below were measured in two sign-off runs of ``.ci/run`` on clean clones of
+commit eff4708, side by side on the 8-core machine with an empty HOME, one held to two
+cores (``taskset -c 0,1``) and one to the other six (``/usr/bin/time -v`` on the whole
+run, the cost lines of the benches' logs and the check times that ``signoff`` prints).
+The whole run is held to 200 CPU minutes and to 120 minutes of wall time on two cores,
+and both runs passed with every figure equal. They are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - CPU s (user and system)
+     - CPU minutes
+   * - two cores
+     - 1:48:36
+     - 11,434
+     - 191
+   * - six cores
+     - 53:21
+     - 11,326
+     - 189
+
+The parts of the six-core run are given in the next table. The benches of one
+configuration run side by side, so their wall times overlap.
 
 .. list-table::
    :header-rows: 1
@@ -2388,43 +2407,38 @@ from the start of its command to the last line of its log.
      - CPU s
      - Wall time
    * - lane bench, five corners
-     - 3,580 (695 to 754 a corner)
-     - 11:58 to 12:57 a corner
+     - 3,794 (711 to 824 a corner)
+     -
+   * - lane25 bench at tt
+     - 681
+     -
    * - model bench, five corners
-     - 651 (121.5 to 140.3 a corner)
-     - 2:05 to 2:21 a corner
+     - 834 (162 to 172 a corner)
+     -
    * - logic bench, 46 cases
-     - 605
-     - 5:26
-   * - rows of ``signoff/towstack.toml`` (lane, model, logic and channel benches)
-     - 4,836 in the three above, and the channel deck
-     - 13:00
+     - 616
+     -
+   * - flow bench, both tiers
+     - 2,111 in its own run (section 11.1)
+     - 24:19
+   * - rows of ``signoff/towstack.toml`` (the benches above and the channel deck)
+     - the benches above
+     - 37:35
    * - fault checks of ``signoff/towstack.toml`` (three planted faults)
      - not logged
-     - 6:16
+     - 8:26
    * - rows of ``signoff/frontend.toml`` (offset of 150 samples, headroom, delay)
      - not logged
-     - 3:44
-   * - DRC, LVS, extraction, abstract and layout fault of the front end
+     - 5:14
+   * - pytest tests (433 passed, one listed miss)
      - not logged
-     - 0:21
-   * - pytest tests (331 passed, one listed miss)
-     - not logged
-     - 1:03
+     - 1:13
 
-On a 2-core machine that run is estimated at about 70 minutes, its CPU seconds over
-two cores, with the lanes in three rounds of about 12 minutes. The run on commit
-4f17c44 adds the lane25 bench (615 CPU s), two clock rows in the block runs of every
-lane and model bench, and the flow bench (5,997 CPU s and 83 minutes of wall time in
-its own run), which brings the whole run to about 245 CPU minutes, over
-the 200 it is held to, and past 120 minutes on two cores (section 13). With the
-flow's settings of section 11.1 the flow bench took 3,566 CPU s, and the whole run is
-estimated at about 205 CPU minutes, still over the 200, and about 103 minutes on two
-cores if its benches pack without gaps. The lane's cost by stage is
-given in section 6.4. Outside CI, the two lane runs of ``make plots`` (section 6.6)
-took 12 minutes side by side under ``make -j2`` and 1,365 CPU s with the build, the
-layout and the extraction, and its channel run took 19 CPU s. ``make crossed`` takes
-about three hours on one thread (design note on the crossed corners).
+The lane's cost by stage is given in section 6.4. Outside CI, the two lane runs of
+``make plots`` (section 6.6) took 12 minutes side by side under ``make -j2`` and 1,365
+CPU s with the build, the layout and the extraction, and its channel run took 19 CPU s.
+``make crossed`` takes about three hours on one thread (design note on the crossed
+corners).
 
 15 Design review
 ----------------

@@ -337,9 +337,9 @@ exercises it today, and "not fixed yet" that the fault still stands.
      - The whole CI run is held to at most 200 CPU minutes and recorded, no fault
        reruns a 150-run row, the flow takes at most 20 CPU minutes, R8 is a make
        target and the logic bench is budgeted at its measured cost.
-     - Recorded at the end, from the whole CI run's logs. The bench costs measured so
-       far are in the datasheet (logic bench 415 CPU s, model bench 118 to 124 CPU s a
-       corner, lane 1639 to 1807 CPU s a corner).
+     - The CI run on commit eff4708 took 189 CPU minutes on six cores, and 191 CPU
+       minutes and 1 hour 49 minutes of wall time on two (datasheet, section 14). The flow bench takes 35 CPU minutes,
+       over its 20, and stands open on the pending list with its attempts.
    * - P5
      - signoff empties and separates every run, so the logic bench had no source for
        the model's parameters, and a committed copy would go stale.

@@ -175,13 +175,13 @@ Metal4 and Metal5 keep their full capacity. The same run then met setup with
 3 Results
 ---------
 
-The figures below come from one run of the flow bench on the settings as committed,
-``signoff sim signoff/towstack.toml flow --out build/signoff-flow -j 1``, one thread a
-tier (run folder ``build/signoff-flow/spec/flow/tt``), on the RTL before the upper
-tier's slimmer training search. Every figure is from the routed layout with its
-extracted parasitics and a 5 % derate on every cell and net. The run met the four
-rows of the flow: setup slack 0.189 ns, hold slack 0.033 ns, no route violation and
-a derate of 5 %. The slack of both tiers at each corner is given in the next table.
+The figures below come from one run of the flow bench on the RTL and the flow settings
+of commit eff4708, ``signoff sim signoff/towstack.toml flow --out build/signoff-flow
+-j 1``, one thread a tier (run folder ``build/signoff-flow/spec/flow/tt``). Every
+figure is from the routed layout with its extracted parasitics and a 5 % derate on
+every cell and net. The run met the four rows of the flow: setup slack 0.303 ns, hold
+slack 0.078 ns, no route violation and a derate of 5 %. The slack of both tiers at each
+corner is given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -193,30 +193,30 @@ a derate of 5 %. The slack of both tiers at each corner is given in the next tab
      - Slew, capacitance, fanout violations
    * - lower
      - slow
-     - 0.490
-     - 0.136
+     - 0.378
+     - 0.232
      - 0, 0, 0
    * - lower
      - fast
-     - 1.065
-     - 0.033
+     - 1.020
+     - 0.078
      - 0, 0, 0
    * - upper
      - slow
-     - 0.189
-     - 0.203
+     - 0.303
+     - 0.227
      - 0, 0, 0
    * - upper
      - fast
-     - 1.321
-     - 0.082
+     - 1.234
+     - 0.091
      - 0, 0, 0
 
-The worst setup slack is the upper tier's 0.189 ns at the slow corner, and the worst
-hold slack the lower tier's 0.033 ns at the fast corner. No net drives more than
-Liberty's eight loads. Both tiers route with no violation, the upper tier after three
-antenna diodes and a second routing. Their size and cost are given in the next table,
-as the CPU seconds (user and system) of every step of the flow.
+The worst setup slack is the upper tier's 0.303 ns at the slow corner, and the worst
+hold slack the lower tier's 0.078 ns at the fast corner. No net drives more than
+Liberty's eight loads, and neither tier needed an antenna diode after routing. Their
+size and cost are given in the next table, as the CPU seconds (user and system) of
+every step of the flow.
 
 .. list-table::
    :header-rows: 1
@@ -226,40 +226,39 @@ as the CPU seconds (user and system) of every step of the flow.
      - Upper tier (CPU s)
    * - synthesis
      - 17
-     - 71
+     - 38
    * - floorplan
-     - 5
-     - 13
+     - 6
+     - 11
    * - placement
      - 15
-     - 64
+     - 40
    * - clock tree and its repair
-     - 35
-     - 38
+     - 28
+     - 25
    * - global routing and its repair
-     - 85
-     - 168
-   * - detailed routing (the upper tier's second routing included)
-     - 423
-     - 2,401
+     - 89
+     - 121
+   * - detailed routing
+     - 432
+     - 1,080
    * - fill, GDS merge and the flow's final report
-     - 18
-     - 39
+     - 19
+     - 36
    * - whole flow
-     - 599
-     - 2,794
+     - 604
+     - 1,352
    * - die (um2) and cells, fill excluded
-     - 163,531 and 3,636
-     - 586,572 and 14,936
+     - 164,228 and 3,636
+     - 431,025 and 9,973
 
-The two tiers' reports (``flow/report.tcl`` at both corners and ``flow/power.tcl``)
-took 59 CPU s more. The whole bench took 3,566 CPU seconds (``/usr/bin/time -v`` on
-the ``signoff sim`` command, user and system, children included), 59 CPU minutes
-against the 20 that the flow is allotted, and 49 minutes of wall time. The upper
-tier's detailed routing took 27.6 CPU minutes before the antenna repair and 9.0 after
-it. The machine was shared with other runs, and the same settings gave steps that
-summed to 2,345 and 618 CPU s in runs P1 and L3 of section 5, against 2,794 and 599
-here, with the same routing and slack. Before these settings the bench took 5,997 CPU seconds (section 5).
+The whole bench took 2,111 CPU seconds (``time`` on the ``signoff sim`` command, user
+and system, children included), 35 CPU minutes against the 20 that the flow is
+allotted, and 24 minutes of wall time, the upper tier's flow being the longer of the
+two that run side by side. The upper tier's detailed routing took 1,591, 138, 88, 1 and
+0 violations over its iterations. Before the changes of section 5 and the upper tier's
+smaller logic (design note on the upper tier's logic size), the bench took 5,997 CPU
+seconds.
 
 The lower tier's routed layout, the flow's own picture from an earlier run, is
 ``doc/plots/logic_tx_layout.png`` (``make flow-plot`` after ``make flow``).
@@ -286,7 +285,8 @@ lanes' slices, the spare's included, and the shares of the shared clocks are cha
 to the payload of the eight data lanes, 16 Gb/s, so the figure is the energy a
 payload bit of one lane costs.
 
-The power at typical and the energy a payload bit are given in the next table.
+The power at typical and the energy a payload bit are given in the next table, from
+the run of section 3.
 
 .. list-table::
    :header-rows: 1
@@ -299,20 +299,20 @@ The power at typical and the energy a payload bit are given in the next table.
      - Energy (pJ/bit)
    * - serialiser, lower tier
      - 2.38 (144)
-     - 1.00 (248 cells)
-     - 1.86 (144/148 of 1.91)
-     - 5.25
+     - 1.06 (264 cells)
+     - 1.87 (144/148 of 1.93)
+     - 5.31
      - 0.33
    * - deserialiser, upper tier
-     - 10.92 (655)
-     - 6.42 (3,086 cells)
-     - 8.16 (655/1,180 of 14.70)
-     - 25.50
-     - 1.59
+     - 9.88 (583)
+     - 4.34 (2,428 cells)
+     - 7.12 (583/1,109 of 13.55)
+     - 21.34
+     - 1.33
 
-The logic's share is 1.92 pJ/bit. The transistor lane at tt gives 1.01 pJ/bit (lane
+The logic's share is 1.67 pJ/bit. The transistor lane at tt gives 1.01 pJ/bit (lane
 bench on the extracted front end, CI run on commit c6734c9), so a lane costs about
-2.93 pJ/bit against the specification's 6 pJ/bit. The deserialiser's figure holds
+2.68 pJ/bit against the specification's 6 pJ/bit. The deserialiser's figure holds
 its word-alignment muxes and the word_edge enable tree, which most of the upper
 tier's word registers share, so it is an upper bound for the datapath words alone.
 

@@ -28,7 +28,7 @@ The block diagram of one data lane and the clock lane is given below.
 
 The table gives the figures of data lane d3 and the clock lane on transistors, with
 both neighbours toggling, from the sign-off run of `.ci/run` on commit 7e8e976 (the
-lane bench, `python3 -m sim.lane`). The front end in every lane of the deck is its
+lane bench, `python3 -m sim.lane`), printed again by the run on commit eff4708. The front end in every lane of the deck is its
 extracted layout (Magic's capacitance, `make extract`), and the other blocks are
 schematics with estimated wire loads. The other rows name their run: the channel deck
 (`signoff sim signoff/towstack.toml channel --corner CORNER`, into the extracted front
@@ -56,17 +56,17 @@ and the logic's training on the SystemVerilog model) and the logic bench
 | pad to dout delay, rising / falling (ps) | reported | delay deck, extracted layout | 331 / 324 | 429 / 421 | 413 / 386 | 265 / 309 | 255 / 258 |
 | eye height at the amplifier output (mV) | at least 120 | model bench, link model | 797 | 542 | 854 | 549 | 928 |
 | sampling margin, rising / falling sampler (ps) | at least 0 | model bench, link model | 184 / 188 | 155 / 161 | 123 / 150 | 204 / 164 | 208 / 210 |
-| training with one dead lane repaired (us) | at most 20 | model bench, logic on the SystemVerilog model | 13.83 | 13.83 | 13.83 | 13.83 | 13.83 |
-| log10 of the BER estimate, routes lengthened to 5 dB | below -12 (stretch) | model bench of the run on 4f17c44, link model with the new duty-cycle term, 1.0 mV rms noise and 3.0 ps rms jitter assumed | -1266 | -440 | -1084 | -681 | -2547 |
+| training with one dead lane repaired (us) | at most 20 | model bench, logic on the SystemVerilog model | 13.91 | 13.91 | 13.91 | 13.91 | 13.91 |
+| log10 of the BER estimate, routes lengthened to 5 dB | below -12 (stretch) | model bench of the run on eff4708, link model with the new duty-cycle term, 1.0 mV rms noise and 3.0 ps rms jitter assumed | -1266 | -440 | -1084 | -681 | -2547 |
 | PRBS7 bit errors / bits compared at 2.5 Gb/s | 0 / at least 127 (stretch) | lane25 bench, extracted front end | 0 / 128 | | | | |
 | eye height / width at 2.5 Gb/s (mV, ps) | reported | lane25 bench, extracted front end | 655 / 363 | | | | |
 | sampling margin at 2.5 Gb/s, rising / falling sampler (ps) | reported | lane25 bench, extracted front end | 129 / 124 | | | | |
 | logic bench failures / cases run | 0 / at least 4 | logic bench, RTL on the SystemVerilog model, no corners | 0 / 46 | | | | |
 | unknown output bits during and after reset | 0 | logic bench, Icarus, no corners | 0 | | | | |
-| worst setup / hold slack, both tiers, slow and fast Liberty corners (ns) | at least 0 | flow bench, routed logic with extracted parasitics, 5 % derate | 0.189 / 0.033 | | | | |
+| worst setup / hold slack, both tiers, slow and fast Liberty corners (ns) | at least 0 | flow bench, routed logic with extracted parasitics, 5 % derate | 0.303 / 0.078 | | | | |
 | detailed-route violations, both tiers | 0 | flow bench | 0 | | | | |
 | derate on cells and nets (%) | at least 5 | flow bench | 5 | | | | |
-| energy of the 16:8 serialiser and 8:16 deserialiser (pJ/bit) | reported | flow bench, typical Liberty, routed, PRBS activity | 1.92 | | | | |
+| energy of the 16:8 serialiser and 8:16 deserialiser (pJ/bit) | reported | flow bench, typical Liberty, routed, PRBS activity | 1.67 | | | | |
 
 The front end is drawn by `layout/rx_frontend.py` in 105.0 by 136.0 um (14,279 um2) with
 867 fF of extracted wiring, and `signoff run signoff/frontend.toml` passes DRC, LVS,
@@ -84,8 +84,8 @@ the margins at the slow corners by up to 4.1 % (datasheet, section 6.5).
 The energy counts the driver rail, predriver, 8:1 tree, front end and its reference,
 replica, samplers, demux and RX dividers of d3, and one eighth of the shared TX clocks
 and of the clock lane with its tree. The 16:8 serialiser and the 8:16 deserialiser with
-the word alignment add 1.92 pJ/bit from the flow's power report at the typical Liberty corner
-(0.33 pJ/bit for the serialiser and 1.59 for the deserialiser), so a lane costs about 2.93 pJ/bit against the specification's 6.
+the word alignment add 1.67 pJ/bit from the flow's power report at the typical Liberty corner
+(0.33 pJ/bit for the serialiser and 1.33 for the deserialiser), so a lane costs about 2.68 pJ/bit against the specification's 6.
 Each lane run characterises the front end at typical and takes its trim codes from the
 logic's calibration on the model: code 15 for all four front ends at every corner. The
 channel loss, the eyes at tt and ss_hot and the bathtub at ss_hot in `doc/plots/` are
@@ -93,7 +93,7 @@ remade on the extracted front end (`make plots`, `make model-plots`), beside one
 bring-up with d3 dead (`make training-plot`) and both layouts.
 
 Both tiers' logic goes through the kit's stock OpenROAD flow (`python3 flow/run.py`):
-both tiers route with no violation, with at least 0.189 ns of setup slack and 0.033 ns of hold slack at the slow and the fast Liberty corner under a 5 % derate. The flow bench took 59 CPU minutes and 49 minutes of wall time, one thread a tier, down from 100 CPU minutes but over the 20 it is allotted, and stands on the pending list with its attempts (design note on the logic through the stock flow). The slack, violation and derate figures come from one run of the flow bench on the settings as committed (`signoff sim signoff/towstack.toml flow --out build/signoff-flow -j 1`), on the RTL before the upper tier's slimmer training search. That run gave the serialisers 2.06 pJ/bit (0.33 and 1.73), and the energy figures here are from the flow bench's earlier run. The 2.5 Gb/s figures from the lane25 bench of a later run of `.ci/run` on commit 4f17c44, read from its log while that run's flow bench was still routing. That run's lane, model and logic benches printed the figures of the table again, except the BER estimates, which follow the model's new duty-cycle term.
+both tiers route with no violation, with at least 0.303 ns of setup slack and 0.078 ns of hold slack at the slow and the fast Liberty corner under a 5 % derate. The flow bench takes 35 CPU minutes and 24 minutes of wall time, one thread a tier, down from 100 CPU minutes but over the 20 it is allotted, and stands on the pending list with its attempts (design note on the logic through the stock flow). The flow, training and 2.5 Gb/s figures of the table come from the run of `.ci/run` on commit eff4708 that the cost section names, and the flow's energy and CPU time from one run of the flow bench alone on the same commit (`signoff sim signoff/towstack.toml flow --out build/signoff-flow -j 1`), whose slack, violations and derate equal the CI run's. That CI run's lane and model benches printed the other figures of the table again.
 
 A short run proves no low error rate: each corner compares 128 bits of PRBS7 after a
 warm-up of 16 bits. The bit error rate is only estimated, by the link model from block
@@ -165,31 +165,34 @@ aggressor drivers with their front ends and replica loads, four extracted front 
 four channel paths. It simulates 91 ns (182 bits) at a largest step of 20 ps on one
 ngspice thread with KLU. Each lane run also characterises the front end at typical,
 runs the logic's calibration on the model and makes the block runs of its corner. The
-costs below were measured in one run of `.ci/run` on a clean clone of commit c6734c9
-with `../shared` beside it, on this 8-core machine, with an empty HOME and CI=true
-(`/usr/bin/time -v bash .ci/run`; the lane logs' cost lines). Its lane, model and
-front-end figures equal those of the run on 7e8e976 that the Results name.
+costs below were measured in two runs of `.ci/run` on clean clones of commit eff4708
+with `../shared` beside each, with an empty HOME and CI=true
+(`/usr/bin/time -v bash .ci/run`, the benches' cost lines), side by side on this 8-core
+machine: one held to two cores (`taskset -c 0,1`) and one to the other six. Both passed
+with the figures of the Results.
 
 | corner | transistor lane, CPU s a bit | whole lane bench (CPU s) |
 |--------|------------------------------|--------------------------|
-| tt | 2.64 | 698 |
-| ss_hot | 2.63 | 695 |
-| ss_cold | 2.65 | 705 |
-| ff_hot | 2.83 | 728 |
-| ff_cold | 3.06 | 754 |
+| tt | 2.85 | 765 |
+| ss_hot | 2.68 | 724 |
+| ss_cold | 2.59 | 711 |
+| ff_hot | 2.89 | 770 |
+| ff_cold | 3.15 | 824 |
 
-The whole `.ci/run` took 24 minutes 52 seconds of wall time and 7,883 CPU seconds
-(131 CPU minutes, user and system) on c6734c9, before the flow and the 2.5 Gb/s lane
-were added. The run on 4f17c44 adds the lane25 bench (615 CPU s), two clock rows in
-every model and lane bench's block runs (about 25 CPU s each) and the flow bench, which
-took 5,997 CPU s and 83 minutes of wall time in its own run, one thread a tier as
-signoff gives it. The whole run is therefore estimated at about 245 CPU minutes, over
-the 200 it is held to, and at more than 120 minutes on a 2-core machine. That run had
-not finished when this table was written, so its total is not recorded here. With the
-flow's settings as committed the flow bench took 3,566 CPU s and 49 minutes of wall
-time, which brings the estimate to about 205 CPU minutes, and to about 103 minutes on
-two cores if the benches pack without gaps. The flow's cost stands on `signoff/pending`
-with the attempts made to cut it.
+The other benches of the six-core run took 681 CPU s (lane25 at tt), 162 to 172 CPU s
+a corner (model), 616 CPU s (logic, 46 cases) and 1,459 s of wall time (flow, one
+thread a tier). The whole runs are given in the next table.
+
+| run | wall time | CPU s (user and system) | CPU minutes |
+|-----|-----------|-------------------------|-------------|
+| two cores | 1:48:36 | 11,434 | 191 |
+| six cores | 53:21 | 11,326 | 189 |
+
+The whole run is held to 200 CPU minutes and to 120 minutes of wall time on two cores.
+On two cores the flow bench started last, after the lanes, and for about its last 13
+minutes the upper tier's detailed routing ran alone on one core. The flow bench is
+still over the 20 CPU minutes it is allotted and stands on `signoff/pending` with the
+attempts made to cut it.
 
 ## Files
 
