@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build rtl-check training-plot lane lane25 r8 clock-edge lane-crossed model budget model-plots channel channel-size crossed plots channel-plot eye-tt eye-ss_hot flow flow-plot layout layout-plot extract pytest signoff test clean
+.PHONY: all setup build rtl-check training-plot lane lane25 r8 clock-edge lane-crossed model budget model-plots channel channel-size crossed plots channel-plot eye-tt eye-ss_hot flow flow-plot layout layout-plot extract pytest signoff test clean $(addprefix layout-,$(DRAWN))
 
 all: build
 
@@ -103,20 +103,35 @@ flow-plot:
 	$(PYTHON) flow/plot.py --dir build/flow --plot doc/plots/logic_tx_layout.png
 
 # ------------------------------------------------------------------------------
-# Layout: the front end and its abstract from the kit's PCells, never committed, and its plot
+# Layout: the drawn cells and their abstracts from the kit's PCells, never committed
 # ------------------------------------------------------------------------------
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-layout:
+# Drawn leaves besides the front end, each with its output pins for the abstract
+LEAVES :=
+DRAWN  := rx_frontend $(LEAVES)
+
+layout: $(addprefix layout-,$(DRAWN))
+
+# The front end's script writes its own abstract
+layout-rx_frontend:
 	$(KLAYOUT) -r layout/rx_frontend.py
+
+$(addprefix layout-,$(LEAVES)): layout-%:
+	$(KLAYOUT) -r layout/$*.py
+	$(PYTHON) layout/abstract.py build/gds/$*.gds build/lef/$*.lef --outputs $(OUTPUTS_$*)
 
 layout-plot: layout
 	$(KLAYOUT) -r layout/plot.py
 
-# Magic's extraction through the kit's match, then the fingers merged for simulation
+# Magic's extraction through the kit's match, then the fingers merged for simulation.
+# The front end's configuration keeps its former name.
 extract: layout
-	signoff extract signoff/frontend.toml rx_frontend -D extracted=
-	$(PYTHON) -m sim.extracted build/extracted/rx_frontend.spice build/extracted/rx_frontend_merged.spice
+	@set -e; for cell in $(DRAWN); do \
+	    config=signoff/$$cell.toml; [ $$cell != rx_frontend ] || config=signoff/frontend.toml; \
+	    signoff extract $$config $$cell -D extracted=; \
+	    $(PYTHON) -m sim.extracted build/extracted/$$cell.spice build/extracted/$${cell}_merged.spice; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -90,7 +90,8 @@ def leaf_path(cell):
 
 
 # Drawn cells' extractions as the sign-off configurations name them (make extract)
-EXTRACTED = {"rx_frontend": ROOT / "build" / "extracted" / "rx_frontend_merged.spice"}
+DRAWN = ("rx_frontend",)
+EXTRACTED = {cell: ROOT / "build" / "extracted" / f"{cell}_merged.spice" for cell in DRAWN}
 
 
 def cell_text(cell, extracted=False):
