@@ -8,10 +8,15 @@ the plan added cases C1 to C4. The first transistor lane was reviewed once it ca
 PRBS7 at five corners (L1 to L6), the plan for the logic, the model, the layout and the
 flow was reviewed before that work began (P1 to P7), and the logic was reviewed against
 its bench once it was built (LR1 to LR7). The drawn front end and its extraction were
-reviewed against the schematic once they ran in the benches (FL1 to FL4). No limit was
-eased. The table gives the fix as
-built and the test or run that covers it. "Not covered yet" means that no test or run
-exercises it today, and "not fixed yet" that the fault still stands.
+reviewed against the schematic once they ran in the benches (FL1 to FL4). Once the
+specification was signed off on commit e8ed3d3, the drawn front end, the logic and the
+documents were reviewed again (F1 to F5 for the front end and the figures' sources, G1
+to G4 for the logic, D1 to D6 for the documents). The plan beyond the specification
+(every leaf drawn, the front end's repairs, the 2.5 Gb/s mode, the logic's energy and
+the cost) was reviewed before that work began (S1 to S5). No limit was eased. The table
+gives the fix as built and the test or run that covers it. "Not covered yet" means that
+no test or run exercises it today, and "not fixed yet" that the fault still stands,
+with the reason.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +36,7 @@ exercises it today, and "not fixed yet" that the fault still stands.
      - Logic bench cases release_phase_0 to release_phase_7 (RX divider release on
        each of the four 1 GHz edges and both 125 MHz phases, a lane repaired, words
        compared end to end) and the planted lane swap in the unsteering map, which
-       fails 41 of the 46 cases.
+       the fault check of signoff/towstack.toml requires to fail logic_failures.
    * - R2
      - The rising sampler's stream changes within tens of ps of the 500 MHz capture
        edge, so even bits are taken late or metastable.
@@ -72,9 +77,8 @@ exercises it today, and "not fixed yet" that the fault still stands.
        temperature and supplies, has the logic calibrate on the model with the offset
        and step found, and prints the codes.
      - Lane bench at five corners, each run in its own empty folder: each
-       characterised the front end at typical (offset -0.49 mV at dout through the cal
-       switch, step 3.58 mV), had the logic calibrate on the model and printed code 15
-       for all four front ends.
+       characterises the front end at typical, has the logic calibrate on the model
+       and prints the codes of all four front ends in its log.
    * - R7
      - The swing budget was stated at the least lossy slow corner; the route sized for
        3.0 dB at tt loses about 4.8 dB at ss_hot.
@@ -82,8 +86,8 @@ exercises it today, and "not fixed yet" that the fault still stands.
      - Budget stated at ss_hot with the amplifier's pulse response in it.
      - Channel bench at every corner (loss printed for information); model/budget.py
        at five corners from the model bench's block figures, with the amplifier's
-       gain, bandwidth and pole; the model's eye row at ss_hot (552.3 mV) and the
-       lane's eye row at ss_hot (526.3 mV), both with the redesigned front end.
+       gain, bandwidth and pole; the model's row model_eye_height and the lane's row
+       eye_height at ss_hot, both on the extracted front end.
    * - R8
      - 15 mV of clock-lane offset at 0.65 mV/ps moves each edge 23 ps, a 46 ps duty
        error against 20 ps allowed.
@@ -94,29 +98,28 @@ exercises it today, and "not fixed yet" that the fault still stands.
        high time and both margins against the model (design note on the clock lane's
        code moved by 4 LSB). The model's duty-cycle term first came out a third
        short, because it took the clock's slope at the pad. It now takes the slope
-       where the converter decides, from block runs with the code moved both ways, and
-       matches the transistors' high-time change within 2 % on the extraction. With
-       each corner's worst residual after trim, each edge moves at most 13.9 ps
-       (ss_hot, design note sections 5 and 6).
+       where the converter decides, from block runs with the code moved both ways. The
+       run is recorded outside the sign-off, and its record is of the front end before
+       the repairs of F1 to F4.
    * - R9
      - The 1010 clock crosses earlier than the data eye centre, and the clock lane's
        converter drives the full tree root while a data converter drives a replica.
      - medium
      - 15 ps budgeted for the pattern term and 10 ps for tree against replica; the
        replica's first stage loads its converter like the tree root.
-     - Lane bench at five corners with the redesigned front end: sample_place_ps and
+     - Lane bench at five corners on the extracted front end: sample_place_ps and
        sample_place_fall_ps with the drift goals. The model bench prints the pattern
-       term (1.4 to 14.6 ps) and the path delays apart at five corners, and its roots
-       run times one converter into a tree root and one into a replica root on the
-       same pad waveform (-0.5 to -1.2 ps apart).
+       term and the path delays apart at five corners, and its roots run times one
+       converter into a tree root and one into a replica root on the same pad
+       waveform (converter_root_difference_ps, printed).
    * - R10
      - The lane's CPU budget of 1 s per bit was too low by a factor of 2 to 18.
      - high
      - 4 CPU seconds per bit at a 5 ps step until measured; lane benches get 45
        minutes; faults aim at short rows.
-     - The lane's measured CPU time per bit at tt (6.3 s) and ss_cold (11.0 s) in the
-       CI run, recorded in the README with the whole run's time; the lane's time-out
-       is set from it.
+     - The lane's CPU time per bit, printed in its log at every corner of each
+       sign-off run and recorded with the whole run's time (L6, S1); the lane's
+       time-out is set from it.
    * - R11
      - Step 5 (256 words) takes 2.048 us against 2.0 us budgeted.
      - low to medium
@@ -137,10 +140,9 @@ exercises it today, and "not fixed yet" that the fault still stands.
      - medium
      - Replica root loads its converter like the tree root; Q carries dummies equal to
        I's; every leaf carries the farthest lane's wire, d3's included.
-     - Lane bench at five corners with the redesigned front end (d3 on a leaf with the
+     - Lane bench at five corners on the extracted front end (d3 on a leaf with the
        full wire). The I and Q buffer delay with their loads is measured by the TX
-       block bench (Q lags I by 250.3 to 250.7 ps at tt, ss_hot and ff_cold); it is not
-       a gate.
+       block bench and judged by no row until tx_clkbuf is drawn (S4).
    * - R14
      - Hand-offs between RTL and transistors, and on the sideband, had no launch or
        capture edge; the TX divider has no reset.
@@ -181,9 +183,9 @@ exercises it today, and "not fixed yet" that the fault still stands.
      - For each mismatch sample the code is searched at the opposite temperature and
        supply extreme and kept, with the same draw, for the corner's measurement.
      - The frontend bench: each of 30 fixed-seed samples at each corner has its code
-       searched at the opposite extreme (-40 C, 1.26 V and 0.42 V for a hot corner,
-       125 C, 1.14 V and 0.38 V for a cold one, both for tt) and is measured at the
-       corner with the same draw. Worst after trim 7.13 mV at ff_cold.
+       searched at the opposite temperature and at a supply pair taken from the four
+       by its index (F3), and is measured at the corner with the same draw. The row
+       offset_after_trim and the 5 mV goal (F2) judge it.
    * - C3
      - A lane rotated by two bits passes PRBS, and no register carries the alignment
        result, so the link goes ready with 16 wrong bits a word.
@@ -207,9 +209,9 @@ exercises it today, and "not fixed yet" that the fault still stands.
        to the output and one through a PMOS mirror, so the source follows the lower
        input and stays saturated with the pad high or low.
      - The headroom bench's rows conv_vsd_pad_high, conv_vsd_pad_low and conv_vsd_cal
-       at five corners and four supply pairs each, both crossed supplies included
-       (lowest 208 mV at ss_cold in cal mode, row 170 mV), met on the schematic. Lane
-       eye and margins at five corners with this converter.
+       at five corners and four supply pairs each, both crossed supplies included,
+       judged on the extraction. Lane eye and margins at five corners with this
+       converter.
    * - L2
      - At ss_hot with the pad high the amplifier's tail had 0.259 V against 0.250 V
        needed, and at vdd 1.14 V with vdrv 0.42 V it was in triode, so the tail
@@ -218,9 +220,8 @@ exercises it today, and "not fixed yet" that the fault still stands.
      - The input pair's bodies sit on its tail in their own n-well, and the tail runs
        at 2.2 uA/um.
      - The headroom bench's rows tail_vsd_pad_high, tail_vsd_pad_low and tail_vsd_cal
-       at five corners and four supply pairs each (lowest 237 mV at ss_cold with the
-       pad high at 1.14 V and 0.42 V, row 170 mV; 273 mV at ss_hot, row 215 mV), met
-       on the schematic.
+       at five corners and four supply pairs each, both crossed supplies included,
+       judged on the extraction.
    * - L3
      - The bias diode had 0.4 um fingers and the tails 5.2 um ones, so a drawn ratio
        of 16 gave 12.3 to 13.7 and the tail ran 15 to 23 % low.
@@ -237,9 +238,9 @@ exercises it today, and "not fixed yet" that the fault still stands.
        so a step is vdrv/111. In cal mode the pad input sees a divider half a step
        above the ladder's middle, so with cal low the search's code lies within half
        a step of zero.
-     - Front-end block bench: step 3.39 to 3.78 mV and span at least -50.1 to
-       +54.9 mV at five corners. The frontend bench's offset_after_trim at five
-       corners (worst 7.13 mV over 150 samples). Logic bench cases offset_plus_47 and
+     - Front-end block bench: the step and the span at codes 0 and 31, printed at five
+       corners. The frontend bench's offset_after_trim over 30 samples at each of five
+       corners, with the 5 mV goal of F2. Logic bench cases offset_plus_47 and
        offset_minus_47.
    * - L5
      - The lane bench tied both tiers to one driver rail and one ground, so the 5 mV
@@ -249,7 +250,7 @@ exercises it today, and "not fixed yet" that the fault still stands.
        5 mV below the lower, and the model carries the threshold error in its
        duty-cycle term.
      - Lane bench at five corners (rails of each tier printed in its log). The model
-       bench's threshold error of -2.53 to -2.60 mV at five corners.
+       bench's threshold error at five corners (duty_threshold_error_mv, printed).
    * - L6
      - The lane cost 6.3 CPU s a bit at tt and 11.0 at ss_cold, so the lanes alone
        need about 70 minutes on a 2-core machine and the whole CI run passes its
@@ -259,9 +260,9 @@ exercises it today, and "not fixed yet" that the fault still stands.
        aggressors' replicas as their input load, a 16-bit warm-up and KLU; the
        extracted front end's fingers merged (FL2). Every tt figure stayed within 2 %
        of the run it replaced.
-     - The CI run on commit 7e8e976: 2.82 CPU s a bit at tt and 2.69 at ss_cold on the
-       extracted front end, the whole run 8,265 CPU s (138 CPU minutes). Attempts and
-       their figures in the design note on the lane's CPU cost.
+     - The lane's CPU seconds a bit, printed in its log at every corner of each
+       sign-off run, and the whole run's CPU time, recorded (S1). Attempts and their
+       figures in the design note on the lane's CPU cost.
    * - FL1
      - The first layout routed conv_p, conv_n, turn, conv_out, stage1 and dout through
        the shared channels with 11 to 25 fF each. On the extraction dout came 638 ps
@@ -272,8 +273,9 @@ exercises it today, and "not fixed yet" that the fault still stands.
      - The converter and output stage redrawn as one local group on Metal1 and Metal2,
        1.2 to 5.5 fF a node. A delay deck with printed rows compares the extraction
        with the schematic at every corner.
-     - benches/frontend_delay.sp in signoff/frontend.toml (5 to 26 ps over the
-       schematic); the lane at five corners on the extraction.
+     - The delay bench (benches/frontend_delay.sp) in signoff/frontend.toml at five
+       corners on the extraction, with its duty row (F1); the lane at five corners on
+       the extraction.
    * - FL2
      - Magic's netlist holds every finger and dummy as a device of its own, 288 a front
        end against 76 after merging, and the default solver's factor time grows a
@@ -306,11 +308,10 @@ exercises it today, and "not fixed yet" that the fault still stands.
      - medium-high
      - Both circuit faults are planted in blocks that stay schematic and aimed at
        short rows. The front end's own slips are left to the layout fault and LVS.
-     - The faults circuit_driver_pull_down (driver pull-down typed 3.6u for 36u,
-       fails model_sampling_margin at -20.4 ps at ss_hot) and circuit_channel_pad
-       (pad metal typed 79.0 fF for 97.0 fF, fails channel_loss at 2.80 dB), each
-       checked with ``signoff sim`` on a patched copy and caught by ``signoff run``'s
-       fault check in every CI run since.
+     - The faults circuit_driver_pull_down (driver pull-down typed 3.6u for 36u, must
+       fail model_sampling_margin) and circuit_channel_pad (pad metal typed 79.0 fF for
+       97.0 fF, must fail channel_loss), judged by the fault check of every sign-off
+       run of signoff/towstack.toml.
    * - P2
      - The lane met every row with L1 and L2 present, and the crossed supplies ran
        only once, outside CI.
@@ -320,16 +321,16 @@ exercises it today, and "not fixed yet" that the fault still stands.
        the pad low and in cal mode.
      - The twelve headroom rows of signoff/frontend.toml at every corner, each at
        vdd 1.14 and 1.26 V with vdrv 0.38 and 0.42 V, both crossed supplies included,
-       met on the schematic and judged on the extraction once the front end is drawn.
+       judged on the extraction.
    * - P3
      - The forwarded clock stops during calibration by design, so concurrent
        assertions would fire in every clean bring-up, and Icarus 13 rejects them.
      - medium
      - Procedural checks, each armed only where it applies. The bench prints armed and
        fired counts, and a clean case needs none fired with each kind armed (LR3).
-     - Every case of the logic bench prints its counts (clean: 253,690 evaluations
-       armed). No check fired in any of the 46 cases. The SystemVerilog models' own
-       tests make each check fire and stay quiet.
+     - Every case of the logic bench prints its armed and fired counts, and a firing
+       fails the case (row logic_failures). The SystemVerilog models' own tests make
+       each check fire and stay quiet.
    * - P4
      - With the lane at 3 and 5 CPU s a bit, the planned CI run came to about 213 CPU
        minutes, 107 minutes on 2 cores before the R8 run.
@@ -361,7 +362,7 @@ exercises it today, and "not fixed yet" that the fault still stands.
      - Logic bench cases offset_plus_39, offset_minus_39, offset_plus_47 and
        offset_minus_47 (pass, codes 3, 27, 0 and 30), offset_plus_50, offset_minus_50
        and offset_clock_50 (fail). The frontend bench's pad sweep with cal low, and
-       the span of at least -50.1 to +54.9 mV at five corners.
+       the span that the front-end block bench prints at five corners.
    * - P7
      - R8's covering run had no place in the plan.
      - low
@@ -401,8 +402,8 @@ exercises it today, and "not fixed yet" that the fault still stands.
        zero, so its 2 us of healthy link were never checked.
      - low
      - The case disarms both checks when it opens the clock channel.
-     - Logic bench case clock_lost (36,552 evaluations armed, none fired, error code
-       3).
+     - Logic bench case clock_lost (checks armed until the channel opens, none fired,
+       error code 3).
    * - LR5
      - The bench held each step's cycles only against its time-out, so time-outs of
        the step count plus 5 % passed and R11's 20 % margin was never checked.
@@ -426,3 +427,199 @@ exercises it today, and "not fixed yet" that the fault still stands.
      - Logic bench cases late_lane and late_rotated (error code 7 in step 8, the late
        lane alone in LANE_ERR), spare_rotated and spare_cal_fail (ready, spare named),
        tx_div_state_1 to tx_div_state_3 (ready, common rotation 13).
+   * - F1
+     - On the extraction the delay deck put the rising and falling delays from pad to
+       dout 43.4 ps apart at ff_hot and 27.1 ps apart at ss_cold, close to a tenth of
+       a unit interval. The row was printed with no limit, and because the clock lane
+       has the same front end, the falling sampler's place moved with the corner
+       unjudged.
+     - high
+     - The converter's rising and falling paths are balanced, and the duty distortion
+       from pad to dout is a project row of at most 15 ps at every corner, judged on
+       the extraction.
+     - The delay bench's duty row in signoff/frontend.toml at five corners on the
+       extraction.
+   * - F2
+     - The converter's own offset dominated the residual after trim and drifted with
+       temperature. At ff_hot one sample's threshold at code 16 went from -0.80 mV at
+       -40 C to -6.10 mV at 125 C, about 4.5 mV of it from the 8/0.13 um converter
+       pair, while the first stage's gain fell from 3.17 to 2.28. The worst residual,
+       6.13 mV, lay five sigma out at that corner, so 30 samples could not bound ten
+       lanes on many dice.
+     - medium-high
+     - More gain ahead of the converter and less offset drift in it, with the worst
+       residual after trim held to at most 5 mV at every corner as a project goal.
+     - The frontend bench's 5 mV goal at five corners, over 30 fixed-seed samples at
+       each.
+   * - F3
+     - The trim search was documented at the opposite supply extreme, but for ff_hot
+       and ss_cold it changed only the temperature. Searching the 30 ff_hot samples
+       cold at each of the four supply pairs changed 9 codes and raised one residual
+       from 1.90 to 5.67 mV.
+     - medium
+     - Each sample is searched at the opposite temperature, at the supply pair taken
+       in turn from the four by the sample's index, so that 30 samples cover all
+       four. The bench and the datasheet say so.
+     - The frontend bench's search, whose log names the temperature and supply pair at
+       which each sample was searched.
+   * - F4
+     - outp carried 9.62 fF against 7.70 fF on outn and coupled 3.73 fF to the tail
+       against 2.37 fF. The tail moves about 130 mV a bit, so the extraction added up to
+       6 ps of duty distortion over the schematic.
+     - medium
+     - outp and outn are drawn mirror-symmetric about the reference and the tail with
+       their loads interleaved, and their extracted capacitances lie within 5 % of
+       each other.
+     - The capacitances of outp and outn printed by the layout or extraction step,
+       with its 5 % check.
+   * - F5
+     - Figures in the datasheet and the layout note were credited to build folders and
+       scratch runs that are not kept, and the offset table to two different runs, so
+       no one could reopen them.
+     - medium
+     - Every figure of the datasheet names the command and commit of its run or is
+       removed. The figures of the current run are generated from its values by
+       doc/results.py. The design notes keep their work folders as a record of the
+       attempts.
+     - tests/test_results.py for the generator. No check reads the datasheet's own
+       citations.
+   * - G1
+     - The flow's synthesised netlists leave the word-clock output ports (word_clk on
+       the lower tier, rx_word_clk on the upper) unconstrained. rx_data is budgeted
+       against rx_ck250 but taken on rx_word_clk, which comes from the divider net
+       that enables about 1,100 registers, so nothing bounds the port against the
+       data.
+     - medium
+     - Not fixed yet. A generated clock on each port, with the data budgets referred to
+       it, comes with the flow's timing at the 2.5 Gb/s clocks.
+     - Not covered yet.
+   * - G2
+     - After an alignment failure LANE_ERR names every lane: with lanes 0 to 4 open,
+       STATUS gives code 5 and LANE_ERR 0x1ff, healthy lanes included.
+     - low
+     - Not fixed yet. Each lane's own rotation result is reported with the logic's
+       work for the 2.5 Gb/s mode.
+     - Not covered yet.
+   * - G3
+     - No case of the logic bench ends in error code 1, 2 or 5. A time-out forced in
+       step 3 and an sb_up lost in step 5 end in codes 2 and 1 and recover on a fresh
+       start, but the bench's own check that each time-out exceed its step's cycles
+       would fail such a case.
+     - low
+     - Not fixed yet. Cases for codes 1, 2 and 5, with the timed-out step exempt from
+       that check, come with the logic's work for the 2.5 Gb/s mode.
+     - Not covered yet.
+   * - G4
+     - A read of an upper-tier register during training holds pready low for 10.2 us,
+       which trips an interconnect's bus time-out where there is one.
+     - low
+     - Not fixed yet. The datasheet is to state the stall with the logic's work for
+       the 2.5 Gb/s mode.
+     - Not covered yet.
+   * - D1
+     - The datasheet's model figures per corner and its BER row predated the model's
+       new duty-cycle term and disagreed with the log of the sign-off run on
+       e8ed3d3.
+     - medium
+     - The figures are removed. The datasheet points to the results section that
+       doc/results.py generates from the sign-off run. Its rewrite as a datasheet,
+       with the run history in design notes, is not done yet.
+     - The model bench's rows in the generated results section.
+   * - D2
+     - The datasheet's energy and timing sections carried figures of a lane run older
+       than the one its lane section names.
+     - medium
+     - The figures are removed, and the rows that carry them are named instead
+       (tx_final_setup, tx_final_hold, demux_setup_slack, demux_hold_slack, energy).
+     - Those rows of the lane bench in the generated results section.
+   * - D3
+     - The swing and reach budget table matched no named run.
+     - medium
+     - The run figures are removed, and the table keeps the allocations.
+       ``make budget`` prints the figures.
+     - Not covered yet: no sign-off bench runs the budget.
+   * - D4
+     - Covered-by cells of this table quoted figures that later runs had replaced.
+     - medium
+     - Those figures are removed, and each cell names the row or bench that covers its
+       finding (R1, R6 to R10, R13, C2, L1, L2, L4 to L6, FL1, P1, P3, P6, LR4).
+     - The rows named, in the generated results section.
+   * - D5
+     - The datasheet called the front end's DRC clean without saying that the antenna
+       and density rules were not run.
+     - medium
+     - The datasheet says which decks signoff's DRC check runs and that it runs
+       neither the antenna nor the density rules.
+     - The DRC check of signoff/frontend.toml, whose notes say what it left out.
+       Antenna and density rules themselves are not covered yet.
+   * - D6
+     - The final mux's 150 ps setup row rests on a sweep of tx_mux2 that was not kept.
+     - medium
+     - Not fixed yet. The row's comment and the datasheet say where the figure came
+       from. The window bench of the drawn tx_mux2 replaces the sweep when the
+       transmit leaves are drawn.
+     - Not covered yet. tx_mux2's row mux_window stands on signoff/pending as not
+       drawn yet.
+   * - S1
+     - Four more lane25 corners at the recorded 681 CPU s each, nine leaf
+       configurations with searches at five corners, block runs at a 400 ps unit
+       interval and the flow at faster clocks would take the recorded 189 CPU minutes
+       to about 234, past 120 minutes on two cores. The plan's baseline of 119 CPU
+       minutes, taken unloaded, disagreed with the recorded 189, taken with two CI
+       runs side by side.
+     - high
+     - Every cost is measured unloaded and says so. Each part has a cap, and the whole
+       run is held to 180 CPU minutes and 50 minutes on 8 cores. The receive leaves'
+       searches run in one ngspice process a corner, and the lane's own block runs
+       within 90 CPU s. The transmit leaves' searches are not fixed yet; they come
+       with the drawing of those leaves.
+     - The CPU time of each part in the sign-off run that lands the work, measured
+       unloaded and recorded. The transmit leaves' cost is not covered yet.
+   * - S2
+     - At the 2.5 Gb/s clocks the upper tier's worst path (training search into the
+       lane-number check), with 0.303 ns of slack at 4.0 ns, falls to about -0.5 ns
+       at 3.2 ns. The lower tier's tree hand-off shrinks from 2.0 to 1.6 ns with about
+       0.99 ns already used, and the sideband's 4.0 ns a tier must fit a word period of
+       6.4 ns.
+     - high
+     - Not fixed yet. The header match over two cycles, the hand-off's new launch and
+       the split sideband budgets come with the 2.5 Gb/s mode's logic and flow.
+     - Not covered yet. The row flow_word_clock stands on signoff/pending.
+   * - S3
+     - At 2 Gb/s and ss_cold the model's margin lies 25 ps (16.8 %) below the
+       transistors'. At 2.5 Gb/s the margin drops to about 89 ps, so the same error is
+       about 28 %, and the model's block runs at a 500 ps unit interval give no lane25
+       model figure at all.
+     - high
+     - Not fixed yet. Tracing the error term and running the block runs at the mode's
+       unit interval come with the 2.5 Gb/s mode.
+     - Not covered yet. The row model_margin_agreement_2g5 stands on signoff/pending.
+   * - S4
+     - The Q buffer drives one mux and gate-only dummies while I drives nine drawn
+       muxes and the divider, so 2 fF of clock wiring inside a drawn mux adds about
+       20 fF to I, several ps against the 5 ps row. The replica's leaf drives data
+       pins and was sized 1.2 to match them (a 1.1 fF difference cost 4 to 6 ps), and
+       whole multiples of a 0.2 unit would need a 0.1 um NMOS, below the kit's
+       minimum.
+     - medium-high
+     - rx_clkbuf is drawn as one unit stage, with every stage of the tree and the
+       replica a whole multiple of it at or above the kit's minimum widths and a dummy
+       gate for the replica's pin difference. signoff/rx_clkbuf.toml loads it with
+       the drawn rx_flop and rx_latch, and the lane prints tree_replica_ps at every
+       corner as a project row. The transmit half (tx_clkbuf with its drawn loads and
+       I minus Q as a lane row) is not fixed yet; it comes with the drawing of the
+       transmit leaves.
+     - The skew bench of signoff/rx_clkbuf.toml (tree_replica_ps at five corners, the
+       drawn stage with rx_flop and rx_latch loads) and the lane's project row
+       tree_replica_ps. The transmit half is not covered yet.
+   * - S5
+     - The logic's counted 1.67 pJ/bit is datapath (the serialiser's 5.31 mW, the
+       deserialiser's registers and its rotation and unsteering multiplexers at
+       21.34 mW), and the 250 MHz clock tree alone takes about 0.85 pJ/bit, so gating
+       training, search and checkers cannot reach 0.8 pJ/bit.
+     - medium
+     - Not fixed yet. A static rotation select after alignment, registers on the word
+       clock where the rate allows, the spare's slice held while unused and
+       whole-tier power in data mode, with a goal of at most 1.0 pJ/bit, come with
+       the logic's energy work.
+     - Not covered yet.
