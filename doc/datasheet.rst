@@ -16,10 +16,15 @@ repairs one dead lane onto the spare.
 This edition covers data lane d3 and the clock lane on transistors at five corners, the
 drawn front end with its offset, headroom and delay, the link model, the logic of both
 tiers with its bench on the SystemVerilog models and through the stock OpenROAD flow,
-the lane at 2.5 Gb/s, and the budgets. The front end is the only transistor block
-drawn. Its figures and the lane's come from its extracted layout where a section says
-so, and every other transistor block is simulated from its schematic with estimated
-wire loads (section 13 lists the open items).
+the lane at 2.5 Gb/s, and the budgets. The front end, rx_clkbuf, rx_flop and rx_latch
+are drawn (section 3.1), and the benches simulate their extractions. Every other
+transistor block is simulated from its schematic with estimated wire loads (section 13
+lists the open items).
+
+The figures of the current sign-off run are given in the Results document, one table a
+configuration, which ``python3 doc/results.py --commit COMMIT`` writes from the run's
+values. A figure in this datasheet that names an earlier commit describes the design as
+it stood on that commit.
 
 The corners are listed below. The upper tier's driver rail sits 5 mV below the lower
 tier's in the lane bench.
@@ -185,59 +190,69 @@ is high in cal mode the code must go up. The tree's leaf k serves lane k in the 
 order s, d0 to d7. Serial bit k of each 8-bit group enters the tree on dk and leaves
 the demux on qk, up to one rotation of the group that the word alignment removes.
 
-4 Channel
----------
+3.1 Drawn leaves
+~~~~~~~~~~~~~~~~
 
-The channel is the project's own model of one unterminated path: minimum-width Metal2
-to Metal5 routing as a ladder of the kit's Rparasitic and cparasitic (0.515 Ohm/um,
-0.20 fF/um), a landing pad of 150 fF with the kit's ESD diodes, the TSV (2.7 mOhm with a
-skin branch, 17.1 pH, 23.8 fF through its liner with a substrate-loss branch, 4.0 fF
-and 4.5 pH to each neighbour), the upper pad and the upper routing. The route is
-531.0 um a tier for 3 dB at 1 GHz and 709.4 um for 5 dB, both sized against the
-extracted front end's input of 59.3 fF at tt (``make channel-size``); the schematic's
-input was 62.9 fF, and the routes sized for it (524.4 and 702.3 um) gave 2.98 dB into
-the extraction. The loss by corner into the extracted front end is given below
-(``signoff sim signoff/towstack.toml channel --corner CORNER``, runs
-``build/coord/ch5`` and ``build/coord/ch-CORNER``). The channel deck in the sign-off run
-of ``.ci/run`` on commit c6734c9 gave the same 3.05 and 5.05 dB at tt.
+Each drawn leaf has one layout script from the kit's PCells and its own sign-off
+configuration, with DRC, LVS, extraction, an abstract and its locked row from a short
+block bench at five corners. The drawn leaves are listed below, and the figures of
+their rows are in the Results document.
 
 .. list-table::
    :header-rows: 1
+   :widths: 13 20 22 17 28
 
-   * - Corner
-     - Loss, 531.0 um (dB)
-     - Loss, 709.4 um (dB)
-     - One-bit pulse peak (V)
-     - Front-end input (fF)
-   * - tt
-     - 3.05
-     - 5.05
-     - 0.380
-     - 59.3
-   * - ss_hot
-     - 4.90
-     - 7.51
-     - 0.350
-     - 56.1
-   * - ss_cold
-     - 2.20
-     - 3.84
-     - 0.391
-     - 58.2
-   * - ff_hot
-     - 4.30
-     - 6.69
-     - 0.361
-     - 62.0
-   * - ff_cold
-     - 1.85
-     - 3.27
-     - 0.394
-     - 63.4
+   * - Leaf
+     - Script
+     - Configuration
+     - Bench
+     - Locked row
+   * - rx_frontend
+     - ``layout/rx_frontend.py``
+     - ``signoff/frontend.toml``
+     - frontend, headroom, delay
+     - offset_after_trim, offset_before_trim (section 5)
+   * - rx_clkbuf
+     - ``layout/rx_clkbuf.py``
+     - ``signoff/rx_clkbuf.toml``
+     - skew
+     - tree_replica_skew, converter edge to tree leaf less through the replica
+   * - rx_flop
+     - ``layout/rx_flop.py``
+     - ``signoff/rx_flop.toml``
+     - window
+     - flop_window, setup plus hold
+   * - rx_latch
+     - ``layout/rx_latch.py``
+     - ``signoff/rx_latch.toml``
+     - window
+     - latch_window, setup plus hold at the closing edge
 
-The pulse peak is the far pad's response to one 500 ps bit of 0.4 V from an ideal
-source. The channel's pulse response agrees with the inverse FFT of its ac response
-within 0.02 % of the peak at tt (``tests/test_channel.py``, 15 fF far-end loads).
+rx_clkbuf is one unit stage, and every stage of the tree and of the replica is a whole
+multiple of it. Its configuration loads it with the drawn rx_flop and rx_latch. The six
+other leaves (tx_driver, tx_mux2, tx_clkbuf, tx_div2, rx_demux2 and rx_div2) have
+configurations too, and their rows stand on the pending list as not drawn yet.
+
+4 Channel
+---------
+
+The channel is the project's own model of one unterminated path: minimum-width Metal2 to
+Metal5 routing as a ladder of the kit's Rparasitic and cparasitic (0.515 Ohm/um, 0.20
+fF/um), a landing pad of 150 fF with the kit's ESD diodes, the TSV (2.7 mOhm with a skin
+branch, 17.1 pH, 23.8 fF through its liner with a substrate-loss branch, 4.0 fF and 4.5
+pH to each neighbour), the upper pad and the upper routing. The route is 531.0 um a tier
+for 3 dB at 1 GHz and 709.4 um for 5 dB, both sized against the extracted front end's
+input of 59.3 fF at tt (``make channel-size``); the schematic's input was 62.9 fF, and
+the routes sized for it (524.4 and 702.3 um) gave 2.98 dB into the extraction. The
+channel deck gave 3.05 dB on the 531.0 um route and 5.05 dB on the 709.4 um route at tt,
+into the extracted front end, in the sign-off run of ``.ci/run`` on commit c6734c9 and
+again with ``signoff sim signoff/towstack.toml channel --corner tt`` on commit af69a95.
+The latter also printed a pulse peak of 0.38 V, the far pad's response to one 500 ps bit
+of 0.4 V from an ideal source, and a front-end input of 59.3 fF. The sign-off judges the
+loss at tt, where the routes are sized, and the same command runs the bench at any other
+corner with ``--corner``. The channel's pulse response agrees with the inverse FFT of
+its ac response within 0.02 % of the peak at tt (``tests/test_channel.py``, 15 fF
+far-end loads).
 
 The loss of both routes against frequency at tt is plotted below.
 
@@ -246,7 +261,7 @@ The loss of both routes against frequency at tt is plotted below.
 
    Insertion loss of d3 from the driver output to the far pad at tt, on the sized and
    the lengthened route, with the extracted front end at every far pad (``make plots``,
-   ac run of the channel deck by ``sim/channel_plot.py`` in ``build/channel/tt``).
+   ac run of the channel deck by ``sim/channel_plot.py``, plot committed in 66923fb).
 
 5 Receive front end
 -------------------
@@ -295,10 +310,9 @@ ends on the code below the comparator's change of sign, so with cal low the thre
 at that code lies within half a step of the middle of the pad swing. dout is high when
 the pad is above the threshold, and a higher code raises the threshold.
 
-After a code change the reference stays within 0.1 mV of its final value from 87 ns
-after a 16-step change and 77 ns after an 8-step one at ss_hot, the slowest corner, and
-from 58 and 50 ns at ff_cold (transient runs in cal mode at five corners, outside the
-sign-off configuration).
+The reference's settling after a code change was measured once, outside the sign-off
+configuration, by runs that were not kept, so no figure is given here. Section 8.4 gives
+the logic's wait after a code change.
 
 5.3 Headroom
 ~~~~~~~~~~~~
@@ -431,14 +445,19 @@ corner and its search condition, and the drift was kept within about 1 mV instea
 Each of 30 fixed-seed mismatch samples at each corner is calibrated as the logic does
 it. dout is read through the cal switch at every code, and the 5-step search from the
 MSB, with a sixth comparison at code 0, runs on those decisions at the opposite
-temperature and supply extreme with the same draw (-40 C, 1.26 V and 0.42 V for a hot
-corner, 125 C, 1.14 V and 0.38 V for a cold one, both for tt, keeping the worse). The
-offset is then read at dout at the corner with cal low, by sweeping the pad through the
-signal switch at the code found. The offset before trim is the same reading with the
-threshold taken midway between codes 15 and 16. The next table gives the worst and
-mean magnitudes on the extracted layout (bench frontend, ``python3 -m sim.frontend``,
-sign-off run of ``signoff/frontend.toml`` in ``.ci/run`` on commit 7e8e976). No
-sample's calibration failed.
+temperature with the same draw (-40 C for a hot corner, 125 C for a cold one, both for
+tt, keeping the worse). The supply pair of each sample's search is taken in turn from
+the four (vdd 1.14 or 1.26 V, vdrv 0.38 or 0.42 V) by the sample's index, so 30 samples
+cover all four, and the bench's log names each sample's temperature and supply pair.
+The offset is then read at dout at the corner with cal low, by sweeping the pad through
+the signal switch at the code found. The offset before trim is the same reading with
+the threshold taken midway between codes 15 and 16. The worst residual after trim is
+held to 5 mV at every corner as a project goal. The next table gives the worst and mean
+magnitudes on the extracted layout of the front end before its repairs (bench frontend,
+``python3 -m sim.frontend``, sign-off run of ``signoff/frontend.toml`` in ``.ci/run``
+on commit 7e8e976), whose search took the corner's own supplies at the opposite
+temperature. No sample's calibration failed. The figures of the current run are in the
+Results document.
 
 .. list-table::
    :header-rows: 1
@@ -490,9 +509,8 @@ The specification's limit is 10 mV after trim, so the worst sample of the 150 ke
 by at most 1.2 mV between a corner and its search condition (schematic, former
 edition). On the clock lane the worst residual at ss_hot (4.4 mV on the extracted
 layout, 5.9 mV in the schematic's run) and half of the 5 mV static drop between the
-tiers' vdrv (2.5 mV) move each clock edge by about 11 ps at the 0.65 mV/ps planned, and
-by about 13 ps at the 0.53 mV/ps that the R8 run measured on transistors (section 6.3),
-against 15 ps budgeted. The sampling margins of that run stay above 137 ps.
+tiers' vdrv (2.5 mV) move each clock edge by about 11 ps at the 0.65 mV/ps planned,
+against 15 ps budgeted.
 
 5.6 Layout
 ~~~~~~~~~~
@@ -502,15 +520,24 @@ against 15 ps budgeted. The sampling margins of that run stay above 137 ps.
 CLASS BLOCK, 13 pins). It is 105.0 um by 136.0 um (14,279 um2) with 867 fF of wiring
 capacitance in Magic's extraction. The sign-off run of ``signoff/frontend.toml`` in
 ``.ci/run`` on commit c6734c9 passed DRC, LVS (74 devices and 13 ports matched), the
-extraction, the abstract check and the planted layout fault. The drawn layout is plotted
-below.
+extraction, the abstract check and the planted layout fault.
+
+DRC is signoff's check on the kit's KLayout decks. On commit af69a95, ``signoff run
+signoff/frontend.toml --only drc`` ran the kit's main deck (``ihp-sg13g2.drc``) in two
+passes, 50 rules on the front-end layers and 540 on the back-end layers with the
+off-grid, angle, pin, forbidden and recommended rules, and the kit's maximal deck
+(``sg13g2_maximal.drc``, 272 rules). None found a violation. The antenna rules and the
+kit's density deck were not run. signoff runs no antenna rules on a drawn cell (its
+note reads "antenna rules are not run"), and runs the density deck only for a cell
+whose configuration asks for it, which the front end's does not.
+
+The drawn layout is plotted below.
 
 .. figure:: plots/rx_frontend_layout.png
    :width: 70 %
 
    The front end as drawn by ``layout/rx_frontend.py``, 105.0 by 136.0 um, plotted from
-   the GDS of ``make layout`` by ``make layout-plot``. It is the layout whose extraction
-   every bench simulates.
+   the GDS of ``make layout`` by ``make layout-plot`` (plot committed in 9773c25).
 
 The bottom band holds the 30 x 30 um reference capacitor, the cal divider, the trim unit
 array, the ladder ends and the bias resistor. Above them sit the four shorting switches,
@@ -549,38 +576,33 @@ were then redrawn as a local group, with 1.2 to 5.5 fF on each of their nodes
 
 The delay deck (``benches/frontend_delay.sp``) drives the pad through 400 Ohm with a
 2 Gb/s pattern of runs and lone bits from 0.1 to 0.9 vdrv, at trim code 15 with cal low
-and dout loaded like the clock tree's root. The next table gives its figures in ps on
-the extracted layout (sign-off run of ``signoff/frontend.toml`` in ``.ci/run`` on
-commit c6734c9, equal to the run on 7e8e976) and on the schematic (the same deck with
-the schematic in the extraction's place, run ``build/layout2/signoff-delay-sch``), each
-as rising delay / falling delay / widest spread of one edge direction / duty
-distortion. The rows are printed and gate nothing.
+and dout loaded like the clock tree's root. The duty distortion, the difference of
+the rising and falling edges' mean delays, is a project row of at most 15 ps at every
+corner on the extraction, and the other rows are printed. The next table gives the
+figures in ps of the front end before its repairs on its extracted layout (sign-off run
+of ``signoff/frontend.toml`` in ``.ci/run`` on commit c6734c9, equal to the run on
+7e8e976), when every row was printed only, each as rising delay / falling delay /
+widest spread of one edge direction / duty distortion. The figures of the current run
+are in the Results document.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Extracted layout
-     - Schematic
    * - tt
      - 330.8 / 323.9 / 22.2 / 6.9
-     - 316.5 / 309.6 / 18.3 / 6.9
    * - ss_hot
      - 428.7 / 420.8 / 17.9 / 7.9
-     - 402.4 / 400.6 / 14.0 / 1.8
    * - ss_cold
      - 413.1 / 386.0 / 50.7 / 27.0
-     - 390.2 / 367.1 / 43.0 / 23.1
    * - ff_hot
      - 265.2 / 308.5 / 7.1 / 43.4
-     - 258.8 / 296.2 / 5.8 / 37.4
    * - ff_cold
      - 254.6 / 258.0 / 18.5 / 3.4
-     - 249.2 / 247.5 / 15.7 / 1.7
 
-The extraction adds 5 to 26 ps of delay, most at ss_hot. The data lane and the clock
-lane have the same front end, so the added delay is common to both, and the sampling
-place follows it (section 6).
+The data lane and the clock lane have the same front end, so its delay is common to
+both, and the sampling place follows it (section 6).
 
 6 Lane results
 --------------
@@ -594,9 +616,8 @@ in d3, the clock lane and both aggressors, is the extracted layout of section 5.
 the other blocks are schematics with estimated wire loads. Section 6.2 gives the
 figures of the lane bench in the sign-off run of ``.ci/run`` on commit 7e8e976, with
 the routes sized for the extraction (531.0 um), and the run on commit c6734c9 gave the
-same figures. Section 6.4 gives the cost in the run on c6734c9. Section 6.5 sets the
-extraction against the schematic in runs made just before, on the routes of 524.4 um,
-and section 6.6 plots the eyes at tt and ss_hot.
+same figures. Section 6.4 gives the cost in the run on c6734c9, and section 6.6 plots
+the eyes at tt and ss_hot. The figures of the current run are in the Results document.
 
 6.1 Tier rails and trim codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -749,60 +770,15 @@ against 60 ps allowed and 40 ps budgeted.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make r8`` runs the lane at ss_hot with the clock lane's code moved from 15 to 19,
-4 LSB above the code found, and d3 kept at 15 (design note on the clock lane's code
-moved by 4 LSB). It is a recorded run, not a CI bench, made on the front end's extracted
-layout (``build/lane/r8``) against the plain ss_hot lane on the same netlist
-(``build/lane/ss_hot_extracted``). Its figures are given below with the model's on the
-same block runs, whose duty-cycle term takes the clock edge's slope where the converter
-decides (section 7.2).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Code 15 (transistors)
-     - Code 19 (transistors)
-     - Change (transistors)
-     - Change (model)
-   * - leaf clock high time (ps)
-     - 498.3
-     - 551.3
-     - +53.0
-     - +52.0
-   * - rising sampler margin (ps)
-     - 151.2
-     - 126.3
-     - -24.9
-     - -25.1
-   * - falling sampler margin (ps)
-     - 148.9
-     - 177.0
-     - +28.1
-     - +26.9
-   * - rising sampler place (ps)
-     - -31.6
-     - -56.6
-     - -25.0
-     -
-   * - falling sampler place (ps)
-     - -36.0
-     - -8.2
-     - +27.8
-     -
-   * - bit errors / bits compared
-     - 0 / 128
-     - 0 / 128
-     -
-     -
-
-With code 19 the model agrees with the transistors within 6.9 % on the eye and 6.0 % on
-the worse sampler's margin. Taken with the clock's slope at the pad, as the model did
-before, the term gave +35.3 ps on the high time, a third short, because the edge slows
-in the amplifier and the converter's input pair before the converter decides. The clock
-edge bench (``make clock-edge``) measured that slope at 0.50 to 1.27 mV/ps over the
-corners, 24 to 41 % below the pad's. With the worst residual offset after trim at each
-corner and the upper tier's 2.5 mV reference drop, each clock edge moves by at most
-13.9 ps (ss_hot) against the 15 ps allocated. The eye does not change with the clock
+4 LSB above the code found, and d3 kept at 15. It is a recorded run, not a CI bench,
+and compares the change in the leaf clock's high time and in both samplers' margins
+with the model's on the same block runs. Its one run on the front end's extracted
+layout, before the front end's repairs, is recorded with its figures in the design note
+on the clock lane's code moved by 4 LSB. That run found the model's duty-cycle term a
+third short when it took the clock's slope at the pad, because the edge slows in the
+amplifier and the converter's input pair before the converter decides. The term now
+takes the slope where the converter decides (section 7.2), which the clock edge bench
+(``make clock-edge``) measures at each corner. The eye does not change with the clock
 lane's code.
 
 6.4 Cost
@@ -871,132 +847,26 @@ The cost of the other benches and of the whole ``.ci/run`` is given in section 1
 6.5 Extracted front end against the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The lane bench was run on the extraction (``signoff sim signoff/towstack.toml lane
---corner CORNER``, runs ``build/coord/lx-CORNER``) and with the front end's schematic in
-its four places (``--schematic``, runs ``build/coord/ls-CORNER``), with the same code and
-deck, on the routes of 524.4 um that were sized for the schematic's input. Their
-figures are given below as extracted / schematic. No bit error occurred in either.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - eye height (mV)
-     - 759.7 / 765.3
-     - 514.0 / 522.8
-     - 817.5 / 829.1
-     - 532.9 / 530.0
-     - 886.0 / 887.8
-   * - rising sampler margin (ps)
-     - 188.0 / 189.5
-     - 152.5 / 159.1
-     - 148.5 / 153.8
-     - 201.2 / 203.2
-     - 213.2 / 210.8
-   * - falling sampler margin (ps)
-     - 185.4 / 187.8
-     - 150.1 / 152.9
-     - 166.4 / 170.8
-     - 160.2 / 165.3
-     - 208.9 / 208.3
-   * - rising / falling sampling place (ps)
-     - -14.2 / -13.7, -19.2 / -18.5
-     - -31.0 / -27.7, -35.4 / -36.5
-     - -27.6 / -25.9, -12.4 / -11.8
-     - 1.5 / 0.3, -38.0 / -35.8
-     - -5.8 / -7.3, -12.0 / -10.6
-   * - leaf clock high time (ps)
-     - 497.2 / 496.7
-     - 498.4 / 493.5
-     - 517.6 / 516.3
-     - 462.1 / 465.5
-     - 495.4 / 498.9
-   * - energy (pJ/bit)
-     - 1.012 / 1.011
-     - 0.863 / 0.862
-     - 0.812 / 0.812
-     - 1.317 / 1.317
-     - 1.214 / 1.214
-   * - model error, eye / margin (%)
-     - 5.4 / 4.9, 1.7 / 1.4
-     - 6.7 / 5.6, 8.0 / 8.1
-     - 5.0 / 4.0, 16.8 / 14.3
-     - 3.9 / 3.8, 3.2 / 3.4
-     - 5.0 / 4.7, 2.4 / 2.4
-
-At tt every figure stays within 2 % of the schematic's: the eye is 0.7 % lower, the
-margins 0.8 % and 1.3 % smaller and the sampling places 0.6 and 0.7 ps earlier. The
-slow corners move most. At ss_hot the rising margin falls by 6.6 ps (4.1 %) and the eye
-by 8.8 mV (1.7 %), at ss_cold the rising margin by 5.3 ps (3.4 %). The extraction puts
-8 to 10 fF of wire on each amplifier output, and the front end's delay grows by 5 to
-26 ps (section 5.6), the most at the slow corners. The data and clock lanes share that
-delay, and the sampling place moves by at most 3.3 ps. The model's margin error at
-ss_cold rises from 14.3 to 16.8 %, still under the 20 % allowed; which of its terms
-moved was not traced.
+``signoff sim signoff/towstack.toml lane --corner CORNER`` runs the lane on the
+extractions of the drawn leaves, and the same command with ``--schematic`` runs it on
+their schematics, with the same code and deck. No comparison of the present design is
+recorded.
 
 6.6 Eye diagrams
 ~~~~~~~~~~~~~~~~
 
 ``make plots`` runs the lane bench at tt and at ss_hot with the eye plotted, each in its
-own folder (``build/plots/eye_tt`` and ``build/plots/eye_ss_hot``). A lane run started
-alone would take the front end's schematic, so the target hands each run the corner's
-header and a cell netlist of the merged extraction and the other blocks' schematics, as
-signoff does. The figures that both runs printed are given below beside those of the
-sign-off run of ``.ci/run`` on commit c6734c9.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt, ``make plots``
-     - tt, CI run
-     - ss_hot, ``make plots``
-     - ss_hot, CI run
-   * - bit errors / bits compared
-     - 0 / 128
-     - 0 / 128
-     - 0 / 128
-     - 0 / 128
-   * - eye height (mV)
-     - 755.74
-     - 755.74
-     - 506.74
-     - 506.74
-   * - eye width (ps)
-     - 473.06
-     - 473.06
-     - 428.93
-     - 428.93
-   * - sampling margin, rising / falling (ps)
-     - 187.61 / 185.15
-     - 187.61 / 185.15
-     - 151.16 / 148.86
-     - 151.16 / 148.86
-   * - sampling place, rising / falling (ps)
-     - -14.52 / -19.64
-     - -14.52 / -19.64
-     - -31.60 / -36.00
-     - -31.60 / -36.00
-   * - whole bench (CPU s)
-     - 679
-     - 698
-     - 645
-     - 695
-
-Every figure equals the CI run's, and only the CPU time differs with the load beside the
-runs. The eyes are plotted below.
+own folder. A lane run started alone would take the front end's schematic, so the
+target hands each run the corner's header and a cell netlist of the merged extraction
+and the other blocks' schematics, as signoff does. The eyes below were plotted for
+commit 66923fb, on the front end before its repairs.
 
 .. figure:: plots/eye_tt.png
    :width: 90 %
 
    Eye of d3 at the amplifier output (outp - outn) at tt, with both neighbours toggling,
-   on transistors with the extracted front end in all four places (``make plots``, run
-   ``build/plots/eye_tt``). It overlays the 150 whole unit intervals after the warm-up
+   on transistors with the extracted front end in all four places (``make plots``, plot
+   committed in 66923fb). It overlays the 150 whole unit intervals after the warm-up
    of 16 bits, of which the bench compares 128, and the red line marks the phase of the
    largest opening.
 
@@ -1004,106 +874,29 @@ runs. The eyes are plotted below.
    :width: 90 %
 
    Eye of d3 at the amplifier output at ss_hot, the corner of the smallest eye, on the
-   same deck with the extracted front end (``make plots``, run
-   ``build/plots/eye_ss_hot``). It overlays 149 unit intervals after the warm-up, of
-   which the bench compares 128.
+   same deck with the extracted front end (``make plots``, plot committed in 66923fb).
+   It overlays 149 unit intervals after the warm-up, of which the bench compares 128.
 
 6.7 Lane at 2.5 Gb/s
 ~~~~~~~~~~~~~~~~~~~~
 
-The lane25 bench runs the same deck at 2.5 Gb/s at tt (``python3 -m sim.lane --rate
-2.5``): 1.25 GHz I and Q, 625 and 312.5 MHz from the TX dividers, and the RTL's
+The lane25 bench runs the same deck at 2.5 Gb/s at five corners (``python3 -m sim.lane
+--rate 2.5``): 1.25 GHz I and Q, 625 and 312.5 MHz from the TX dividers, and the RTL's
 156.25 MHz word clock, which the bench does not simulate. Circuits, routes for 3 dB,
-aggressors and trim codes are those of the 2 Gb/s lane, and the front end is its
-extracted layout. The figures below come from
-``signoff sim signoff/towstack.toml lane25 --corner tt`` and the lane bench run beside it
-(design note on the lane at 2.5 Gb/s). The limits are those of the 2 Gb/s rows, given
-for reference, since the specification asks only for no errors at 2.5 Gb/s.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit at 2 Gb/s
-     - 2.5 Gb/s
-     - 2 Gb/s
-   * - bit errors / bits compared
-     - 0 / at least 127
-     - 0 / 128
-     - 0 / 128
-   * - eye height / width at the amplifier output (mV, ps)
-     - at least 120 / 250
-     - 655.4 / 363.5
-     - 755.7 / 473.1
-   * - sampling margin, rising / falling sampler (ps)
-     - at least 0
-     - 129.0 / 123.8
-     - 187.6 / 185.2
-   * - sampling place, rising / falling sampler (ps)
-     - drift at most 60
-     - -19.5 / -25.4
-     - -14.5 / -19.6
-   * - final TX mux setup / hold (ps)
-     - at least 150 / at least 0
-     - 453.9 / 327.8
-     - 653.0 / 328.4
-   * - worst latch and demux slack, setup / hold (ps)
-     - at least 0
-     - 391.7 / 203.0
-     - 489.2 / 219.4
-   * - energy (pJ/bit)
-     - at most 6
-     - 0.925
-     - 1.012
-
-The samplers lose about 60 ps of margin, 50 ps of it the shorter half unit interval. The
-link model is not run at 2.5 Gb/s, because its block runs drive the channel at a 500 ps
-unit interval, and the lane's log says so.
+aggressors and trim codes are those of the 2 Gb/s lane, and the drawn leaves are their
+extractions (design note on the lane at 2.5 Gb/s). Its figures in the current run are
+in the Results document, under the rows that end in _2g5. The link model is not run at
+2.5 Gb/s, because its block runs drive the channel at a 500 ps unit interval, and the
+lane's log says so.
 
 6.8 Lane at a crossed corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Fast transistors with wcs passives at 125 C, vdd 1.26 V and vdrv 0.42 V (ff_wcs_hot) give
-a channel of 4.98 dB at 1 GHz, more than the 4.90 dB of ss_hot, where the swing and reach
-budget is stated. ``make lane-crossed`` runs the whole lane there once on the extracted
-front end, outside CI (``build/lane_crossed/ff_wcs_hot``, 740 CPU s; design note on the
-crossed corners). The next table gives its figures beside ff_hot from the CI run that
-section 6.2 names.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - ff_wcs_hot
-     - ff_hot
-   * - bit errors / bits compared
-     - 0 / at least 127
-     - 0 / 128
-     - 0 / 128
-   * - eye height / width (mV, ps)
-     - at least 120 / 250
-     - 481.4 / 450.8
-     - 529 / 460
-   * - sampling margin, rising / falling sampler (ps)
-     - at least 0
-     - 186.2 / 131.6
-     - 201 / 159
-   * - drift of the sampling place from tt, rising / falling (ps)
-     - at most 60
-     - 16.8 / -30.6
-     - 15.8 / -19.2
-   * - worst latch and demux slack, setup / hold (ps)
-     - at least 0
-     - 539.4 / 167.6
-     - 527 / 166
-   * - energy (pJ/bit)
-     - reported
-     - 1.24
-     - 1.32
-
-The lane meets every limit there. Its model agrees within 2.7 % on the eye and 5.0 % on
-the margin.
+a lossier channel than ss_hot, where the swing and reach budget is stated. ``make
+lane-crossed`` runs the whole lane there on the extracted front end, outside CI. Its one
+run, on the front end before its repairs, is recorded with its figures in the design
+note on the crossed corners.
 
 7 Link model
 ------------
@@ -1192,112 +985,23 @@ measurements, and ngspice's devices are silent in transient.
 7.4 Figures per corner
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the link model on block runs with the extracted front end
-and the other blocks' schematics, on the routes of 531.0 and 709.4 um (model bench in
-the sign-off run of ``.ci/run`` on commit 7e8e976). The rows training,
-model_eye_height and model_sampling_margin are met at every corner, and the stretch row
-on the BER at the 5 dB routes (log10 below -12) is met at every corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - eye height (mV)
-     - 120
-     - 796.7
-     - 541.7
-     - 854.5
-     - 548.9
-     - 928.1
-   * - sampling margin, rising / falling (ps)
-     - 0
-     - 184.4 / 187.5
-     - 154.8 / 160.8
-     - 123.2 / 149.9
-     - 203.7 / 164.5
-     - 207.8 / 210.0
-   * - sampling place, rising / falling (ps)
-     -
-     - -16.7 / -16.0
-     - -31.7 / -29.5
-     - -37.1 / -14.0
-     - 1.3 / -34.6
-     - -9.1 / -8.7
-   * - pattern term (ps)
-     -
-     - 4.8
-     - 14.5
-     - 2.2
-     - 9.8
-     - 0.9
-   * - duty-cycle term on each clock edge (ps)
-     -
-     - -2.5
-     - -2.5
-     - -1.7
-     - -4.6
-     - -2.2
-   * - residual offset / threshold error (mV)
-     -
-     - -0.37 / -2.55
-     - 0.65 / -2.56
-     - 0.38 / -2.53
-     - -1.88 / -2.60
-     - -1.13 / -2.54
-   * - clock high time at the leaf less 500 ps (ps)
-     -
-     - 2.9
-     - 5.6
-     - 26.2
-     - -32.7
-     - 1.9
-   * - converter into tree root less into replica root (ps)
-     -
-     - -0.69
-     - -1.25
-     - -0.85
-     - -0.51
-     - -0.46
-   * - log10 BER estimate, 3 dB / 5 dB routes
-     - -12 at 5 dB (stretch)
-     - -2262 / -1264
-     - -1080 / -440
-     - -2029 / -1084
-     - -1481 / -706
-     - -4118 / -2419
-   * - training with d3 dead (us)
-     - 20
-     - 13.906
-     - 13.906
-     - 13.906
-     - 13.906
-     - 13.906
-   * - whole bench (CPU s)
-     -
-     - 143.1
-     - 154.7
-     - 146.1
-     - 133.4
-     - 125.5
-
-The training time is the same at every corner, because the bring-up's steps are counted
-in word-clock cycles. Its row comes from the model bench of the run on commit eff4708,
-with the upper tier's alignment of section 8.5, and the other rows from the run on
-7e8e976. The bathtub at ss_hot (``make model-plots``, block runs on the
-front end's extracted layout, routes for 3.05 and 5.05 dB) keeps the BER estimate below
+The model bench prints at each corner the eye height, both samplers' margins and
+places, the pattern and duty-cycle terms, the residual offset and threshold error, the
+leaf clock's high time, the converter into a tree root less into a replica root, the
+BER estimate on both routes as a log10 and the training time with d3 dead. The rows
+training, model_eye_height and model_sampling_margin and the stretch row on the BER at
+the 5 dB routes judge them at every corner, and their figures in the current run are in
+the Results document. The training time is the same at every corner, because the
+bring-up's steps are counted in word-clock cycles. The bathtub at ss_hot (``make
+model-plots``, block runs on the front end's extracted layout before its repairs,
+routes for 3.05 and 5.05 dB, plot committed in f93225f) keeps the BER estimate below
 1e-12 from 170 ps before to 240 ps after the sampling clock's place on the 3 dB routes.
 
 .. figure:: plots/bathtub_ss_hot.png
    :width: 90 %
 
-   Bathtub of d3 at ss_hot from the link model (``make model-plots``, run
-   ``build/model_plot/ss_hot``) on block runs with the front end's extracted layout, on
+   Bathtub of d3 at ss_hot from the link model (``make model-plots``, plot committed in
+   f93225f) on block runs with the front end's extracted layout, on
    the routes sized for 3 and 5 dB, with 1.0 mV rms of noise and 3.0 ps rms of jitter
    assumed.
 
@@ -1305,150 +1009,41 @@ front end's extracted layout, routes for 3.05 and 5.05 dB) keeps the BER estimat
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each lane run compares the model on its own block runs with its transistor figures.
-The margin is compared sampler by sampler, and the worse error is printed. The
-comparison is given below (lane bench in the sign-off run of ``.ci/run`` on commit
-7e8e976, extracted front end, the model\_ figures of its log).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
-   * - eye height, model / transistors (mV)
-     -
-     - 796.7 / 755.7
-     - 541.7 / 506.7
-     - 854.5 / 814.4
-     - 548.9 / 528.8
-     - 928.1 / 884.4
-   * - model_eye_error_pct
-     - 20
-     - 5.42
-     - 6.91
-     - 4.92
-     - 3.81
-     - 4.95
-   * - rising margin, model / transistors (ps)
-     -
-     - 184.4 / 187.6
-     - 154.8 / 151.2
-     - 123.2 / 148.1
-     - 203.7 / 200.5
-     - 207.8 / 212.9
-   * - falling margin, model / transistors (ps)
-     -
-     - 187.5 / 185.2
-     - 160.8 / 148.9
-     - 149.9 / 166.3
-     - 164.5 / 158.8
-     - 210.0 / 209.2
-   * - model_margin_error_pct (worse sampler)
-     - 20
-     - 1.73 (rising)
-     - 7.99 (falling)
-     - 16.77 (rising)
-     - 3.56 (falling)
-     - 2.39 (rising)
-   * - leaf high time, model / transistors (ps)
-     -
-     - 502.9 / 497.0
-     - 505.6 / 498.3
-     - 526.2 / 517.6
-     - 467.4 / 462.0
-     - 501.9 / 495.5
-
-The model agrees with the transistors within 6.91 % on the eye height (ss_hot) and
-16.77 % on the sampling margin (ss_cold, rising sampler), against the specification's
-20 %, so the rows model_eye_agreement and model_margin_agreement are met at every
-corner. On the schematic front end of the former edition the worst errors were 4.96 and
-14.01 %.
+The margin is compared sampler by sampler, and the worse error is printed. The rows
+model_eye_agreement and model_margin_agreement judge the errors at every corner against
+the specification's 20 %, and their figures in the current run are in the Results
+document.
 
 7.6 Swing and reach budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The budget is recomputed by ``model/budget.py`` from the block figures of the five
-runs of section 7.4 (``python3 -m model.budget --figures``). ``make budget`` makes its
-own block runs at the five corners. It was run once, on the first front end. Every
-item meets its allocation at every corner.
+The budget is recomputed by ``model/budget.py`` from the model bench's block figures at
+the five corners (``make budget``). No run of it on the present design is recorded, so
+the next table gives the allocations only.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Allocation
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_hot
-     - ff_cold
    * - pad swing at the driver (mV)
      - at least 360
-     - 400
-     - 380
-     - 380
-     - 420
-     - 420
    * - channel main cursor (of swing)
      - at least 0.65
-     - 0.922
-     - 0.828
-     - 0.933
-     - 0.880
-     - 0.973
    * - residual ISI and crosstalk, peak (of swing)
      - at most 0.22
-     - 0.080
-     - 0.162
-     - 0.052
-     - 0.133
-     - 0.036
    * - inner eye at the far pad (mV)
      - at least 150
-     - 337
-     - 253
-     - 334
-     - 316
-     - 394
    * - offset after trim plus threshold error (mV)
      - at most 15
-     - 2.92
-     - 3.21
-     - 2.91
-     - 4.48
-     - 3.67
    * - amplifier gain
      - at least 2
-     - 2.90
-     - 2.56
-     - 3.04
-     - 2.24
-     - 3.18
    * - amplifier bandwidth (GHz)
      - at least 1.5
-     - 2.71
-     - 2.44
-     - 2.47
-     - 3.25
-     - 3.01
    * - amplifier ISI, share of its output eye
      - at most 0.25
-     - 0.040
-     - 0.086
-     - 0.037
-     - 0.043
-     - 0.017
    * - eye height at the amplifier output (mV)
      - at least 200
-     - 803
-     - 552
-     - 863
-     - 550
-     - 930
 
 The offset item is the systematic residual at the typical code plus the threshold
 error. Mismatch is the front-end bench's (section 5.5).
@@ -1847,16 +1442,13 @@ their results are given in the next table (RTL on the model, no netlist).
        lane k repaired
      - rotations 13 11 9 7 5 3 1 15, 127 words compared each, 0 wrong
 
-Every case passed in a run of ``python3 -m sim.logic`` on the RTL with the header
-search of section 8.5 (run folder ``build/logic/final``, outside a sign-off run). The
-bench printed ``failures = 0``, ``cases_run = 46`` and ``reset_unknown_outputs = 0``,
-which meet the rows logic_failures, logic_cases and reset_unknowns, and no check fired
-in any case. The 46 cases took 621.2 CPU seconds and 312 s of wall time, two at a time,
-on a machine shared with other runs. The planted fault that swaps d6 and d7 in the
-unsteering map (``tests/faults/logic_lane_swap.patch``) fails 41 of the 46 cases in the
-same bench (``build/logic/fault_swap``). One bring-up with d3 dead, traced by ``make
-training-plot``, takes 13.91 us from the reset release to ready on the model. It is
-plotted below.
+The bench prints ``failures``, ``cases_run`` and ``reset_unknown_outputs``, which the
+rows logic_failures, logic_cases and reset_unknowns judge, and their figures in the
+current run are in the Results document. The planted fault that swaps d6 and d7 in the
+unsteering map (``tests/faults/logic_lane_swap.patch``) must fail the first (section
+12). One bring-up with d3 dead, traced by ``make training-plot`` (plot committed in
+9c894d2), takes 13.91 us from the reset release to ready on the model. It is plotted
+below.
 
 .. figure:: plots/training_trace.png
    :width: 90 %
@@ -2108,71 +1700,59 @@ budgeted.
 10 Energy
 ---------
 
-The energy per bit of d3 at tt is 1.013 pJ/bit against a limit of 6 and a budget of
-about 2.0. It is split by supply group below (lane bench at tt, schematic, redesigned
-front end). Shared groups count one eighth.
+The lane bench splits the energy per bit of d3 by supply group, and shared groups count
+one eighth. The energy is held to 6 pJ/bit at tt and budgeted at about 2.0. The groups,
+their shares and budgets are listed below. The figures of the current run are in the
+Results document (row energy at every corner), and the lane's log splits it by group.
 
 .. list-table::
    :header-rows: 1
 
    * - Group
-     - Energy (pJ/bit)
      - Counted share
      - Budget (pJ/bit)
    * - driver rail
-     - 0.031
      - 1
      - 0.15 with the predriver
    * - predriver
-     - 0.090
      - 1
      -
    * - 8:1 serializer
-     - 0.044
      - 1
      - 0.5
    * - shared TX clock buffers and dividers
-     - 0.983
      - 1/8
      - 0.2 (share)
    * - front end
-     - 0.393
      - 1
      - 0.4 with its reference
    * - front-end reference
-     - 0.006
      - 1
      -
    * - replica, samplers, demux and RX dividers
-     - 0.201
      - 1
      - 0.5
    * - clock lane mux and predriver
-     - 0.197
      - 1/8
      - 0.25 (share, with the tree)
    * - clock lane driver rail
-     - 0.057
      - 1/8
      -
    * - clock lane front end and reference
-     - 0.431
      - 1/8
      -
    * - clock tree with the other lanes' leaf loads
-     - 0.326
      - 1/8
      -
 
-The energy at the other corners is in section 6.2.
-
 The 16:8 serialiser and the 8:16 deserialiser are logic of the two tiers. Their share
 comes from the flow's power report at the typical Liberty corner on the routed layout
-with its extracted parasitics (flow bench, design note on the logic through the stock
-flow, section 4). PRBS data are assumed: a register that takes a new bit toggles 0.5
-times a 250 MHz period, one that loads once a word 0.25 times. The nine lanes' slices
-and the shares of the shared clock trees are charged to the payload of the eight data
-lanes, 16 Gb/s. The figures are given in the next table.
+with its extracted parasitics (the flow bench's run on commit eff4708 of section 11.1,
+design note on the logic through the stock flow, section 4). PRBS data are assumed: a
+register that takes a new bit toggles 0.5 times a 250 MHz period, one that loads once a
+word 0.25 times. The nine lanes' slices and the shares of the shared clock trees are
+charged to the payload of the eight data lanes, 16 Gb/s. The figures are given in the
+next table.
 
 .. list-table::
    :header-rows: 1
@@ -2181,10 +1761,10 @@ lanes, 16 Gb/s. The figures are given in the next table.
      - Power (mW)
      - Energy (pJ/bit)
      - Source
-   * - transistor lane (this section's table)
+   * - transistor lane
      -
      - 1.01
-     - lane bench at tt, extracted front end
+     - lane bench at tt, sign-off run on 7e8e976 (section 6.2)
    * - 16:8 serialiser, lower tier
      - 5.31
      - 0.33
@@ -2205,19 +1785,24 @@ above.
 11 Timing
 ---------
 
-Every figure in this section comes from the schematic with estimated wire loads. The TX
-tree's first stage takes the stand-in RTL word on the falling edge of the returned
-250 MHz clock, 2 ns after it changes. The final mux's inputs settle 515.2 to 751.7 ps
-before the I edge that takes them and change 237.8 to 461.4 ps after it over the five
-corners, with I, Q, 500 MHz and 250 MHz loaded by every lane's clock pins and 400 um of
-row wire (lane bench). The retiming latch and the demux inputs keep at least 474.4 ps of
-setup slack and 156.1 ps of hold slack at each of those corners (lane bench). The mux
-samples 74 to 140 ps ahead of its clock edge at ff_cold and ss_hot (a sweep of tx_mux2
-alone, not kept as a bench), which sets the project's row tx_final_setup at 150 ps. Q
-lags I by 250.3 to 250.7 ps at tt, ss_hot and ff_cold with the dummy loads on Q
-(``benches/blocks/tx_lane.sp``). At the receiver the clock tree and the replica differ
-by 0.07 ps on the rising path and 0.8 ps on the falling path at tt
-(``benches/blocks/rx_lane.sp``).
+The TX tree's first stage takes the stand-in RTL word on the falling edge of the
+returned 250 MHz clock, 2 ns after it changes. At every corner the lane bench measures
+how long the final mux's inputs settle before the I edge that takes them and how soon
+after it they change, with I, Q, 500 MHz and 250 MHz loaded by every lane's clock pins
+and 400 um of row wire. It also measures the setup and hold slack at the retiming latch
+and every demux input. The rows tx_final_setup, tx_final_hold, demux_setup_slack and
+demux_hold_slack judge them, and their figures in the current run are in the Results
+document.
+
+The 150 ps of tx_final_setup rests on a sweep of tx_mux2 alone at ff_cold and ss_hot,
+which was not kept as a bench. The window bench of the drawn tx_mux2
+(``signoff/tx_mux2.toml``) replaces it when that leaf is drawn.
+
+At the receiver the lane prints the delay from the converter to a tree leaf less the
+delay through the replica at every corner as the project row tree_replica_ps. The skew
+bench of ``signoff/rx_clkbuf.toml`` measures the same with the drawn stage and its drawn
+loads. The difference of the I and Q buffers' delays is measured by the TX block bench
+(``benches/blocks/tx_lane.sp``) and is judged by no row until tx_clkbuf is drawn.
 
 On the sideband, sb_down and sb_up are each launched on the falling edge of sb_clk and
 taken on a rising edge, 8 ns later. The demux word is launched on the falling edge of
@@ -2360,8 +1945,10 @@ the three of ``signoff/towstack.toml`` and 6 s for the layout fault.
 13 Open items
 -------------
 
-Every row, cell and fault of the specification is built. The following items stand
-open in the pending list that CI prints.
+The following items stand open in the pending list that CI prints.
+
+- The six leaves tx_driver, tx_mux2, tx_clkbuf, tx_div2, rx_demux2 and rx_div2 are not
+  drawn yet. Each has its configuration, and its row stands open as not drawn yet.
 
 - The flow bench takes 35 CPU minutes against the 20 it is allotted, 18 of them the
   upper tier's detailed routing (section 11.1). Global routes held off Metal2 and
@@ -2443,13 +2030,14 @@ corners).
 15 Design review
 ----------------
 
-The design was reviewed at six points: the plan before circuits were drawn, the plan
+The design was reviewed at eight points: the plan before circuits were drawn, the plan
 once more after that, the first transistor lane at five corners, the plan for the
-logic, the model, the layout and the flow, the logic against its bench, and the drawn
-front end with its extraction. Each finding was shown with a failing case, and no limit
-was eased to meet one. The findings, their fixes and the test or run that covers each
-are tabled in the design review (its table of findings). They are summarised by
-severity in the next table.
+logic, the model, the layout and the flow, the logic against its bench, the drawn front
+end with its extraction, the signed-off specification (its front end, its logic and its
+documents), and the plan beyond the specification. Each finding was shown with a
+failing case, and no limit was eased to meet one. The findings, their fixes and the test
+or run that covers each are tabled in the design review (its table of findings). They
+are summarised by severity in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -2460,34 +2048,43 @@ severity in the next table.
      - Findings
      - Covered by
    * - high
-     - 11
-     - R1 to R4, R10, C1, C3, C4, L6, FL1, FL2
+     - 15
+     - R1 to R4, R10, C1, C3, C4, L6, FL1, FL2, F1, S1 to S3
      - logic bench and its planted lane swap (R1, R3, R4, C3, C4), lane bench at five
-       corners on the extraction (R2, C1, FL1), the front end's delay deck (FL1), the
-       finger merge's tests and the model bench on the extraction (FL2), the lane's
-       recorded cost (R10, L6)
+       corners on the extraction (R2, C1, FL1), the front end's delay bench with its
+       duty row (FL1, F1), the finger merge's tests and the model bench on the
+       extraction (FL2), the lane's and the run's recorded cost (R10, L6, S1), not
+       covered yet (S2, S3)
    * - medium-high
-     - 3
-     - R5, L1, P1
+     - 5
+     - R5, L1, P1, F2, S4
      - logic bench's reset test and case reset_mid_read (R5), headroom rows of
-       ``signoff/frontend.toml`` (L1), fault checks of the sign-off run (P1)
+       ``signoff/frontend.toml`` (L1), fault checks of the sign-off run (P1), the
+       frontend bench's 5 mV goal (F2), the skew bench of ``signoff/rx_clkbuf.toml``
+       and the lane's row tree_replica_ps (S4)
    * - medium
-     - 18
-     - R6 to R9, R13 to R15, C2, L2, L4, L5, FL3, FL4, P2 to P4, LR1, LR3
+     - 29
+     - R6 to R9, R13 to R15, C2, L2, L4, L5, FL3, FL4, P2 to P4, LR1, LR3, F3 to F5, G1,
+       D1 to D6, S5
      - lane, model, front-end and logic benches of the sign-off run, the TX block bench
-       (R13), ``make r8`` (R8), the cost recorded in section 14 (P4)
+       (R13), ``make r8`` (R8), the cost recorded in section 14 (P4), the frontend
+       bench's log (F3), the layout step's capacitance check (F4), the results
+       generator's tests (F5), the generated results (D1, D2, D4), the notes of
+       signoff's DRC check (D5), not covered yet (G1, D3, D6, S5)
    * - low to medium
      - 6
      - R11, R16, L3, P5, P6, LR5
      - logic bench cases, lane and model bench logs, front-end block bench (L3)
    * - low
-     - 6
-     - R12, P7, LR2, LR4, LR6, LR7
-     - logic bench cases, ``make r8`` (P7)
+     - 9
+     - R12, P7, LR2, LR4, LR6, LR7, G2 to G4
+     - logic bench cases, ``make r8`` (P7), not covered yet (G2 to G4)
 
-Every finding has its fix in the design and is covered by benches of the sign-off run
-of ``.ci/run`` or by recorded runs beside it. R8's covering run (``make r8``, section
-6.3) first found the link model's duty-cycle term a third short, and the term now takes
-the edge's slope where the converter decides. R14's hand-offs are port budgets of the
-flow's SDC (section 11.1). P4's budget of 20 CPU minutes for the flow is not met
-(section 13).
+Every finding of the first six reviews has its fix in the design and is covered by
+benches of the sign-off run of ``.ci/run`` or by recorded runs beside it. R8's covering
+run (``make r8``, section 6.3) first found the link model's duty-cycle term a third
+short, and the term now takes the edge's slope where the converter decides. R14's
+hand-offs are port budgets of the flow's SDC (section 11.1). P4's budget of 20 CPU
+minutes for the flow is not met (section 13). Of the later findings, G1 to G4, S2, S3
+and S5 are not fixed yet and belong to the 2.5 Gb/s mode and the logic's energy work,
+and D6 and the transmit halves of S1 and S4 to the drawing of the transmit leaves.
