@@ -500,17 +500,13 @@ Results document.
      - 13 to 17
 
 The extraction carries more mismatch instances than the schematic (the cal divider's
-segments, the merged fingers), so the fixed seeds draw other samples than the
-schematic's run of the former edition (worst 7.13 mV after trim, at ff_cold), and the
-two sets are not compared sample by sample.
+segments, the merged fingers), so the fixed seeds draw other samples on the extraction
+than on the schematic, and the two sets are not compared sample by sample.
 
-The specification's limit is 10 mV after trim, so the worst sample of the 150 keeps
-3.9 mV. Without mismatch the offset is -0.1 to +2.4 mV over the corners, and it moves
-by at most 1.2 mV between a corner and its search condition (schematic, former
-edition). On the clock lane the worst residual at ss_hot (4.4 mV on the extracted
-layout, 5.9 mV in the schematic's run) and half of the 5 mV static drop between the
-tiers' vdrv (2.5 mV) move each clock edge by about 11 ps at the 0.65 mV/ps planned,
-against 15 ps budgeted.
+The specification's limit is 10 mV after trim, so in that run the worst sample of the
+150 keeps 3.9 mV. On the clock lane the worst residual at ss_hot in that run (4.4 mV)
+and half of the 5 mV static drop between the tiers' vdrv (2.5 mV) move each clock edge
+by about 11 ps at the 0.65 mV/ps planned, against 15 ps budgeted.
 
 5.6 Layout
 ~~~~~~~~~~
@@ -2021,11 +2017,8 @@ configuration run side by side, so their wall times overlap.
      - not logged
      - 1:13
 
-The lane's cost by stage is given in section 6.4. Outside CI, the two lane runs of
-``make plots`` (section 6.6) took 12 minutes side by side under ``make -j2`` and 1,365
-CPU s with the build, the layout and the extraction, and its channel run took 19 CPU s.
-``make crossed`` takes about three hours on one thread (design note on the crossed
-corners).
+The lane's cost by stage is given in section 6.4. Outside CI, ``make crossed`` takes
+about three hours on one thread (design note on the crossed corners).
 
 15 Design review
 ----------------
