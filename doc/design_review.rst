@@ -477,10 +477,11 @@ with the reason.
        scratch runs that are not kept, and the offset table to two different runs, so
        no one could reopen them.
      - medium
-     - Every figure of the datasheet names the command and commit of its run or is
-       removed. The figures of the current run are generated from its values by
-       doc/results.py. The design notes keep their work folders as a record of the
-       attempts.
+     - The datasheet's figures that cited build folders or scratch runs now name the
+       command and commit of their run, or are removed. The figures of the current run
+       are generated from its values by doc/results.py. Block-run figures that still
+       name no commit are not fixed yet and go with the datasheet's rewrite. The design
+       notes keep their work folders as a record of the attempts.
      - tests/test_results.py for the generator. No check reads the datasheet's own
        citations.
    * - G1
