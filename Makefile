@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build rtl-check training-plot lane lane25 r8 clock-edge lane-crossed model budget model-plots channel channel-size crossed plots channel-plot eye-tt eye-ss_hot flow flow-plot layout layout-plot extract pytest signoff test clean $(addprefix layout-,$(DRAWN))
+.PHONY: all setup build rtl-check training-plot lane lane25 r8 clock-edge lane-crossed model budget model-plots channel channel-size crossed plots channel-plot eye-tt eye-ss_hot flow flow-plot layout layout-plot extract pytest signoff test results clean $(addprefix layout-,$(DRAWN))
 
 all: build
 
@@ -149,6 +149,11 @@ signoff: build extract
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: setup build pytest signoff
+
+# Tables of the last sign-off run's figures for the datasheet
+COMMIT ?= $(shell git rev-parse --short HEAD)
+results:
+	$(PYTHON) doc/results.py --commit $(COMMIT) --out doc/results.rst
 
 clean:
 	rm -rf build
