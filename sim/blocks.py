@@ -153,17 +153,18 @@ def converter_load(row, lane, driven):
         lines += gate_load(f"rise_{row}", f"rise_{row}", "1.0u", "0.8u")
         lines += gate_load(f"fall_{row}", f"fall_{row}", "1.0u", "0.8u")
         return lines
-    return [f"Xroot_{net} dout_{net} root_{net} vdd 0 rx_clkbuf scale=10",
+    return [f"Xroot_{net} dout_{net} root_{net} vdd 0 rx_clkbuf m=10",
             f"Xtrunk_{net} root_{net} 0 cparasitic c=72f"]
 
 
 def lane_leaf(leaf):
-    """d3's leaf as rx_lane builds it: wire, rise sampler, latch, divider, fall clock inverter."""
+    """d3's leaf as rx_lane builds it: wire, rise sampler, latch, divider, fall clock inverter, dummy gate."""
     lines = [f"XCleaf1 {leaf} 0 cparasitic c=4f",
              f"XRleaf  {leaf} clkl Rparasitic r=20.6",
              "XCleaf2 clkl 0 cparasitic c=4f",
-             "Xclkf   clkl clkf vdd 0 rx_clkbuf scale=1",
+             "Xclkf   clkl clkf vdd 0 rx_clkbuf m=1",
              "XNclkf  0 clkf 0 0 sg13_lv_nmos w=0.6u l=0.13u"]
+    lines += gate_load("dummy", "clkl", "1.3u", "0.2u")
     lines += gate_load("rise", "clkl", "0.4u", "0.8u")
     lines += gate_load("latch", "clkl", "0.4u", "0.8u")
     lines += gate_load("div", "clkl", "0.4u", "0.8u")
@@ -192,7 +193,7 @@ FINE_STEP  = 0.25e-3
 
 
 def root_load(name, dout):
-    return [f"Xroot_{name} {dout} root_{name} vdd 0 rx_clkbuf scale=10",
+    return [f"Xroot_{name} {dout} root_{name} vdd 0 rx_clkbuf m=10",
             f"Xtrunk_{name} root_{name} 0 cparasitic c=72f"]
 
 

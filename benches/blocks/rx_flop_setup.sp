@@ -15,18 +15,18 @@ Vdd     vdd      0        {vdd}
 * clock as a tree leaf gives it, rising at the pin at 1 ns and 2 ns
 Vclk    clksrc   0        pulse({vdd} 0 0.98n 40p 40p 460p 1n)
 Rclk    clksrc   clkdrv   200
-Xclk    clkdrv   clk      vdd  0   rx_clkbuf scale=2
+Xclk    clkdrv   clk      vdd  0   rx_clkbuf m=2
 Cclk    clk      0        12f
 
 * data through an inverter like the retiming path, one edge near 2 ns
 Vdat    datsrc   0        pwl(0 {(1-dfrom)*vdd} {2n-offset-20p} {(1-dfrom)*vdd} {2n-offset+20p} {(1-dto)*vdd})
 Rdat    datsrc   datdrv   200
-Xdat    datdrv   d        vdd  0   rx_clkbuf scale=1
+Xdat    datdrv   d        vdd  0   rx_clkbuf m=1
 
 Xflop   d        clk      q    vdd  0   rx_flop
 
 * load of a demultiplexer input
-Xload   q        qload    vdd  0   rx_clkbuf scale=2
+Xload   q        qload    vdd  0   rx_clkbuf m=2
 
 .control
 * Search state lives in the const plot, each trial's run is destroyed after it.

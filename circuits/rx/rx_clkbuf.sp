@@ -1,9 +1,10 @@
 * ------------------------------------------------------------------------------
-* rx_clkbuf.sp    inverting stage of the RX clock tree and replica
+* rx_clkbuf.sp    unit inverting stage of the RX clock tree and replica
 * ------------------------------------------------------------------------------
-.subckt rx_clkbuf in out vdd vss scale=1
+.subckt rx_clkbuf in out vdd vss
 
-* unit of 1u over 0.5u for equal rise and fall, widened by scale
-XP1  out  in  vdd  vdd  sg13_lv_pmos w={scale*1u}    l=0.13u
-XN1  out  in  vss  vss  sg13_lv_nmos w={scale*0.5u}  l=0.13u
+* One drawn size. Stages take m of it: the tree 10, 4 and 2, the half-scale
+* replica 5, 2 and 1, which the unit must still divide at the kit's widths.
+XP1  out  in  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u  $ twice the NMOS for equal rise and fall
+XN1  out  in  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u  $ replica leaf at one unit
 .ends rx_clkbuf

@@ -8,7 +8,7 @@
 * leaf load. Wires are minimum-width metal, 0.515 Ohm and 0.2 fF per um.
 
 * root, fanout of four into three trunks
-X1      in      root    vdd  vss  rx_clkbuf scale=10
+X1      in      root    vdd  vss  rx_clkbuf m=10
 
 * trunks, 120 um in three sections
 XC10    root    vss     cparasitic c=4f
@@ -36,9 +36,9 @@ XR32    t2b     trunk2  Rparasitic r=20.6
 XC33    trunk2  vss     cparasitic c=4f
 
 * second stage, fanout of four into three branches each
-X20     trunk0  mid0    vdd  vss  rx_clkbuf scale=4
-X21     trunk1  mid1    vdd  vss  rx_clkbuf scale=4
-X22     trunk2  mid2    vdd  vss  rx_clkbuf scale=4
+X20     trunk0  mid0    vdd  vss  rx_clkbuf m=4
+X21     trunk1  mid1    vdd  vss  rx_clkbuf m=4
+X22     trunk2  mid2    vdd  vss  rx_clkbuf m=4
 
 * branches, 40 um each
 XC40    mid0    vss     cparasitic c=4f
@@ -72,13 +72,13 @@ XR64    mid2    br8     Rparasitic r=20.6
 XC65    br8     vss     cparasitic c=4f
 
 * leaf stage, one per lane into its leaf wire and clock pins
-X30     br0     leaf0   vdd  vss  rx_clkbuf scale=2
-X31     br1     leaf1   vdd  vss  rx_clkbuf scale=2
-X32     br2     leaf2   vdd  vss  rx_clkbuf scale=2
-X33     br3     leaf3   vdd  vss  rx_clkbuf scale=2
-X34     br4     leaf4   vdd  vss  rx_clkbuf scale=2
-X35     br5     leaf5   vdd  vss  rx_clkbuf scale=2
-X36     br6     leaf6   vdd  vss  rx_clkbuf scale=2
-X37     br7     leaf7   vdd  vss  rx_clkbuf scale=2
-X38     br8     leaf8   vdd  vss  rx_clkbuf scale=2
+X30     br0     leaf0   vdd  vss  rx_clkbuf m=2
+X31     br1     leaf1   vdd  vss  rx_clkbuf m=2
+X32     br2     leaf2   vdd  vss  rx_clkbuf m=2
+X33     br3     leaf3   vdd  vss  rx_clkbuf m=2
+X34     br4     leaf4   vdd  vss  rx_clkbuf m=2
+X35     br5     leaf5   vdd  vss  rx_clkbuf m=2
+X36     br6     leaf6   vdd  vss  rx_clkbuf m=2
+X37     br7     leaf7   vdd  vss  rx_clkbuf m=2
+X38     br8     leaf8   vdd  vss  rx_clkbuf m=2
 .ends rx_clock_tree

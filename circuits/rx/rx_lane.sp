@@ -8,11 +8,17 @@ XC1     clk     vss     cparasitic c=4f
 XR1     clk     clkl    Rparasitic r=20.6
 XC2     clkl    vss     cparasitic c=4f
 
+* The replica's one-unit leaf drives the rise sampler's data pin and a clock
+* inverter, 0.65 um more NMOS and 0.1 um more PMOS gate than half these pins.
+* This dummy gives the two-unit leaf twice that.
+XN2     vss     clkl    vss  vss  sg13_lv_nmos w=1.3u  l=0.13u
+XP2     vdd     clkl    vdd  vdd  sg13_lv_pmos w=0.2u  l=0.13u
+
 * data through the replica: drise is din inverted, dfall is din
 Xrep    din     drise   dfall   vdd  vss  rx_replica
 
 * fall sampler clock, loaded like its copy in the replica
-Xclkf   clkl    clkf    vdd  vss  rx_clkbuf scale=1
+Xclkf   clkl    clkf    vdd  vss  rx_clkbuf m=1
 XN1     vss     clkf    vss  vss  sg13_lv_nmos w=0.6u  l=0.13u
 
 * samplers
@@ -21,7 +27,7 @@ Xfall   dfall   clkf    sfall   vdd  vss  rx_flop
 
 * Undo the replica's inversion ahead of the latch, which also adds one gate to
 * the latch's hold margin against the rise sampler's launch.
-Xpol    srise   seven   vdd  vss  rx_clkbuf scale=1
+Xpol    srise   seven   vdd  vss  rx_clkbuf m=1
 Xlatch  seven   clkl    even    vdd  vss  rx_latch
 
 * dividers, 500 MHz from the leaf and 250 MHz from the 500 MHz clock
@@ -40,6 +46,6 @@ Xq2     e1      c4      c4b     q2      q6      vdd  vss  rx_demux2
 Xq3     o1      c4      c4b     q3      q7      vdd  vss  rx_demux2
 
 * word clock to the logic
-Xck1    c4      ck4b    vdd  vss  rx_clkbuf scale=1
-Xck2    ck4b    ck4     vdd  vss  rx_clkbuf scale=4
+Xck1    c4      ck4b    vdd  vss  rx_clkbuf m=1
+Xck2    ck4b    ck4     vdd  vss  rx_clkbuf m=4
 .ends rx_lane

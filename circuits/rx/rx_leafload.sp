@@ -14,4 +14,8 @@ XC2     pins    vss     cparasitic c=4f
 * keep the total gate width and the count of device edges.
 XN1     vss     pins    vss  vss  sg13_lv_nmos w=0.425u l=0.13u m=4  $ 1.7 um of NMOS gate
 XP1     vdd     pins    vdd  vdd  sg13_lv_pmos w=0.85u  l=0.13u m=4  $ 3.4 um of PMOS gate
+
+* dummy gate of every lane's leaf, for the replica's data pins (rx_lane)
+XN2     vss     pins    vss  vss  sg13_lv_nmos w=1.3u   l=0.13u
+XP2     vdd     pins    vdd  vdd  sg13_lv_pmos w=0.2u   l=0.13u
 .ends rx_leafload

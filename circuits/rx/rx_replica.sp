@@ -3,15 +3,16 @@
 * ------------------------------------------------------------------------------
 .subckt rx_replica in out_rise out_fall vdd vss
 
-* Each stage is half the tree's and drives half its load: one live branch,
-* dummy gates for the other two, and the wires at half the capacitance and
-* twice the resistance. The data pins of the two samplers stand for the leaf's
-* clock pins.
+* Each stage is half the tree's in units of rx_clkbuf and drives half its load:
+* one live branch at half the wire's capacitance and twice its resistance, and
+* the other two as one wire of the tree's into dummy stages. A dummy stage drives
+* the load of the stages it stands for: an unloaded one switches early and its
+* gate-drain charge made the stage ahead 4 ps slower than the tree's.
 
-* root stage, with a dummy gate making its input load the tree root's
-X1      in      root    vdd  vss  rx_clkbuf scale=5
-XN1     vss     in      vss  vss  sg13_lv_nmos w=2.5u  l=0.13u
-XP1     vdd     in      vdd  vdd  sg13_lv_pmos w=5u    l=0.13u
+* root stage, with the other half of the tree root's input as a dummy
+X1      in      root    vdd  vss  rx_clkbuf m=5
+Xd1     in      dummy1  vdd  vss  rx_clkbuf m=5
+XCd1    dummy1  vss     cparasitic c=52f       $ one and a half trunks with their stage inputs
 
 * live trunk, 120 um
 XC10    root    vss     cparasitic c=2f
@@ -23,12 +24,18 @@ XR12    tb      trunk   Rparasitic r=41.2
 XC13    trunk   vss     cparasitic c=2f
 
 * other two trunks
-XC14    root    vss     cparasitic c=24f
-XN10    vss     root    vss  vss  sg13_lv_nmos w=2u    l=0.13u
-XP10    vdd     root    vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
+XC14    root    vss     cparasitic c=4f
+XR14    root    oa      Rparasitic r=20.6
+XC15    oa      vss     cparasitic c=8f
+XR15    oa      ob      Rparasitic r=20.6
+XC16    ob      vss     cparasitic c=8f
+XR16    ob      otrunk  Rparasitic r=20.6
+XC17    otrunk  vss     cparasitic c=4f
+Xd10    otrunk  dummy10 vdd  vss  rx_clkbuf m=4
+XCd10   dummy10 vss     cparasitic c=40f       $ two half-scale second stages' branches and leaf stages
 
 * second stage
-X2      trunk   mid     vdd  vss  rx_clkbuf scale=2
+X2      trunk   mid     vdd  vss  rx_clkbuf m=2
 
 * live branch, 40 um
 XC20    mid     vss     cparasitic c=2f
@@ -36,13 +43,16 @@ XR20    mid     branch  Rparasitic r=41.2
 XC21    branch  vss     cparasitic c=2f
 
 * other two branches
-XC22    mid     vss     cparasitic c=8f
-XN20    vss     mid     vss  vss  sg13_lv_nmos w=1u    l=0.13u
-XP20    vdd     mid     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
+XC22    mid     vss     cparasitic c=4f
+XR22    mid     obranch Rparasitic r=20.6
+XC23    obranch vss     cparasitic c=4f
+Xd20    obranch dummy20 vdd  vss  rx_clkbuf m=2
+XCd20   dummy20 vss     cparasitic c=18f       $ two half-scale leaf wires and pins
 
-* Leaf stage at 1.2 rather than 1: the rise sampler's data pin has 0.6u more
-* NMOS gate than the clock pin it stands for.
-X3      branch  leaf    vdd  vss  rx_clkbuf scale=1.2
+* Leaf stage of one unit. The rise sampler's data pin carries more gate than the
+* clock pin it stands for, so each tree leaf carries a dummy gate for twice the
+* difference (rx_lane, rx_leafload).
+X3      branch  leaf    vdd  vss  rx_clkbuf m=1
 
 * leaf wire, 40 um
 XC30    leaf    vss     cparasitic c=2f
@@ -50,21 +60,21 @@ XR30    leaf    out_rise Rparasitic r=41.2
 XC31    out_rise vss    cparasitic c=2f
 
 * copy of the fall sampler's clock inverter, with the same load
-X4      out_rise out_fall vdd vss rx_clkbuf scale=1
+X4      out_rise out_fall vdd vss rx_clkbuf m=1
 .ends rx_replica
 
 * ------------------------------------------------------------------------------
 * Input stage of the replica as the load of an aggressor's front end
 * ------------------------------------------------------------------------------
 * The aggressors' replicas drive nothing that is measured, so only the load
-* their front ends see is kept. That is the root stage with its dummy gate, its
-* three trunks, and the second stage's gate where the live trunk ends.
+* their front ends see is kept: the root stage with its dummy, its three trunks,
+* and the second stage where the live trunk ends, with its load.
 .subckt rx_replica_load in vdd vss
 
 * root stage, with the tree root's input load
-X1      in      root    vdd  vss  rx_clkbuf scale=5
-XN1     vss     in      vss  vss  sg13_lv_nmos w=2.5u  l=0.13u
-XP1     vdd     in      vdd  vdd  sg13_lv_pmos w=5u    l=0.13u
+X1      in      root    vdd  vss  rx_clkbuf m=5
+Xd1     in      dummy1  vdd  vss  rx_clkbuf m=5
+XCd1    dummy1  vss     cparasitic c=52f
 
 * live trunk, 120 um
 XC10    root    vss     cparasitic c=2f
@@ -76,11 +86,17 @@ XR12    tb      trunk   Rparasitic r=41.2
 XC13    trunk   vss     cparasitic c=2f
 
 * other two trunks
-XC14    root    vss     cparasitic c=24f
-XN10    vss     root    vss  vss  sg13_lv_nmos w=2u    l=0.13u
-XP10    vdd     root    vdd  vdd  sg13_lv_pmos w=4u    l=0.13u
+XC14    root    vss     cparasitic c=4f
+XR14    root    oa      Rparasitic r=20.6
+XC15    oa      vss     cparasitic c=8f
+XR15    oa      ob      Rparasitic r=20.6
+XC16    ob      vss     cparasitic c=8f
+XR16    ob      otrunk  Rparasitic r=20.6
+XC17    otrunk  vss     cparasitic c=4f
+Xd10    otrunk  dummy10 vdd  vss  rx_clkbuf m=4
+XCd10   dummy10 vss     cparasitic c=40f
 
-* second stage's gate, scale 2
-XN2     vss     trunk   vss  vss  sg13_lv_nmos w=1u    l=0.13u
-XP2     vdd     trunk   vdd  vdd  sg13_lv_pmos w=2u    l=0.13u
+* second stage with a half-scale second stage's load
+X2      trunk   mid     vdd  vss  rx_clkbuf m=2
+XCd2    mid     vss     cparasitic c=20f
 .ends rx_replica_load

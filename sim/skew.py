@@ -1,0 +1,237 @@
+# ------------------------------------------------------------------------------
+# skew.py    tree against replica delay from one converter edge
+# ------------------------------------------------------------------------------
+import argparse
+import re
+import sys
+
+import numpy as np
+
+from sim import measure, rawfile, spice
+from sim.spice import ROOT, SimulationError
+
+# ------------------------------------------------------------------------------
+# Bench constants
+# ------------------------------------------------------------------------------
+PERIOD    = 1e-9                     # the tree's 1 GHz clock, also fed to the replica
+EDGE      = 40e-12                   # source edges, 0 to 100 %
+SOURCE_R  = 200                      # source impedance into each converter stand-in, Ohm
+FIRST     = 0.3e-9                   # first source edge, rising
+SETTLED   = 1.3e-9                   # edges after this are measured
+STOP      = 4.0e-9
+MAX_STEP  = 5e-12
+D3_LEAF   = 4
+
+CELLS = ["rx_clkbuf", "rx_flop", "rx_latch"]
+
+# Leaves of the lane that are not drawn yet: taken from the cell netlist once they
+# are, from their schematics until then
+UNDRAWN = ["rx_div2", "rx_demux2"]
+
+UPPER_LEVELS = ["circuits/rx/rx_clock_tree.sp", "circuits/rx/rx_replica.sp",
+                "circuits/rx/rx_leafload.sp", "circuits/rx/rx_lane.sp"]
+
+# The lane's probes inside rx_lane: the tree leaf at the samplers' clock pins and
+# the replica's out_rise at the rise sampler's data pin
+TREE_LEAF   = "xrx.clkl"
+REPLICA_OUT = "xrx.drise"
+
+
+class SkewError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+def edges(t, v, level):
+    """Crossings of level as (time, rising) pairs in time order."""
+    rises = measure.crossings(t, v, level, "rising")
+    falls = measure.crossings(t, v, level, "falling")
+    times = np.concatenate([rises, falls])
+    rising = np.concatenate([np.ones(rises.size, bool), np.zeros(falls.size, bool)])
+    order = np.argsort(times, kind="stable")
+    return times[order], rising[order]
+
+
+def edge_delays(reference, output, start, end, inverted):
+    """Delays from each reference crossing in [start, end] to the output's next crossing.
+
+    reference and output are (times, rising) pairs as edges() returns. The output's
+    crossing must come before the reference's next one and, with inverted, run the
+    other way. Returns the delays keyed 'rise' and 'fall' by the reference's edge.
+    """
+    ref_times, ref_rising = (np.asarray(part) for part in reference)
+    out_times, out_rising = (np.asarray(part) for part in output)
+    if ref_times.size != ref_rising.size or out_times.size != out_rising.size:
+        raise SkewError("crossing times and directions differ in length")
+    if not (np.all(np.isfinite(ref_times)) and np.all(np.isfinite(out_times))):
+        raise SkewError("crossing times hold NaN or infinite values")
+    if np.any(np.diff(ref_times) <= 0) or np.any(np.diff(out_times) <= 0):
+        raise SkewError("crossing times are not in order")
+
+    delays = {"rise": [], "fall": []}
+    for index, (when, rising) in enumerate(zip(ref_times, ref_rising)):
+        if not start <= when <= end:
+            continue
+        following = ref_times[index + 1] if index + 1 < ref_times.size else np.inf
+        after = np.flatnonzero(out_times > when)
+        if after.size == 0 or out_times[after[0]] >= following:
+            raise SkewError(f"no output crossing follows the reference edge at {when * 1e9:.4f} ns "
+                            f"before the next one")
+        if bool(out_rising[after[0]]) != (bool(rising) != inverted):
+            raise SkewError(f"the output crossing after the reference edge at {when * 1e9:.4f} ns "
+                            f"runs the wrong way")
+        delays["rise" if rising else "fall"].append(out_times[after[0]] - when)
+    for edge, values in delays.items():
+        if not values:
+            raise SkewError(f"no {edge} reference edge between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
+    return {edge: np.asarray(values) for edge, values in delays.items()}
+
+
+def tree_minus_replica(tree, replica):
+    """Mean tree delay minus mean replica delay per edge, and the one of larger magnitude.
+
+    Returns (worse, {'rise': ..., 'fall': ...}) in the delays' unit.
+    """
+    each = {}
+    for edge in ("rise", "fall"):
+        if edge not in tree or edge not in replica:
+            raise SkewError(f"no {edge} edge delays of the tree or the replica")
+        values = [np.asarray(tree[edge], dtype=float), np.asarray(replica[edge], dtype=float)]
+        if any(value.size == 0 for value in values):
+            raise SkewError(f"no {edge} edge delays of the tree or the replica")
+        if not all(np.all(np.isfinite(value)) for value in values):
+            raise SkewError(f"{edge} edge delays hold NaN or infinite values")
+        each[edge] = float(np.mean(values[0]) - np.mean(values[1]))
+    worse = max(each.values(), key=abs)
+    return worse, each
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def square_pwl(first, stop, period):
+    points, level, when = [(0.0, "0")], "0", first
+    while when + EDGE < stop:
+        other = "{vdd}" if level == "0" else "0"
+        points += [(when - EDGE / 2, level), (when + EDGE / 2, other)]
+        level, when = other, when + period / 2
+    return "pwl(" + " ".join(f"{t:.5e} {v}" for t, v in points) + ")"
+
+
+def undrawn(cells):
+    """Schematics of the lane's leaves that the cell netlist does not hold."""
+    text = ""
+    for cell in UNDRAWN:
+        if not re.search(rf"^\.subckt\s+{cell}\b", cells, re.M | re.I):
+            text += f".include {ROOT / spice.leaf_path(cell)}\n"
+    return text
+
+
+def netlist_kind(cells, cell):
+    """Whether a cell's netlist is its extraction (it holds capacitors) or its schematic."""
+    match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends\b", cells, re.M | re.S | re.I)
+    if not match:
+        return "schematic (circuits/rx)"
+    body = match.group(0).splitlines()[1:-1]
+    return "extracted" if any(line[:1].lower() == "c" for line in body) else "schematic"
+
+
+def skew_deck(header, cells):
+    lines = ["tree and replica of rx_clkbuf from one converter edge", header, spice.KLU, cells, undrawn(cells)]
+    lines += [f".include {ROOT / path}" for path in UPPER_LEVELS]
+    lines += ["Vvdd vdd 0 {vdd}",
+              f"Vsrc src 0 {square_pwl(FIRST, STOP, PERIOD)}"]
+
+    # Each root behind its own copy of the front end's output inverter
+    for name in ("tree", "rep"):
+        lines += [f"Rs_{name} src in_{name} {SOURCE_R}",
+                  f"XNd_{name} dout_{name} in_{name} 0 0 sg13_lv_nmos w=1.5u l=0.13u",
+                  f"XPd_{name} dout_{name} in_{name} vdd vdd sg13_lv_pmos w=3u l=0.13u"]
+
+    # Tree with d3's lane on its leaf and the other leaves as in the lane bench.
+    # The lane's dividers are held in reset: their clock pins load the leaf the same.
+    leaves = " ".join(f"leaf{k}" for k in range(9))
+    lines.append(f"Xtree dout_tree {leaves} vdd 0 rx_clock_tree")
+    lines += [f"Xleafload{k} leaf{k} vdd 0 rx_leafload" for k in range(9) if k != D3_LEAF]
+    outputs = " ".join(f"q{k}" for k in range(8))
+    lines.append(f"Xrx dout_rep leaf{D3_LEAF} 0 {outputs} ck4 vdd 0 rx_lane")
+    lines += [f"Cq{k} q{k} 0 5f" for k in range(8)] + ["Cck4 ck4 0 10f"]
+
+    lines.append(f".save v(src) v(dout_tree) v(dout_rep) v({TREE_LEAF}) v({REPLICA_OUT}) v(vdd)")
+    lines.append(f".tran {MAX_STEP:.1e} {STOP:.4e} 0 {MAX_STEP:.1e}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def measure_skew(data):
+    """Tree and replica delays from the source edge and from each converter output.
+
+    Edges are named by the converter output's direction. The source is inverted
+    once to dout and three more times to either probe.
+    """
+    t = data.scale
+    vdd = float(rawfile.vector(data, "v(vdd)")[0])
+    crossing = {node: edges(t, rawfile.vector(data, f"v({node})"), vdd / 2)
+                for node in ("src", "dout_tree", "dout_rep", TREE_LEAF, REPLICA_OUT)}
+    end = t[-1] - PERIOD / 2
+    rename = lambda delays: {"rise": delays["fall"], "fall": delays["rise"]}
+
+    tree = rename(edge_delays(crossing["src"], crossing[TREE_LEAF], SETTLED, end, False))
+    replica = rename(edge_delays(crossing["src"], crossing[REPLICA_OUT], SETTLED, end, False))
+    tree_dout = edge_delays(crossing["dout_tree"], crossing[TREE_LEAF], SETTLED, end, True)
+    replica_dout = edge_delays(crossing["dout_rep"], crossing[REPLICA_OUT], SETTLED, end, True)
+    converter_tree = rename(edge_delays(crossing["src"], crossing["dout_tree"], SETTLED, end, True))
+    converter_rep = rename(edge_delays(crossing["src"], crossing["dout_rep"], SETTLED, end, True))
+
+    worse, each = tree_minus_replica(tree, replica)
+    worse_dout, each_dout = tree_minus_replica(tree_dout, replica_dout)
+    mean = lambda values: float(np.mean(values)) * 1e12
+    figures = {"tree_replica_ps": worse * 1e12, "tree_replica_dout_ps": worse_dout * 1e12}
+    for edge in ("rise", "fall"):
+        figures.update({f"tree_replica_{edge}_ps": each[edge] * 1e12,
+                        f"tree_replica_dout_{edge}_ps": each_dout[edge] * 1e12,
+                        f"tree_{edge}_ps": mean(tree[edge]), f"replica_{edge}_ps": mean(replica[edge]),
+                        f"converter_tree_{edge}_ps": mean(converter_tree[edge]),
+                        f"converter_replica_{edge}_ps": mean(converter_rep[edge]),
+                        f"edges_{edge}": len(tree[edge])})
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Tree minus replica delay of rx_clkbuf at one corner")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--dir", default=None)
+    parser.add_argument("--extracted", action="store_true",
+                        help="outside signoff, simulate the drawn cells' extractions (make extract)")
+    args = parser.parse_args(argv)
+    corner, header, cells, folder = spice.bench_environment("skew", CELLS, args.corner, args.dir,
+                                                            extracted=args.extracted)
+    print(f"skew bench at {corner}, run folder {folder}")
+    print("cells: " + ", ".join(f"{cell} {netlist_kind(cells, cell)}" for cell in CELLS + UNDRAWN))
+
+    spice.run(skew_deck(header, cells), folder, "skew", raw="skew.raw")
+    figures = measure_skew(rawfile.read(folder / "skew.raw", "tran"))
+    print(f"tree and replica from one source edge through two copies of the converter's output inverter, "
+          f"{figures['edges_rise']} rising and {figures['edges_fall']} falling converter edges")
+    for edge in ("rise", "fall"):
+        print(f"dout {edge}: converter {figures[f'converter_tree_{edge}_ps']:.2f} ps into the tree root and "
+              f"{figures[f'converter_replica_{edge}_ps']:.2f} ps into the replica; source to leaf "
+              f"{figures[f'tree_{edge}_ps']:.2f} ps, to out_rise {figures[f'replica_{edge}_ps']:.2f} ps; "
+              f"from dout {figures[f'tree_replica_dout_{edge}_ps']:+.2f} ps")
+    print(f"tree_replica_rise_ps = {figures['tree_replica_rise_ps']:.3f}")
+    print(f"tree_replica_fall_ps = {figures['tree_replica_fall_ps']:.3f}")
+    print(f"tree_replica_ps = {figures['tree_replica_ps']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SkewError, SimulationError, measure.MeasurementError, rawfile.RawFileError) as error:
+        print(f"skew bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

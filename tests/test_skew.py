@@ -1,0 +1,168 @@
+# ------------------------------------------------------------------------------
+# test_skew.py    tree against replica delay on edges of known delay
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from sim import rawfile, skew
+
+PS   = 1e-12
+VDD  = 1.2
+STEP = 0.5 * PS
+
+
+# Synthetic clocks
+
+def square(t, first, period, delay_rise=0.0, delay_fall=0.0, inverted=False, edge=30 * PS):
+    """1.2 V square wave from first, each rising source edge delayed by delay_rise and each
+    falling one by delay_fall, with linear edges of the given 0 to 100 % time."""
+    v = np.zeros_like(t)
+    level, when, k = 0.0, first, 0
+    while when < t[-1]:
+        rising = k % 2 == 0
+        centre = when + (delay_rise if rising else delay_fall)
+        ramp = np.clip((t - centre) / edge + 0.5, 0.0, 1.0)
+        v = v + (ramp if rising else -ramp) * VDD
+        when, k = when + period / 2, k + 1
+    return VDD - v if inverted else v
+
+
+def crossings(v, t):
+    return skew.edges(t, v, VDD / 2)
+
+
+T = np.arange(0.0, 4e-9, STEP)
+
+
+def delays(rise, fall, inverted=False):
+    reference = crossings(square(T, 0.3e-9, 1e-9), T)
+    output = crossings(square(T, 0.3e-9, 1e-9, rise, fall, inverted), T)
+    return skew.edge_delays(reference, output, 1.0e-9, 3.5e-9, inverted)
+
+
+# ------------------------------------------------------------------------------
+# Delays of known size
+# ------------------------------------------------------------------------------
+def test_known_delays_per_edge():
+    found = delays(120 * PS, 150 * PS)
+    assert np.allclose(found["rise"], 120 * PS, atol=0.05 * PS)
+    assert np.allclose(found["fall"], 150 * PS, atol=0.05 * PS)
+    assert found["rise"].size == 3 and found["fall"].size == 2
+
+
+def test_inverted_output_keeps_the_reference_edge_names():
+    found = delays(80 * PS, 200 * PS, inverted=True)
+    assert np.mean(found["rise"]) == pytest.approx(80 * PS, abs=0.05 * PS)
+    assert np.mean(found["fall"]) == pytest.approx(200 * PS, abs=0.05 * PS)
+
+
+def test_difference_is_tree_minus_replica_in_size_and_sign():
+    worse, each = skew.tree_minus_replica(delays(100 * PS, 140 * PS), delays(50 * PS, 143 * PS))
+    assert each["rise"] == pytest.approx(50 * PS, abs=0.1 * PS)
+    assert each["fall"] == pytest.approx(-3 * PS, abs=0.1 * PS)
+    assert worse == pytest.approx(50 * PS, abs=0.1 * PS)
+    worse, each = skew.tree_minus_replica(delays(50 * PS, 143 * PS), delays(100 * PS, 140 * PS))
+    assert worse == pytest.approx(-50 * PS, abs=0.1 * PS)
+    assert each["fall"] == pytest.approx(3 * PS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(3.0, -7.0, -7.0), (-7.0, 3.0, -7.0),
+                                                  (7.0, -3.0, 7.0), (-3.0, 7.0, 7.0)])
+def test_worse_edge_is_the_larger_magnitude_in_either_order(rise, fall, expected):
+    tree = {"rise": [100.0 + rise], "fall": [100.0 + fall]}
+    replica = {"rise": [100.0], "fall": [100.0]}
+    worse, _ = skew.tree_minus_replica(tree, replica)
+    assert worse == pytest.approx(expected)
+
+
+# ------------------------------------------------------------------------------
+# Whole measurement on a plot as the bench writes it
+# ------------------------------------------------------------------------------
+def plot(tree_rise, tree_fall, replica_rise, replica_fall, drop_tree_edge=False):
+    """Source, two converter outputs and the two probes, edges named by dout's direction.
+
+    dout rises on a falling source edge, and the probes follow the source after
+    four inversions.
+    """
+    source = square(T, 0.3e-9, 1e-9)
+    dout = square(T, 0.3e-9, 1e-9, 40 * PS, 40 * PS, inverted=True)
+    tree = square(T, 0.3e-9, 1e-9, tree_fall, tree_rise)
+    if drop_tree_edge:
+        tree = np.where((T > 2.2e-9) & (T < 2.9e-9), VDD, tree)
+    replica = square(T, 0.3e-9, 1e-9, replica_fall, replica_rise)
+    vectors = {"time": T, "v(src)": source, "v(dout_tree)": dout, "v(dout_rep)": dout,
+               f"v({skew.TREE_LEAF})": tree, f"v({skew.REPLICA_OUT})": replica,
+               "v(vdd)": np.full_like(T, VDD)}
+    return rawfile.Plot("test", "tran", "time", vectors)
+
+
+def test_bench_figures_name_edges_by_the_converter_output():
+    figures = skew.measure_skew(plot(250 * PS, 230 * PS, 244 * PS, 239 * PS))
+    assert figures["tree_rise_ps"] == pytest.approx(250, abs=0.1)
+    assert figures["replica_fall_ps"] == pytest.approx(239, abs=0.1)
+    assert figures["tree_replica_rise_ps"] == pytest.approx(6, abs=0.1)
+    assert figures["tree_replica_fall_ps"] == pytest.approx(-9, abs=0.1)
+    assert figures["tree_replica_ps"] == pytest.approx(-9, abs=0.1)
+    assert figures["tree_replica_dout_rise_ps"] == pytest.approx(6, abs=0.1)
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled input
+# ------------------------------------------------------------------------------
+def test_missing_output_edge_fails():
+    with pytest.raises(skew.SkewError, match="no output crossing"):
+        skew.measure_skew(plot(250 * PS, 230 * PS, 244 * PS, 239 * PS, drop_tree_edge=True))
+
+
+def test_flat_output_fails():
+    reference = crossings(square(T, 0.3e-9, 1e-9), T)
+    with pytest.raises(skew.SkewError):
+        skew.edge_delays(reference, (np.array([]), np.array([], bool)), 1e-9, 3.5e-9, False)
+
+
+def test_output_running_the_wrong_way_fails():
+    reference = crossings(square(T, 0.3e-9, 1e-9), T)
+    output = crossings(square(T, 0.3e-9, 1e-9, 100 * PS, 100 * PS), T)
+    with pytest.raises(skew.SkewError, match="wrong way"):
+        skew.edge_delays(reference, output, 1e-9, 3.5e-9, True)
+
+
+def test_output_later_than_the_next_reference_edge_fails():
+    reference = crossings(square(T, 0.3e-9, 1e-9), T)
+    output = crossings(square(T, 0.3e-9, 1e-9, 600 * PS, 600 * PS), T)
+    with pytest.raises(skew.SkewError):
+        skew.edge_delays(reference, output, 1e-9, 3.5e-9, False)
+
+
+def test_window_without_reference_edges_fails():
+    reference = crossings(square(T, 0.3e-9, 1e-9), T)
+    with pytest.raises(skew.SkewError, match="no rise reference edge"):
+        skew.edge_delays(reference, reference, 3.9e-9, 4.0e-9, False)
+
+
+@pytest.mark.parametrize("garble", ["nan", "unordered", "lengths"])
+def test_garbled_crossings_fail(garble):
+    times, rising = crossings(square(T, 0.3e-9, 1e-9), T)
+    if garble == "nan":
+        times = times.copy()
+        times[2] = np.nan
+    elif garble == "unordered":
+        times = times[::-1]
+    else:
+        rising = rising[:-1]
+    with pytest.raises(skew.SkewError):
+        skew.edge_delays((times, rising), (times, rising), 1e-9, 3.5e-9, False)
+
+
+@pytest.mark.parametrize("tree", [{"rise": [], "fall": [1.0]}, {"fall": [1.0]},
+                                  {"rise": [np.nan], "fall": [1.0]}])
+def test_garbled_delays_fail(tree):
+    with pytest.raises(skew.SkewError):
+        skew.tree_minus_replica(tree, {"rise": [1.0], "fall": [1.0]})
+
+
+def test_missing_probe_fails():
+    data = plot(250 * PS, 230 * PS, 244 * PS, 239 * PS)
+    del data.vectors[f"v({skew.REPLICA_OUT})"]
+    with pytest.raises(rawfile.RawFileError):
+        skew.measure_skew(data)
