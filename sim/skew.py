@@ -24,17 +24,13 @@ D3_LEAF   = 4
 
 CELLS = ["rx_clkbuf", "rx_flop", "rx_latch"]
 
-# Leaves of the lane that are not drawn yet: taken from the cell netlist once they
-# are, from their schematics until then
-UNDRAWN = ["rx_div2", "rx_demux2"]
-
 UPPER_LEVELS = ["circuits/rx/rx_clock_tree.sp", "circuits/rx/rx_replica.sp",
-                "circuits/rx/rx_leafload.sp", "circuits/rx/rx_lane.sp"]
+                "circuits/rx/rx_leafload.sp"]
 
-# The lane's probes inside rx_lane: the tree leaf at the samplers' clock pins and
-# the replica's out_rise at the rise sampler's data pin
-TREE_LEAF   = "xrx.clkl"
-REPLICA_OUT = "xrx.drise"
+# The tree leaf at the samplers' clock pins and the replica's out_rise at the rise
+# sampler's data pin
+TREE_LEAF   = "clkl"
+REPLICA_OUT = "drise"
 
 
 class SkewError(RuntimeError):
@@ -120,26 +116,43 @@ def square_pwl(first, stop, period):
     return "pwl(" + " ".join(f"{t:.5e} {v}" for t, v in points) + ")"
 
 
-def undrawn(cells):
-    """Schematics of the lane's leaves that the cell netlist does not hold."""
-    text = ""
-    for cell in UNDRAWN:
-        if not re.search(rf"^\.subckt\s+{cell}\b", cells, re.M | re.I):
-            text += f".include {ROOT / spice.leaf_path(cell)}\n"
-    return text
-
-
 def netlist_kind(cells, cell):
     """Whether a cell's netlist is its extraction (it holds capacitors) or its schematic."""
     match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends\b", cells, re.M | re.S | re.I)
     if not match:
-        return "schematic (circuits/rx)"
+        raise SkewError(f"the cell netlist holds no {cell}")
     body = match.group(0).splitlines()[1:-1]
     return "extracted" if any(line[:1].lower() == "c" for line in body) else "schematic"
 
 
+def gate_load(name, node, nmos_w, pmos_w):
+    return [f"XN{name} 0 {node} 0 0 sg13_lv_nmos w={nmos_w} l=0.13u",
+            f"XP{name} vdd {node} vdd vdd sg13_lv_pmos w={pmos_w} l=0.13u"]
+
+
+def lane_leaf(leaf):
+    """d3's leaf and samplers as rx_lane builds them, with the drawn leaves.
+
+    The divider's clock pin and the demux inputs, not drawn yet, are the gates of
+    their schematics' first stages.
+    """
+    lines = [f"XCleaf1 {leaf} 0 cparasitic c=4f",
+             f"XRleaf  {leaf} clkl Rparasitic r=20.6",
+             "XCleaf2 clkl 0 cparasitic c=4f",
+             "Xclkf   clkl clkf vdd 0 rx_clkbuf m=1",
+             "XNclkf  0 clkf 0 0 sg13_lv_nmos w=0.6u l=0.13u",
+             "Xrise   drise clkl srise vdd 0 rx_flop",
+             "Xfall   dfall clkf sfall vdd 0 rx_flop",
+             "Xpol    srise seven vdd 0 rx_clkbuf m=1",
+             "Xlatch  seven clkl even vdd 0 rx_latch"]
+    lines += gate_load("leaf", "clkl", "1.3u", "0.2u")
+    lines += gate_load("div", "clkl", "0.4u", "0.8u")
+    lines += gate_load("even", "even", "1.0u", "0.8u") + gate_load("odd", "sfall", "1.0u", "0.8u")
+    return lines
+
+
 def skew_deck(header, cells):
-    lines = ["tree and replica of rx_clkbuf from one converter edge", header, spice.KLU, cells, undrawn(cells)]
+    lines = ["tree and replica of rx_clkbuf from one converter edge", header, spice.KLU, cells]
     lines += [f".include {ROOT / path}" for path in UPPER_LEVELS]
     lines += ["Vvdd vdd 0 {vdd}",
               f"Vsrc src 0 {square_pwl(FIRST, STOP, PERIOD)}"]
@@ -150,14 +163,12 @@ def skew_deck(header, cells):
                   f"XNd_{name} dout_{name} in_{name} 0 0 sg13_lv_nmos w=1.5u l=0.13u",
                   f"XPd_{name} dout_{name} in_{name} vdd vdd sg13_lv_pmos w=3u l=0.13u"]
 
-    # Tree with d3's lane on its leaf and the other leaves as in the lane bench.
-    # The lane's dividers are held in reset: their clock pins load the leaf the same.
+    # Tree with d3's leaf as rx_lane builds it and the other leaves as in the lane
     leaves = " ".join(f"leaf{k}" for k in range(9))
     lines.append(f"Xtree dout_tree {leaves} vdd 0 rx_clock_tree")
     lines += [f"Xleafload{k} leaf{k} vdd 0 rx_leafload" for k in range(9) if k != D3_LEAF]
-    outputs = " ".join(f"q{k}" for k in range(8))
-    lines.append(f"Xrx dout_rep leaf{D3_LEAF} 0 {outputs} ck4 vdd 0 rx_lane")
-    lines += [f"Cq{k} q{k} 0 5f" for k in range(8)] + ["Cck4 ck4 0 10f"]
+    lines += lane_leaf(f"leaf{D3_LEAF}")
+    lines.append("Xrep dout_rep drise dfall vdd 0 rx_replica")
 
     lines.append(f".save v(src) v(dout_tree) v(dout_rep) v({TREE_LEAF}) v({REPLICA_OUT}) v(vdd)")
     lines.append(f".tran {MAX_STEP:.1e} {STOP:.4e} 0 {MAX_STEP:.1e}")
@@ -212,7 +223,7 @@ def main(argv=None):
     corner, header, cells, folder = spice.bench_environment("skew", CELLS, args.corner, args.dir,
                                                             extracted=args.extracted)
     print(f"skew bench at {corner}, run folder {folder}")
-    print("cells: " + ", ".join(f"{cell} {netlist_kind(cells, cell)}" for cell in CELLS + UNDRAWN))
+    print("cells: " + ", ".join(f"{cell} {netlist_kind(cells, cell)}" for cell in CELLS))
 
     spice.run(skew_deck(header, cells), folder, "skew", raw="skew.raw")
     figures = measure_skew(rawfile.read(folder / "skew.raw", "tran"))
