@@ -10,7 +10,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from sim import bitorder, crossed, extracted, measure, plotting, rawfile, spice
+from sim import bitorder, crossed, extracted, measure, plotting, rawfile, skew, spice
 from sim.spice import ROOT, SimulationError
 
 # ------------------------------------------------------------------------------
@@ -634,6 +634,23 @@ def sampler_margin(times, setup, hold, side, ui):
                                    setup, hold, ui)
 
 
+def tree_replica(data, vdd, start):
+    """The clock lane's dout to d3's tree leaf less d3's dout to its replica's out_rise.
+
+    Both paths invert three times. Edges are named by dout's direction; returns the
+    worse edge's difference and each edge's, in seconds.
+    """
+    t = data.scale
+    crossing = lambda node: skew.edges(t, rawfile.vector(data, f"v({node})"), vdd / 2)
+    end = t[-1] - 2 * measure.UI
+    try:
+        tree = skew.edge_delays(crossing("dout_c"), crossing(PROBES["rise_clk"]), start, end, True)
+        replica = skew.edge_delays(crossing("dout_d3"), crossing(PROBES["rise_d"]), start, end, True)
+        return skew.tree_minus_replica(tree, replica)
+    except skew.SkewError as error:
+        raise LaneError(f"tree against replica: {error}") from None
+
+
 def demux_slack(times, setup, hold, ui):
     """Setup and hold slack of the retiming latch and every demux input, against the sampler's own."""
     slack = {}
@@ -845,6 +862,7 @@ def report(data, plan, rails, setup, hold, corner, netlist, plot=None):
     slack = demux_slack(edge_times(data, vdd, start + word_time), setup, hold, ui)
     total, parts = energy(data, rails, start, t[-1], timing)
     leaf_high = high_time(receive_side(PROBES["rise_clk"], "rising"), receive_side(PROBES["rise_clk"], "falling"))
+    tree_skew, tree_skew_edges = tree_replica(data, vdd, start)
 
     print(f"bit_errors = {result.bit_errors}")
     print(f"bits_compared = {result.bits_compared}")
@@ -859,6 +877,9 @@ def report(data, plan, rails, setup, hold, corner, netlist, plot=None):
     print(f"demux_setup_slack_ps = {min(value[0] for value in slack.values()) * 1e12:.2f}")
     print(f"demux_hold_slack_ps = {min(value[1] for value in slack.values()) * 1e12:.2f}")
     print(f"energy_pj_per_bit = {total:.4f}")
+    print(f"tree_replica_ps = {tree_skew * 1e12:.2f}")
+    print(f"tree minus replica from each converter's dout: dout rising {tree_skew_edges['rise'] * 1e12:+.2f} ps, "
+          f"falling {tree_skew_edges['fall'] * 1e12:+.2f} ps")
     print("energy by group, pJ/bit (share counted):")
     for group, share, value in parts:
         print(f"  {group:40s} {value:8.4f}  x {share:.3f}")

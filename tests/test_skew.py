@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from sim import rawfile, skew
+from sim import lane, rawfile, skew
 
 PS   = 1e-12
 VDD  = 1.2
@@ -166,3 +166,33 @@ def test_missing_probe_fails():
     del data.vectors[f"v({skew.REPLICA_OUT})"]
     with pytest.raises(rawfile.RawFileError):
         skew.measure_skew(data)
+
+
+# ------------------------------------------------------------------------------
+# The lane's row, from each converter's dout
+# ------------------------------------------------------------------------------
+def lane_plot(tree_rise, tree_fall, replica_rise, replica_fall):
+    """Clock lane's dout at 1 GHz and d3's dout on a pattern of runs, with both probes
+    inverted and delayed per dout edge."""
+    clock = square(T, 0.3e-9, 1e-9)
+    leaf = square(T, 0.3e-9, 1e-9, tree_rise, tree_fall, inverted=True)
+    data = square(T, 0.55e-9, 1.5e-9)
+    out_rise = square(T, 0.55e-9, 1.5e-9, replica_rise, replica_fall, inverted=True)
+    vectors = {"time": T, "v(dout_c)": clock, "v(dout_d3)": data,
+               f"v({lane.PROBES['rise_clk']})": leaf, f"v({lane.PROBES['rise_d']})": out_rise}
+    return rawfile.Plot("test", "tran", "time", vectors)
+
+
+def test_lane_row_from_each_dout():
+    worse, each = lane.tree_replica(lane_plot(210 * PS, 190 * PS, 204 * PS, 198 * PS), VDD, 0.5e-9)
+    assert each["rise"] == pytest.approx(6 * PS, abs=0.1 * PS)
+    assert each["fall"] == pytest.approx(-8 * PS, abs=0.1 * PS)
+    assert worse == pytest.approx(-8 * PS, abs=0.1 * PS)
+
+
+def test_lane_row_fails_on_a_missing_leaf_edge():
+    data = lane_plot(210 * PS, 190 * PS, 204 * PS, 198 * PS)
+    leaf = data.vectors[f"v({lane.PROBES['rise_clk']})"]
+    data.vectors[f"v({lane.PROBES['rise_clk']})"] = np.where((T > 1.6e-9) & (T < 2.4e-9), 0.0, leaf)
+    with pytest.raises(lane.LaneError, match="tree against replica"):
+        lane.tree_replica(data, VDD, 0.5e-9)
