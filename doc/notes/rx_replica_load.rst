@@ -9,3 +9,7 @@ Fix: the replica's leaf stage is scaled 1.2, and a 0.6 um dummy gate on the fall
 sampler's clock inverter output matches the mirrored inverter's load. Tree minus
 replica is now 0.07 ps on the rising path and 0.8 ps on the falling path at tt (RX lane
 block bench, schematic), against 10 ps budgeted.
+
+The unit clock stage replaced the scaled leaf: the replica's leaf is now one unit of
+rx_clkbuf and every tree leaf carries a dummy gate for the data pin's difference (design
+note on the unit clock stage of the RX tree and replica, section 2).
