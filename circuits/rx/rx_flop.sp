@@ -9,15 +9,13 @@ XN1  clkb     clk      vss  vss  sg13_lv_nmos w=0.4u  l=0.13u
 XP2  clki     clkb     vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u
 XN2  clki     clkb     vss  vss  sg13_lv_nmos w=0.4u  l=0.13u
 
-* Master latch, transparent while clk is low. The input NMOS pair is 1u, not
-* 0.4u, because its gate phase closes one inverter before the PMOS one: rising
-* and falling data then see the same aperture.
-XP11 p11      d        vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u
-XP12 masterb  clki     p11  vdd  sg13_lv_pmos w=0.8u  l=0.13u
-XN12 masterb  clkb     n11  vss  sg13_lv_nmos w=1.0u  l=0.13u
-XN11 n11      d        vss  vss  sg13_lv_nmos w=1.0u  l=0.13u
+* master latch, transparent while clk is low
+XP11 p11      d        vdd  vdd  sg13_lv_pmos w=1.6u  l=0.13u   $ falling data's stack, against the keeper
+XP12 masterb  clki     p11  vdd  sg13_lv_pmos w=1.6u  l=0.13u
+XN12 masterb  clkb     n11  vss  sg13_lv_nmos w=0.6u  l=0.13u   $ rising data's window is narrow already
+XN11 n11      d        vss  vss  sg13_lv_nmos w=0.6u  l=0.13u
 XP13 master   masterb  vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u
-XN13 master   masterb  vss  vss  sg13_lv_nmos w=0.4u  l=0.13u
+XN13 master   masterb  vss  vss  sg13_lv_nmos w=0.8u  l=0.13u   $ master falls as fast as it rises
 XP14 p14      master   vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u
 XP15 masterb  clkb     p14  vdd  sg13_lv_pmos w=0.3u  l=0.13u
 XN15 masterb  clki     n14  vss  sg13_lv_nmos w=0.3u  l=0.13u

@@ -1,0 +1,344 @@
+# ------------------------------------------------------------------------------
+# window.py    setup plus hold window of rx_flop and rx_latch
+# ------------------------------------------------------------------------------
+import argparse
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+from sim import spice
+
+# ------------------------------------------------------------------------------
+# Bench constants
+# ------------------------------------------------------------------------------
+EDGE      = 40e-12               # source edges, 0 to 100 %
+SOURCE_R  = 200                  # source impedance of clock and data, Ohm
+PUSH_OUT  = 0.10                 # clock-to-q growth that bounds the window
+SETTLED   = 220e-12              # data edge this far from the clock edge is settled
+BRACKET   = {"setup": (130e-12, -60e-12),   # bisection from a passing to a failing
+             "hold":  (100e-12, -120e-12)}  # offset, data edge from the clock edge
+STEPS     = 7                    # bisection steps a side, 1.7 ps at the end
+FOUND     = 2e-12                # widest bracket of pin offsets that places an edge
+MAX_STEP  = 5e-12
+SPAN      = 450e-12              # q looked at up to this long after the clock edge
+OPENING_SPAN = 300e-12           # and after the latch's next opening edge
+
+
+class Timing(NamedTuple):
+    clock: tuple         # clock source edges, the first one falling (the leaf inverts)
+    measured: int        # which rising edge of the leaf is measured
+    first: float         # data's first change, while the cell holds
+
+
+# The flop's first leaf pulse only sets q's prior level; the measured edge follows
+# a whole 500 ps low phase. The latch is transparent from the start.
+TIMING = {"rx_flop":  Timing((0.1e-9, 0.35e-9, 0.85e-9, 1.35e-9), 2, 0.22e-9),
+          "rx_latch": Timing((0.35e-9, 0.85e-9), 1, 0.05e-9)}
+
+CELLS = {"rx_flop":  ["rx_flop", "rx_latch", "rx_clkbuf"],
+         "rx_latch": ["rx_latch", "rx_clkbuf", "rx_demux2"]}
+
+# Tests in run order: (name, side, data edge). The data edge is the one near the
+# clock edge: on the flop's hold side a rising edge comes after the clock edge, so
+# the flop takes 0 and q falls from 1.
+TESTS = [("setup_rise", "setup", "rise"), ("setup_fall", "setup", "fall"),
+         ("hold_rise", "hold", "rise"), ("hold_fall", "hold", "fall")]
+
+
+class WindowError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def clock_source(cell):
+    points, level = ["0 {vdd}"], 1
+    for when in TIMING[cell].clock:
+        points += [f"{when - EDGE / 2:.4e} {{vdd*{level}}}", f"{when + EDGE / 2:.4e} {{vdd*{1 - level}}}"]
+        level = 1 - level
+    return "pwl(" + " ".join(points) + ")"
+
+
+def circuit(cell):
+    """Leaf clock with the lane's clock pins, the cell's data driver and its next stage.
+
+    Clock pins that are neither the cell nor its load are gate loads of their
+    pins' widths, as rx_leafload gives them.
+    """
+    if cell not in TIMING:
+        raise WindowError(f"no window bench for {cell!r}")
+    lines = [
+        "Vdd     vdd      0        {vdd}",
+        "",
+        "* tree leaf stage from a real edge, its 40 um wire and the leaf's clock pins",
+        f"Vclk    clksrc   0        {clock_source(cell)}",
+        f"Rclk    clksrc   clkin    {SOURCE_R}",
+        "Xleaf   clkin    leaf     vdd  0    rx_clkbuf m=2",
+        "XC1     leaf     0        cparasitic c=4f",
+        "XR1     leaf     clk      Rparasitic r=20.6",
+        "XC2     clk      0        cparasitic c=4f",
+        "Xclkf   clk      clkf     vdd  0    rx_clkbuf m=1",
+        "XN1     0        clkf     0    0    sg13_lv_nmos w=0.6u  l=0.13u",
+        "XNf     0        clkf     0    0    sg13_lv_nmos w=0.4u  l=0.13u   $ fall sampler clock pin",
+        "XPf     vdd      clkf     vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u",
+        "XNdiv   0        clk      0    0    sg13_lv_nmos w=0.4u  l=0.13u   $ rx_div2 clock pin",
+        "XPdiv   vdd      clk      vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u",
+        "",
+        "* data through a driver stage like the replica's leaf and the retiming inverter;",
+        "* its levels and edge are set by alter in the control section",
+        "Vdat    datsrc   0        pwl(0 0 3n 0)",
+        f"Rdat    datsrc   datin    {SOURCE_R}",
+        "Xdat    datin    d        vdd  0    rx_clkbuf m=1",
+    ]
+    if cell == "rx_flop":
+        lines += ["",
+                  "* rise sampler, its polarity inverter and the retiming latch",
+                  "Xdut    d        clk      q    vdd  0    rx_flop",
+                  "Xpol    q        seven    vdd  0    rx_clkbuf m=1",
+                  "Xlatch  seven    clk      even vdd  0    rx_latch"]
+    else:
+        lines += ["XNrise  0        clk      0    0    sg13_lv_nmos w=0.4u  l=0.13u   $ rise sampler clock pin",
+                  "XPrise  vdd      clk      vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u",
+                  "",
+                  "* retiming latch into a 500 MHz demux input, its clocks held",
+                  "Xdut    d        clk      q    vdd  0    rx_latch",
+                  "Xdemux  q        0        vdd  e0   e1   vdd  0    rx_demux2"]
+    return "\n".join(lines) + "\n"
+
+
+def levels(cell, side, edge):
+    """Data levels da, db, dc, and q's level before and after the measured edge.
+
+    da is held at the flop's first clock edge, db follows from the first change
+    and dc from the data edge under test.
+    """
+    high = 1 if edge == "rise" else 0
+    if cell == "rx_flop" and side == "hold":
+        return (high, 1 - high, high), high, 1 - high
+    return (1 - high, 1 - high, high), 1 - high, high
+
+
+def trial(cell, name, side, edge, stop):
+    """Control lines of one transient: data source, measures, the trial line, and
+    the shell variables landed and delay."""
+    (da, db, dc), prior, final = levels(cell, side, edge)
+    timing = TIMING[cell]
+    source_edge = timing.clock[2 * timing.measured - 2]
+    sense = "rise" if final else "fall"
+    lines = [f"let tstart = {source_edge - EDGE / 2:.4e} + toffset",
+             f"let tend = {source_edge + EDGE / 2:.4e} + toffset",
+             "set tstart = $&tstart", "set tend = $&tend",
+             f"alter @vdat[pwl] = [ 0 $va {timing.first - EDGE / 2:.4e} $va {timing.first + EDGE / 2:.4e} $vb "
+             "$tstart $vb $tend $vc 3e-9 $vc ]",
+             f"tran 1p {stop:.4e} 0 {MAX_STEP:.1e}",
+             "let vmid = 0.5*v(vdd)[0]",
+             f"meas tran tclk when v(clk)=$&vmid rise={timing.measured}",
+             "meas tran tdat when v(d)=$&vmid cross=last"]
+    if cell == "rx_flop":
+        lines += ["let tfrom = tclk", f"let tlast = tclk + {SPAN:.4e}", "let tref = tclk",
+                  "meas tran qprior find v(q) at=$&tclk"]
+        which = "last"
+    elif side == "setup":
+        lines += ["let tfrom = tdat", f"let tlast = tclk + {SPAN:.4e}", "let tref = tdat",
+                  "meas tran qprior find v(q) at=$&tdat"]
+        which = "last"
+    else:
+        # The latch holds until its next opening; a data edge that leaks through
+        # moves q ahead of that edge's clock-to-q.
+        lines += [f"meas tran topen when v(clk)=$&vmid fall={timing.measured}", "let tfrom = tdat",
+                  f"let tlast = topen + {OPENING_SPAN:.4e}", "let tref = topen",
+                  "meas tran qprior find v(q) at=$&tclk"]
+        which = "1"
+    lines += ["meas tran qend find v(q) at=$&tlast",
+              f"let landed = (qend gt vmid) eq {final}",
+              "let delay = 1",
+              "let tsearch = tlast + 40e-12",
+              "if landed",
+              f"  meas tran tq when v(q)=$&vmid {sense}={which} from=$&tfrom to=$&tsearch",
+              "  let delay = tq - tref",
+              "end",
+              f"echo window_trial {name} $toffset $&tclk $&tdat $&delay $&landed $&qprior $&vmid",
+              "set landed = $&landed",
+              "set delay = $&delay",
+              "destroy",
+              "setplot const"]
+    return lines
+
+
+def stop_time(cell, side):
+    timing = TIMING[cell]
+    if cell == "rx_latch" and side == "hold":
+        return timing.clock[2 * timing.measured - 1] + EDGE + OPENING_SPAN + 80e-12
+    return timing.clock[2 * timing.measured - 2] + EDGE + SPAN + 80e-12
+
+
+def control(cell):
+    """One search a test: the settled run far from the clock edge, then bisection toward it."""
+    lines = [".control", "setplot const", "let supply = @vdd[dc]"]
+    for name, side, edge in TESTS:
+        (da, db, dc), _, _ = levels(cell, side, edge)
+        sign = -1 if side == "setup" else 1
+        opening = cell == "rx_latch" and side == "hold"
+        stop = stop_time(cell, side)
+        lines += ["", f"* {name}"]
+        for source, level in (("va", da), ("vb", db), ("vc", dc)):
+            lines += [f"let {source} = supply*{1 - level}", f"set {source} = $&{source}"]
+        good, bad = BRACKET[side]
+        lines += [f"let good = {good:.4e}", f"let bad = {bad:.4e}",
+                  f"let toffset = {sign * SETTLED:.4e}", "set toffset = $&toffset"]
+        lines += trial(cell, name, side, edge, stop)
+        lines += ["if $landed eq 0", f"  echo window_error {name} settled run missed its level", "end",
+                  "set settled = $delay", "let step = 0", f"while step lt {STEPS}",
+                  "  let offset = 0.5*(good + bad)", f"  let toffset = {sign}*offset",
+                  "  set toffset = $&toffset"]
+        lines += ["  " + line for line in trial(cell, name, side, edge, stop)]
+        if opening:
+            verdict = f"let ok = $landed and (abs($delay - $settled) le {PUSH_OUT}*abs($settled))"
+        else:
+            verdict = f"let ok = $landed and ($delay le {1 + PUSH_OUT}*$settled)"
+        lines += ["  " + verdict, "  if ok", "    let good = offset", "  else", "    let bad = offset", "  end",
+                  "  let step = step + 1", "end"]
+    lines += [".endc", ".end"]
+    return lines
+
+
+def deck(cell, header, netlist):
+    return "\n".join([f"{cell} window: setup plus hold against a tree leaf's edge", header, netlist,
+                      circuit(cell)] + control(cell)) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Reading the searches
+# ------------------------------------------------------------------------------
+class Trial(NamedTuple):
+    offset: float        # data edge after the clock edge at the pins, s (setup: negative)
+    delay: float         # q delay, s, or None where q missed the level
+    prior: bool          # q held the other level before the edge
+
+
+def read_trials(log, cell):
+    """Trial lines of the log, by test, in run order."""
+    if re.search(r"^window_error\b.*$", log, re.M):
+        raise WindowError(re.search(r"^window_error\b.*$", log, re.M).group(0))
+    found = {name: [] for name, _, _ in TESTS}
+    for line in log.splitlines():
+        if not line.startswith("window_trial"):
+            continue
+        fields = line.split()
+        if len(fields) != 9 or fields[1] not in found:
+            raise WindowError(f"unreadable trial line: {line}")
+        try:
+            _, tclk, tdat, delay, landed, qprior, vmid = (float(x) for x in fields[2:])
+        except ValueError:
+            raise WindowError(f"unreadable trial line: {line}") from None
+        if landed not in (0.0, 1.0) or not vmid > 0:
+            raise WindowError(f"unreadable trial line: {line}")
+        side, edge = next((side, edge) for name, side, edge in TESTS if name == fields[1])
+        _, level, _ = levels(cell, side, edge)
+        prior = (qprior > vmid) == bool(level)
+        found[fields[1]].append(Trial(tdat - tclk, delay if landed else None, prior))
+    expected = 1 + STEPS
+    for name, trials in found.items():
+        if len(trials) != expected:
+            raise WindowError(f"{name}: {len(trials)} trials in the log, expected {expected}")
+    return found
+
+
+def passes(delay, settled, opening):
+    if delay is None:
+        return False
+    if opening:
+        return abs(delay - settled) <= PUSH_OUT * abs(settled)
+    return delay <= (1 + PUSH_OUT) * settled
+
+
+def edge_of(name, trials, opening=False):
+    """Setup or hold (s) of one test: where q's delay leaves 10 % of its settled value.
+
+    The first trial is the settled one, far from the clock edge. Passing trials
+    must all lie farther from the clock edge than failing ones, and the closest
+    pair must lie within FOUND of each other.
+    """
+    setup = name.startswith("setup")
+    settled = trials[0]
+    if settled.delay is None or settled.delay <= 0 or not settled.prior:
+        raise WindowError(f"{name}: the settled run did not give a clean edge")
+    if any(not trial.prior for trial in trials):
+        raise WindowError(f"{name}: q did not hold the other level before the edge")
+    distance = [-trial.offset if setup else trial.offset for trial in trials]
+    good = [d for d, trial in zip(distance[1:], trials[1:]) if passes(trial.delay, settled.delay, opening)]
+    bad = [d for d, trial in zip(distance[1:], trials[1:]) if not passes(trial.delay, settled.delay, opening)]
+    if not good or not bad:
+        raise WindowError(f"{name}: the search never found the edge ({len(good)} passing, {len(bad)} failing)")
+    if min(good) <= max(bad):
+        raise WindowError(f"{name}: passing and failing offsets interleave")
+    if min(good) - max(bad) > FOUND:
+        raise WindowError(f"{name}: the edge lies between {max(bad) * 1e12:.1f} and {min(good) * 1e12:.1f} ps")
+    if min(good) >= distance[0]:
+        raise WindowError(f"{name}: the edge lies at the settled offset")
+    return 0.5 * (min(good) + max(bad)), settled.delay
+
+
+def window(found, cell):
+    """Setup, hold and window of each data edge, and the worse window."""
+    figures = {}
+    for name, side, edge in TESTS:
+        opening = cell == "rx_latch" and side == "hold"
+        value, settled = edge_of(name, found[name], opening)
+        figures[f"{name}_ps"] = value * 1e12
+        figures[f"settled_{name}_ps"] = settled * 1e12
+    for edge in ("rise", "fall"):
+        figures[f"window_{edge}_ps"] = figures[f"setup_{edge}_ps"] + figures[f"hold_{edge}_ps"]
+    figures["setup_hold_ps"] = max(figures["window_rise_ps"], figures["window_fall_ps"])
+    return figures
+
+
+def worse_edge(figures):
+    return "rising" if figures["window_rise_ps"] >= figures["window_fall_ps"] else "falling"
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Setup plus hold window of a sampler or latch at one corner")
+    parser.add_argument("--cell", choices=sorted(CELLS), required=True)
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--dir", default=None)
+    parser.add_argument("--extracted", action="store_true",
+                        help="outside signoff, simulate the drawn cells' extractions (make extract)")
+    args = parser.parse_args(argv)
+
+    try:
+        corner, header, netlist, folder = spice.bench_environment(
+            f"window_{args.cell}", CELLS[args.cell], args.corner, args.dir, extracted=args.extracted)
+        started = cpu_seconds()
+        log = spice.run(deck(args.cell, header, netlist), folder, "window")
+        figures = window(read_trials(log, args.cell), args.cell)
+    except (WindowError, spice.SimulationError) as error:
+        print(f"window: {error}", file=sys.stderr)
+        return 1
+
+    print(f"{args.cell} window at {corner}, run folder {folder}")
+    for edge in ("rise", "fall"):
+        print(f"{edge} data: setup {figures[f'setup_{edge}_ps']:.1f} ps, hold {figures[f'hold_{edge}_ps']:.1f} ps, "
+              f"settled delay {figures[f'settled_setup_{edge}_ps']:.1f} and {figures[f'settled_hold_{edge}_ps']:.1f} ps")
+    print(f"worse data edge: {worse_edge(figures)}")
+    for key in ("setup_rise_ps", "hold_rise_ps", "setup_fall_ps", "hold_fall_ps",
+                "window_rise_ps", "window_fall_ps", "setup_hold_ps"):
+        print(f"{key} = {figures[key]:.2f}")
+    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
