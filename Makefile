@@ -108,8 +108,11 @@ flow-plot:
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # Drawn leaves besides the front end, each with its output pins for the abstract
-LEAVES :=
+LEAVES := rx_flop rx_latch
 DRAWN  := rx_frontend $(LEAVES)
+
+OUTPUTS_rx_flop  := q
+OUTPUTS_rx_latch := q
 
 layout: $(addprefix layout-,$(DRAWN))
 

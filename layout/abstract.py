@@ -2,6 +2,7 @@
 # abstract.py    LEF abstract of a drawn leaf from its GDS
 # ------------------------------------------------------------------------------
 import argparse
+import os
 import sys
 
 import klayout.db as db
@@ -77,6 +78,7 @@ def main(argv):
     if not ports:
         raise SystemExit(f"{args.gds}: no labelled pin shapes")
     directions = {net: "OUTPUT" for net in args.outputs.split(",") if net}
+    os.makedirs(os.path.dirname(args.lef) or ".", exist_ok=True)
     with open(args.lef, "w") as stream:
         stream.write(lef_text(layout, top, ports, directions))
     print(f"wrote {args.lef}: {len({net for net, _, _ in ports})} pins")

@@ -90,7 +90,7 @@ def leaf_path(cell):
 
 
 # Drawn cells' extractions as the sign-off configurations name them (make extract)
-DRAWN = ("rx_frontend",)
+DRAWN = ("rx_frontend", "rx_flop", "rx_latch")
 EXTRACTED = {cell: ROOT / "build" / "extracted" / f"{cell}_merged.spice" for cell in DRAWN}
 
 
