@@ -26,24 +26,27 @@ PITCH   = 1.1
 N_BASE  = 0.0                        # NMOS actives stand on this line
 COLUMNS = [
     # gate       PMOS   w    strips               NMOS   w    strips
-    ("clk",     ("XP1",  0.8, ("vdd", "clkb")),    ("XN1",  0.4, ("vss", "clkb"))),
-    ("clkb",    ("XP2",  0.8, ("vdd", "clki")),    ("XN2",  0.4, ("vss", "clki"))),
+    ("clk",     ("XP1",  0.8, ("vdd", "clkn")),    ("XN1",  0.4, ("vss", "clkn"))),
+    ("clkn",    ("XP2",  1.6, ("vdd", "clki")),    ("XN2",  0.8, ("vss", "clki"))),
+    ("clki",    ("XP3",  1.6, ("vdd", "clkb")),    ("XN3",  0.8, ("vss", "clkb"))),
+    ("clkb",    ("XP4",  1.2, ("vdd", "clkd")),    ("XN4",  0.6, ("vss", "clkd"))),
     ("d",       ("XP11", 1.6, ("vdd", "p11")),     ("XN11", 0.6, ("vss", "n11"))),
     ("clki",    ("XP12", 1.6, ("p11", "masterb")), ("XN15", 0.3, ("n14", "masterb"))),
     ("clkb",    ("XP15", 0.3, ("p14", "masterb")), ("XN12", 0.6, ("n11", "masterb"))),
     ("masterb", ("XP13", 0.8, ("vdd", "master")),  ("XN13", 0.8, ("vss", "master"))),
     ("master",  ("XP14", 0.3, ("vdd", "p14")),     ("XN14", 0.3, ("vss", "n14"))),
-    ("master",  ("XP21", 0.8, ("vdd", "p21")),     ("XN21", 0.4, ("vss", "n21"))),
+    ("master",  ("XP21", 0.8, ("vdd", "p21")),     ("XN21", 0.8, ("vss", "n21"))),
     ("clkb",    ("XP22", 0.8, ("p21", "slaveb")),  ("XN25", 0.3, ("n24", "slaveb"))),
-    ("clki",    ("XP25", 0.3, ("p24", "slaveb")),  ("XN22", 0.4, ("n21", "slaveb"))),
+    ("clkd",    ("XP25", 0.3, ("p24", "slaveb")),  ("XN22", 0.8, ("n21", "slaveb"))),
     ("slaveb",  ("XP23", 1.2, ("vdd", "q")),       ("XN23", 0.6, ("vss", "q"))),
     ("q",       ("XP24", 0.3, ("vdd", "p24")),     ("XN24", 0.3, ("vss", "n24"))),
 ]
 
 # Metal2 tracks from the NMOS side up; nets on one track never overlap in x.
 # NMOS-only nets sit low and PMOS-only nets high, so no strip crosses another's.
-TRACKS = [("vss",), ("n11", "n21"), ("n14", "n24"), ("clkb",), ("clki",), ("masterb",),
-          ("master",), ("slaveb",), ("q",), ("p11", "p14", "p21", "p24"), ("vdd",)]
+# clkb and clki swing against each other: each runs beside a supply instead.
+TRACKS = [("vss",), ("clkb",), ("clkn", "n11", "n21"), ("n14", "n24"), ("masterb",), ("master",),
+          ("slaveb",), ("q",), ("clkd",), ("p11", "p14", "p21", "p24"), ("clki",), ("vdd",)]
 TRACK_PITCH = 0.42
 TRACK_W     = kit.VIA_SIZE + 2 * kit.VIA_SIDE
 N_TOP   = N_BASE + max(n[1] for _, _, n in COLUMNS)

@@ -37,7 +37,8 @@ COLUMNS = [
 
 # Metal2 tracks from the NMOS side up; nets on one track never overlap in x.
 # NMOS-only nets sit low and PMOS-only nets high, so no strip crosses another's.
-TRACKS = [("vss",), ("n11",), ("n14",), ("clkb",), ("clki",), ("qb",), ("q",), ("p11", "p14"), ("vdd",)]
+# clkb and clki swing against each other: each runs beside a supply instead.
+TRACKS = [("vss",), ("clkb",), ("n11",), ("n14",), ("qb",), ("q",), ("p11", "p14"), ("clki",), ("vdd",)]
 TRACK_PITCH = 0.42
 TRACK_W     = kit.VIA_SIZE + 2 * kit.VIA_SIDE
 N_TOP   = N_BASE + max(n[1] for _, _, n in COLUMNS)

@@ -24,7 +24,7 @@ STEPS     = 7                    # bisection steps a side, 1.7 ps at the end
 FOUND     = 2e-12                # widest bracket of pin offsets that places an edge
 MAX_STEP  = 5e-12
 SPAN      = 450e-12              # q looked at up to this long after the clock edge
-OPENING_SPAN = 300e-12           # and after the latch's next opening edge
+OPENING_SPAN = 450e-12           # and after the latch's next opening edge
 
 
 class Timing(NamedTuple):
@@ -35,7 +35,7 @@ class Timing(NamedTuple):
 
 # The flop's first leaf pulse only sets q's prior level; the measured edge follows
 # a whole 500 ps low phase. The latch is transparent from the start.
-TIMING = {"rx_flop":  Timing((0.1e-9, 0.35e-9, 0.85e-9, 1.35e-9), 2, 0.22e-9),
+TIMING = {"rx_flop":  Timing((0.1e-9, 0.45e-9, 0.95e-9, 1.45e-9), 2, 0.3e-9),
           "rx_latch": Timing((0.35e-9, 0.85e-9), 1, 0.05e-9)}
 
 CELLS = {"rx_flop":  ["rx_flop", "rx_latch", "rx_clkbuf"],
@@ -155,9 +155,10 @@ def trial(cell, name, side, edge, stop):
         which = "1"
     lines += ["meas tran qend find v(q) at=$&tlast",
               f"let landed = (qend gt vmid) eq {final}",
+              f"let primed = (qprior gt vmid) eq {prior}",
               "let delay = 1",
               "let tsearch = tlast + 40e-12",
-              "if landed",
+              "if landed and primed",
               f"  meas tran tq when v(q)=$&vmid {sense}={which} from=$&tfrom to=$&tsearch",
               "  let delay = tq - tref",
               "end",
@@ -172,8 +173,8 @@ def trial(cell, name, side, edge, stop):
 def stop_time(cell, side):
     timing = TIMING[cell]
     if cell == "rx_latch" and side == "hold":
-        return timing.clock[2 * timing.measured - 1] + EDGE + OPENING_SPAN + 80e-12
-    return timing.clock[2 * timing.measured - 2] + EDGE + SPAN + 80e-12
+        return timing.clock[2 * timing.measured - 1] + EDGE + OPENING_SPAN + 150e-12
+    return timing.clock[2 * timing.measured - 2] + EDGE + SPAN + 150e-12
 
 
 def control(cell):
@@ -218,6 +219,13 @@ class Trial(NamedTuple):
     offset: float        # data edge after the clock edge at the pins, s (setup: negative)
     delay: float         # q delay, s, or None where q missed the level
     prior: bool          # q held the other level before the edge
+
+
+def read_log(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise WindowError(f"cannot read the window log: {error}") from None
 
 
 def read_trials(log, cell):
@@ -322,8 +330,8 @@ def main(argv=None):
         corner, header, netlist, folder = spice.bench_environment(
             f"window_{args.cell}", CELLS[args.cell], args.corner, args.dir, extracted=args.extracted)
         started = cpu_seconds()
-        log = spice.run(deck(args.cell, header, netlist), folder, "window")
-        figures = window(read_trials(log, args.cell), args.cell)
+        spice.run(deck(args.cell, header, netlist), folder, "window")
+        figures = window(read_trials(read_log(folder / "window.log"), args.cell), args.cell)
     except (WindowError, spice.SimulationError) as error:
         print(f"window: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ XN1  clkb     clk      vss  vss  sg13_lv_nmos w=0.4u  l=0.13u
 XP2  clki     clkb     vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u
 XN2  clki     clkb     vss  vss  sg13_lv_nmos w=0.4u  l=0.13u
 
-* same stage as the master of rx_flop, so the flop's setup and hold apply
+* input stage sized as the master of rx_flop, for the same falling-data speed
 XP11 p11      d        vdd  vdd  sg13_lv_pmos w=1.6u  l=0.13u
 XP12 qb       clki     p11  vdd  sg13_lv_pmos w=1.6u  l=0.13u
 XN12 qb       clkb     n11  vss  sg13_lv_nmos w=0.6u  l=0.13u

@@ -1,0 +1,176 @@
+# ------------------------------------------------------------------------------
+# test_window.py    setup plus hold window: searches read from the log
+# ------------------------------------------------------------------------------
+import math
+
+import pytest
+
+from sim import window
+from sim.window import WindowError
+
+T_CLOCK = 0.9e-9
+SETTLED = {"setup_rise": 250e-12, "setup_fall": 230e-12, "hold_rise": 230e-12, "hold_fall": 250e-12}
+TAU     = 8e-12
+
+
+def flop_delay(settled, edge, distance):
+    """Clock-to-q that grows by exactly 10 % at edge and misses 15 ps inside it."""
+    if distance <= edge - 15e-12:
+        return None
+    return settled * (1 + 0.1 * math.exp((edge - distance) / TAU))
+
+
+def latch_opening_delay(settled, edge, distance):
+    """q's edge at the next opening, pulled 10 % early at edge and far ahead inside it."""
+    if distance <= edge - 15e-12:
+        return -300e-12
+    return settled * (1 - 0.1 * math.exp((edge - distance) / TAU))
+
+
+def search_log(edges, cell="rx_flop", model=None, drop=None):
+    """Trial lines of the bisection that ngspice runs, on a known delay model."""
+    lines = []
+    for name, side, _ in window.TESTS:
+        settled = SETTLED[name]
+        sign = -1 if side == "setup" else 1
+        opening = cell == "rx_latch" and side == "hold"
+        delay_of = model or (latch_opening_delay if opening else flop_delay)
+
+        def run(distance):
+            delay = delay_of(settled, edges[name], distance)
+            landed = delay is not None
+            offset = sign * distance
+            _, prior, _ = window.levels(cell, side, name.split("_")[1])
+            lines.append(f"window_trial {name} {offset:.6e} {T_CLOCK:.6e} {T_CLOCK + offset:.6e} "
+                         f"{delay if landed else 1:.6e} {int(landed)} {1.2 * prior:.4f} 0.6")
+            return delay
+
+        first = run(window.SETTLED)
+        good, bad = window.BRACKET[side]
+        for _ in range(window.STEPS):
+            middle = 0.5 * (good + bad)
+            delay = run(middle)
+            if window.passes(delay, first, opening):
+                good = middle
+            else:
+                bad = middle
+    if drop is not None:
+        del lines[drop]
+    return "ngspice banner\n" + "\n".join(lines) + "\n"
+
+
+EDGES = {"setup_rise": 30e-12, "hold_rise": -10e-12, "setup_fall": 60e-12, "hold_fall": 20e-12}
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+def test_known_window_of_the_flop():
+    figures = window.window(window.read_trials(search_log(EDGES), "rx_flop"), "rx_flop")
+    for name, edge in EDGES.items():
+        assert figures[f"{name}_ps"] == pytest.approx(edge * 1e12, abs=1.0)
+    assert figures["window_rise_ps"] == pytest.approx(20, abs=2.0)
+    assert figures["setup_hold_ps"] == pytest.approx(80, abs=2.0)
+    assert window.worse_edge(figures) == "falling"
+
+
+def test_settled_delay_is_the_far_run():
+    figures = window.window(window.read_trials(search_log(EDGES), "rx_flop"), "rx_flop")
+    assert figures["settled_setup_rise_ps"] == pytest.approx(250, abs=0.01)
+    assert figures["settled_hold_fall_ps"] == pytest.approx(250, abs=0.01)
+
+
+def test_known_window_of_the_latch_at_its_opening_edge():
+    edges = {"setup_rise": 35e-12, "hold_rise": -30e-12, "setup_fall": 50e-12, "hold_fall": -40e-12}
+    figures = window.window(window.read_trials(search_log(edges, "rx_latch"), "rx_latch"), "rx_latch")
+    assert figures["hold_rise_ps"] == pytest.approx(-30, abs=1.0)
+    assert figures["setup_hold_ps"] == pytest.approx(10, abs=2.0)
+
+
+def test_swapped_setup_and_hold_are_told_apart():
+    swapped = {"setup_rise": -10e-12, "hold_rise": 30e-12, "setup_fall": 20e-12, "hold_fall": 60e-12}
+    figures = window.window(window.read_trials(search_log(swapped), "rx_flop"), "rx_flop")
+    assert figures["setup_fall_ps"] == pytest.approx(20, abs=1.0)
+    assert figures["hold_fall_ps"] == pytest.approx(60, abs=1.0)
+
+
+def test_a_twenty_percent_push_out_is_not_taken_for_ten():
+    # Growth of 20 % lies 5.5 ps inside the 10 % point: a doubled bound would move every edge by that.
+    figures = window.window(window.read_trials(search_log(EDGES), "rx_flop"), "rx_flop")
+    doubled = EDGES["setup_fall"] - TAU * math.log(2)
+    assert abs(figures["setup_fall_ps"] - doubled * 1e12) > 4.0
+
+
+@pytest.mark.parametrize("rise, fall, worse", [(90e-12, 60e-12, "rising"), (60e-12, 90e-12, "falling")])
+def test_worse_edge_in_both_orders(rise, fall, worse):
+    edges = dict(EDGES, setup_rise=rise, setup_fall=fall)
+    figures = window.window(window.read_trials(search_log(edges), "rx_flop"), "rx_flop")
+    assert window.worse_edge(figures) == worse
+    larger = max(rise + EDGES["hold_rise"], fall + EDGES["hold_fall"])
+    assert figures["setup_hold_ps"] == pytest.approx(larger * 1e12, abs=2.0)
+
+
+# ------------------------------------------------------------------------------
+# Searches that fail
+# ------------------------------------------------------------------------------
+def test_a_search_that_never_finds_the_edge_fails():
+    edges = dict(EDGES, hold_rise=-200e-12)
+    with pytest.raises(WindowError, match="never found"):
+        window.window(window.read_trials(search_log(edges), "rx_flop"), "rx_flop")
+
+
+def test_an_edge_beyond_the_passing_end_fails():
+    edges = dict(EDGES, setup_fall=200e-12)
+    with pytest.raises(WindowError):
+        window.window(window.read_trials(search_log(edges), "rx_flop"), "rx_flop")
+
+
+def test_a_settled_run_that_missed_fails():
+    log = search_log(EDGES) + "window_error setup_rise settled run missed its level\n"
+    with pytest.raises(WindowError, match="settled"):
+        window.read_trials(log, "rx_flop")
+
+
+def test_interleaved_passes_and_fails():
+    def ragged(settled, edge, distance):
+        return None if 40e-12 < distance < 60e-12 else settled
+    with pytest.raises(WindowError):
+        window.window(window.read_trials(search_log(EDGES, model=ragged), "rx_flop"), "rx_flop")
+
+
+# ------------------------------------------------------------------------------
+# Garbled and missing logs
+# ------------------------------------------------------------------------------
+def test_a_missing_trial_fails():
+    with pytest.raises(WindowError, match="trials"):
+        window.read_trials(search_log(EDGES, drop=3), "rx_flop")
+
+
+def test_a_garbled_trial_line_fails():
+    log = search_log(EDGES).replace("window_trial setup_fall", "window_trial setup_fall 1.2e-3x", 1)
+    with pytest.raises(WindowError, match="unreadable"):
+        window.read_trials(log, "rx_flop")
+
+
+def test_a_wrong_prior_level_fails():
+    log = search_log(EDGES).splitlines()
+    fields = log[3].split()
+    fields[7] = "1.2000" if float(fields[7]) < 0.6 else "0.0000"
+    log[3] = " ".join(fields)
+    with pytest.raises(WindowError, match="other level"):
+        window.window(window.read_trials("\n".join(log), "rx_flop"), "rx_flop")
+
+
+def test_an_empty_or_missing_log_fails(tmp_path):
+    with pytest.raises(WindowError):
+        window.read_trials("", "rx_flop")
+    with pytest.raises(WindowError, match="cannot read"):
+        window.read_log(tmp_path / "window.log")
+
+
+def test_deck_has_one_session_and_no_scale():
+    text = window.deck("rx_flop", "* header", "* cells")
+    assert text.count(".control") == 1 and "scale=" not in text
+    assert text.count("tran 1p") == 2 * len(window.TESTS)
+    with pytest.raises(WindowError):
+        window.deck("rx_demux2", "* header", "* cells")
