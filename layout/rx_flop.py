@@ -21,23 +21,22 @@ top = ly.create_cell(CELL)
 # Placement: one column a gate net, NMOS below, PMOS above, a channel between
 # ------------------------------------------------------------------------------
 # Each column pairs a PMOS and an NMOS with the same gate net, so one Metal3 line
-# joins both gates. Strips are (left, right) source or drain nets.
+# joins both gates; where they differ, each gate's line ends at its own track,
+# the PMOS's above the NMOS's. Strips are (left, right) source or drain nets.
 PITCH   = 1.1
 N_BASE  = 0.0                        # NMOS actives stand on this line
 COLUMNS = [
     # gate       PMOS   w    strips               NMOS   w    strips
-    ("clk",     ("XP1",  0.8, ("vdd", "clkn")),    ("XN1",  0.4, ("vss", "clkn"))),
-    ("clkn",    ("XP2",  1.6, ("vdd", "clki")),    ("XN2",  0.8, ("vss", "clki"))),
-    ("clki",    ("XP3",  1.6, ("vdd", "clkb")),    ("XN3",  0.8, ("vss", "clkb"))),
-    ("clkb",    ("XP4",  1.2, ("vdd", "clkd")),    ("XN4",  0.6, ("vss", "clkd"))),
+    ("clk",     ("XP1",  0.8, ("vdd", "clkb")),    ("XN1",  0.4, ("vss", "clkb"))),
+    ("clkb",    ("XP2",  1.6, ("vdd", "clki")),    ("XN2",  0.8, ("vss", "clki"))),
     ("d",       ("XP11", 1.6, ("vdd", "p11")),     ("XN11", 0.6, ("vss", "n11"))),
-    ("clki",    ("XP12", 1.6, ("p11", "masterb")), ("XN15", 0.3, ("n14", "masterb"))),
+    (("clk", "clki"), ("XP12", 1.2, ("p11", "masterb")), ("XN15", 0.3, ("n14", "masterb"))),
     ("clkb",    ("XP15", 0.3, ("p14", "masterb")), ("XN12", 0.6, ("n11", "masterb"))),
     ("masterb", ("XP13", 0.8, ("vdd", "master")),  ("XN13", 0.8, ("vss", "master"))),
     ("master",  ("XP14", 0.3, ("vdd", "p14")),     ("XN14", 0.3, ("vss", "n14"))),
     ("master",  ("XP21", 0.8, ("vdd", "p21")),     ("XN21", 0.8, ("vss", "n21"))),
     ("clkb",    ("XP22", 0.8, ("p21", "slaveb")),  ("XN25", 0.3, ("n24", "slaveb"))),
-    ("clkd",    ("XP25", 0.3, ("p24", "slaveb")),  ("XN22", 0.8, ("n21", "slaveb"))),
+    ("clki",    ("XP25", 0.3, ("p24", "slaveb")),  ("XN22", 0.8, ("n21", "slaveb"))),
     ("slaveb",  ("XP23", 1.2, ("vdd", "q")),       ("XN23", 0.6, ("vss", "q"))),
     ("q",       ("XP24", 0.3, ("vdd", "p24")),     ("XN24", 0.3, ("vss", "n24"))),
 ]
@@ -45,8 +44,8 @@ COLUMNS = [
 # Metal2 tracks from the NMOS side up; nets on one track never overlap in x.
 # NMOS-only nets sit low and PMOS-only nets high, so no strip crosses another's.
 # clkb and clki swing against each other: each runs beside a supply instead.
-TRACKS = [("vss",), ("clkb",), ("clkn", "n11", "n21"), ("n14", "n24"), ("masterb",), ("master",),
-          ("slaveb",), ("q",), ("clkd",), ("p11", "p14", "p21", "p24"), ("clki",), ("vdd",)]
+TRACKS = [("vss",), ("clkb",), ("n11", "n21"), ("n14", "n24"), ("masterb",), ("master",),
+          ("slaveb",), ("q",), ("p11", "p14", "p21", "p24"), ("clki",), ("vdd",), ("clk",)]
 TRACK_PITCH = 0.42
 TRACK_W     = kit.VIA_SIZE + 2 * kit.VIA_SIDE
 N_TOP   = N_BASE + max(n[1] for _, _, n in COLUMNS)
@@ -113,14 +112,20 @@ for k, (gate, (pname, pw, pnets), (nname, nw, nnets)) in enumerate(COLUMNS):
             via(1, x + sx, TRACK_Y[net], False, True)
             track_points.setdefault(net, []).append(x + sx)
 
-    # One Metal3 line joins both gates and drops onto the gate net's track
+    # Metal3 lines from the gates, dropping onto the gate nets' tracks
     low = gate_contact(x, N_BASE, -1)
     high = gate_contact(x, P_TOP, 1)
     x3 = x + GATE_X
-    metal(3, x3 - TRACK_W / 2, low - 0.145, x3 + TRACK_W / 2, high + 0.145)
-    if gate in TRACK_Y:
-        via(2, x3, TRACK_Y[gate], True, False)
-        track_points[gate].append(x3)
+    pgate, ngate = gate if isinstance(gate, tuple) else (gate, gate)
+    if pgate == ngate:
+        metal(3, x3 - TRACK_W / 2, low - 0.145, x3 + TRACK_W / 2, high + 0.145)
+    else:
+        metal(3, x3 - TRACK_W / 2, low - 0.145, x3 + TRACK_W / 2, TRACK_Y[ngate] + 0.145)
+        metal(3, x3 - TRACK_W / 2, TRACK_Y[pgate] - 0.145, x3 + TRACK_W / 2, high + 0.145)
+    for net in {pgate, ngate}:
+        if net in TRACK_Y:
+            via(2, x3, TRACK_Y[net], True, False)
+            track_points.setdefault(net, []).append(x3)
 
 # ------------------------------------------------------------------------------
 # Taps left of the columns
@@ -158,10 +163,11 @@ for nets in TRACKS:
 # ------------------------------------------------------------------------------
 # Ports on metal, labels on the pin layer
 # ------------------------------------------------------------------------------
-gate_x = {gate: k * PITCH + GATE_X for k, (gate, _, _) in reversed(list(enumerate(COLUMNS)))}
+gate_x = {gate: k * PITCH + GATE_X for k, (gate, _, _) in reversed(list(enumerate(COLUMNS)))
+          if isinstance(gate, str)}
 for net, level in PORTS.items():
     if level == 3:
-        x, y = gate_x[net], (CHANNEL + P_BASE) / 2
+        x, y = gate_x[net], (CHANNEL + TRACK_Y["clki"]) / 2
         pin = db.DBox(x - TRACK_W / 2, y - 0.3, x + TRACK_W / 2, y + 0.3)
     else:
         x0, x1 = spans[net]

@@ -17,13 +17,13 @@ from sim import spice
 EDGE      = 40e-12               # source edges, 0 to 100 %
 SOURCE_R  = 200                  # source impedance of clock and data, Ohm
 PUSH_OUT  = 0.10                 # clock-to-q growth that bounds the window
-SETTLED   = 220e-12              # data edge this far from the clock edge is settled
-BRACKET   = {"setup": (130e-12, -60e-12),   # bisection from a passing to a failing
-             "hold":  (100e-12, -120e-12)}  # offset, data edge from the clock edge
-STEPS     = 7                    # bisection steps a side, 1.7 ps at the end
-FOUND     = 2e-12                # widest bracket of pin offsets that places an edge
+SETTLED   = 300e-12              # data edge this far from the clock edge is settled
+BRACKET   = {"setup": (220e-12, -60e-12),   # bisection from a passing to a failing
+             "hold":  (150e-12, -180e-12)}  # offset, data edge from the clock edge
+STEPS     = 7                    # bisection steps a side, 2.6 ps at the end
+FOUND     = 3e-12                # widest bracket of pin offsets that places an edge
 MAX_STEP  = 5e-12
-SPAN      = 450e-12              # q looked at up to this long after the clock edge
+SPAN      = 700e-12              # q looked at up to this long after the clock edge
 OPENING_SPAN = 450e-12           # and after the latch's next opening edge
 
 
@@ -38,8 +38,12 @@ class Timing(NamedTuple):
 TIMING = {"rx_flop":  Timing((0.1e-9, 0.45e-9, 0.95e-9, 1.45e-9), 2, 0.3e-9),
           "rx_latch": Timing((0.35e-9, 0.85e-9), 1, 0.05e-9)}
 
-CELLS = {"rx_flop":  ["rx_flop", "rx_latch", "rx_clkbuf"],
-         "rx_latch": ["rx_latch", "rx_clkbuf", "rx_demux2"]}
+# Cells from the sign-off netlist, and leaves not drawn yet that come in as their
+# schematics unless the netlist already holds them
+CELLS = {"rx_flop":  ["rx_flop", "rx_latch"],
+         "rx_latch": ["rx_latch"]}
+SCHEMATIC_LOADS = {"rx_flop":  ["rx_clkbuf"],
+                   "rx_latch": ["rx_clkbuf", "rx_demux2"]}
 
 # Tests in run order: (name, side, data edge). The data edge is the one near the
 # clock edge: on the flop's hold side a rising edge comes after the clock edge, so
@@ -207,6 +211,13 @@ def control(cell):
     return lines
 
 
+def with_loads(cell, netlist):
+    """The netlist with the schematics of the load leaves that it lacks."""
+    extra = [spice.cell_text(leaf) for leaf in SCHEMATIC_LOADS[cell]
+             if not re.search(rf"^\.subckt\s+{leaf}\b", netlist, re.M | re.I)]
+    return "\n".join([netlist] + extra)
+
+
 def deck(cell, header, netlist):
     return "\n".join([f"{cell} window: setup plus hold against a tree leaf's edge", header, netlist,
                       circuit(cell)] + control(cell)) + "\n"
@@ -330,7 +341,7 @@ def main(argv=None):
         corner, header, netlist, folder = spice.bench_environment(
             f"window_{args.cell}", CELLS[args.cell], args.corner, args.dir, extracted=args.extracted)
         started = cpu_seconds()
-        spice.run(deck(args.cell, header, netlist), folder, "window")
+        spice.run(deck(args.cell, header, with_loads(args.cell, netlist)), folder, "window")
         figures = window(read_trials(read_log(folder / "window.log"), args.cell), args.cell)
     except (WindowError, spice.SimulationError) as error:
         print(f"window: {error}", file=sys.stderr)

@@ -59,6 +59,8 @@ def search_log(edges, cell="rx_flop", model=None, drop=None):
     return "ngspice banner\n" + "\n".join(lines) + "\n"
 
 
+WITHIN = window.FOUND / 2 * 1e12 + 0.1
+
 EDGES = {"setup_rise": 30e-12, "hold_rise": -10e-12, "setup_fall": 60e-12, "hold_fall": 20e-12}
 
 
@@ -68,9 +70,9 @@ EDGES = {"setup_rise": 30e-12, "hold_rise": -10e-12, "setup_fall": 60e-12, "hold
 def test_known_window_of_the_flop():
     figures = window.window(window.read_trials(search_log(EDGES), "rx_flop"), "rx_flop")
     for name, edge in EDGES.items():
-        assert figures[f"{name}_ps"] == pytest.approx(edge * 1e12, abs=1.0)
-    assert figures["window_rise_ps"] == pytest.approx(20, abs=2.0)
-    assert figures["setup_hold_ps"] == pytest.approx(80, abs=2.0)
+        assert figures[f"{name}_ps"] == pytest.approx(edge * 1e12, abs=WITHIN)
+    assert figures["window_rise_ps"] == pytest.approx(20, abs=2 * WITHIN)
+    assert figures["setup_hold_ps"] == pytest.approx(80, abs=2 * WITHIN)
     assert window.worse_edge(figures) == "falling"
 
 
@@ -83,15 +85,15 @@ def test_settled_delay_is_the_far_run():
 def test_known_window_of_the_latch_at_its_opening_edge():
     edges = {"setup_rise": 35e-12, "hold_rise": -30e-12, "setup_fall": 50e-12, "hold_fall": -40e-12}
     figures = window.window(window.read_trials(search_log(edges, "rx_latch"), "rx_latch"), "rx_latch")
-    assert figures["hold_rise_ps"] == pytest.approx(-30, abs=1.0)
-    assert figures["setup_hold_ps"] == pytest.approx(10, abs=2.0)
+    assert figures["hold_rise_ps"] == pytest.approx(-30, abs=WITHIN)
+    assert figures["setup_hold_ps"] == pytest.approx(10, abs=2 * WITHIN)
 
 
 def test_swapped_setup_and_hold_are_told_apart():
     swapped = {"setup_rise": -10e-12, "hold_rise": 30e-12, "setup_fall": 20e-12, "hold_fall": 60e-12}
     figures = window.window(window.read_trials(search_log(swapped), "rx_flop"), "rx_flop")
-    assert figures["setup_fall_ps"] == pytest.approx(20, abs=1.0)
-    assert figures["hold_fall_ps"] == pytest.approx(60, abs=1.0)
+    assert figures["setup_fall_ps"] == pytest.approx(20, abs=WITHIN)
+    assert figures["hold_fall_ps"] == pytest.approx(60, abs=WITHIN)
 
 
 def test_a_twenty_percent_push_out_is_not_taken_for_ten():
@@ -101,13 +103,13 @@ def test_a_twenty_percent_push_out_is_not_taken_for_ten():
     assert abs(figures["setup_fall_ps"] - doubled * 1e12) > 4.0
 
 
-@pytest.mark.parametrize("rise, fall, worse", [(90e-12, 60e-12, "rising"), (60e-12, 90e-12, "falling")])
+@pytest.mark.parametrize("rise, fall, worse", [(100e-12, 60e-12, "rising"), (60e-12, 100e-12, "falling")])
 def test_worse_edge_in_both_orders(rise, fall, worse):
     edges = dict(EDGES, setup_rise=rise, setup_fall=fall)
     figures = window.window(window.read_trials(search_log(edges), "rx_flop"), "rx_flop")
     assert window.worse_edge(figures) == worse
     larger = max(rise + EDGES["hold_rise"], fall + EDGES["hold_fall"])
-    assert figures["setup_hold_ps"] == pytest.approx(larger * 1e12, abs=2.0)
+    assert figures["setup_hold_ps"] == pytest.approx(larger * 1e12, abs=2 * WITHIN)
 
 
 # ------------------------------------------------------------------------------
@@ -120,7 +122,7 @@ def test_a_search_that_never_finds_the_edge_fails():
 
 
 def test_an_edge_beyond_the_passing_end_fails():
-    edges = dict(EDGES, setup_fall=200e-12)
+    edges = dict(EDGES, setup_fall=260e-12)
     with pytest.raises(WindowError):
         window.window(window.read_trials(search_log(edges), "rx_flop"), "rx_flop")
 

@@ -3,22 +3,18 @@
 * ------------------------------------------------------------------------------
 .subckt rx_flop d clk q vdd vss
 
-* Clock phases through four inverters. The pin's inverter keeps its former load on
-* the tree leaf, and the others are wide enough for the phases' wire across the
-* cell. The master closes on clki and clkb, and the slave opens on clkb and on
-* clkd, one inverter later, so the two latches are never open together.
-XP1  clkn     clk      vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u
-XN1  clkn     clk      vss  vss  sg13_lv_nmos w=0.4u  l=0.13u
-XP2  clki     clkn     vdd  vdd  sg13_lv_pmos w=1.6u  l=0.13u
-XN2  clki     clkn     vss  vss  sg13_lv_nmos w=0.8u  l=0.13u
-XP3  clkb     clki     vdd  vdd  sg13_lv_pmos w=1.6u  l=0.13u
-XN3  clkb     clki     vss  vss  sg13_lv_nmos w=0.8u  l=0.13u
-XP4  clkd     clkb     vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u
-XN4  clkd     clkb     vss  vss  sg13_lv_nmos w=0.6u  l=0.13u
+* Clock phases, one inverter load on the clock pin besides the master's PMOS
+* switch. clki is the wider phase, as it drives its wire across the cell.
+XP1  clkb     clk      vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u
+XN1  clkb     clk      vss  vss  sg13_lv_nmos w=0.4u  l=0.13u
+XP2  clki     clkb     vdd  vdd  sg13_lv_pmos w=1.6u  l=0.13u
+XN2  clki     clkb     vss  vss  sg13_lv_nmos w=0.8u  l=0.13u
 
-* master latch, transparent while clk is low
+* Master latch, transparent while clk is low. Its PMOS switch takes the pin
+* itself, so it opens and closes before the slave's PMOS switch on clkb, as its
+* NMOS switch on clkb does before the slave's on clki.
 XP11 p11      d        vdd  vdd  sg13_lv_pmos w=1.6u  l=0.13u   $ falling data's stack, against the keeper
-XP12 masterb  clki     p11  vdd  sg13_lv_pmos w=1.6u  l=0.13u
+XP12 masterb  clk      p11  vdd  sg13_lv_pmos w=1.2u  l=0.13u   $ 1.2u of the pin's load
 XN12 masterb  clkb     n11  vss  sg13_lv_nmos w=0.6u  l=0.13u   $ rising data's window is narrow already
 XN11 n11      d        vss  vss  sg13_lv_nmos w=0.6u  l=0.13u
 XP13 master   masterb  vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u
@@ -31,10 +27,10 @@ XN14 n14      master   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
 * slave latch, transparent while clk is high
 XP21 p21      master   vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u
 XP22 slaveb   clkb     p21  vdd  sg13_lv_pmos w=0.8u  l=0.13u
-XN22 slaveb   clkd     n21  vss  sg13_lv_nmos w=0.8u  l=0.13u   $ slaveb's wire, q rising
+XN22 slaveb   clki     n21  vss  sg13_lv_nmos w=0.8u  l=0.13u   $ slaveb's wire, q rising
 XN21 n21      master   vss  vss  sg13_lv_nmos w=0.8u  l=0.13u
 XP24 p24      q        vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u
-XP25 slaveb   clkd     p24  vdd  sg13_lv_pmos w=0.3u  l=0.13u
+XP25 slaveb   clki     p24  vdd  sg13_lv_pmos w=0.3u  l=0.13u
 XN25 slaveb   clkb     n24  vss  sg13_lv_nmos w=0.3u  l=0.13u
 XN24 n24      q        vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
 
