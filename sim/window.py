@@ -88,7 +88,7 @@ def circuit(cell):
         "Xclkf   clk      clkf     vdd  0    rx_clkbuf m=1",
         "XN1     0        clkf     0    0    sg13_lv_nmos w=0.6u  l=0.13u",
         "XNf     0        clkf     0    0    sg13_lv_nmos w=0.4u  l=0.13u   $ fall sampler clock pin",
-        "XPf     vdd      clkf     vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u",
+        "XPf     vdd      clkf     vdd  vdd  sg13_lv_pmos w=2.0u  l=0.13u",
         "XNdiv   0        clk      0    0    sg13_lv_nmos w=0.4u  l=0.13u   $ rx_div2 clock pin",
         "XPdiv   vdd      clk      vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u",
         "",
@@ -106,7 +106,7 @@ def circuit(cell):
                   "Xlatch  seven    clk      even vdd  0    rx_latch"]
     else:
         lines += ["XNrise  0        clk      0    0    sg13_lv_nmos w=0.4u  l=0.13u   $ rise sampler clock pin",
-                  "XPrise  vdd      clk      vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u",
+                  "XPrise  vdd      clk      vdd  vdd  sg13_lv_pmos w=2.0u  l=0.13u",
                   "",
                   "* retiming latch into a 500 MHz demux input, its clocks held",
                   "Xdut    d        clk      q    vdd  0    rx_latch",
