@@ -119,43 +119,43 @@ The largest wire loads of the sampler are clkb (9.2 fF), clki (7.4 fF), masterb
 ----------
 
 ``signoff run signoff/rx_flop.toml`` and ``signoff run signoff/rx_latch.toml`` on commit
-7e46b5a passed DRC, LVS, extraction, abstracts and the row at five corners, on the cells'
+8783a7b passed DRC, LVS, extraction, abstracts and the row at five corners, on the cells'
 own extractions. The figures in ps are below, setup and hold of the worse data edge, and
-the window.
+the window. Both cells' worse edge is the rising one at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - rx_flop setup, hold (worse edge)
+     - rx_flop setup, hold
      - rx_flop window
-     - rx_latch setup, hold (worse edge)
+     - rx_latch setup, hold
      - rx_latch window
    * - tt
-     - 41.9, -10.5 (rising)
+     - 41.9, -10.5
      - 31.4
-     - 74.6, -62.7 (rising)
-     - 11.9
+     - 73.3, -60.6
+     - 12.7
    * - ss_hot
-     - 59.7, -12.1 (rising)
-     - 47.6
-     - 108.2, -82.9 (rising)
-     - 25.2
+     - 59.7, -12.1
+     - 47.7
+     - 105.8, -81.9
+     - 23.9
    * - ss_cold
-     - 64.5, -12.5 (rising)
+     - 64.5, -12.5
      - 52.0
-     - 100.1, -78.8 (rising)
-     - 21.3
+     - 99.7, -77.6
+     - 22.1
    * - ff_hot
-     - 32.1, -15.2 (rising)
+     - 32.1, -15.2
      - 16.9
-     - 61.4, -55.6 (rising)
-     - 5.8
+     - 61.6, -55.4
+     - 6.2
    * - ff_cold
-     - 30.9, -11.5 (rising)
+     - 30.9, -11.5
      - 19.4
-     - 54.0, -49.6 (rising)
-     - 4.4
+     - 54.1, -49.3
+     - 4.8
 
 The sampler's falling data edge has a window of 39 to 44 ps at the slow corners, but it
 sits earlier: setup 148.0 and hold -108.6 ps at ss_hot, against 59.7 and -12.1 for rising
@@ -163,9 +163,40 @@ data. Both edges together need the data still from 148 ps before the clock edge 
 before it at ss_hot. The sampler's clock-to-q on the extraction is 290 ps at tt and about
 420 ps at ss_hot, against 160 to 190 ps on the former schematic at tt.
 
-The bench took 15 to 19 CPU seconds a corner for rx_flop and 17 to 23 for rx_latch
+The bench took 14 to 17 CPU seconds a corner for rx_flop and 19 to 21 for rx_latch
 inside these sign-off runs, with the five corners at once and other work on the machine;
-no unloaded figure was taken.
+no unloaded figure was taken. The latch's bench carries the 60 devices of its demux load.
+
+The lane on 8783a7b, ``python3 -m sim.lane --corner CORNER --extracted``, simulated both
+cells' extractions with the front end's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - bit_errors (of 128)
+     - 0
+     - 0
+   * - eye_height_mv, eye_width_ps
+     - 755.7, 473.1
+     - 506.7, 428.9
+   * - sampling_margin_ps, rise and fall samplers
+     - 115.0, 123.7
+     - 44.2, 58.7
+   * - sample_place_ps, sample_place_fall_ps
+     - -10.5, -2.9
+     - -26.6, -13.7
+   * - demux_setup_slack_ps, demux_hold_slack_ps
+     - 287.2, 368.5
+     - 188.3, 398.0
+   * - model_margin_error_pct
+     - 9.8
+     - 17.3
+
+The lane's block run, the older pass-or-fail deck, gave the sampler a setup of 142.0 ps
+and a hold of -56.5 ps at ss_hot.
 
 5. Failures met
 ---------------
