@@ -167,8 +167,9 @@ The bench took 14 to 17 CPU seconds a corner for rx_flop and 19 to 21 for rx_lat
 inside these sign-off runs, with the five corners at once and other work on the machine;
 no unloaded figure was taken. The latch's bench carries the 60 devices of its demux load.
 
-The lane on 8783a7b, ``python3 -m sim.lane --corner CORNER --extracted``, simulated both
-cells' extractions with the front end's.
+The lane, ``python3 -m sim.lane --corner CORNER --extracted``, simulated both cells'
+extractions with the front end's, at ss_hot on 7e46b5a and at tt on 8783a7b, which differ
+only in the window bench.
 
 .. list-table::
    :header-rows: 1
