@@ -683,20 +683,32 @@ def eye_plot(path, t, v, t_first, bits, corner, eye, ui, netlist):
 
 
 # ------------------------------------------------------------------------------
-# Front end netlist
+# Leaf netlists
 # ------------------------------------------------------------------------------
-def frontend_netlist(cells):
-    """Whether the cell netlist's rx_frontend is the schematic or an extraction, with its size."""
-    match = re.search(r"^\.subckt\s+rx_frontend\b.*?^\.ends\b", cells, re.M | re.S | re.I)
-    if not match:
-        raise LaneError("the cell netlist holds no rx_frontend")
-    lines = match.group(0).splitlines()[1:-1]
+def cell_netlist(cells, cell):
+    """Whether the cell netlist's leaf is its schematic or an extraction, with its size.
+
+    An extraction is told by its wiring capacitors or by devices that carry
+    pre_layout=0, which the kit's extraction writes and no schematic does.
+    """
+    found = re.findall(rf"^\.subckt\s+{cell}\b.*?^\.ends\b", cells, re.M | re.S | re.I)
+    if not found:
+        raise LaneError(f"the cell netlist holds no {cell}")
+    if len(found) > 1:
+        raise LaneError(f"the cell netlist holds {len(found)} definitions of {cell}")
+    lines = found[0].splitlines()[1:-1]
     devices = sum(1 for line in lines if line[:1].lower() == "x")
     capacitors = sum(1 for line in lines if line[:1].lower() == "c")
-    if not capacitors:
+    laid_out = any(re.search(r"\bpre_layout\s*=\s*0\b", line, re.I) for line in lines if line[:1].lower() == "x")
+    if not capacitors and not laid_out:
         return f"schematic, {devices} devices"
     return (f"extracted layout, {devices} devices and {capacitors} capacitors "
-            f"of {extracted.capacitance(match.group(0)) * 1e15:.0f} fF wiring")
+            f"of {extracted.capacitance(found[0]) * 1e15:.0f} fF wiring")
+
+
+def leaf_netlists(cells, leaves=LEAF_CELLS):
+    """Netlist description of every leaf, in the order of leaves."""
+    return {cell: cell_netlist(cells, cell) for cell in leaves}
 
 
 # ------------------------------------------------------------------------------
@@ -728,13 +740,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Transistor lane bench at one corner")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--dir", default=None)
-    parser.add_argument("--plot", default=None, help="write the eye diagram to this PNG")
+    parser.add_argument("--plot", default=os.environ.get("LANE_PLOT") or None,
+                        help="write the eye diagram to this PNG (default: $LANE_PLOT, else none)")
     parser.add_argument("--check", action="store_true", help="build the deck and run an operating point only")
     parser.add_argument("--clock-code-offset", type=int, default=0,
                         help="move the clock lane's trim code this many LSB from the code found")
     parser.add_argument("--rate", type=float, default=RATE, help="bit rate in Gb/s")
     parser.add_argument("--extracted", action="store_true",
-                        help="outside signoff, simulate the front end's extraction (make extract)")
+                        help="outside signoff, simulate the drawn cells' extractions (make extract)")
     args = parser.parse_args(argv)
     timing = bench_timing(args.rate)
     if args.clock_code_offset and timing.rate != RATE:
@@ -746,7 +759,10 @@ def main(argv=None):
     print(f"bit rate {timing.rate:g} Gb/s: UI {timing.ui * 1e12:.0f} ps, I and Q at {timing.rate / 2:g} GHz, "
           f"TX dividers at {timing.rate / 4 * 1e3:g} and {timing.rate / 8 * 1e3:g} MHz, "
           f"RTL word clock {timing.rate / 16 * 1e3:g} MHz (not simulated)")
-    print(f"front end netlist: {frontend_netlist(cells)}")
+    netlists = leaf_netlists(cells)
+    print("leaf netlists:")
+    for cell, description in netlists.items():
+        print(f"  {cell:12s} {description}")
     print("rails used:")
     for line in rail_lines(rails):
         print("  " + line)
@@ -796,7 +812,7 @@ def main(argv=None):
     solver = solver_statistics(spice.run(deck, folder, "lane", raw="lane.raw"))
     simulated = resource_seconds() - before
     data = rawfile.read(folder / "lane.raw", "tran")
-    netlist = frontend_netlist(cells).split(",")[0]
+    netlist = netlists["rx_frontend"].split(",")[0]
     measured = report(data, plan, rails, setup, hold, corner, netlist, args.plot)
     spent["transistor lane and its measurement"], mark = cpu_seconds() - mark, cpu_seconds()
     # The block runs clock the link model's channel and clock-lane responses at their
@@ -850,7 +866,11 @@ def report(data, plan, rails, setup, hold, corner, netlist, plot=None):
     print(f"bits_compared = {result.bits_compared}")
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
     print(f"eye_width_ps = {eye.width * 1e12:.2f}")
+    # Both samplers print sampling_margin_ps, of which signoff judges the worse; each
+    # stands under its own named figure to tell them apart.
+    print(f"sampling_margin_rise_ps = {rise.worst * 1e12:.2f}")
     print(f"sampling_margin_ps = {rise.worst * 1e12:.2f}")
+    print(f"sampling_margin_fall_ps = {fall.worst * 1e12:.2f}")
     print(f"sampling_margin_ps = {fall.worst * 1e12:.2f}")
     print(f"sample_place_ps = {rise.sample_place * 1e12:.2f}")
     print(f"sample_place_fall_ps = {fall.sample_place * 1e12:.2f}")

@@ -33,7 +33,7 @@ def main(argv=None):
 
     corner, header, cells, folder = spice.bench_environment("model_plot", blocks.LEAF_CELLS, args.corner,
                                                             args.dir, extracted=args.extracted)
-    netlist = lane.frontend_netlist(cells).split(",")[0]
+    netlist = lane.cell_netlist(cells, "rx_frontend").split(",")[0]
     figures = blocks.characterise(header, cells, folder)
     offsets = np.arange(-300.0, 301.0, 10.0)
     default, long = bathtub(figures, offsets)

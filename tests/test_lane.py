@@ -456,20 +456,90 @@ def test_garbled_solver_statistics_fail(garble):
 
 
 # ------------------------------------------------------------------------------
-# Front end netlist
+# Leaf netlists
 # ------------------------------------------------------------------------------
-def test_frontend_netlist_tells_schematic_from_extraction():
-    schematic = (lane.ROOT / "circuits/rx/rx_frontend.sp").read_text()
-    assert lane.frontend_netlist(schematic).startswith("schematic, ")
-    extraction = (".subckt rx_frontend pad vdd\nXM0 a b c d sg13_lv_nmos w=1u l=0.13u\n"
-                  "C0 a b 1.5f\nC1 a vss 2e-15\n.ends\n")
-    assert lane.frontend_netlist(extraction) == \
-        "extracted layout, 1 devices and 2 capacitors of 4 fF wiring"
+EXTRACTION = """* rx_flop, extracted by Magic
+.subckt rx_flop d clk q vdd vss
+XM0 q a vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.2p as=0.2p pd=1.9u ps=1.9u m=1 pre_layout=0
+XM1 q a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.4p as=0.4p pd=3.1u ps=3.1u m=1 pre_layout=0
+Cw0 q vss 10f
+Cw1 a q 2.3e-14
+.ends
+"""
 
 
-def test_frontend_netlist_without_frontend_fails():
-    with pytest.raises(lane.LaneError, match="no rx_frontend"):
-        lane.frontend_netlist(".subckt rx_flop d clk q vdd vss\n.ends\n")
+SCHEMATIC = """* rx_latch.sp
+.subckt rx_latch d clk q vdd vss
+XP1 qb d vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+XN1 qb d vss vss sg13_lv_nmos w=0.4u l=0.13u
+XP2 q qb vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+.ends rx_latch
+"""
+
+
+def schematics(leaves=lane.LEAF_CELLS):
+    return "\n".join((lane.ROOT / spice.leaf_path(cell)).read_text() for cell in leaves)
+
+
+def test_schematic_is_named_with_its_device_count():
+    assert lane.cell_netlist(SCHEMATIC, "rx_latch") == "schematic, 3 devices"
+    assert lane.cell_netlist(SCHEMATIC + EXTRACTION, "rx_latch") == "schematic, 3 devices"
+    assert lane.cell_netlist(schematics(), "rx_flop").startswith("schematic, ")
+
+
+def test_extraction_is_named_with_its_devices_capacitors_and_wiring():
+    assert lane.cell_netlist(EXTRACTION, "rx_flop") == \
+        "extracted layout, 2 devices and 2 capacitors of 33 fF wiring"
+
+
+def test_extraction_without_capacitors_is_told_by_its_devices():
+    bare = "\n".join(line for line in EXTRACTION.splitlines() if not line.startswith("C"))
+    assert lane.cell_netlist(bare, "rx_flop") == "extracted layout, 2 devices and 0 capacitors of 0 fF wiring"
+    assert lane.cell_netlist(bare.replace(" pre_layout=0", ""), "rx_flop") == "schematic, 2 devices"
+
+
+def test_every_leaf_is_named_and_only_the_drawn_one_is_extracted():
+    others = [cell for cell in lane.LEAF_CELLS if cell != "rx_flop"]
+    netlists = lane.leaf_netlists(schematics(others) + "\n" + EXTRACTION)
+    assert list(netlists) == lane.LEAF_CELLS
+    assert netlists["rx_flop"].startswith("extracted layout, 2 devices")
+    assert all(netlists[cell].startswith("schematic, ") for cell in others)
+
+
+@pytest.mark.parametrize("leaf", ["rx_latch", "tx_driver"])
+def test_missing_leaf_fails(leaf):
+    cells = schematics([cell for cell in lane.LEAF_CELLS if cell != leaf])
+    with pytest.raises(lane.LaneError, match=f"no {leaf}"):
+        lane.leaf_netlists(cells)
+
+
+def test_leaf_of_a_longer_name_is_not_taken_for_it():
+    with pytest.raises(lane.LaneError, match="no rx_flop"):
+        lane.cell_netlist(EXTRACTION.replace(".subckt rx_flop ", ".subckt rx_flop_dummy "), "rx_flop")
+
+
+def test_leaf_defined_twice_fails():
+    with pytest.raises(lane.LaneError, match="2 definitions of rx_flop"):
+        lane.cell_netlist(schematics(["rx_flop"]) + EXTRACTION, "rx_flop")
+
+
+def test_lane_log_names_every_leafs_netlist(standalone, monkeypatch, capsys):
+    drawn = standalone / "rx_frontend_merged.spice"
+    drawn.write_text(".subckt rx_frontend pad vdd\nXM0 a b c d sg13_lv_nmos w=1u l=0.13u pre_layout=0\n"
+                     "C1 pad 0 1f\n.ends rx_frontend\n")
+    monkeypatch.setitem(spice.EXTRACTED, "rx_frontend", drawn)
+
+    def no_simulation(*args, **kwargs):
+        raise spice.SimulationError("no simulation in this test")
+
+    monkeypatch.setattr(spice, "run", no_simulation)
+    with pytest.raises(spice.SimulationError):
+        lane.main(["--check", "--extracted", "--dir", str(standalone / "run")])
+    log = capsys.readouterr().out.splitlines()
+    listed = log[log.index("leaf netlists:") + 1:][:len(lane.LEAF_CELLS)]
+    assert [line.split()[0] for line in listed] == lane.LEAF_CELLS
+    assert "rx_frontend  extracted layout, 1 devices and 1 capacitors of 1 fF wiring" in [line.strip() for line in listed]
+    assert sum("schematic, " in line for line in listed) == len(lane.LEAF_CELLS) - 1
 
 
 # ------------------------------------------------------------------------------
@@ -501,9 +571,9 @@ def test_extraction_replaces_only_the_drawn_front_end(standalone, monkeypatch):
     monkeypatch.setitem(spice.EXTRACTED, "rx_frontend", drawn)
     _, _, cells, _, _, _ = lane.environment("tt", standalone / "run", use_extraction=True)
     assert "C1 pad 0 1f" in cells and ".subckt tx_driver" in cells
-    assert lane.frontend_netlist(cells).startswith("extracted layout")
+    assert lane.cell_netlist(cells, "rx_frontend").startswith("extracted layout")
     _, _, cells, _, _, _ = lane.environment("tt", standalone / "run")
-    assert "C1 pad 0 1f" not in cells and lane.frontend_netlist(cells).startswith("schematic")
+    assert "C1 pad 0 1f" not in cells and lane.cell_netlist(cells, "rx_frontend").startswith("schematic")
     monkeypatch.setitem(spice.EXTRACTED, "rx_frontend", standalone / "missing.spice")
     with pytest.raises(spice.SimulationError, match="make extract"):
         lane.environment("tt", standalone / "run", use_extraction=True)
