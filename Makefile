@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build rtl-check training-plot lane lane25 r8 clock-edge lane-crossed model budget model-plots channel channel-size crossed plots channel-plot eye-tt eye-ss_hot flow flow-plot layout layout-plot extract pytest signoff test clean $(addprefix layout-,$(DRAWN))
+.PHONY: all setup build rtl-check training-plot prerequisites lane-inputs lane lane25 r8 clock-edge lane-crossed model budget model-plots channel channel-size crossed plots channel-plot eye-tt eye-ss_hot flow flow-plot layout layout-plot extract pytest signoff test clean $(addprefix layout-,$(DRAWN))
 
 all: build
 
@@ -31,12 +31,31 @@ rtl-check:
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
-lane: setup build
-	$(PYTHON) -m sim.lane --corner $(CORNER) --plot build/lane/$(CORNER)/eye_$(CORNER).png
+# The lane at one corner as signoff runs it, on every drawn cell's extraction (make
+# extract), ending on signoff's line for each row against its limit and a verdict
+# from signoff's exit status. The bench's own log and the eye diagram stay in the
+# run's folder, apart from the standalone runs' build/lane and build/lane25, because
+# signoff only writes into a folder of its own.
+LANE_BENCHES := lane lane25
+LANE_TOOLS   := pdk ngspice iverilog yosys klayout magic signoff
 
-# The same lane at 2.5 Gb/s with 1.25 GHz I and Q, for the stretch rows at tt
-lane25: setup build
-	$(PYTHON) -m sim.lane --corner $(CORNER) --rate 2.5 --dir build/lane25/$(CORNER) --plot build/lane25/$(CORNER)/eye_$(CORNER).png
+prerequisites:
+	@$(PYTHON) -m sim.prerequisites $(LANE_TOOLS)
+
+# The build and extraction start only once the tools are known to be there
+lane-inputs: prerequisites
+	@$(MAKE) --no-print-directory build extract
+
+$(LANE_BENCHES): lane-inputs
+	@out=build/bench/$@/$(CORNER); plot=$$out/eye_$(CORNER).png; \
+	echo "== signoff sim signoff/towstack.toml $@ --corner $(CORNER) --out $$out"; \
+	LANE_PLOT=$(CURDIR)/$$plot signoff sim signoff/towstack.toml $@ --corner $(CORNER) --out $$out; \
+	status=$$?; \
+	if [ $$status -eq 0 ]; then verdict="no row missed"; else verdict="FAILED, a row missed or the bench did not run"; fi; \
+	echo "== $@ at $(CORNER): $$verdict (signoff sim exit $$status)"; \
+	echo "== bench log $$out/spec/$@/$(CORNER)/command.log"; \
+	[ ! -f $$plot ] || echo "== eye diagram $$plot"; \
+	exit $$status
 
 # The clock lane's code moved 4 LSB from the code found, at ss_hot, on the extracted
 # front end; recorded, not judged
