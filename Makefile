@@ -51,7 +51,7 @@ $(LANE_BENCHES): lane-inputs
 	echo "== signoff sim signoff/towstack.toml $@ --corner $(CORNER) --out $$out"; \
 	LANE_PLOT=$(CURDIR)/$$plot signoff sim signoff/towstack.toml $@ --corner $(CORNER) --out $$out; \
 	status=$$?; \
-	if [ $$status -eq 0 ]; then verdict="no row missed"; else verdict="FAILED, a row missed or the bench did not run"; fi; \
+	if [ $$status -eq 0 ]; then verdict="no row missed"; else verdict="FAILED, a row missed or was not measured, or the bench did not run"; fi; \
 	echo "== $@ at $(CORNER): $$verdict (signoff sim exit $$status)"; \
 	echo "== bench log $$out/spec/$@/$(CORNER)/command.log"; \
 	[ ! -f $$plot ] || echo "== eye diagram $$plot"; \

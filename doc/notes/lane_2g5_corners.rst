@@ -1,0 +1,112 @@
+Lane at 2.5 Gb/s at five corners
+================================
+
+1 Runs
+------
+
+The mode's rows at 2.5 Gb/s hold at every corner, so the lane25 bench now runs at all
+five. Each corner was run once on the circuits of af69a95 with
+``python3 -m sim.lane --rate 2.5 --corner CORNER --extracted --dir build/lane25/CORNER``
+after ``make extract``, one ngspice thread a run and three runs at a time. The front end
+in all four places is its extracted layout (76 devices, 1,078 capacitors, 867 fF of
+wiring), and the other nine leaves are schematics. The ff_hot and ff_cold runs were made
+with the bench of 9007e48, which prints the same figures and names each sampler's
+margin as well. The trim codes from the logic's calibration were 15 for all four front
+ends at every corner.
+
+2 Results
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - bit errors / bits compared
+     - 0 / 128
+     - 2 / 128
+     - 0 / 128
+     - 0 / 128
+     - 0 / 128
+   * - eye height (mV)
+     - 655.4
+     - 352.2
+     - 706.3
+     - 433.6
+     - 832.6
+   * - eye width (ps)
+     - 363.5
+     - 300.2
+     - 354.5
+     - 345.8
+     - 378.6
+   * - sampling margin, rising / falling sampler (ps)
+     - 129.0 / 123.8
+     - 23.9 / 24.1
+     - 90.3 / 109.7
+     - 133.8 / 98.8
+     - 159.7 / 155.1
+   * - sampling place, rising / falling sampler (ps)
+     - -19.5 / -25.4
+     - -43.2 / -41.8
+     - -33.0 / -15.2
+     - -8.8 / -41.8
+     - -7.8 / -14.0
+   * - drift from tt, rising / falling sampler (ps)
+     -
+     - 23.6 / 16.3
+     - 13.5 / 10.3
+     - 10.8 / 16.4
+     - 11.7 / 11.5
+   * - energy (pJ/bit)
+     - 0.925
+     - 0.790
+     - 0.752
+     - 1.190
+     - 1.107
+
+Every figure meets its row at every corner except the errors at ss_hot. The eye, the
+margins, the energy at tt and the eight drift goals (at most 48 ps) are met. The link
+model prints no figure at 2.5 Gb/s, because its block runs are made at a 500 ps unit
+interval, so the two agreement rows of the mode are not measured.
+
+3 Errors at ss_hot
+------------------
+
+Both errors are a lone one after four zeros (bits 16 and 28 of the received stream,
+dout rising at 12.27 and 17.07 ns). After the run of zeros the amplifier's
+output reaches only +169 and +226 mV against -346 mV for the zeros. The converter
+decides late on that small overdrive, so dout's pulse is 206 and 210 ps wide of the
+400 ps bit, and the replica narrows it to 128 and 153 ps at the rising sampler's data
+pin, where they fall only to 0.33 and 0.24 V of 1.14 V. The sampler's clock edge comes 49 and
+54 ps after the pulse's half-supply crossing, and the sampler keeps its old value. At
+the other four corners no dout pulse is narrower than 300 ps.
+
+The fix lies in the front end's converter (its delay at small overdrive) and the
+replica's unequal edges at ss_hot. Neither circuit was changed here.
+
+4 The margin figure at a narrowed bit
+-------------------------------------
+
+The sampling margin counts the setup and hold from the half-supply crossings of the
+data pin, with the flop's setup and hold from its block run, which drives full-swing
+edges. A bit that is narrowed to a runt still crosses half the supply, so the rising
+sampler's margin at ss_hot reads 23.9 ps (the 17.4 ns edge, 53.8 ps after the crossing
+against a setup of 29.9 ps) although that bit is lost. The margin window also starts at
+the reset release plus two words (14.8 ns at this rate), after the first compared bit,
+so the 12.6 ns edge with 19 ps is not in the figure. The error count is what judges
+this case.
+
+5 Cost
+------
+
+The transistor lane took 248 to 266 CPU s for 182 bits (1.37 to 1.46 CPU s a bit) at
+tt, ss_hot and ss_cold, with the machine's load rising from 2 to 6.5 during the runs,
+and 346 and 374 CPU s (1.90 and 2.06 a bit) at ff_hot and ff_cold at a load of 7 to 10.
+The whole bench took 400 to 413 CPU s and 506 to 535 CPU s, of which the front end at
+typical, the calibration and the block runs took 147 to 161 CPU s. The five corners
+together took 37.6 CPU minutes.
