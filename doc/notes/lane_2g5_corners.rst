@@ -78,16 +78,16 @@ interval, so the two agreement rows of the mode are not measured.
 ------------------
 
 Both errors are a lone one after four zeros (bits 16 and 28 of the received stream,
-dout rising at 12.27 and 17.07 ns). After the run of zeros the amplifier's
-output reaches only +169 and +226 mV against -346 mV for the zeros. The converter
-decides late on that small overdrive, so dout's pulse is 206 and 210 ps wide of the
-400 ps bit, and the replica narrows it to 128 and 153 ps at the rising sampler's data
-pin, where they fall only to 0.33 and 0.24 V of 1.14 V. The sampler's clock edge comes 49 and
-54 ps after the pulse's half-supply crossing, and the sampler keeps its old value. At
-the other four corners no dout pulse is narrower than 300 ps.
+dout rising at 12.27 and 17.07 ns). After the run of zeros the amplifier's output
+reaches only +169 and +226 mV, against -346 and -303 mV for the zeros before. The
+converter decides late on that small overdrive, so dout's pulse is 206 and 210 ps wide
+of the 400 ps bit. The replica narrows it to 128 and 153 ps at the rising sampler's
+data pin, where it falls only to 0.33 and 0.24 V of 1.14 V. The sampler's clock edge
+comes 49 and 54 ps after the pulse's half-supply crossing, and the sampler keeps its
+old value. At the other four corners no dout pulse is narrower than 300 ps.
 
-The fix lies in the front end's converter (its delay at small overdrive) and the
-replica's unequal edges at ss_hot. Neither circuit was changed here.
+The fix lies in the front end's converter (its delay at small overdrive) and in the
+replica's narrowing of short pulses at ss_hot. Neither circuit was changed here.
 
 4 The margin figure at a narrowed bit
 -------------------------------------
