@@ -32,10 +32,11 @@ rtl-check:
 # Benches
 # ------------------------------------------------------------------------------
 # The lane at one corner as signoff runs it, on every drawn cell's extraction (make
-# extract), ending on signoff's line for each row against its limit and a verdict
-# from signoff's exit status. The bench's own log and the eye diagram stay in the
-# run's folder, apart from the standalone runs' build/lane and build/lane25, because
-# signoff only writes into a folder of its own.
+# extract). It ends on signoff's line for each row against its limit, the leaves'
+# netlists as the bench's log names them and a verdict from signoff's exit status.
+# The bench's log and the eye diagram stay in the run's folder, apart from the
+# standalone runs' build/lane and build/lane25, because signoff only writes into a
+# folder of its own.
 LANE_BENCHES := lane lane25
 LANE_TOOLS   := pdk ngspice iverilog yosys klayout magic signoff
 
@@ -50,10 +51,11 @@ $(LANE_BENCHES): lane-inputs
 	@out=build/bench/$@/$(CORNER); plot=$$out/eye_$(CORNER).png; \
 	echo "== signoff sim signoff/towstack.toml $@ --corner $(CORNER) --out $$out"; \
 	LANE_PLOT=$(CURDIR)/$$plot signoff sim signoff/towstack.toml $@ --corner $(CORNER) --out $$out; \
-	status=$$?; \
+	status=$$?; log=$$out/spec/$@/$(CORNER)/command.log; \
+	[ ! -f $$log ] || sed -n '/^leaf netlists:/,/^rails used:/{/^rails used:/!p}' $$log; \
 	if [ $$status -eq 0 ]; then verdict="no row missed"; else verdict="FAILED, a row missed or was not measured, or the bench did not run"; fi; \
 	echo "== $@ at $(CORNER): $$verdict (signoff sim exit $$status)"; \
-	echo "== bench log $$out/spec/$@/$(CORNER)/command.log"; \
+	echo "== bench log $$log"; \
 	[ ! -f $$plot ] || echo "== eye diagram $$plot"; \
 	exit $$status
 
