@@ -18,148 +18,224 @@ ly.technology_name = "sg13g2"
 top = ly.create_cell(CELL)
 
 # ------------------------------------------------------------------------------
-# Placement: one column a gate net, NMOS below, PMOS above, a channel between
+# Placement: NMOS below, PMOS above, series stacks on shared diffusion
 # ------------------------------------------------------------------------------
-# Each column pairs a PMOS and an NMOS with the same gate net, so one Metal3 line
-# joins both gates. Strips are (left, right) source or drain nets.
-PITCH   = 1.1
-N_BASE  = 0.0                        # NMOS actives stand on this line
-COLUMNS = [
-    # gate       PMOS   w    strips               NMOS   w    strips
-    ("clk",     ("XP1",  0.8, ("vdd", "clkb")),    ("XN1",  0.4, ("vss", "clkb"))),
-    ("clkb",    ("XP2",  0.8, ("vdd", "clki")),    ("XN2",  0.4, ("vss", "clki"))),
-    ("d",       ("XP11", 1.6, ("vdd", "p11")),     ("XN11", 0.6, ("vss", "n11"))),
-    ("clki",    ("XP12", 1.6, ("p11", "qb")),      ("XN15", 0.3, ("n14", "qb"))),
-    ("clkb",    ("XP15", 0.3, ("p14", "qb")),      ("XN12", 0.6, ("n11", "qb"))),
-    ("qb",      ("XP13", 0.8, ("vdd", "q")),       ("XN13", 0.8, ("vss", "q"))),
-    ("q",       ("XP14", 0.3, ("vdd", "p14")),     ("XN14", 0.3, ("vss", "n14"))),
+# Slot k holds the gate at x 0.405 + 0.51 k, strip k lies at 0.15 + 0.51 k, as in
+# a PCell of several fingers. A device of several gates spans strips first to
+# first + gates. Devices of unequal finger width meet across an empty slot.
+PITCH = 0.51
+
+#  first  finger w  strips, left to right                     gates
+PMOS = [
+    (0, 0.8, ("clkb", "vdd", "clki"),   ("clk", "clkb")),   # XP1, XP2
+    (3, 1.6, ("vdd", "p11", "qb"),      ("d", "clki")),     # XP11, XP12
+    (6, 0.3, ("qb", "p14", "vdd"),      ("clkb", "q")),     # XP15, XP14
+    (9, 0.8, ("vdd", "q"),              ("qb",)),           # XP13
+]
+NMOS = [
+    (0, 0.4, ("clkb", "vss", "clki"),   ("clk", "clkb")),   # XN1, XN2
+    (3, 0.6, ("vss", "n11", "qb"),      ("d", "clkb")),     # XN11, XN12
+    (6, 0.3, ("qb", "n14", "vss"),      ("clki", "q")),     # XN15, XN14
+    (9, 0.8, ("vss", "q"),              ("qb",)),           # XN13
 ]
 
-# Metal2 tracks from the NMOS side up; nets on one track never overlap in x.
-# NMOS-only nets sit low and PMOS-only nets high, so no strip crosses another's.
-# clkb and clki swing against each other: each runs beside a supply instead.
-TRACKS = [("vss",), ("clkb",), ("n11",), ("n14",), ("qb",), ("q",), ("p11", "p14"), ("clki",), ("vdd",)]
-TRACK_PITCH = 0.42
-TRACK_W     = kit.VIA_SIZE + 2 * kit.VIA_SIDE
-N_TOP   = N_BASE + max(n[1] for _, _, n in COLUMNS)
-CHANNEL = N_TOP + 0.35               # centre of the lowest track
-TRACK_Y = {net: CHANNEL + TRACK_PITCH * k for k, nets in enumerate(TRACKS) for net in nets}
-P_BASE  = CHANNEL + TRACK_PITCH * (len(TRACKS) - 1) + 0.35
-P_TOP   = P_BASE + max(p[1] for _, p, _ in COLUMNS)
-PORTS   = {"clk": 3, "d": 3, "q": 2, "vdd": 2, "vss": 2}
+# Metal1 rows between the devices, from the NMOS side up. Where a slot's PMOS and
+# NMOS gates differ, the NMOS gate's row lies two rows below the PMOS gate's, or
+# the PMOS gate turns into the empty slot beside it (JOGS) and runs down there.
+ROWS  = {"clkb": 0, "clk": 1, "d": 1, "qb": 1, "clki": 2, "q": 3}
+JOGS  = {6: 5}               # slot of a PMOS gate: empty slot it runs down in
+PORTS = ("d", "clk", "q", "vdd", "vss")
 
-STRIP_X = (0.15, 0.66)               # strip centres in a one-finger PCell
-GATE_X  = 0.405
-GATE_REACH = 0.45                    # gate contact's centre beyond the active
+ROW_W     = kit.VIA_SIZE + 2 * kit.VIA_SIDE
+ROW_PITCH = ROW_W + kit.METAL_SPACE[1]
+ROW_0     = max(w for _, w, _, _ in NMOS) + 0.40
+ROW_Y     = [ROW_0 + ROW_PITCH * k for k in range(4)]
+P_BOTTOM  = ROW_Y[-1] + 0.45         # lowest PMOS active edge
+P_TOP     = P_BOTTOM + max(w for _, w, _, _ in PMOS)
+JOG_Y     = P_BOTTOM - 0.07 - 0.13   # poly turning under the PMOS row
+TAP_X     = -1.4
 
 
-def box(layer, x0, y0, x1, y1):
-    top.shapes(layer).insert(db.DBox(kit.snap(min(x0, x1)), kit.snap(min(y0, y1)),
-                                     kit.snap(max(x0, x1)), kit.snap(max(y0, y1))))
+def box(name, x0, y0, x1, y1):
+    top.shapes(kit.layer(ly, name)).insert(db.DBox(kit.snap(min(x0, x1)), kit.snap(min(y0, y1)),
+                                                   kit.snap(max(x0, x1)), kit.snap(max(y0, y1))))
 
 
 def metal(level, x0, y0, x1, y1):
-    box(kit.metal(ly, level), x0, y0, x1, y1)
+    top.shapes(kit.metal(ly, level)).insert(db.DBox(kit.snap(min(x0, x1)), kit.snap(min(y0, y1)),
+                                                    kit.snap(max(x0, x1)), kit.snap(max(y0, y1))))
 
 
-def via(level, x, y, low_along_x, high_along_x):
-    """A cut with a pad on each metal, each pad's end enclosure along its wire."""
+def strip_x(k):
+    return 0.15 + PITCH * k
+
+
+def gate_x(k):
+    return 0.405 + PITCH * k
+
+
+def via1(x, y, m1_along_x=False):
+    """A Via1 cut with its Metal1 and Metal2 pads, the Metal2 pad's ends along y."""
     half = kit.VIA_SIZE / 2
-    box(kit.layer(ly, f"Via{level}"), x - half, y - half, x + half, y + half)
-    for pad, along_x in ((level, low_along_x), (level + 1, high_along_x)):
-        ex, ey = (half + kit.VIA_END, half + kit.VIA_SIDE) if along_x else (half + kit.VIA_SIDE, half + kit.VIA_END)
-        metal(pad, x - ex, y - ey, x + ex, y + ey)
+    box("Via1", x - half, y - half, x + half, y + half)
+    for level, along_x in ((1, m1_along_x), (2, False)):
+        ex, ey = (kit.VIA_END, kit.VIA_SIDE) if along_x else (kit.VIA_SIDE, kit.VIA_END)
+        metal(level, x - half - ex, y - half - ey, x + half + ex, y + half + ey)
 
 
-def device(kind, w, x, y):
-    cell = ly.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": "0.13u", "ng": 1})
+def poly_contact(x, y):
+    box("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+def device(kind, first, w, gates, y):
+    ng = len(gates)
+    cell = ly.create_cell(kind, "SG13_dev", {"w": f"{w * ng:.2f}u", "l": "0.13u", "ng": ng})
     if cell is None:
         raise RuntimeError(f"SG13_dev has no PCell {kind}")
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(round(x * 1000), round(y * 1000)))))
-
-
-def gate_contact(x, y_edge, outward):
-    """Poly from the active edge to a contact, then the via stack up to Metal3."""
-    poly = kit.layer(ly, "GatPoly")
-    yc = y_edge + outward * GATE_REACH
-    box(poly, x + GATE_X - 0.065, y_edge, x + GATE_X + 0.065, yc)
-    box(poly, x + GATE_X - 0.15, yc - 0.15, x + GATE_X + 0.15, yc + 0.15)
-    box(kit.layer(ly, "Cont"), x + GATE_X - 0.08, yc - 0.08, x + GATE_X + 0.08, yc + 0.08)
-    kit.via_stack(top, x + GATE_X, yc, 1, 3)
-    return yc
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(PITCH * first, y)))
 
 
 # ------------------------------------------------------------------------------
-# Devices, strips and gates
+# Devices, and each net's terminals between the rows
 # ------------------------------------------------------------------------------
-track_points = {}
-for k, (gate, (pname, pw, pnets), (nname, nw, nnets)) in enumerate(COLUMNS):
-    x = k * PITCH
-    device("nmos", nw, x, N_BASE)
-    device("pmos", pw, x, P_TOP - pw)
+terminals = {}                       # net: x of contacts and Via1 drops on its row
+strips = {}                          # (net, row of devices): strip indices
+for kind, devices in (("nmos", NMOS), ("pmos", PMOS)):
+    for first, w, nets, gates in devices:
+        y = 0.0 if kind == "nmos" else P_TOP - w
+        device(kind, first, w, gates, y)
+        for k, net in enumerate(nets):
+            strips.setdefault((net, kind), []).append((first + k, y, w))
 
-    # Strips run from each active into the channel, to their net's track
-    for side, sx in enumerate(STRIP_X):
-        for net, y_edge in ((nnets[side], N_BASE + nw), (pnets[side], P_TOP - pw)):
-            metal(1, x + sx - 0.08, y_edge, x + sx + 0.08, TRACK_Y[net])
-            via(1, x + sx, TRACK_Y[net], False, True)
-            track_points.setdefault(net, []).append(x + sx)
+gates = {}
+for devices, kind in ((NMOS, "nmos"), (PMOS, "pmos")):
+    for first, w, _, names in devices:
+        for k, net in enumerate(names):
+            gates.setdefault(first + k, {})[kind] = (net, w)
 
-    # One Metal3 line joins both gates and drops onto the gate net's track
-    low = gate_contact(x, N_BASE, -1)
-    high = gate_contact(x, P_TOP, 1)
-    x3 = x + GATE_X
-    metal(3, x3 - TRACK_W / 2, low - 0.145, x3 + TRACK_W / 2, high + 0.145)
-    if gate in TRACK_Y:
-        via(2, x3, TRACK_Y[gate], True, False)
-        track_points[gate].append(x3)
+for slot, pair in sorted(gates.items()):
+    x = gate_x(slot)
+    (nnet, nw), (pnet, pw) = pair["nmos"], pair["pmos"]
+    p_edge = P_TOP - pw - 0.18       # PCell poly ends 0.18 beyond the active
+    if nnet == pnet:
+        y = ROW_Y[ROWS[nnet]]
+        box("GatPoly", x - 0.065, nw + 0.18, x + 0.065, p_edge)
+        poly_contact(x, y)
+        terminals.setdefault(nnet, []).append(x)
+        continue
+    y = ROW_Y[ROWS[nnet]]
+    box("GatPoly", x - 0.065, nw + 0.18, x + 0.065, y)
+    poly_contact(x, y)
+    terminals.setdefault(nnet, []).append(x)
+    if slot in JOGS:
+        xj = gate_x(JOGS[slot])
+        box("GatPoly", x - 0.065, JOG_Y - 0.065, x + 0.065, p_edge)
+        box("GatPoly", min(x, xj) - 0.065, JOG_Y - 0.065, max(x, xj) + 0.065, JOG_Y + 0.065)
+        box("GatPoly", xj - 0.065, ROW_Y[ROWS[pnet]], xj + 0.065, JOG_Y + 0.065)
+        poly_contact(xj, ROW_Y[ROWS[pnet]])
+        terminals.setdefault(pnet, []).append(xj)
+    else:
+        if ROWS[pnet] - ROWS[nnet] < 2:
+            raise RuntimeError(f"slot {slot}: row of {pnet} too close above {nnet}'s")
+        box("GatPoly", x - 0.065, ROW_Y[ROWS[pnet]], x + 0.065, p_edge)
+        poly_contact(x, ROW_Y[ROWS[pnet]])
+        terminals.setdefault(pnet, []).append(x)
 
 # ------------------------------------------------------------------------------
-# Taps left of the columns
+# Strips: supplies out to the rails, shared nets joined in each row, and one
+# Metal2 line a net from its PMOS strip down to its NMOS strip through its row
 # ------------------------------------------------------------------------------
-TAP_X = -1.6
-for kind, y, net in (("ptap1", N_BASE, "vss"), ("ntap1", P_TOP - 1.0, "vdd")):
-    cell = ly.create_cell(kind, "SG13_dev", {"w": "1u", "l": "1u"})
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(round(TAP_X * 1000), round(y * 1000)))))
-    metal(1, TAP_X + 0.08, y + 0.03, TAP_X + 0.92, y + 0.97)
-    metal(1, TAP_X + 0.35, y + 0.5, TAP_X + 0.65, TRACK_Y[net])
-    via(1, TAP_X + 0.5, TRACK_Y[net], False, True)
-    track_points[net].append(TAP_X + 0.5)
+STRIP_REACH = 0.27
+VSS_Y = (-0.85, -0.45)
+VDD_Y = (P_TOP + STRIP_REACH + 0.18, P_TOP + STRIP_REACH + 0.58)
+for (net, kind), found in strips.items():
+    if net in ("vdd", "vss"):
+        for k, y, w in found:
+            x = strip_x(k)
+            if kind == "nmos":
+                metal(1, x - 0.08, VSS_Y[1], x + 0.08, y + 0.1)
+            else:
+                metal(1, x - 0.08, y + w - 0.1, x + 0.08, VDD_Y[0])
+        continue
+    # Every other strip reaches 0.27 um past its active, for Metal1's least area
+    for k, y, w in found:
+        x = strip_x(k)
+        if kind == "nmos":
+            metal(1, x - 0.08, -STRIP_REACH, x + 0.08, y + 0.1)
+        else:
+            metal(1, x - 0.08, y + w - 0.1, x + 0.08, P_TOP + STRIP_REACH)
+    if net not in ROWS:
+        continue                     # a node inside a stack
+    ks = sorted(k for k, _, _ in found)
+    height = min(w for _, _, w in found)
+    y_join = height / 2 if kind == "nmos" else P_TOP - height / 2
+    metal(1, strip_x(ks[0]) - 0.08, y_join - 0.08, strip_x(ks[-1]) + 0.08, y_join + 0.08)
 
-box(kit.layer(ly, "NWell"), TAP_X - 0.31, P_BASE - 0.31, (len(COLUMNS) - 1) * PITCH + 1.12, P_TOP + 0.31)
+for net, row in ROWS.items():
+    found_n = strips.get((net, "nmos"))
+    found_p = strips.get((net, "pmos"))
+    if not found_n:
+        continue
+    k = min(k for k, _, _ in found_n)
+    x, y_row = strip_x(k), ROW_Y[row]
+    n_w = min(w for _, _, w in found_n)
+    p_w = min(w for _, _, w in found_p)
+    y_n = min(n_w / 2, y_row - 0.5)
+    y_p = P_TOP - p_w / 2
+    via1(x, y_n)
+    via1(x, y_p)
+    via1(x, y_row, m1_along_x=True)
+    metal(2, x - 0.1, y_n, x + 0.1, y_p)
+    terminals.setdefault(net, []).append(x)
 
 # ------------------------------------------------------------------------------
-# Tracks, each at least as long as Metal2's least area needs
+# Rows: each net's Metal1 from its first terminal to its last
 # ------------------------------------------------------------------------------
-least = kit.METAL_AREA[2] / TRACK_W
 spans = {}
-for net, points in track_points.items():
-    x0, x1 = min(points) - 0.145, max(points) + 0.145
+least = kit.METAL_AREA[1] / ROW_W
+for net, xs in terminals.items():
+    x0, x1 = min(xs) - 0.15, max(xs) + 0.15
     if x1 - x0 < least:
         middle = (x0 + x1) / 2
         x0, x1 = middle - least / 2, middle + least / 2
     spans[net] = (x0, x1)
-    metal(2, x0, TRACK_Y[net] - TRACK_W / 2, x1, TRACK_Y[net] + TRACK_W / 2)
+    y = ROW_Y[ROWS[net]]
+    metal(1, x0, y - ROW_W / 2, x1, y + ROW_W / 2)
 
-for nets in TRACKS:
-    ordered = sorted((spans[net], net) for net in nets)
+for row in range(len(ROW_Y)):
+    ordered = sorted((spans[net], net) for net in spans if ROWS[net] == row)
     for (first, a), (second, b) in zip(ordered, ordered[1:]):
-        if second[0] - first[1] < kit.METAL_SPACE[2]:
-            raise RuntimeError(f"tracks {a} and {b} closer than Metal2's space")
+        if second[0] - first[1] < kit.METAL_SPACE[1]:
+            raise RuntimeError(f"rows of {a} and {b} closer than Metal1's space")
 
 # ------------------------------------------------------------------------------
-# Ports on metal, labels on the pin layer
+# Rails, and the taps left of the devices
 # ------------------------------------------------------------------------------
-gate_x = {gate: k * PITCH + GATE_X for k, (gate, _, _) in reversed(list(enumerate(COLUMNS)))}
-for net, level in PORTS.items():
-    if level == 3:
-        x, y = gate_x[net], (CHANNEL + P_BASE) / 2
-        pin = db.DBox(x - TRACK_W / 2, y - 0.3, x + TRACK_W / 2, y + 0.3)
+width = PITCH * max(first + len(gates) for first, _, _, gates in PMOS) + 0.3
+metal(1, TAP_X, VSS_Y[0], width, VSS_Y[1])
+metal(1, TAP_X, VDD_Y[0], width, VDD_Y[1])
+for kind, y, rail in (("ptap1", 0.0, VSS_Y[1]), ("ntap1", P_TOP - 1.0, VDD_Y[0])):
+    tap = ly.create_cell(kind, "SG13_dev", {"w": "1u", "l": "1u"})
+    top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(TAP_X, y)))
+    metal(1, TAP_X + 0.08, y + 0.03, TAP_X + 0.92, y + 0.97)
+    metal(1, TAP_X + 0.35, y + 0.5, TAP_X + 0.65, rail)
+box("NWell", TAP_X - 0.31, P_BOTTOM - 0.31, width + 0.31, VDD_Y[1] + 0.1)
+
+# ------------------------------------------------------------------------------
+# Ports on Metal1, labels on the pin layer
+# ------------------------------------------------------------------------------
+for net in PORTS:
+    if net == "vdd":
+        pin = db.DBox(TAP_X, VDD_Y[0], TAP_X + 1.0, VDD_Y[1])
+    elif net == "vss":
+        pin = db.DBox(TAP_X, VSS_Y[0], TAP_X + 1.0, VSS_Y[1])
     else:
         x0, x1 = spans[net]
-        pin = db.DBox(x0, TRACK_Y[net] - TRACK_W / 2, x0 + 0.6, TRACK_Y[net] + TRACK_W / 2)
-    top.shapes(kit.pin_layer(ly, level)).insert(pin)
-    top.shapes(kit.pin_layer(ly, level)).insert(db.DText(net, db.DTrans(pin.center().x, pin.center().y)))
+        y = ROW_Y[ROWS[net]]
+        pin = db.DBox(kit.snap(x0), kit.snap(y - ROW_W / 2), kit.snap(x1), kit.snap(y + ROW_W / 2))
+    top.shapes(kit.pin_layer(ly, 1)).insert(pin)
+    top.shapes(kit.pin_layer(ly, 1)).insert(db.DText(net, db.DTrans(pin.center().x, pin.center().y)))
 
 # the lower left corner at the origin, as the abstract assumes
 bbox = top.bbox()

@@ -150,8 +150,8 @@ def converter_load(row, lane, driven):
     net = f"{row}_{lane}"
     if lane == driven == "d3":
         lines = [f"Xrep_{row} dout_{net} rise_{row} fall_{row} vdd 0 rx_replica"]
-        lines += gate_load(f"rise_{row}", f"rise_{row}", "1.0u", "0.8u")
-        lines += gate_load(f"fall_{row}", f"fall_{row}", "1.0u", "0.8u")
+        lines += gate_load(f"rise_{row}", f"rise_{row}", "0.6u", "1.6u")
+        lines += gate_load(f"fall_{row}", f"fall_{row}", "0.6u", "1.6u")
         return lines
     return [f"Xroot_{net} dout_{net} root_{net} vdd 0 rx_clkbuf m=10",
             f"Xtrunk_{net} root_{net} 0 cparasitic c=72f"]
@@ -163,8 +163,9 @@ def lane_leaf(leaf):
              f"XRleaf  {leaf} clkl Rparasitic r=20.6",
              "XCleaf2 clkl 0 cparasitic c=4f",
              "Xclkf   clkl clkf vdd 0 rx_clkbuf m=1",
-             "XNclkf  0 clkf 0 0 sg13_lv_nmos w=0.6u l=0.13u"]
-    lines += gate_load("dummy", "clkl", "1.3u", "0.2u")
+             "XNclkf  0 clkf 0 0 sg13_lv_nmos w=0.2u l=0.13u",
+             "XPclkf  vdd clkf vdd vdd sg13_lv_pmos w=0.8u l=0.13u"]
+    lines += gate_load("dummy", "clkl", "0.5u", "1.8u")
     lines += gate_load("rise", "clkl", "0.4u", "0.8u")
     lines += gate_load("latch", "clkl", "0.4u", "0.8u")
     lines += gate_load("div", "clkl", "0.4u", "0.8u")
@@ -278,7 +279,7 @@ def roots_deck(header, cells, code):
     lines += [f"Xleafload{k} leaf{k} vdd 0 rx_leafload" for k in range(9) if k != D3_LEAF]
     lines += lane_leaf(f"leaf{D3_LEAF}")
     lines.append("Xrep dout_replica rise fall vdd 0 rx_replica")
-    lines += gate_load("drise", "rise", "1.0u", "0.8u") + gate_load("dfall", "fall", "1.0u", "0.8u")
+    lines += gate_load("drise", "rise", "0.6u", "1.6u") + gate_load("dfall", "fall", "0.6u", "1.6u")
     lines.append(".save v(pad_tree) v(pad_replica) v(dout_tree) v(dout_replica) v(clkl) v(clkf) "
                  "v(rise) v(fall) v(vdd)")
     lines.append(f".tran {MAX_STEP:.1e} {ROOTS_STOP:.4e} 0 {MAX_STEP:.1e}")

@@ -140,12 +140,13 @@ def lane_leaf(leaf):
              f"XRleaf  {leaf} clkl Rparasitic r=20.6",
              "XCleaf2 clkl 0 cparasitic c=4f",
              "Xclkf   clkl clkf vdd 0 rx_clkbuf m=1",
-             "XNclkf  0 clkf 0 0 sg13_lv_nmos w=0.6u l=0.13u",
+             "XNclkf  0 clkf 0 0 sg13_lv_nmos w=0.2u l=0.13u",
+             "XPclkf  vdd clkf vdd vdd sg13_lv_pmos w=0.8u l=0.13u",
              "Xrise   drise clkl srise vdd 0 rx_flop",
              "Xfall   dfall clkf sfall vdd 0 rx_flop",
              "Xpol    srise seven vdd 0 rx_clkbuf m=1",
              "Xlatch  seven clkl even vdd 0 rx_latch"]
-    lines += gate_load("leaf", "clkl", "1.3u", "0.2u")
+    lines += gate_load("leaf", "clkl", "0.5u", "1.8u")
     lines += gate_load("div", "clkl", "0.4u", "0.8u")
     lines += gate_load("even", "even", "1.0u", "0.8u") + gate_load("odd", "sfall", "1.0u", "0.8u")
     return lines

@@ -40,10 +40,10 @@ TIMING = {"rx_flop":  Timing((0.1e-9, 0.45e-9, 0.95e-9, 1.45e-9), 2, 0.3e-9),
 
 # Cells from the sign-off netlist, and leaves not drawn yet that come in as their
 # schematics unless the netlist already holds them
-CELLS = {"rx_flop":  ["rx_flop", "rx_latch"],
-         "rx_latch": ["rx_latch"]}
-SCHEMATIC_LOADS = {"rx_flop":  ["rx_clkbuf"],
-                   "rx_latch": ["rx_clkbuf", "rx_demux2"]}
+CELLS = {"rx_flop":  ["rx_flop", "rx_latch", "rx_clkbuf"],
+         "rx_latch": ["rx_latch", "rx_clkbuf"]}
+SCHEMATIC_LOADS = {"rx_flop":  [],
+                   "rx_latch": ["rx_demux2"]}
 
 # Tests in run order: (name, side, data edge). The data edge is the one near the
 # clock edge: on the flop's hold side a rising edge comes after the clock edge, so
@@ -85,10 +85,13 @@ def circuit(cell):
         "XC1     leaf     0        cparasitic c=4f",
         "XR1     leaf     clk      Rparasitic r=20.6",
         "XC2     clk      0        cparasitic c=4f",
+        "XNdum   0        clk      0    0    sg13_lv_nmos w=0.5u  l=0.13u   $ leaf dummy, as rx_lane",
+        "XPdum   vdd      clk      vdd  vdd  sg13_lv_pmos w=1.8u  l=0.13u",
         "Xclkf   clk      clkf     vdd  0    rx_clkbuf m=1",
-        "XN1     0        clkf     0    0    sg13_lv_nmos w=0.6u  l=0.13u",
+        "XN1     0        clkf     0    0    sg13_lv_nmos w=0.2u  l=0.13u   $ clkf dummy, as rx_lane",
+        "XP1     vdd      clkf     vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u",
         "XNf     0        clkf     0    0    sg13_lv_nmos w=0.4u  l=0.13u   $ fall sampler clock pin",
-        "XPf     vdd      clkf     vdd  vdd  sg13_lv_pmos w=2.0u  l=0.13u",
+        "XPf     vdd      clkf     vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u",
         "XNdiv   0        clk      0    0    sg13_lv_nmos w=0.4u  l=0.13u   $ rx_div2 clock pin",
         "XPdiv   vdd      clk      vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u",
         "",
@@ -106,7 +109,7 @@ def circuit(cell):
                   "Xlatch  seven    clk      even vdd  0    rx_latch"]
     else:
         lines += ["XNrise  0        clk      0    0    sg13_lv_nmos w=0.4u  l=0.13u   $ rise sampler clock pin",
-                  "XPrise  vdd      clk      vdd  vdd  sg13_lv_pmos w=2.0u  l=0.13u",
+                  "XPrise  vdd      clk      vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u",
                   "",
                   "* retiming latch into a 500 MHz demux input, its clocks held",
                   "Xdut    d        clk      q    vdd  0    rx_latch",
@@ -280,13 +283,16 @@ def edge_of(name, trials, opening=False):
 
     The first trial is the settled one, far from the clock edge. Passing trials
     must all lie farther from the clock edge than failing ones, and the closest
-    pair must lie within FOUND of each other.
+    pair must lie within FOUND of each other. At the latch's opening edge a trial
+    whose q moved before the closing edge is a failing one.
     """
     setup = name.startswith("setup")
     settled = trials[0]
     if settled.delay is None or settled.delay <= 0 or not settled.prior:
         raise WindowError(f"{name}: the settled run did not give a clean edge")
-    if any(not trial.prior for trial in trials):
+    # A data edge well ahead of the latch's closing edge reaches q before it: at
+    # the opening edge that trial fails, as ngspice's search counted it.
+    if any(not trial.prior for trial in trials) and not opening:
         raise WindowError(f"{name}: q did not hold the other level before the edge")
     distance = [-trial.offset if setup else trial.offset for trial in trials]
     good = [d for d, trial in zip(distance[1:], trials[1:]) if passes(trial.delay, settled.delay, opening)]

@@ -89,6 +89,22 @@ def test_known_window_of_the_latch_at_its_opening_edge():
     assert figures["setup_hold_ps"] == pytest.approx(10, abs=2 * WITHIN)
 
 
+def test_latch_trials_that_moved_before_closing_count_as_failing():
+    edges = {"setup_rise": 35e-12, "hold_rise": -30e-12, "setup_fall": 50e-12, "hold_fall": -40e-12}
+    lines, moved = [], 0
+    for line in search_log(edges, "rx_latch").splitlines():
+        fields = line.split()
+        if line.startswith("window_trial hold") and float(fields[2]) < -60e-12:
+            fields[5] = "1.000000e+00"
+            fields[7] = "1.2000" if fields[1] == "hold_rise" else "0.0000"
+            line, moved = " ".join(fields), moved + 1
+        lines.append(line)
+    assert moved >= 2
+    figures = window.window(window.read_trials("\n".join(lines), "rx_latch"), "rx_latch")
+    assert figures["hold_rise_ps"] == pytest.approx(-30, abs=WITHIN)
+    assert figures["hold_fall_ps"] == pytest.approx(-40, abs=WITHIN)
+
+
 def test_swapped_setup_and_hold_are_told_apart():
     swapped = {"setup_rise": -10e-12, "hold_rise": 30e-12, "setup_fall": 20e-12, "hold_fall": 60e-12}
     figures = window.window(window.read_trials(search_log(swapped), "rx_flop"), "rx_flop")

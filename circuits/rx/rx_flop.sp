@@ -14,10 +14,10 @@ XN2  clki     clkb     vss  vss  sg13_lv_nmos w=0.8u  l=0.13u
 * itself, so it opens and closes before the slave's PMOS switch on clkb, as its
 * NMOS switch on clkb does before the slave's on clki.
 XP11 p11      d        vdd  vdd  sg13_lv_pmos w=1.6u  l=0.13u   $ falling data's stack, against the keeper
-XP12 masterb  clk      p11  vdd  sg13_lv_pmos w=1.2u  l=0.13u   $ 1.2u of the pin's load
+XP12 masterb  clki      p11  vdd  sg13_lv_pmos w=1.6u  l=0.13u   $ 1.2u of the pin's load
 XN12 masterb  clkb     n11  vss  sg13_lv_nmos w=0.6u  l=0.13u   $ rising data's window is narrow already
 XN11 n11      d        vss  vss  sg13_lv_nmos w=0.6u  l=0.13u
-XP13 master   masterb  vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u
+XP13 master   masterb  vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u
 XN13 master   masterb  vss  vss  sg13_lv_nmos w=0.8u  l=0.13u   $ master falls as fast as it rises
 XP14 p14      master   vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u
 XP15 masterb  clkb     p14  vdd  sg13_lv_pmos w=0.3u  l=0.13u
@@ -25,8 +25,8 @@ XN15 masterb  clki     n14  vss  sg13_lv_nmos w=0.3u  l=0.13u
 XN14 n14      master   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
 
 * slave latch, transparent while clk is high
-XP21 p21      master   vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u
-XP22 slaveb   clkb     p21  vdd  sg13_lv_pmos w=0.8u  l=0.13u
+XP21 p21      master   vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u
+XP22 slaveb   clkb     p21  vdd  sg13_lv_pmos w=1.2u  l=0.13u
 XN22 slaveb   clki     n21  vss  sg13_lv_nmos w=0.8u  l=0.13u   $ slaveb's wire, q rising
 XN21 n21      master   vss  vss  sg13_lv_nmos w=0.8u  l=0.13u
 XP24 p24      q        vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u
@@ -35,6 +35,6 @@ XN25 slaveb   clkb     n24  vss  sg13_lv_nmos w=0.3u  l=0.13u
 XN24 n24      q        vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
 
 * output, drives a latch or demux input and the wire to it
-XP23 q        slaveb   vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u
-XN23 q        slaveb   vss  vss  sg13_lv_nmos w=0.6u  l=0.13u
+XP23 q        slaveb   vdd  vdd  sg13_lv_pmos w=1.6u  l=0.13u
+XN23 q        slaveb   vss  vss  sg13_lv_nmos w=0.8u  l=0.13u
 .ends rx_flop

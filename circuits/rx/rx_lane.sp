@@ -8,18 +8,22 @@ XC1     clk     vss     cparasitic c=4f
 XR1     clk     clkl    Rparasitic r=20.6
 XC2     clkl    vss     cparasitic c=4f
 
-* The replica's one-unit leaf drives the rise sampler's data pin and a clock
-* inverter, 0.65 um more NMOS and 0.1 um more PMOS gate than half these pins.
-* This dummy gives the two-unit leaf twice that.
-XN2     vss     clkl    vss  vss  sg13_lv_nmos w=1.3u  l=0.13u
-XP2     vdd     clkl    vdd  vdd  sg13_lv_pmos w=0.2u  l=0.13u
+* The replica's one-unit leaf drives the rise sampler's data pin (0.6/1.6 um,
+* NMOS/PMOS) and a clock inverter (0.5/1 um), 1.1/2.6 um in all. Half of this
+* leaf's pins is 0.85/1.7 um: the rise sampler's, the latch's and the divider's
+* clock pins at 0.4/0.8 um and the fall clock inverter. This dummy gives the
+* two-unit leaf twice the difference.
+XN2     vss     clkl    vss  vss  sg13_lv_nmos w=0.5u  l=0.13u
+XP2     vdd     clkl    vdd  vdd  sg13_lv_pmos w=1.8u  l=0.13u
 
 * data through the replica: drise is din inverted, dfall is din
 Xrep    din     drise   dfall   vdd  vss  rx_replica
 
-* fall sampler clock, loaded like its copy in the replica
+* Fall sampler clock, loaded like its copy in the replica, which drives the fall
+* sampler's data pin: the dummy is that pin less the clock pin.
 Xclkf   clkl    clkf    vdd  vss  rx_clkbuf m=1
-XN1     vss     clkf    vss  vss  sg13_lv_nmos w=0.6u  l=0.13u
+XN1     vss     clkf    vss  vss  sg13_lv_nmos w=0.2u  l=0.13u   $ 0.6 less 0.4 um
+XP1     vdd     clkf    vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u   $ 1.6 less 0.8 um
 
 * samplers
 Xrise   drise   clkl    srise   vdd  vss  rx_flop

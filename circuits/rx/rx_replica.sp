@@ -47,11 +47,11 @@ XC22    mid     vss     cparasitic c=4f
 XR22    mid     obranch Rparasitic r=20.6
 XC23    obranch vss     cparasitic c=4f
 Xd20    obranch dummy20 vdd  vss  rx_clkbuf m=2
-XCd20   dummy20 vss     cparasitic c=18f       $ two half-scale leaf wires and pins
+XCd20   dummy20 vss     cparasitic c=19f       $ two half-scale leaf wires and pins, dummy gate 0.5/1.8 um
 
-* Leaf stage of one unit. The rise sampler's data pin carries more gate than the
-* clock pin it stands for, so each tree leaf carries a dummy gate for twice the
-* difference (rx_lane, rx_leafload).
+* Leaf stage of one unit. The rise sampler's data pin (0.6/1.6 um) carries more
+* gate than the clock pin it stands for (0.4/0.8 um), so each tree leaf carries a
+* dummy gate for twice the difference (rx_lane, rx_leafload).
 X3      branch  leaf    vdd  vss  rx_clkbuf m=1
 
 * leaf wire, 40 um
@@ -59,7 +59,9 @@ XC30    leaf    vss     cparasitic c=2f
 XR30    leaf    out_rise Rparasitic r=41.2
 XC31    out_rise vss    cparasitic c=2f
 
-* copy of the fall sampler's clock inverter, with the same load
+* Copy of the fall sampler's clock inverter in rx_lane, one unit as there. It
+* drives the fall sampler's data pin, which the tree's inverter meets as the
+* clock pin and a dummy (rx_lane).
 X4      out_rise out_fall vdd vss rx_clkbuf m=1
 .ends rx_replica
 
