@@ -174,8 +174,9 @@ class Channel:
         self.low, self.high = 0, 0
 
     def track(self, net, side):
+        """side is low or high; low2 is a net's second track on the low side."""
         if (net, side) not in self.tracks:
-            if side == "low":
+            if side.startswith("low"):
                 self.tracks[net, side] = self.bottom + 0.4 + self.pitch * self.low
                 self.low += 1
             else:
@@ -409,10 +410,10 @@ pin("bias", bias_res.center(), bias_res.head_y["b"], 1, cB)
 # ------------------------------------------------------------------------------
 # Shorting switches and fine tap tree
 # ------------------------------------------------------------------------------
-def mos_pins(device, channel_g, channel_s, channel_d, s_index=0, d_index=0):
-    pin(device.nets["g"], device.gate_x, device.gate_y, 1, *channel_g)
+def mos_pins(device, channel_g, channel_s, channel_d, s_index=0, d_index=0, side_g=None, side_d=None):
+    pin(device.nets["g"], device.gate_x, device.gate_y, 1, *channel_g, side=side_g)
     pin(device.nets["s"], device.strip_x("s", s_index), device.bar_y["s"], 2, *channel_s)
-    pin(device.nets["d"], device.strip_x("d", d_index), device.bar_y["d"], 2, *channel_d)
+    pin(device.nets["d"], device.strip_x("d", d_index), device.bar_y["d"], 2, *channel_d, side=side_d)
 
 
 SWITCH_Y = 44.6
@@ -443,10 +444,13 @@ pin("vss", *tap("ptap1", 31.6, SELECT_Y + 0.5, "vss"), 1, cB)
 # ------------------------------------------------------------------------------
 ROW_N = 87.6
 
-# The pair's nets take the tracks nearest its pins, with ref between outn and outp,
-# which swing apart.
-for net in ("pad_gate", "outn", "ref", "outp", "tail"):
+# The pair's nets take the tracks nearest its pins, mirror-symmetric about ref: outp
+# and outn each lie between ref and a tail track, so both couple alike to the tail,
+# which swings with the pad, and pad_gate stays one track clear of both. outp takes
+# the nearer track, as the ref units' own gates and drains add to its coupling.
+for net in ("pad_gate", "tail", "outp", "ref", "outn"):
     cNQ.track(net, "low")
+cNQ.track("tail", "low2")
 for net in ("pad", "tail"):
     cB.track(net, "high")
 for net in ("tail", "bias"):
@@ -466,7 +470,8 @@ signal = Mos("nmos", 6.0, 0.13, 1, 44.5, ROW_N, "calb", "pad", "pad_gate")
 mos_pins(signal, (cNQ,), (cB,), (cNQ,))
 
 # Input pair in common centroid, ref pad pad ref, with a dummy at either end: a linear
-# gradient across the well then adds equally to both sides.
+# gradient across the well then adds equally to both sides. Each dummy drops to both
+# tail tracks, so both tracks span the pair alike.
 PAIR_X = 49.0
 rect(NWELL, PAIR_X - 2.5, ROW_N - 0.6, PAIR_X + 13.5, ROW_N + 6.6)
 pin("tail", *tap("ntap1", PAIR_X - 2.0, ROW_N + 2.5, "tail"), 1, cB)
@@ -475,7 +480,8 @@ pair = [(6.0, 1, "tail", "tail", "tail"), (12.0, 2, "ref", "tail", "outp"),
         (12.0, 2, "ref", "tail", "outp"), (6.0, 1, "tail", "tail", "tail")]
 for i, (w, ng, gate, source, drain) in enumerate(pair):
     half = Mos("pmos", w, 0.2, ng, PAIR_X + 2.2 * i, ROW_N, gate, source, drain)
-    mos_pins(half, (cNQ,), (cB,), (cNQ,))
+    ends = {0: ("low", "low2"), len(pair) - 1: ("low2", "low")}.get(i, (None, None))
+    mos_pins(half, (cNQ,), (cB,), (cNQ,), side_g=ends[0], side_d=ends[1])
 
 # Loads side by side between dummies, between the pair and the converter: both see
 # the same neighbours, so their etch and gradient errors match.
@@ -522,13 +528,14 @@ pin("vss", *tap("ptap1", GROUP_X, ROW_N + 1.0, "vss"), 1, cB)
 for x, net in ((GROUP_X + 12.0, "conv_p"), (GROUP_X + 14.0, "conv_n")):
     local_pins(Mos("nmos", 1.2, 0.3, 1, x, ROW_N, net, "vss", net), cA, cB, cA)
 
-# Converter pair in common centroid, p n n p, with a dummy at either end, in its own
-# well on conv_tail
+# Converter pair in common centroid, n p p n, with a dummy at either end, in its own
+# well on conv_tail, over its loads. outn's halves take the ends here and outp's in
+# the input pair, so each output has one pair's end halves beside the dummies.
 CONV_X = GROUP_X + 2.0
-rect(NWELL, GROUP_X - 0.5, ROW_B - 0.6, CONV_X + 13.0, ROW_B + 4.6)
+rect(NWELL, GROUP_X - 0.5, ROW_B - 0.6, CONV_X + 11.0, ROW_B + 4.6)
 pin("conv_tail", *tap("ntap1", GROUP_X, ROW_B + 1.5, "conv_tail"), 1, cUp)
-converter_pair = [("conv_tail", "conv_tail"), ("outp", "conv_p"), ("outn", "conv_n"),
-                  ("outn", "conv_n"), ("outp", "conv_p"), ("conv_tail", "conv_tail")]
+converter_pair = [("conv_tail", "conv_tail"), ("outn", "conv_n"), ("outp", "conv_p"),
+                  ("outp", "conv_p"), ("outn", "conv_n"), ("conv_tail", "conv_tail")]
 for i, (gate, drain) in enumerate(converter_pair):
     half = Mos("pmos", 4.0, 0.13, 1, CONV_X + 2.0 * i, ROW_B, gate, "conv_tail", drain, flip=True)
     if gate == "conv_tail":
@@ -547,34 +554,36 @@ local_pins(source, cUp, cNQ, cUp)
 # ------------------------------------------------------------------------------
 # Each NMOS has its PMOS flipped just above it. Drains meet on a Metal2 strap and
 # the inverters' gates on a Metal1 strap, and a Metal2 link between the rows joins
-# a stage to the next, so conv_out and stage1 never reach Metal3.
+# a stage to the next, so the converters' outputs never reach Metal3. Converter B
+# stands left of converter A, each with its mirrors and first inverter alike, and
+# the merging inverter's output reaches stage1 on a Metal4 jumper over A's mirrors.
 VDD_X = GROUP_X + 17.0
 ROW_V = ROW_N + 5.4
 LINK_Y = ROW_N + 3.45
 
 stages = {}
-for name, kind, w, l, ng, x, y, gate, source, drain in (
-        ("turn_n", "nmos", 2.4, 0.3, 2, VDD_X + 1.0, ROW_N, "conv_n", "vss", "turn"),
-        ("pull_n", "nmos", 2.4, 0.3, 2, VDD_X + 4.0, ROW_N, "conv_p", "vss", "conv_out"),
-        ("stage1_n", "nmos", 0.95, 0.13, 1, VDD_X + 7.0, ROW_N, "conv_out", "vss", "stage1"),
-        ("out_n", "nmos", 1.5, 0.13, 1, VDD_X + 9.0, ROW_N, "stage1", "vss", "dout"),
-        ("turn_p", "pmos", 6.0, 0.2, 2, VDD_X + 1.0, ROW_V, "turn", "vdd", "turn"),
-        ("pull_p", "pmos", 6.0, 0.2, 2, VDD_X + 4.0, ROW_V, "turn", "vdd", "conv_out"),
-        ("stage1_p", "pmos", 1.0, 0.13, 1, VDD_X + 7.0, ROW_V, "conv_out", "vdd", "stage1"),
-        ("out_p", "pmos", 3.0, 0.13, 1, VDD_X + 9.0, ROW_V, "stage1", "vdd", "dout")):
-    device = Mos(kind, w, l, ng, x, y, gate, source, drain, flip=kind == "pmos")
-    stages[name] = device
-    if kind == "nmos":
-        pin("vss", device.strip_x("s"), device.bar_y["s"], 2, cB, side="high")
-    else:
-        pin("vdd", device.strip_x("s", -1), device.bar_y["s"], 2, cUp, side="low")
-rect(NWELL, VDD_X - 0.5, ROW_V - 0.6, VDD_X + 12.5, ROW_V + 4.6)
-pin("vdd", *tap("ntap1", VDD_X + 11.0, ROW_V + 1.5, "vdd"), 1, cUp)
-pin("vss", *tap("ptap1", VDD_X + 11.0, ROW_N + 1.0, "vss"), 1, cB)
+rows = (("turnb", 2.4, 0.3, 2, 6.0, 0.2, 2, 1.0, "conv_p", "turnb", "turnb"),
+        ("pullb", 2.4, 0.3, 2, 6.0, 0.2, 2, 4.0, "conv_n", "turnb", "conv_outb"),
+        ("stage1b", 0.8, 0.13, 1, 1.2, 0.13, 1, 7.0, "conv_outb", "conv_outb", "stage1b"),
+        ("merge", 0.8, 0.13, 1, 1.2, 0.13, 1, 9.0, "stage1b", "stage1b", "stage1"),
+        ("turn", 2.4, 0.3, 2, 6.0, 0.2, 2, 13.5, "conv_n", "turn", "turn"),
+        ("pull", 2.4, 0.3, 2, 6.0, 0.2, 2, 16.5, "conv_p", "turn", "conv_out"),
+        ("stage1", 0.8, 0.13, 1, 1.2, 0.13, 1, 19.5, "conv_out", "conv_out", "stage1"),
+        ("out", 1.5, 0.13, 1, 2.25, 0.13, 1, 21.5, "stage1", "stage1", "dout"))
+for name, wn, ln, ngn, wp, lp, ngp, dx, gate_n, gate_p, drain in rows:
+    lower = Mos("nmos", wn, ln, ngn, VDD_X + dx, ROW_N, gate_n, "vss", drain)
+    upper = Mos("pmos", wp, lp, ngp, VDD_X + dx, ROW_V, gate_p, "vdd", drain, flip=True)
+    stages[name + "_n"], stages[name + "_p"] = lower, upper
+    pin("vss", lower.strip_x("s"), lower.bar_y["s"], 2, cB, side="high")
+    pin("vdd", upper.strip_x("s", -1), upper.bar_y["s"], 2, cUp, side="low")
+rect(NWELL, VDD_X - 0.5, ROW_V - 0.6, VDD_X + 25.0, ROW_V + 4.6)
+for x in (VDD_X + 10.7, VDD_X + 23.5):
+    pin("vdd", *tap("ntap1", x, ROW_V + 1.5, "vdd"), 1, cUp)
+    pin("vss", *tap("ptap1", x, ROW_N + 1.0, "vss"), 1, cB)
 
 # drains
 straps = {}
-for name in ("turn", "pull", "stage1", "out"):
+for name, *_ in rows:
     lower, upper = stages[name + "_n"], stages[name + "_p"]
     xs = (lower.strip_x("d"), upper.strip_x("d"))
     straps[name] = db.DBox(min(xs) - 0.15, lower.bar_y["d"] - 0.15,
@@ -583,25 +592,34 @@ for name in ("turn", "pull", "stage1", "out"):
     metal(2, box.left, box.bottom, box.right, box.top, lower.nets["d"])
 
 # inverter gates
-for name in ("stage1", "out"):
+for name in ("stage1b", "merge", "stage1", "out"):
     lower, upper = stages[name + "_n"], stages[name + "_p"]
     metal(1, lower.gate_x - PAD / 2, lower.gate_y - 0.18, lower.gate_x + PAD / 2,
           upper.gate_y + 0.18, lower.nets["g"])
 
 # links from each stage's drains to the next stage's gates
-for source, target in (("pull", "stage1"), ("stage1", "out")):
+for source, target in (("pullb", "stage1b"), ("stage1b", "merge"), ("pull", "stage1"), ("stage1", "out")):
     start, gate = stages[source + "_n"].strip_x("d"), stages[target + "_n"].gate_x
     net = stages[target + "_n"].nets["g"]
     metal(2, start - 0.15, LINK_Y - 0.15, gate + 0.15, LINK_Y + 0.15, net)
     cut(1, gate, LINK_Y)
 
-# turn diode and the pull PMOS's gate on one Metal1 bar through the diode's drain
-turn_p, pull_p = stages["turn_p"], stages["pull_p"]
-metal(1, turn_p.gate_x - 0.18, turn_p.gate_y - 0.18, pull_p.gate_x + 0.18, turn_p.gate_y + 0.18,
-      "turn")
+# merging inverter's output to stage1
+ends = [straps[name].center().x for name in ("merge", "stage1")]
+for x in ends:
+    cut(2, x, LINK_Y)
+    cut(3, x, LINK_Y)
+    metal(3, x - PAD / 2, LINK_Y - 0.3, x + PAD / 2, LINK_Y + 0.3, "stage1")
+metal(4, ends[0] - PAD / 2, LINK_Y - TRUNK_W / 2, ends[1] + PAD / 2, LINK_Y + TRUNK_W / 2, "stage1")
+
+# each diode and its pull PMOS's gate on one Metal1 bar through the diode's drain
+for diode, pull in (("turnb", "pullb"), ("turn", "pull")):
+    turn_p, pull_p = stages[diode + "_p"], stages[pull + "_p"]
+    metal(1, turn_p.gate_x - 0.18, turn_p.gate_y - 0.18, pull_p.gate_x + 0.18, turn_p.gate_y + 0.18,
+          diode)
 
 # mirror gates from the loads
-for name in ("turn_n", "pull_n"):
+for name in ("turnb_n", "pullb_n", "turn_n", "pull_n"):
     device = stages[name]
     pin(device.nets["g"], device.gate_x, device.gate_y, 1, cA, side="low")
 

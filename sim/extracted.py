@@ -128,6 +128,39 @@ def capacitance(text):
     return sum(value(line.split()[3]) for line in text.splitlines() if line[:1].lower() == "c")
 
 
+def net_capacitance(text, net):
+    """Sum of the capacitors with one end on net, in F; a capacitor across net counts once."""
+    total = 0.0
+    for line in text.splitlines():
+        fields = line.split()
+        if line[:1].lower() == "c":
+            if len(fields) < 4:
+                raise ExtractedError(f"unreadable capacitor: {line}")
+            if net in fields[1:3] and fields[1] != fields[2]:
+                total += value(fields[3])
+    return total
+
+
+# The amplifier's outputs must be loaded alike, or their edges and the duty cycle
+# drift apart; the limit is on the larger against the smaller.
+BALANCED    = ("outp", "outn")
+BALANCE_PCT = 5.0
+
+
+def balance(text, nets=BALANCED):
+    """Both nets' capacitances in F and their difference in % of the smaller, or None
+    where the netlist has neither net; one net without the other fails."""
+    found = [bool(re.search(rf"(?<!\S){re.escape(net)}(?!\S)", text)) for net in nets]
+    if not any(found):
+        return None
+    if not all(found):
+        raise ExtractedError(f"the netlist holds {nets[found.index(True)]} without {nets[found.index(False)]}")
+    values = [net_capacitance(text, net) for net in nets]
+    if min(values) <= 0:
+        raise ExtractedError(f"no capacitance on {nets[values.index(min(values))]}")
+    return values, (max(values) / min(values) - 1) * 100
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -147,6 +180,19 @@ def main(argv=None):
     count = lambda netlist: sum(1 for line in netlist.splitlines() if line[:1].lower() == "x")
     print(f"{args.source}: {count(text)} devices, {capacitance(text) * 1e15:.1f} fF; "
           f"{args.target}: {count(merged)} devices, {capacitance(merged) * 1e15:.1f} fF")
+    try:
+        pair = balance(merged)
+    except ExtractedError as error:
+        print(f"extracted: {error}", file=sys.stderr)
+        return 1
+    if pair is not None:
+        (first, second), apart = pair
+        print(f"{BALANCED[0]} {first * 1e15:.2f} fF, {BALANCED[1]} {second * 1e15:.2f} fF, "
+              f"{apart:.1f} % apart (at most {BALANCE_PCT:g} %)")
+        if apart > BALANCE_PCT:
+            print(f"extracted: {BALANCED[0]} and {BALANCED[1]} differ by more than {BALANCE_PCT:g} %",
+                  file=sys.stderr)
+            return 1
     return 0
 
 

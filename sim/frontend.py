@@ -13,8 +13,7 @@ from sim import measure, spice
 
 CODES        = 32
 MID_CODES    = (15, 16)              # straddle the trim's zero
-VDD_RANGE    = (1.14, 1.26)
-VDRV_RANGE   = (0.38, 0.42)
+SUPPLY_PAIRS = ((1.14, 0.38), (1.14, 0.42), (1.26, 0.38), (1.26, 0.42))   # vdd, vdrv
 COLD, HOT    = -40, 125
 FINE_V       = 250e-6                # pad sweep step around the expected flip
 WINDOW_V     = 12e-3
@@ -30,19 +29,25 @@ class FrontendError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Conditions
 # ------------------------------------------------------------------------------
-def search_conditions(temp):
-    """Temperature and supplies of the trim search, opposite to the corner's.
+def supply_pair(seed):
+    """The search's vdd and vdrv for one sample, the four pairs taken in turn by its seed."""
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise FrontendError(f"sample seed {seed!r} is not a whole number from 1")
+    return SUPPLY_PAIRS[(seed - 1) % len(SUPPLY_PAIRS)]
 
-    A hot corner is searched cold at the high supplies, a cold one hot at the
-    low supplies, and the typical corner at both, keeping the worse residual.
+
+def search_conditions(temp, seed):
+    """Temperature and supplies of the trim search for one sample.
+
+    A hot corner is searched cold and a cold one hot; the typical corner is searched
+    at both, keeping the worse residual. The supplies are the sample's pair.
     """
-    high = (COLD, VDD_RANGE[1], VDRV_RANGE[1])
-    low = (HOT, VDD_RANGE[0], VDRV_RANGE[0])
+    vdd, vdrv = supply_pair(seed)
     if temp > 27:
-        return [high]
+        return [(COLD, vdd, vdrv)]
     if temp < 27:
-        return [low]
-    return [high, low]
+        return [(HOT, vdd, vdrv)]
+    return [(COLD, vdd, vdrv), (HOT, vdd, vdrv)]
 
 
 def retarget(header, temp, vdd, vdrv):
@@ -101,8 +106,14 @@ def device_lines():
             "Cdout  dout  0 20f"]
 
 
+# A few samples' cal-mode sweeps met a singular matrix at a resistor's inner node while
+# the trim bits switched, which voids the run though dynamic gmin stepping recovered
+# the same decisions. A 1 TOhm shunt on every node, a pA at the rails, prevents it.
+SHUNT = ".option rshunt=1e12"
+
+
 def search_deck(header, cells):
-    lines = ["front end cal-mode decisions", header, cells] + trim_sources(True) + device_lines()
+    lines = ["front end cal-mode decisions", header, SHUNT, cells] + trim_sources(True) + device_lines()
     lines += [".control", f"dc vcode 0 {CODES - 1} 1", "wrdata decisions.txt v(dout) v(vdd)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -134,7 +145,7 @@ def read_decisions(path):
 # ------------------------------------------------------------------------------
 def sweep_deck(header, cells, windows):
     """dout against the pad through the signal switch, one dc sweep for each (code, start, stop, step)."""
-    lines = ["front end pad threshold sweep", header, cells] + trim_sources(False) + device_lines()
+    lines = ["front end pad threshold sweep", header, SHUNT, cells] + trim_sources(False) + device_lines()
     lines += [".control"]
     for index, (code, start, stop, step) in enumerate(windows):
         lines += [f"alter vcode dc = {code}", f"dc vpad {start:.6f} {stop:.6f} {step:.6g}",
@@ -212,10 +223,10 @@ def residual(pad_threshold, vdrv):
 # ------------------------------------------------------------------------------
 # One sample
 # ------------------------------------------------------------------------------
-def sample(header, cells, folder, temp, vdrv_corner):
+def sample(header, cells, folder, temp, vdrv_corner, seed):
     folder = Path(folder)
     searches = []
-    for k, (search_temp, vdd, vdrv) in enumerate(search_conditions(temp)):
+    for k, (search_temp, vdd, vdrv) in enumerate(search_conditions(temp, seed)):
         (folder / "decisions.txt").unlink(missing_ok=True)
         spice.run(search_deck(retarget(header, search_temp, vdd, vdrv), cells), folder, f"search{k}")
         code, failed = binary_search(read_decisions(folder / "decisions.txt"))
@@ -242,21 +253,30 @@ def main(argv):
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
         temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
         vdrv = float(os.environ["SIGNOFF_VDRV"])
+        seed = sample_seed(os.environ.get("SIGNOFF_SEED"))
     else:
         header = mismatch_header(args.corner, args.seed)
         cells = Path(args.netlist).read_text()
         folder = Path(args.dir or spice.ROOT / "build/frontend" / f"{args.corner}_seed{args.seed}")
+        corner = args.corner
         temp = spice.CORNERS[args.corner]["temp"]
+        vdd = spice.CORNERS[args.corner]["vdd"]
         vdrv = spice.CORNERS[args.corner]["vdrv"]
+        seed = args.seed
     if not re.search(r"^\.subckt\s+rx_frontend\b", cells, re.M | re.I):
         raise FrontendError("cell netlist lacks rx_frontend")
 
-    before, searches, after = sample(header, cells, folder, temp, vdrv)
-    for (search_temp, vdd, search_vdrv, code, failed), value in zip(searches, after):
+    before, searches, after = sample(header, cells, folder, temp, vdrv, seed)
+    pair = SUPPLY_PAIRS.index(supply_pair(seed)) + 1
+    print(f"sample {seed} at {corner}: searched at supply pair {pair} of {len(SUPPLY_PAIRS)}, "
+          f"threshold read at {temp:g} C, vdd {vdd:g} V, vdrv {vdrv:g} V")
+    for (search_temp, search_vdd, search_vdrv, code, failed), value in zip(searches, after):
         state = "failed" if failed else "found"
-        print(f"trim code {code} {state} at {search_temp:g} C, vdd {vdd:g} V, vdrv {search_vdrv:g} V; "
+        print(f"trim code {code} {state} at {search_temp:g} C, vdd {search_vdd:g} V, vdrv {search_vdrv:g} V; "
               f"residual {value * 1e3:+.3f} mV")
     print(f"offset_before_mv = {abs(before) * 1e3:.4f}")
     print(f"offset_after_mv = {max(abs(value) for value in after) * 1e3:.4f}")
@@ -264,6 +284,13 @@ def main(argv):
         print("calibration failed: the offset lies outside the trim's span")
         return 1
     return 0
+
+
+def sample_seed(text):
+    """The sample's seed as signoff sets it, a whole number from 1."""
+    if text is None or not re.fullmatch(r"\s*\d+\s*", text):
+        raise FrontendError(f"SIGNOFF_SEED is {text!r}, expected the sample's whole-number seed")
+    return int(text)
 
 
 if __name__ == "__main__":

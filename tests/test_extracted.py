@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import pytest
 
-from sim.extracted import ExtractedError, capacitance, main, merge
+from sim.extracted import ExtractedError, balance, capacitance, main, merge, net_capacitance
 
 PAIR = """* a pair, extracted
 .subckt pair a b tail vss
@@ -113,3 +113,55 @@ def test_netlist_without_subcircuit_fails():
 
 def test_missing_file_fails(tmp_path):
     assert main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Balance of the amplifier's outputs
+# ------------------------------------------------------------------------------
+OUTPUTS = """* two outputs, extracted
+.subckt amp outp outn tail vss
+X0 outp g tail tail sg13_lv_pmos ad=1p pd=4u as=2p ps=8u w=6u l=0.2u pre_layout=0
+X1 outn h tail tail sg13_lv_pmos ad=1p pd=4u as=2p ps=8u w=6u l=0.2u pre_layout=0
+C0 outp outn 1f
+C1 outp tail {outp_tail}
+C2 outn tail {outn_tail}
+C3 outp vss 4f
+C4 outn vss 4f
+C5 tail vss 9f
+.ends
+"""
+
+
+def test_net_capacitance_sums_each_capacitor_on_the_net():
+    text = OUTPUTS.format(outp_tail="3f", outn_tail="2f")
+    assert net_capacitance(text, "outp") == pytest.approx(8e-15)
+    assert net_capacitance(text, "outn") == pytest.approx(7e-15)
+    assert net_capacitance(text, "tail") == pytest.approx(14e-15)
+
+
+@pytest.mark.parametrize("outp_tail, outn_tail, apart", [("3f", "2f", 100 / 7), ("2f", "3f", 100 / 7),
+                                                         ("2.2f", "2f", 20 / 7)])
+def test_balance_in_both_orders(outp_tail, outn_tail, apart):
+    (outp, outn), found = balance(OUTPUTS.format(outp_tail=outp_tail, outn_tail=outn_tail))
+    assert outp - outn == pytest.approx((float(outp_tail[:-1]) - float(outn_tail[:-1])) * 1e-15)
+    assert found == pytest.approx(apart)
+
+
+def test_balance_of_a_netlist_without_the_pair_is_none():
+    assert balance(PAIR) is None
+
+
+def test_balance_with_one_output_or_none_fails():
+    with pytest.raises(ExtractedError, match="without outn"):
+        balance(OUTPUTS.format(outp_tail="3f", outn_tail="2f").replace("outn", "outq"))
+    with pytest.raises(ExtractedError, match="no capacitance"):
+        balance(OUTPUTS.format(outp_tail="3f", outn_tail="2f").replace("C2 outn", "C2 outq")
+                .replace("C4 outn", "C4 outq").replace("C0 outp outn", "C0 outp outq"))
+
+
+def test_unbalanced_outputs_fail_the_merge(tmp_path):
+    source, target = tmp_path / "amp.spice", tmp_path / "amp_merged.spice"
+    source.write_text(OUTPUTS.format(outp_tail="2.2f", outn_tail="2f"))
+    assert main([str(source), str(target)]) == 0
+    source.write_text(OUTPUTS.format(outp_tail="3f", outn_tail="2f"))
+    assert main([str(source), str(target)]) == 1

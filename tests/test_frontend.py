@@ -124,9 +124,29 @@ def test_missing_or_garbled_decisions_fail(tmp_path):
 # Conditions
 
 def test_search_conditions_are_opposite():
-    assert frontend.search_conditions(125) == [(-40, 1.26, 0.42)]
-    assert frontend.search_conditions(-40) == [(125, 1.14, 0.38)]
-    assert frontend.search_conditions(27) == [(-40, 1.26, 0.42), (125, 1.14, 0.38)]
+    assert frontend.search_conditions(125, 1) == [(-40, 1.14, 0.38)]
+    assert frontend.search_conditions(-40, 4) == [(125, 1.26, 0.42)]
+    assert frontend.search_conditions(27, 2) == [(-40, 1.14, 0.42), (125, 1.14, 0.42)]
+
+
+def test_supply_pairs_taken_in_turn():
+    assert [frontend.supply_pair(seed) for seed in (1, 2, 3, 4, 5)] == [
+        (1.14, 0.38), (1.14, 0.42), (1.26, 0.38), (1.26, 0.42), (1.14, 0.38)]
+    pairs = [frontend.supply_pair(seed) for seed in range(1, 31)]
+    assert [pairs.count(pair) for pair in frontend.SUPPLY_PAIRS] == [8, 8, 7, 7]
+
+
+@pytest.mark.parametrize("seed", [0, -3, 2.0, True, "3", None])
+def test_supply_pair_needs_a_seed_from_one(seed):
+    with pytest.raises(FrontendError):
+        frontend.supply_pair(seed)
+
+
+def test_sample_seed_from_the_environment():
+    assert frontend.sample_seed("17") == 17
+    for text in (None, "", "seven", "-2", "1.5"):
+        with pytest.raises(FrontendError):
+            frontend.sample_seed(text)
 
 
 def test_retarget_keeps_sections_and_seed():

@@ -91,21 +91,37 @@ XRoutn     outn        vss         vss                 rppd         w=1u    l=7.
 
 * converter
 * Each half of the pair drives its own diode, so the tail node follows the lower input
-* and the current source stays saturated with the pad high or low. Both output
-* mirrors copy twice their diode's current.
+* and the current source stays saturated with the pad high or low. Converter A pulls
+* conv_out down through one mirror from conv_p and up through two from conv_n;
+* converter B is its mirror image on conv_outb. Each pad edge thus has one fast and
+* one slow path, and their average at stage1 does not follow the corner.
 XPconvtail conv_tail   bias        vdd       vdd       sg13_lv_pmos w=48u   l=0.3u  ng=12  $ 105 uA at tt
 XPconvp    conv_p      outp        conv_tail conv_tail sg13_lv_pmos w=8u    l=0.13u ng=2   $ low vgs for the tail's headroom
 XPconvn    conv_n      outn        conv_tail conv_tail sg13_lv_pmos w=8u    l=0.13u ng=2
 XNloadp    conv_p      conv_p      vss       vss       sg13_lv_nmos w=1.2u  l=0.3u
 XNloadn    conv_n      conv_n      vss       vss       sg13_lv_nmos w=1.2u  l=0.3u
-XNpull     conv_out    conv_p      vss       vss       sg13_lv_nmos w=2.4u  l=0.3u  ng=2
+
+* converter A
+XNpull     conv_out    conv_p      vss       vss       sg13_lv_nmos w=2.4u  l=0.3u  ng=2   $ twice the diode's current
 XNturn     turn        conv_n      vss       vss       sg13_lv_nmos w=2.4u  l=0.3u  ng=2
 XPturn     turn        turn        vdd       vdd       sg13_lv_pmos w=6u    l=0.2u  ng=2   $ lifts turn toward conv_n, which keeps the offset drift low
 XPpull     conv_out    turn        vdd       vdd       sg13_lv_pmos w=6u    l=0.2u  ng=2
 
-* output inverters
-XNstage1   stage1      conv_out    vss       vss       sg13_lv_nmos w=0.95u l=0.13u        $ P/N of 1.05 sets the duty cycle
-XPstage1   stage1      conv_out    vdd       vdd       sg13_lv_pmos w=1u    l=0.13u
+* converter B, the mirror image
+XNpullb    conv_outb   conv_n      vss       vss       sg13_lv_nmos w=2.4u  l=0.3u  ng=2
+XNturnb    turnb       conv_p      vss       vss       sg13_lv_nmos w=2.4u  l=0.3u  ng=2
+XPturnb    turnb       turnb       vdd       vdd       sg13_lv_pmos w=6u    l=0.2u  ng=2
+XPpullb    conv_outb   turnb       vdd       vdd       sg13_lv_pmos w=6u    l=0.2u  ng=2
+
+* merge and output inverters
+* stage1 is driven from conv_out through one inverter and from conv_outb through two,
+* equal in strength, so it switches midway between the two converters' edges.
+XNstage1   stage1      conv_out    vss       vss       sg13_lv_nmos w=0.8u  l=0.13u        $ P/N of 1.5 switches at vdd/2 at every corner
+XPstage1   stage1      conv_out    vdd       vdd       sg13_lv_pmos w=1.2u  l=0.13u
+XNstage1b  stage1b     conv_outb   vss       vss       sg13_lv_nmos w=0.8u  l=0.13u
+XPstage1b  stage1b     conv_outb   vdd       vdd       sg13_lv_pmos w=1.2u  l=0.13u
+XNmerge    stage1      stage1b     vss       vss       sg13_lv_nmos w=0.8u  l=0.13u
+XPmerge    stage1      stage1b     vdd       vdd       sg13_lv_pmos w=1.2u  l=0.13u
 XNout      dout        stage1      vss       vss       sg13_lv_nmos w=1.5u  l=0.13u        $ 20 fF of tree root and wire
-XPout      dout        stage1      vdd       vdd       sg13_lv_pmos w=3u    l=0.13u
+XPout      dout        stage1      vdd       vdd       sg13_lv_pmos w=2.25u l=0.13u
 .ends rx_frontend
