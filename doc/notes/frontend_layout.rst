@@ -6,18 +6,20 @@ Front-end layout
 
 ``layout/rx_frontend.py`` draws rx_frontend from the kit's PCells (library SG13_dev) and
 writes ``build/gds/rx_frontend.gds`` and its abstract ``build/lef/rx_frontend.lef``
-(``make layout``). The block is 105.0 um wide and 136.0 um tall, with its lower left
+(``make layout``). The block is 117.5 um wide and 136.0 um tall, with its lower left
 corner at the origin. The bottom band holds the 30 x 30 um reference capacitor at the
 left, the cal divider beside it, the trim unit array, the two columns of ladder ends and
 the bias resistor at the right edge. The four 80 um shorting switches sit above the
 capacitor and the fine tap tree above them.
 
 The amplifier row follows, with the control inverters' NMOS at the left end, then the
-cal switch, the input pair's well and the loads. The converter and output stage form
+cal switch, the input pair's well and the loads. The converters and output stage form
 one group to the right of the loads, above the trim array, in three short rows. The
-loads of the converter and the NMOS of both mirrors and both output inverters stand in
-the amplifier row. The converter pair stands flipped above its loads in its own well,
-and the mirrors' and inverters' PMOS stand flipped just above their NMOS. The converter
+loads of the converter pair and the NMOS of all mirrors and inverters stand in the
+amplifier row: converter B's mirrors, its first inverter and the merging inverter on
+the left, then converter A's mirrors, stage1 and the output inverter. The converter
+pair stands flipped above its loads in its own well, and the mirrors' and inverters'
+PMOS stand flipped just above their NMOS. The converter
 source sits flipped above the pair. The source row on top is one n-well on vdd with the
 control inverters' PMOS, the bias diode and the tail's two halves.
 
@@ -27,9 +29,11 @@ trunks in different channels. A net has one track on each side of a channel, so 
 going up never crosses one coming down. Inside the converter group, the loads and the
 converter pair share a channel of two tracks (conv_p and conv_n), and the pair's sources
 and the converter source share one of three (vdd, conv_tail and bias). The mirrors and
-inverters are wired on Metal1 and Metal2 alone. Each NMOS and its PMOS meet on a
-Metal2 drain strap, each inverter's gates on a Metal1 strap, and a Metal2 link between
-the rows carries conv_out and stage1 to the next stage's gates. The script stops before
+inverters are wired on Metal1 and Metal2, with one exception. Each NMOS and its PMOS
+meet on a Metal2 drain strap, each inverter's gates on a Metal1 strap, and a Metal2
+link between the rows carries conv_outb, stage1b, conv_out and stage1 to the next
+stage's gates. The merging inverter's output reaches stage1's strap on a Metal4 jumper
+over converter A's mirrors, so that conv_out and conv_outb stay on their short links. The script stops before
 writing if two nets come closer than a layer's spacing, naming both.
 
 2. Matched devices
@@ -48,9 +52,17 @@ The matched groups and their arrangement are listed in the next table.
        in its own n-well on tail
      - a linear gradient adds equally to both sides
    * - Converter pair
-     - each side two 4 um halves, p n n p, a dummy at either end, own n-well on conv_tail,
+     - each side two 4 um halves, n p p n, a dummy at either end, own n-well on conv_tail,
        flipped above the converter's loads
-     - as for the input pair
+     - as for the input pair; outn's halves take the ends here as outp's do in the
+       input pair, so both outputs see the dummies alike
+   * - Output tracks
+     - above the input pair, from the bottom, pad_gate, tail, outp, ref, outn and a
+       second tail track; each tail dummy drops to both tail tracks
+     - each output lies between ref and the tail, which moves with the pad
+   * - Converters A and B
+     - mirrors and inverters in two groups of the same order, B left of A
+     - both converter outputs have links of the same length
    * - Loads
      - outn and outp side by side between two dummies tied to vss, between the input
        pair and the converter
@@ -179,6 +191,34 @@ and Metal4 tracks (3.2 and 2.8 fF), removing the wiring capacitors of conv_out a
 shortened the ss_hot delay by about 40 ps and those of stage1 by about 35 ps, so both
 now stay on Metal1 and Metal2 (scratch runs in ``build/layout2/exp/``).
 
+Repairs. The second converter, the merging inverter and the symmetric output tracks
+of the front-end repairs were drawn in the same places, and their DRC failures were
+latch-up ties (LU.a, LU.b) in the mirror row, which grew from four to eight columns;
+one tie of each kind now stands in its middle. The next table gives the nodes'
+capacitances after the repairs, as above, from ``make extract`` on afbec8d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - fF
+   * - conv_p, conv_n
+     - 7.3, 7.2
+   * - turn, turnb
+     - 2.6, 2.6
+   * - conv_out, conv_outb
+     - 2.3, 2.3
+   * - stage1, stage1b
+     - 3.5, 1.8
+   * - dout
+     - 1.1
+   * - outp, outn
+     - 9.2, 9.3
+   * - conv_tail
+     - 12.9
+   * - all nets
+     - 881
+
 4. Delay
 --------
 
@@ -188,9 +228,12 @@ runs and lone bits (0011 0101 1100 1010 0111 1000 0100 1011) with 30 ps edges, f
 root. Each edge's delay runs from the pad's crossing of vdrv/2 to dout's crossing of
 vdd/2. The rows delay_rise and delay_fall are the means over the nine edges of each
 direction, delay_spread the wider of the two directions' ranges and duty_distortion the
-difference of the two means. The rows are printed and gate nothing.
+difference of the two means. duty_distortion is bound to 15 ps at every corner since
+the repairs; the others are printed.
 
-The next table gives the figures in ps on the extraction after the fix
+The figures after the front-end repairs are in the note on those repairs. The next
+table, for the single converter before them, gives the figures in ps on the extraction
+after the fix
 (``build/layout2/signoff-full``), on the schematic (``build/layout2/signoff-delay-sch``)
 and on the extraction before the fix (``build/layout2/signoff-delay-before``), each as
 rise / fall / spread / duty distortion.
@@ -236,17 +279,19 @@ distortion at ff_hot (37 ps) come from the circuit, not the layout.
 -----------
 
 The layout script writes the LEF abstract from the shapes it drew. The macro is CLASS
-BLOCK, 105.03 by 135.95 um, with its origin at the block's lower left corner. Each port
+BLOCK, with its origin at the block's lower left corner. Each port
 is a PIN with the shape of its label: dout on its Metal2 drain strap, the other twelve
 on their Metal4 trunks. All other metal of Metal1 to TopMetal1 is listed under OBS, cut
 around the pin shapes. The lef check passes with 13 pins and no metal outside a PIN or
-OBS (``build/layout2/signoff-full``).
+OBS. Since the repairs the macro is 117.53 by 135.95 um (``signoff run
+signoff/frontend.toml -j 3 --out build/signoff-afbec8d``, afbec8d).
 
 6. Figures
 ----------
 
 The next table gives the figures of ``signoff run signoff/frontend.toml -j 3 --out
-build/layout2/signoff-full``, all on the extracted layout (capacitance only, Magic).
+build/signoff-afbec8d`` on afbec8d, after the front-end repairs, all on the extracted
+layout (capacitance only, Magic).
 
 .. list-table::
    :header-rows: 1
@@ -255,10 +300,10 @@ build/layout2/signoff-full``, all on the extracted layout (capacitance only, Mag
      - Value
      - Where
    * - area_um2
-     - 14,279
-     - 105.0 x 136.0 um
+     - 15,978
+     - 117.5 x 136.0 um
    * - wiring_fF
-     - 867
+     - 881
      - all nets, Magic's capacitance
    * - tail_vsd, least at hot corners
      - 273.3 / 440.0 / 351.4 mV
@@ -274,8 +319,12 @@ build/layout2/signoff-full``, all on the extracted layout (capacitance only, Mag
      - same order, ss_cold at vdd 1.14 V and vdrv 0.38 V, limit 170 mV
 
 DRC, LVS, pex and lef passed in that run, and the planted layout fault
-(``tests/faults/frontend_layout_pair_gate.patch``) failed LVS as it should.
-In that run the frontend bench gave no value on 141 of its 150 samples. The
+(``tests/faults/frontend_layout_pair_gate.patch``) failed LVS as it should. Its
+offset, delay and duty figures are in the note on the front-end repairs.
+
+The first drawn layout (105.0 x 136.0 um, 14,279 um2, 867 fF,
+``build/layout2/signoff-full``) had the same headroom figures to 0.1 mV. In that first
+run the frontend bench gave no value on 141 of its 150 samples. The
 configuration then solved every deck with KLU, which in some samples meets a singular
 matrix at an inner node of a resistor or transistor during the trim search, and the
 bench's runner fails on that warning. The front end's configuration and its bench

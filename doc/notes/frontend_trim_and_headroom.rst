@@ -22,7 +22,8 @@ Duty cycle of the new converter. Its pull-up passes two mirrors and its pull-dow
 and the difference follows the corner. At code 15 the duty error is -10.3 ps at
 ss_cold, 0.6 ps at tt, 6.3 ps at ss_hot and 35.5 ps at ff_hot. A wider PMOS mirror,
 longer NMOS mirrors and a keep-alive current in the diodes each traded this spread
-against the offset drift above, and the drift was kept small.
+against the offset drift above, and the drift was kept small. The converter was later
+doubled into two mirror-image halves, as told in the note on the front-end repairs.
 
 Tail headroom (L2). At ss_hot with the pad high the amplifier's tail had 9 mV above
 saturation, and it was in triode at vdd 1.14 V with vdrv 0.42 V. Fix: the input pair's
