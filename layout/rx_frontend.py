@@ -532,12 +532,12 @@ for x, net in ((GROUP_X + 12.0, "conv_p"), (GROUP_X + 14.0, "conv_n")):
 # well on conv_tail, over its loads. outn's halves take the ends here and outp's in
 # the input pair, so each output has one pair's end halves beside the dummies.
 CONV_X = GROUP_X + 2.0
-rect(NWELL, GROUP_X - 0.5, ROW_B - 0.6, CONV_X + 11.0, ROW_B + 5.6)
+rect(NWELL, GROUP_X - 0.5, ROW_B - 0.6, CONV_X + 11.0, ROW_B + 4.6)
 pin("conv_tail", *tap("ntap1", GROUP_X, ROW_B + 1.5, "conv_tail"), 1, cUp)
 converter_pair = [("conv_tail", "conv_tail"), ("outn", "conv_n"), ("outp", "conv_p"),
                   ("outp", "conv_p"), ("outn", "conv_n"), ("conv_tail", "conv_tail")]
 for i, (gate, drain) in enumerate(converter_pair):
-    half = Mos("pmos", 5.0, 0.16, 1, CONV_X + 2.0 * i, ROW_B, gate, "conv_tail", drain, flip=True)
+    half = Mos("pmos", 4.0, 0.13, 1, CONV_X + 2.0 * i, ROW_B, gate, "conv_tail", drain, flip=True)
     if gate == "conv_tail":
         local_pins(half, cUp, cUp, cUp)
     else:

@@ -96,8 +96,8 @@ XRoutn     outn        vss         vss                 rppd         w=1u    l=7.
 * converter B is its mirror image on conv_outb. Each pad edge thus has one fast and
 * one slow path, and their average at stage1 does not follow the corner.
 XPconvtail conv_tail   bias        vdd       vdd       sg13_lv_pmos w=48u   l=0.3u  ng=12  $ 105 uA at tt
-XPconvp    conv_p      outp        conv_tail conv_tail sg13_lv_pmos w=10u   l=0.16u ng=2   $ low vgs for the tail's headroom, 0.16 um for the offset's drift
-XPconvn    conv_n      outn        conv_tail conv_tail sg13_lv_pmos w=10u   l=0.16u ng=2
+XPconvp    conv_p      outp        conv_tail conv_tail sg13_lv_pmos w=8u    l=0.13u ng=2   $ low vgs for the tail's headroom
+XPconvn    conv_n      outn        conv_tail conv_tail sg13_lv_pmos w=8u    l=0.13u ng=2
 XNloadp    conv_p      conv_p      vss       vss       sg13_lv_nmos w=1.2u  l=0.3u
 XNloadn    conv_n      conv_n      vss       vss       sg13_lv_nmos w=1.2u  l=0.3u
 
