@@ -5,17 +5,20 @@ The drawn front end was reworked for four findings of the review of the signed-o
 specification (F1 to F4). The converter is now two mirror-image converters merged at
 stage1, the trim search takes each sample's supply pair in turn, and the amplifier's
 outputs are drawn symmetric about ref and tail. Two of the four targets are met on the
-extraction (F3, F4); the duty distortion (F1) and the 5 mV residual (F2) are not, and
+extraction (F3, F4). The duty distortion (F1) and the 5 mV residual (F2) are not, and
 their attempts are recorded below.
 
 Unless stated otherwise, "before" figures come from commit 9d6c145 and "after" figures
-from commit afbec8d, both on the extracted layout. The after run is
-``signoff run signoff/frontend.toml -j 3 --out build/signoff-afbec8d``. The before run is
-the same configuration in an export of 9d6c145 (``make layout extract``, then
-``signoff sim signoff/frontend.toml delay`` and ``frontend``), with the frontend bench
-of afbec8d copied in, so that both use the new search. Attempts were scratch copies of
-the schematic run with ``signoff sim signoff/frontend.toml delay headroom frontend
---schematic`` on afbec8d; they were not committed.
+from commit b8cec45, both on the extracted layout. The after run is
+``signoff run signoff/frontend.toml -j 3 --out build/signoff-b8cec45``; commit afbec8d
+has the same circuit and layout, and its run (``build/signoff-afbec8d``) gave the same
+figures. The before run is the same configuration in an export of 9d6c145
+(``make layout extract``, then ``signoff sim signoff/frontend.toml delay`` and
+``frontend``), with the new frontend bench copied in, so that both use the new search.
+Attempts were scratch copies of the schematic run with ``signoff sim
+signoff/frontend.toml delay headroom frontend --schematic`` on afbec8d and were not
+committed, except the longer converter pair of commit 35015df, which was drawn,
+extracted and run like the final design.
 
 1. Circuit
 ----------
@@ -67,13 +70,13 @@ The next table gives the delay bench's duty distortion in ps.
      - 27.0
      - 43.4
      - 3.4
-   * - after, schematic (afbec8d)
+   * - after, schematic (b8cec45)
      - 0.8
      - 4.0
      - 11.5
      - 41.9
      - 11.2
-   * - after, extracted (afbec8d)
+   * - after, extracted (b8cec45)
      - 2.8
      - 10.7
      - 22.4
@@ -107,9 +110,10 @@ Attempts that failed, on the schematic with the mirror-image converters:
      - ff_hot 47, 57 and 40, 37
      - no help
 
-The target needs an amplifier whose two outputs switch alike with a single-ended pad,
-which these sizes cannot give. The row is proposed for the pending list with these
-figures.
+The 10/0.16 um converter pair of section 3 made it worse still, 7.7 / 18.2 / 34.3 /
+52.6 / 10.0 ps on the extraction of 35015df. The target needs an amplifier whose two
+outputs switch alike with a single-ended pad, which these sizes cannot give. The row is
+proposed for the pending list with these figures.
 
 3. Offset after trim (F2), not met
 ----------------------------------
@@ -143,14 +147,14 @@ the search of section 4.
      - 2.63
      - 6.13
      - 4.87
-   * - after, extracted (afbec8d)
+   * - after, extracted (b8cec45)
      - 2.98
      - 4.12
      - 3.12
      - 4.63
      - 5.38
 
-Two of the 150 samples exceed 5 mV, both at ff_cold. Before trim the worst offsets are
+Two of the 150 samples exceed 5 mV, both at ff_cold (5.38 and 5.13 mV). Before trim the worst offsets are
 7.41 / 9.13 / 8.13 / 9.53 / 6.18 mV. The trim spans -57.4 to +53.9 mV at tt and at
 least -54.9 to +49.9 mV at every corner, with 6.5 mV to spare beyond 40 mV and a step
 at ss_hot (a scratch sweep of codes 0 and 31 on the extraction).
@@ -178,9 +182,26 @@ Attempts, on the schematic with the mirror-image converters:
    * - 5. input pair 48/0.2 um for gain
      - not run for offset
      - gain 3.21 at ss_hot but only 2.37 at ff_hot, bandwidth 1.65 GHz at ss_hot
+   * - 6. converter pair 11/0.18 um
+     - 3.88 at ff_cold, 4.12 at ff_hot
+     - 36 ps slower at tt, duty distortion 29 ps at ss_cold
+   * - 7. converter pair 10/0.16 um, drawn (35015df), extracted
+     - 3.23 / 4.62 / 2.88 / 4.38 / 4.63
+     - met, but the lane's block runs at ss_hot stopped: the amplifier's output still
+       moved 4.00 mV in the 0.3 ns before an edge, over the 0.5 % of swing the link
+       model's superposition allows; amplifier bandwidth 1.91 GHz at ss_hot
+   * - 8. converter pair 9/0.145 um, drawn and extracted, not committed
+     - 5.63 at ff_cold, 4.37 at ff_hot, 4.38 at ss_hot
+     - the lane's block runs at ss_hot passed
 
-The committed design is the best of these for delay and duty. Its worst residual is
-0.38 mV over the target at one corner.
+The rms residual over the 30 samples at ff_cold is 1.9 to 2.4 mV in every extracted
+variant (1.95 mV before the repairs, 2.42 in the final design, 2.25 in attempt 7, 2.28
+in attempt 8), so the worst of 30 samples near 5 mV is set by one or two samples and
+none of these sizes moves it with a margin. Up to 1.9 mV of it is the trim's
+quantization: the residual lies within half a step of zero at the search's condition. A finer step, or mirrors large
+enough to halve the drift (attempt 2), would be needed. The final design keeps the
+8/0.13 um pair, which has the best delay and duty distortion and a working lane, with
+its worst residual 0.38 mV over the target at ff_cold.
 
 4. Trim search at the sample's supply pair (F3)
 -----------------------------------------------
@@ -251,10 +272,12 @@ outn, ref, outp left outp 18 % over outn.
 -------------------------
 
 The channel row holds without resizing: 3.047 dB at tt
-(``signoff sim signoff/towstack.toml channel --corner tt``, afbec8d, extracted front end).
+(``signoff sim signoff/towstack.toml channel --corner tt``, afbec8d, extracted front end,
+the same as b8cec45's).
 
 The lane on the extraction (``python3 -m sim.lane --corner tt --extracted --dir
-build/lane_tt`` and the same at ss_hot, afbec8d) gives the next figures.
+build/lane_tt`` and the same at ss_hot, on afbec8d, whose extraction equals b8cec45's)
+gives the next figures.
 
 .. list-table::
    :header-rows: 1
@@ -293,6 +316,6 @@ and trains in 13.9 us.
 The front end's benches in CI (150 offset runs, headroom and delay) took 7.9 CPU
 minutes (``signoff sim signoff/frontend.toml frontend headroom delay -j 3 --out
 build/cost-afbec8d``, afbec8d), against 12 allowed. The machine was not idle: other
-work held its load average at 2.4 to 5.0, and the whole ``signoff run`` above, with
-DRC, LVS and the layout fault, took 6.8 CPU minutes at a load average of 1.7 to 6.1.
-No run on an unloaded machine was made.
+work held its load average at 2.4 to 5.0. The whole ``signoff run`` with DRC, LVS and
+the layout fault took 6.8 CPU minutes on afbec8d at a load average of 1.7 to 6.1, and
+7.3 on b8cec45 at about 3. No run on an unloaded machine was made.
