@@ -276,7 +276,7 @@ The channel row holds without resizing: 3.047 dB at tt
 the same as b8cec45's).
 
 The lane on the extraction (``python3 -m sim.lane --corner tt --extracted --dir
-build/lane_tt`` and the same at ss_hot, on afbec8d, whose extraction equals b8cec45's)
+build/lane_tt`` and the same at ss_hot, on b8cec45; afbec8d gave the same figures)
 gives the next figures.
 
 .. list-table::
@@ -308,7 +308,7 @@ gives the next figures.
      - 7.7 / 7.6
 
 The sampling place drifts 27.4 ps (rising) and 10.8 ps (falling) from tt to ss_hot,
-against 60 ps. Each lane run cost about 515 CPU s, 1.8 CPU s a bit in the transistor
+against 60 ps. Each lane run cost about 455 CPU s, 1.7 CPU s a bit in the transistor
 lane. The model bench at tt (``python3 -m sim.model_bench --corner tt --dir
 build/model_tt``) finds code 16, gain 2.90 and bandwidth 2.83 GHz on the schematic,
 and trains in 13.9 us.
