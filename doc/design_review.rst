@@ -434,11 +434,15 @@ with the reason.
        has the same front end, the falling sampler's place moved with the corner
        unjudged.
      - high
-     - The converter's rising and falling paths are balanced, and the duty distortion
-       from pad to dout is a project row of at most 15 ps at every corner, judged on
-       the extraction.
+     - Two mirror-image converters share the converter pair and drive one merged
+       stage, so each pad edge passes one fast and one slow path. Driven from
+       symmetric inputs the converter is now within 8 ps at every corner. The duty
+       distortion from pad to dout is a project row of at most 15 ps at every corner,
+       judged on the extraction. Not fixed yet: the single-ended amplifier's pad-side
+       output rises sooner than it falls, and six attempts on the amplifier left the
+       row unmet at ff_hot and ss_cold (design note on the front-end repairs).
      - The delay bench's duty row in signoff/frontend.toml at five corners on the
-       extraction.
+       extraction, on signoff/pending while unmet.
    * - F2
      - The converter's own offset dominated the residual after trim and drifted with
        temperature. At ff_hot one sample's threshold at code 16 went from -0.80 mV at
@@ -447,10 +451,13 @@ with the reason.
        6.13 mV, lay five sigma out at that corner, so 30 samples could not bound ten
        lanes on many dice.
      - medium-high
-     - More gain ahead of the converter and less offset drift in it, with the worst
-       residual after trim held to at most 5 mV at every corner as a project goal.
-     - The frontend bench's 5 mV goal at five corners, over 30 fixed-seed samples at
-       each.
+     - The worst residual after trim is held to at most 5 mV at every corner by a
+       project row. Not fixed yet: two of 150 samples at ff_cold stay above it. A
+       longer converter pair met the row but slowed the amplifier's settling in the
+       lane at ss_hot, and eight attempts on the pair, the mirrors and the input pair
+       are recorded in the design note on the front-end repairs.
+     - The frontend bench's 5 mV row at five corners, over 30 fixed-seed samples at
+       each, on signoff/pending while unmet.
    * - F3
      - The trim search was documented at the opposite supply extreme, but for ff_hot
        and ss_cold it changed only the temperature. Searching the 30 ff_hot samples
