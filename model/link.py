@@ -29,7 +29,8 @@ SCALARS   = ["ui_ps", "grid_ps", "before_ps", "tier_drop_mv", "zero_code", "code
              "tree_rise_ps", "tree_fall_ps", "tree_late_rise_ps", "tree_late_fall_ps",
              "path_rise_ps", "path_fall_ps", "clock_cross_rise_ps", "clock_cross_fall_ps",
              "clock_slope_rise_mv_per_ps", "clock_slope_fall_mv_per_ps",
-             "clock_edge_slope_rise_mv_per_ps", "clock_edge_slope_fall_mv_per_ps", "flop_setup_ps", "flop_hold_ps"]
+             "clock_edge_slope_rise_mv_per_ps", "clock_edge_slope_fall_mv_per_ps",
+             "flop_setup_rise_ps", "flop_setup_fall_ps", "flop_hold_rise_ps", "flop_hold_fall_ps"]
 RESPONSES = [f"{kind}_{edge}_mv{route}" for route in ("", "_long") for edge in ("rise", "fall")
              for kind in ("victim", "coupling_d2", "coupling_c")] + ["amp_rise_mv", "amp_fall_mv"]
 TRANSFER  = ["transfer_pad_mv", "transfer_out_mv"]
@@ -234,19 +235,32 @@ def slope_at(values, times_ps, grid_ps):
     return np.abs(np.interp(times_ps / grid_ps, np.arange(values.size), gradient))
 
 
-def sampling_margin(data_times, data_spread, edge_times, edge_spread, setup, hold, ui):
+def sampling_margin(data_times, data_spread, edge_times, edge_spread, setup, hold, ui, data_sense=None):
     """Setup and hold margins of clock edges in the data eyes, as the lane measures them.
 
     Each edge's bit is bounded by the latest data crossing at or before it and the
     earliest after it; a crossing more than one UI away is replaced by one UI from
     the other side's crossing, and an edge with neither side within one UI is left
     out. Crossings and edges carry a spread s (coupling), taken against the margin:
-        setup margin = (t_edge - s_edge) - (t_left + s_left) - t_setup
-        hold margin  = (t_right - s_right) - (t_edge + s_edge) - t_hold
-    The place is the mean of t_edge - (t_left + t_right) / 2.
+        setup margin = (t_edge - s_edge) - (t_left + s_left) - t_setup(left)
+        hold margin  = (t_right - s_right) - (t_edge + s_edge) - t_hold(right)
+    setup and hold are numbers, or (rising data, falling data) pairs taken by the
+    direction at the sampler's pin of the crossing they follow or precede, given
+    by data_sense (+1 rising, -1 falling). A replaced side has the direction
+    opposite to the other side's. The place is the mean of t_edge - (t_left + t_right) / 2.
     """
-    order = np.argsort(data_times)
+    order = np.argsort(data_times, kind="stable")
     times, spread = np.asarray(data_times, float)[order], np.broadcast_to(data_spread, np.shape(data_times))[order]
+    setup, hold = by_edge(setup, "setup"), by_edge(hold, "hold")
+    if data_sense is None:
+        if setup[1] != setup[-1] or hold[1] != hold[-1]:
+            raise ModelError("setup and hold differ by data edge, but the crossings carry no direction")
+        sense = np.ones(times.size)
+    else:
+        sense = np.asarray(data_sense, float)
+        if sense.shape != np.shape(data_times) or not np.all(np.abs(sense) == 1):
+            raise ModelError("data crossing directions must be +1 or -1, one a crossing")
+        sense = sense[order]
     edges = np.asarray(edge_times, float)
     edge_spread = np.broadcast_to(edge_spread, edges.shape)
     after = np.searchsorted(times, edges, side="right")
@@ -256,19 +270,36 @@ def sampling_margin(data_times, data_spread, edge_times, edge_spread, setup, hol
     right = np.where(has_right, times[np.clip(after, None, times.size - 1)], np.inf)
     left_spread = np.where(has_left, spread[np.clip(before, 0, None)], 0.0)
     right_spread = np.where(has_right, spread[np.clip(after, None, times.size - 1)], 0.0)
+    left_sense = np.where(has_left, sense[np.clip(before, 0, None)], 0.0)
+    right_sense = np.where(has_right, sense[np.clip(after, None, times.size - 1)], 0.0)
     left_in, right_in = edges - left <= ui, right - edges <= ui
     inside = left_in | right_in
     if not np.any(inside):
         raise ModelError("no clock edge has a data crossing within one UI")
     left_spread = np.where(left_in, left_spread, right_spread)
     right_spread = np.where(right_in, right_spread, left_spread)
+    left_sense, right_sense = np.where(left_in, left_sense, -right_sense), np.where(right_in, right_sense, -left_sense)
     left, right = np.where(left_in, left, right - ui), np.where(right_in, right, left + ui)
     left, right, edges, edge_spread = left[inside], right[inside], edges[inside], edge_spread[inside]
     left_spread, right_spread = left_spread[inside], right_spread[inside]
-    setup_margin = float(np.min(edges - edge_spread - left - left_spread - setup))
-    hold_margin = float(np.min(right - right_spread - edges - edge_spread - hold))
+    setup_needed = np.where(left_sense[inside] > 0, setup[1], setup[-1])
+    hold_needed = np.where(right_sense[inside] > 0, hold[1], hold[-1])
+    setup_margin = float(np.min(edges - edge_spread - left - left_spread - setup_needed))
+    hold_margin = float(np.min(right - right_spread - edges - edge_spread - hold_needed))
     place = float(np.mean(edges - (left + right) / 2))
     return Margin(setup_margin, hold_margin, min(setup_margin, hold_margin), place)
+
+
+def by_edge(value, name):
+    """A setup or hold time by data edge, {+1: rising, -1: falling}, from a number or a pair."""
+    try:
+        on_rising, on_falling = (value, value) if np.ndim(value) == 0 else value
+        pair = {1: float(on_rising), -1: float(on_falling)}
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} must be a number or a pair for rising and falling data, got {value!r}") from None
+    if not all(math.isfinite(number) for number in pair.values()):
+        raise ModelError(f"{name} is not finite: {value!r}")
+    return pair
 
 
 # ------------------------------------------------------------------------------
@@ -444,7 +475,9 @@ def route_model(f, route, bits, judged, step, before, shift_ps=0.0):
         "clock_path_ps": converter_clock + tree,
     })
 
-    # Samplers: the rising one on the clock pad's falling edges, the falling one on its rising edges
+    # Samplers: the rising one on the clock pad's falling edges, the falling one on its rising edges.
+    # The replica inverts the rising sampler's data and not the falling one's, so a
+    # pad crossing reaches the pins in opposite directions.
     # The converter's delay follows the run before each edge: after one bit as on the
     # clock's 1010, after a longer run as after a settled level
     settled_delay = {1: f["fe_data_rise_ps"], -1: f["fe_data_fall_ps"]}
@@ -462,12 +495,15 @@ def route_model(f, route, bits, judged, step, before, shift_ps=0.0):
     launch = (before + judged * step) * grid
     # clock source edge k sits half a UI into bit k; even k rise, odd k fall
     parity = {"fall": judged % 2 == 0, "rise": judged % 2 == 1}
+    pin_sense = {"rise": -1, "fall": 1}
+    setup = (f["flop_setup_rise_ps"], f["flop_setup_fall_ps"])
+    hold = (f["flop_hold_rise_ps"], f["flop_hold_fall_ps"])
     decisions = {}
     for sampler in ("rise", "fall"):
         times = data_times + converter + np.array([replicas[sampler][s] for s in data_sense])
         edges = launch[parity[sampler]] + ui / 2 + QUADRATURE_PS + clock_edge[sampler]
-        margin = sampling_margin(times, data_spread, edges, clock_spreads[sampler],
-                                 f["flop_setup_ps"], f["flop_hold_ps"], ui)
+        margin = sampling_margin(times, data_spread, edges, clock_spreads[sampler], setup, hold, ui,
+                                 data_sense=pin_sense[sampler] * data_sense)
         result.update({f"margin_{sampler}_ps": margin.worst, f"setup_{sampler}_ps": margin.setup,
                        f"hold_{sampler}_ps": margin.hold, f"place_{sampler}_ps": margin.place})
         data_path = converter_data + (replicas[sampler][1] + replicas[sampler][-1]) / 2

@@ -321,12 +321,22 @@ def measure_roots(data, threshold, vdd):
 # ------------------------------------------------------------------------------
 # Flop deck: sampler setup and hold, as the lane bench runs it
 # ------------------------------------------------------------------------------
+FLOP_FIGURES = {"flop_setup_rise_ps": "setup_rise_ps", "flop_setup_fall_ps": "setup_fall_ps",
+                "flop_hold_rise_ps":  "hold_rise_ps",  "flop_hold_fall_ps":  "hold_fall_ps",
+                "flop_setup_ps":      "flop_setup_ps", "flop_hold_ps":       "flop_hold_ps"}
+
+
 def flop_timing(header, cells, folder):
     body = (ROOT / "benches/blocks/rx_flop_setup.sp").read_text()
     # the leaves come from the cell netlist, as signoff gives it
     body = re.sub(r"^\s*\.include\s+\S*circuits/\S+\s*$", "", body, flags=re.M | re.I)
     log = spice.run(spice.with_header(body, header + cells + "\n"), folder, "flop")
-    return {f"flop_{name}_ps": printed(log, f"flop_{name}_ps", "flop bench") for name in ("setup", "hold")}
+    return flop_figures(log)
+
+
+def flop_figures(log):
+    """Setup and hold of each data edge at the sampler's pin, and the worse edge's of each."""
+    return {name: printed(log, printed_name, "flop bench") for name, printed_name in FLOP_FIGURES.items()}
 
 
 def printed(log, name, bench):

@@ -629,9 +629,38 @@ def high_time(rises, falls):
     return float(np.mean(ends - rises[paired]))
 
 
-def sampler_margin(times, setup, hold, side, ui):
-    return measure.sampling_margin(times(PROBES[side + "_d"], "both"), times(PROBES[side + "_clk"], "rising"),
-                                   setup, hold, ui)
+class SamplerWindow(NamedTuple):
+    setup:       tuple               # rising data, falling data at the pin (s)
+    hold:        tuple
+    worse_setup: float
+    worse_hold:  float
+
+
+def sampler_window(figures):
+    """The sampler's setup and hold of each data edge from the block runs, in seconds."""
+    names = ["flop_setup_rise_ps", "flop_setup_fall_ps", "flop_hold_rise_ps", "flop_hold_fall_ps",
+             "flop_setup_ps", "flop_hold_ps"]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise LaneError(f"the block runs gave no {', '.join(missing)}")
+    values = {}
+    for name in names:
+        try:
+            values[name] = float(figures[name]) * 1e-12
+        except (TypeError, ValueError):
+            raise LaneError(f"the block runs' {name} is not a number: {figures[name]!r}") from None
+        if not np.isfinite(values[name]):
+            raise LaneError(f"the block runs' {name} is not finite")
+    return SamplerWindow((values["flop_setup_rise_ps"], values["flop_setup_fall_ps"]),
+                         (values["flop_hold_rise_ps"], values["flop_hold_fall_ps"]),
+                         values["flop_setup_ps"], values["flop_hold_ps"])
+
+
+def sampler_margin(times, window, side, ui):
+    """A sampler's margins, each data crossing at its pin taken with its own edge's setup or hold."""
+    data = PROBES[side + "_d"]
+    return measure.sampling_margin_by_edge(times(data, "rising"), times(data, "falling"),
+                                           times(PROBES[side + "_clk"], "rising"), window.setup, window.hold, ui)
 
 
 def tree_replica(data, vdd, start):
@@ -818,8 +847,11 @@ def main(argv=None):
     if figures.get("code_typical") != codes["d3"]:
         raise LaneError(f"the block runs use code {figures.get('code_typical')} at typical, "
                         f"the logic found {codes['d3']}")
-    setup, hold = figures["flop_setup_ps"] * 1e-12, figures["flop_hold_ps"] * 1e-12
-    print(f"sampler setup {setup * 1e12:.1f} ps and hold {hold * 1e12:.1f} ps at {corner} (block runs)")
+    window = sampler_window(figures)
+    print(f"sampler setup and hold at {corner} (block runs): rising data {window.setup[0] * 1e12:.1f} and "
+          f"{window.hold[0] * 1e12:.1f} ps, falling data {window.setup[1] * 1e12:.1f} and "
+          f"{window.hold[1] * 1e12:.1f} ps; worse edge's {window.worse_setup * 1e12:.1f} and "
+          f"{window.worse_hold * 1e12:.1f} ps for the latch and demux")
     spent["block runs at the corner"], mark = cpu_seconds() - mark, cpu_seconds()
 
     deck = lane_deck(header, cells, codes, plan)
@@ -830,7 +862,7 @@ def main(argv=None):
     simulated = resource_seconds() - before
     data = rawfile.read(folder / "lane.raw", "tran")
     netlist = netlists["rx_frontend"].split(",")[0]
-    measured = report(data, plan, rails, setup, hold, corner, netlist, args.plot)
+    measured = report(data, plan, rails, window, corner, netlist, args.plot)
     spent["transistor lane and its measurement"], mark = cpu_seconds() - mark, cpu_seconds()
     # The block runs clock the link model's channel and clock-lane responses at their
     # own unit interval, so the model is compared only with a lane at that rate.
@@ -852,7 +884,7 @@ def main(argv=None):
     return 0
 
 
-def report(data, plan, rails, setup, hold, corner, netlist, plot=None):
+def report(data, plan, rails, window, corner, netlist, plot=None):
     """Measure the lane run and print its figures."""
     vdd = rails["vdd", "upper"]
     t = data.scale
@@ -872,10 +904,10 @@ def report(data, plan, rails, setup, hold, corner, netlist, plot=None):
 
     start = timing.rstb + 2 * word_time
     receive_side = edge_times(data, vdd, start)
-    rise = sampler_margin(receive_side, setup, hold, "rise", ui)
-    fall = sampler_margin(receive_side, setup, hold, "fall", ui)
+    rise = sampler_margin(receive_side, window, "rise", ui)
+    fall = sampler_margin(receive_side, window, "fall", ui)
     mux_setup, mux_hold = final_mux_margin(edge_times(data, vdd, timing.launch + 2 * word_time), timing.period)
-    slack = demux_slack(edge_times(data, vdd, start + word_time), setup, hold, ui)
+    slack = demux_slack(edge_times(data, vdd, start + word_time), window.worse_setup, window.worse_hold, ui)
     total, parts = energy(data, rails, start, t[-1], timing)
     leaf_high = high_time(receive_side(PROBES["rise_clk"], "rising"), receive_side(PROBES["rise_clk"], "falling"))
     tree_skew, tree_skew_edges = tree_replica(data, vdd, start)

@@ -400,11 +400,40 @@ def sampling_margin(data_crossings, clock_edges, setup, hold, ui=UI):
     Returns the worst setup margin, the worst hold margin, the smaller of the two and
     the sample place, the mean of (edge - bit centre), all in seconds.
     """
-    crossings = np.sort(_array(data_crossings, "data crossings"))
-    edges = _array(clock_edges, "clock edges")
-    ui = _positive(ui, "unit interval")
+    crossings = _array(data_crossings, "data crossings")
     setup = _finite(setup, "setup")
     hold = _finite(hold, "hold")
+    return _margin(crossings, np.ones(crossings.size), clock_edges, {1: setup, -1: setup}, {1: hold, -1: hold}, ui)
+
+
+def sampling_margin_by_edge(rising, falling, clock_edges, setup, hold, ui=UI):
+    """Setup and hold margins as sampling_margin, with each data edge's own setup and hold.
+
+    setup and hold are (rising data, falling data) pairs. A setup margin is taken
+    with the setup of the crossing before the clock edge, a hold margin with the
+    hold of the crossing after it. A side bounded one UI from the other side's
+    crossing takes the opposite edge's figure, as the crossing it stands for has.
+    """
+    rising = _array(rising, "rising data crossings")
+    falling = _array(falling, "falling data crossings")
+    pairs = {}
+    for name, pair in (("setup", setup), ("hold", hold)):
+        try:
+            on_rising, on_falling = pair
+        except (TypeError, ValueError):
+            raise MeasurementError(f"{name} must be a pair for rising and falling data, got {pair!r}") from None
+        pairs[name] = {1: _finite(on_rising, f"{name} of rising data"),
+                       -1: _finite(on_falling, f"{name} of falling data")}
+    crossings = np.concatenate((rising, falling))
+    senses = np.concatenate((np.ones(rising.size), -np.ones(falling.size)))
+    return _margin(crossings, senses, clock_edges, pairs["setup"], pairs["hold"], ui)
+
+
+def _margin(crossings, senses, clock_edges, setup, hold, ui):
+    order = np.argsort(crossings, kind="stable")
+    crossings, senses = crossings[order], senses[order]
+    edges = _array(clock_edges, "clock edges")
+    ui = _positive(ui, "unit interval")
 
     after = np.searchsorted(crossings, edges, side="right")
     before = after - 1
@@ -412,6 +441,8 @@ def sampling_margin(data_crossings, clock_edges, setup, hold, ui=UI):
     has_after = after < crossings.size
     left = np.where(has_before, crossings[np.clip(before, 0, None)], -np.inf)
     right = np.where(has_after, crossings[np.clip(after, None, crossings.size - 1)], np.inf)
+    left_sense = np.where(has_before, senses[np.clip(before, 0, None)], 0)
+    right_sense = np.where(has_after, senses[np.clip(after, None, crossings.size - 1)], 0)
     left_bounded = edges - left <= ui
     right_bounded = right - edges <= ui
 
@@ -420,10 +451,14 @@ def sampling_margin(data_crossings, clock_edges, setup, hold, ui=UI):
         raise MeasurementError(f"none of the {edges.size} clock edges has a data crossing within one UI")
     left, right = (np.where(left_bounded, left, right - ui)[inside],
                    np.where(right_bounded, right, left + ui)[inside])
+    left_sense, right_sense = (np.where(left_bounded, left_sense, -right_sense)[inside],
+                               np.where(right_bounded, right_sense, -left_sense)[inside])
     edges = edges[inside]
 
-    setup_margin = float(np.min(edges - left - setup))
-    hold_margin = float(np.min(right - edges - hold))
+    setup_needed = np.where(left_sense > 0, setup[1], setup[-1])
+    hold_needed = np.where(right_sense > 0, hold[1], hold[-1])
+    setup_margin = float(np.min(edges - left - setup_needed))
+    hold_margin = float(np.min(right - edges - hold_needed))
     place = float(np.mean(edges - (left + right) / 2))
     return Margin(setup_margin, hold_margin, min(setup_margin, hold_margin), place)
 

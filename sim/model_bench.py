@@ -121,7 +121,10 @@ def report(corner, figures, prediction, params):
           f"slope {figures['clock_slope_rise_mv_per_ps']:.3f} / {figures['clock_slope_fall_mv_per_ps']:.3f} mV/ps; "
           f"referred to the pad where the converter decides (clock rows with its code moved either way) "
           f"{figures['clock_edge_slope_rise_mv_per_ps']:.3f} / {figures['clock_edge_slope_fall_mv_per_ps']:.3f} mV/ps")
-    print(f"sampler setup {figures['flop_setup_ps']:.1f} ps, hold {figures['flop_hold_ps']:.1f} ps")
+    print(f"sampler setup and hold, rising data {figures['flop_setup_rise_ps']:.1f} and "
+          f"{figures['flop_hold_rise_ps']:.1f} ps, falling data {figures['flop_setup_fall_ps']:.1f} and "
+          f"{figures['flop_hold_fall_ps']:.1f} ps; the SystemVerilog model takes the worse edge's, "
+          f"{figures['flop_setup_ps']:.1f} and {figures['flop_hold_ps']:.1f} ps")
     print("plusargs for the SystemVerilog model: " +
           " ".join(f"+{name}={value:.4g}" for name, value in params.items()))
 

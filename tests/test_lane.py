@@ -423,6 +423,42 @@ def test_no_error_against_a_closed_transistor_margin():
 
 
 # ------------------------------------------------------------------------------
+# Samplers' margins by data edge
+# ------------------------------------------------------------------------------
+FLOP = {"flop_setup_rise_ps": 60.0, "flop_setup_fall_ps": -40.0, "flop_hold_rise_ps": -60.0,
+        "flop_hold_fall_ps": 40.0, "flop_setup_ps": 60.0, "flop_hold_ps": 40.0}
+
+
+def pin_times(rising, falling, clock):
+    """Crossings at the rising sampler's pins, in ps as given."""
+    found = {(lane.PROBES["rise_d"], "rising"): rising, (lane.PROBES["rise_d"], "falling"): falling,
+             (lane.PROBES["rise_clk"], "rising"): clock}
+    return lambda node, direction: np.array(found[node, direction]) * 1e-12
+
+
+def test_sampler_window_is_read_by_edge():
+    window = lane.sampler_window(FLOP)
+    assert window.setup == pytest.approx((60e-12, -40e-12)) and window.hold == pytest.approx((-60e-12, 40e-12))
+    assert (window.worse_setup, window.worse_hold) == pytest.approx((60e-12, 40e-12))
+
+
+@pytest.mark.parametrize("name", ["flop_setup_fall_ps", "flop_hold_rise_ps"])
+def test_sampler_window_missing_or_garbled_fails(name):
+    with pytest.raises(lane.LaneError, match=name):
+        lane.sampler_window({key: value for key, value in FLOP.items() if key != name})
+    with pytest.raises(lane.LaneError, match=name):
+        lane.sampler_window(dict(FLOP, **{name: float("nan")}))
+
+
+@pytest.mark.parametrize("rising, falling, setup, hold", [([0, 1000], [500, 1500], 190, 210),
+                                                          ([500, 1500], [0, 1000], 290, 310)])
+def test_sampler_margin_takes_each_pin_edges_window(rising, falling, setup, hold):
+    # the worse edge's pair, 60 and 40 ps, would give 190 and 210 in both orders
+    margin = lane.sampler_margin(pin_times(rising, falling, [250, 1250]), lane.sampler_window(FLOP), "rise", 500e-12)
+    assert (margin.setup, margin.hold) == pytest.approx((setup * 1e-12, hold * 1e-12))
+
+
+# ------------------------------------------------------------------------------
 # Solver statistics of the lane run
 # ------------------------------------------------------------------------------
 ACCT_LOG = """Total iterations = 40510

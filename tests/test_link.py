@@ -130,6 +130,62 @@ def test_margin_spreads_count_against_both_sides():
     assert (margin.setup, margin.hold) == pytest.approx((243, 243))
 
 
+# Crossings 0 (rising), 500 (falling), 1000 (rising), 1500 (falling); edges at 250,
+# 750, 1250. Rising data needs 60 ps of setup and -60 of hold, falling data -40 and
+# 40. The worse of each pair, 60 and 40, would give 190 and 210 ps.
+PER_EDGE_TIMES, PER_EDGE_SENSE = [0, 500, 1000, 1500], [1, -1, 1, -1]
+
+
+def test_margin_takes_each_crossings_own_setup_and_hold():
+    margin = link.sampling_margin(PER_EDGE_TIMES, 0.0, [250, 750, 1250], 0.0, (60, -40), (-60, 40), UI,
+                                  data_sense=PER_EDGE_SENSE)
+    # setup after rising data 250 - 60, after falling 250 + 40; hold before falling 250 - 40
+    assert (margin.setup, margin.hold, margin.worst) == pytest.approx((190, 210, 190))
+    paired = link.sampling_margin(PER_EDGE_TIMES, 0.0, [250, 750, 1250], 0.0, 60, 40, UI)
+    assert (paired.setup, paired.hold) == pytest.approx((190, 210))
+
+
+@pytest.mark.parametrize("sense, setup, hold", [([1, -1, 1, -1], 190, 260), ([-1, 1, -1, 1], 210, 240)])
+def test_margin_by_edge_differs_from_the_worse_pair_in_both_orders(sense, setup, hold):
+    # clock edges only after the first and third crossings, so each side meets one edge kind
+    margin = link.sampling_margin(PER_EDGE_TIMES, 0.0, [250, 1250], 0.0, (60, 40), (10, -10), UI, data_sense=sense)
+    assert (margin.setup, margin.hold) == pytest.approx((setup, hold))
+    paired = link.sampling_margin(PER_EDGE_TIMES, 0.0, [250, 1250], 0.0, 60, 10, UI)
+    assert (paired.setup, paired.hold) == pytest.approx((190, 240))
+
+
+def test_margin_of_a_long_run_takes_the_opposite_edge():
+    # the bit after the rising crossing at 1000 lasts two UI; its right side stands for a falling one
+    margin = link.sampling_margin([0, 500, 1000, 2000], 0.0, [1250], 0.0, 0, (30, -30), UI,
+                                  data_sense=[1, -1, 1, -1])
+    assert margin.hold == pytest.approx(500 - 250 + 30)
+    margin = link.sampling_margin([0, 500, 1000, 2000], 0.0, [1250], 0.0, 0, (30, -30), UI,
+                                  data_sense=[-1, 1, -1, 1])
+    assert margin.hold == pytest.approx(500 - 250 - 30)
+
+
+@pytest.mark.parametrize("sense, setup", [(None, (60, -40)), ([1, -1, 1], (60, -40)), ([1, 0, 1, -1], (60, -40)),
+                                          (PER_EDGE_SENSE, (60,)), (PER_EDGE_SENSE, "fast"),
+                                          (PER_EDGE_SENSE, (60, float("nan")))])
+def test_margin_by_edge_without_directions_or_pairs_fails(sense, setup):
+    with pytest.raises(link.ModelError):
+        link.sampling_margin(PER_EDGE_TIMES, 0.0, [250, 750], 0.0, setup, 0, UI, data_sense=sense)
+
+
+def test_margin_by_edge_agrees_with_the_lane_measure():
+    rng = np.random.default_rng(5)
+    bits = link.prbs7(200)
+    changes = np.flatnonzero(np.diff(bits))
+    times = changes * 500.0 + rng.normal(0, 8, changes.size)
+    sense = np.where(bits[changes + 1] == 1, 1, -1)
+    edges = np.arange(1, 200, 2) * 500.0 - 230 + rng.normal(0, 3, 100)
+    ours = link.sampling_margin(times, 0.0, edges, 0.0, (64, -51), (-63, 51), UI, data_sense=sense)
+    lane = measure.sampling_margin_by_edge(times[sense > 0] * 1e-12, times[sense < 0] * 1e-12, edges * 1e-12,
+                                           (64e-12, -51e-12), (-63e-12, 51e-12), 500e-12)
+    assert (ours.setup, ours.hold, ours.place) == pytest.approx((lane.setup * 1e12, lane.hold * 1e12,
+                                                                 lane.sample_place * 1e12))
+
+
 def test_margin_agrees_with_the_lane_measure():
     rng = np.random.default_rng(3)
     bits = link.prbs7(200)
@@ -168,7 +224,8 @@ def synthetic(**changes):
         "clock_cross_rise_ps": 250.0, "clock_cross_fall_ps": 250.0,
         "clock_slope_rise_mv_per_ps": 200 / 70, "clock_slope_fall_mv_per_ps": 200 / 70,
         "clock_edge_slope_rise_mv_per_ps": 200 / 70, "clock_edge_slope_fall_mv_per_ps": 200 / 70,
-        "flop_setup_ps": 25.0, "flop_hold_ps": -20.0,
+        "flop_setup_rise_ps": 25.0, "flop_setup_fall_ps": 25.0, "flop_hold_rise_ps": -20.0,
+        "flop_hold_fall_ps": -20.0, "flop_setup_ps": 25.0, "flop_hold_ps": -20.0,
         "transfer_pad_mv": np.arange(0.0, 451.0), "transfer_out_mv": 2.7 * (np.arange(0.0, 451.0) - 200),
     }
     for route in ("", "_long"):
@@ -221,7 +278,8 @@ def test_late_replica_moves_the_falling_sampler_only(typical):
 
 
 def test_setup_and_hold_in_both_orders(typical):
-    swapped = link.predict(synthetic(flop_setup_ps=-20.0, flop_hold_ps=25.0))
+    swapped = link.predict(synthetic(flop_setup_rise_ps=-20.0, flop_setup_fall_ps=-20.0,
+                                     flop_hold_rise_ps=25.0, flop_hold_fall_ps=25.0))
     assert swapped["setup_rise_ps"] - typical["setup_rise_ps"] == pytest.approx(45.0, abs=0.5)
     assert swapped["hold_rise_ps"] - typical["hold_rise_ps"] == pytest.approx(-45.0, abs=0.5)
 
@@ -243,7 +301,8 @@ def test_longer_route_has_a_higher_ber():
 # ------------------------------------------------------------------------------
 # Missing and garbled figures
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("name", ["flop_setup_ps", "victim_rise_mv", "transfer_out_mv", "coupling_c_fall_mv_long"])
+@pytest.mark.parametrize("name", ["flop_setup_rise_ps", "flop_hold_fall_ps", "victim_rise_mv", "transfer_out_mv",
+                                  "coupling_c_fall_mv_long"])
 def test_missing_figure_fails(name):
     figures = synthetic()
     del figures[name]
@@ -293,6 +352,28 @@ def test_cal_decision_at_the_flip_reads_against_half_supply():
 def test_garbled_cal_log_fails(log):
     with pytest.raises(blocks.BlockError):
         blocks.cal_decisions(log)
+
+
+FLOP_LOG = """setup_rise_ps = 63.806
+setup_fall_ps = -50.994
+hold_rise_ps = -63.415
+hold_fall_ps = 51.376
+flop_setup_ps = 63.806
+flop_hold_ps = 51.376
+"""
+
+
+def test_flop_figures_of_each_data_edge():
+    figures = blocks.flop_figures(FLOP_LOG)
+    assert (figures["flop_setup_rise_ps"], figures["flop_hold_rise_ps"]) == (63.806, -63.415)
+    assert (figures["flop_setup_fall_ps"], figures["flop_hold_fall_ps"]) == (-50.994, 51.376)
+    assert (figures["flop_setup_ps"], figures["flop_hold_ps"]) == (63.806, 51.376)
+
+
+@pytest.mark.parametrize("line", ["setup_fall_ps = -50.994\n", "hold_rise_ps = -63.415\n"])
+def test_flop_figure_missing_fails(line):
+    with pytest.raises(blocks.BlockError):
+        blocks.flop_figures(FLOP_LOG.replace(line, ""))
 
 
 def test_printed_figure_must_be_there():
@@ -463,6 +544,20 @@ def test_block_moved_codes_stay_in_the_trim():
 
 def test_run_before_each_bit():
     assert list(link.run_before([1, 1, 1, 0, 1, 0, 0])) == [0, 1, 2, 3, 1, 1, 1]
+
+
+def test_pad_edges_reach_the_samplers_pins_inverted_and_not(typical):
+    # Pad rising crossings after single bits come 30 ps later (the falling sampler's
+    # clock kept). They reach the rising sampler's pin falling and the falling
+    # sampler's rising, so 30 ps less setup on that pin edge gives each its margin back.
+    late = {"fe_clock_rise_ps": 330.0, "tree_late_rise_ps": 210.0}
+    slow = link.predict(synthetic(**late))
+    assert slow["setup_rise_ps"] - typical["setup_rise_ps"] == pytest.approx(-30.0, abs=0.5)
+    assert slow["setup_fall_ps"] - typical["setup_fall_ps"] == pytest.approx(-30.0, abs=0.5)
+    for pin_edge, restored, kept in (("fall", "rise", "fall"), ("rise", "fall", "rise")):
+        eased = link.predict(synthetic(**late, **{f"flop_setup_{pin_edge}_ps": -5.0}))
+        assert eased[f"setup_{restored}_ps"] == pytest.approx(typical[f"setup_{restored}_ps"], abs=0.5)
+        assert eased[f"setup_{kept}_ps"] == pytest.approx(slow[f"setup_{kept}_ps"], abs=0.5)
 
 
 def test_settled_converter_delay_moves_setup_only(typical):

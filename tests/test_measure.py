@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from sim.measure import (MeasurementError, align_and_compare, bit_start, crossings,
-                           energy_per_bit, eye, find_delay, prbs7, sample_bits, sampling_margin)
+                           energy_per_bit, eye, find_delay, prbs7, sample_bits, sampling_margin,
+                           sampling_margin_by_edge)
 
 UI = 500e-12
 PS = 1e-12
@@ -339,6 +340,36 @@ def test_margin_fails_on_missing_input():
         sampling_margin([], [1e-9], 0.0, 0.0)
     with pytest.raises(MeasurementError):
         sampling_margin([0.0, 5e-10], [], 0.0, 0.0)
+
+
+# Rising data at 0 and 1000 ps, falling at 500 and 1500; rising data need 60 ps of
+# setup and -60 of hold, falling data -40 and 40.
+RISING, FALLING = np.array([0, 1000]) * PS, np.array([500, 1500]) * PS
+SETUP, HOLD = (60 * PS, -40 * PS), (-60 * PS, 40 * PS)
+
+
+@pytest.mark.parametrize("rising, falling, setup, hold", [(RISING, FALLING, 190, 210), (FALLING, RISING, 290, 310)])
+def test_margin_by_edge_takes_each_crossings_own_window(rising, falling, setup, hold):
+    # the worse edge's pair, 60 and 40 ps, would give 190 and 210 in both orders
+    result = sampling_margin_by_edge(rising, falling, np.array([250, 1250]) * PS, SETUP, HOLD)
+    assert result == pytest.approx((setup * PS, hold * PS, min(setup, hold) * PS, 0.0))
+
+
+def test_margin_by_edge_of_a_long_run_takes_the_opposite_edge():
+    # the bit from the rising crossing at 1000 ps lasts to 2000; its right side stands for a falling one
+    result = sampling_margin_by_edge(RISING, np.array([500, 2000]) * PS, [1250 * PS], (0, 0), (30 * PS, -30 * PS))
+    assert result.hold == pytest.approx(280 * PS)
+
+
+@pytest.mark.parametrize("setup", [60 * PS, (60 * PS,), (60 * PS, None), (60 * PS, float("nan"))])
+def test_margin_by_edge_without_a_pair_fails(setup):
+    with pytest.raises(MeasurementError):
+        sampling_margin_by_edge(RISING, FALLING, [250 * PS], setup, HOLD)
+
+
+def test_margin_by_edge_without_crossings_of_one_edge_fails():
+    with pytest.raises(MeasurementError, match="falling"):
+        sampling_margin_by_edge(RISING, [], [250 * PS], SETUP, HOLD)
 
 
 # Energy
