@@ -563,7 +563,7 @@ def test_lane_log_names_every_leafs_netlist(standalone, monkeypatch, capsys):
     drawn = standalone / "rx_frontend_merged.spice"
     drawn.write_text(".subckt rx_frontend pad vdd\nXM0 a b c d sg13_lv_nmos w=1u l=0.13u pre_layout=0\n"
                      "C1 pad 0 1f\n.ends rx_frontend\n")
-    monkeypatch.setitem(spice.EXTRACTED, "rx_frontend", drawn)
+    monkeypatch.setattr(spice, "EXTRACTED", {"rx_frontend": drawn})
 
     def no_simulation(*args, **kwargs):
         raise spice.SimulationError("no simulation in this test")
@@ -604,7 +604,7 @@ def test_crossing_runs_with_its_own_header_and_supplies(standalone):
 def test_extraction_replaces_only_the_drawn_front_end(standalone, monkeypatch):
     drawn = standalone / "rx_frontend_merged.spice"
     drawn.write_text(".subckt rx_frontend pad vdd\nC1 pad 0 1f\n.ends rx_frontend\n")
-    monkeypatch.setitem(spice.EXTRACTED, "rx_frontend", drawn)
+    monkeypatch.setattr(spice, "EXTRACTED", {"rx_frontend": drawn})
     _, _, cells, _, _, _ = lane.environment("tt", standalone / "run", use_extraction=True)
     assert "C1 pad 0 1f" in cells and ".subckt tx_driver" in cells
     assert lane.cell_netlist(cells, "rx_frontend").startswith("extracted layout")
