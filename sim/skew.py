@@ -50,12 +50,16 @@ def edges(t, v, level):
     return times[order], rising[order]
 
 
-def edge_delays(reference, output, start, end, inverted):
+def edge_delays(reference, output, start, end, inverted, missed=None):
     """Delays from each reference crossing in [start, end] to the output's next crossing.
 
     reference and output are (times, rising) pairs as edges() returns. The output's
     crossing must come before the reference's next one and, with inverted, run the
     other way. Returns the delays keyed 'rise' and 'fall' by the reference's edge.
+
+    With missed, a list, a reference edge that no output crossing follows before the
+    next one is appended to it and left out instead of failing: a data pulse that a
+    path swallows is a bit error, not a delay.
     """
     ref_times, ref_rising = (np.asarray(part) for part in reference)
     out_times, out_rising = (np.asarray(part) for part in output)
@@ -73,6 +77,9 @@ def edge_delays(reference, output, start, end, inverted):
         following = ref_times[index + 1] if index + 1 < ref_times.size else np.inf
         after = np.flatnonzero(out_times > when)
         if after.size == 0 or out_times[after[0]] >= following:
+            if missed is not None:
+                missed.append(when)
+                continue
             raise SkewError(f"no output crossing follows the reference edge at {when * 1e9:.4f} ns "
                             f"before the next one")
         if bool(out_rising[after[0]]) != (bool(rising) != inverted):

@@ -134,6 +134,23 @@ def test_output_later_than_the_next_reference_edge_fails():
         skew.edge_delays(reference, output, 1e-9, 3.5e-9, False)
 
 
+def test_swallowed_pulse_is_left_out_only_when_asked():
+    # reference pulse at 1.0 to 1.15 ns, in a low phase, that the output never follows
+    reference = crossings(square(T, 0.3e-9, 1e-9), T)
+    times, rising = reference
+    short = np.concatenate([times, [1.0e-9, 1.15e-9]]), np.concatenate([rising, [True, False]])
+    order = np.argsort(short[0])
+    pulsed = short[0][order], short[1][order]
+    output = crossings(square(T, 0.3e-9, 1e-9, 120 * PS, 150 * PS), T)
+    with pytest.raises(skew.SkewError, match="no output crossing"):
+        skew.edge_delays(pulsed, output, 0.99e-9, 3.5e-9, False)
+    missed = []
+    found = skew.edge_delays(pulsed, output, 0.99e-9, 3.5e-9, False, missed)
+    assert missed == pytest.approx([1.0e-9, 1.15e-9], abs=0.5 * PS)
+    assert np.allclose(found["rise"], 120 * PS, atol=0.05 * PS)
+    assert np.allclose(found["fall"], 150 * PS, atol=0.05 * PS)
+
+
 def test_window_without_reference_edges_fails():
     reference = crossings(square(T, 0.3e-9, 1e-9), T)
     with pytest.raises(skew.SkewError, match="no rise reference edge"):
