@@ -678,7 +678,7 @@ def tree_replica(data, vdd, start):
         replica = skew.edge_delays(crossing("dout_d3"), crossing(PROBES["rise_d"]), start, end, True, missed)
         if missed:
             print(f"tree against replica: {len(missed)} edges of d3's dout left out, whose pulse did not "
-                  f"reach the replica's out_rise (first at {missed[0] * 1e9:.3f} ns)")
+                  f"reach the replica's out_rise in time (first at {missed[0] * 1e9:.3f} ns)")
         return skew.tree_minus_replica(tree, replica)
     except skew.SkewError as error:
         raise LaneError(f"tree against replica: {error}") from None

@@ -58,8 +58,9 @@ def edge_delays(reference, output, start, end, inverted, missed=None):
     other way. Returns the delays keyed 'rise' and 'fall' by the reference's edge.
 
     With missed, a list, a reference edge that no output crossing follows before the
-    next one is appended to it and left out instead of failing: a data pulse that a
-    path swallows is a bit error, not a delay.
+    next one, or whose next output crossing runs the wrong way, is appended to it and
+    left out instead of failing: a data pulse that a path swallows or delays past the
+    next edge is a bit error, not a delay.
     """
     ref_times, ref_rising = (np.asarray(part) for part in reference)
     out_times, out_rising = (np.asarray(part) for part in output)
@@ -83,6 +84,9 @@ def edge_delays(reference, output, start, end, inverted, missed=None):
             raise SkewError(f"no output crossing follows the reference edge at {when * 1e9:.4f} ns "
                             f"before the next one")
         if bool(out_rising[after[0]]) != (bool(rising) != inverted):
+            if missed is not None:
+                missed.append(when)
+                continue
             raise SkewError(f"the output crossing after the reference edge at {when * 1e9:.4f} ns "
                             f"runs the wrong way")
         delays["rise" if rising else "fall"].append(out_times[after[0]] - when)

@@ -151,6 +151,25 @@ def test_swallowed_pulse_is_left_out_only_when_asked():
     assert np.allclose(found["fall"], 150 * PS, atol=0.05 * PS)
 
 
+def test_late_crossing_of_a_swallowed_pulse_is_left_out_only_when_asked():
+    # output pulse for the reference's 1.3 to 1.8 ns high phase arrives after 1.8 ns
+    reference = crossings(square(T, 0.3e-9, 1e-9), T)
+    times, rising = crossings(square(T, 0.3e-9, 1e-9, 120 * PS, 150 * PS), T)
+    late = times.copy()
+    late[np.isclose(times, 1.42e-9, atol=1 * PS)] = 1.85e-9
+    late[np.isclose(times, 1.95e-9, atol=1 * PS)] = 1.97e-9
+    output = late, rising
+    with pytest.raises(skew.SkewError, match="no output crossing"):
+        skew.edge_delays(reference, output, 0.99e-9, 3.5e-9, False)
+    with pytest.raises(skew.SkewError, match="wrong way"):
+        skew.edge_delays(reference, output, 1.5e-9, 3.5e-9, False)
+    missed = []
+    found = skew.edge_delays(reference, output, 0.99e-9, 3.5e-9, False, missed)
+    assert missed == pytest.approx([1.3e-9, 1.8e-9], abs=0.5 * PS)
+    assert np.allclose(found["rise"], 120 * PS, atol=0.05 * PS)
+    assert np.allclose(found["fall"], 150 * PS, atol=0.05 * PS)
+
+
 def test_window_without_reference_edges_fails():
     reference = crossings(square(T, 0.3e-9, 1e-9), T)
     with pytest.raises(skew.SkewError, match="no rise reference edge"):
