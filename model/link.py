@@ -16,6 +16,7 @@ SEED            = 0x7F    # victim PRBS7 seed, as the lane's d3
 PERIODS         = 2       # PRBS7 periods judged, so both samplers see every pattern
 LEAD_BITS       = 16      # bits sent before the judged ones
 LEAST_CURSOR_MV = 0.05    # coupling cursors below this are left out of the BER sum
+RUN_BITS        = 7       # converter delays by the run before an edge, runs of 1 to 7 bits
 
 # ------------------------------------------------------------------------------
 # Figures read
@@ -24,7 +25,7 @@ SCALARS   = ["ui_ps", "grid_ps", "before_ps", "tier_drop_mv", "zero_code", "code
              "threshold_found_mv", "vref_mv", "trim_step_mv", "offset_mv", "gain", "bandwidth_ghz",
              "pad_swing_mv", "far_low_mv", "far_high_mv", "far_low_mv_long", "far_high_mv_long",
              "amp_low_mv", "amp_high_mv",
-             "fe_data_rise_ps", "fe_data_fall_ps", "fe_clock_rise_ps", "fe_clock_fall_ps",
+             "fe_clock_rise_ps", "fe_clock_fall_ps",
              "replica_rise_ps", "replica_fall_ps", "replica_late_rise_ps", "replica_late_fall_ps",
              "tree_rise_ps", "tree_fall_ps", "tree_late_rise_ps", "tree_late_fall_ps",
              "path_rise_ps", "path_fall_ps", "clock_cross_rise_ps", "clock_cross_fall_ps",
@@ -34,6 +35,7 @@ SCALARS   = ["ui_ps", "grid_ps", "before_ps", "tier_drop_mv", "zero_code", "code
 RESPONSES = [f"{kind}_{edge}_mv{route}" for route in ("", "_long") for edge in ("rise", "fall")
              for kind in ("victim", "coupling_d2", "coupling_c")] + ["amp_rise_mv", "amp_fall_mv"]
 TRANSFER  = ["transfer_pad_mv", "transfer_out_mv"]
+RUNS      = ["fe_run_rise_ps", "fe_run_fall_ps"]
 OPTIONAL  = {"clock_threshold_mv": "threshold_found_mv"}    # a clock-lane code apart from the data lanes
 
 
@@ -61,7 +63,7 @@ def checked(figures):
     """The figures the model reads, each present and finite; responses of one length."""
     if not isinstance(figures, dict):
         raise ModelError("block figures must be a dict of named figures")
-    missing = [name for name in SCALARS + RESPONSES + TRANSFER if name not in figures]
+    missing = [name for name in SCALARS + RESPONSES + TRANSFER + RUNS if name not in figures]
     if missing:
         raise ModelError(f"block figures lack {', '.join(missing)}")
     clean = {}
@@ -81,6 +83,8 @@ def checked(figures):
         if array.ndim != 1 or array.size < 8 or not np.all(np.isfinite(array)):
             raise ModelError(f"block figure {name} is not a finite waveform")
         clean[name] = array
+    for name in RUNS:
+        clean[name] = run_table(figures[name], name)
     for name, default in OPTIONAL.items():
         value = figures.get(name, clean[default])
         try:
@@ -451,10 +455,16 @@ def route_model(f, route, bits, judged, step, before, shift_ps=0.0):
     keep = (mid_times > first * grid - ui / 2) & (mid_times < (first + judged.size * step) * grid + ui)
     mid_delay = after_launch(mid_times[keep], reference, before, grid, ui)
 
+    # Converter delay of each data crossing by the run before it; the data path's
+    # figure is the mean over the pattern's crossings of each direction
+    launched = np.round((data_times - before * grid - reference) / ui).astype(int)
+    runs = run_before(bits)[np.clip(launched, 1, bits.size - 1)]
+    converter = converter_delays(f, data_sense, runs)
+
     # Terms apart: pattern, duty cycle, path delays
     data_centre = (mid_delay.min() + mid_delay.max()) / 2
     clock_mid = (cross["mid_rise"] + cross["mid_fall"]) / 2
-    converter_data = (f["fe_data_rise_ps"] + f["fe_data_fall_ps"]) / 2
+    converter_data = (converter[data_sense == 1].mean() + converter[data_sense == -1].mean()) / 2
     converter_clock = (f["fe_clock_rise_ps"] + f["fe_clock_fall_ps"]) / 2
     replica = (f["replica_rise_ps"] + f["replica_fall_ps"]) / 2
     tree = (f["tree_rise_ps"] + f["tree_fall_ps"]) / 2
@@ -478,13 +488,6 @@ def route_model(f, route, bits, judged, step, before, shift_ps=0.0):
     # Samplers: the rising one on the clock pad's falling edges, the falling one on its rising edges.
     # The replica inverts the rising sampler's data and not the falling one's, so a
     # pad crossing reaches the pins in opposite directions.
-    # The converter's delay follows the run before each edge: after one bit as on the
-    # clock's 1010, after a longer run as after a settled level
-    settled_delay = {1: f["fe_data_rise_ps"], -1: f["fe_data_fall_ps"]}
-    short_delay = {1: f["fe_clock_rise_ps"], -1: f["fe_clock_fall_ps"]}
-    launch = np.round((data_times - before * grid - reference) / ui).astype(int)
-    runs = run_before(bits)[np.clip(launch, 1, bits.size - 1)]
-    converter = np.array([short_delay[s] if run == 1 else settled_delay[s] for s, run in zip(data_sense, runs)])
     replicas = {"rise": {1: f["replica_rise_ps"], -1: f["replica_fall_ps"]},
                 "fall": {1: f["replica_late_rise_ps"], -1: f["replica_late_fall_ps"]}}
     clock_edge = {"rise": cross["fall"] + f["fe_clock_fall_ps"] + f["tree_fall_ps"],
@@ -542,6 +545,36 @@ def run_before(bits):
     for k in range(1, len(bits)):
         runs[k] = runs[k - 1] + 1 if k > 1 and bits[k - 1] == bits[k - 2] else 1
     return runs
+
+
+def run_table(values, name):
+    """Converter delays after runs of 1 to RUN_BITS bits, every entry a positive number."""
+    if isinstance(values, (str, bytes, dict)) or np.ndim(values) != 1:
+        raise ModelError(f"block figure {name} is not a list of delays by run")
+    if len(values) != RUN_BITS:
+        raise ModelError(f"block figure {name} holds {len(values)} runs, {RUN_BITS} expected (runs of 1 to "
+                         f"{RUN_BITS} bits)")
+    try:
+        table = np.array([float(value) for value in values])
+    except (TypeError, ValueError):
+        raise ModelError(f"block figure {name} holds an entry that is not a number: {list(values)!r}") from None
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ModelError(f"block figure {name} holds an entry that is not a finite positive delay")
+    return table
+
+
+def converter_delays(f, sense, runs):
+    """Converter delay of each data crossing by its direction and the run before it (ps).
+
+    A run longer than the table takes the longest run's delay: PRBS7 holds none, and
+    the delay after a settled level is reached only over nanoseconds of one level.
+    """
+    tables = {1: f["fe_run_rise_ps"], -1: f["fe_run_fall_ps"]}
+    runs = np.asarray(runs, int)
+    if np.any(runs < 1):
+        raise ModelError("a data crossing has no run before it")
+    row = np.clip(runs, 1, RUN_BITS) - 1
+    return np.array([tables[s][r] for s, r in zip(np.asarray(sense, int), row)])
 
 
 def edge_delay(rise, level, grid, before):

@@ -99,16 +99,14 @@ def gate_load(name, node, nmos_w, pmos_w):
 
 def row_lines(row, route, driven, pattern, trims):
     """One row of four channel paths: the driven lane's source, drivers, tsv_row4, front ends at trims."""
+    sources = {"edges": lambda: [T_RISE, T_FALL], "clock": clock_edges, "runs": lambda: run_edges()[0]}
     lines = []
     for lane in ROW_LANES:
         net = f"{row}_{lane}"
         if lane != driven:
             lines.append(f"Rq_{net} din_{net} 0 {SOURCE_R}")
-        elif pattern == "edges":
-            lines.append(f"Vs_{net} src_{net} 0 {edge_pwl([T_RISE, T_FALL], 0)}")
-            lines.append(f"Rs_{net} src_{net} din_{net} {SOURCE_R}")
         else:
-            lines.append(f"Vs_{net} src_{net} 0 {edge_pwl(clock_edges(), 0)}")
+            lines.append(f"Vs_{net} src_{net} 0 {edge_pwl(sources[pattern](), 0)}")
             lines.append(f"Rs_{net} src_{net} din_{net} {SOURCE_R}")
         lines.append(f"Xdrv_{net} din_{net} near_{net} vdd vdrv 0 tx_driver")
     ports = " ".join(f"near_{row}_{lane} far_{row}_{lane}" for lane in ROW_LANES)
@@ -182,6 +180,83 @@ def saved():
         names += [f"v(near_{row}_d3)", f"v(near_{row}_c)", f"v(dout_{row}_d3)", f"v(dout_{row}_c)"]
     names += ["v(vdd)", "v(vdrv)", "v(vdrvup)"]
     return names
+
+
+# ------------------------------------------------------------------------------
+# Runs deck: the converter's delay after runs of one to seven bits
+# ------------------------------------------------------------------------------
+RUN_BITS  = 7                     # longest run of PRBS7
+RUN_START = 0.6e-9                # first source edge, from a settled low
+RUN_AFTER = 1.2e-9                # kept after the last source edge
+
+
+def run_bits():
+    """Ones then zeros in runs of RUN_BITS down to 1, and a closing one.
+
+    Each rising edge but the first follows a run of zeros, each falling edge a run
+    of ones, of every length once. The runs shorten along the pattern because the
+    converter's delay also remembers the runs before the last one: a short run
+    straight after the settled start came out 10 to 16 ps slower than in the lane's
+    PRBS7, where short runs follow other short runs.
+    """
+    bits = []
+    for length in range(RUN_BITS, 0, -1):
+        bits += [1] * length + [0] * length
+    return bits + [1]
+
+
+def run_edges():
+    """Source edge times of the run pattern, and the run before each edge (0 after the settled low)."""
+    bits, edges, runs, previous, length = run_bits(), [], [], 0, 0
+    for k, bit in enumerate(bits):
+        if bit != previous:
+            edges.append(RUN_START + k * UI)
+            runs.append(length if edges[1:] else 0)
+            length = 0
+        length += 1
+        previous = bit
+    return np.array(edges), runs
+
+
+def runs_deck(header, cells, code):
+    """Row s's route and loads, d3 driven by the run pattern, the other lanes held low."""
+    stop = run_edges()[0][-1] + RUN_AFTER
+    lines = ["converter delay by the run before each edge", header, spice.KLU, cells, includes(),
+             "Vvdd    vdd    0 {vdd}",
+             "Vvdrv   vdrv   0 {vdrv}",
+             f"Vvdrvup vdrvup 0 {{vdrv-{TIER_DROP}}}",
+             "Vhi     hi     0 {vdd}"]
+    lines += row_lines("r", None, "d3", "runs", dict.fromkeys(ROW_LANES, code))
+    lines.append(".save v(far_r_d3) v(dout_r_d3) v(vdd)")
+    lines.append(f".tran {MAX_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def measure_runs(data, threshold, vdd):
+    """Pad at the threshold to dout for each edge, by direction and the run before it (ps).
+
+    Taken as fe_data_*_ps is: the pad's crossing after the source edge less
+    BEFORE, dout's after the pad's less 50 ps. The first edge, after the settled
+    low, is left out.
+    """
+    t = data.scale
+    far, dout = rawfile.vector(data, "v(far_r_d3)"), rawfile.vector(data, "v(dout_r_d3)")
+    delays = {"rise": [None] * RUN_BITS, "fall": [None] * RUN_BITS}
+    edges, runs = run_edges()
+    for index, (source, run) in enumerate(zip(edges, runs)):
+        if run == 0:
+            continue
+        direction = "rise" if index % 2 == 0 else "fall"
+        sense = "rising" if direction == "rise" else "falling"
+        pad_time = crossing(t, far, threshold, sense, source - BEFORE, source + UI)
+        dout_time = crossing(t, dout, vdd / 2, sense, pad_time - 50e-12, source + 2 * UI)
+        delays[direction][run - 1] = float(dout_time - pad_time) * 1e12
+    for direction, values in delays.items():
+        missing = [str(run + 1) for run, value in enumerate(values) if value is None]
+        if missing:
+            raise BlockError(f"runs deck: no {direction} edge after runs of {', '.join(missing)} bits")
+    return {"fe_run_rise_ps": delays["rise"], "fe_run_fall_ps": delays["fall"]}
 
 
 # ------------------------------------------------------------------------------
@@ -600,6 +675,11 @@ def characterise(header, cells, folder):
     figures.update(measure_link(data, figures["threshold_found_mv"] / 1e3, vdd))
     lowered, raised = moved_codes(code)
     figures.update(measure_edge_slopes(data, (raised - lowered) * figures["trim_step_mv"], vdd))
+
+    # Converter delay by the run before each edge
+    timed("runs", lambda: spice.run(runs_deck(header, cells, code), folder / "runs", "runs", raw="runs.raw"))
+    data = rawfile.read(folder / "runs" / "runs.raw", "tran")
+    figures.update(measure_runs(data, figures["threshold_found_mv"] / 1e3, vdd))
 
     # Converter into both roots from one pad waveform
     timed("roots", lambda: spice.run(roots_deck(header, cells, code), folder / "roots", "roots", raw="roots.raw"))

@@ -109,6 +109,10 @@ def report(corner, figures, prediction, params):
     difference = sum(figures[f"converter_tree_root_{edge}_ps"] - figures[f"converter_replica_root_{edge}_ps"]
                      for edge in ("rise", "fall")) / 2
     print(f"converter_root_difference_ps = {difference:.2f}")
+    for edge in ("rise", "fall"):
+        print(f"converter delay after runs of 1 to {len(figures[f'fe_run_{edge}_ps'])} bits, {edge} (ps): " +
+              " ".join(f"{delay:.1f}" for delay in figures[f"fe_run_{edge}_ps"]) +
+              f"; after a settled level {figures[f'fe_data_{edge}_ps']:.1f}")
     print(f"replica_delay_model_ps = {prediction['replica_ps']:.2f}")
     print(f"tree_delay_model_ps = {prediction['tree_ps']:.2f}")
     for sampler in ("rise", "fall"):

@@ -560,10 +560,12 @@ def test_leaf_defined_twice_fails():
 
 
 def test_lane_log_names_every_leafs_netlist(standalone, monkeypatch, capsys):
-    drawn = standalone / "rx_frontend_merged.spice"
-    drawn.write_text(".subckt rx_frontend pad vdd\nXM0 a b c d sg13_lv_nmos w=1u l=0.13u pre_layout=0\n"
-                     "C1 pad 0 1f\n.ends rx_frontend\n")
-    monkeypatch.setitem(spice.EXTRACTED, "rx_frontend", drawn)
+    # every drawn leaf from a stub, so that build/extracted is neither needed nor read
+    for count, cell in enumerate(spice.DRAWN, start=1):
+        drawn = standalone / f"{cell}_merged.spice"
+        devices = "".join(f"XM{k} a b c d sg13_lv_nmos w=1u l=0.13u pre_layout=0\n" for k in range(count))
+        drawn.write_text(f".subckt {cell} pad vdd\n{devices}C1 pad 0 1f\n.ends {cell}\n")
+        monkeypatch.setitem(spice.EXTRACTED, cell, drawn)
 
     def no_simulation(*args, **kwargs):
         raise spice.SimulationError("no simulation in this test")
@@ -575,7 +577,9 @@ def test_lane_log_names_every_leafs_netlist(standalone, monkeypatch, capsys):
     listed = log[log.index("leaf netlists:") + 1:][:len(lane.LEAF_CELLS)]
     assert [line.split()[0] for line in listed] == lane.LEAF_CELLS
     assert "rx_frontend  extracted layout, 1 devices and 1 capacitors of 1 fF wiring" in [line.strip() for line in listed]
-    assert sum("schematic, " in line for line in listed) == len(lane.LEAF_CELLS) - 1
+    assert "rx_latch     extracted layout, 4 devices and 1 capacitors of 1 fF wiring" in [line.strip() for line in listed]
+    assert sum("extracted layout, " in line for line in listed) == len(spice.DRAWN)
+    assert sum("schematic, " in line for line in listed) == len(lane.LEAF_CELLS) - len(spice.DRAWN)
 
 
 # ------------------------------------------------------------------------------

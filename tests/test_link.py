@@ -218,6 +218,7 @@ def synthetic(**changes):
         "far_low_mv": 0.0, "far_high_mv": 400.0, "far_low_mv_long": 0.0, "far_high_mv_long": 400.0,
         "amp_low_mv": -540.0, "amp_high_mv": 540.0,
         "fe_data_rise_ps": 300.0, "fe_data_fall_ps": 300.0, "fe_clock_rise_ps": 300.0, "fe_clock_fall_ps": 300.0,
+        "fe_run_rise_ps": [300.0] * 7, "fe_run_fall_ps": [300.0] * 7,
         "replica_rise_ps": 200.0, "replica_fall_ps": 200.0, "replica_late_rise_ps": 240.0,
         "replica_late_fall_ps": 240.0, "tree_rise_ps": 200.0, "tree_fall_ps": 200.0,
         "tree_late_rise_ps": 240.0, "tree_late_fall_ps": 240.0, "path_rise_ps": 580.0, "path_fall_ps": 580.0,
@@ -542,15 +543,67 @@ def test_block_moved_codes_stay_in_the_trim():
     assert blocks.moved_codes(30) == (26, 31)
 
 
+def run_row(rise_delays, fall_delays, stop=None, vdd=1.2, threshold=0.2):
+    """Far pad and dout of the runs row: pad ramps 100 ps long from each source edge, dout a delay after."""
+    edges, runs = blocks.run_edges()
+    t = np.arange(0, stop or edges[-1] + blocks.RUN_AFTER, 1e-12)
+    far, dout = np.zeros_like(t), np.zeros_like(t)
+    for index, (source, run) in enumerate(zip(edges, runs)):
+        rising = index % 2 == 0
+        table = rise_delays if rising else fall_delays
+        delay = 250e-12 if run == 0 else table[run - 1] * 1e-12
+        ramp = np.clip((t - source) / 100e-12, 0, 1)
+        # pad at threshold 0.2 V (half of 0.4 V) 50 ps after the source edge
+        far = np.maximum(far, 0.4 * ramp) if rising else np.minimum(far, 0.4 * (1 - ramp))
+        step = np.clip((t - source - 50e-12 - delay) / 20e-12 + 0.5, 0, 1)
+        dout = np.maximum(dout, vdd * step) if rising else np.minimum(dout, vdd * (1 - step))
+    return rawfile.Plot("runs", "tran", "time", {"time": t, "v(far_r_d3)": far, "v(dout_r_d3)": dout})
+
+
+def test_block_run_pattern_holds_every_run_once():
+    bits = blocks.run_bits()
+    assert bits[:15] == [1] * 7 + [0] * 7 + [1] and bits[-7:] == [1, 1, 0, 0, 1, 0, 1] and len(bits) == 57
+    edges, runs = blocks.run_edges()
+    assert runs == [0, 7, 7, 6, 6, 5, 5, 4, 4, 3, 3, 2, 2, 1, 1]
+    assert edges[1] - edges[0] == pytest.approx(7 * blocks.UI) and edges[-1] - edges[-2] == pytest.approx(blocks.UI)
+    assert edges[-1] == pytest.approx(blocks.RUN_START + 56 * blocks.UI)
+
+
+def test_block_converter_delay_by_run():
+    rise = [405.0, 420.0, 429.0, 436.0, 441.0, 444.0, 446.0]
+    fall = [394.0, 398.0, 397.5, 397.0, 396.5, 396.0, 395.5]
+    figures = blocks.measure_runs(run_row(rise, fall), 0.2, 1.2)
+    assert figures["fe_run_rise_ps"] == pytest.approx(rise, abs=0.05)
+    assert figures["fe_run_fall_ps"] == pytest.approx(fall, abs=0.05)
+    # the directions are kept apart in both orders
+    swapped = blocks.measure_runs(run_row(fall, rise), 0.2, 1.2)
+    assert swapped["fe_run_rise_ps"] == pytest.approx(fall, abs=0.05)
+    assert swapped["fe_run_fall_ps"] == pytest.approx(rise, abs=0.05)
+
+
+def test_block_runs_missing_or_garbled_fail():
+    table = [400.0] * 7
+    # cut before the last edge: the rising edge after seven zeros is missing
+    with pytest.raises(blocks.BlockError):
+        blocks.measure_runs(run_row(table, table, stop=blocks.run_edges()[0][-1] - 0.1e-9), 0.2, 1.2)
+    # dout that never leaves low after the pad
+    flat = run_row(table, table)
+    flat.vectors["v(dout_r_d3)"] = np.zeros_like(flat.scale)
+    with pytest.raises(blocks.BlockError):
+        blocks.measure_runs(flat, 0.2, 1.2)
+    with pytest.raises(rawfile.RawFileError):
+        blocks.measure_runs(rawfile.Plot("x", "tran", "time", {"time": np.arange(10.0)}), 0.2, 1.2)
+
+
 def test_run_before_each_bit():
     assert list(link.run_before([1, 1, 1, 0, 1, 0, 0])) == [0, 1, 2, 3, 1, 1, 1]
 
 
 def test_pad_edges_reach_the_samplers_pins_inverted_and_not(typical):
-    # Pad rising crossings after single bits come 30 ps later (the falling sampler's
-    # clock kept). They reach the rising sampler's pin falling and the falling
-    # sampler's rising, so 30 ps less setup on that pin edge gives each its margin back.
-    late = {"fe_clock_rise_ps": 330.0, "tree_late_rise_ps": 210.0}
+    # Rising pad crossings after single bits come 30 ps later. They reach the rising
+    # sampler's pin falling and the falling sampler's rising, so 30 ps less setup on
+    # that pin edge gives each its margin back.
+    late = {"fe_run_rise_ps": [330.0] + [300.0] * 6}
     slow = link.predict(synthetic(**late))
     assert slow["setup_rise_ps"] - typical["setup_rise_ps"] == pytest.approx(-30.0, abs=0.5)
     assert slow["setup_fall_ps"] - typical["setup_fall_ps"] == pytest.approx(-30.0, abs=0.5)
@@ -560,16 +613,57 @@ def test_pad_edges_reach_the_samplers_pins_inverted_and_not(typical):
         assert eased[f"setup_{kept}_ps"] == pytest.approx(slow[f"setup_{kept}_ps"], abs=0.5)
 
 
-def test_settled_converter_delay_moves_setup_only(typical):
-    # long runs leave the converter settled: slower there, the latest crossings come later
-    slow = link.predict(synthetic(fe_data_rise_ps=330.0, fe_data_fall_ps=330.0))
-    assert slow["setup_rise_ps"] - typical["setup_rise_ps"] == pytest.approx(-30.0, abs=0.5)
-    assert slow["hold_rise_ps"] == pytest.approx(typical["hold_rise_ps"], abs=0.5)
-    # after single bits the clock row's delay holds: faster there, the earliest come earlier
-    fast = link.predict(synthetic(fe_clock_rise_ps=280.0, fe_clock_fall_ps=280.0,
-                                  tree_fall_ps=220.0, tree_late_rise_ps=260.0))
-    assert fast["hold_rise_ps"] - typical["hold_rise_ps"] == pytest.approx(-20.0, abs=0.5)
-    assert fast["setup_rise_ps"] == pytest.approx(typical["setup_rise_ps"], abs=0.5)
+def test_clock_lane_keeps_its_1010_delays(typical):
+    # a later clock converter moves only the clock edges: the data crossings keep theirs
+    late = link.predict(synthetic(fe_clock_rise_ps=330.0, fe_clock_fall_ps=330.0))
+    assert late["setup_rise_ps"] - typical["setup_rise_ps"] == pytest.approx(30.0, abs=0.5)
+    assert late["hold_rise_ps"] - typical["hold_rise_ps"] == pytest.approx(-30.0, abs=0.5)
+    assert late["converter_data_ps"] == pytest.approx(typical["converter_data_ps"])
+    # and the settled figure no longer enters the margins
+    settled = link.predict(synthetic(fe_data_rise_ps=400.0, fe_data_fall_ps=400.0))
+    assert settled["margin_rise_ps"] == pytest.approx(typical["margin_rise_ps"])
+
+
+def test_converter_delay_by_run_known_answer():
+    figures = link.checked(synthetic(fe_run_rise_ps=[405, 420, 429, 436, 441, 444, 446],
+                                     fe_run_fall_ps=[394, 398, 397, 397, 397, 398, 398]))
+    sense = [1, 1, 1, -1, -1, 1]
+    runs = [1, 2, 7, 1, 3, 9]
+    # a run past the table takes the longest measured run's delay
+    assert list(link.converter_delays(figures, sense, runs)) == [405, 420, 446, 394, 397, 446]
+    with pytest.raises(link.ModelError):
+        link.converter_delays(figures, [1], [0])
+
+
+def test_per_run_and_two_valued_delays_give_different_margins(typical):
+    # Rising crossings after runs of two or more, 120 ps late as after a settled level,
+    # take 120 ps from the setup after them. Delays growing by 20 ps a bit take what
+    # the longest run before a rising crossing adds: PRBS7 holds six zeros at most, 100 ps.
+    two_valued = link.predict(synthetic(fe_run_rise_ps=[300.0] + [420.0] * 6))
+    growing = link.predict(synthetic(fe_run_rise_ps=[300.0 + 20 * run for run in range(7)]))
+    for sampler in ("rise", "fall"):
+        assert typical[f"setup_{sampler}_ps"] - two_valued[f"setup_{sampler}_ps"] == pytest.approx(120.0, abs=0.5)
+        assert typical[f"setup_{sampler}_ps"] - growing[f"setup_{sampler}_ps"] == pytest.approx(100.0, abs=0.5)
+        assert growing[f"margin_{sampler}_ps"] - two_valued[f"margin_{sampler}_ps"] == pytest.approx(20.0, abs=0.5)
+    # falling crossings follow runs of ones, seven once: the whole table counts
+    growing_fall = link.predict(synthetic(fe_run_fall_ps=[300.0 + 20 * run for run in range(7)]))
+    assert typical["setup_rise_ps"] - growing_fall["setup_rise_ps"] == pytest.approx(120.0, abs=0.5)
+    assert growing_fall["hold_rise_ps"] == pytest.approx(typical["hold_rise_ps"], abs=0.5)
+
+
+@pytest.mark.parametrize("value", [[300.0] * 6, [300.0] * 8, [300.0] * 6 + [None], [300.0] * 6 + ["slow"],
+                                   [300.0] * 6 + [float("nan")], [300.0] * 6 + [-300.0], "300", 300.0,
+                                   [[300.0] * 7]])
+def test_garbled_run_table_fails(value):
+    with pytest.raises(link.ModelError, match="fe_run_rise_ps"):
+        link.predict(synthetic(fe_run_rise_ps=value))
+
+
+def test_missing_run_table_fails():
+    figures = synthetic()
+    del figures["fe_run_fall_ps"]
+    with pytest.raises(link.ModelError, match="fe_run_fall_ps"):
+        link.predict(figures)
 
 
 def test_superposition_keeps_its_levels_when_tails_do_not_cancel():
