@@ -220,4 +220,162 @@ The row model_margin_agreement is not met at ss_cold: 23.8 % against 20 %. The c
 that removes the term is in the model's converter delay. The block runs would measure
 the converter's delay after runs of one to six bits of each level, on a front end fed a
 pattern that holds them, and the model would take each crossing's delay by its run in
-place of the settled one. That takes a new block run, not yet built.
+place of the settled one. Section 5 adds that block run.
+
+5. Converter delay by run
+-------------------------
+
+The block runs now measure the converter's delay after runs of one to seven bits of
+each level (commit 800e545). A runs deck in sim/blocks.py drives d3 of one row with
+row s's route and loads, the other three lanes held low, at the bench's 500 ps unit
+interval. Its pattern holds runs of ones and zeros of seven bits down to one, each
+length once, and a closing one, 57 bits in all. The delay from the pad at the threshold
+to dout is taken for every edge as fe_data_rise_ps and fe_data_fall_ps are taken, and
+listed by the run before it as fe_run_rise_ps and fe_run_fall_ps. The first edge, after
+the settled low, is left out.
+
+The runs shorten along the pattern because the converter also remembers the runs
+before the last one. With the runs lengthening instead, each short run came straight
+after the settled start, and the rising delay after one bit came out 10 to 16 ps above
+the lane's own at tt, ss_hot and ss_cold. With the runs shortening, the rising delay
+lies within 7 ps of the lane's at every run at those corners, and the falling delay
+within 3.5 ps.
+
+The model takes each data crossing's converter delay from those tables by its
+direction and the run before it, in the margins, in the mean data path and in the BER's
+decision instants. The clock lane keeps its 1010 delays, fe_clock_rise_ps and
+fe_clock_fall_ps. A run longer than seven bits would take the seven-bit delay. It is
+the nearest measured, and the settled delay is reached only after nanoseconds of one
+level. PRBS7 holds no such run. The
+settled figures are still measured and printed, but no longer enter the model. A table
+with fewer or more than seven entries, or an entry that is not a finite positive number,
+fails the model.
+
+.. list-table:: Converter delay, pad at the threshold to dout, ss_cold on the extraction (ps)
+   :header-rows: 1
+
+   * - Run before the edge (bits)
+     - Runs deck, rising pad
+     - Lane, rising pad
+     - Runs deck, falling pad
+     - Lane, falling pad
+   * - 1
+     - 456.8
+     - 450.8
+     - 436.4
+     - 436.2
+   * - 2
+     - 472.3
+     - 471.0
+     - 451.3
+     - 449.7
+   * - 3
+     - 481.0
+     - 482.2
+     - 454.4
+     - 452.9
+   * - 4
+     - 487.2
+     - 489.0
+     - 455.5
+     - 454.5
+   * - 5
+     - 491.9
+     - 495.0
+     - 455.9
+     - 455.3
+   * - 6
+     - 495.9
+     - 493.5
+     - 456.0
+     - (none)
+   * - 7
+     - 499.3
+     - (none)
+     - 456.0
+     - 457.1
+
+The settled delays of the same run are 528.2 ps rising and 454.9 ps falling, and the
+clock lane's 1010 delays 458.1 and 434.6 ps. The lane's figures are means over its
+edges after 20 ns, read from its saved far pad and dout of d3.
+
+These figures differ from those of section 3, which were run on d50ef17 before the
+front end of "Front-end repairs" was merged. On 8be08bd the converter is slower, and the
+lane's own margins at ss_cold are 81.5 and 133.7 ps. The two-valued model on the same
+block figures gives 52.3 and 111.6 ps there, an error of 35.9 %. That figure, and the
+other two-valued figures below, come from the model of 8be08bd run on the block results
+that the lane runs on 800e545 saved, not from a lane run on 8be08bd. The lane's
+transistor figures do not depend on the model.
+
+.. list-table:: Lane on the extractions, 800e545
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - bit_errors (of 128)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - sampling_margin_ps, rise and fall samplers
+     - 142.5, 166.7
+     - 66.6, 114.2
+     - 81.5, 133.7
+     - 173.7, 159.2
+     - 184.0, 192.0
+   * - model_sampling_margin_ps, rise and fall
+     - 145.3, 171.8
+     - 75.4, 128.6
+     - 84.8, 140.9
+     - 172.1, 159.2
+     - 183.6, 196.4
+   * - model_eye_error_pct
+     - 5.8
+     - 7.7
+     - 5.0
+     - 4.3
+     - 5.3
+   * - model_margin_error_pct
+     - 3.1
+     - 13.2
+     - 5.3
+     - 1.0
+     - 2.3
+   * - Two-valued model on the same block figures, rise and fall
+     - 135.8, 162.3
+     - 68.1, 121.3
+     - 52.3, 111.6
+     - 174.0, 161.1
+     - 176.2, 189.1
+   * - Two-valued model's margin error (%)
+     - 4.7
+     - 6.2
+     - 35.9
+     - 1.2
+     - 4.2
+   * - Block runs at the corner (CPU s)
+     - 125
+     - 128
+     - 153
+     - 135
+     - 147
+
+Each corner was run with ``python3 -m sim.lane --corner CORNER --extracted --dir
+build/lane_CORNER``, three at once and then two. The block runs of 8be08bd took 138 CPU
+s at ss_cold, run on their own outside the lane. The runs deck took 16 to 19 CPU s at
+ss_cold when run alone. The lane's block-run stage varies by some 10 CPU s with the
+machine's load: a first run at ss_cold with the runs lengthening took 140 CPU s.
+
+The model bench on the schematic, ``python3 -m sim.model_bench --corner ss_cold --dir
+build/model_ss_cold`` on 800e545, gave sampling margins of 83.5 and 141.5 ps and a
+training time of 13.9 us. Its runs deck took 11.8 of 106.1 CPU s of block runs.
+
+The row model_margin_agreement is met at every corner. At ss_hot the per-run model is
+9 and 14 ps above the lane, and the two-valued one was 1.5 and 7.1 ps from it. The
+converter's delays by run agree there with the lane's within 7 ps, so the settled delay
+had stood in for a term elsewhere in the path. That term was not traced.
