@@ -188,6 +188,7 @@ def saved():
 RUN_BITS  = 7                     # longest run of PRBS7
 RUN_START = 0.6e-9                # first source edge, from a settled low
 RUN_AFTER = 1.2e-9                # kept after the last source edge
+LOST_UI   = 2                     # delay given to an edge that never reaches dout
 
 
 def run_bits():
@@ -244,14 +245,29 @@ def measure_runs(data, threshold, vdd):
     far, dout = rawfile.vector(data, "v(far_r_d3)"), rawfile.vector(data, "v(dout_r_d3)")
     delays = {"rise": [None] * RUN_BITS, "fall": [None] * RUN_BITS}
     edges, runs = run_edges()
+    lost = []
     for index, (source, run) in enumerate(zip(edges, runs)):
         if run == 0:
             continue
         direction = "rise" if index % 2 == 0 else "fall"
         sense = "rising" if direction == "rise" else "falling"
-        pad_time = crossing(t, far, threshold, sense, source - BEFORE, source + UI)
-        dout_time = crossing(t, dout, vdd / 2, sense, pad_time - 50e-12, source + 2 * UI)
+        if t[-1] < source + 2 * UI:
+            raise BlockError(f"runs deck ends at {t[-1] * 1e9:.3f} ns, before the window of its edge "
+                             f"at {source * 1e9:.3f} ns")
+        try:
+            pad_time = crossing(t, far, threshold, sense, source - BEFORE, source + UI)
+            dout_time = crossing(t, dout, vdd / 2, sense, pad_time - 50e-12, source + 2 * UI)
+        except BlockError:
+            # A front end that loses a full run is broken, but one that swallows a
+            # shorter run's pulse has a closed eye there: the edge is taken LOST_UI late.
+            if run == RUN_BITS:
+                raise
+            lost.append(f"{direction} after {run}")
+            delays[direction][run - 1] = LOST_UI * UI * 1e12
+            continue
         delays[direction][run - 1] = float(dout_time - pad_time) * 1e12
+    if lost:
+        print(f"runs deck: dout edges lost ({', '.join(lost)} bits), each taken {LOST_UI} unit intervals late")
     for direction, values in delays.items():
         missing = [str(run + 1) for run, value in enumerate(values) if value is None]
         if missing:

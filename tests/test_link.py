@@ -595,6 +595,25 @@ def test_block_runs_missing_or_garbled_fail():
         blocks.measure_runs(rawfile.Plot("x", "tran", "time", {"time": np.arange(10.0)}), 0.2, 1.2)
 
 
+def test_block_run_pulse_swallowed_after_a_short_run_is_taken_late():
+    table = [400.0] * 7
+    lost = run_row(table, table)
+    t, dout = lost.scale, lost.vectors["v(dout_r_d3)"]
+    edges, runs = blocks.run_edges()
+    # dout holds high over the lone zero before the last edge (the rise after a run of 1)
+    hold = (t > edges[-2]) & (t < edges[-1] + 0.5e-9)
+    dout[hold] = 1.2
+    figures = blocks.measure_runs(lost, 0.2, 1.2)
+    assert figures["fe_run_fall_ps"][0] == pytest.approx(blocks.LOST_UI * blocks.UI * 1e12)
+    assert figures["fe_run_rise_ps"][0] == pytest.approx(blocks.LOST_UI * blocks.UI * 1e12)
+    assert figures["fe_run_rise_ps"][1:] == pytest.approx(table[1:], abs=0.05)
+    # a pulse lost after the longest run still fails
+    broken = run_row(table, table)
+    broken.vectors["v(dout_r_d3)"][(broken.scale > edges[1]) & (broken.scale < edges[2])] = 1.2
+    with pytest.raises(blocks.BlockError):
+        blocks.measure_runs(broken, 0.2, 1.2)
+
+
 def test_run_before_each_bit():
     assert list(link.run_before([1, 1, 1, 0, 1, 0, 0])) == [0, 1, 2, 3, 1, 1, 1]
 
