@@ -1919,10 +1919,6 @@ sign-off run of ``.ci/run`` on commit c6734c9 found on the patched copy.
      - d6 and d7 swapped in the unsteering map
      - logic_failures
      - 41 of 46 cases fail
-   * - circuit_driver_pull_down
-     - driver's pull-down typed 3.6u wide for 36u
-     - model_sampling_margin
-     - -27.88 ps at ss_hot (model bench)
    * - circuit_channel_pad
      - landing pad's metal typed 79.0 fF for 97.0 fF
      - channel_loss
@@ -1933,10 +1929,16 @@ sign-off run of ``.ci/run`` on commit c6734c9 found on the patched copy.
      - lvs
      - 18 PMOS in the layout against 17 in the schematic, net tail unmatched
 
-Both circuit faults sit in blocks that stay schematic once the front end is drawn, and
-are aimed at short rows. The layout fault is rebuilt with ``make layout`` and caught by
-LVS, so it reruns no bench. The fault checks caught all four, in 376 s of wall time for
-the three of ``signoff/towstack.toml`` and 6 s for the layout fault.
+The circuit fault sits in a netlist that is never drawn and is aimed at a short row. The
+layout fault is rebuilt with ``make layout`` and caught by LVS, so it reruns no bench.
+The figures above come from the run on commit c6734c9.
+
+A second circuit fault, which must move a row of the model, is not planted today and
+stands on the pending list. The former one typed the driver's pull-down 3.6u wide for
+36u. With the repaired front end and the resized sampler, that driver no longer pulls
+the forwarded clock's pad below the threshold at ss_hot and ss_cold, so the model bench
+stops on a missing crossing, and a stopped bench is no catch. Its replacement goes into
+a netlist that is never drawn.
 
 13 Open items
 -------------

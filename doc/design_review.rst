@@ -308,10 +308,10 @@ with the reason.
      - medium-high
      - Both circuit faults are planted in blocks that stay schematic and aimed at
        short rows. The front end's own slips are left to the layout fault and LVS.
-     - The faults circuit_driver_pull_down (driver pull-down typed 3.6u for 36u, must
-       fail model_sampling_margin) and circuit_channel_pad (pad metal typed 79.0 fF for
-       97.0 fF, must fail channel_loss), judged by the fault check of every sign-off
-       run of signoff/towstack.toml.
+     - The fault circuit_channel_pad (pad metal typed 79.0 fF for 97.0 fF, must fail
+       channel_loss), judged by the fault check of every sign-off run of
+       signoff/towstack.toml. The circuit fault on a model row is not planted today and
+       stands on the pending list (datasheet, section 12).
    * - P2
      - The lane met every row with L1 and L2 present, and the crossed supplies ran
        only once, outside CI.
