@@ -110,3 +110,56 @@ and 346 and 374 CPU s (1.90 and 2.06 a bit) at ff_hot and ff_cold at a load of 7
 The whole bench took 400 to 413 CPU s and 506 to 535 CPU s, of which the front end at
 typical, the calibration and the block runs took 147 to 161 CPU s. The five corners
 together took 37.6 CPU minutes.
+
+6 On the drawn sampling path
+----------------------------
+
+The same five corners were run again on commit 8be08bd with the repaired front end and
+the drawn rx_clkbuf, rx_flop and rx_latch, all four on their extractions
+(``python3 -m sim.lane --rate 2.5 --corner CORNER --extracted``), eight runs at a time on
+eight cores. The lane at ss_hot and ss_cold first stopped in its tree-against-replica
+measure. A lone one that the converter narrows does not reach the replica's out_rise
+before dout's next edge, or reaches it after that edge, and the measure failed on the
+first such pulse. A swallowed pulse is a bit error and not a delay, so the measure now
+leaves such edges out and prints how many (20 at ss_hot, 4 at ss_cold). The runs at
+those two corners were then repeated on commit 8ae6ac5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - bit errors / bits compared
+     - 0 / 128
+     - 11 / 128
+     - 0 / 128
+     - 0 / 128
+     - 0 / 128
+   * - eye height (mV) / width (ps)
+     - 652.2 / 356.4
+     - 351.4 / 289.3
+     - 704.1 / 347.8
+     - 430.4 / 340.4
+     - 829.2 / 373.4
+   * - sampling margin, rising / falling sampler (ps)
+     - 79.5 / 103.9
+     - -41.7 / 41.1
+     - 18.4 / 74.9
+     - 102.0 / 99.1
+     - 130.9 / 137.6
+   * - sampling place, rising / falling sampler (ps)
+     - -34.5 / -9.1
+     - -76.4 / -9.9
+     - -50.5 / 7.9
+     - -23.5 / -26.2
+     - -14.3 / -6.5
+
+The resized sampler takes falling data later than the former one, and the repaired
+front end's converter is about 50 ps slower, so the rising sampler's margin at ss_hot
+went from 23.9 to -41.7 ps and the errors from 2 to 11. The mode's error and margin
+rows stay on the pending list. The drift of both sampling places from tt is at most
+41.9 ps (rising sampler at ss_hot) against the 48 ps allowed.
