@@ -39,8 +39,9 @@ sampling margin to -27.88 ps at ss_hot in the run on c6734c9. With the repaired 
 end and the resized sampler, the same driver no longer pulls the forwarded clock's pad
 below the threshold at ss_hot, and the model bench ends on a missing dout crossing in
 its clock row (``signoff sim signoff/towstack.toml model --corner ss_hot`` on a patched
-clone of commit 1002035). A stopped bench is no catch. Two replacements in the replica,
-which is never drawn, were tried on patched clones of the same commit.
+clone of commit 1002035 with the runs deck of 4433391). A stopped bench is no catch.
+Milder driver slips, and two slips in the replica, which is never drawn, were tried on
+patched clones of the same tree.
 
 .. list-table::
    :header-rows: 1
