@@ -578,9 +578,10 @@ with the reason.
      - high
      - Every cost is measured unloaded and says so. Each part has a cap, and the whole
        run is held to 180 CPU minutes and 50 minutes on 8 cores. The receive leaves'
-       searches run in one ngspice process a corner, and the lane's own block runs
-       within 90 CPU s. The transmit leaves' searches are not fixed yet; they come
-       with the drawing of those leaves.
+       searches run in one ngspice process a corner. Not fixed yet: the lane's front
+       end at typical, calibration and block runs take 125 to 153 CPU s of each lane
+       run against 90 (design note on the model's margin per edge, section 5), and the
+       transmit leaves' searches come with the drawing of those leaves.
      - The CPU time of each part in the sign-off run that lands the work, measured
        unloaded and recorded. The transmit leaves' cost is not covered yet.
    * - S2
@@ -599,9 +600,14 @@ with the reason.
        about 28 %, and the model's block runs at a 500 ps unit interval give no lane25
        model figure at all.
      - high
-     - Not fixed yet. Tracing the error term and running the block runs at the mode's
-       unit interval come with the 2.5 Gb/s mode.
-     - Not covered yet. The row model_margin_agreement_2g5 stands on signoff/pending.
+     - The term is traced and removed at 2 Gb/s. The model took the converter's
+       settled delay after every run of two or more bits, where the transistors'
+       rising delay still grows from one to six bits, so a block run now measures the
+       converter's delay after runs of one to seven bits and the model takes each
+       crossing's delay by its run (design note on the model's margin per edge). Not
+       fixed yet: the block runs at the 2.5 Gb/s mode's unit interval.
+     - The lane's row model_margin_agreement at five corners. The row
+       model_margin_agreement_2g5 stands on signoff/pending.
    * - S4
      - The Q buffer drives one mux and gate-only dummies while I drives nine drawn
        muxes and the divider, so 2 fF of clock wiring inside a drawn mux adds about
