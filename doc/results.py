@@ -176,9 +176,11 @@ def render(runs, commit, command):
              "corner and set of conditions, with the corners in the order that the configuration",
              "declares them. A row with mismatch samples or several printed values gives the least",
              "and the greatest. The netlist column says what was simulated, as signoff wrote it:",
-             "extracted (the drawn layout's extraction), schematic (a cell with no layout yet) or",
-             "configured (the netlists that the configuration names). Limits and verdicts are",
-             "signoff's own, in the report of the same run; this section repeats figures only.", ""]
+             "extracted (the drawn layout's extraction), schematic (at least one listed cell has no",
+             "layout yet, so a bench that also takes drawn cells runs their extractions beside the",
+             "other cells' schematics) or configured (the netlists that the configuration names).",
+             "Limits and verdicts are signoff's own, in the report of the same run; this section",
+             "repeats figures only.", ""]
 
     for config, figures, corners in runs:
         text += ruled(config, "-")
