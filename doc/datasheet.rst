@@ -228,6 +228,46 @@ their rows are in the Results document.
      - window
      - latch_window, setup plus hold at the closing edge
 
+The drawn leaves' sizes and extracted wiring are given below (``make layout`` and
+``make extract`` on commit 04a77f0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Size (um)
+     - Area (um2)
+     - Extracted wiring (fF)
+     - Pin gates, NMOS / PMOS (um)
+   * - rx_frontend
+     - 117.5 by 136.0
+     - 15,978
+     - 881
+     - as section 5
+   * - rx_clkbuf
+     - 1.80 by 5.29
+     - 9.5
+     - 0.9
+     - in 0.5 / 1.0
+   * - rx_flop
+     - 11.50 by 6.22
+     - 71.5
+     - 15.1
+     - clk 0.4 / 0.8, d 0.6 / 1.6
+   * - rx_latch
+     - 7.42 by 6.22
+     - 46.2
+     - 8.2
+     - clk 0.4 / 0.8, d 0.6 / 1.6
+
+The three leaves are plotted below.
+
+.. figure:: plots/rx_leaves_layout.png
+   :width: 90 %
+
+   rx_clkbuf, rx_flop and rx_latch as drawn by their scripts, plotted from the GDS of
+   ``make layout`` by ``make layout-plot``.
+
 rx_clkbuf is one unit stage, and every stage of the tree and of the replica is a whole
 multiple of it. Its configuration loads it with the drawn rx_flop and rx_latch. The six
 other leaves (tx_driver, tx_mux2, tx_clkbuf, tx_div2, rx_demux2 and rx_div2) have
@@ -513,10 +553,11 @@ by about 11 ps at the 0.65 mV/ps planned, against 15 ps budgeted.
 
 ``layout/rx_frontend.py`` draws the front end from the kit's PCells (``make layout``,
 ``build/gds/rx_frontend.gds``) and writes its abstract (``build/lef/rx_frontend.lef``,
-CLASS BLOCK, 13 pins). It is 105.0 um by 136.0 um (14,279 um2) with 867 fF of wiring
+CLASS BLOCK, 13 pins). It is 117.5 um by 136.0 um (15,978 um2) with 881 fF of wiring
 capacitance in Magic's extraction. The sign-off run of ``signoff/frontend.toml`` in
-``.ci/run`` on commit c6734c9 passed DRC, LVS (74 devices and 13 ports matched), the
-extraction, the abstract check and the planted layout fault.
+``.ci/run`` on commit 04a77f0 passed DRC, LVS, the extraction, the abstract check and
+the planted layout fault. The extracted capacitances of outp and outn are 9.17 and
+9.27 fF, 1.1 % apart (``make extract`` on the same commit).
 
 DRC is signoff's check on the kit's KLayout decks. On commit af69a95, ``signoff run
 signoff/frontend.toml --only drc`` ran the kit's main deck (``ihp-sg13g2.drc``) in two
@@ -532,8 +573,8 @@ The drawn layout is plotted below.
 .. figure:: plots/rx_frontend_layout.png
    :width: 70 %
 
-   The front end as drawn by ``layout/rx_frontend.py``, 105.0 by 136.0 um, plotted from
-   the GDS of ``make layout`` by ``make layout-plot`` (plot committed in 9773c25).
+   The front end as drawn by ``layout/rx_frontend.py``, 117.5 by 136.0 um, plotted from
+   the GDS of ``make layout`` by ``make layout-plot`` (plot committed in 4359e32).
 
 The bottom band holds the 30 x 30 um reference capacitor, the cal divider, the trim unit
 array, the ladder ends and the bias resistor. Above them sit the four shorting switches,
@@ -1948,79 +1989,30 @@ The following items stand open in the pending list that CI prints.
 - The six leaves tx_driver, tx_mux2, tx_clkbuf, tx_div2, rx_demux2 and rx_div2 are not
   drawn yet. Each has its configuration, and its row stands open as not drawn yet.
 
-- The flow bench takes 35 CPU minutes against the 20 it is allotted, 18 of them the
-  upper tier's detailed routing (section 11.1). Global routes held off Metal2 and
-  Metal3 and an upper tier 35 % smaller in cells (design note on the upper tier's logic
-  size) cut it from 100 CPU minutes with every row met. Floorplan, pin, padding and
-  utilisation changes did not shorten the routing further (design note on the logic
-  through the stock flow, section 5).
+- The front end's duty distortion is 50.5 ps at ff_hot and 22.4 ps at ss_cold on its
+  extraction against the project's 15 ps, and its worst residual after trim 5.38 mV at
+  ff_cold against the project's 5 mV. The converter is balanced, and the distortion
+  left comes from the single-ended amplifier (design note on the front-end repairs).
+
+- At 2.5 Gb/s the lane errs at ss_hot and the rising sampler's margin there is negative.
+  The model's agreement at 2.5 Gb/s, the training at the 156.25 MHz word clock and the
+  flow at the mode's clocks are not built yet.
+
+- The circuit fault on a model row is not planted (section 12).
+
+- The lane's cost is over its caps (section 14).
 
 14 Cost
 -------
 
-The costs below were measured in two sign-off runs of ``.ci/run`` on clean clones of
-commit eff4708, side by side on the 8-core machine with an empty HOME, one held to two
-cores (``taskset -c 0,1``) and one to the other six (``/usr/bin/time -v`` on the whole
-run, the cost lines of the benches' logs and the check times that ``signoff`` prints).
-The whole run is held to 200 CPU minutes and to 120 minutes of wall time on two cores,
-and both runs passed with every figure equal. They are given in the next table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Wall time
-     - CPU s (user and system)
-     - CPU minutes
-   * - two cores
-     - 1:48:36
-     - 11,434
-     - 191
-   * - six cores
-     - 53:21
-     - 11,326
-     - 189
-
-The parts of the six-core run are given in the next table. The benches of one
-configuration run side by side, so their wall times overlap.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 24 30
-
-   * - Part
-     - CPU s
-     - Wall time
-   * - lane bench, five corners
-     - 3,794 (711 to 824 a corner)
-     -
-   * - lane25 bench at tt
-     - 681
-     -
-   * - model bench, five corners
-     - 834 (162 to 172 a corner)
-     -
-   * - logic bench, 46 cases
-     - 616
-     -
-   * - flow bench, both tiers
-     - 2,111 in its own run (section 11.1)
-     - 24:19
-   * - rows of ``signoff/towstack.toml`` (the benches above and the channel deck)
-     - the benches above
-     - 37:35
-   * - fault checks of ``signoff/towstack.toml`` (three planted faults)
-     - not logged
-     - 8:26
-   * - rows of ``signoff/frontend.toml`` (offset of 150 samples, headroom, delay)
-     - not logged
-     - 5:14
-   * - pytest tests (433 passed, one listed miss)
-     - not logged
-     - 1:13
-
-The lane's cost by stage is given in section 6.4. Outside CI, ``make crossed`` takes
-about three hours on one thread (design note on the crossed corners).
+The cost of the whole run and of each part is given in the README's cost section, from
+the clean-clone run of ``.ci/run`` on commit 04a77f0 with no other work on the 8-core
+machine. The run took 29 minutes 5 seconds of wall time. Its parts add up to about 161
+CPU minutes against the 180 allowed. Each lane run takes 192 to 226 CPU s for the front
+end at typical, the calibration and the block runs, against the 90 allotted, so both
+lanes stand over their caps (48.3 CPU minutes against 45 at 2 Gb/s, 41.3 against 40 at
+2.5 Gb/s). Outside CI, ``make crossed`` takes about three hours on one thread (design
+note on the crossed corners).
 
 15 Design review
 ----------------
