@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from sim import measure, rawfile, spice
+from sim.blocks import D3_LEAF, gate_load
 from sim.spice import ROOT, SimulationError
 
 # ------------------------------------------------------------------------------
@@ -20,7 +21,6 @@ FIRST     = 0.3e-9                   # first source edge, rising
 SETTLED   = 1.3e-9                   # edges after this are measured
 STOP      = 4.0e-9
 MAX_STEP  = 5e-12
-D3_LEAF   = 4
 
 CELLS = ["rx_clkbuf", "rx_flop", "rx_latch"]
 
@@ -134,11 +134,6 @@ def netlist_kind(cells, cell):
         raise SkewError(f"the cell netlist holds no {cell}")
     body = match.group(0).splitlines()[1:-1]
     return "extracted" if any(line[:1].lower() == "c" for line in body) else "schematic"
-
-
-def gate_load(name, node, nmos_w, pmos_w):
-    return [f"XN{name} 0 {node} 0 0 sg13_lv_nmos w={nmos_w} l=0.13u",
-            f"XP{name} vdd {node} vdd vdd sg13_lv_pmos w={pmos_w} l=0.13u"]
 
 
 def lane_leaf(leaf):
