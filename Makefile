@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build rtl-check training-plot prerequisites lane-inputs lane lane25 r8 clock-edge lane-crossed model budget model-plots channel channel-size crossed plots channel-plot eye-tt eye-ss_hot flow flow-plot layout layout-plot extract pytest signoff test results clean $(addprefix layout-,$(DRAWN))
+.PHONY: all setup build rtl-check training-plot prerequisites lane-inputs lane lane25 r8 clock-edge lane-crossed model budget model-plots channel channel-size crossed plots channel-plot eye-tt eye-ss_hot flow flow-plot layout layout-plot extract pytest signoff test results lane-schematic clean $(addprefix layout-,$(DRAWN))
 
 all: build
 
@@ -175,10 +175,23 @@ signoff: build extract
 
 test: setup build pytest signoff
 
-# Tables of the last sign-off run's figures for the datasheet
+# The lane on every leaf's schematic at the five corners, for the results' table of
+# how far the extractions move each figure (make -j5 lane-schematic runs the corners
+# at once); about 50 CPU minutes, outside CI
+SCHEMATIC_LANE    := build/lane_schematic
+SCHEMATIC_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+
+lane-schematic: $(addprefix lane-schematic-,$(SCHEMATIC_CORNERS))
+
+$(addprefix lane-schematic-,$(SCHEMATIC_CORNERS)): lane-schematic-%: build
+	@mkdir -p $(SCHEMATIC_LANE)/$*
+	$(PYTHON) -m sim.lane --corner $* --dir $(SCHEMATIC_LANE)/$* > $(SCHEMATIC_LANE)/$*/command.log
+
+# Tables of the last sign-off run's figures for the datasheet, and the lane's moves
+# from its runs on schematics (make lane-schematic) to the sign-off run's
 COMMIT ?= $(shell git rev-parse --short HEAD)
 results:
-	$(PYTHON) doc/results.py --commit $(COMMIT) --out doc/results.rst
+	$(PYTHON) doc/results.py --commit $(COMMIT) --schematic-lane $(SCHEMATIC_LANE) --out doc/results.rst
 
 clean:
 	rm -rf build

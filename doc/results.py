@@ -17,6 +17,17 @@ COMMIT   = re.compile(r"[0-9a-f]{7,40}")
 
 # signoff writes a sampled row's point as "CORNER [NAME=VALUE ...] [sample N]", and a
 # row judged by a statistic as "POINT, STATISTIC of N samples"
+# The lane's figures compared between its run on schematics and on the extractions,
+# as the bench prints them, with the decimals shown
+LANE_FIGURES = [("bit_errors", "", 0), ("eye_height_mv", "mV", 1), ("eye_width_ps", "ps", 1),
+                ("sampling_margin_rise_ps", "ps", 1), ("sampling_margin_fall_ps", "ps", 1),
+                ("sample_place_ps", "ps", 1), ("sample_place_fall_ps", "ps", 1),
+                ("tx_final_setup_ps", "ps", 1), ("tx_final_hold_ps", "ps", 1),
+                ("demux_setup_slack_ps", "ps", 1), ("demux_hold_slack_ps", "ps", 1),
+                ("tree_replica_ps", "ps", 1), ("iq_ps", "ps", 1), ("energy_pj_per_bit", "pJ/bit", 3),
+                ("model_eye_error_pct", "%", 1), ("model_margin_error_pct", "%", 1)]
+PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
+
 STATISTIC = re.compile(r"(?P<point>.+), (?P<statistic>\S+) of (?P<count>\d+) samples")
 SAMPLE    = re.compile(r"sample \d+")
 CONDITION = re.compile(r"\S+=\S+")
@@ -129,6 +140,30 @@ def read_values(path, corners):
     return figures
 
 
+def read_lane_log(path):
+    """The lane's figures from one bench log, each printed once with a finite value."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ResultsError(f"no lane log: {error}") from error
+    found = {}
+    for name, value in PRINTED.findall(text):
+        if name not in dict((figure, unit) for figure, unit, _ in LANE_FIGURES):
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            raise ResultsError(f"{path}: {name} = '{value}' is not a number") from None
+        if not math.isfinite(number):
+            raise ResultsError(f"{path}: {name} = '{value}' is not finite")
+        if name in found:
+            raise ResultsError(f"{path}: {name} is printed twice")
+        found[name] = number
+    if not found:
+        raise ResultsError(f"{path}: no lane figure")
+    return found
+
+
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------
@@ -164,7 +199,46 @@ def ruled(title, mark):
     return [title, mark * len(title), ""]
 
 
-def render(runs, commit, command):
+def moves_lines(schematic, extracted, corners):
+    """One line a lane figure: each corner's schematic and extracted value and the move.
+
+    schematic and extracted map a corner to that run's figures. A figure is shown
+    where both runs printed it at a corner; a corner that one run lacks fails.
+    """
+    for corner in corners:
+        for side, runs in (("schematic", schematic), ("extracted", extracted)):
+            if corner not in runs:
+                raise ResultsError(f"the {side} lane has no run at {corner}")
+    table = []
+    for figure, unit, decimals in LANE_FIGURES:
+        cells = []
+        for corner in corners:
+            before, after = schematic[corner].get(figure), extracted[corner].get(figure)
+            if before is None or after is None:
+                cells.append("")
+                continue
+            cells.append(f"{before:.{decimals}f} to {after:.{decimals}f} ({after - before:+.{decimals}f})")
+        if any(cells):
+            table.append([f"``{figure}``", unit] + cells)
+    if not table:
+        raise ResultsError("the two lanes share no figure")
+    return table
+
+
+def render_moves(table, corners, commit, schematic_command):
+    """The section of results.rst that compares the lane on schematics with the extracted lane."""
+    text = ruled("Lane on schematics against the extracted lane", "-")
+    text += [f"Each cell gives a lane figure from ``{schematic_command}`` on every leaf's schematic, then",
+             "the same figure from the sign-off run's lane on every drawn leaf's extraction, both on",
+             f"commit {commit}, and in brackets how far the extraction moved it.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Figure", "     - Unit"] + [f"     - {corner}" for corner in corners]
+    for cells in table:
+        text += ["   * - " + cells[0]] + ["     - " + cell if cell else "     -" for cell in cells[1:]]
+    return text + [""]
+
+
+def render(runs, commit, command, moves=None):
     """results.rst for [(configuration, figures, corners)] of one run."""
     if not COMMIT.fullmatch(commit):
         raise ResultsError(f"'{commit}' is not a commit hash")
@@ -193,6 +267,8 @@ def render(runs, commit, command):
         for cells in lines_of(figures, corners):
             text += ["   * - " + cells[0]] + ["     - " + cell if cell else "     -" for cell in cells[1:]]
         text += [""]
+    if moves:
+        text += moves
     return "\n".join(text)
 
 
@@ -207,6 +283,10 @@ def main(argv=None):
     parser.add_argument("--build", default="build/signoff", help="folder of the run folders")
     parser.add_argument("--root", default=str(ROOT), help="project root")
     parser.add_argument("--out", default="doc/results.rst")
+    parser.add_argument("--schematic-lane", default=None,
+                        help="folder of the lane's runs on schematics, CORNER/command.log each")
+    parser.add_argument("--schematic-command", default="make lane-schematic",
+                        help="command that made the runs on schematics")
     args = parser.parse_args(argv)
 
     root = Path(args.root)
@@ -217,7 +297,15 @@ def main(argv=None):
             corners = corners_of(config, root)
             values = root / args.build / run_name(config, root) / "spec" / "values.csv"
             runs.append((config.as_posix(), read_values(values, corners), corners))
-        text = render(runs, args.commit, args.command)
+        moves = None
+        if args.schematic_lane:
+            corners = corners_of(Path("signoff/towstack.toml"), root)
+            lane = root / args.build / "towstack" / "spec" / "lane"
+            schematic = {corner: read_lane_log(Path(args.schematic_lane) / corner / "command.log") for corner in corners}
+            extracted = {corner: read_lane_log(lane / corner / "command.log") for corner in corners}
+            moves = render_moves(moves_lines(schematic, extracted, corners), corners, args.commit,
+                                 args.schematic_command)
+        text = render(runs, args.commit, args.command, moves)
     except ResultsError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

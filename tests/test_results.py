@@ -165,3 +165,60 @@ def test_empty_file_fails(tmp_path):
     path.write_text("")
     with pytest.raises(results.ResultsError):
         results.read_values(path, CORNERS)
+
+
+# ------------------------------------------------------------------------------
+# Lane on schematics against the extracted lane
+# ------------------------------------------------------------------------------
+SCHEMATIC_LOG = ROOT / "tests" / "cases" / "results" / "lane_schematic.log"
+EXTRACTED_LOG = ROOT / "tests" / "cases" / "results" / "lane_extracted.log"
+
+
+def moves(schematic_corner="tt", extracted_corner="tt"):
+    schematic = {schematic_corner: results.read_lane_log(SCHEMATIC_LOG)}
+    extracted = {extracted_corner: results.read_lane_log(EXTRACTED_LOG)}
+    return results.moves_lines(schematic, extracted, ["tt"])
+
+
+def test_lane_log_figures():
+    figures = results.read_lane_log(EXTRACTED_LOG)
+    assert figures["eye_height_mv"] == 753.47
+    assert figures["sampling_margin_rise_ps"] == 142.53
+    assert "sampling_margin_ps" not in figures
+
+
+def test_move_is_extracted_less_schematic():
+    lines = {line[0]: line for line in moves()}
+    assert lines["``sampling_margin_rise_ps``"] == ["``sampling_margin_rise_ps``", "ps", "150.0 to 142.5 (-7.5)"]
+    assert lines["``energy_pj_per_bit``"][2] == "1.100 to 1.188 (+0.088)"
+    assert lines["``tree_replica_ps``"][2] == "3.0 to 3.0 (+0.0)"
+    assert "``iq_ps``" not in lines
+
+
+def test_move_in_the_other_order():
+    schematic = {"tt": results.read_lane_log(EXTRACTED_LOG)}
+    extracted = {"tt": results.read_lane_log(SCHEMATIC_LOG)}
+    lines = {line[0]: line for line in results.moves_lines(schematic, extracted, ["tt"])}
+    assert lines["``sampling_margin_rise_ps``"][2] == "142.5 to 150.0 (+7.5)"
+
+
+def test_moves_section_names_both_runs():
+    text = "\n".join(results.render_moves(moves(), ["tt"], COMMIT, "make lane-schematic"))
+    assert "``make lane-schematic``" in text and f"commit {COMMIT}" in text
+    assert "     - 0 to 0 (+0)" in text
+
+
+def test_moves_need_every_corner():
+    with pytest.raises(results.ResultsError):
+        moves(extracted_corner="ss_hot")
+
+
+def test_lane_log_missing_or_garbled(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.read_lane_log(tmp_path / "command.log")
+    for text in ("eye_height_mv = 7.5.3\n", "eye_height_mv = nan\n", "lane bench failed\n",
+                 "eye_height_mv = 1\neye_height_mv = 2\n"):
+        path = tmp_path / "command.log"
+        path.write_text(text)
+        with pytest.raises(results.ResultsError):
+            results.read_lane_log(path)
