@@ -17,225 +17,183 @@ ly.dbu = 0.001
 ly.technology_name = "sg13g2"
 top = ly.create_cell(CELL)
 
-# ------------------------------------------------------------------------------
-# Placement: NMOS below, PMOS above, series stacks on shared diffusion
-# ------------------------------------------------------------------------------
-# Slot k holds the gate at x 0.405 + 0.51 k, strip k lies at 0.15 + 0.51 k, as in
-# a PCell of several fingers. A device of several gates spans strips first to
-# first + gates. Devices of unequal finger width meet across an empty slot.
-PITCH = 0.51
-
-#  first  finger w  strips, left to right                     gates
-PMOS = [
-    (0, 0.8, ("clkb", "vdd", "clki"),   ("clk", "clkb")),   # XP1, XP2
-    (3, 1.6, ("vdd", "p11", "qb"),      ("d", "clki")),     # XP11, XP12
-    (6, 0.3, ("qb", "p14", "vdd"),      ("clkb", "q")),     # XP15, XP14
-    (9, 0.8, ("vdd", "q"),              ("qb",)),           # XP13
-]
-NMOS = [
-    (0, 0.4, ("clkb", "vss", "clki"),   ("clk", "clkb")),   # XN1, XN2
-    (3, 0.6, ("vss", "n11", "qb"),      ("d", "clkb")),     # XN11, XN12
-    (6, 0.3, ("qb", "n14", "vss"),      ("clki", "q")),     # XN15, XN14
-    (9, 0.8, ("vss", "q"),              ("qb",)),           # XN13
-]
-
-# Metal1 rows between the devices, from the NMOS side up. Where a slot's PMOS and
-# NMOS gates differ, the NMOS gate's row lies two rows below the PMOS gate's, or
-# the PMOS gate turns into the empty slot beside it (JOGS) and runs down there.
-ROWS  = {"clkb": 0, "clk": 1, "d": 1, "qb": 1, "clki": 2, "q": 3}
-JOGS  = {6: 5}               # slot of a PMOS gate: empty slot it runs down in
-PORTS = ("d", "clk", "q", "vdd", "vss")
-
-ROW_W     = kit.VIA_SIZE + 2 * kit.VIA_SIDE
-ROW_PITCH = ROW_W + kit.METAL_SPACE[1]
-ROW_0     = max(w for _, w, _, _ in NMOS) + 0.40
-ROW_Y     = [ROW_0 + ROW_PITCH * k for k in range(4)]
-P_BOTTOM  = ROW_Y[-1] + 0.45         # lowest PMOS active edge
-P_TOP     = P_BOTTOM + max(w for _, w, _, _ in PMOS)
-JOG_Y     = P_BOTTOM - 0.07 - 0.13   # poly turning under the PMOS row
-TAP_X     = -1.4
-
 
 def box(name, x0, y0, x1, y1):
-    top.shapes(kit.layer(ly, name)).insert(db.DBox(kit.snap(min(x0, x1)), kit.snap(min(y0, y1)),
-                                                   kit.snap(max(x0, x1)), kit.snap(max(y0, y1))))
+    shape = db.DBox(kit.snap(x0), kit.snap(y0), kit.snap(x1), kit.snap(y1))
+    top.shapes(kit.layer(ly, name)).insert(shape)
+    return shape
 
 
-def metal(level, x0, y0, x1, y1):
-    top.shapes(kit.metal(ly, level)).insert(db.DBox(kit.snap(min(x0, x1)), kit.snap(min(y0, y1)),
-                                                    kit.snap(max(x0, x1)), kit.snap(max(y0, y1))))
+def place(kind, x, y, w, ng):
+    pcell = ly.create_cell(kind, "SG13_dev", {"w": f"{w * ng:.2f}u", "l": "0.13u", "ng": ng})
+    if pcell is None:
+        raise RuntimeError(f"SG13_dev has no PCell {kind}")
+    top.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(x, y)))
 
 
-def strip_x(k):
-    return 0.15 + PITCH * k
-
-
-def gate_x(k):
-    return 0.405 + PITCH * k
-
-
-def via1(x, y, m1_along_x=False):
-    """A Via1 cut with its Metal1 and Metal2 pads, the Metal2 pad's ends along y."""
-    half = kit.VIA_SIZE / 2
-    box("Via1", x - half, y - half, x + half, y + half)
-    for level, along_x in ((1, m1_along_x), (2, False)):
-        ex, ey = (kit.VIA_END, kit.VIA_SIDE) if along_x else (kit.VIA_SIDE, kit.VIA_END)
-        metal(level, x - half - ex, y - half - ey, x + half + ex, y + half + ey)
-
-
-def poly_contact(x, y):
+def gate_contact(x, y):
     box("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
-def device(kind, first, w, gates, y):
-    ng = len(gates)
-    cell = ly.create_cell(kind, "SG13_dev", {"w": f"{w * ng:.2f}u", "l": "0.13u", "ng": ng})
-    if cell is None:
-        raise RuntimeError(f"SG13_dev has no PCell {kind}")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(PITCH * first, y)))
+def cut(x, y, m1_wide=False):
+    """Via1 with its pads; the Metal2 pad runs along y, the Metal1 one along x if m1_wide."""
+    h = kit.VIA_SIZE / 2
+    box("Via1", x - h, y - h, x + h, y + h)
+    ex, ey = (kit.VIA_END, kit.VIA_SIDE) if m1_wide else (kit.VIA_SIDE, kit.VIA_END)
+    box("Metal1", x - h - ex, y - h - ey, x + h + ex, y + h + ey)
+    box("Metal2", x - h - kit.VIA_SIDE, y - h - kit.VIA_END, x + h + kit.VIA_SIDE, y + h + kit.VIA_END)
 
 
-# ------------------------------------------------------------------------------
-# Devices, and each net's terminals between the rows
-# ------------------------------------------------------------------------------
-terminals = {}                       # net: x of contacts and Via1 drops on its row
-strips = {}                          # (net, row of devices): strip indices
-for kind, devices in (("nmos", NMOS), ("pmos", PMOS)):
-    for first, w, nets, gates in devices:
-        y = 0.0 if kind == "nmos" else P_TOP - w
-        device(kind, first, w, gates, y)
-        for k, net in enumerate(nets):
-            strips.setdefault((net, kind), []).append((first + k, y, w))
-
-gates = {}
-for devices, kind in ((NMOS, "nmos"), (PMOS, "pmos")):
-    for first, w, _, names in devices:
-        for k, net in enumerate(names):
-            gates.setdefault(first + k, {})[kind] = (net, w)
-
-for slot, pair in sorted(gates.items()):
-    x = gate_x(slot)
-    (nnet, nw), (pnet, pw) = pair["nmos"], pair["pmos"]
-    p_edge = P_TOP - pw - 0.18       # PCell poly ends 0.18 beyond the active
-    if nnet == pnet:
-        y = ROW_Y[ROWS[nnet]]
-        box("GatPoly", x - 0.065, nw + 0.18, x + 0.065, p_edge)
-        poly_contact(x, y)
-        terminals.setdefault(nnet, []).append(x)
-        continue
-    y = ROW_Y[ROWS[nnet]]
-    box("GatPoly", x - 0.065, nw + 0.18, x + 0.065, y)
-    poly_contact(x, y)
-    terminals.setdefault(nnet, []).append(x)
-    if slot in JOGS:
-        xj = gate_x(JOGS[slot])
-        box("GatPoly", x - 0.065, JOG_Y - 0.065, x + 0.065, p_edge)
-        box("GatPoly", min(x, xj) - 0.065, JOG_Y - 0.065, max(x, xj) + 0.065, JOG_Y + 0.065)
-        box("GatPoly", xj - 0.065, ROW_Y[ROWS[pnet]], xj + 0.065, JOG_Y + 0.065)
-        poly_contact(xj, ROW_Y[ROWS[pnet]])
-        terminals.setdefault(pnet, []).append(xj)
-    else:
-        if ROWS[pnet] - ROWS[nnet] < 2:
-            raise RuntimeError(f"slot {slot}: row of {pnet} too close above {nnet}'s")
-        box("GatPoly", x - 0.065, ROW_Y[ROWS[pnet]], x + 0.065, p_edge)
-        poly_contact(x, ROW_Y[ROWS[pnet]])
-        terminals.setdefault(pnet, []).append(x)
-
-# ------------------------------------------------------------------------------
-# Strips: supplies out to the rails, shared nets joined in each row, and one
-# Metal2 line a net from its PMOS strip down to its NMOS strip through its row
-# ------------------------------------------------------------------------------
-STRIP_REACH = 0.27
-VSS_Y = (-0.85, -0.45)
-VDD_Y = (P_TOP + STRIP_REACH + 0.18, P_TOP + STRIP_REACH + 0.58)
-for (net, kind), found in strips.items():
-    if net in ("vdd", "vss"):
-        for k, y, w in found:
-            x = strip_x(k)
-            if kind == "nmos":
-                metal(1, x - 0.08, VSS_Y[1], x + 0.08, y + 0.1)
-            else:
-                metal(1, x - 0.08, y + w - 0.1, x + 0.08, VDD_Y[0])
-        continue
-    # Every other strip reaches 0.27 um past its active, for Metal1's least area
-    for k, y, w in found:
-        x = strip_x(k)
-        if kind == "nmos":
-            metal(1, x - 0.08, -STRIP_REACH, x + 0.08, y + 0.1)
-        else:
-            metal(1, x - 0.08, y + w - 0.1, x + 0.08, P_TOP + STRIP_REACH)
-    if net not in ROWS:
-        continue                     # a node inside a stack
-    ks = sorted(k for k, _, _ in found)
-    height = min(w for _, _, w in found)
-    y_join = height / 2 if kind == "nmos" else P_TOP - height / 2
-    metal(1, strip_x(ks[0]) - 0.08, y_join - 0.08, strip_x(ks[-1]) + 0.08, y_join + 0.08)
-
-for net, row in ROWS.items():
-    found_n = strips.get((net, "nmos"))
-    found_p = strips.get((net, "pmos"))
-    if not found_n:
-        continue
-    k = min(k for k, _, _ in found_n)
-    x, y_row = strip_x(k), ROW_Y[row]
-    n_w = min(w for _, _, w in found_n)
-    p_w = min(w for _, _, w in found_p)
-    y_n = min(n_w / 2, y_row - 0.5)
-    y_p = P_TOP - p_w / 2
-    via1(x, y_n)
-    via1(x, y_p)
-    via1(x, y_row, m1_along_x=True)
-    metal(2, x - 0.1, y_n, x + 0.1, y_p)
-    terminals.setdefault(net, []).append(x)
-
-# ------------------------------------------------------------------------------
-# Rows: each net's Metal1 from its first terminal to its last
-# ------------------------------------------------------------------------------
-spans = {}
-least = kit.METAL_AREA[1] / ROW_W
-for net, xs in terminals.items():
-    x0, x1 = min(xs) - 0.15, max(xs) + 0.15
+def track(y, x0, x1):
+    """A Metal1 track between the device rows, at least Metal1's least area long."""
+    least = kit.METAL_AREA[1] / TRACK_W
     if x1 - x0 < least:
-        middle = (x0 + x1) / 2
-        x0, x1 = middle - least / 2, middle + least / 2
-    spans[net] = (x0, x1)
-    y = ROW_Y[ROWS[net]]
-    metal(1, x0, y - ROW_W / 2, x1, y + ROW_W / 2)
+        x0, x1 = (x0 + x1 - least) / 2, (x0 + x1 + least) / 2
+    return box("Metal1", x0, y - TRACK_W / 2, x1, y + TRACK_W / 2)
 
-for row in range(len(ROW_Y)):
-    ordered = sorted((spans[net], net) for net in spans if ROWS[net] == row)
-    for (first, a), (second, b) in zip(ordered, ordered[1:]):
-        if second[0] - first[1] < kit.METAL_SPACE[1]:
-            raise RuntimeError(f"rows of {a} and {b} closer than Metal1's space")
+
+def port(net, shape):
+    top.shapes(kit.pin_layer(ly, 1)).insert(shape)
+    top.shapes(kit.pin_layer(ly, 1)).insert(db.DText(net, db.DTrans(shape.center().x, shape.center().y)))
+
+
+# ------------------------------------------------------------------------------
+# Devices: NMOS below, PMOS above, series stacks on shared diffusion
+# ------------------------------------------------------------------------------
+# The PCells put diffusion strips at 0.15 + 0.51 k and gates at 0.405 + 0.51 k
+# from their origin. Each group of devices starts at a multiple of 0.51, so the
+# strips and gates of the whole cell lie on one grid; slots 2, 5 and 8 are the
+# gaps between the groups.
+P_TOP = 4.42                         # PMOS active top, every PMOS hangs from it
+
+place("nmos", 0.00, 0.0, 0.4, 2)     # XN1, XN2: strips clkb vss clki
+place("nmos", 1.53, 0.0, 0.6, 2)     # XN11, XN12: strips vss n11 qb
+place("nmos", 3.06, 0.0, 0.3, 2)     # XN15, XN14: strips qb n14 vss
+place("nmos", 4.59, 0.0, 0.8, 1)     # XN13: strips vss q
+
+place("pmos", 0.00, P_TOP - 0.8, 0.8, 2)    # XP1, XP2
+place("pmos", 1.53, P_TOP - 1.6, 1.6, 2)    # XP11, XP12
+place("pmos", 3.06, P_TOP - 0.3, 0.3, 2)    # XP15, XP14
+place("pmos", 4.59, P_TOP - 0.8, 0.8, 1)    # XP13
+
+# Metal1 tracks between the rows, from the NMOS side up
+TRACK_W = kit.VIA_SIZE + 2 * kit.VIA_SIDE
+CLKB_Y, MID_Y, CLKI_Y, Q_Y = 1.20, 1.59, 1.98, 2.37      # clk, d and qb share MID_Y
+VSS_Y = (-0.85, -0.45)
+VDD_Y = (4.87, 5.27)
+
+# ------------------------------------------------------------------------------
+# Gates: each poly line from the NMOS gate's end to the PMOS gate's end
+# ------------------------------------------------------------------------------
+# clk into the clock inverter, slot 0
+box("GatPoly", 0.34, 0.58, 0.47, 3.44)
+gate_contact(0.405, MID_Y)
+
+# clkb into the second inverter, slot 1
+box("GatPoly", 0.85, 0.58, 0.98, 3.44)
+gate_contact(0.915, CLKB_Y)
+
+# d into both stacks, slot 3
+box("GatPoly", 1.87, 0.78, 2.00, 2.64)
+gate_contact(1.935, MID_Y)
+
+# Slot 4 is split: the NMOS switch on clkb, the PMOS switch on clki two tracks up
+box("GatPoly", 2.38, 0.78, 2.51, CLKB_Y)
+gate_contact(2.445, CLKB_Y)
+box("GatPoly", 2.38, CLKI_Y, 2.51, 2.64)
+gate_contact(2.445, CLKI_Y)
+
+# Slot 6 is split the other way: the keeper's NMOS on clki, and its PMOS on clkb,
+# whose track lies below clki's, so the PMOS gate turns into the empty slot 5
+# under the PMOS row and runs down there.
+box("GatPoly", 3.40, 0.48, 3.53, CLKI_Y)
+gate_contact(3.465, CLKI_Y)
+box("GatPoly", 3.40, 2.555, 3.53, 3.94)
+box("GatPoly", 2.89, 2.555, 3.53, 2.685)
+box("GatPoly", 2.89, CLKB_Y, 3.02, 2.685)
+gate_contact(2.955, CLKB_Y)
+
+# q back into the keeper, slot 7
+box("GatPoly", 3.91, 0.48, 4.04, 3.94)
+gate_contact(3.975, Q_Y)
+
+# qb into the output inverter, slot 9
+box("GatPoly", 4.93, 0.98, 5.06, 3.44)
+gate_contact(4.995, MID_Y)
+
+# ------------------------------------------------------------------------------
+# Strips: supplies to the rails, the rest past their active for Metal1's area
+# ------------------------------------------------------------------------------
+for x in (0.66, 1.68, 4.23, 4.74):                  # vss and vdd strips
+    box("Metal1", x - 0.08, VSS_Y[1], x + 0.08, 0.1)
+for x in (0.66, 1.68, 4.23, 4.74):
+    box("Metal1", x - 0.08, P_TOP - 0.1, x + 0.08, VDD_Y[0])
+for x in (0.15, 1.17, 2.19, 2.70, 3.21, 3.72, 5.25):
+    box("Metal1", x - 0.08, -0.27, x + 0.08, 0.1)
+    box("Metal1", x - 0.08, P_TOP - 0.1, x + 0.08, P_TOP + 0.27)
+
+# qb's two strips joined in each row
+box("Metal1", 2.62, 0.07, 3.29, 0.23)
+box("Metal1", 2.62, 4.19, 3.29, 4.35)
+
+# ------------------------------------------------------------------------------
+# Nets: a Metal2 drop from each output's PMOS strip to its NMOS strip, cut down
+# to its track, and the track along the gates it drives
+# ------------------------------------------------------------------------------
+# clkb: inverter output on strip 0 to the gates of slots 1, 4 and 5
+for y in (0.20, 4.02):
+    cut(0.15, y)
+cut(0.15, CLKB_Y, m1_wide=True)
+box("Metal2", 0.05, 0.20, 0.25, 4.02)
+track(CLKB_Y, 0.00, 3.105)
+
+# clki: second inverter on strip 2 to the gates of slots 4 and 6
+for y in (0.20, 4.02):
+    cut(1.17, y)
+cut(1.17, CLKI_Y, m1_wide=True)
+box("Metal2", 1.07, 0.20, 1.27, 4.02)
+track(CLKI_Y, 1.02, 3.615)
+
+# qb: the stacks' output on strips 5 and 6 to the output inverter's gate
+for y in (0.15, 4.27):
+    cut(2.70, y)
+cut(2.70, MID_Y, m1_wide=True)
+box("Metal2", 2.60, 0.15, 2.80, 4.27)
+track(MID_Y, 2.55, 5.145)
+
+# q: output inverter on strip 10 to the keeper's gate
+for y in (0.40, 4.02):
+    cut(5.25, y)
+cut(5.25, Q_Y, m1_wide=True)
+box("Metal2", 5.15, 0.40, 5.35, 4.02)
+q_track = track(Q_Y, 3.825, 5.40)
+
+# inputs: short tracks at their gate contacts
+clk_track = track(MID_Y, 0.255, 0.555)
+d_track = track(MID_Y, 1.785, 2.085)
 
 # ------------------------------------------------------------------------------
 # Rails, and the taps left of the devices
 # ------------------------------------------------------------------------------
-width = PITCH * max(first + len(gates) for first, _, _, gates in PMOS) + 0.3
-metal(1, TAP_X, VSS_Y[0], width, VSS_Y[1])
-metal(1, TAP_X, VDD_Y[0], width, VDD_Y[1])
+TAP_X = -1.4
+box("Metal1", TAP_X, VSS_Y[0], 5.4, VSS_Y[1])
+box("Metal1", TAP_X, VDD_Y[0], 5.4, VDD_Y[1])
 for kind, y, rail in (("ptap1", 0.0, VSS_Y[1]), ("ntap1", P_TOP - 1.0, VDD_Y[0])):
     tap = ly.create_cell(kind, "SG13_dev", {"w": "1u", "l": "1u"})
     top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(TAP_X, y)))
-    metal(1, TAP_X + 0.08, y + 0.03, TAP_X + 0.92, y + 0.97)
-    metal(1, TAP_X + 0.35, y + 0.5, TAP_X + 0.65, rail)
-box("NWell", TAP_X - 0.31, P_BOTTOM - 0.31, width + 0.31, VDD_Y[1] + 0.1)
+    box("Metal1", TAP_X + 0.08, y + 0.03, TAP_X + 0.92, y + 0.97)
+    box("Metal1", TAP_X + 0.35, min(y + 0.5, rail), TAP_X + 0.65, max(y + 0.5, rail))
+box("NWell", TAP_X - 0.31, 2.51, 5.71, VDD_Y[1] + 0.1)
 
 # ------------------------------------------------------------------------------
 # Ports on Metal1, labels on the pin layer
 # ------------------------------------------------------------------------------
-for net in PORTS:
-    if net == "vdd":
-        pin = db.DBox(TAP_X, VDD_Y[0], TAP_X + 1.0, VDD_Y[1])
-    elif net == "vss":
-        pin = db.DBox(TAP_X, VSS_Y[0], TAP_X + 1.0, VSS_Y[1])
-    else:
-        x0, x1 = spans[net]
-        y = ROW_Y[ROWS[net]]
-        pin = db.DBox(kit.snap(x0), kit.snap(y - ROW_W / 2), kit.snap(x1), kit.snap(y + ROW_W / 2))
-    top.shapes(kit.pin_layer(ly, 1)).insert(pin)
-    top.shapes(kit.pin_layer(ly, 1)).insert(db.DText(net, db.DTrans(pin.center().x, pin.center().y)))
+port("d", d_track)
+port("clk", clk_track)
+port("q", q_track)
+port("vdd", db.DBox(TAP_X, VDD_Y[0], TAP_X + 1.0, VDD_Y[1]))
+port("vss", db.DBox(TAP_X, VSS_Y[0], TAP_X + 1.0, VSS_Y[1]))
 
 # the lower left corner at the origin, as the abstract assumes
 bbox = top.bbox()
