@@ -112,6 +112,12 @@ runs down there. A net with strips in both rows has one Metal2 line from its PMO
 to its NMOS strip with a via onto its row. The taps sit left of the rows, and the
 rails run along the top and bottom. Every port is on Metal1.
 
+``layout/rx_flop.py`` places and wires its devices from tables of strips, gates and
+rows. ``layout/rx_latch.py`` was first written the same way, with a copy of the flop's
+wiring code; it is now written out net by net, each poly line, strip, Metal2 drop and
+track at its own coordinates, and draws the same GDS (an XOR of the two drawings is
+empty).
+
 .. list-table::
    :header-rows: 1
 
