@@ -9,7 +9,7 @@
 
 * pull-up predriver, tapered by five
 XP1  upb     din     vdd  vdd  sg13_lv_pmos w=2.4u  l=0.13u
-XN1  upb     din     vss  vss  sg13_lv_nmos w=1.2u  l=0.13u
+XN1  upb     din     vss  vss  sg13_lv_nmos w=1.3u  l=0.13u   $ 1.3u: extracted pad edges within 3 ps
 XP2  up      upb     vdd  vdd  sg13_lv_pmos w=12u   l=0.13u ng=4
 XN2  up      upb     vss  vss  sg13_lv_nmos w=6u    l=0.13u ng=2
 
