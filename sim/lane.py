@@ -39,6 +39,8 @@ UPPER_LEVELS = ["circuits/tx/tx_clocks.sp", "circuits/tx/tx_clkload.sp",
 # Other lanes' mux clock pins on the shared TX clocks, as (clk pin net, clkb pin
 # net, count): I drives nine final muxes, Q one and dummies equal to I's, 500 MHz
 # eighteen muxes and 250 MHz thirty-six. d3's tree and the clock lane are real.
+# The same gate-only tx_clkload stands for I's eight other muxes and for Q's eight
+# dummies, so I and Q see them alike; Q's dummy divider is a tx_div2 in tx_clocks.
 TX_LOADS   = [("ck1", "ck1b", 8), ("ckq", "ckqb", 8), ("ck2b", "ck2", 16), ("ck4b", "ck4", 32)]
 ROW_WIRE_F = 400 * 0.2e-15           # about 400 um of row wire per shared clock
 
@@ -419,7 +421,7 @@ DEMUX_INPUTS = [
 ]
 
 SAVED = ["v(outp_d3)", "v(outn_d3)", "v(rx_ck4)", "v(ck1)", "v(ck4)", "v(leaf4)", "v(dout_c)",
-         "v(dout_d3)", "v(near_d3)", "v(far_d3)", "v(near_c)", "v(far_c)"]
+         "v(dout_d3)", "v(near_d3)", "v(far_d3)", "v(near_c)", "v(far_c)", "v(ini)", "v(inq)", "v(ckq)"]
 
 
 def lane_deck(header, cells, codes, plan):
@@ -547,7 +549,9 @@ D3_LEAF          = 4
 TX_START_STATE   = [".ic v(xclocks.xdiv1.slave)={vdd} v(xclocks.xdiv1.slaveb)=0"
                     " v(xclocks.xdiv1.master)={vdd} v(xclocks.xdiv1.masterb)=0",
                     ".ic v(xclocks.xdiv2.slave)={vdd} v(xclocks.xdiv2.slaveb)=0"
-                    " v(xclocks.xdiv2.master)=0 v(xclocks.xdiv2.masterb)={vdd}"]
+                    " v(xclocks.xdiv2.master)=0 v(xclocks.xdiv2.masterb)={vdd}",
+                    ".ic v(xclocks.xdivq.slave)={vdd} v(xclocks.xdivq.slaveb)=0"
+                    " v(xclocks.xdivq.master)={vdd} v(xclocks.xdivq.masterb)=0"]
 RX_CAPTURE_EDGE  = "rising"
 
 
@@ -682,6 +686,22 @@ def tree_replica(data, vdd, start):
         return skew.tree_minus_replica(tree, replica)
     except skew.SkewError as error:
         raise LaneError(f"tree against replica: {error}") from None
+
+
+def i_minus_q(data, vdd, start, period):
+    """The I buffer's delay from ini to ck1 less the Q buffer's from inq to ckq.
+
+    Edges are named by the input's direction; returns the worse edge's difference
+    and each edge's, in seconds, over the run from start to a period before its end.
+    """
+    t = data.scale
+    crossing = lambda node: skew.edges(t, rawfile.vector(data, f"v({node})"), vdd / 2)
+    try:
+        i_delays = skew.edge_delays(crossing("ini"), crossing("ck1"), start, t[-1] - period, False)
+        q_delays = skew.edge_delays(crossing("inq"), crossing("ckq"), start, t[-1] - period, False)
+        return skew.i_minus_q(i_delays, q_delays)
+    except skew.SkewError as error:
+        raise LaneError(f"I against Q: {error}") from None
 
 
 def demux_slack(times, setup, hold, ui):
@@ -915,6 +935,7 @@ def report(data, plan, rails, window, corner, netlist, plot=None):
     total, parts = energy(data, rails, start, t[-1], timing)
     leaf_high = high_time(receive_side(PROBES["rise_clk"], "rising"), receive_side(PROBES["rise_clk"], "falling"))
     tree_skew, tree_skew_edges = tree_replica(data, vdd, start)
+    iq, iq_edges = i_minus_q(data, rails["vdd", "lower"], timing.launch, timing.period)
 
     print(f"bit_errors = {result.bit_errors}")
     print(f"bits_compared = {result.bits_compared}")
@@ -936,6 +957,9 @@ def report(data, plan, rails, window, corner, netlist, plot=None):
     print(f"tree_replica_ps = {tree_skew * 1e12:.2f}")
     print(f"tree minus replica from each converter's dout: dout rising {tree_skew_edges['rise'] * 1e12:+.2f} ps, "
           f"falling {tree_skew_edges['fall'] * 1e12:+.2f} ps")
+    print(f"iq_ps = {iq * 1e12:.2f}")
+    print(f"I minus Q buffer delay from ini and inq: input rising {iq_edges['rise'] * 1e12:+.2f} ps, "
+          f"falling {iq_edges['fall'] * 1e12:+.2f} ps")
     print("energy by group, pJ/bit (share counted):")
     for group, share, value in parts:
         print(f"  {group:40s} {value:8.4f}  x {share:.3f}")

@@ -2,6 +2,7 @@
 # skew.py    tree against replica delay from one converter edge
 # ------------------------------------------------------------------------------
 import argparse
+import os
 import re
 import sys
 
@@ -218,15 +219,159 @@ def measure_skew(data):
 
 
 # ------------------------------------------------------------------------------
+# TX clock pair: the I buffer against the Q buffer, each at its lane load
+# ------------------------------------------------------------------------------
+TX_CELLS        = ["tx_clkbuf", "tx_mux2", "tx_div2"]
+TX_UPPER_LEVELS = ["circuits/tx/tx_clocks.sp", "circuits/tx/tx_clkload.sp"]
+TX_CLOCK_R      = 100                # I and Q source impedance, Ohm, as the lane's
+TX_I_FIRST      = 0.3e-9             # first rising I source edge
+TX_Q_LAG        = PERIOD / 4         # Q 90 degrees behind I
+TX_SETTLED      = 1.2e-9             # edges measured from here
+TX_MEASURED     = 2 * PERIOD         # one 500 MHz period, two edges of each kind a buffer
+TX_STOP         = TX_SETTLED + TX_MEASURED + 0.3e-9
+TX_LANES        = 9                  # final muxes on I; the clock lane's one and dummies on Q
+TX_ROW_WIRE     = "80f"              # about 400 um of row wire on each clock net
+TX_DRIVER_IN    = ("1.2u", "2.4u")   # tx_driver's input inverter, each mux output's load
+
+# 500 and 250 MHz mux clock pins of nine lanes as (clk pin net, clkb pin net, count)
+TX_DIVIDED_LOADS = [("ck2b", "ck2", 18), ("ck4b", "ck4", 36)]
+
+# Dividers' start state, ck2 and ck4 high as in the lane; the Q dummy starts as
+# the 500 MHz divider does
+TX_DIVIDER_STATES = {"xdiv1": (1, 1), "xdiv2": (1, 0), "xdivq": (1, 1)}
+
+
+def tx_pulse_pwl(first, stop, invert):
+    """1 GHz square wave with 40 ps source edges, first rising (falling, inverted) at first."""
+    low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
+    points, level, when = [(0.0, low)], low, first
+    while when + EDGE < stop:
+        other = high if level == low else low
+        points += [(when - EDGE / 2, level), (when + EDGE / 2, other)]
+        level, when = other, when + PERIOD / 2
+    return "pwl(" + " ".join(f"{t:.5e} {v}" for t, v in points) + ")"
+
+
+def tx_divider_ic(name, slave, master):
+    level = lambda high: "{vdd}" if high else "0"
+    return (f".ic v(xclocks.{name}.slave)={level(slave)} v(xclocks.{name}.slaveb)={level(not slave)} "
+            f"v(xclocks.{name}.master)={level(master)} v(xclocks.{name}.masterb)={level(not master)}")
+
+
+def tx_skew_deck(header, cells):
+    lines = ["I and Q buffers of tx_clkbuf at their lane loads", header, spice.KLU, cells]
+    lines += [f".include {ROOT / path}" for path in TX_UPPER_LEVELS]
+    lines.append("Vvdd vdd 0 {vdd}")
+
+    lines.append("* I and Q pairs, Q a quarter period behind, through the lane's source impedance")
+    for name, first, invert in (("i", TX_I_FIRST, False), ("ib", TX_I_FIRST, True),
+                                ("q", TX_I_FIRST + TX_Q_LAG, False), ("qb", TX_I_FIRST + TX_Q_LAG, True)):
+        lines.append(f"Vs{name} s{name} 0 {tx_pulse_pwl(first, TX_STOP, invert)}")
+        lines.append(f"Rs{name} s{name} in{name} {TX_CLOCK_R}")
+    lines.append("Xclocks ini inib inq inqb ck1 ck1b ckq ckqb ck2 ck2b ck4 ck4b vdd 0 tx_clocks")
+
+    # Each lane's final mux sends 1010, the pattern that turns its select stage at
+    # every clock edge, as the clock lane's does. Alike instances on alike nets
+    # stand as one instance of m.
+    lines.append("* I: nine lanes' final muxes")
+    lines.append(f"Xmux_i vdd 0 ck1 ck1b y_i vdd 0 tx_mux2 m={TX_LANES}")
+    lines += [line + f" m={TX_LANES}" for line in gate_load("y_i", "y_i", *TX_DRIVER_IN)]
+    lines.append("* Q: the clock lane's final mux, and dummies for the other eight with their inputs low")
+    lines.append("Xmux_q vdd 0 ckq ckqb y_q vdd 0 tx_mux2")
+    lines += gate_load("y_q", "y_q", *TX_DRIVER_IN)
+    lines.append(f"Xmux_qd 0 0 ckq ckqb y_qd vdd 0 tx_mux2 m={TX_LANES - 1}")
+
+    lines.append("* row wire, and the divided clocks' pins")
+    for node in ("ck1", "ck1b", "ckq", "ckqb", "ck2", "ck2b", "ck4", "ck4b"):
+        lines.append(f"Xwire_{node} {node} 0 cparasitic c={TX_ROW_WIRE}")
+    for clk, clkb, count in TX_DIVIDED_LOADS:
+        lines.append(f"Xload_{clk} {clk} {clkb} vdd 0 tx_clkload m={count}")
+    lines += [tx_divider_ic(name, *state) for name, state in TX_DIVIDER_STATES.items()]
+
+    lines.append(".save v(ini) v(inq) v(ck1) v(ckq) v(ck1b) v(ckqb) v(ck2) v(vdd) i(vvdd)")
+    lines.append(f".tran {MAX_STEP:.1e} {TX_STOP:.4e} 0 {MAX_STEP:.1e}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def i_minus_q(i_delays, q_delays):
+    """Mean I delay minus mean Q delay per input edge, and the one of larger magnitude.
+
+    Returns (worse, {'rise': ..., 'fall': ...}) in the delays' unit.
+    """
+    each = {}
+    for edge in ("rise", "fall"):
+        values = [np.asarray(delays.get(edge, []), dtype=float) for delays in (i_delays, q_delays)]
+        if any(value.size == 0 for value in values):
+            raise SkewError(f"no {edge} edge delays of the I or the Q buffer")
+        if not all(np.all(np.isfinite(value)) for value in values):
+            raise SkewError(f"{edge} edge delays of the I or the Q buffer hold NaN or infinite values")
+        each[edge] = float(np.mean(values[0]) - np.mean(values[1]))
+    return max(each.values(), key=abs), each
+
+
+def buffer_delays(t, vectors, vdd, start, end):
+    """Delays ini to ck1, inq to ckq and to the complements, keyed by buffer and input edge."""
+    crossing = {node: edges(t, vectors[node], vdd / 2) for node in ("ini", "inq", "ck1", "ckq", "ck1b", "ckqb")}
+    return {"i": edge_delays(crossing["ini"], crossing["ck1"], start, end, False),
+            "q": edge_delays(crossing["inq"], crossing["ckq"], start, end, False),
+            "ib": edge_delays(crossing["ini"], crossing["ck1b"], start, end, True),
+            "qb": edge_delays(crossing["inq"], crossing["ckqb"], start, end, True)}
+
+
+def measure_tx_skew(data):
+    """I minus Q buffer delay from each buffer's input to its output, worse input edge."""
+    t = data.scale
+    vdd = float(rawfile.vector(data, "v(vdd)")[0])
+    vectors = {node: rawfile.vector(data, f"v({node})") for node in ("ini", "inq", "ck1", "ckq", "ck1b", "ckqb")}
+    delays = buffer_delays(t, vectors, vdd, TX_SETTLED, TX_SETTLED + TX_MEASURED)
+    worse, each = i_minus_q(delays["i"], delays["q"])
+    worse_b, each_b = i_minus_q(delays["ib"], delays["qb"])
+    mean = lambda values: float(np.mean(values)) * 1e12
+    figures = {"iq_ps": worse * 1e12, "iq_complement_ps": worse_b * 1e12}
+    for edge in ("rise", "fall"):
+        figures.update({f"iq_{edge}_ps": each[edge] * 1e12, f"iq_complement_{edge}_ps": each_b[edge] * 1e12,
+                        f"i_{edge}_ps": mean(delays["i"][edge]), f"q_{edge}_ps": mean(delays["q"][edge]),
+                        f"edges_{edge}": len(delays["i"][edge])})
+    return figures
+
+
+def tx_main(args):
+    corner, header, cells, folder = spice.bench_environment("skew_tx", TX_CELLS, args.corner, args.dir,
+                                                            extracted=args.extracted)
+    print(f"tx_clkbuf skew bench at {corner}, run folder {folder}")
+    print("cells: " + ", ".join(f"{cell} {netlist_kind(cells, cell)}" for cell in TX_CELLS))
+
+    started = os.times()
+    spice.run(tx_skew_deck(header, cells), folder, "skew_tx", raw="skew_tx.raw")
+    figures = measure_tx_skew(rawfile.read(folder / "skew_tx.raw", "tran"))
+    finished = os.times()
+    print(f"I on nine final muxes, the 500 MHz divider and row wire; Q on the clock lane's mux, eight dummy "
+          f"muxes, the dummy divider and row wire; {figures['edges_rise']} rising and {figures['edges_fall']} "
+          f"falling input edges from {TX_SETTLED * 1e9:.1f} ns")
+    for edge in ("rise", "fall"):
+        print(f"input {edge}: I {figures[f'i_{edge}_ps']:.2f} ps, Q {figures[f'q_{edge}_ps']:.2f} ps; "
+              f"complement outputs I minus Q {figures[f'iq_complement_{edge}_ps']:+.2f} ps")
+    print(f"iq_rise_ps = {figures['iq_rise_ps']:.3f}")
+    print(f"iq_fall_ps = {figures['iq_fall_ps']:.3f}")
+    print(f"iq_ps = {figures['iq_ps']:.3f}")
+    print(f"cpu_s = {finished.children_user + finished.children_system - started.children_user - started.children_system:.1f}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Tree minus replica delay of rx_clkbuf at one corner")
+    parser = argparse.ArgumentParser(description="Tree minus replica delay of rx_clkbuf, or I minus Q delay of tx_clkbuf, at one corner")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--dir", default=None)
     parser.add_argument("--extracted", action="store_true",
                         help="outside signoff, simulate the drawn cells' extractions (make extract)")
+    parser.add_argument("--cell", choices=["rx_clkbuf", "tx_clkbuf"], default="rx_clkbuf")
     args = parser.parse_args(argv)
+    if args.cell == "tx_clkbuf":
+        return tx_main(args)
     corner, header, cells, folder = spice.bench_environment("skew", CELLS, args.corner, args.dir,
                                                             extracted=args.extracted)
     print(f"skew bench at {corner}, run folder {folder}")

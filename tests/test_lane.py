@@ -618,3 +618,64 @@ def test_extraction_replaces_only_the_drawn_front_end(standalone, monkeypatch):
     monkeypatch.setitem(spice.EXTRACTED, "rx_frontend", standalone / "missing.spice")
     with pytest.raises(spice.SimulationError, match="make extract"):
         lane.environment("tt", standalone / "run", use_extraction=True)
+
+
+# ------------------------------------------------------------------------------
+# I against Q in the lane
+# ------------------------------------------------------------------------------
+def delayed_square(t, period, first_rise, rise_delay, fall_delay, vdd=1.2, edge=30e-12):
+    """Square wave with linear edges whose rising ones come rise_delay and falling
+    ones fall_delay late."""
+    points = [(0.0, 0.0)]
+    for rise in first_rise + period * np.arange(int(t[-1] / period) + 1):
+        for centre, low, high in ((rise + rise_delay, 0.0, vdd), (rise + period / 2 + fall_delay, vdd, 0.0)):
+            points += [(centre - edge / 2, low), (centre + edge / 2, high)]
+    times, levels = zip(*points)
+    return np.interp(t, times, levels)
+
+
+def iq_run(i_rise, i_fall, q_rise, q_fall):
+    t = np.arange(0.0, 12e-9, 1e-12)
+    i_first, q_first = 0.25e-9, 0.5e-9
+    waves = {"time": t, "v(ini)": delayed_square(t, 1e-9, i_first, 0, 0),
+             "v(inq)": delayed_square(t, 1e-9, q_first, 0, 0),
+             "v(ck1)": delayed_square(t, 1e-9, i_first, i_rise, i_fall),
+             "v(ckq)": delayed_square(t, 1e-9, q_first, q_rise, q_fall)}
+    return lane.rawfile.Plot("lane", "Transient Analysis", "time", waves)
+
+
+def test_iq_is_i_minus_q_by_input_edge():
+    worse, each = lane.i_minus_q(iq_run(70e-12, 75e-12, 67e-12, 77e-12), 1.2, 2e-9, 1e-9)
+    assert each["rise"] == pytest.approx(3e-12, abs=0.05e-12)
+    assert each["fall"] == pytest.approx(-2e-12, abs=0.05e-12)
+    assert worse == pytest.approx(3e-12, abs=0.05e-12)
+
+
+def test_iq_worse_edge_keeps_its_sign_in_either_order():
+    worse, _ = lane.i_minus_q(iq_run(70e-12, 75e-12, 74e-12, 73e-12), 1.2, 2e-9, 1e-9)
+    assert worse == pytest.approx(-4e-12, abs=0.05e-12)
+    worse, _ = lane.i_minus_q(iq_run(74e-12, 73e-12, 70e-12, 75e-12), 1.2, 2e-9, 1e-9)
+    assert worse == pytest.approx(4e-12, abs=0.05e-12)
+
+
+def test_iq_with_a_stopped_output_fails():
+    run = iq_run(70e-12, 75e-12, 67e-12, 77e-12)
+    t = run.vectors["time"]
+    run.vectors["v(ckq)"] = np.where(t > 6e-9, 0.0, run.vectors["v(ckq)"])
+    with pytest.raises(lane.LaneError, match="I against Q"):
+        lane.i_minus_q(run, 1.2, 2e-9, 1e-9)
+
+
+def test_iq_without_its_input_vector_fails():
+    run = iq_run(70e-12, 75e-12, 67e-12, 77e-12)
+    del run.vectors["v(inq)"]
+    with pytest.raises(lane.rawfile.RawFileError):
+        lane.i_minus_q(run, 1.2, 2e-9, 1e-9)
+
+
+def test_lane_deck_saves_the_buffers_pins_and_starts_the_dummy_divider():
+    timing = lane.bench_timing()
+    deck = lane.lane_deck("* header", "* cells", dict.fromkeys(lane.LOGIC_INDEX, 16), lane.lane_plan(timing))
+    saved = next(line for line in deck.splitlines() if line.startswith(".save "))
+    assert all(f"v({node})" in saved.split() for node in ("ini", "inq", "ck1", "ckq"))
+    assert ".ic v(xclocks.xdivq.slave)={vdd} v(xclocks.xdivq.slaveb)=0" in deck

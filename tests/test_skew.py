@@ -232,3 +232,90 @@ def test_lane_row_fails_on_a_missing_leaf_edge():
     data.vectors[f"v({lane.PROBES['rise_clk']})"] = np.where((T > 1.6e-9) & (T < 2.4e-9), 0.0, leaf)
     with pytest.raises(lane.LaneError, match="tree against replica"):
         lane.tree_replica(data, VDD, 0.5e-9)
+
+
+# ------------------------------------------------------------------------------
+# TX clock pair: I buffer against Q buffer
+# ------------------------------------------------------------------------------
+TX_T = np.arange(0.0, skew.TX_STOP, STEP)
+
+
+def tx_plot(i_rise, i_fall, q_rise, q_fall, i_rise_b=None):
+    """I and Q inputs 90 degrees apart at 1 GHz, each output delayed per input edge
+    and its complement inverted."""
+    q_first = skew.TX_I_FIRST + skew.TX_Q_LAG
+    i_rise_b = i_rise if i_rise_b is None else i_rise_b
+    vectors = {"time": TX_T,
+               "v(ini)": square(TX_T, skew.TX_I_FIRST, 1e-9),
+               "v(inq)": square(TX_T, q_first, 1e-9),
+               "v(ck1)": square(TX_T, skew.TX_I_FIRST, 1e-9, i_rise, i_fall),
+               "v(ckq)": square(TX_T, q_first, 1e-9, q_rise, q_fall),
+               "v(ck1b)": square(TX_T, skew.TX_I_FIRST, 1e-9, i_rise_b, i_fall, inverted=True),
+               "v(ckqb)": square(TX_T, q_first, 1e-9, q_rise, q_fall, inverted=True),
+               "v(vdd)": np.full_like(TX_T, VDD)}
+    return rawfile.Plot("test", "tran", "time", vectors)
+
+
+def test_tx_figures_are_i_minus_q_by_input_edge():
+    figures = skew.measure_tx_skew(tx_plot(121 * PS, 126 * PS, 118 * PS, 127.5 * PS))
+    assert figures["i_rise_ps"] == pytest.approx(121, abs=0.1)
+    assert figures["q_fall_ps"] == pytest.approx(127.5, abs=0.1)
+    assert figures["iq_rise_ps"] == pytest.approx(3, abs=0.1)
+    assert figures["iq_fall_ps"] == pytest.approx(-1.5, abs=0.1)
+    assert figures["iq_ps"] == pytest.approx(3, abs=0.1)
+    assert figures["edges_rise"] == 2 and figures["edges_fall"] == 2
+
+
+def test_tx_complement_outputs_are_measured_apart():
+    figures = skew.measure_tx_skew(tx_plot(121 * PS, 126 * PS, 121 * PS, 126 * PS, i_rise_b=129 * PS))
+    assert figures["iq_ps"] == pytest.approx(0, abs=0.1)
+    assert figures["iq_complement_rise_ps"] == pytest.approx(8, abs=0.1)
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(2.0, -4.5, -4.5), (-4.5, 2.0, -4.5),
+                                                  (4.5, -2.0, 4.5), (-2.0, 4.5, 4.5)])
+def test_tx_worse_edge_is_the_larger_magnitude_in_either_order(rise, fall, expected):
+    worse, _ = skew.i_minus_q({"rise": [120.0 + rise], "fall": [120.0 + fall]}, {"rise": [120.0], "fall": [120.0]})
+    assert worse == pytest.approx(expected)
+
+
+def test_tx_q_slower_gives_a_negative_figure():
+    figures = skew.measure_tx_skew(tx_plot(120 * PS, 120 * PS, 124 * PS, 122 * PS))
+    assert figures["iq_ps"] == pytest.approx(-4, abs=0.1)
+
+
+def test_tx_missing_q_edge_fails():
+    data = tx_plot(121 * PS, 126 * PS, 118 * PS, 127.5 * PS)
+    ckq = data.vectors["v(ckq)"]
+    data.vectors["v(ckq)"] = np.where((TX_T > 2.0e-9) & (TX_T < 2.7e-9), VDD, ckq)
+    with pytest.raises(skew.SkewError):
+        skew.measure_tx_skew(data)
+
+
+def test_tx_missing_output_vector_fails():
+    data = tx_plot(121 * PS, 126 * PS, 118 * PS, 127.5 * PS)
+    del data.vectors["v(ck1)"]
+    with pytest.raises(rawfile.RawFileError):
+        skew.measure_tx_skew(data)
+
+
+@pytest.mark.parametrize("q", [{"rise": [], "fall": [1.0]}, {"rise": [1.0]}, {"rise": [1.0], "fall": [np.inf]}])
+def test_tx_garbled_delays_fail(q):
+    with pytest.raises(skew.SkewError):
+        skew.i_minus_q({"rise": [1.0], "fall": [1.0]}, q)
+
+
+def test_tx_deck_feeds_i_and_q_through_the_source_impedance_a_quarter_period_apart():
+    deck = skew.tx_skew_deck("* header", "* cells")
+    first = {}
+    for name in ("i", "ib", "q", "qb"):
+        source = next(line for line in deck.splitlines() if line.startswith(f"Vs{name} "))
+        points = [float(value) for value in source.split("pwl(")[1].rstrip(")").split()[0::2]]
+        first[name] = (points[1] + points[2]) / 2
+        assert points[2] - points[1] == pytest.approx(skew.EDGE)
+        assert f"Rs{name} s{name} in{name} 100" in deck
+    assert first["q"] - first["i"] == pytest.approx(250 * PS)
+    assert first["qb"] == pytest.approx(first["q"]) and first["ib"] == pytest.approx(first["i"])
+    assert "Xmux_i vdd 0 ck1 ck1b y_i vdd 0 tx_mux2 m=9" in deck
+    assert "Xmux_qd 0 0 ckq ckqb y_qd vdd 0 tx_mux2 m=8" in deck
+    assert "v(xclocks.xdivq.slave)={vdd}" in deck

@@ -153,6 +153,10 @@ Rcopy  scopy  serial_copy  100
 .ic v(xclocks.xdiv2.slave)={vdd}  v(xclocks.xdiv2.slaveb)=0
 +   v(xclocks.xdiv2.master)=0      v(xclocks.xdiv2.masterb)={vdd}
 
+* Q's dummy divider starts as div1 does
+.ic v(xclocks.xdivq.slave)={vdd}  v(xclocks.xdivq.slaveb)=0
++   v(xclocks.xdivq.master)={vdd} v(xclocks.xdivq.masterb)=0
+
 .tran 5p 72.5n 0 5p
 
 .control

@@ -11,9 +11,9 @@ XbufQ  inq  inqb  ckq  ckqb  vdd vss tx_clkbuf
 Xdiv1  ck1  ck1b  ck2  ck2b  vdd vss tx_div2
 Xdiv2  ck2  ck2b  ck4  ck4b  vdd vss tx_div2
 
-* Q dummy: the clock-pin gates that Xdiv1 puts on ck1 and ck1b
-XPd1   vdd  ckq   vdd  vdd  sg13_lv_pmos w=1.2u  l=0.13u m=2
-XNd1   vss  ckq   vss  vss  sg13_lv_nmos w=1u    l=0.13u m=2
-XPd2   vdd  ckqb  vdd  vdd  sg13_lv_pmos w=2u    l=0.13u m=2
-XNd2   vss  ckqb  vss  vss  sg13_lv_nmos w=0.6u  l=0.13u m=2
+* Q dummy: a second tx_div2 on ckq and ckqb, its outputs left open, so that Q
+* carries the divider's clock pins and their drawn wiring as I does. Gate-only
+* copies would leave out that wiring. A divider without reset cannot be held
+* still, so it toggles; its open outputs keep the cost to its own nodes.
+Xdivq  ckq  ckqb  dq   dqb  vdd vss tx_div2
 .ends tx_clocks
