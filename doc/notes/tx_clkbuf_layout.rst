@@ -98,10 +98,11 @@ the larger difference, so the bench keeps it.
 5. Results
 ----------
 
-``signoff run signoff/tx_clkbuf.toml`` passed DRC, LVS, extraction and the abstract.
-The row was met at all five corners on the buffer's extraction, with the muxes and
-dividers from their schematics. signoff keeps the row open until tx_mux2 and tx_div2
-are drawn, so it stands on the pending list with these figures.
+``signoff run signoff/tx_clkbuf.toml`` on commit 4ff17ab passed DRC, LVS, extraction
+and the abstract, and ended SIGNOFF OPEN. The row was met at all five corners on the
+buffer's extraction, with the muxes and dividers from their schematics. signoff keeps
+a row open while a cell of its bench is not drawn, so it stands on the pending list
+with these figures until tx_mux2 and tx_div2 are drawn.
 
 .. list-table::
    :header-rows: 1
@@ -115,37 +116,36 @@ are drawn, so it stands on the pending list with these figures.
      - 0.78
      - -0.30
      - 0.78
-     - 6.2
+     - 4.1
    * - ss_hot
      - 1.06
      - -0.50
      - 1.06
-     - 6.7
+     - 3.4
    * - ss_cold
      - 1.12
      - -0.67
      - 1.12
-     - 6.8
+     - 3.5
    * - ff_hot
      - 0.60
      - 0.12
      - 0.60
-     - 6.1
+     - 3.8
    * - ff_cold
      - 0.55
      - -0.12
      - 0.55
-     - 6.5
+     - 4.0
 
-The five corners ran at once with other work on the machine. Alone at tt the bench
-took 4.2 CPU s.
+The five corners ran at once, with no other simulation of this work beside them.
 
 The lane prints the same difference from ini and inq to ck1 and ckq over the run as
-the project row iq_lane. ``python3 -m sim.lane --corner tt --extracted --dir
-/work/runs/tx_clkbuf/lane_tt`` gave iq_ps = -0.15 ps (rising input -0.15, falling
--0.12), 0 bit errors and 1.1982 pJ/bit against 1.1876 in the Results document, the
-dummy divider's 11 fJ. The lane simulates the buffer, muxes and dividers from their
-schematics and the drawn receive leaves from their extractions; it took 480 CPU s.
+the project row iq_lane. ``python3 -m sim.lane --corner tt --extracted`` on the files
+of commit 4ff17ab gave iq_ps = -0.15 ps (rising input -0.15, falling -0.12), 0 bit
+errors and 1.1982 pJ/bit against 1.1876 in the Results document, the dummy divider's
+11 fJ. The lane simulates the buffer, muxes and dividers from their schematics and the
+drawn receive leaves from their extractions; it took 480 CPU s.
 
 6. Failures met
 ---------------
