@@ -354,7 +354,9 @@ def tx_main(args):
               f"complement outputs I minus Q {figures[f'iq_complement_{edge}_ps']:+.2f} ps")
     print(f"iq_rise_ps = {figures['iq_rise_ps']:.3f}")
     print(f"iq_fall_ps = {figures['iq_fall_ps']:.3f}")
-    print(f"iq_ps = {figures['iq_ps']:.3f}")
+    # The row is judged on the magnitude; the sign stays beside it
+    print(f"iq_signed_ps = {figures['iq_ps']:.3f}")
+    print(f"iq_ps = {abs(figures['iq_ps']):.3f}")
     print(f"cpu_s = {finished.children_user + finished.children_system - started.children_user - started.children_system:.1f}")
     return 0
 
@@ -388,7 +390,9 @@ def main(argv=None):
               f"from dout {figures[f'tree_replica_dout_{edge}_ps']:+.2f} ps")
     print(f"tree_replica_rise_ps = {figures['tree_replica_rise_ps']:.3f}")
     print(f"tree_replica_fall_ps = {figures['tree_replica_fall_ps']:.3f}")
-    print(f"tree_replica_ps = {figures['tree_replica_ps']:.3f}")
+    # The row is judged on the magnitude; the sign stays beside it
+    print(f"tree_replica_signed_ps = {figures['tree_replica_ps']:.3f}")
+    print(f"tree_replica_ps = {abs(figures['tree_replica_ps']):.3f}")
     return 0
 
 
