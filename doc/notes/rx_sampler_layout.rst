@@ -112,11 +112,13 @@ runs down there. A net with strips in both rows has one Metal2 line from its PMO
 to its NMOS strip with a via onto its row. The taps sit left of the rows, and the
 rails run along the top and bottom. Every port is on Metal1.
 
-``layout/rx_flop.py`` places and wires its devices from tables of strips, gates and
-rows. ``layout/rx_latch.py`` was first written the same way, with a copy of the flop's
-wiring code; it is now written out net by net, each poly line, strip, Metal2 drop and
-track at its own coordinates, and draws the same GDS (an XOR of the two drawings is
-empty).
+``layout/rx_flop.py`` and ``layout/rx_latch.py`` were first written from tables of
+strips, gates and rows through one wiring loop, the latch's a copy of the flop's. Both
+are now written out net by net, each device at its own x and each poly line, gate
+contact, strip, Metal2 drop and row at its own coordinates. Each draws the same
+geometry as its former script, as an XOR of every layer against the former drawing is
+empty. The sampler's script draws none of the former Metal1 joins that lay wholly
+inside a via pad, and its extraction is unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -191,6 +193,9 @@ The sampler's rising data edge has a window of 22 ps at ss_hot (setup 62.5, hold
 tt and 289 to 304 ps at ss_hot, against 290 and about 420 ps in the first drawing and
 165 to 184 ps on the schematic at tt before it was drawn. The skew row of rx_clkbuf,
 with the new leaf dummies, is 2.4 to 4.6 ps.
+
+``signoff run signoff/rx_flop.toml`` on commit f78ff99, with the sampler's script
+written out, again ended SIGNOFF PASS with the same figures.
 
 The window bench took 16.5 to 19.0 CPU seconds a corner for rx_flop and 21.4 to 22.9
 for rx_latch inside these sign-off runs, the five corners at once with other work on
