@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# window.py    setup plus hold window of rx_flop and rx_latch
+# window.py    setup plus hold window of samplers, latches and muxes
 # ------------------------------------------------------------------------------
 import argparse
 import os
@@ -38,12 +38,18 @@ class Timing(NamedTuple):
 TIMING = {"rx_flop":  Timing((0.1e-9, 0.45e-9, 0.95e-9, 1.45e-9), 2, 0.3e-9),
           "rx_latch": Timing((0.35e-9, 0.85e-9), 1, 0.05e-9)}
 
+# The mux's I clock at 1 GHz, its source edges rising first as the buffer does not
+# invert. Its data hold one level from the start until the edge under test.
+TIMING["tx_mux2"] = Timing((0.1e-9, 0.6e-9, 1.1e-9, 1.6e-9, 2.1e-9, 2.6e-9), 2, 0.0)
+
 # Cells from the sign-off netlist, and leaves not drawn yet that come in as their
 # schematics unless the netlist already holds them
 CELLS = {"rx_flop":  ["rx_flop", "rx_latch", "rx_clkbuf"],
          "rx_latch": ["rx_latch", "rx_clkbuf"]}
 SCHEMATIC_LOADS = {"rx_flop":  [],
                    "rx_latch": ["rx_demux2"]}
+CELLS["tx_mux2"] = ["tx_mux2"]
+SCHEMATIC_LOADS["tx_mux2"] = ["tx_clkbuf"]
 
 # Tests in run order: (name, side, data edge). The data edge is the one near the
 # clock edge: on the flop's hold side a rising edge comes after the clock edge, so
@@ -327,6 +333,241 @@ def worse_edge(figures):
 
 
 # ------------------------------------------------------------------------------
+# tx_mux2 at the I clock
+# ------------------------------------------------------------------------------
+# Both inputs are taken on clk's rising edge, where d0's latch and d1's master
+# close. y shows d0 from that edge and d1 from the falling edge after it, so d0's
+# delay runs from the rising edge and d1's from the falling one.
+#
+# One transient holds a d0 test at the second rising edge and a d1 test at the
+# third. Each pair is chosen so that y's level before either edge that shows a
+# pin is fixed whether the other test passed or not: d1's level before its edge
+# is y's before d0's, and d0's level after its edge is y's before d1's.
+MUX_PAIRS    = [("setup_rise", "hold_rise"), ("setup_fall", "hold_fall"),
+                ("hold_rise", "setup_fall"), ("hold_fall", "setup_rise")]
+MUX_INPUTS   = ("d0", "d1")
+MUX_TESTS    = [(f"{name}_{pin}", side, edge, pin) for pin in MUX_INPUTS for name, side, edge in TESTS]
+MUX_SOURCE_R = 100               # I pair source impedance, as the lane's bench
+MUX_SPAN     = 300e-12           # y looked at this long after the edge that shows it
+MUX_STOP     = 550e-12           # run past the source edge that shows d1
+MUX_BRACKET  = {"setup": (150e-12, -50e-12),   # source offsets; the pins' edges lie
+                "hold":  (100e-12, -110e-12)}  # 100 to 140 ps more toward setup
+MUX_STEPS    = 7                 # 1.6 ps at the end
+# A 20 ps step ceiling moved y's delay by 0.5 ps against 5 ps, at a third of the
+# CPU time (schematic, tt).
+MUX_MAX_STEP = 20e-12
+
+
+def mux_clock_sources():
+    """I and its complement at the buffer's source, as pwl strings."""
+    points, pointsb, level = ["0 0"], ["0 {vdd}"], 0
+    for when in TIMING["tx_mux2"].clock:
+        for time, value in ((when - EDGE / 2, level), (when + EDGE / 2, 1 - level)):
+            points.append(f"{time:.4e} {{vdd*{value}}}")
+            pointsb.append(f"{time:.4e} {{vdd*{1 - value}}}")
+        level = 1 - level
+    return "pwl(" + " ".join(points) + ")", "pwl(" + " ".join(pointsb) + ")"
+
+
+def mux_circuit():
+    """The I buffer with its row's load, two data stages and the driver's input on y.
+
+    The loads are gate loads: as instances, the row's muxes and the driver took
+    half the bench's CPU time.
+    """
+    clock, clockb = mux_clock_sources()
+    lines = [
+        "Vdd     vdd      0        {vdd}",
+        "",
+        "* I buffer from a 100 Ohm pair. Its row's other eight final muxes and the",
+        "* 500 MHz divider load it as their clock pins' gates, 8 x 3.5/1.8 um and",
+        "* 2.4/2 um on clk, 8 x 3/1.9 um and 4/1.2 um on clkb, with 400 um of wire",
+        "* on each net.",
+        f"Vin     insrc    0        {clock}",
+        f"Vinb    inbsrc   0        {clockb}",
+        f"Rin     insrc    in       {MUX_SOURCE_R}",
+        f"Rinb    inbsrc   inb      {MUX_SOURCE_R}",
+        "Xbuf    in       inb      clk  clkb vdd  0    tx_clkbuf",
+        "XProw   vdd      clk      vdd  vdd  sg13_lv_pmos w=3.8u  l=0.13u m=8",
+        "XNrow   0        clk      0    0    sg13_lv_nmos w=2.05u l=0.13u m=8",
+        "XProwb  vdd      clkb     vdd  vdd  sg13_lv_pmos w=3.5u  l=0.13u m=8",
+        "XNrowb  0        clkb     0    0    sg13_lv_nmos w=2.05u l=0.13u m=8",
+        "XCrow   clk      0        cparasitic c=80f",
+        "XCrowb  clkb     0        cparasitic c=80f",
+        "",
+        "* each input from a 200 Ohm source through a stage of the mux's output sizes;",
+        "* levels and edges are set by alter in the control section",
+    ]
+    for pin in MUX_INPUTS:
+        lines += [f"V{pin}     {pin}src    0        pwl(0 0 4n 0)",
+                  f"R{pin}     {pin}src    {pin}in     {SOURCE_R}",
+                  f"XP{pin}    {pin}       {pin}in     vdd  vdd  sg13_lv_pmos w=2u    l=0.13u",
+                  f"XN{pin}    {pin}       {pin}in     0    0    sg13_lv_nmos w=1u    l=0.13u"]
+    lines += ["",
+              "* the mux into the driver's din gates, 2.4/1.2 and 2/1 um",
+              "Xdut    d0       d1       clk  clkb y    vdd  0    tx_mux2",
+              "XPdin   vdd      y        vdd  vdd  sg13_lv_pmos w=4.4u  l=0.13u",
+              "XNdin   0        y        0    0    sg13_lv_nmos w=2.2u  l=0.13u"]
+    return "\n".join(lines) + "\n"
+
+
+def mux_levels(side, edge):
+    """Levels of the pin under test before and after its edge, and the level taken."""
+    rising = edge == "rise"
+    final = int(rising if side == "setup" else not rising)
+    return ((1 - final, final) if side == "setup" else (final, 1 - final)), final
+
+
+def mux_edges(pin):
+    """Source edges that take the pin and that show it on y, and the pin's clock counts."""
+    timing = TIMING["tx_mux2"]
+    rise = timing.measured + (pin == "d1")
+    taken = timing.clock[2 * rise - 2]
+    return taken, timing.clock[2 * rise - 1] if pin == "d1" else taken, rise
+
+
+def mux_trial(tests, stop):
+    """Control lines of one transient: both pins' sources, measures and trial lines,
+    and the shell variables landed_PIN and delay_PIN."""
+    lines = []
+    for name, side, edge, pin in tests:
+        taken, _, _ = mux_edges(pin)
+        lines += [f"let tstart = {taken - EDGE / 2:.4e} + toffset_{pin}",
+                  f"let tend = {taken + EDGE / 2:.4e} + toffset_{pin}",
+                  "set tstart = $&tstart", "set tend = $&tend",
+                  f"alter @v{pin}[pwl] = [ 0 $va_{pin} $tstart $va_{pin} $tend $vb_{pin} {stop:.4e} $vb_{pin} ]"]
+    lines += [f"tran 1p {stop:.4e} 0 {MUX_MAX_STEP:.1e}", "let vmid = 0.5*v(vdd)[0]"]
+    for name, side, edge, pin in tests:
+        _, final = mux_levels(side, edge)
+        _, _, rise = mux_edges(pin)
+        shown = "fall" if pin == "d1" else "rise"
+        sense = "rise" if final else "fall"
+        lines += [f"meas tran tclk when v(clk)=$&vmid rise={rise}",
+                  f"meas tran tshow when v(clk)=$&vmid {shown}={rise}",
+                  f"meas tran tdat when v({pin})=$&vmid cross=last",
+                  f"let tlast = tshow + {MUX_SPAN:.4e}",
+                  "meas tran yprior find v(y) at=$&tshow",
+                  "meas tran yend find v(y) at=$&tlast",
+                  f"let landed = (yend gt vmid) eq {final}",
+                  f"let primed = (yprior gt vmid) eq {1 - final}",
+                  "let delay = 1",
+                  "let tsearch = tlast + 40e-12",
+                  "if landed and primed",
+                  f"  meas tran ty when v(y)=$&vmid {sense}=last from=$&tshow to=$&tsearch",
+                  "  let delay = ty - tshow",
+                  "end",
+                  f"echo window_trial {name} $toffset_{pin} $&tclk $&tdat $&delay $&landed $&yprior $&vmid",
+                  f"set landed_{pin} = $&landed",
+                  f"set delay_{pin} = $&delay"]
+    return lines + ["destroy", "setplot const"]
+
+
+def mux_control():
+    """One bisection a test, two tests a transient."""
+    lines = [".control", "setplot const", "let supply = @vdd[dc]"]
+    stop = mux_edges("d1")[1] + MUX_STOP
+    for names in MUX_PAIRS:
+        tests = [next(test for test in MUX_TESTS if test[0] == f"{name}_{pin}")
+                 for name, pin in zip(names, MUX_INPUTS)]
+        lines += ["", "* " + " and ".join(test[0] for test in tests)]
+        for name, side, edge, pin in tests:
+            (before, after), _ = mux_levels(side, edge)
+            sign = -1 if side == "setup" else 1
+            good, bad = MUX_BRACKET[side]
+            # The data stages invert, so each source level is the complement
+            lines += [f"let va_{pin} = supply*{1 - before}", f"set va_{pin} = $&va_{pin}",
+                      f"let vb_{pin} = supply*{1 - after}", f"set vb_{pin} = $&vb_{pin}",
+                      f"let good_{pin} = {good:.4e}", f"let bad_{pin} = {bad:.4e}",
+                      f"let toffset_{pin} = {sign * SETTLED:.4e}", f"set toffset_{pin} = $&toffset_{pin}"]
+        lines += mux_trial(tests, stop)
+        for name, _, _, pin in tests:
+            lines += [f"if $landed_{pin} eq 0", f"  echo window_error {name} settled run missed its level", "end",
+                      f"set settled_{pin} = $delay_{pin}"]
+        lines += ["let step = 0", f"while step lt {MUX_STEPS}"]
+        for _, side, _, pin in tests:
+            sign = -1 if side == "setup" else 1
+            lines += [f"  let offset_{pin} = 0.5*(good_{pin} + bad_{pin})",
+                      f"  let toffset_{pin} = {sign}*offset_{pin}", f"  set toffset_{pin} = $&toffset_{pin}"]
+        lines += ["  " + line for line in mux_trial(tests, stop)]
+        for _, _, _, pin in tests:
+            lines += [f"  let ok = $landed_{pin} and ($delay_{pin} le {1 + PUSH_OUT}*$settled_{pin})",
+                      "  if ok", f"    let good_{pin} = offset_{pin}", "  else", f"    let bad_{pin} = offset_{pin}",
+                      "  end"]
+        lines += ["  let step = step + 1", "end"]
+    lines += [".endc", ".end"]
+    return lines
+
+
+def mux_deck(header, netlist):
+    return "\n".join(["tx_mux2 window: setup plus hold of both inputs against the I clock", header,
+                      netlist, mux_circuit()] + mux_control()) + "\n"
+
+
+def mux_read_trials(log):
+    """The mux's trial lines by test, in run order, each checked as read_trials checks."""
+    error = re.search(r"^window_error\b.*$", log, re.M)
+    if error:
+        raise WindowError(error.group(0))
+    finals = {name: mux_levels(side, edge)[1] for name, side, edge, _ in MUX_TESTS}
+    found = {name: [] for name in finals}
+    for line in log.splitlines():
+        if not line.startswith("window_trial"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 9 or fields[1] not in found:
+                raise ValueError
+            _, tclk, tdat, delay, landed, yprior, vmid = (float(x) for x in fields[2:])
+            if landed not in (0.0, 1.0) or not vmid > 0:
+                raise ValueError
+        except ValueError:
+            raise WindowError(f"unreadable trial line: {line}") from None
+        prior = (yprior > vmid) == (finals[fields[1]] == 0)
+        found[fields[1]].append(Trial(tdat - tclk, delay if landed else None, prior))
+    for name, trials in found.items():
+        if len(trials) != 1 + MUX_STEPS:
+            raise WindowError(f"{name}: {len(trials)} trials in the log, expected {1 + MUX_STEPS}")
+    return found
+
+
+def mux_window(found):
+    """Setup, hold and window of each pin and data edge, and the widest window."""
+    figures = {}
+    for name, _, _, _ in MUX_TESTS:
+        value, settled = edge_of(name, found[name])
+        figures[f"{name}_ps"] = value * 1e12
+        figures[f"settled_{name}_ps"] = settled * 1e12
+    for pin in MUX_INPUTS:
+        for edge in ("rise", "fall"):
+            figures[f"window_{edge}_{pin}_ps"] = figures[f"setup_{edge}_{pin}_ps"] + figures[f"hold_{edge}_{pin}_ps"]
+    figures["setup_hold_ps"] = max(figures[f"window_{edge}_{pin}_ps"] for pin in MUX_INPUTS
+                                   for edge in ("rise", "fall"))
+    return figures
+
+
+def mux_worst(figures):
+    """Pin and data edge of the widest window."""
+    windows = {(pin, edge): figures[f"window_{edge}_{pin}_ps"] for pin in MUX_INPUTS for edge in ("rise", "fall")}
+    return max(windows, key=windows.get)
+
+
+def mux_report(figures):
+    for pin in MUX_INPUTS:
+        for edge in ("rise", "fall"):
+            key = f"{edge}_{pin}"
+            print(f"{pin} {edge} data: setup {figures[f'setup_{key}_ps']:.1f} ps, hold {figures[f'hold_{key}_ps']:.1f} ps, "
+                  f"settled delay {figures[f'settled_setup_{key}_ps']:.1f} and {figures[f'settled_hold_{key}_ps']:.1f} ps")
+    pin, edge = mux_worst(figures)
+    print(f"widest window: {pin}, {'rising' if edge == 'rise' else 'falling'} data")
+    for name, _, _, _ in MUX_TESTS:
+        print(f"{name}_ps = {figures[f'{name}_ps']:.2f}")
+    for pin in MUX_INPUTS:
+        for edge in ("rise", "fall"):
+            print(f"window_{edge}_{pin}_ps = {figures[f'window_{edge}_{pin}_ps']:.2f}")
+    print(f"setup_hold_ps = {figures['setup_hold_ps']:.2f}")
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 def cpu_seconds():
@@ -343,17 +584,30 @@ def main(argv=None):
                         help="outside signoff, simulate the drawn cells' extractions (make extract)")
     args = parser.parse_args(argv)
 
+    # A cell that sim/spice.py does not know as drawn would run as its schematic
+    if args.extracted and args.cell not in spice.EXTRACTED:
+        print(f"window: no extraction of {args.cell} is known outside signoff; run signoff sim", file=sys.stderr)
+        return 1
+
     try:
         corner, header, netlist, folder = spice.bench_environment(
             f"window_{args.cell}", CELLS[args.cell], args.corner, args.dir, extracted=args.extracted)
         started = cpu_seconds()
-        spice.run(deck(args.cell, header, with_loads(args.cell, netlist)), folder, "window")
-        figures = window(read_trials(read_log(folder / "window.log"), args.cell), args.cell)
+        if args.cell == "tx_mux2":
+            spice.run(mux_deck(header, with_loads(args.cell, netlist)), folder, "window")
+            figures = mux_window(mux_read_trials(read_log(folder / "window.log")))
+        else:
+            spice.run(deck(args.cell, header, with_loads(args.cell, netlist)), folder, "window")
+            figures = window(read_trials(read_log(folder / "window.log"), args.cell), args.cell)
     except (WindowError, spice.SimulationError) as error:
         print(f"window: {error}", file=sys.stderr)
         return 1
 
     print(f"{args.cell} window at {corner}, run folder {folder}")
+    if args.cell == "tx_mux2":
+        mux_report(figures)
+        print(f"cpu_s = {cpu_seconds() - started:.1f}")
+        return 0
     for edge in ("rise", "fall"):
         print(f"{edge} data: setup {figures[f'setup_{edge}_ps']:.1f} ps, hold {figures[f'hold_{edge}_ps']:.1f} ps, "
               f"settled delay {figures[f'settled_setup_{edge}_ps']:.1f} and {figures[f'settled_hold_{edge}_ps']:.1f} ps")

@@ -192,3 +192,138 @@ def test_deck_has_one_session_and_no_scale():
     assert text.count("tran 1p") == 2 * len(window.TESTS)
     with pytest.raises(WindowError):
         window.deck("rx_demux2", "* header", "* cells")
+
+
+# ------------------------------------------------------------------------------
+# tx_mux2: both pins' searches, two tests a transient
+# ------------------------------------------------------------------------------
+MUX_SHIFT = -100e-12                 # the pins' offset from the sources' offset
+MUX_EDGES = {"setup_rise_d0": 120e-12, "hold_rise_d0": -95e-12, "setup_fall_d0": 150e-12,
+             "hold_fall_d0": -100e-12, "setup_rise_d1": 110e-12, "hold_rise_d1": -110e-12,
+             "setup_fall_d1": 112e-12, "hold_fall_d1": -111e-12}
+MUX_SETTLED = {name: 130e-12 + 5e-12 * k for k, (name, _, _, _) in enumerate(window.MUX_TESTS)}
+
+
+def mux_search_log(edges, model=None, drop=None):
+    """Trial lines of the mux's paired bisections on a known delay model."""
+    lines = []
+    delay_of = model or flop_delay
+    tests = {name: (side, edge) for name, side, edge, _ in window.MUX_TESTS}
+    for names in window.MUX_PAIRS:
+        pair = [f"{name}_{pin}" for name, pin in zip(names, window.MUX_INPUTS)]
+        state = {}
+
+        def run(name, source):
+            side, edge = tests[name]
+            sign = -1 if side == "setup" else 1
+            offset = sign * source + MUX_SHIFT
+            distance = -offset if side == "setup" else offset
+            delay = delay_of(MUX_SETTLED[name], edges[name], distance)
+            _, final = window.mux_levels(side, edge)
+            lines.append(f"window_trial {name} {sign * source:.6e} {T_CLOCK:.6e} {T_CLOCK + offset:.6e} "
+                         f"{delay if delay is not None else 1:.6e} {int(delay is not None)} {1.2 * (1 - final):.4f} 0.6")
+            return delay
+
+        for name in pair:
+            side, _ = tests[name]
+            state[name] = [run(name, window.SETTLED), *window.MUX_BRACKET[side]]
+        for _ in range(window.MUX_STEPS):
+            for name in pair:
+                settled, good, bad = state[name]
+                middle = 0.5 * (good + bad)
+                if window.passes(run(name, middle), settled, False):
+                    state[name][1] = middle
+                else:
+                    state[name][2] = middle
+    if drop is not None:
+        del lines[drop]
+    return "ngspice banner\n" + "\n".join(lines) + "\n"
+
+
+def mux_figures(edges, **options):
+    return window.mux_window(window.mux_read_trials(mux_search_log(edges, **options)))
+
+
+def test_mux_levels_take_the_edge_near_the_clock():
+    assert window.mux_levels("setup", "rise") == ((0, 1), 1)
+    assert window.mux_levels("hold", "rise") == ((0, 1), 0)
+    assert window.mux_levels("setup", "fall") == ((1, 0), 0)
+    assert window.mux_levels("hold", "fall") == ((1, 0), 1)
+
+
+def test_mux_pairs_fix_y_before_each_shown_edge():
+    # y before d0's edge is d1's level before its test; y before d1's edge is d0's level after its test
+    tests = {name: (side, edge) for name, side, edge, _ in window.MUX_TESTS}
+    covered = []
+    for names in window.MUX_PAIRS:
+        (d1_before, _), d1_final = window.mux_levels(*tests[f"{names[1]}_d1"])
+        (_, d0_after), d0_final = window.mux_levels(*tests[f"{names[0]}_d0"])
+        assert d1_before != d0_final and d0_after != d1_final
+        covered += [f"{names[0]}_d0", f"{names[1]}_d1"]
+    assert sorted(covered) == sorted(tests)
+
+
+def test_known_window_of_the_mux():
+    figures = mux_figures(MUX_EDGES)
+    for name, edge in MUX_EDGES.items():
+        assert figures[f"{name}_ps"] == pytest.approx(edge * 1e12, abs=WITHIN)
+    assert figures["window_fall_d0_ps"] == pytest.approx(50, abs=2 * WITHIN)
+    assert figures["window_rise_d1_ps"] == pytest.approx(0, abs=2 * WITHIN)
+    assert figures["setup_hold_ps"] == pytest.approx(50, abs=2 * WITHIN)
+    assert window.mux_worst(figures) == ("d0", "fall")
+    assert figures["settled_hold_fall_d1_ps"] == pytest.approx(MUX_SETTLED["hold_fall_d1"] * 1e12, abs=0.01)
+
+
+def test_mux_setup_and_hold_are_told_apart():
+    swapped = dict(MUX_EDGES, setup_fall_d0=60e-12, hold_fall_d0=-10e-12)
+    figures = mux_figures(swapped)
+    assert figures["setup_fall_d0_ps"] == pytest.approx(60, abs=WITHIN)
+    assert figures["hold_fall_d0_ps"] == pytest.approx(-10, abs=WITHIN)
+
+
+@pytest.mark.parametrize("d0, d1, worst", [(170e-12, 130e-12, ("d0", "rise")), (130e-12, 170e-12, ("d1", "rise"))])
+def test_mux_widest_window_in_both_orders(d0, d1, worst):
+    edges = dict(MUX_EDGES, setup_rise_d0=d0, setup_rise_d1=d1, setup_fall_d0=120e-12)
+    figures = mux_figures(edges)
+    assert window.mux_worst(figures) == worst
+    larger = max(d0 + MUX_EDGES["hold_rise_d0"], d1 + MUX_EDGES["hold_rise_d1"])
+    assert figures["setup_hold_ps"] == pytest.approx(larger * 1e12, abs=2 * WITHIN)
+
+
+def test_mux_twenty_percent_push_out_is_not_taken_for_ten():
+    figures = mux_figures(MUX_EDGES)
+    doubled = MUX_EDGES["setup_rise_d0"] - TAU * math.log(2)
+    assert abs(figures["setup_rise_d0_ps"] - doubled * 1e12) > 4.0
+
+
+def test_mux_search_that_never_finds_the_edge_fails():
+    with pytest.raises(WindowError, match="never found"):
+        mux_figures(dict(MUX_EDGES, hold_rise_d1=-250e-12))
+
+
+def test_mux_missing_garbled_or_unprimed_trials_fail():
+    with pytest.raises(WindowError, match="trials"):
+        window.mux_read_trials(mux_search_log(MUX_EDGES, drop=5))
+    garbled = mux_search_log(MUX_EDGES).replace("window_trial hold_rise_d1", "window_trial hold_rise_d1 x", 1)
+    with pytest.raises(WindowError, match="unreadable"):
+        window.mux_read_trials(garbled)
+    lines = mux_search_log(MUX_EDGES).splitlines()
+    fields = lines[3].split()
+    fields[7] = "1.2000" if float(fields[7]) < 0.6 else "0.0000"
+    lines[3] = " ".join(fields)
+    with pytest.raises(WindowError, match="other level"):
+        window.mux_window(window.mux_read_trials("\n".join(lines)))
+    with pytest.raises(WindowError, match="settled"):
+        window.mux_read_trials(mux_search_log(MUX_EDGES) + "window_error setup_rise_d0 settled run missed its level\n")
+    with pytest.raises(WindowError):
+        window.mux_read_trials("")
+
+
+def test_mux_deck_measures_d0_at_the_rise_and_d1_at_the_fall():
+    text = window.mux_deck("* header", "* cells")
+    assert text.count(".control") == 1 and "scale=" not in text
+    assert text.count("tran 1p") == 2 * len(window.MUX_PAIRS)
+    timing = window.TIMING["tx_mux2"]
+    assert f"meas tran tshow when v(clk)=$&vmid rise={timing.measured}" in text
+    assert f"meas tran tshow when v(clk)=$&vmid fall={timing.measured + 1}" in text
+    assert "Xdut    d0       d1       clk  clkb y" in text and "Xbuf    in       inb      clk  clkb" in text
