@@ -37,15 +37,14 @@ ACTIVES = [
     (25,  0.3, 0.3, 2),          # hold0b, p4, vdd                  XP5 XP4
 ]
 SUPPLY_STRIPS = (1, 6, 11, 15, 18, 20, 22, 27)
-INNER_STRIPS  = (2, 5, 7, 10, 14, 16, 23, 26)
 
 # Gates with one net in both rows, and yb's two fingers
 SHARED = {0: "master1b", 1: "d1", 5: "master1", 6: "hold1b", 10: "master1b", 11: "hold1",
           14: "hold1", 15: "hold0", 18: "yb", 19: "yb", 21: "hold0b", 22: "d0", 26: "hold0"}
 
 # Clocked gates: clk on the PMOS and clkb on the NMOS, or the other way round.
-# There the PMOS gate turns into the diffusion break beside it and runs down to
-# clkb's row, below the NMOS gate's contact on clk's row.
+# A PMOS gate on clkb turns, above clk's row, into the diffusion break beside it
+# and runs down there to clkb's row, clear of its NMOS gate's contact on clk's.
 CLK_ON_PMOS  = (2, 7, 13, 23)
 CLKB_ON_PMOS = {4: 3, 9: 8, 16: 17, 25: 24}
 
@@ -131,10 +130,10 @@ for first, p_width, n_width, gates in ACTIVES:
 # ------------------------------------------------------------------------------
 # Gates: poly from both rows to contacts on the nets' rows
 # ------------------------------------------------------------------------------
-# The PCells' poly ends 0.18 um past each active
 terminals = {}                       # net: x of its contacts and drops on its row
 
 
+# The PCells' poly ends 0.18 um past each active
 def n_end(k):
     return heights[k][1] + 0.18
 
@@ -143,6 +142,7 @@ def p_end(k):
     return P_TOP - heights[k][0] - 0.18
 
 
+# yb's second finger joins the first by a poly bar on yb's row
 for k, net in SHARED.items():
     poly(gate_x(k), n_end(k), p_end(k))
     if k != 19:
