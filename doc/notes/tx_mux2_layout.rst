@@ -43,7 +43,8 @@ away, placed by seven bisection steps to 1.6 ps of source offset. Each transient
 one d0 test at the second rising edge and one d1 test at the third. The pairs are chosen
 so that y's level before each measured edge is fixed whether the other test passed. The
 32 transients took 7.0 to 9.9 CPU seconds a corner inside the sign-off run below, three
-corners at once with other work on the machine; no unloaded figure was taken.
+corners at once at a load average near 6, and 14.7 to 17.1 in a repeat on commit 6747eed
+at a load near 9, where ss_hot alone took 12.5. No unloaded figure was taken.
 
 3. Drawing
 ----------
