@@ -129,7 +129,7 @@ flow-plot:
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # Drawn leaves besides the front end, each with its output pins for the abstract
-LEAVES := rx_clkbuf rx_flop rx_latch tx_driver tx_clkbuf
+LEAVES := rx_clkbuf rx_flop rx_latch tx_driver tx_clkbuf tx_mux2
 DRAWN  := rx_frontend $(LEAVES)
 
 OUTPUTS_rx_clkbuf := out
@@ -137,6 +137,7 @@ OUTPUTS_rx_flop   := q
 OUTPUTS_rx_latch  := q
 OUTPUTS_tx_driver := pad
 OUTPUTS_tx_clkbuf := out,outb
+OUTPUTS_tx_mux2   := y
 
 layout: $(addprefix layout-,$(DRAWN))
 
