@@ -129,7 +129,7 @@ flow-plot:
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # Drawn leaves besides the front end, each with its output pins for the abstract
-LEAVES := rx_clkbuf rx_flop rx_latch tx_driver tx_clkbuf tx_mux2
+LEAVES := rx_clkbuf rx_flop rx_latch tx_driver tx_clkbuf tx_mux2 tx_div2
 DRAWN  := rx_frontend $(LEAVES)
 
 OUTPUTS_rx_clkbuf := out
@@ -138,6 +138,7 @@ OUTPUTS_rx_latch  := q
 OUTPUTS_tx_driver := pad
 OUTPUTS_tx_clkbuf := out,outb
 OUTPUTS_tx_mux2   := y
+OUTPUTS_tx_div2   := q,qb
 
 layout: $(addprefix layout-,$(DRAWN))
 
