@@ -162,17 +162,19 @@ def verdict_lines(cell):
                   f"if qheld gt {LOW}*vsup or qbheld lt {HIGH}*vsup",
                   "  let ok = 0",
                   "end"]
+    # A rising crossing is judged where its later point lies at or after tjudge:
+    # meas counted from tjudge misplaces one whose points straddle it.
+    lines.append("let judged = time[1,$&last] ge tjudge")
     for out in ("q", "qb"):
-        # A crossing counted here has both its points after tjudge, so meas finds
-        # at least as many from there.
-        lines += [f"let ups_{out} = (v({out})[1,$&last] ge vmid) and (v({out})[0,$&before] lt vmid)"
-                  " and (time[0,$&before] ge tjudge)",
-                  f"let count_{out} = mean(ups_{out})*length(ups_{out})",
-                  f"if count_{out} lt {PERIODS + 0.5}",
+        lines += [f"let ups_{out} = (v({out})[1,$&last] ge vmid) and (v({out})[0,$&before] lt vmid)",
+                  f"let early_{out} = floor(mean(ups_{out}*(1 - judged))*length(ups_{out}) + 0.5)",
+                  f"let count_{out} = floor(mean(ups_{out}*judged)*length(ups_{out}) + 0.5)",
+                  f"if count_{out} lt {PERIODS + 1}",
                   "  let ok = 0",
                   "else"]
         for k in range(1, PERIODS + 2):
-            lines.append(f"  meas tran r{k}_{out} when v({out})=$&vmid rise={k} from=$&tjudge")
+            lines += [f"  let index = early_{out} + {k}",
+                      f"  meas tran r{k}_{out} when v({out})=$&vmid rise=$&index"]
         for k in range(1, PERIODS + 1):
             rise, after = f"r{k}_{out}", f"r{k + 1}_{out}"
             fall = f"f{k}_{out}"
@@ -249,10 +251,10 @@ def deck(cell, header, netlist):
 def judge(t, out, vdd, period, start):
     """Whether one output divides by two with full swing after start; with the reason.
 
-    Rising crossings of vdd/2 from start on must come PERIODS + 1 times, each pair
-    an output period of SHORTEST to LONGEST input periods apart. Between a rising
-    crossing and the next falling one the output must reach HIGH of vdd, and from
-    there to the next rising crossing LOW of vdd.
+    Rising crossings of vdd/2 whose later point lies at or after start must come
+    PERIODS + 1 times, each pair an output period of SHORTEST to LONGEST input
+    periods apart. Between a rising crossing and the next falling one the output
+    must reach HIGH of vdd, and from there to the next rising crossing LOW of vdd.
     """
     try:
         t, out = measure._waveform(t, out)
@@ -262,7 +264,9 @@ def judge(t, out, vdd, period, start):
         raise ToggleError(f"unreadable waveform: {error}") from None
     if not (np.isfinite(period) and period > 0 and np.isfinite(vdd) and vdd > 0):
         raise ToggleError(f"period {period} and vdd {vdd} must be positive")
-    rises = rises[rises >= start]
+    above = out >= 0.5 * vdd
+    later = t[1:][~above[:-1] & above[1:]]
+    rises = rises[later >= start]
     if rises.size < PERIODS + 1:
         return False, f"{rises.size} rising edges after the settling time, {PERIODS + 1} needed"
     for k in range(PERIODS):
