@@ -20,9 +20,10 @@ SOURCE_R  = 200                      # source impedance into each converter stan
 FIRST     = 0.3e-9                   # first source edge, rising
 SETTLED   = 1.3e-9                   # edges after this are measured
 STOP      = 4.0e-9
+RELEASE   = 0.9e-9                   # divider's reset release, before the measured edges
 MAX_STEP  = 5e-12
 
-CELLS = ["rx_clkbuf", "rx_flop", "rx_latch"]
+CELLS = ["rx_clkbuf", "rx_flop", "rx_latch", "rx_div2"]
 
 UPPER_LEVELS = ["circuits/rx/rx_clock_tree.sp", "circuits/rx/rx_replica.sp",
                 "circuits/rx/rx_leafload.sp"]
@@ -137,10 +138,11 @@ def netlist_kind(cells, cell):
 
 
 def lane_leaf(leaf):
-    """d3's leaf and samplers as rx_lane builds them, with the drawn leaves.
+    """d3's leaf, samplers and 500 MHz divider as rx_lane builds them, with the drawn leaves.
 
-    The divider's clock pin and the demux inputs, not drawn yet, are the gates of
-    their schematics' first stages.
+    The divider's reset is released before the measured edges. Its outputs carry
+    the next divider's and the demux stages' clock pins, and the demux data
+    inputs, not drawn yet, are the gates of their schematic's first stage.
     """
     lines = [f"XCleaf1 {leaf} 0 cparasitic c=4f",
              f"XRleaf  {leaf} clkl Rparasitic r=20.6",
@@ -151,9 +153,12 @@ def lane_leaf(leaf):
              "Xrise   drise clkl srise vdd 0 rx_flop",
              "Xfall   dfall clkf sfall vdd 0 rx_flop",
              "Xpol    srise seven vdd 0 rx_clkbuf m=1",
-             "Xlatch  seven clkl even vdd 0 rx_latch"]
+             "Xlatch  seven clkl even vdd 0 rx_latch",
+             f"Vrstb   rstsrc 0 pwl(0 0 {RELEASE - EDGE / 2:.4e} 0 {RELEASE + EDGE / 2:.4e} {{vdd}})",
+             f"Rrstb   rstsrc rstb {SOURCE_R}",
+             "Xdiv2   clkl rstb c2 c2b vdd 0 rx_div2"]
     lines += gate_load("leaf", "clkl", "0.5u", "1.8u")
-    lines += gate_load("div", "clkl", "0.4u", "0.8u")
+    lines += gate_load("c2", "c2", "1.2u", "2.4u") + gate_load("c2b", "c2b", "0.8u", "1.6u")
     lines += gate_load("even", "even", "1.0u", "0.8u") + gate_load("odd", "sfall", "1.0u", "0.8u")
     return lines
 
