@@ -23,22 +23,23 @@ top = ly.create_cell(CELL)
 # Every device is a single-finger PCell, its left strip at x 0.07 to 0.23, its
 # gate at 0.34 to 0.47 and its right strip at 0.58 to 0.74 of its column. The
 # columns sit an active space apart. Series nodes join the neighbouring column
-# outside the rows; the clock-phase gates of each latch sit between its data
-# gate and its keeper so that three of its four series nodes are neighbours.
+# outside the rows, and three of each latch's four series nodes are neighbours.
+# The clock inverters sit between the latches, and the next-state gate beside
+# the master's input, so the state net alone crosses the cell.
 PITCH = 1.02
 
 #   gate       PMOS: width, left, right          NMOS: width, left, right
 COLUMNS = [
-    ("clk",     (0.8, "vdd",     "clkb"),       (0.4, "vss",     "clkb")),     # XP1, XN1
-    ("clkb",    (2.4, "vdd",     "clki"),       (1.2, "vss",     "clki")),     # XP2, XN2
     ("rstb",    (0.8, "vdd",     "rst"),        (0.4, "vss",     "rst")),      # XP3, XN3
     ("rst",     (2.4, "next",    "p5"),         (0.3, "next",    "vss")),      # XP6, XN6
     ("state",   (2.4, "p5",      "vdd"),        (1.2, "vss",     "next")),     # XP5, XN5
-    ("clki",    (2.4, "masterb", "p11"),        (0.3, "masterb", "n14")),      # XP12, XN15
-    ("next",    (2.4, "p11",     "vdd"),        (1.2, "vss",     "n11")),      # XP11, XN11
-    ("clkb",    (0.3, "masterb", "p14"),        (1.2, "n11",     "masterb")),  # XP15, XN12
-    ("master",  (0.3, "p14",     "vdd"),        (0.3, "n14",     "vss")),      # XP14, XN14
+    ("next",    (2.4, "vdd",     "p11"),        (1.2, "vss",     "n11")),      # XP11, XN11
+    ("clki",    (2.4, "p11",     "masterb"),    (0.3, "masterb", "n14")),      # XP12, XN15
+    ("master",  (0.3, "vdd",     "p14"),        (0.3, "n14",     "vss")),      # XP14, XN14
+    ("clkb",    (0.3, "p14",     "masterb"),    (1.2, "n11",     "masterb")),  # XP15, XN12
     ("masterb", (1.6, "vdd",     "master"),     (0.8, "vss",     "master")),   # XP13, XN13
+    ("clk",     (0.8, "vdd",     "clkb"),       (0.4, "vss",     "clkb")),     # XP1, XN1
+    ("clkb",    (2.4, "vdd",     "clki"),       (1.2, "vss",     "clki")),     # XP2, XN2
     ("clkb",    (2.4, "slaveb",  "p21"),        (0.3, "slaveb",  "n24")),      # XP22, XN25
     ("master",  (2.4, "p21",     "vdd"),        (1.2, "vss",     "n21")),      # XP21, XN21
     ("clki",    (0.3, "slaveb",  "p24"),        (1.2, "n21",     "slaveb")),   # XP25, XN22
@@ -50,13 +51,13 @@ COLUMNS = [
 ]
 
 # Metal1 rows between the devices, from the NMOS side up; nets that share a row
-# lie apart along it
-ROWS = {"clkb": 0, "clki": 1, "rst": 2, "state": 3, "clk": 3, "rstb": 3,
-        "next": 4, "master": 4, "q": 4, "masterb": 5, "slaveb": 5, "qb": 5}
+# lie apart along it. The static rst row parts the two clock phases.
+ROWS = {"clkb": 0, "rst": 1, "clki": 2, "state": 3, "rstb": 4, "master": 4, "q": 4,
+        "next": 5, "masterb": 5, "clk": 5, "slaveb": 5, "qb": 5}
 PORTS = ("clk", "rstb", "q", "qb", "vdd", "vss")
 
 # Series nodes whose two strips are three columns apart cross on Metal2
-CROSSING = ("n14", "n24")
+CROSSING = ("n11", "n24")
 
 ROW_W     = kit.VIA_SIZE + 2 * kit.VIA_SIDE
 ROW_PITCH = ROW_W + kit.METAL_SPACE[1]
@@ -159,7 +160,9 @@ for net, found in strips.items():
         elif w < 0.6:
             metal(1, x - 0.08, P_TOP - 0.6, x + 0.08, P_TOP)
     for x in sorted({strip_x(column, side) for column, side, _, _, _ in found}):
-        ends = [y + w / 2 for column, side, _, y, w in found if strip_x(column, side) == x]
+        # A narrow NMOS strip's via sits 0.3 um up, clear of a Metal2 crossing below
+        ends = [max(w / 2, 0.3) if kind == "nmos" else y + w / 2
+                for column, side, kind, y, w in found if strip_x(column, side) == x]
         for y in ends:
             via1(x, y)
         via1(x, y_row, m1_along_x=True)
