@@ -91,8 +91,11 @@ again and fails if the two disagree. The figure is the highest passing clock.
 
 ``layout/rx_div2.py`` draws 18 columns on a 1.02 um pitch, each a single-finger PMOS
 over a single-finger NMOS on one gate line, from the kit's sg13_lv_nmos and
-sg13_lv_pmos PCells. Series nodes join the neighbouring column's strip on Metal1 outside
-the rows, the two keeper nodes three columns apart on Metal2. Six Metal1 rows between
+sg13_lv_pmos PCells. From the left they hold the reset inverter, the next-state gate,
+the master latch and its inverter, the two clock inverters, the slave latch, the state
+gate and the output buffers. Series nodes join the neighbouring column's strip on
+Metal1 outside the rows, and two NMOS series nodes three columns apart cross on
+Metal2. Six Metal1 rows between
 the NMOS and PMOS rows carry the gate contacts and the other nets, and each strip
 reaches its row on a Metal2 line. The taps sit left of the rows, the rails run along the
 top and bottom, and every port is on Metal1.
@@ -107,20 +110,21 @@ top and bottom, and every port is on Metal1.
    * - rx_div2
      - 20.17 x 8.50
      - 171.4
-     - 37.5
+     - 35.5
 
-The largest loads, each with its coupling to every other net, are rst (8.2 fF, static
-after the release), state (8.0 fF), clki (7.3 fF), clkb (5.5 fF), slaveb (4.6 fF),
-master (4.3 fF), next (4.1 fF) and masterb (3.9 fF). The state row runs from the
-next-state gate to the qb buffer, 13 columns.
+The largest loads, each with its coupling to every other net, are state (7.9 fF),
+clki (7.2 fF), rst (6.7 fF, static after the release), master (5.1 fF), slaveb (4.6
+fF), clkb (4.0 fF), masterb (3.4 fF) and next (2.9 fF). The state row runs from the
+next-state gate to the qb buffer across 15 columns, which closes the loop.
 
 4. Results
 ----------
 
-``signoff run signoff/rx_div2.toml`` on commit 3383edc ended SIGNOFF PASS: DRC, LVS,
+``signoff run signoff/rx_div2.toml`` on commit 86228fe ended SIGNOFF PASS: DRC, LVS,
 extraction, abstract and the row at five corners on the extraction, clocked by the
 extracted rx_clkbuf. tx_div2 is on its schematic, from ``python3 -m sim.toggle --cell
-tx_div2 --corner CORNER`` on the same commit.
+tx_div2 --corner CORNER`` with the bench of commit c5e8a3c, which that commit
+leaves unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -129,31 +133,32 @@ tx_div2 --corner CORNER`` on the same commit.
      - rx_div2, extraction (GHz)
      - tx_div2, schematic (GHz)
    * - tt
-     - 2.500
+     - 2.750
      - 3.031
    * - ss_hot
-     - 1.719
+     - 1.906
      - 2.094
    * - ss_cold
-     - 1.750
+     - 1.938
      - 2.156
    * - ff_hot
-     - 3.375
+     - 3.688
      - 4.000
    * - ff_cold
-     - 3.562
+     - 3.906
      - 4.281
 
-The bench took 6.2 to 8.4 CPU seconds a corner for rx_div2 when signoff ran the five
-corners alone, and 10.2 to 10.8 with DRC beside it, and 7.5 to 11.0 for tx_div2 run
-one corner at a time.
+The bench took 6.3 to 7.2 CPU seconds a corner for rx_div2 in that run, 10.2 to 10.8
+in an earlier run with DRC beside it, and 7.5 to 11.0 for tx_div2 run one corner at a
+time beside other runs.
 
 The skew bench of rx_clkbuf now loads d3's leaf with the drawn rx_div2, its reset
 released at 0.9 ns and its outputs loaded with the next divider's and the demux stages'
 clock pins. ``signoff sim signoff/rx_clkbuf.toml skew --corner tt`` gave a
-tree_replica_ps of 3.313 ps against 3.315 ps with the gate load, and ``signoff run
-signoff/rx_clkbuf.toml`` on commit 3383edc ended SIGNOFF PASS with 2.3 to 4.6 ps at
-the five corners.
+tree_replica_ps of 3.313 ps on commit 3383edc against 3.315 ps with the gate load.
+``signoff run signoff/rx_clkbuf.toml`` on commit 86228fe ended SIGNOFF PASS with 3.533
+ps at tt and 2.5 to 5.1 ps at the five corners; the clock pin of that drawing sits in
+the middle of the cell, on the row nearest the PMOS.
 
 5. Failures met
 ---------------
@@ -180,4 +185,8 @@ on the schematic, and 1.500 GHz at ss_hot once drawn. On the extraction the cloc
 phases took 222 ps from the clk pin to clki, and each stage of the loop 85 to 140 ps,
 so the master was still falling when it closed. A 0.8/1.6 um clki inverter gave 1.562
 GHz; widening the master and slave stacks and the master inverter as in section 1
-gave 1.719 GHz, within the cell's height, which the 2.4 um PMOS and 1.2 um NMOS set.
+gave 1.719 GHz, within the cell's height, which the 2.4 um PMOS and 1.2 um NMOS set
+(commit 3383edc, 37.5 fF of wiring). The clock inverters then sat at the left end, so
+clkb and clki ran across ten and eleven columns; moving them between the latches, and
+the next-state gate beside the master's input, gave 1.906 GHz. A Metal2 crossing under
+a 0.3 um NMOS strip's via then came 0.175 um from it, and that via moved 0.3 um up.
