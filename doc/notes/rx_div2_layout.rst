@@ -95,10 +95,9 @@ sg13_lv_pmos PCells. From the left they hold the reset inverter, the next-state 
 the master latch and its inverter, the two clock inverters, the slave latch, the state
 gate and the output buffers. Series nodes join the neighbouring column's strip on
 Metal1 outside the rows, and two NMOS series nodes three columns apart cross on
-Metal2. Six Metal1 rows between
-the NMOS and PMOS rows carry the gate contacts and the other nets, and each strip
-reaches its row on a Metal2 line. The taps sit left of the rows, the rails run along the
-top and bottom, and every port is on Metal1.
+Metal2. Six Metal1 rows between the NMOS and PMOS rows carry the gate contacts and the
+other nets, and each strip reaches its row on a Metal2 line. The taps sit left of the
+rows, the rails run along the top and bottom, and every port is on Metal1.
 
 .. list-table::
    :header-rows: 1
