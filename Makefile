@@ -129,12 +129,13 @@ flow-plot:
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # Drawn leaves besides the front end, each with its output pins for the abstract
-LEAVES := rx_clkbuf rx_flop rx_latch tx_driver tx_clkbuf tx_mux2 tx_div2
+LEAVES := rx_clkbuf rx_flop rx_latch rx_div2 tx_driver tx_clkbuf tx_mux2 tx_div2
 DRAWN  := rx_frontend $(LEAVES)
 
 OUTPUTS_rx_clkbuf := out
 OUTPUTS_rx_flop   := q
 OUTPUTS_rx_latch  := q
+OUTPUTS_rx_div2   := q,qb
 OUTPUTS_tx_driver := pad
 OUTPUTS_tx_clkbuf := out,outb
 OUTPUTS_tx_mux2   := y
@@ -153,7 +154,7 @@ $(addprefix layout-,$(LEAVES)): layout-%:
 # The front end alone, and the other drawn leaves side by side
 layout-plot: layout
 	$(KLAYOUT) -r layout/plot.py
-	PLOT_CELLS="$(LEAVES)" PLOT_FILE=doc/plots/rx_leaves_layout.png PLOT_SIZE="900 420" $(KLAYOUT) -r layout/plot.py
+	PLOT_CELLS="rx_clkbuf rx_flop rx_latch" PLOT_FILE=doc/plots/rx_leaves_layout.png PLOT_SIZE="900 420" $(KLAYOUT) -r layout/plot.py
 
 # Magic's extraction through the kit's match, then the fingers merged for simulation.
 # The front end's configuration keeps its former name.
