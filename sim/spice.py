@@ -90,7 +90,8 @@ def leaf_path(cell):
 
 
 # Drawn cells' extractions as the sign-off configurations name them (make extract)
-DRAWN = ("rx_frontend", "rx_clkbuf", "rx_flop", "rx_latch")
+DRAWN = ("rx_frontend", "rx_clkbuf", "rx_flop", "rx_latch", "rx_div2",
+         "tx_driver", "tx_clkbuf", "tx_mux2", "tx_div2")
 EXTRACTED = {cell: ROOT / "build" / "extracted" / f"{cell}_merged.spice" for cell in DRAWN}
 
 
