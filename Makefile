@@ -129,12 +129,13 @@ flow-plot:
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # Drawn leaves besides the front end, each with its output pins for the abstract
-LEAVES := rx_clkbuf rx_flop rx_latch
+LEAVES := rx_clkbuf rx_flop rx_latch rx_demux2
 DRAWN  := rx_frontend $(LEAVES)
 
 OUTPUTS_rx_clkbuf := out
 OUTPUTS_rx_flop   := q
 OUTPUTS_rx_latch  := q
+OUTPUTS_rx_demux2 := q0,q1
 
 layout: $(addprefix layout-,$(DRAWN))
 

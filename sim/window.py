@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# window.py    setup plus hold window of rx_flop and rx_latch
+# window.py    setup plus hold window of the samplers and demux
 # ------------------------------------------------------------------------------
 import argparse
 import os
@@ -41,9 +41,11 @@ TIMING = {"rx_flop":  Timing((0.1e-9, 0.45e-9, 0.95e-9, 1.45e-9), 2, 0.3e-9),
 # Cells from the sign-off netlist, and leaves not drawn yet that come in as their
 # schematics unless the netlist already holds them
 CELLS = {"rx_flop":  ["rx_flop", "rx_latch", "rx_clkbuf"],
-         "rx_latch": ["rx_latch", "rx_clkbuf"]}
+         "rx_latch": ["rx_latch", "rx_clkbuf"],
+         "rx_demux2": ["rx_demux2", "rx_latch"]}
 SCHEMATIC_LOADS = {"rx_flop":  [],
-                   "rx_latch": ["rx_demux2"]}
+                   "rx_latch": ["rx_demux2"],
+                   "rx_demux2": ["rx_div2"]}
 
 # Tests in run order: (name, side, data edge). The data edge is the one near the
 # clock edge: on the flop's hold side a rising edge comes after the clock edge, so
@@ -327,6 +329,340 @@ def worse_edge(figures):
 
 
 # ------------------------------------------------------------------------------
+# rx_demux2: both capture edges from the 500 MHz divider
+# ------------------------------------------------------------------------------
+# The divider's 1 GHz clock starts low with rstb low, which defines its state: c2
+# low, c2b high. rstb rises before the first clock edge, so c2 rises after source
+# edges 0, 2, 4 ... and c2b after edges 1, 3, 5 ..., counted from DEMUX_FIRST.
+DEMUX_PERIOD   = 1e-9            # source clock into the divider
+DEMUX_FIRST    = 0.3e-9          # its first rising edge
+DEMUX_RELEASE  = 0.05e-9         # rstb edge
+DEMUX_SKEW     = {"even": 150e-12, "odd": 290e-12}   # clock less data latency, first guess
+DEMUX_LATENCY  = 450e-12         # source edge to capture edge, at most
+DEMUX_BETWEEN  = 550e-12         # level change between searches, after the hold test's clock
+DEMUX_STEPS    = 7
+DEMUX_BRACKET  = {"setup": (200e-12, -50e-12),   # pin offsets of a passing and a failing
+                  "hold":  (100e-12, -100e-12)}  # data edge, from the clock edge
+DEMUX_MAX_STEP = 40e-12
+DEMUX_PLACED   = 25e-12          # data crossing from its place at the pins, at most
+
+# Flop: capture clock pin, its output node, and the parity of the source edges it
+# takes. The even flop's output is probed inside the cell, ahead of its retiming
+# latch, whose q0 only moves at the next falling clk edge.
+DEMUX_FLOPS = {"even": ("c2",  "xdut.s0", 0),
+               "odd":  ("c2b", "q1",      1)}
+
+# Searches, each a pair of tests run side by side in slots of one transient a step,
+# from the source edge given. Each flop first takes the starting level at a prior
+# capture; the first test's flop then takes a data edge near its next capture, and
+# the other flop the return edge at its next one. So the first test is a setup and
+# the second a hold test, and every test comes once.
+DEMUX_SEARCHES = [((("even", "setup", "rise"), ("odd",  "hold", "fall")), 0),
+                  ((("even", "setup", "fall"), ("odd",  "hold", "rise")), 4),
+                  ((("odd",  "setup", "rise"), ("even", "hold", "fall")), 8),
+                  ((("odd",  "setup", "fall"), ("even", "hold", "rise")), 12)]
+DEMUX_TESTS = [test for pair, _ in DEMUX_SEARCHES for test in pair]
+
+
+def demux_name(test):
+    return "_".join(test)
+
+
+def demux_levels(side, edge):
+    """Data levels at the prior capture, before and after the edge under test,
+    and the flop's output before and after the measured capture."""
+    high = 1 if edge == "rise" else 0
+    if side == "hold":
+        return (high, 1 - high, high), high, 1 - high
+    return (1 - high, 1 - high, high), 1 - high, high
+
+
+def demux_edges(pair, base):
+    """Source edges of the two measured captures of a search."""
+    (first, _, _), (second, _, _) = pair
+    measured = base + 2 + DEMUX_FLOPS[first][2]
+    return measured, measured + 1
+
+
+def demux_source(edge):
+    return DEMUX_FIRST + edge * DEMUX_PERIOD
+
+
+def demux_rise(flop, edge):
+    """ngspice's count of the flop's clock rises up to a source edge."""
+    return edge // 2 + 1 if DEMUX_FLOPS[flop][2] == 0 else (edge + 1) // 2
+
+
+def demux_stop():
+    last = max(demux_edges(pair, base)[1] for pair, base in DEMUX_SEARCHES)
+    return demux_source(last) + DEMUX_LATENCY + SPAN + 100e-12
+
+
+def demux_plan():
+    """Levels of each search's data and the check that its tests fit one slot."""
+    plan = []
+    for pair, base in DEMUX_SEARCHES:
+        first, second = pair
+        (da, db, dc), _, _ = demux_levels(*first[1:])
+        if first[1] != "setup" or second[1] != "hold" or first[0] == second[0]:
+            raise WindowError(f"{demux_name(first)} and {demux_name(second)} cannot share a slot")
+        if demux_levels(*second[1:])[0] != (da, dc, da):
+            raise WindowError(f"{demux_name(first)} and {demux_name(second)} need other data levels")
+        plan.append((pair, base, da, dc))
+    for (_, _, start, _), (pair, base, following, _) in zip(plan, plan[1:]):
+        if start == following:
+            raise WindowError(f"no level change ahead of {demux_name(pair[0])}")
+    return plan
+
+
+def demux_circuit():
+    """Divider into the cell's clock pins, data through a transparent retiming latch.
+
+    The sibling demux and the 250 MHz divider are gate loads of their clock pins, and
+    each output drives the d pin of a next-stage demux as a gate load.
+    """
+    stop = demux_stop()
+    points, level, when = ["0 0"], 0, DEMUX_FIRST
+    while when < stop:
+        points += [f"{when - EDGE / 2:.4e} {{vdd*{level}}}", f"{when + EDGE / 2:.4e} {{vdd*{1 - level}}}"]
+        level, when = 1 - level, when + DEMUX_PERIOD / 2
+    lines = [
+        "Vdd     vdd      0        {vdd}",
+        "",
+        "* 500 MHz divider from a real 1 GHz edge, reset released ahead of it",
+        f"Vclk    clksrc   0        pwl({' '.join(points)})",
+        f"Rclk    clksrc   clkin    {SOURCE_R}",
+        f"Vrst    rstsrc   0        pwl(0 0 {DEMUX_RELEASE - EDGE / 2:.4e} 0 {DEMUX_RELEASE + EDGE / 2:.4e} {{vdd}})",
+        f"Rrst    rstsrc   rstb     {SOURCE_R}",
+        "Xdiv    clkin    rstb     c2   c2b  vdd  0    rx_div2",
+        "XNc2    0        c2       0    0    sg13_lv_nmos w=0.4u  l=0.13u  m=2   $ sibling demux and 250 MHz divider",
+        "XPc2    vdd      c2       vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u  m=2",
+        "XNc2b   0        c2b      0    0    sg13_lv_nmos w=0.4u  l=0.13u   $ sibling demux",
+        "XPc2b   vdd      c2b      vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u",
+        "",
+        "* data through the retiming latch held open; levels and edges set by alter",
+        "Vdat    datsrc   0        pwl(0 0 1n 0)",
+        f"Rdat    datsrc   datin    {SOURCE_R}",
+        "Xsrc    datin    0        d    vdd  0    rx_latch",
+        "",
+        "Xdut    d        c2       c2b  q0   q1   vdd  0    rx_demux2",
+        "XNq0    0        q0       0    0    sg13_lv_nmos w=1u    l=0.13u  m=2   $ next stage's d pin",
+        "XPq0    vdd      q0       vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u  m=2",
+        "XNq1    0        q1       0    0    sg13_lv_nmos w=1u    l=0.13u  m=2",
+        "XPq1    vdd      q1       vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u  m=2",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def demux_trial(plan):
+    """Control lines of one transient holding every search's slot. Test k's pin
+    offset target is offset{k}; it leaves the shell variables landed{k}, delay{k}
+    and pin{k}."""
+    stop = demux_stop()
+    points, crossing, tests = ["0", f"$v{plan[0][2]}"], 0, []
+    for index, (pair, base, start, after) in enumerate(plan):
+        if index:
+            previous, previous_base = plan[index - 1][:2]
+            change = (demux_source(demux_edges(previous, previous_base)[1]) + DEMUX_SKEW[previous[1][0]]
+                      + DEMUX_BETWEEN)
+            points += [f"{change - EDGE / 2:.4e}", f"$v{1 - start}", f"{change + EDGE / 2:.4e}", f"$v{start}"]
+            crossing += 1
+        for test, edge, level in zip(pair, demux_edges(pair, base), (after, start)):
+            k = DEMUX_TESTS.index(test)
+            crossing += 1
+            tests.append((k, test, edge, crossing))
+            points += [f"$from{k}", f"$v{1 - level}", f"$to{k}", f"$v{level}"]
+    points += [f"{stop:.4e}", f"$v{plan[-1][2]}"]
+
+    lines = []
+    for k, test, edge, _ in tests:
+        lines += [f"let from{k} = {demux_source(edge) - EDGE / 2:.4e} + skew{k} + offset{k}",
+                  f"let to{k} = from{k} + {EDGE:.4e}", f"set from{k} = $&from{k}", f"set to{k} = $&to{k}"]
+    lines += ["alter @vdat[pwl] = [ " + " ".join(points) + " ]",
+              f"tran 5p {stop:.4e} 0 {DEMUX_MAX_STEP:.1e}",
+              "let vmid = 0.5*v(vdd)[0]"]
+    for k, test, edge, crossing in tests:
+        flop, side, data_edge = test
+        clock, node, _ = DEMUX_FLOPS[flop]
+        _, prior, final = demux_levels(side, data_edge)
+        sense = "rise" if final else "fall"
+        lines += [f"meas tran tclk{k} when v({clock})=$&vmid rise={demux_rise(flop, edge)}",
+                  f"meas tran tdat{k} when v(d)=$&vmid cross={crossing}",
+                  f"let tlast{k} = tclk{k} + {SPAN:.4e}",
+                  f"meas tran qprior{k} find v({node}) at=$&tclk{k}",
+                  f"meas tran qend{k} find v({node}) at=$&tlast{k}",
+                  f"let landed{k} = (qend{k} gt vmid) eq {final}",
+                  f"let primed{k} = (qprior{k} gt vmid) eq {prior}",
+                  f"let delay{k} = 1",
+                  f"let tsearch{k} = tlast{k} + 40e-12",
+                  f"if landed{k} and primed{k}",
+                  f"  meas tran tq{k} when v({node})=$&vmid {sense}=last from=$&tclk{k} to=$&tsearch{k}",
+                  f"  let delay{k} = tq{k} - tclk{k}",
+                  "end",
+                  f"let pin{k} = tdat{k} - tclk{k}",
+                  f"echo demux_trial {demux_name(test)} $&offset{k} $&tclk{k} $&tdat{k} "
+                  f"$&delay{k} $&landed{k} $&qprior{k} $&vmid",
+                  f"set landed{k} = $&landed{k}", f"set delay{k} = $&delay{k}", f"set pin{k} = $&pin{k}"]
+    return lines + ["destroy", "setplot const"]
+
+
+def demux_control():
+    """A settled run that also finds each data path's skew against its clock, then
+    bisection of every test's pin offset at once."""
+    plan = demux_plan()
+    lines = [".control", "setplot const", "let supply = @vdd[dc]",
+             "let v0 = 0", "set v0 = $&v0", "let v1 = supply", "set v1 = $&v1"]
+    for k, (flop, side, _) in enumerate(DEMUX_TESTS):
+        sign = -1 if side == "setup" else 1
+        good, bad = DEMUX_BRACKET[side]
+        lines += [f"let skew{k} = {DEMUX_SKEW[flop]:.4e}", f"let offset{k} = {sign * SETTLED:.4e}",
+                  f"let good{k} = {good:.4e}", f"let bad{k} = {bad:.4e}"]
+    lines += demux_trial(plan)
+    for k, test in enumerate(DEMUX_TESTS):
+        lines += [f"if $landed{k} eq 0", f"  echo window_error {demux_name(test)} settled run missed its level", "end",
+                  f"set settled{k} = $delay{k}", f"let skew{k} = skew{k} + offset{k} - $pin{k}"]
+    lines += ["", "let step = 0", f"while step lt {DEMUX_STEPS}"]
+    for k, (_, side, _) in enumerate(DEMUX_TESTS):
+        sign = -1 if side == "setup" else 1
+        lines += [f"  let offset{k} = {sign}*0.5*(good{k} + bad{k})"]
+    lines += ["  " + line for line in demux_trial(plan)]
+    for k, (_, side, _) in enumerate(DEMUX_TESTS):
+        sign = -1 if side == "setup" else 1
+        lines += [f"  let ok = $landed{k} and ($delay{k} le {1 + PUSH_OUT}*$settled{k})",
+                  "  if ok", f"    let good{k} = {sign}*offset{k}", "  else", f"    let bad{k} = {sign}*offset{k}", "  end"]
+    lines += ["  let step = step + 1", "end"]
+    return lines + [".endc", ".end"]
+
+
+def demux_deck(header, netlist):
+    return "\n".join(["rx_demux2 window: setup plus hold of both capture edges", header, netlist,
+                      demux_circuit()] + demux_control()) + "\n"
+
+
+class Placed(NamedTuple):
+    placed: float        # data edge from the clock edge where the search put it, s
+    pin: float           # and where it crossed at the pins
+    delay: float         # q delay, s, or None where q missed the level
+    prior: bool          # q held the other level before the edge
+
+
+def demux_trials(log):
+    """Trial lines of the log by test, in run order."""
+    error = re.search(r"^window_error\b.*$", log, re.M)
+    if error:
+        raise WindowError(error.group(0))
+    found = {demux_name(test): [] for test in DEMUX_TESTS}
+    for line in log.splitlines():
+        if not line.startswith("demux_trial"):
+            continue
+        fields = line.split()
+        if len(fields) != 9 or fields[1] not in found:
+            raise WindowError(f"unreadable trial line: {line}")
+        try:
+            placed, tclk, tdat, delay, landed, qprior, vmid = (float(x) for x in fields[2:])
+        except ValueError:
+            raise WindowError(f"unreadable trial line: {line}") from None
+        if landed not in (0.0, 1.0) or not vmid > 0:
+            raise WindowError(f"unreadable trial line: {line}")
+        _, side, edge = fields[1].split("_")
+        _, level, _ = demux_levels(side, edge)
+        found[fields[1]].append(Placed(placed, tdat - tclk, delay if landed else None,
+                                       (qprior > vmid) == bool(level)))
+    for name, trials in found.items():
+        if len(trials) != 1 + DEMUX_STEPS:
+            raise WindowError(f"{name}: {len(trials)} trials in the log, expected {1 + DEMUX_STEPS}")
+    return found
+
+
+def demux_edge(name, trials):
+    """Setup or hold (s) at the pins of one test, and its settled delay.
+
+    The search orders its trials by where it placed the data edge, with the data
+    path's latency of the settled run. Near the clock edge the pin's crossing moves
+    by up to ten ps from its place, by coupling, so the passing and failing trials
+    are told apart by place, and the edge lies between the pin crossings of the
+    closest pair. A crossing farther than DEMUX_PLACED from its place was not the
+    edge placed, and fails.
+    """
+    setup = "setup_" in name
+    settled = trials[0]
+    if settled.delay is None or settled.delay <= 0 or not settled.prior:
+        raise WindowError(f"{name}: the settled run did not give a clean edge")
+    if not all(trial.prior for trial in trials):
+        raise WindowError(f"{name}: q did not hold the other level before the edge")
+    for trial in trials[1:]:
+        if abs(trial.pin - trial.placed) > DEMUX_PLACED:
+            raise WindowError(f"{name}: data edge {trial.pin * 1e12:.1f} ps from the clock edge, "
+                              f"placed at {trial.placed * 1e12:.1f} ps")
+    sign = -1 if setup else 1
+    good = [trial for trial in trials[1:] if passes(trial.delay, settled.delay, False)]
+    bad = [trial for trial in trials[1:] if not passes(trial.delay, settled.delay, False)]
+    if not good or not bad:
+        raise WindowError(f"{name}: the search never found the edge ({len(good)} passing, {len(bad)} failing)")
+    closest = min(good, key=lambda trial: sign * trial.placed)
+    farthest = max(bad, key=lambda trial: sign * trial.placed)
+    if sign * closest.placed <= sign * farthest.placed:
+        raise WindowError(f"{name}: passing and failing offsets interleave")
+    if sign * (closest.placed - farthest.placed) > FOUND:
+        raise WindowError(f"{name}: the edge lies between {sign * farthest.placed * 1e12:.1f} and "
+                          f"{sign * closest.placed * 1e12:.1f} ps")
+    if sign * closest.placed >= sign * settled.pin:
+        raise WindowError(f"{name}: the edge lies at the settled offset")
+    return 0.5 * sign * (closest.pin + farthest.pin), settled.delay
+
+
+def demux_window(found):
+    """Setup, hold and window of each flop and data edge; the row is the worse flop's worse edge."""
+    figures = {}
+    for flop in DEMUX_FLOPS:
+        for side in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                name = f"{flop}_{side}_{edge}"
+                value, settled = demux_edge(f"{flop} flop, {side}_{edge}", found[name])
+                figures[f"{name}_ps"] = value * 1e12
+                figures[f"{flop}_settled_{side}_{edge}_ps"] = settled * 1e12
+        for edge in ("rise", "fall"):
+            figures[f"{flop}_window_{edge}_ps"] = figures[f"{flop}_setup_{edge}_ps"] + figures[f"{flop}_hold_{edge}_ps"]
+        figures[f"{flop}_window_ps"] = max(figures[f"{flop}_window_rise_ps"], figures[f"{flop}_window_fall_ps"])
+    figures["setup_hold_ps"] = max(figures["even_window_ps"], figures["odd_window_ps"])
+    return figures
+
+
+def demux_worse(figures):
+    """Worse flop and its worse data edge."""
+    flop = "even" if figures["even_window_ps"] >= figures["odd_window_ps"] else "odd"
+    edge = "rise" if figures[f"{flop}_window_rise_ps"] >= figures[f"{flop}_window_fall_ps"] else "fall"
+    return flop, edge
+
+
+def demux_main(args):
+    try:
+        corner, header, netlist, folder = spice.bench_environment(
+            "window_rx_demux2", CELLS["rx_demux2"], args.corner, args.dir, extracted=args.extracted)
+        started = cpu_seconds()
+        spice.run(demux_deck(header, with_loads("rx_demux2", netlist)), folder, "window")
+        figures = demux_window(demux_trials(read_log(folder / "window.log")))
+    except (WindowError, spice.SimulationError) as error:
+        print(f"window: {error}", file=sys.stderr)
+        return 1
+
+    print(f"rx_demux2 window at {corner}, run folder {folder}")
+    for flop, (clock, _, _) in DEMUX_FLOPS.items():
+        for edge in ("rise", "fall"):
+            print(f"{flop} flop on {clock} rising, {edge} data: setup {figures[f'{flop}_setup_{edge}_ps']:.1f} ps, "
+                  f"hold {figures[f'{flop}_hold_{edge}_ps']:.1f} ps, settled delay "
+                  f"{figures[f'{flop}_settled_setup_{edge}_ps']:.1f} and {figures[f'{flop}_settled_hold_{edge}_ps']:.1f} ps")
+    flop, edge = demux_worse(figures)
+    print(f"worse capture: {flop} flop, {'rising' if edge == 'rise' else 'falling'} data")
+    for flop in DEMUX_FLOPS:
+        for key in ("setup_rise", "hold_rise", "setup_fall", "hold_fall", "window_rise", "window_fall"):
+            print(f"{flop}_{key}_ps = {figures[f'{flop}_{key}_ps']:.2f}")
+    print(f"setup_hold_ps = {figures['setup_hold_ps']:.2f}")
+    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 def cpu_seconds():
@@ -342,6 +678,8 @@ def main(argv=None):
     parser.add_argument("--extracted", action="store_true",
                         help="outside signoff, simulate the drawn cells' extractions (make extract)")
     args = parser.parse_args(argv)
+    if args.cell == "rx_demux2":
+        return demux_main(args)
 
     try:
         corner, header, netlist, folder = spice.bench_environment(

@@ -192,3 +192,142 @@ def test_deck_has_one_session_and_no_scale():
     assert text.count("tran 1p") == 2 * len(window.TESTS)
     with pytest.raises(WindowError):
         window.deck("rx_demux2", "* header", "* cells")
+
+
+# ------------------------------------------------------------------------------
+# rx_demux2: both capture edges in one search of eight tests
+# ------------------------------------------------------------------------------
+DEMUX_SETTLED = {"even": 290e-12, "odd": 270e-12}
+DEMUX_EDGES = {"even_setup_rise": 30e-12, "even_hold_rise": -5e-12,
+               "even_setup_fall": 95e-12, "even_hold_fall": 35e-12,
+               "odd_setup_rise":  45e-12, "odd_hold_rise": -15e-12,
+               "odd_setup_fall": 120e-12, "odd_hold_fall": 5e-12}
+
+
+def demux_log(edges, drop=None, model=flop_delay, moved=lambda step: 0.0):
+    """Trial lines of the search that ngspice runs, on a known delay model, with
+    the pin offset where it was placed plus moved(step). Falling data settle 10 ps
+    slower."""
+    names = {window.demux_name(test): test for test in window.DEMUX_TESTS}
+    brackets = {name: list(window.DEMUX_BRACKET[side]) for name, (_, side, _) in names.items()}
+    lines = []
+
+    def run(distances, step):
+        delays = {}
+        for name, (flop, side, edge) in names.items():
+            settled = DEMUX_SETTLED[flop] + (10e-12 if edge == "fall" else 0)
+            delays[name] = delay = model(settled, edges[name], distances[name])
+            offset = (-1 if side == "setup" else 1) * distances[name]
+            _, prior, _ = window.demux_levels(side, edge)
+            pin = offset + moved(step)
+            lines.append(f"demux_trial {name} {offset:.6e} {T_CLOCK:.6e} {T_CLOCK + pin:.6e} "
+                         f"{delay if delay is not None else 1:.6e} {int(delay is not None)} {1.2 * prior:.4f} 0.6")
+        return delays
+
+    first = run({name: window.SETTLED for name in names}, 0)
+    for step in range(window.DEMUX_STEPS):
+        middle = {name: 0.5 * sum(bracket) for name, bracket in brackets.items()}
+        delays = run(middle, step + 1)
+        for name, bracket in brackets.items():
+            bracket[0 if window.passes(delays[name], first[name], False) else 1] = middle[name]
+    if drop is not None:
+        del lines[drop]
+    return "ngspice banner\n" + "\n".join(lines) + "\n"
+
+
+def test_known_window_of_the_demux():
+    figures = window.demux_window(window.demux_trials(demux_log(DEMUX_EDGES)))
+    for name, edge in DEMUX_EDGES.items():
+        assert figures[f"{name}_ps"] == pytest.approx(edge * 1e12, abs=WITHIN)
+    assert figures["even_window_fall_ps"] == pytest.approx(130, abs=2 * WITHIN)
+    assert figures["odd_window_rise_ps"] == pytest.approx(30, abs=2 * WITHIN)
+    assert figures["setup_hold_ps"] == pytest.approx(130, abs=2 * WITHIN)
+    assert window.demux_worse(figures) == ("even", "fall")
+    assert figures["odd_settled_hold_fall_ps"] == pytest.approx(280, abs=0.01)
+
+
+@pytest.mark.parametrize("even, odd, worse", [(150e-12, 120e-12, ("even", "fall")),
+                                              (95e-12, 150e-12, ("odd", "fall"))])
+def test_worse_flop_in_both_orders(even, odd, worse):
+    edges = dict(DEMUX_EDGES, even_setup_fall=even, odd_setup_fall=odd)
+    figures = window.demux_window(window.demux_trials(demux_log(edges)))
+    assert window.demux_worse(figures) == worse
+    larger = max(even + DEMUX_EDGES["even_hold_fall"], odd + DEMUX_EDGES["odd_hold_fall"])
+    assert figures["setup_hold_ps"] == pytest.approx(larger * 1e12, abs=2 * WITHIN)
+
+
+def test_demux_setup_and_hold_are_not_swapped():
+    edges = dict(DEMUX_EDGES, odd_setup_rise=-10e-12, odd_hold_rise=60e-12)
+    figures = window.demux_window(window.demux_trials(demux_log(edges)))
+    assert figures["odd_setup_rise_ps"] == pytest.approx(-10, abs=WITHIN)
+    assert figures["odd_hold_rise_ps"] == pytest.approx(60, abs=WITHIN)
+
+
+def test_each_flop_is_timed_on_its_own_clock_edge():
+    # c2 rises after even source edges, c2b after odd ones; ngspice counts from 1
+    assert window.demux_rise("even", 2) == 2 and window.demux_rise("even", 16) == 9
+    assert window.demux_rise("odd", 3) == 2 and window.demux_rise("odd", 15) == 8
+    trial = "\n".join(window.demux_trial(window.demux_plan()))
+    assert "tclk0 when v(c2)=$&vmid rise=2" in trial
+    assert "tclk1 when v(c2b)=$&vmid rise=2" in trial
+    assert "qprior0 find v(xdut.s0)" in trial and "qprior1 find v(q1)" in trial
+
+
+def test_demux_search_that_never_finds_the_edge_fails():
+    edges = dict(DEMUX_EDGES, even_hold_fall=-200e-12)
+    with pytest.raises(WindowError, match="even flop.*never found"):
+        window.demux_window(window.demux_trials(demux_log(edges)))
+
+
+def test_demux_missing_or_garbled_log_fails():
+    with pytest.raises(WindowError, match="trials"):
+        window.demux_trials(demux_log(DEMUX_EDGES, drop=5))
+    garbled = demux_log(DEMUX_EDGES).replace("demux_trial odd_hold_fall", "demux_trial odd_hold_fall x", 1)
+    with pytest.raises(WindowError, match="unreadable"):
+        window.demux_trials(garbled)
+    with pytest.raises(WindowError, match="settled"):
+        window.demux_trials(demux_log(DEMUX_EDGES) + "window_error odd_setup_rise settled run missed its level\n")
+    with pytest.raises(WindowError):
+        window.demux_trials("")
+
+
+def test_demux_deck_is_one_session_of_eight_transients():
+    text = window.demux_deck("* header", "* cells")
+    assert text.count(".control") == 1 and "scale=" not in text
+    assert text.count("\ntran ") + text.count("  tran ") == 2
+    assert f"while step lt {window.DEMUX_STEPS}" in text
+    for test in window.DEMUX_TESTS:
+        assert text.count(f"echo demux_trial {window.demux_name(test)} ") == 2
+
+
+def test_every_test_comes_once_and_searches_fit_their_slots():
+    assert sorted(window.DEMUX_TESTS) == sorted((flop, side, edge) for flop in ("even", "odd")
+                                                for side in ("setup", "hold") for edge in ("rise", "fall"))
+    swapped = [((hold, setup), base) for (setup, hold), base in window.DEMUX_SEARCHES]
+    original = window.DEMUX_SEARCHES
+    try:
+        window.DEMUX_SEARCHES = swapped
+        with pytest.raises(WindowError, match="cannot share"):
+            window.demux_plan()
+    finally:
+        window.DEMUX_SEARCHES = original
+
+
+def test_demux_edges_are_read_at_the_pins():
+    # Every trial's data crossing lands 8 ps late: setup shrinks and hold grows by that
+    log = demux_log(DEMUX_EDGES, moved=lambda step: 8e-12 if step else 30e-12)
+    figures = window.demux_window(window.demux_trials(log))
+    assert figures["even_setup_fall_ps"] == pytest.approx(95 - 8, abs=WITHIN)
+    assert figures["odd_hold_fall_ps"] == pytest.approx(5 + 8, abs=WITHIN)
+
+
+def test_pin_crossings_that_wander_keep_the_bisection_order():
+    log = demux_log(DEMUX_EDGES, moved=lambda step: (-1) ** step * 2e-12)
+    figures = window.demux_window(window.demux_trials(log))
+    assert figures["even_setup_rise_ps"] == pytest.approx(30, abs=WITHIN + 2)
+
+
+def test_a_data_edge_far_from_its_place_fails():
+    log = demux_log(DEMUX_EDGES, moved=lambda step: 30e-12 if step == 4 else 0.0)
+    with pytest.raises(WindowError, match="placed at"):
+        window.demux_window(window.demux_trials(log))

@@ -3,17 +3,19 @@
 * ------------------------------------------------------------------------------
 .subckt rx_demux2 d clk clkb q0 q1 vdd vss
 
-* clk phases, shared by the even flop and its retiming latch
+* clk phases, shared by the even flop and its retiming latch. While cki lags ckb,
+* the masters' and the slave's PMOS switches are on together and a falling d
+* runs through, so cki's inverter is the wider one, drawn as two fingers.
 XP1  ckb      clk      vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u
 XN1  ckb      clk      vss  vss  sg13_lv_nmos w=0.4u  l=0.13u
-XP2  cki      ckb      vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u
-XN2  cki      ckb      vss  vss  sg13_lv_nmos w=0.4u  l=0.13u
+XP2  cki      ckb      vdd  vdd  sg13_lv_pmos w=1.6u  l=0.13u   $ three latches' phase and its wire
+XN2  cki      ckb      vss  vss  sg13_lv_nmos w=0.8u  l=0.13u
 
-* clkb phases
+* clkb phases, sized as clk's
 XP3  cknb     clkb     vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u
 XN3  cknb     clkb     vss  vss  sg13_lv_nmos w=0.4u  l=0.13u
-XP4  ckni     cknb     vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u
-XN4  ckni     cknb     vss  vss  sg13_lv_nmos w=0.4u  l=0.13u
+XP4  ckni     cknb     vdd  vdd  sg13_lv_pmos w=1.6u  l=0.13u
+XN4  ckni     cknb     vss  vss  sg13_lv_nmos w=0.8u  l=0.13u
 
 * even flop on clk rising: master, transparent while clk is low
 XP11 p11      d        vdd  vdd  sg13_lv_pmos w=0.8u  l=0.13u
