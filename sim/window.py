@@ -340,9 +340,9 @@ DEMUX_RELEASE  = 0.05e-9         # rstb edge
 DEMUX_SKEW     = {"even": 150e-12, "odd": 290e-12}   # clock less data latency, first guess
 DEMUX_LATENCY  = 450e-12         # source edge to capture edge, at most
 DEMUX_BETWEEN  = 550e-12         # level change between searches, after the hold test's clock
-DEMUX_STEPS    = 7
-DEMUX_BRACKET  = {"setup": (200e-12, -50e-12),   # pin offsets of a passing and a failing
-                  "hold":  (100e-12, -100e-12)}  # data edge, from the clock edge
+DEMUX_STEPS    = 6               # 2.97 ps at the end, within FOUND
+DEMUX_BRACKET  = {"setup": (160e-12, -30e-12),   # pin offsets of a passing and a failing
+                  "hold":  (90e-12, -100e-12)}   # data edge, from the clock edge
 DEMUX_MAX_STEP = 40e-12
 DEMUX_PLACED   = 25e-12          # data crossing from its place at the pins, at most
 
