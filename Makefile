@@ -147,10 +147,10 @@ $(addprefix layout-,$(LEAVES)): layout-%:
 	$(KLAYOUT) -r layout/$*.py
 	$(PYTHON) layout/abstract.py build/gds/$*.gds build/lef/$*.lef --outputs $(OUTPUTS_$*)
 
-# The front end alone, and the other drawn leaves side by side
+# The front end alone, and the sampling path's leaves side by side
 layout-plot: layout
 	$(KLAYOUT) -r layout/plot.py
-	PLOT_CELLS="$(LEAVES)" PLOT_FILE=doc/plots/rx_leaves_layout.png PLOT_SIZE="900 420" $(KLAYOUT) -r layout/plot.py
+	PLOT_CELLS="rx_clkbuf rx_flop rx_latch" PLOT_FILE=doc/plots/rx_leaves_layout.png PLOT_SIZE="900 420" $(KLAYOUT) -r layout/plot.py
 
 # Magic's extraction through the kit's match, then the fingers merged for simulation.
 # The front end's configuration keeps its former name.

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # rx_demux2.py    layout of the RX 1:2 demultiplexer stage
 # ------------------------------------------------------------------------------
+import itertools
 import os
 import sys
 
@@ -213,24 +214,20 @@ clock_pair(44, "clkb", "cknb", "ckni")
 LAST_STRIP = 47
 
 # ------------------------------------------------------------------------------
-# Tracks: each net's Metal1 from its first terminal to its last
+# Tracks: one Metal1 wire a net, over its terminals and at least Metal1's least area
 # ------------------------------------------------------------------------------
-spans = {}
-least = kit.METAL_AREA[1] / TRACK_W
+wires = {}
 for net, xs in terminals.items():
-    x0, x1 = min(xs) - 0.15, max(xs) + 0.15
-    if x1 - x0 < least:
-        middle = (x0 + x1) / 2
-        x0, x1 = middle - least / 2, middle + least / 2
-    spans[net] = (x0, x1)
-    y = TRACK_Y[TRACK[net]]
-    metal(1, x0, y - TRACK_W / 2, x1, y + TRACK_W / 2)
+    y, middle = TRACK_Y[TRACK[net]], (min(xs) + max(xs)) / 2
+    half = max((max(xs) - min(xs)) / 2 + 0.15, kit.METAL_AREA[1] / TRACK_W / 2)
+    wires[net] = db.DBox(kit.snap(middle - half), kit.snap(y - TRACK_W / 2),
+                         kit.snap(middle + half), kit.snap(y + TRACK_W / 2))
+    top.shapes(kit.metal(ly, 1)).insert(wires[net])
 
-for track in range(len(TRACK_Y)):
-    ordered = sorted((spans[net], net) for net in spans if TRACK[net] == track)
-    for (first, a), (second, b) in zip(ordered, ordered[1:]):
-        if second[0] - first[1] < kit.METAL_SPACE[1]:
-            raise RuntimeError(f"tracks of {a} and {b} closer than Metal1's space")
+for a, b in itertools.combinations(wires, 2):
+    near = wires[a].left < wires[b].right + kit.METAL_SPACE[1] and wires[b].left < wires[a].right + kit.METAL_SPACE[1]
+    if TRACK[a] == TRACK[b] and near:
+        raise RuntimeError(f"wires of {a} and {b} closer than Metal1's space")
 
 # ------------------------------------------------------------------------------
 # Rails, and taps at both ends
@@ -249,16 +246,12 @@ for x in (TAP_LEFT, TAP_RIGHT):
 box("NWell", TAP_LEFT - 0.31, P_BOTTOM - 0.31, RIGHT + 0.31, VDD_Y[1] + 0.1)
 
 # ------------------------------------------------------------------------------
-# Ports on Metal1, labels on the pin layer
+# Ports: the signal pins are their track wires, the rails' pins lie over the left taps
 # ------------------------------------------------------------------------------
-for net in ("d", "clk", "clkb", "q0", "q1", "vdd", "vss"):
-    if net in ("vdd", "vss"):
-        y0, y1 = VDD_Y if net == "vdd" else VSS_Y
-        pin = db.DBox(TAP_LEFT, y0, TAP_LEFT + 1.0, y1)
-    else:
-        x0, x1 = spans[net]
-        y = TRACK_Y[TRACK[net]]
-        pin = db.DBox(kit.snap(x0), kit.snap(y - TRACK_W / 2), kit.snap(x1), kit.snap(y + TRACK_W / 2))
+pins = {net: wires[net] for net in ("d", "clk", "clkb", "q0", "q1")}
+pins["vdd"] = db.DBox(TAP_LEFT, VDD_Y[0], TAP_LEFT + 1.0, VDD_Y[1])
+pins["vss"] = db.DBox(TAP_LEFT, VSS_Y[0], TAP_LEFT + 1.0, VSS_Y[1])
+for net, pin in pins.items():
     top.shapes(kit.pin_layer(ly, 1)).insert(pin)
     top.shapes(kit.pin_layer(ly, 1)).insert(db.DText(net, db.DTrans(pin.center().x, pin.center().y)))
 
