@@ -155,8 +155,10 @@ commit 1e7b4bc gave 70.5 ps at tt, 107.1 at ss_hot, 97.8 at ss_cold, 57.1 at ff_
 and 39.0 at ff_cold.
 
 The bench took 16.5 to 19.3 CPU seconds a corner inside the sign-off run, the five
-corners at once with other work on the machine, and 15.1 seconds at ss_hot alone
-with a load of about seven on the machine's eight cores.
+corners at once with other work on the machine, and 15.1 to 17.4 seconds at ss_hot
+and 17.0 at tt run alone with a load of four to seven on the machine's eight cores.
+That is above the 12 seconds a corner that the leaves' share of the cost allows
+(section 5).
 
 5. Failures met
 ---------------
@@ -170,7 +172,10 @@ the master's and the slave's PMOS switches are on together, and a falling d runs
 through both; the even flop's hold of falling data grew from 3 to 54 ps. The PMOS
 stacks' phase moved to the top track, beside one signal track, which gave 140.6 ps, and
 the cki and ckni inverters were widened to 1.6/0.8 um in two fingers, which gave
-115.7 ps.
+115.7 ps. Running each phase along its chain on Metal3, with a short Metal1 wire and
+a via stack in each latch, left the phases' capacitance within 0.4 fF of the tracks'
+and raised the coupling between ckb and cki from 0.88 to 1.30 fF; the row rose to
+121.3 ps at ss_hot, and the tracks were kept.
 
 Drawing. Via pads on the inner nodes' strips left a 0.025 um notch below the bars
 that join those strips (M1.b); the vias moved to the bars' level. On the top track an
@@ -183,6 +188,16 @@ the pin crossings of close trials fell out of the bisection's order at tt and
 ff_cold, and at ss_cold the rising data crossed 7 to 11 ps later than placed near the
 clock edge; the search now orders by place and reads the edge at the pins. A first
 bench ran one transient a search at a 20 ps step, 32 transients a corner, and took 28
-CPU seconds at ss_hot on the schematic. The slots, six steps and the 40 ps step,
-which moved the edges by at most 2.7 ps against a 20 ps step at ss_hot on the
-extraction, bring it to the figures above.
+CPU seconds at ss_hot on the schematic.
+
+Bench cost. Three attempts brought the bench toward 12 CPU seconds a corner. The
+slots of one transient a step with a 40 ps largest step, which moved the edges by
+at most 2.7 ps against a 20 ps step at ss_hot on the extraction, gave 19 to 26
+seconds a corner; six bisection steps over narrower brackets gave 16 to 17. The
+divider's output stage alone, 14 devices in place of 36, driven at the slave's
+input, gave 14.7 seconds against 17.4 for the whole divider run beside it at ss_hot,
+but a window 7 ps narrower (109.0 against 116.4 ps), as its clock edges differ from
+the divider's; it was not kept. Each step is one transient of about 17.5 ns over
+about 120 devices, the divider's 36 among them, and each flop needs a clean capture
+between two measured ones, so the transients cannot be shorter. The best figure is
+16.4 CPU seconds at ss_hot.
