@@ -100,9 +100,9 @@ the outputs and the slaves' s0 and m0, m1 2.2 to 2.9 fF, and d 0.84 fF.
 4. Results
 ----------
 
-``signoff run signoff/rx_demux2.toml`` on commit 1e7b4bc ended SIGNOFF PASS: DRC, LVS,
-extraction, abstract and the row at five corners on the extraction of rx_demux2 and
-rx_latch, with rx_div2 as its schematic. Setup and hold are in ps at the pins, for
+``signoff run signoff/rx_demux2.toml`` on commits 1e7b4bc and f8fdbae ended SIGNOFF
+PASS with the same figures: DRC, LVS, extraction, abstract and the row at five
+corners on the extraction of rx_demux2 and rx_latch, with rx_div2 as its schematic. Setup and hold are in ps at the pins, for
 rising and falling data.
 
 .. list-table::
@@ -154,11 +154,12 @@ On the schematic, ``python3 -m sim.window --cell rx_demux2 --corner CORNER`` on
 commit 1e7b4bc gave 70.5 ps at tt, 107.1 at ss_hot, 97.8 at ss_cold, 57.1 at ff_hot
 and 39.0 at ff_cold.
 
-The bench took 16.5 to 19.3 CPU seconds a corner inside the sign-off run, the five
-corners at once with other work on the machine, and 15.1 to 17.4 seconds at ss_hot
-and 17.0 at tt run alone with a load of four to seven on the machine's eight cores.
-That is above the 12 seconds a corner that the leaves' share of the cost allows
-(section 5).
+The bench took 12.5 to 13.9 CPU seconds a corner in the sign-off run on commit
+f8fdbae, the five corners at once with a load of about six on the machine's eight
+cores. The same bench took 16.5 to 19.3 seconds in an earlier sign-off run with more
+work on the machine, and 15.1 to 17.4 seconds at ss_hot run alone with a load of four
+to seven. It stands at about the 12 seconds a corner that the leaves' share of the
+cost allows, and above it on a busy machine (section 5).
 
 5. Failures met
 ---------------
@@ -193,11 +194,12 @@ CPU seconds at ss_hot on the schematic.
 Bench cost. Three attempts brought the bench toward 12 CPU seconds a corner. The
 slots of one transient a step with a 40 ps largest step, which moved the edges by
 at most 2.7 ps against a 20 ps step at ss_hot on the extraction, gave 19 to 26
-seconds a corner; six bisection steps over narrower brackets gave 16 to 17. The
+seconds a corner; six bisection steps over narrower brackets gave 16 to 17, both
+with other work on the machine. The
 divider's output stage alone, 14 devices in place of 36, driven at the slave's
 input, gave 14.7 seconds against 17.4 for the whole divider run beside it at ss_hot,
 but a window 7 ps narrower (109.0 against 116.4 ps), as its clock edges differ from
 the divider's; it was not kept. Each step is one transient of about 17.5 ns over
 about 120 devices, the divider's 36 among them, and each flop needs a clean capture
 between two measured ones, so the transients cannot be shorter. The best figure is
-16.4 CPU seconds at ss_hot.
+12.5 to 13.9 CPU seconds a corner, in the sign-off run on commit f8fdbae.
