@@ -95,7 +95,7 @@ Taps sit at both ends, and every port is on Metal1.
 The pins' own wiring is light: clk 0.62 fF and clkb 0.64 fF. The phases inside carry
 more, as each spans its chain: ckb 6.41, cki 5.40, cknb 5.41 and ckni 3.91 fF,
 counted with their coupling to every other net. The inner nodes carry 2.5 to 2.6 fF,
-the outputs and the slaves' s0 and m0, m1 2.2 to 2.9 fF, and d 0.84 fF.
+the latches' outputs (m0, m1, s0, q0, q1) 2.2 to 2.9 fF, and d 0.84 fF.
 
 4. Results
 ----------
