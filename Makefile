@@ -156,7 +156,7 @@ $(addprefix layout-,$(LEAVES)): layout-%:
 layout-plot: layout
 	$(KLAYOUT) -r layout/plot.py
 	PLOT_CELLS="rx_clkbuf rx_flop rx_latch" PLOT_FILE=doc/plots/rx_leaves_layout.png PLOT_SIZE="900 420" $(KLAYOUT) -r layout/plot.py
-	PLOT_CELLS="tx_driver tx_clkbuf tx_mux2 tx_div2 rx_demux2 rx_div2" PLOT_FILE=doc/plots/leaves_layout.png PLOT_SIZE="1200 420" $(KLAYOUT) -r layout/plot.py
+	PLOT_CELLS="tx_driver tx_clkbuf tx_mux2 tx_div2 rx_demux2 rx_div2" PLOT_FILE=doc/plots/leaves_layout.png PLOT_SIZE="1300 260" $(KLAYOUT) -r layout/plot.py
 
 # Magic's extraction through the kit's match, then the fingers merged for simulation.
 # The front end's configuration keeps its former name.
