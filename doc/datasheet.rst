@@ -193,10 +193,11 @@ the demux on qk, up to one rotation of the group that the word alignment removes
 3.1 Drawn leaves
 ~~~~~~~~~~~~~~~~
 
-Each drawn leaf has one layout script from the kit's PCells and its own sign-off
+Every leaf is drawn by one layout script from the kit's PCells and has its own sign-off
 configuration, with DRC, LVS, extraction, an abstract and its locked row from a short
-block bench at five corners. The drawn leaves are listed below, and the figures of
-their rows are in the Results document.
+block bench at five corners. Each bench loads the leaf with the drawn leaves that load
+it in the lane and drives it from the drawn leaves that drive it. The leaves are listed
+below, and the figures of their rows are in the Results document.
 
 .. list-table::
    :header-rows: 1
@@ -227,9 +228,40 @@ their rows are in the Results document.
      - ``signoff/rx_latch.toml``
      - window
      - latch_window, setup plus hold at the closing edge
+   * - rx_demux2
+     - ``layout/rx_demux2.py``
+     - ``signoff/rx_demux2.toml``
+     - window
+     - demux_window, setup plus hold of the worse capture edge
+   * - rx_div2
+     - ``layout/rx_div2.py``
+     - ``signoff/rx_div2.toml``
+     - toggle
+     - divider_max_clock, highest clock after the reset's release
+   * - tx_driver
+     - ``layout/tx_driver.py``
+     - ``signoff/tx_driver.toml``
+     - swing
+     - pad_swing, after four equal bits into the channel and far-end front end
+   * - tx_clkbuf
+     - ``layout/tx_clkbuf.py``
+     - ``signoff/tx_clkbuf.toml``
+     - skew
+     - iq_skew, I buffer's delay less the Q buffer's at their loads
+   * - tx_mux2
+     - ``layout/tx_mux2.py``
+     - ``signoff/tx_mux2.toml``
+     - window
+     - mux_window, setup plus hold of the worse input at 1 GHz
+   * - tx_div2
+     - ``layout/tx_div2.py``
+     - ``signoff/tx_div2.toml``
+     - toggle
+     - divider_max_clock, highest clock with full-swing outputs
 
-The drawn leaves' sizes and extracted wiring are given below (``make layout`` and
-``make extract`` on commit 04a77f0).
+The leaves' sizes and extracted wiring are given below (``make layout`` and ``make
+extract`` on commit f5a3155). The wiring counts every extracted capacitor of the leaf,
+coupling between its own nets included.
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +270,7 @@ The drawn leaves' sizes and extracted wiring are given below (``make layout`` an
      - Size (um)
      - Area (um2)
      - Extracted wiring (fF)
-     - Pin gates, NMOS / PMOS (um)
+     - Input gates, NMOS / PMOS (um)
    * - rx_frontend
      - 117.5 by 136.0
      - 15,978
@@ -259,8 +291,38 @@ The drawn leaves' sizes and extracted wiring are given below (``make layout`` an
      - 46.2
      - 8.2
      - clk 0.4 / 0.8, d 0.6 / 1.6
+   * - rx_demux2
+     - 27.69 by 6.17
+     - 170.8
+     - 38.1
+     - clk and clkb 0.4 / 0.8 each, d 2.0 / 1.6
+   * - rx_div2
+     - 20.17 by 8.50
+     - 171.4
+     - 35.5
+     - clk 0.4 / 0.8, rstb 0.4 / 0.8
+   * - tx_driver
+     - 28.94 by 13.42
+     - 388.4
+     - 49.9
+     - din 2.3 / 4.4
+   * - tx_clkbuf
+     - 12.94 by 9.48
+     - 122.7
+     - 13.0
+     - in and inb 1.5 / 3.0 each
+   * - tx_mux2
+     - 16.09 by 6.93
+     - 111.5
+     - 27.4
+     - clk 1.8 / 3.5, clkb 1.9 / 3.0, d0 and d1 0.4 / 0.8 each
+   * - tx_div2
+     - 23.10 by 7.85
+     - 181.3
+     - 37.9
+     - clk 2.0 / 2.4, clkb 1.2 / 4.0
 
-The three leaves are plotted below.
+The receiver's sampling path and the other six leaves are plotted below.
 
 .. figure:: plots/rx_leaves_layout.png
    :width: 90 %
@@ -268,10 +330,18 @@ The three leaves are plotted below.
    rx_clkbuf, rx_flop and rx_latch as drawn by their scripts, plotted from the GDS of
    ``make layout`` by ``make layout-plot``.
 
+.. figure:: plots/leaves_layout.png
+   :width: 100 %
+
+   tx_driver, tx_clkbuf, tx_mux2, tx_div2, rx_demux2 and rx_div2, left to right, from
+   the same GDS and command.
+
 rx_clkbuf is one unit stage, and every stage of the tree and of the replica is a whole
-multiple of it. Its configuration loads it with the drawn rx_flop and rx_latch. The six
-other leaves (tx_driver, tx_mux2, tx_clkbuf, tx_div2, rx_demux2 and rx_div2) have
-configurations too, and their rows stand on the pending list as not drawn yet.
+multiple of it. tx_clocks drives a drawn tx_div2 from the Q buffer as the I buffer
+drives the 500 MHz divider, so the two buffers see the same kind of load. Its outputs
+are left open, and it divides like the I side's divider, at about 11 fJ a bit of the
+lane's energy at tt. Each leaf's design note gives its drawing, its extracted wiring by
+net and the design failures met on the way.
 
 4 Channel
 ---------

@@ -140,9 +140,9 @@ with the reason.
      - medium
      - Replica root loads its converter like the tree root; Q carries dummies equal to
        I's; every leaf carries the farthest lane's wire, d3's included.
-     - Lane bench at five corners on the extracted front end (d3 on a leaf with the
-       full wire). The I and Q buffer delay with their loads is measured by the TX
-       block bench and judged by no row until tx_clkbuf is drawn (S4).
+     - Lane bench at five corners on every leaf's extraction (d3 on a leaf with the
+       full wire). The I and Q buffer delay with their loads is judged by the skew
+       bench of signoff/tx_clkbuf.toml and by the lane's row iq_lane (S4).
    * - R14
      - Hand-offs between RTL and transistors, and on the sideband, had no launch or
        capture edge; the TX divider has no reset.
@@ -563,11 +563,11 @@ with the reason.
    * - D6
      - The final mux's 150 ps setup row rests on a sweep of tx_mux2 that was not kept.
      - medium
-     - Not fixed yet. The row's comment and the datasheet say where the figure came
-       from. The window bench of the drawn tx_mux2 replaces the sweep when the
-       transmit leaves are drawn.
-     - Not covered yet. tx_mux2's row mux_window stands on signoff/pending as not
-       drawn yet.
+     - The window bench of the drawn tx_mux2 replaces the sweep. The lane's setup row
+       takes its worst setup, 219.5 ps for d0's falling data at ss_hot on the
+       extraction, as 220 ps; the mux's hold is negative at every corner.
+     - The window bench of signoff/tx_mux2.toml at five corners (its row mux_window)
+       and the lane's row tx_final_setup.
    * - S1
      - Four more lane25 corners at the recorded 681 CPU s each, nine leaf
        configurations with searches at five corners, block runs at a 400 ps unit
@@ -620,12 +620,13 @@ with the reason.
        replica a whole multiple of it at or above the kit's minimum widths and a dummy
        gate for the replica's pin difference. signoff/rx_clkbuf.toml loads it with
        the drawn rx_flop and rx_latch, and the lane prints tree_replica_ps at every
-       corner as a project row. The transmit half (tx_clkbuf with its drawn loads and
-       I minus Q as a lane row) is not fixed yet; it comes with the drawing of the
-       transmit leaves.
-     - The skew bench of signoff/rx_clkbuf.toml (tree_replica_ps at five corners, the
-       drawn stage with rx_flop and rx_latch loads) and the lane's project row
-       tree_replica_ps. The transmit half is not covered yet.
+       corner as a project row. On the transmit side the Q buffer drives a drawn
+       tx_div2 as the I buffer does, signoff/tx_clkbuf.toml loads both buffers with
+       the drawn tx_mux2 and tx_div2, and the lane prints iq_ps as a project row.
+     - The skew benches of signoff/rx_clkbuf.toml (tree_replica_ps at five corners,
+       the drawn stage with rx_flop, rx_latch and rx_div2 loads) and
+       signoff/tx_clkbuf.toml (iq_ps at five corners), and the lane's project rows
+       tree_replica_lane and iq_lane.
    * - S5
      - The logic's counted 1.67 pJ/bit is datapath (the serialiser's 5.31 mW, the
        deserialiser's registers and its rotation and unsteering multiplexers at

@@ -424,6 +424,55 @@ SAVED = ["v(outp_d3)", "v(outn_d3)", "v(rx_ck4)", "v(ck1)", "v(ck4)", "v(leaf4)"
          "v(dout_d3)", "v(near_d3)", "v(far_d3)", "v(near_c)", "v(far_c)", "v(ini)", "v(inq)", "v(ckq)"]
 
 
+def tx_clock_lines(timing, stop):
+    """Bench I and Q into the shared TX clocks, with the other lanes' clock pins, row
+    wire and the dividers' start state."""
+    lines = [f"* bench {timing.rate / 2:g} GHz I and Q"]
+    quadrature = timing.i_rise + timing.ui / 2
+    for name, first, invert in (("i", timing.i_rise, False), ("ib", timing.i_rise, True),
+                                ("q", quadrature, False), ("qb", quadrature, True)):
+        lines.append(f"Vs{name} s{name} vss_lower {clock_pwl(first, stop, timing.period, invert)}")
+        lines.append(f"Rs{name} s{name} in{name} {CLOCK_R}")
+
+    lines.append("* shared TX clocks with the other lanes' clock pins and row wire")
+    lines.append("Xclocks ini inib inq inqb ck1 ck1b ckq ckqb ck2 ck2b ck4 ck4b vdd_txclk vss_lower tx_clocks")
+    for clk, clkb, count in TX_LOADS:
+        lines.append(f"Xload_{clk} {clk} {clkb} vdd_txclk vss_lower tx_clkload m={count}")
+        lines.append(f"Xwire_{clk} {clk} vss_lower cparasitic c={ROW_WIRE_F:.3e}")
+        lines.append(f"Xwire_{clkb} {clkb} vss_lower cparasitic c={ROW_WIRE_F:.3e}")
+    return lines + TX_START_STATE
+
+
+def divider_deck(header, cells, timing):
+    """The shared TX clocks and d3's serialiser clock pins alone, up to ck4's first rise."""
+    stop = timing.i_rise + (CK4_FIRST_RISE + DIVIDER_SPAN) * timing.ui
+    lines = ["towstack lane: TX dividers' delay at the corner", header, cells, includes(),
+             "Vvss_lower  vss_lower  0          0",
+             "Vtxclk      vdd_txclk  vss_lower  {vdd}",
+             "Vser        vdd_ser    vss_lower  {vdd}",
+             ".option rshunt=1e12", spice.KLU, ".options reltol=2e-3 trtol=12"]
+    lines += tx_clock_lines(timing, stop)
+    inputs = " ".join(["vss_lower"] * len(bitorder.TX_INPUT))
+    lines.append(f"Xser {inputs} ck1 ck1b ck2 ck2b ck4 ck4b ser_d3 vdd_ser vss_lower tx_serializer")
+    lines.append(".save v(ck4)")
+    lines.append(f".tran {MAX_STEP:.1e} {stop:.5e} 0 {MAX_STEP:.1e}")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def divider_delay(data, vdd, timing):
+    """From the I edge CK4_FIRST_RISE UI after I's first rise to ck4's first rise."""
+    t = data.scale
+    start = timing.i_rise + CK4_FIRST_RISE * timing.ui
+    rises = measure.crossings(t, rawfile.vector(data, "v(ck4)"), vdd / 2, "rising")
+    if np.any((rises > timing.i_rise) & (rises <= start)):
+        raise LaneError(f"ck4 rises before the I edge at {start * 1e9:.2f} ns that should start it")
+    after = rises[rises > start]
+    if after.size == 0 or after[0] - start > DIVIDER_SPAN * timing.ui:
+        raise LaneError(f"ck4 does not rise within {DIVIDER_SPAN} UI of the I edge at {start * 1e9:.2f} ns")
+    return float(after[0] - start)
+
+
 def lane_deck(header, cells, codes, plan):
     lines = ["towstack lane: d3 and the clock lane through the channel", header, cells, includes()]
     timing, stop = plan["timing"], plan["stop"]
@@ -454,20 +503,7 @@ def lane_deck(header, cells, codes, plan):
         value = "{vdrv_upper}" if (rail, tier) == ("vdrv", "upper") else f"{{{rail}}}"
         lines.append(f"V{name} {rail}_{name} vss_{tier} {value}")
 
-    lines.append(f"* bench {timing.rate / 2:g} GHz I and Q")
-    quadrature = timing.i_rise + timing.ui / 2
-    for name, first, invert in (("i", timing.i_rise, False), ("ib", timing.i_rise, True),
-                                ("q", quadrature, False), ("qb", quadrature, True)):
-        lines.append(f"Vs{name} s{name} vss_lower {clock_pwl(first, stop, timing.period, invert)}")
-        lines.append(f"Rs{name} s{name} in{name} {CLOCK_R}")
-
-    lines.append("* shared TX clocks with the other lanes' clock pins and row wire")
-    lines.append("Xclocks ini inib inq inqb ck1 ck1b ckq ckqb ck2 ck2b ck4 ck4b vdd_txclk vss_lower tx_clocks")
-    for clk, clkb, count in TX_LOADS:
-        lines.append(f"Xload_{clk} {clk} {clkb} vdd_txclk vss_lower tx_clkload m={count}")
-        lines.append(f"Xwire_{clk} {clk} vss_lower cparasitic c={ROW_WIRE_F:.3e}")
-        lines.append(f"Xwire_{clkb} {clkb} vss_lower cparasitic c={ROW_WIRE_F:.3e}")
-    lines += TX_START_STATE
+    lines += tx_clock_lines(timing, stop)
 
     lines.append("* d3 tree inputs standing in for the RTL serializer")
     for name, stream in plan["tree"].items():
@@ -539,7 +575,8 @@ def lane_deck(header, cells, codes, plan):
 # rising edge.
 I_FIRST_RISE     = 0.5
 CK4_FIRST_RISE   = 6
-DIVIDER_DELAY    = 0.65e-9           # I to ck4 at tt, s
+DIVIDER_DELAY    = 0.65e-9           # I to ck4 at tt, s, for a deck that is only built
+DIVIDER_SPAN     = 4                 # longest I to ck4 delay the bench accepts
 LAUNCH_AFTER_CK4 = 1
 LAUNCH_WINDOW    = (0.4, 3)          # checked launch after a ck4 rising edge
 AGGRESSOR_LAG    = 0.3
@@ -566,14 +603,16 @@ class Timing(NamedTuple):
     rstb:      float                 # RX dividers' reset release
 
 
-def bench_timing(rate=RATE):
-    """Bench times at a rate in Gb/s; a rate whose timing has not been run fails."""
+def bench_timing(rate=RATE, divider_delay=DIVIDER_DELAY):
+    """Bench times at a rate in Gb/s, the stand-in words launched one UI after ck4
+    rises when the dividers take divider_delay (s); a rate whose timing has not been
+    run fails."""
     if not any(abs(rate - served) < 1e-9 for served in RATES):
         raise LaneError(f"the lane bench serves {' and '.join(f'{served:g}' for served in RATES)} Gb/s, "
                         f"not {rate!r}")
     ui = 1e-9 / rate
     i_rise = I_FIRST_RISE * ui
-    launch = i_rise + CK4_FIRST_RISE * ui + DIVIDER_DELAY + LAUNCH_AFTER_CK4 * ui
+    launch = i_rise + CK4_FIRST_RISE * ui + divider_delay + LAUNCH_AFTER_CK4 * ui
     return Timing(rate=float(rate), ui=ui, period=2 * ui, word_time=bitorder.WORD * ui, i_rise=i_rise,
                   launch=launch, aggressor=i_rise + AGGRESSOR_LAG * ui, rstb=T_RSTB * ui)
 
@@ -877,6 +916,16 @@ def main(argv=None):
           f"{window.hold[1] * 1e12:.1f} ps; worse edge's {window.worse_setup * 1e12:.1f} and "
           f"{window.worse_hold * 1e12:.1f} ps for the latch and demux")
     spent["block runs at the corner"], mark = cpu_seconds() - mark, cpu_seconds()
+
+    # The RTL launches its words on ck4, so the stand-in follows the corner's own
+    # dividers rather than the typical delay.
+    spice.run(divider_deck(header, cells, timing), folder, "dividers", raw="dividers.raw")
+    delay = divider_delay(rawfile.read(folder / "dividers.raw", "tran"), vdd, timing)
+    timing = bench_timing(args.rate, delay)
+    plan = lane_plan(timing)
+    print(f"TX dividers at {corner}: I to ck4 {delay * 1e12:.1f} ps; stand-in words launched "
+          f"{LAUNCH_AFTER_CK4} UI after ck4 rises, the first at {timing.launch * 1e9:.3f} ns")
+    spent["TX dividers' delay"], mark = cpu_seconds() - mark, cpu_seconds()
 
     deck = lane_deck(header, cells, codes, plan)
     print("TX divider start state: ck2 high, ck4 high (" + "; ".join(TX_START_STATE) + ")")

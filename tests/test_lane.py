@@ -679,3 +679,51 @@ def test_lane_deck_saves_the_buffers_pins_and_starts_the_dummy_divider():
     saved = next(line for line in deck.splitlines() if line.startswith(".save "))
     assert all(f"v({node})" in saved.split() for node in ("ini", "inq", "ck1", "ckq"))
     assert ".ic v(xclocks.xdivq.slave)={vdd} v(xclocks.xdivq.slaveb)=0" in deck
+
+
+# ------------------------------------------------------------------------------
+# TX dividers' delay at the corner
+# ------------------------------------------------------------------------------
+def ck4_run(timing, first_rise, stop=None):
+    t = np.arange(0.0, stop or timing.i_rise + (lane.CK4_FIRST_RISE + lane.DIVIDER_SPAN + 2) * timing.ui, 2e-12)
+    # ck4 starts high, falls half a word before its first rise, then divides on
+    wave = np.where(t < first_rise - timing.word_time / 2, 1.2, square(t, timing.word_time, first_rise))
+    return lane.rawfile.Plot("dividers", "Transient Analysis", "time", {"time": t, "v(ck4)": wave})
+
+
+@pytest.mark.parametrize("rate, delay", [(2.0, 0.65e-9), (2.0, 0.95e-9), (2.5, 0.88e-9), (2.5, 0.40e-9)])
+def test_divider_delay_from_the_starting_i_edge(rate, delay):
+    timing = lane.bench_timing(rate)
+    start = timing.i_rise + lane.CK4_FIRST_RISE * timing.ui
+    assert lane.divider_delay(ck4_run(timing, start + delay), 1.2, timing) == pytest.approx(delay, abs=3e-12)
+
+
+def test_launch_follows_the_dividers_delay():
+    slow, fast = lane.bench_timing(2.5, 0.95e-9), lane.bench_timing(2.5, 0.60e-9)
+    assert slow.launch - fast.launch == pytest.approx(0.35e-9, abs=1e-15)
+    assert lane.bench_timing(2.0) == lane.bench_timing(2.0, lane.DIVIDER_DELAY)
+
+
+def test_divider_delay_out_of_span_or_early_fails():
+    timing = lane.bench_timing(2.5)
+    start = timing.i_rise + lane.CK4_FIRST_RISE * timing.ui
+    with pytest.raises(lane.LaneError, match="does not rise within"):
+        lane.divider_delay(ck4_run(timing, start + (lane.DIVIDER_SPAN + 0.5) * timing.ui), 1.2, timing)
+    with pytest.raises(lane.LaneError, match="rises before"):
+        lane.divider_delay(ck4_run(timing, start - 0.2e-9), 1.2, timing)
+    flat = lane.rawfile.Plot("dividers", "Transient Analysis", "time",
+                             {"time": np.linspace(0, 5e-9, 100), "v(ck4)": np.full(100, 1.2)})
+    with pytest.raises(lane.LaneError):
+        lane.divider_delay(flat, 1.2, timing)
+    with pytest.raises(lane.rawfile.RawFileError):
+        lane.divider_delay(lane.rawfile.Plot("dividers", "Transient Analysis", "time",
+                                             {"time": np.linspace(0, 5e-9, 100)}), 1.2, timing)
+
+
+def test_divider_deck_holds_the_clocks_and_the_serialiser_pins():
+    timing = lane.bench_timing(2.5)
+    deck = lane.divider_deck("* header", "* cells", timing)
+    assert "Xclocks ini inib inq inqb" in deck and re.search(r"^Xser (vss_lower ){8}ck1 ", deck, re.M)
+    assert all(f"Xload_{clk} " in deck for clk, _, _ in lane.TX_LOADS)
+    stop = timing.i_rise + (lane.CK4_FIRST_RISE + lane.DIVIDER_SPAN) * timing.ui
+    assert deck.splitlines()[-2] == f".tran 2.0e-11 {stop:.5e} 0 2.0e-11"
