@@ -10,9 +10,9 @@ With the transmit leaves' extractions in the lane (``python3 -m sim.lane --rate 
 --corner ss_hot --extracted`` on commit f5a3155), the lane at 2.5 Gb/s stopped at ss_hot
 and ss_cold: "stand-in word at 6.85 ns is not launched just after a ck4 rising edge". The
 drawn dividers take 926 ps at ss_hot and 890 ps at ss_cold from I to ck4, so the words
-changed 124 ps (ss_hot) and 160 ps (ss_cold) after ck4 rose, against the more than
-160 ps (0.4 UI) that the check asks.
-At 2 Gb/s the same delays leave 224 ps and more against 200, which passed.
+changed about 124 ps (ss_hot) and 160 ps (ss_cold) after ck4 rose, at or under the
+0.4 UI (160 ps) that the check asks. At 2 Gb/s the same delays leave 224 ps and more
+against 200, which passed.
 
 Cause: the launch followed the typical corner's dividers, not the corner's own, as the
 RTL does when it launches its words on ck4. Fix: each lane run first simulates the
