@@ -2044,12 +2044,13 @@ The circuit fault sits in a netlist that is never drawn and is aimed at a short 
 layout fault is rebuilt with ``make layout`` and caught by LVS, so it reruns no bench.
 The figures above come from the run on commit c6734c9.
 
-A second circuit fault, which must move a row of the model, is not planted today and
-stands on the pending list. The former one typed the driver's pull-down 3.6u wide for
-36u. With the repaired front end and the resized sampler, that driver no longer pulls
-the forwarded clock's pad below the threshold at ss_hot and ss_cold, so the model bench
-stops on a missing crossing, and a stopped bench is no catch. Its replacement goes into
-a netlist that is never drawn.
+A second circuit fault, which must move a row of the model, is not planted and stands
+on the pending list. Every leaf is drawn, so it must go into a netlist that is never
+drawn, and ten slips in the channel, the clock tree and the replica were tried (design
+note on the model row's circuit fault). None brings a model row below its limit at all
+five corners with the model bench running to its end: a shift of data against clock
+large enough to close the 184 ps margin at ff_cold also stops the training run on the
+SystemVerilog model or a block run at ss_hot, and a stopped bench is no catch.
 
 13 Open items
 -------------
