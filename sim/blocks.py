@@ -30,6 +30,12 @@ SETTLED     = 2.3e-9              # clock-lane cycles after this are measured
 ZERO_CODE   = 15.5                # middle of the 32 codes, where the trim adds nothing
 CODES       = 32
 
+# The transient decks' operating points take ten fixed gmin steps instead of ngspice's
+# dynamic stepping, which spent 1,295 Newton iterations on the link deck's twenty front
+# ends against 161. Both reach the same point within 0.2 nV. The cal-mode and sweep decks
+# keep the dynamic stepping, which is cheaper there.
+STEPPED     = ".option gminsteps=10"
+
 LEAF_CELLS = ["tx_clkbuf", "tx_div2", "tx_mux2", "tx_driver",
               "rx_frontend", "rx_clkbuf", "rx_flop", "rx_latch", "rx_demux2", "rx_div2"]
 
@@ -121,7 +127,7 @@ def row_lines(row, route, driven, pattern, trims):
 
 
 def link_deck(header, cells, code):
-    lines = ["link block run: pulse, coupling and clock-lane responses", header, spice.KLU,
+    lines = ["link block run: pulse, coupling and clock-lane responses", header, spice.KLU, STEPPED,
              cells, includes()]
     lines += ["Vvdd    vdd    0 {vdd}",
               "Vvdrv   vdrv   0 {vdrv}",
@@ -222,7 +228,7 @@ def run_edges():
 def runs_deck(header, cells, code):
     """Row s's route and loads, d3 driven by the run pattern, the other lanes held low."""
     stop = run_edges()[0][-1] + RUN_AFTER
-    lines = ["converter delay by the run before each edge", header, spice.KLU, cells, includes(),
+    lines = ["converter delay by the run before each edge", header, spice.KLU, STEPPED, cells, includes(),
              "Vvdd    vdd    0 {vdd}",
              "Vvdrv   vdrv   0 {vdrv}",
              f"Vvdrvup vdrvup 0 {{vdrv-{TIER_DROP}}}",
@@ -312,31 +318,65 @@ def calibration_deck(header, cells):
     return "\n".join(lines) + "\n"
 
 
-def frontend_deck(header, cells, code):
-    """Pad sweep with cal low at four codes, and the small-signal transfer at the found code."""
+def frontend_deck(header, cells, code, windows=None):
+    """One front end with cal low swept at four codes, its trim bits switched between sweeps.
+
+    Without windows, the transfer at the found code and a coarse sweep over
+    FINE_SPAN at each code; with them, each code's sweep in FINE_STEP over its
+    window, and the small-signal transfer of a second front end at the found
+    code. One front end switched between codes reads in a fifth of the time of
+    one for each code, and sweeps no idle copies.
+    """
     sweep_codes = sweep_codes_for(code)
     lines = ["front end: threshold sweep and transfer", header, spice.KLU, cells,
              "Vvdd    vdd    0 {vdd}", "Vvdrv   vdrv   0 {vdrv}",
-             f"Vvdrvup vdrvup 0 {{vdrv-{TIER_DROP}}}", "Vhi     hi     0 {vdd}",
-             "Vsweep  sweep  0 dc 0",
-             f"Vac     acsrc  0 dc {{(vdrv-{TIER_DROP})/2}} ac 1",
-             "Rac     acsrc  acpad 400"]
+             f"Vvdrvup vdrvup 0 {{vdrv-{TIER_DROP}}}", "Vsweep  sweep  0 dc 0",
+             "Xfe sweep vdd vdrvup 0 0 trim4 trim3 trim2 trim1 trim0 outp outn dout rx_frontend"]
+    lines += root_load("sweep", "dout")
+    lines += [f"Vtrim{bit} trim{bit} 0 0" for bit in range(4, -1, -1)]
+    if windows is not None:
+        lines += ["Vhi     hi     0 {vdd}",
+                  f"Vac     acsrc  0 dc {{(vdrv-{TIER_DROP})/2}} ac 1",
+                  "Rac     acsrc  acpad 400",
+                  f"Xfe_ac acpad vdd vdrvup 0 0 {trim_bits(code)} outp_ac outn_ac dout_ac rx_frontend"]
+        lines += root_load("ac", "dout_ac")
+
+    # The supply is read from an operating point: the trim sources take numbers
+    lines += [".control", "op", "let level = v(vdd)", "set supply = \"$&level\"", "destroy"]
     for name, trim in sweep_codes.items():
-        lines.append(f"Xfe_{name} sweep vdd vdrvup 0 0 {trim_bits(trim)} "
-                     f"outp_{name} outn_{name} dout_{name} rx_frontend")
-        lines += root_load(name, f"dout_{name}")
-    lines.append(f"Xfe_ac acpad vdd vdrvup 0 0 {trim_bits(code)} outp_ac outn_ac dout_ac rx_frontend")
-    lines += root_load("ac", "dout_ac")
-    swept = " ".join(f"v(outp_{name}) v(outn_{name}) v(dout_{name})" for name in sweep_codes)
-    lines += [".control",
-              f"dc Vsweep 0 {SWEEP_STOP} {SWEEP_STEP}",
-              f"write frontend_dc.raw v(sweep) v(vdd) v(vdrvup) {swept}",
-              f"dc Vsweep {FINE_SPAN[0]} {FINE_SPAN[1]} {FINE_STEP}",
-              f"write frontend_fine.raw v(sweep) v(vdd) {swept}",
-              "ac dec 40 10meg 40g",
-              "write frontend_ac.raw v(acpad) v(outp_ac) v(outn_ac)",
-              ".endc", ".end"]
+        lines += [f"alter vtrim{bit} = {'$supply' if trim >> bit & 1 else 0}" for bit in range(4, -1, -1)]
+        if windows is None:
+            if name == "found":
+                lines += [f"dc Vsweep 0 {SWEEP_STOP} {SWEEP_STEP}",
+                          "write frontend_dc.raw v(sweep) v(vdd) v(vdrvup) v(outp) v(outn) v(dout)", "destroy"]
+            lines += [f"dc Vsweep {FINE_SPAN[0]} {FINE_SPAN[1]} {SWEEP_STEP}",
+                      f"write coarse_{name}.raw v(sweep) v(vdd) v(dout)", "destroy"]
+        else:
+            low, high = windows[name]
+            lines += [f"dc Vsweep {low:.5f} {high:.5f} {FINE_STEP}",
+                      f"write window_{name}.raw v(sweep) v(vdd) v(dout)", "destroy"]
+    if windows is not None:
+        lines += ["ac dec 40 10meg 40g", "write frontend_ac.raw v(acpad) v(outp_ac) v(outn_ac)"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def fine_window(sweep, dout, vdd, name):
+    """FINE_STEP grid span around dout's first rise through vdd/2 on a coarse sweep over FINE_SPAN.
+
+    The span runs from a coarse step below the coarse point under the rise to a
+    coarse step above the point over it, as (lowest, highest) pad voltage.
+    """
+    sweep, dout = np.asarray(sweep, dtype=float), np.asarray(dout, dtype=float)
+    if not (dout[0] < vdd / 2 < dout[-1]):
+        raise BlockError(f"front end at the {name} code: dout does not rise through vdd/2 over the sweep")
+    rise = crossing(sweep, dout, vdd / 2, "rising", sweep[0])
+    below = float(sweep[np.flatnonzero(sweep <= rise)[-1]])
+    grid = round((below - FINE_SPAN[0]) / FINE_STEP)
+    if abs(FINE_SPAN[0] + grid * FINE_STEP - below) > 0.01 * FINE_STEP:
+        raise BlockError(f"coarse sweep point {below:.6f} V lies off the fine sweep's grid")
+    coarse = round(SWEEP_STEP / FINE_STEP)
+    return FINE_SPAN[0] + (grid - coarse) * FINE_STEP, FINE_SPAN[0] + (grid + 2 * coarse) * FINE_STEP
 
 
 def sweep_codes_for(code):
@@ -357,7 +397,8 @@ ROOTS_STOP = 5.0e-9
 
 def roots_deck(header, cells, code):
     """Two front ends on copies of one 1010 pad waveform, one into the clock tree, one into a replica."""
-    lines = ["converter into the tree root and into a replica root", header, spice.KLU, cells, includes(),
+    lines = ["converter into the tree root and into a replica root", header, spice.KLU, STEPPED, cells,
+             includes(),
              "Vvdd    vdd    0 {vdd}", f"Vvdrvup vdrvup 0 {{vdrv-{TIER_DROP}}}",
              f"Vsrc    src    0 {edge_pwl(clock_edges()[clock_edges() < ROOTS_STOP - 0.5e-9], 0).replace('{vdd}', '{vdrv}')}"]
     for name in ("tree", "replica"):
@@ -611,18 +652,23 @@ def edge_slope(change_mv, shift_ps, direction):
     return change_mv / later
 
 
-def measure_frontend(dc, fine, ac):
-    """Thresholds at four codes, transfer at the found code, gain and bandwidth."""
-    sweep = rawfile.vector(fine, "v(sweep)")
-    vdd = rawfile.vector(fine, "v(vdd)")[0]
+def measure_frontend(dc, windows, ac):
+    """Thresholds at four codes, transfer at the found code, gain and bandwidth.
+
+    windows holds each code's sweep over its window, by the names of
+    sweep_codes_for.
+    """
     figures = {}
     for name in sweep_codes_for(0):
-        dout = rawfile.vector(fine, f"v(dout_{name})")
+        if name not in windows:
+            raise BlockError(f"front end: no window sweep at the {name} code")
+        sweep, dout = rawfile.vector(windows[name], "v(sweep)"), rawfile.vector(windows[name], "v(dout)")
+        vdd = rawfile.vector(windows[name], "v(vdd)")[0]
         if not (dout[0] < vdd / 2 < dout[-1]):
-            raise BlockError(f"front end at the {name} code: dout does not rise through vdd/2 over the sweep")
+            raise BlockError(f"front end at the {name} code: dout does not rise through vdd/2 over its window")
         figures[f"threshold_{name}_mv"] = crossing(sweep, dout, vdd / 2, "rising", sweep[0]) * 1e3
     figures["transfer_pad_mv"] = rawfile.vector(dc, "v(sweep)") * 1e3
-    figures["transfer_out_mv"] = (rawfile.vector(dc, "v(outp_found)") - rawfile.vector(dc, "v(outn_found)")) * 1e3
+    figures["transfer_out_mv"] = (rawfile.vector(dc, "v(outp)") - rawfile.vector(dc, "v(outn)")) * 1e3
 
     frequency = np.real(ac.scale)
     gain = np.abs((rawfile.vector(ac, "v(outp_ac)") - rawfile.vector(ac, "v(outn_ac)"))
@@ -646,11 +692,13 @@ def cpu_seconds():
     return usage.children_user + usage.children_system
 
 
-def characterise(header, cells, folder):
+def characterise(header, cells, folder, model=True):
     """Named figures of the block runs at the corner that header names.
 
     The trim code is the one the logic's search finds at the typical corner, as
-    the lane uses it; the typical run takes the kit's typical header.
+    the lane uses it; the typical run takes the kit's typical header. Without
+    model, only the search at typical and the sampler run: a lane at another
+    unit interval than UI takes nothing else from the block runs.
     """
     check_cells(cells)
     folder = Path(folder)
@@ -669,17 +717,31 @@ def characterise(header, cells, folder):
     code, failed = search(typical)
     if failed:
         raise BlockError(f"the search at typical fails (ends at code {code})")
+    if not model:
+        figures.update({"code_typical": code, "cal_high_typical": typical})
+        figures.update(timed("flop", lambda: flop_timing(header, cells, folder / "flop")))
+        figures["cpu_seconds"] = cost
+        return figures
     high = cal_decisions(timed("calibration", lambda: spice.run(
         calibration_deck(header, cells), folder / "frontend", "calibration")))
     figures.update({"code_typical": code, "cal_high_typical": typical, "cal_high": high,
                     "code_corner": search(high)[0]})
 
     # Front end: thresholds, transfer, gain and bandwidth
-    timed("front end", lambda: spice.run(frontend_deck(header, cells, code), folder / "frontend", "frontend"))
+    def windowed():
+        spice.run(frontend_deck(header, cells, code), folder / "frontend", "frontend")
+        windows = {}
+        for name in sweep_codes_for(code):
+            coarse = rawfile.read(folder / "frontend" / f"coarse_{name}.raw")
+            windows[name] = fine_window(rawfile.vector(coarse, "v(sweep)"), rawfile.vector(coarse, "v(dout)"),
+                                        rawfile.vector(coarse, "v(vdd)")[0], name)
+        spice.run(frontend_deck(header, cells, code, windows), folder / "frontend", "windows")
+
+    timed("front end", windowed)
     dc = rawfile.read(folder / "frontend" / "frontend_dc.raw")
-    fine = rawfile.read(folder / "frontend" / "frontend_fine.raw")
+    windows = {name: rawfile.read(folder / "frontend" / f"window_{name}.raw") for name in sweep_codes_for(code)}
     ac = rawfile.read(folder / "frontend" / "frontend_ac.raw")
-    figures.update(measure_frontend(dc, fine, ac))
+    figures.update(measure_frontend(dc, windows, ac))
     vdd = float(rawfile.vector(dc, "v(vdd)")[0])
     vdrv_upper = float(rawfile.vector(dc, "v(vdrvup)")[0])
     figures.update({"vdd_v": vdd, "vdrv_v": vdrv_upper + TIER_DROP, "vref_mv": vdrv_upper / 2 * 1e3})

@@ -72,6 +72,7 @@ TRIM_ZERO_CODE = 15.5                # middle of the trim, where it adds nothing
 LOGIC_LANES    = 10                  # d0 to d7, the spare and the clock lane
 LOGIC_INDEX    = {"d2": 2, "d3": 3, "d4": 4, "c": 9}
 PAD_SWEEP      = (0.08, 0.32, 0.25e-3)   # pad sweep with cal low: start, stop, step in V
+COARSE         = 16                      # coarse sweep's step, in steps of the pad sweep
 
 
 class FrontEndTable(NamedTuple):
@@ -81,59 +82,114 @@ class FrontEndTable(NamedTuple):
     trip_diff: list    # outp - outn at that flip, per code (V)
 
 
-def frontend_decks(cells):
-    """Cal-mode operating point and cal-low pad sweep of one front end at every code, typical header."""
-    common = [spice.header("tt"), spice.KLU, cells,
-              "Vvdd vdd 0 {vdd}", "Vvdrv vdrv 0 {vdrv}", "Vhi hi 0 {vdd}"]
-    cal = ["front end at every trim code, cal mode, typical"] + common + ["Vcal cal 0 {vdd}"]
-    sweep = ["front end at every trim code, pad swept with cal low, typical"] + common
-    sweep.append(f"Vpad src 0 {PAD_SWEEP[0]}")
-    for code in range(CODES):
-        # An idle driver holds the pad low in cal mode; the sweep reaches it through the same 400 Ohm.
-        cal.append(f"Rpad{code} pad{code} 0 400")
-        sweep.append(f"Rpad{code} src pad{code} 400")
-        for lines, control in ((cal, "cal"), (sweep, "0")):
-            lines.append(f"Xfe{code} pad{code} vdd vdrv 0 {control} {trim_bits(code)} "
-                         f"outp{code} outn{code} dout{code} rx_frontend")
-            lines.append(f"Cload{code} dout{code} 0 20f")
-    cal += [".control", "op"]
-    cal += [f"print v(dout{code}) v(outp{code})-v(outn{code})" for code in range(CODES)]
-    cal += [".endc", ".end"]
-    saves = [f"v({node}{code})" for code in range(CODES) for node in ("dout", "outp", "outn")]
-    sweep += [".save " + " ".join(saves), f".dc Vpad {PAD_SWEEP[0]} {PAD_SWEEP[1]} {PAD_SWEEP[2]}", ".end"]
-    return "\n".join(cal) + "\n", "\n".join(sweep) + "\n"
+def frontend_deck(cells, lows=None):
+    """One front end under the typical header, its trim bits and cal switched between runs.
 
-
-def characterise_frontend(cells, folder):
-    """Run both front-end decks at typical and return their table."""
+    Without lows, each code's cal-mode operating point and a coarse pad sweep
+    with cal low; with them, each code's pad sweep in PAD_SWEEP's steps over its
+    window from its lowest pad voltage. An idle driver holds the pad low in cal mode, and the sweep reaches the
+    pad through the same 400 Ohm. The codes share one run because a deck of 32
+    front ends took 5 CPU s to read, against 0.3 for one.
+    """
     vdd = spice.CORNERS["tt"]["vdd"]
-    cal_deck, sweep_deck = frontend_decks(cells)
-    log = spice.run(cal_deck, folder, "cal")
-    cal_high, cal_diff = [], []
+    start, stop, step = PAD_SWEEP
+    lines = ["front end at every trim code, typical", spice.header("tt"), spice.KLU, cells,
+             "Vvdd vdd 0 {vdd}", "Vvdrv vdrv 0 {vdrv}", "Vcal cal 0 0", "Vpad src 0 0",
+             "Rpad src pad 400",
+             "Xfe pad vdd vdrv 0 cal trim4 trim3 trim2 trim1 trim0 outp outn dout rx_frontend",
+             "Cload dout 0 20f"]
+    lines += [f"Vtrim{bit} trim{bit} 0 0" for bit in range(4, -1, -1)]
+    lines += [".save v(dout) v(outp) v(outn)", ".control"]
     for code in range(CODES):
-        match = re.search(rf"^v\(dout{code}\)\s*=\s*([-+0-9.eE]+)", log, re.M)
-        diff = re.search(rf"^v\(outp{code}\)-v\(outn{code}\)\s*=\s*([-+0-9.eE]+)", log, re.M)
+        lines += [f"alter vtrim{bit} = {vdd if code >> bit & 1 else 0}" for bit in range(4, -1, -1)]
+        if lows is None:
+            lines += [f"alter vcal = {vdd}", "op", f"echo cal_code {code}", "print v(dout) v(outp)-v(outn)",
+                      "destroy", "alter vcal = 0", f"dc Vpad {start} {stop} {COARSE * step:.5f}",
+                      f"write coarse{code}.raw", "destroy"]
+        else:
+            low = lows[code]
+            lines += [f"dc Vpad {low:.5f} {low + 2 * COARSE * step:.5f} {step}", f"write window{code}.raw",
+                      "destroy"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def windows(pads, douts, vdd):
+    """Lowest pad voltage of each code's window on the pad sweep's grid, from the coarse sweeps.
+
+    dout must flip once and upward over its coarse sweep. The window runs from
+    half a coarse step below the coarse point under the flip to half a coarse
+    step above the one over it, so that the fine sweep meets the pad voltages
+    of the full sweep near the flip.
+    """
+    start, stop, step = PAD_SWEEP
+    lows = []
+    for code, (pad, dout) in enumerate(zip(pads, douts)):
+        pad, dout = np.asarray(pad, dtype=float), np.asarray(dout, dtype=float)
+        flips = measure.crossings(pad, dout, vdd / 2, "both")
+        if flips.size != 1 or not dout[-1] > dout[0]:
+            raise LaneError(f"pad sweep: dout at code {code} flips {flips.size} times between "
+                            f"{start} and {stop} V, or not upward")
+        below = float(pad[np.flatnonzero(pad <= flips[0])[-1]])
+        grid = round((below - start) / step)
+        if abs(start + grid * step - below) > 0.01 * step:
+            raise LaneError(f"coarse sweep point {below:.6f} V lies off the pad sweep's grid")
+        lows.append(start + (grid - COARSE // 2) * step)
+    return lows
+
+
+def window_thresholds(pads, douts, diffs, vdd):
+    """Pad voltage where each code's dout flips with cal low, and outp - outn there."""
+    threshold, trip_diff = [], []
+    for code, (pad, dout, diff) in enumerate(zip(pads, douts, diffs)):
+        pad, dout = np.asarray(pad, dtype=float), np.asarray(dout, dtype=float)
+        if pad.size < 2 or pad[-1] - pad[0] < 2 * COARSE * PAD_SWEEP[2] * (1 - 1e-6):
+            raise LaneError(f"window sweep at code {code} spans {pad[-1] - pad[0]:.6f} V, "
+                            f"{2 * COARSE * PAD_SWEEP[2]:.6f} V expected")
+        flips = measure.crossings(pad, dout, vdd / 2, "both")
+        if flips.size != 1 or not dout[-1] > dout[0]:
+            raise LaneError(f"window sweep: dout at code {code} flips {flips.size} times between "
+                            f"{pad[0]:.5f} and {pad[-1]:.5f} V, or not upward")
+        threshold.append(float(flips[0]))
+        trip_diff.append(float(np.interp(flips[0], pad, diff)))
+    if len(threshold) != CODES:
+        raise LaneError(f"window sweeps of {len(threshold)} codes, {CODES} expected")
+    return threshold, trip_diff
+
+
+def cal_levels(log, vdd):
+    """dout high and outp - outn of every code in cal mode, from the first run's log."""
+    cal_high, cal_diff = [], []
+    parts = re.split(r"^cal_code (\d+)\s*$", log, flags=re.M)
+    found = {int(code): text for code, text in zip(parts[1::2], parts[2::2])}
+    for code in range(CODES):
+        text = found.get(code, "")
+        match = re.search(r"^v\(dout\)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+        diff = re.search(r"^v\(outp\)-v\(outn\)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
         if not match or not diff:
             raise LaneError(f"cal-mode run printed no dout or outp - outn at code {code}")
         value = float(match.group(1))
         if 0.2 * vdd < value < 0.8 * vdd:
-            raise LaneError(f"cal-mode run: dout{code} = {value:.3f} V is no logic level")
+            raise LaneError(f"cal-mode run: dout = {value:.3f} V at code {code} is no logic level")
         cal_high.append(value > vdd / 2)
         cal_diff.append(float(diff.group(1)))
+    return cal_high, cal_diff
 
-    spice.run(sweep_deck, folder, "sweep", raw="sweep.raw")
-    data = rawfile.read(folder / "sweep.raw", "dc")
-    pad = data.scale
-    threshold, trip_diff = [], []
-    for code in range(CODES):
-        dout = rawfile.vector(data, f"v(dout{code})")
-        diff = rawfile.vector(data, f"v(outp{code})") - rawfile.vector(data, f"v(outn{code})")
-        flips = measure.crossings(pad, dout, vdd / 2, "both")
-        if flips.size != 1 or not dout[-1] > dout[0]:
-            raise LaneError(f"pad sweep: dout{code} flips {flips.size} times between "
-                            f"{PAD_SWEEP[0]} and {PAD_SWEEP[1]} V, or not upward")
-        threshold.append(float(flips[0]))
-        trip_diff.append(float(np.interp(flips[0], pad, diff)))
+
+def characterise_frontend(cells, folder):
+    """Run the front-end decks at typical and return their table."""
+    vdd = spice.CORNERS["tt"]["vdd"]
+    cal_high, cal_diff = cal_levels(spice.run(frontend_deck(cells), folder, "cal"), vdd)
+
+    # Coarse sweeps place each code's window, then the windows on the full sweep's grid
+    sweeps = lambda name: [rawfile.read(folder / f"{name}{code}.raw", "dc") for code in range(CODES)]
+    coarse = sweeps("coarse")
+    lows = windows([data.scale for data in coarse], [rawfile.vector(data, "v(dout)") for data in coarse], vdd)
+    spice.run(frontend_deck(cells, lows), folder, "sweep")
+    fine = sweeps("window")
+    threshold, trip_diff = window_thresholds(
+        [data.scale for data in fine], [rawfile.vector(data, "v(dout)") for data in fine],
+        [rawfile.vector(data, "v(outp)") - rawfile.vector(data, "v(outn)") for data in fine], vdd)
     return FrontEndTable(cal_high, cal_diff, threshold, trip_diff)
 
 
@@ -220,14 +276,19 @@ def trim_bits(code):
 # ------------------------------------------------------------------------------
 # Block runs and the link model at the corner
 # ------------------------------------------------------------------------------
-def block_figures(header, cells, folder):
-    """Figures of the block runs at the corner, which also give the samplers' setup and hold."""
+def block_figures(header, cells, folder, ui=None):
+    """Figures of the block runs at the corner, which also give the samplers' setup and hold.
+
+    The link model is compared only with a lane at the block runs' own unit
+    interval, so a lane at another one runs just the search at typical and the
+    sampler's setup and hold.
+    """
     try:
         from sim import blocks
     except ImportError as error:
         raise LaneError(f"the block runs (sim.blocks.characterise) are not available: {error}") from None
     try:
-        return blocks.characterise(header, cells, folder)
+        return blocks.characterise(header, cells, folder, model=ui is None or abs(ui - blocks.UI) < 1e-18)
     except (RuntimeError, ValueError, OSError) as error:
         raise LaneError(f"the block runs failed: {error}") from None
 
@@ -847,7 +908,7 @@ def main(argv=None):
         print(f"clock lane code moved by {args.clock_code_offset:+d} LSB to {moved}")
     spent["front end at typical and calibration"], mark = cpu_seconds() - mark, cpu_seconds()
 
-    figures = block_figures(header, cells, folder / "blocks")
+    figures = block_figures(header, cells, folder / "blocks", timing.ui)
     if figures.get("code_typical") != codes["d3"]:
         raise LaneError(f"the block runs use code {figures.get('code_typical')} at typical, "
                         f"the logic found {codes['d3']}")

@@ -76,6 +76,111 @@ def test_cal_sign_disagreeing_with_the_trip_fails():
         lane.model_parameters(table._replace(cal_diff=moved.cal_diff))
 
 
+# ------------------------------------------------------------------------------
+# Pad sweep in windows at typical
+# ------------------------------------------------------------------------------
+def ramps(pad, thresholds, vdd=1.2, span=1e-3):
+    """dout rising linearly through vdd/2 at each threshold over +-span, and outp - outn of slope 2."""
+    pad = np.asarray(pad, dtype=float)
+    douts = [np.clip(vdd / 2 + (pad - at) / span * vdd / 2, 0, vdd) for at in thresholds]
+    diffs = [2 * (pad - at) + 3e-3 for at in thresholds]
+    return douts, diffs
+
+
+def coarse_pad():
+    start, stop, step = lane.PAD_SWEEP
+    return start + lane.COARSE * step * np.arange(round((stop - start) / (lane.COARSE * step)) + 1)
+
+
+THRESHOLDS = 0.1412 + 3.587e-3 * np.arange(32)
+
+
+def test_windows_hold_each_threshold_on_the_sweep_grid():
+    start, _, step = lane.PAD_SWEEP
+    lows = lane.windows([coarse_pad()] * 32, ramps(coarse_pad(), THRESHOLDS)[0], 1.2)
+    for low, at in zip(lows, THRESHOLDS):
+        assert (low - start) / step == pytest.approx(round((low - start) / step), abs=1e-6)
+        assert low + lane.COARSE * step / 2 <= at <= low + 1.5 * lane.COARSE * step
+
+
+def window_sweeps(lows, points=2 * lane.COARSE + 1):
+    pads = [low + lane.PAD_SWEEP[2] * np.arange(points) for low in lows]
+    douts, diffs = zip(*(ramps(pad, [at]) for pad, at in zip(pads, THRESHOLDS)))
+    return pads, [d[0] for d in douts], [d[0] for d in diffs]
+
+
+def test_window_thresholds_and_trip_are_read_at_the_windows():
+    lows = lane.windows([coarse_pad()] * 32, ramps(coarse_pad(), THRESHOLDS)[0], 1.2)
+    threshold, trip = lane.window_thresholds(*window_sweeps(lows), 1.2)
+    assert threshold == pytest.approx(list(THRESHOLDS), abs=1e-9)
+    assert trip == pytest.approx([3e-3] * 32, abs=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["two_flips", "falling", "none"])
+def test_garbled_coarse_sweep_fails(garble):
+    douts = ramps(coarse_pad(), THRESHOLDS)[0]
+    if garble == "two_flips":
+        douts[7] = np.where(coarse_pad() > 0.3, 0.0, douts[7])
+    elif garble == "falling":
+        douts[7] = 1.2 - douts[7]
+    else:
+        douts[7] = np.zeros_like(douts[7])
+    with pytest.raises(lane.LaneError):
+        lane.windows([coarse_pad()] * 32, douts, 1.2)
+
+
+@pytest.mark.parametrize("garble", ["missed", "short", "falling", "missing"])
+def test_garbled_window_sweep_fails(garble):
+    lows = lane.windows([coarse_pad()] * 32, ramps(coarse_pad(), THRESHOLDS)[0], 1.2)
+    if garble == "missed":
+        lows[5] += 12e-3
+    pads, douts, diffs = window_sweeps(lows, lane.COARSE if garble == "short" else 2 * lane.COARSE + 1)
+    if garble == "falling":
+        douts[5] = 1.2 - douts[5]
+    if garble == "missing":
+        pads, douts, diffs = pads[:31], douts[:31], diffs[:31]
+    with pytest.raises(lane.LaneError):
+        lane.window_thresholds(pads, douts, diffs, 1.2)
+
+
+def test_cal_levels_are_read_by_code():
+    log = "".join(f"cal_code {code}\nv(dout) = {1.2 if code < 16 else 2e-8}\n"
+                  f"v(outp)-v(outn) = {(15.5 - code) * 1e-3}\n" for code in reversed(range(32)))
+    high, diff = lane.cal_levels(log, 1.2)
+    assert high == [True] * 16 + [False] * 16
+    assert diff[3] == pytest.approx(12.5e-3) and diff[20] == pytest.approx(-4.5e-3)
+
+
+@pytest.mark.parametrize("garble", ["missing", "between"])
+def test_garbled_cal_levels_fail(garble):
+    log = "".join(f"cal_code {code}\nv(dout) = 1.2\nv(outp)-v(outn) = 0.01\n" for code in range(32))
+    log = log.replace("cal_code 9\nv(dout) = 1.2", "cal_code 9\n" if garble == "missing" else
+                      "cal_code 9\nv(dout) = 0.6")
+    with pytest.raises(lane.LaneError):
+        lane.cal_levels(log, 1.2)
+
+
+def test_deck_sets_each_codes_bits_and_window():
+    lows = [0.1 + 0.001 * code for code in range(32)]
+    deck = lane.frontend_deck("* cells", lows)
+    # code 11 is 01011, MSB first
+    assert ("alter vtrim4 = 0\nalter vtrim3 = 1.2\nalter vtrim2 = 0\nalter vtrim1 = 1.2\nalter vtrim0 = 1.2\n"
+            "dc Vpad 0.11100 0.11900 0.00025\nwrite window11.raw") in deck
+    cal = lane.frontend_deck("* cells")
+    first = cal[cal.index(".control"):cal.index("cal_code 1\n")]
+    assert first.index("alter vcal = 1.2") < first.index("\nop\n") < first.index("alter vcal = 0") \
+        < first.index("dc Vpad 0.08 0.32 0.00400")
+
+
+@pytest.mark.parametrize("ui, model", [(None, True), (500e-12, True), (400e-12, False)])
+def test_block_runs_for_the_model_only_at_their_own_unit_interval(ui, model, monkeypatch):
+    from sim import blocks
+    asked = []
+    monkeypatch.setattr(blocks, "characterise", lambda header, cells, folder, model: asked.append(model) or {})
+    lane.block_figures("* tt", "* cells", "folder", ui)
+    assert asked == [model]
+
+
 def test_plusargs_name_every_front_end():
     params = lane.logic_plusargs({"offset_mv": np.float64(-2.5), "trim_step_mv": 2.6, "trim_zero_code": 15.5})
     assert [params[f"fe_offset_mv_{n}"] for n in range(10)] == [-2.5] * 10

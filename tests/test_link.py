@@ -355,6 +355,69 @@ def test_garbled_cal_log_fails(log):
         blocks.cal_decisions(log)
 
 
+# ------------------------------------------------------------------------------
+# Block runs: front-end threshold windows
+# ------------------------------------------------------------------------------
+def swept_dout(sweep, threshold, vdd=1.2, span=1e-3):
+    return np.clip(vdd / 2 + (np.asarray(sweep) - threshold) / span * vdd / 2, 0, vdd)
+
+
+def coarse_sweep():
+    return blocks.FINE_SPAN[0] + blocks.SWEEP_STEP * np.arange(81)
+
+
+@pytest.mark.parametrize("threshold", [0.1407, 0.1976, 0.2509, 0.2013])
+def test_fine_window_holds_the_threshold_on_the_fine_grid(threshold):
+    low, high = blocks.fine_window(coarse_sweep(), swept_dout(coarse_sweep(), threshold), 1.2, "found")
+    assert low + blocks.SWEEP_STEP <= threshold <= high - blocks.SWEEP_STEP
+    assert high - low == pytest.approx(3 * blocks.SWEEP_STEP)
+    assert (low - blocks.FINE_SPAN[0]) / blocks.FINE_STEP == pytest.approx(
+        round((low - blocks.FINE_SPAN[0]) / blocks.FINE_STEP), abs=1e-6)
+
+
+@pytest.mark.parametrize("dout", ["falling", "never"])
+def test_fine_window_of_a_dout_that_does_not_rise_fails(dout):
+    level = swept_dout(coarse_sweep(), 0.2)
+    with pytest.raises(blocks.BlockError):
+        blocks.fine_window(coarse_sweep(), 1.2 - level if dout == "falling" else 0 * level, 1.2, "found")
+
+
+def frontend_plots(thresholds, gain=2.9, pole_ghz=2.5):
+    windows = {}
+    for name, threshold in thresholds.items():
+        sweep = threshold - 2.3e-3 + blocks.FINE_STEP * np.arange(25)
+        windows[name] = rawfile.Plot(name, "dc", "v(sweep)", {"v(sweep)": sweep, "v(vdd)": np.full(25, 1.2),
+                                                            "v(dout)": swept_dout(sweep, threshold)})
+    pad = blocks.SWEEP_STEP * np.arange(226)
+    dc = rawfile.Plot("dc", "dc", "v(sweep)", {"v(sweep)": pad, "v(outp)": pad, "v(outn)": 0.5 * pad})
+    frequency = np.logspace(7, 10.6, 145)
+    response = gain / (1 + 1j * frequency / (pole_ghz * 1e9))
+    ac = rawfile.Plot("ac", "ac", "frequency", {"frequency": frequency + 0j, "v(acpad)": np.ones(145) + 0j,
+                                                "v(outp_ac)": response, "v(outn_ac)": 0 * response})
+    return dc, windows, ac
+
+
+def test_frontend_figures_are_read_from_the_windows():
+    thresholds = {"found": 0.1976, "above": 0.2012, "lowest": 0.1407, "highest": 0.2509}
+    figures = blocks.measure_frontend(*frontend_plots(thresholds))
+    for name, threshold in thresholds.items():
+        assert figures[f"threshold_{name}_mv"] == pytest.approx(threshold * 1e3, abs=1e-6)
+    assert figures["transfer_out_mv"][100] == pytest.approx(100.0)
+    assert figures["gain"] == pytest.approx(2.9, rel=1e-3)
+    assert figures["bandwidth_ghz"] == pytest.approx(2.5, rel=0.02)
+
+
+@pytest.mark.parametrize("garble", ["missing", "falling"])
+def test_garbled_frontend_windows_fail(garble):
+    dc, windows, ac = frontend_plots({"found": 0.1976, "above": 0.2012, "lowest": 0.1407, "highest": 0.2509})
+    if garble == "missing":
+        del windows["above"]
+    else:
+        windows["lowest"].vectors["v(dout)"] = 1.2 - windows["lowest"].vectors["v(dout)"]
+    with pytest.raises(blocks.BlockError):
+        blocks.measure_frontend(dc, windows, ac)
+
+
 FLOP_LOG = """setup_rise_ps = 63.806
 setup_fall_ps = -50.994
 hold_rise_ps = -63.415
@@ -362,6 +425,22 @@ hold_fall_ps = 51.376
 flop_setup_ps = 63.806
 flop_hold_ps = 51.376
 """
+
+
+def test_without_the_model_only_the_search_and_the_sampler_run(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name="run", timeout_s=None, raw=None):
+        decks.append(name)
+        return {"calibration": cal_log(16), "flop": FLOP_LOG}[name]
+
+    monkeypatch.setattr(blocks.spice, "run", run)
+    monkeypatch.setattr(blocks.spice, "header", lambda corner="tt", seed=1: f"* {corner}\n")
+    cells = "\n".join(f".subckt {cell} a\n.ends" for cell in blocks.LEAF_CELLS)
+    figures = blocks.characterise("* ss_hot\n", cells, tmp_path, model=False)
+    assert decks == ["calibration", "flop"]
+    assert figures["code_typical"] == 15 and figures["flop_setup_rise_ps"] == 63.806
+    assert "threshold_found_mv" not in figures
 
 
 def test_flop_figures_of_each_data_edge():

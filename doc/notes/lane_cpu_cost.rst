@@ -414,3 +414,299 @@ about a third longer over the extraction's capacitors, and its CPU seconds a bit
 schematic in these runs, and the schematic's ranged from 16.8 to 20.6 ms with the
 machine's load in the attempts above. The tt figure on the extraction therefore sits at
 the 3 planned and follows the load beside the run. ss_cold stays well inside its 5.
+
+Block runs and typical characterisation
+---------------------------------------
+
+Each lane run characterises the front end at typical, runs the logic's calibration
+on the model and makes the block runs of its corner before the lane deck. In the
+clean-clone CI run on 04a77f0 this part took 192 to 226 CPU s against the 90
+allotted. It was profiled at tt and ss_hot on 208e754 with the drawn cells'
+extractions (``python3 -m sim.lane --corner CORNER --extracted --dir DIR``, under a
+wrapper that records each ngspice run's CPU seconds from the children's resource
+usage, runs ``base-tt`` and ``base-ss_hot``). The machine was shared with other work
+throughout, at a load average of 2 to 16, so every comparison below sets runs made side
+by side at the same time against each other.
+
+Where the time went
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it simulates
+     - tt, CPU s
+     - ss_hot, CPU s
+   * - Front end at typical, cal mode
+     - 32 front ends, one operating point
+     - 8.0
+     - 7.8
+   * - Front end at typical, pad sweep
+     - 32 front ends, 961 dc points of 0.25 mV
+     - 58.8
+     - 57.5
+   * - Calibration at typical and at the corner
+     - one front end, 32 operating points each
+     - 3.1
+     - 3.5
+   * - Front end at the corner
+     - five front ends, 867 dc points and an ac sweep
+     - 7.3
+     - 6.6
+   * - Link
+     - 20 front ends, 6 ns, 408 time points
+     - 42.5
+     - 38.8
+   * - Runs
+     - four front ends, 29.8 ns
+     - 9.3
+     - 10.9
+   * - Roots
+     - two front ends and the clock tree, 5 ns
+     - 1.7
+     - 2.3
+   * - Sampler
+     - 44 transients of 2.95 ns at a largest step of 2 ps
+     - 28.9
+     - 28.2
+   * - Whole part, from the lane's cost line
+     - with the logic's calibration
+     - 163
+     - 160
+
+Three things set the cost. The pad sweep solved 32 front ends at every one of 961
+points, although each front end flips near one voltage only. Reading a deck takes
+longer than its size suggests: 0.3 CPU s for one extracted front end, 1.05 for eight
+and 5.3 for 32. The link deck's operating point took 1,295 Newton iterations of
+ngspice's dynamic gmin stepping, against 1,510 for its whole transient. The sampler
+bench stepped 2 ps for 1 ns before its first clock edge and took 66,584 time points.
+
+Changes
+~~~~~~~
+
+Typical front end. One front end is simulated, its trim bits and cal input driven by
+sources that are altered between codes in one run. Each code gets its cal-mode
+operating point and a coarse pad sweep of 4 mV over the full 0.08 to 0.32 V. A second
+run sweeps each code over a window of 8 mV on the same 0.25 mV grid as before, from
+half a coarse step below the coarse point under the flip to half a step above the one
+over it. The threshold is thus read from the same pad voltages as the full sweep's,
+and a code whose dout does not flip once and upward over its coarse sweep or its
+window still stops the lane. The thresholds and the trip differences agree with the
+full sweep within 0.2 nV, the cal-mode differences within 0.03 nV, and the offset
+(-3.5337 mV) and trim step (3.5858 mV) to their fifth decimal.
+
+Transient block decks. The link, runs and roots decks take ten fixed gmin steps for
+their operating points. The link deck's took 161 Newton iterations instead of 1,295,
+and its waveforms and those of the runs and roots decks agree with the dynamic
+stepping's within 1 uV. The operating points of all three decks converged this way at
+all five corners (operating points only, code 16). The calibration and front-end
+decks keep the dynamic stepping: ten fixed steps were slower on the calibration decks
+and failed on the front end with cal low, as the attempts below give.
+
+Front end at the corner. One swept front end is switched between the four codes in
+the same way. The first run sweeps the found code from 0 to 0.45 V for the transfer
+and each code coarsely over 0.12 to 0.28 V in 2 mV steps. The second sweeps each code
+over 6 mV on the former 0.25 mV grid around its rise, and runs the ac sweep on its own
+front end. The thresholds, gain and bandwidth agree within 1e-10 of their values at tt
+and ss_hot, and to their sixth decimal at ss_cold, ff_hot and ff_cold (code 16). One
+point of the transfer curve moved by 0.03 mV in 408.
+
+Sampler. The setup and hold bench steps at most 4 ps instead of 2 ps, and its first
+clock edge comes 0.3 ns after the operating point instead of 1 ns. The circuit is at
+its operating point until then, so the earlier start moved no figure by 1 fs at tt.
+The time points fell from 66,584 to 26,469. At ss_cold, ff_hot and ff_cold the
+setup and hold times moved by 0.02, 0.36 and 0.40 ps at most, in runs of the bench
+alone side by side with the former one. The crossing-corner runs use the same bench
+and take the same change.
+
+Lane at another rate. At 2.5 Gb/s the link model is not compared, and the lane takes
+only the trim code at typical and the sampler's setup and hold from the block runs.
+Such a lane now runs the search at typical and the sampler only. At tt
+(``python3 -m sim.lane --corner tt --extracted --rate 2.5``, runs ``base25-tt`` and
+``new25-tt`` side by side) its two stages took 10 and 14 CPU s against 62 and 130.
+Its lane deck took the same 5,987 time points and 23,861 iterations, and its rows
+moved as at 2 Gb/s, the sampling margins by -0.35 and -0.34 ps and the demux setup
+slack by -0.34 ps. No other corner was run at this rate.
+
+The changes together were set against the former code in runs of the whole part
+alone, made side by side (``pb-tt-3`` against ``pn-tt-3``, ``pb-ss_hot-2`` against
+``pn-ss_hot-2``). The CPU seconds of each ngspice run are given in the next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt before
+     - tt after
+     - ss_hot before
+     - ss_hot after
+   * - Front end at typical, cal mode and coarse sweeps
+     - 6.5
+     - 4.4
+     - 6.0
+     - 4.4
+   * - Front end at typical, pad sweep or windows
+     - 49.3
+     - 2.1
+     - 46.7
+     - 2.4
+   * - Logic's calibration and the bench's own work
+     - 3.0
+     - 3.8
+     - 3.4
+     - 2.7
+   * - Calibration at typical and at the corner
+     - 2.6
+     - 2.9
+     - 2.8
+     - 2.3
+   * - Front end at the corner
+     - 6.5
+     - 3.0
+     - 6.1
+     - 3.0
+   * - Link
+     - 40.1
+     - 29.0
+     - 41.5
+     - 25.0
+   * - Runs
+     - 13.3
+     - 9.3
+     - 13.0
+     - 12.5
+   * - Roots
+     - 1.8
+     - 2.5
+     - 2.7
+     - 2.7
+   * - Sampler
+     - 33.0
+     - 13.3
+     - 34.3
+     - 15.9
+   * - Whole part
+     - 156.3
+     - 70.3
+     - 156.6
+     - 71.1
+
+A second pair at tt under a heavier load (``pb-tt-5`` and ``pn-tt-5``) took 186.1 and
+79.7 CPU s. The part after the changes takes 0.43 to 0.45 of its former CPU seconds
+in each pair, the link deck now being 40 % of it. Full lane runs after the changes
+(``new-tt``, ``new-ss_hot``) printed 8 and 53 CPU s for the two stages at tt and 9
+and 53 at ss_hot, against 70 and 93, and 70 and 90, in the runs before, which met more
+load. Their lane decks took the same 6,820 and 6,701 time points and 27,204 and
+25,593 Newton iterations as before.
+
+The model bench makes the same block runs. On the schematic at tt
+(``python3 -m sim.model_bench --corner tt``, runs ``model-base-tt`` and
+``model-new-tt`` side by side) it printed every figure within 0.04 ps or 0.02 mV of
+the former code's and took 81.8 CPU s against 139.0.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Only the sampler's setup and hold moved among the block figures, each within the
+bench's search resolution of 0.5 ps. Every other block figure agreed within 1e-5 of
+its value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ps)
+     - tt before
+     - tt after
+     - ss_hot before
+     - ss_hot after
+   * - Setup, rising data
+     - 43.881
+     - 44.226
+     - 63.933
+     - 63.931
+   * - Setup, falling data
+     - -36.018
+     - -36.054
+     - -55.292
+     - -54.944
+   * - Hold, rising data
+     - -43.490
+     - -43.814
+     - -63.535
+     - -63.522
+   * - Hold, falling data
+     - 36.403
+     - 36.438
+     - 55.676
+     - 55.332
+
+The lane's rows moved as the sampler's window did, by 0.35 ps or less, and the model's
+errors by 0.01 points. The figures that moved are given in the next table. The eye,
+the sample places, the final mux's setup and hold, the energy and the tree-replica
+skew printed the same values, with no bit errors in 128 bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_hot before
+     - ss_hot after
+   * - sampling_margin_rise_ps
+     - 142.53
+     - 142.19
+     - 66.60
+     - 66.60
+   * - sampling_margin_fall_ps
+     - 166.73
+     - 166.38
+     - 114.18
+     - 114.19
+   * - demux_setup_slack_ps
+     - 427.03
+     - 426.69
+     - 378.15
+     - 378.15
+   * - demux_hold_slack_ps
+     - 196.20
+     - 196.16
+     - 257.81
+     - 258.16
+   * - model_eye_height_mv
+     - 797.05
+     - 797.07
+     - 542.51
+     - 542.52
+   * - model_eye_error_pct
+     - 5.78
+     - 5.79
+     - 7.66
+     - 7.66
+   * - model_margin_error_pct
+     - 3.05
+     - 3.06
+     - 13.15
+     - 13.15
+
+Attempts not kept
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - Ten fixed gmin steps on the 32 front ends with cal low, also with a 1 TOhm shunt
+     - singular matrix at a trim-decoder node, both steppings failed
+   * - Ten fixed gmin steps on the lane deck
+     - singular matrix at dout_d2 at tt and ff_hot
+   * - ngspice's default solver for the 32 front ends in cal mode
+     - 30.6 CPU s against 18.2 with KLU
+   * - reltol 2e-3 and trtol 12 on the link deck, as the lane deck runs
+     - 1,300 transient iterations against 1,510, but the victim responses moved by up to 3.5 mV and path_rise_ps by 1.0 ps
+   * - The link deck's sources as B sources on the same pwl points
+     - 329 time points against 408, but path_fall_ps moved by 14.9 ps and the falling responses by 26 mV, the falling edge being stepped over
+   * - Sampler at a largest step of 10 ps
+     - 14,785 time points, setup and hold moved by up to 0.81 ps
