@@ -512,13 +512,13 @@ front end. The thresholds, gain and bandwidth agree within 1e-10 of their values
 and ss_hot, and to their sixth decimal at ss_cold, ff_hot and ff_cold (code 16). One
 point of the transfer curve moved by 0.03 mV in 408.
 
-Sampler. The setup and hold bench steps at most 4 ps instead of 2 ps, and its first
+Sampler. The setup and hold bench steps at most 5 ps instead of 2 ps, and its first
 clock edge comes 0.3 ns after the operating point instead of 1 ns. The circuit is at
 its operating point until then, so the earlier start moved no figure by 1 fs at tt.
-The time points fell from 66,584 to 26,469. At ss_cold, ff_hot and ff_cold the
-setup and hold times moved by 0.02, 0.36 and 0.40 ps at most, in runs of the bench
-alone side by side with the former one. The crossing-corner runs use the same bench
-and take the same change.
+The time points fell from 66,584 to 21,542. At ss_cold, ff_hot and ff_cold the
+setup and hold times moved by 0.04, 0.37 and 0.41 ps at most, in runs of the bench
+alone beside the former one's. The crossing-corner runs use the same bench and take
+the same change.
 
 Lane at another rate. At 2.5 Gb/s the link model is not compared, and the lane takes
 only the trim code at typical and the sampler's setup and hold from the block runs.
@@ -527,11 +527,12 @@ Such a lane now runs the search at typical and the sampler only. At tt
 ``new25-tt`` side by side) its two stages took 10 and 14 CPU s against 62 and 130.
 Its lane deck took the same 5,987 time points and 23,861 iterations, and its rows
 moved as at 2 Gb/s, the sampling margins by -0.35 and -0.34 ps and the demux setup
-slack by -0.34 ps. No other corner was run at this rate.
+slack by -0.34 ps, with the sampler then at a largest step of 4 ps. No other corner
+was run at this rate.
 
 The changes together were set against the former code in runs of the whole part
-alone, made side by side (``pb-tt-3`` against ``pn-tt-3``, ``pb-ss_hot-2`` against
-``pn-ss_hot-2``). The CPU seconds of each ngspice run are given in the next table.
+alone, made side by side (``pb-tt-7`` against ``pn-tt-7``, ``pb-ss_hot-7`` against
+``pn-ss_hot-8``). The CPU seconds of each ngspice run are given in the next table.
 
 .. list-table::
    :header-rows: 1
@@ -542,68 +543,70 @@ alone, made side by side (``pb-tt-3`` against ``pn-tt-3``, ``pb-ss_hot-2`` again
      - ss_hot before
      - ss_hot after
    * - Front end at typical, cal mode and coarse sweeps
-     - 6.5
-     - 4.4
-     - 6.0
-     - 4.4
-   * - Front end at typical, pad sweep or windows
-     - 49.3
-     - 2.1
-     - 46.7
-     - 2.4
-   * - Logic's calibration and the bench's own work
-     - 3.0
-     - 3.8
-     - 3.4
-     - 2.7
-   * - Calibration at typical and at the corner
-     - 2.6
-     - 2.9
-     - 2.8
-     - 2.3
-   * - Front end at the corner
-     - 6.5
-     - 3.0
+     - 7.1
+     - 4.5
+     - 6.7
      - 6.1
-     - 3.0
-   * - Link
-     - 40.1
-     - 29.0
-     - 41.5
-     - 25.0
-   * - Runs
-     - 13.3
-     - 9.3
-     - 13.0
-     - 12.5
-   * - Roots
-     - 1.8
+   * - Front end at typical, pad sweep or windows
+     - 58.5
+     - 3.3
+     - 56.6
+     - 2.9
+   * - Logic's calibration and the bench's own work
+     - 3.2
+     - 3.8
+     - 4.6
+     - 4.5
+   * - Calibration at typical and at the corner
      - 2.5
+     - 2.6
+     - 2.8
      - 2.7
-     - 2.7
-   * - Sampler
-     - 33.0
+   * - Front end at the corner
+     - 7.1
+     - 3.6
+     - 7.9
+     - 3.1
+   * - Link
+     - 48.8
+     - 33.4
+     - 54.0
+     - 34.6
+   * - Runs
+     - 18.6
      - 13.3
+     - 16.7
+     - 13.9
+   * - Roots
+     - 1.9
+     - 2.1
+     - 1.9
+     - 3.3
+   * - Sampler
+     - 32.9
+     - 12.4
      - 34.3
-     - 15.9
+     - 14.5
    * - Whole part
-     - 156.3
-     - 70.3
-     - 156.6
-     - 71.1
+     - 180.7
+     - 79.0
+     - 185.6
+     - 85.6
 
-A second pair at tt under a heavier load (``pb-tt-5`` and ``pn-tt-5``) took 186.1 and
-79.7 CPU s. The part after the changes takes 0.43 to 0.45 of its former CPU seconds
-in each pair, the link deck now being 40 % of it. Full lane runs after the changes
-(``new-tt``, ``new-ss_hot``) printed 8 and 53 CPU s for the two stages at tt and 9
-and 53 at ss_hot, against 70 and 93, and 70 and 90, in the runs before, which met more
-load. Their lane decks took the same 6,820 and 6,701 time points and 27,204 and
-25,593 Newton iterations as before.
+Earlier pairs, with the sampler at 4 ps, gave 156.3 against 70.3 and 186.1 against
+79.7 at tt, and 156.6 against 71.1 at ss_hot. The part after the changes takes 0.43 to
+0.46 of its former CPU seconds in every pair, the link deck now being 40 % of it. The
+same work took from 61 to 93 CPU s at tt from run to run, as the machine's load
+changed, and the former code's from 156 to 192. Set against the CI run's 192 to 226
+CPU s, the measured ratio gives about 83 to 104 CPU s, so the 90 allotted are not shown
+to be met. The full lane runs after the changes (``final-tt``, ``final-ss_hot``) took
+the same 6,820 and 6,701 time points and 27,204 and 25,593 Newton iterations in their
+lane decks as before.
 
 The model bench makes the same block runs. On the schematic at tt
 (``python3 -m sim.model_bench --corner tt``, runs ``model-base-tt`` and
-``model-new-tt`` side by side) it printed every figure within 0.04 ps or 0.02 mV of
-the former code's and took 81.8 CPU s against 139.0.
+``model-new-tt`` side by side, the sampler at 4 ps) it printed every figure within
+0.04 ps or 0.02 mV of the former code's and took 81.8 CPU s against 139.0.
 
 Figures before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -622,27 +625,28 @@ its value.
      - ss_hot after
    * - Setup, rising data
      - 43.881
-     - 44.226
+     - 44.255
      - 63.933
-     - 63.931
+     - 63.871
    * - Setup, falling data
      - -36.018
-     - -36.054
+     - -36.070
      - -55.292
-     - -54.944
+     - -54.955
    * - Hold, rising data
      - -43.490
-     - -43.814
+     - -43.863
      - -63.535
-     - -63.522
+     - -63.498
    * - Hold, falling data
      - 36.403
-     - 36.438
+     - 36.444
      - 55.676
-     - 55.332
+     - 55.341
 
-The lane's rows moved as the sampler's window did, by 0.35 ps or less, and the model's
-errors by 0.01 points. The figures that moved are given in the next table. The eye,
+The lane's rows moved as the sampler's window did, by 0.38 ps or less, and the model's
+errors by 0.01 points, in full lane runs after all the changes (``final-tt``,
+``final-ss_hot``) against those before. The figures that moved are given in the next table. The eye,
 the sample places, the final mux's setup and hold, the energy and the tree-replica
 skew printed the same values, with no bit errors in 128 bits.
 
@@ -656,24 +660,24 @@ skew printed the same values, with no bit errors in 128 bits.
      - ss_hot after
    * - sampling_margin_rise_ps
      - 142.53
-     - 142.19
+     - 142.16
      - 66.60
-     - 66.60
+     - 66.66
    * - sampling_margin_fall_ps
      - 166.73
-     - 166.38
+     - 166.36
      - 114.18
-     - 114.19
+     - 114.25
    * - demux_setup_slack_ps
      - 427.03
-     - 426.69
+     - 426.66
      - 378.15
-     - 378.15
+     - 378.21
    * - demux_hold_slack_ps
      - 196.20
      - 196.16
      - 257.81
-     - 258.16
+     - 258.15
    * - model_eye_height_mv
      - 797.05
      - 797.07
@@ -688,7 +692,7 @@ skew printed the same values, with no bit errors in 128 bits.
      - 3.05
      - 3.06
      - 13.15
-     - 13.15
+     - 13.14
 
 Attempts not kept
 ~~~~~~~~~~~~~~~~~
@@ -710,3 +714,11 @@ Attempts not kept
      - 329 time points against 408, but path_fall_ps moved by 14.9 ps and the falling responses by 26 mV, the falling edge being stepped over
    * - Sampler at a largest step of 10 ps
      - 14,785 time points, setup and hold moved by up to 0.81 ps
+   * - Sampler at a largest step of 4 ps
+     - 26,469 time points, setup and hold within the same 0.41 ps as at 5 ps
+
+The link deck, at 40 % of the part, is what remains. Its twenty front ends are each a
+row's real load, and neither its step, its tolerances nor its sources could be changed
+without moving its responses. Running the data rows and the clock rows as decks of
+their own, which would spare the data rows the clock rows' breakpoints, was estimated
+at a tenth of the link deck's CPU seconds and was not tried.

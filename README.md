@@ -203,13 +203,14 @@ minutes. In each lane run the front end at typical, the calibration and the bloc
 take 192 to 226 CPU s against the 90 allotted, which puts the lane over its cap. Both
 lanes, and the block runs, stand on the pending list as project cases.
 
-Since that run the typical characterisation and the block runs have been cut to about
-0.45 of their CPU seconds, in runs made side by side with the former code at tt and
-ss_hot on a shared machine (61 and 62 CPU s a lane run in the runs with the least
-load), and a lane at 2.5 Gb/s now makes only the search at typical and the sampler's
-block run (24 CPU s at tt). No clean-clone run has measured them yet, so the pending
-cases stand. The design note "Lane deck over its CPU budget", section "Block runs and
-typical characterisation", gives the changes and their figures.
+Since that run the typical characterisation and the block runs have been cut to 0.43
+to 0.46 of their CPU seconds, in runs made side by side with the former code at tt and
+ss_hot on a shared machine, and a lane at 2.5 Gb/s now makes only the search at typical
+and the sampler's block run (24 CPU s at tt against 192). Set against the clean-clone
+run's 192 to 226 CPU s, that ratio gives about 83 to 104, so the 90 allotted are not yet
+shown to be met. No clean-clone run has measured the new code, and the pending cases
+stand. The design note "Lane deck over its CPU budget", section "Block runs and typical
+characterisation", gives the changes and their figures.
 
 ## Files
 
