@@ -328,7 +328,10 @@ def frontend_deck(header, cells, code, windows=None):
     one for each code, and sweeps no idle copies.
     """
     sweep_codes = sweep_codes_for(code)
-    lines = ["front end: threshold sweep and transfer", header, spice.KLU, cells,
+    # After the trim bits switch, the schematic front end's operating point at ss_cold
+    # met a singular matrix at a trim decoder node; 1 TOhm from every node to ground
+    # removes it and moves dout by at most 35 uV.
+    lines = ["front end: threshold sweep and transfer", header, spice.KLU, ".option rshunt=1e12", cells,
              "Vvdd    vdd    0 {vdd}", "Vvdrv   vdrv   0 {vdrv}",
              f"Vvdrvup vdrvup 0 {{vdrv-{TIER_DROP}}}", "Vsweep  sweep  0 dc 0",
              "Xfe sweep vdd vdrvup 0 0 trim4 trim3 trim2 trim1 trim0 outp outn dout rx_frontend"]
