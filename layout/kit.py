@@ -73,9 +73,26 @@ def text_layer(layout, level):
     return layout.layer(LAYERS[METAL_NAMES[level]][0], TEXT_DATATYPE)
 
 
+def rect(cell, name, x0, y0, x1, y1):
+    """A box on the named layer, its corners in either order, on the grid."""
+    shape = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    cell.shapes(layer(cell.layout(), name)).insert(shape)
+    return shape
+
+
 # ------------------------------------------------------------------------------
 # Via stack
 # ------------------------------------------------------------------------------
+def via1(cell, x, y, m1_along_x=False):
+    """One Via1 cut centred on (x, y) um with its pads: Metal2's ends along y, and
+    Metal1's along x where m1_along_x, else along y."""
+    half = VIA_SIZE / 2
+    rect(cell, "Via1", x - half, y - half, x + half, y + half)
+    for level, along_x in ((1, m1_along_x), (2, False)):
+        ex, ey = (VIA_END, VIA_SIDE) if along_x else (VIA_SIDE, VIA_END)
+        rect(cell, METAL_NAMES[level], x - half - ex, y - half - ey, x + half + ex, y + half + ey)
+
+
 def via_stack(cell, x, y, low, high):
     """One cut at each level from Metal LOW to Metal HIGH centred on (x, y) um, with
     square metal pads that meet the end enclosure on every side and the least area.

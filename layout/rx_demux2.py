@@ -50,13 +50,11 @@ terminals = {}                       # net: x of its contacts and vias on its tr
 
 
 def box(name, x0, y0, x1, y1):
-    top.shapes(kit.layer(ly, name)).insert(db.DBox(kit.snap(min(x0, x1)), kit.snap(min(y0, y1)),
-                                                   kit.snap(max(x0, x1)), kit.snap(max(y0, y1))))
+    return kit.rect(top, name, x0, y0, x1, y1)
 
 
 def metal(level, x0, y0, x1, y1):
-    top.shapes(kit.metal(ly, level)).insert(db.DBox(kit.snap(min(x0, x1)), kit.snap(min(y0, y1)),
-                                                    kit.snap(max(x0, x1)), kit.snap(max(y0, y1))))
+    return kit.rect(top, kit.METAL_NAMES[level], x0, y0, x1, y1)
 
 
 def strip_x(k):
@@ -83,13 +81,6 @@ def poly_contact(net, x):
     terminals.setdefault(net, []).append(x)
 
 
-def via1(x, y, along_x=False):
-    half = kit.VIA_SIZE / 2
-    box("Via1", x - half, y - half, x + half, y + half)
-    for level, along in ((1, along_x), (2, False)):
-        ex, ey = (kit.VIA_END, kit.VIA_SIDE) if along else (kit.VIA_SIDE, kit.VIA_END)
-        metal(level, x - half - ex, y - half - ey, x + half + ex, y + half + ey)
-
 
 def strip(kind, k, w, net):
     """A strip's Metal1: to its rail for a supply, else REACH past the active."""
@@ -108,9 +99,9 @@ def drop(net, k):
     """
     x = strip_x(k)
     y_n, y_p = 0.15, P_TOP - 0.15
-    via1(x, y_n)
-    via1(x, y_p)
-    via1(x, TRACK_Y[TRACK[net]], along_x=True)
+    kit.via1(top, x, y_n)
+    kit.via1(top, x, y_p)
+    kit.via1(top, x, TRACK_Y[TRACK[net]], m1_along_x=True)
     metal(2, x - 0.1, y_n, x + 0.1, y_p)
     terminals.setdefault(net, []).append(x)
 

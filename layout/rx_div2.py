@@ -72,22 +72,12 @@ WIDTH     = PITCH * len(COLUMNS) - 0.21
 
 
 def box(name, x0, y0, x1, y1):
-    top.shapes(kit.layer(ly, name)).insert(db.DBox(kit.snap(min(x0, x1)), kit.snap(min(y0, y1)),
-                                                   kit.snap(max(x0, x1)), kit.snap(max(y0, y1))))
+    return kit.rect(top, name, x0, y0, x1, y1)
 
 
 def metal(level, x0, y0, x1, y1):
-    top.shapes(kit.metal(ly, level)).insert(db.DBox(kit.snap(min(x0, x1)), kit.snap(min(y0, y1)),
-                                                    kit.snap(max(x0, x1)), kit.snap(max(y0, y1))))
+    return kit.rect(top, kit.METAL_NAMES[level], x0, y0, x1, y1)
 
-
-def via1(x, y, m1_along_x=False):
-    """A Via1 cut with its pads, the Metal2 pad's ends along y."""
-    half = kit.VIA_SIZE / 2
-    box("Via1", x - half, y - half, x + half, y + half)
-    for level, along_x in ((1, m1_along_x), (2, False)):
-        ex, ey = (kit.VIA_END, kit.VIA_SIDE) if along_x else (kit.VIA_SIDE, kit.VIA_END)
-        metal(level, x - half - ex, y - half - ey, x + half + ex, y + half + ey)
 
 
 def strip_x(column, side):
@@ -142,8 +132,8 @@ for net, found in strips.items():
             else:
                 metal(1, x - 0.08, yy + ww - 0.1, x + 0.08, join + 0.08)
         if net in CROSSING:
-            via1(x0, join, m1_along_x=True)
-            via1(x1, join, m1_along_x=True)
+            kit.via1(top, x0, join, m1_along_x=True)
+            kit.via1(top, x1, join, m1_along_x=True)
             metal(2, x0, join - 0.1, x1, join + 0.1)
         else:
             if right - left != 1:
@@ -164,8 +154,8 @@ for net, found in strips.items():
         ends = [max(w / 2, 0.3) if kind == "nmos" else y + w / 2
                 for column, side, kind, y, w in found if strip_x(column, side) == x]
         for y in ends:
-            via1(x, y)
-        via1(x, y_row, m1_along_x=True)
+            kit.via1(top, x, y)
+        kit.via1(top, x, y_row, m1_along_x=True)
         metal(2, x - 0.105, min(ends + [y_row]), x + 0.105, max(ends + [y_row]))
         terminals.setdefault(net, []).append(x)
 

@@ -19,9 +19,7 @@ top = ly.create_cell(CELL)
 
 
 def box(name, x0, y0, x1, y1):
-    shape = db.DBox(kit.snap(x0), kit.snap(y0), kit.snap(x1), kit.snap(y1))
-    top.shapes(kit.layer(ly, name)).insert(shape)
-    return shape
+    return kit.rect(top, name, x0, y0, x1, y1)
 
 
 def place(kind, x, y, w, ng):
@@ -35,14 +33,6 @@ def gate_contact(x, y):
     box("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     box("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
-
-def cut(x, y, m1_wide=False):
-    """Via1 with its pads; the Metal2 pad runs along y, the Metal1 one along x if m1_wide."""
-    h = kit.VIA_SIZE / 2
-    box("Via1", x - h, y - h, x + h, y + h)
-    ex, ey = (kit.VIA_END, kit.VIA_SIDE) if m1_wide else (kit.VIA_SIDE, kit.VIA_END)
-    box("Metal1", x - h - ex, y - h - ey, x + h + ex, y + h + ey)
-    box("Metal2", x - h - kit.VIA_SIDE, y - h - kit.VIA_END, x + h + kit.VIA_SIDE, y + h + kit.VIA_END)
 
 
 def track(y, x0, x1):
@@ -143,29 +133,29 @@ box("Metal1", 2.62, 4.19, 3.29, 4.35)
 # ------------------------------------------------------------------------------
 # clkb: inverter output on strip 0 to the gates of slots 1, 4 and 5
 for y in (0.20, 4.02):
-    cut(0.15, y)
-cut(0.15, CLKB_Y, m1_wide=True)
+    kit.via1(top, 0.15, y)
+kit.via1(top, 0.15, CLKB_Y, m1_along_x=True)
 box("Metal2", 0.05, 0.20, 0.25, 4.02)
 track(CLKB_Y, 0.00, 3.105)
 
 # clki: second inverter on strip 2 to the gates of slots 4 and 6
 for y in (0.20, 4.02):
-    cut(1.17, y)
-cut(1.17, CLKI_Y, m1_wide=True)
+    kit.via1(top, 1.17, y)
+kit.via1(top, 1.17, CLKI_Y, m1_along_x=True)
 box("Metal2", 1.07, 0.20, 1.27, 4.02)
 track(CLKI_Y, 1.02, 3.615)
 
 # qb: the stacks' output on strips 5 and 6 to the output inverter's gate
 for y in (0.15, 4.27):
-    cut(2.70, y)
-cut(2.70, MID_Y, m1_wide=True)
+    kit.via1(top, 2.70, y)
+kit.via1(top, 2.70, MID_Y, m1_along_x=True)
 box("Metal2", 2.60, 0.15, 2.80, 4.27)
 track(MID_Y, 2.55, 5.145)
 
 # q: output inverter on strip 10 to the keeper's gate
 for y in (0.40, 4.02):
-    cut(5.25, y)
-cut(5.25, Q_Y, m1_wide=True)
+    kit.via1(top, 5.25, y)
+kit.via1(top, 5.25, Q_Y, m1_along_x=True)
 box("Metal2", 5.15, 0.40, 5.35, 4.02)
 q_track = track(Q_Y, 3.825, 5.40)
 

@@ -54,13 +54,11 @@ def mirrored(x):
 
 
 def box(cell, name, x0, y0, x1, y1):
-    cell.shapes(kit.layer(ly, name)).insert(db.DBox(kit.snap(min(x0, x1)), kit.snap(min(y0, y1)),
-                                                    kit.snap(max(x0, x1)), kit.snap(max(y0, y1))))
+    return kit.rect(cell, name, x0, y0, x1, y1)
 
 
 def metal(cell, level, x0, y0, x1, y1):
-    cell.shapes(kit.metal(ly, level)).insert(db.DBox(kit.snap(min(x0, x1)), kit.snap(min(y0, y1)),
-                                                     kit.snap(max(x0, x1)), kit.snap(max(y0, y1))))
+    return kit.rect(cell, kit.METAL_NAMES[level], x0, y0, x1, y1)
 
 
 def poly_contact(cell, x, y):
@@ -68,13 +66,6 @@ def poly_contact(cell, x, y):
     box(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
     metal(cell, 1, x - 0.13, y - ROW_W / 2, x + 0.13, y + ROW_W / 2)
 
-
-def via1(cell, x, y, m1_along_x=False):
-    half_cut = kit.VIA_SIZE / 2
-    box(cell, "Via1", x - half_cut, y - half_cut, x + half_cut, y + half_cut)
-    for level, along_x in ((1, m1_along_x), (2, False)):
-        ex, ey = (kit.VIA_END, kit.VIA_SIDE) if along_x else (kit.VIA_SIDE, kit.VIA_END)
-        metal(cell, level, x - half_cut - ex, y - half_cut - ey, x + half_cut + ex, y + half_cut + ey)
 
 
 def device(kind, first, finger, gates):
@@ -149,11 +140,11 @@ poly_contact(half, x_jog, ROW_Y[CLKB])
 # joined on Metal2 over both actives, where the pin lies.
 def drain_line(strip, n_y, p_y, row=None):
     x = strip_x(strip)
-    via1(half, x, n_y)
-    via1(half, x, p_y)
+    kit.via1(half, x, n_y)
+    kit.via1(half, x, p_y)
     metal(half, 2, x - 0.1, n_y, x + 0.1, p_y)
     if row is not None:
-        via1(half, x, ROW_Y[row], m1_along_x=True)
+        kit.via1(half, x, ROW_Y[row], m1_along_x=True)
 
 
 for strip in (1, 3, 5, 7):
@@ -207,7 +198,7 @@ for side, rows in SIDES.items():
         poly_contact(top, place(gate_x(slot)), ROW_Y[rows[row]])
         ends.append((rows[row], place(gate_x(slot))))
     for strip, row in ((13, "own_slave"), (17, "own_latch")):
-        via1(top, place(strip_x(strip)), ROW_Y[rows[row]], m1_along_x=True)
+        kit.via1(top, place(strip_x(strip)), ROW_Y[rows[row]], m1_along_x=True)
         ends.append((rows[row], place(strip_x(strip))))
     for row, x in ends:
         low, high = spans.get(row, (x, x))

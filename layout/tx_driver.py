@@ -47,9 +47,7 @@ CUT_STEP = kit.VIA_SIZE + kit.VIA_SPACE
 
 
 def box(name, x0, y0, x1, y1):
-    shape = db.DBox(kit.snap(min(x0, x1)), kit.snap(min(y0, y1)), kit.snap(max(x0, x1)), kit.snap(max(y0, y1)))
-    top.shapes(kit.layer(ly, name)).insert(shape)
-    return shape
+    return kit.rect(top, name, x0, y0, x1, y1)
 
 
 def metal(level, x0, y0, x1, y1):

@@ -83,22 +83,12 @@ def gate_x(k):
 
 
 def box(name, x0, y0, x1, y1):
-    top.shapes(kit.layer(ly, name)).insert(db.DBox(kit.snap(min(x0, x1)), kit.snap(min(y0, y1)),
-                                                   kit.snap(max(x0, x1)), kit.snap(max(y0, y1))))
+    return kit.rect(top, name, x0, y0, x1, y1)
 
 
 def metal(level, x0, y0, x1, y1):
-    top.shapes(kit.metal(ly, level)).insert(db.DBox(kit.snap(min(x0, x1)), kit.snap(min(y0, y1)),
-                                                    kit.snap(max(x0, x1)), kit.snap(max(y0, y1))))
+    return kit.rect(top, kit.METAL_NAMES[level], x0, y0, x1, y1)
 
-
-def via1(x, y, m1_along_x=False):
-    """A Via1 cut with its pads, Metal2's ends along y."""
-    half = kit.VIA_SIZE / 2
-    box("Via1", x - half, y - half, x + half, y + half)
-    for level, along_x in ((1, m1_along_x), (2, False)):
-        ex, ey = (kit.VIA_END, kit.VIA_SIDE) if along_x else (kit.VIA_SIDE, kit.VIA_END)
-        metal(level, x - half - ex, y - half - ey, x + half + ex, y + half + ey)
 
 
 def poly(x, y0, y1):
@@ -194,9 +184,9 @@ for left, right in JUMPERS:
 for k, net in DROPS.items():
     x = strip_x(k)
     (y_p, y_n), y_row = landing[k], ROW_Y[ROWS[net]]
-    via1(x, y_n)
-    via1(x, y_p)
-    via1(x, y_row, m1_along_x=True)
+    kit.via1(top, x, y_n)
+    kit.via1(top, x, y_p)
+    kit.via1(top, x, y_row, m1_along_x=True)
     metal(2, x - ROW_W / 2, y_n, x + ROW_W / 2, y_p)
     terminals.setdefault(net, []).append(x)
 

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -136,6 +137,12 @@ def spiceinit(folder):
     lines += [f"osdi {osdi}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
     lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def child_cpu_seconds():
+    """User and system CPU seconds of the finished ngspice runs of this process."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def with_header(deck_text, header_text):

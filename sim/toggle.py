@@ -2,7 +2,6 @@
 # toggle.py    highest input clock of a divide-by-two
 # ------------------------------------------------------------------------------
 import argparse
-import resource
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -364,11 +363,6 @@ def highest_clock(trials, verdicts):
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Highest input clock of a divide-by-two at one corner")
     parser.add_argument("--cell", choices=sorted(CELLS), required=True)
@@ -381,7 +375,7 @@ def main(argv=None):
     try:
         corner, header, netlist, folder = spice.bench_environment(
             f"toggle_{args.cell}", CELLS[args.cell], args.corner, args.dir, extracted=args.extracted)
-        started = cpu_seconds()
+        started = spice.child_cpu_seconds()
         spice.run(deck(args.cell, header, netlist), folder, "toggle")
         trials = read_trials(read_log(folder / "toggle.log"))
         verdicts, reasons = [], []
@@ -400,7 +394,7 @@ def main(argv=None):
         print(f"{trial.freq / 1e9:7.4f} GHz: {reason}")
     print(f"lowest failing clock {bad / 1e9:.4f} GHz")
     print(f"max_clock_ghz = {good / 1e9:.3f}")
-    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    print(f"cpu_s = {spice.child_cpu_seconds() - started:.1f}")
     return 0
 
 

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 import argparse
 import re
-import resource
 import sys
 
 import numpy as np
@@ -203,11 +202,6 @@ def read_run(path):
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Pad swing of tx_driver into the channel at one corner")
     parser.add_argument("--corner", default=None)
@@ -221,7 +215,7 @@ def main(argv=None):
     cells = with_sources(cells)
     print("cells: " + ", ".join(f"{cell} {netlist_kind(cells, cell)}" for cell in CELLS + SCHEMATIC_SOURCES))
 
-    started = cpu_seconds()
+    started = spice.child_cpu_seconds()
     spice.run(deck(header, cells), folder, "swing", raw="swing.raw")
     t, pad, din, vdrv = read_run(folder / "swing.raw")
     figures = pad_swing(t, pad, din)
@@ -232,7 +226,7 @@ def main(argv=None):
           f"{figures['delay_fall_ps']:.1f} ps falling")
     for key in ("pad_swing_mv", "rise_ps", "fall_ps", "delay_mismatch_ps"):
         print(f"{key} = {figures[key]:.2f}")
-    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    print(f"cpu_s = {spice.child_cpu_seconds() - started:.1f}")
     return 0
 
 

@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -869,7 +868,7 @@ def demux_main(args):
     try:
         corner, header, netlist, folder = spice.bench_environment(
             "window_rx_demux2", CELLS["rx_demux2"], args.corner, args.dir, extracted=args.extracted)
-        started = cpu_seconds()
+        started = spice.child_cpu_seconds()
         spice.run(demux_deck(header, netlist), folder, "window")
         figures = demux_window(demux_trials(read_log(folder / "window.log")))
     except (WindowError, spice.SimulationError) as error:
@@ -888,18 +887,13 @@ def demux_main(args):
         for key in ("setup_rise", "hold_rise", "setup_fall", "hold_fall", "window_rise", "window_fall"):
             print(f"{flop}_{key}_ps = {figures[f'{flop}_{key}_ps']:.2f}")
     print(f"setup_hold_ps = {figures['setup_hold_ps']:.2f}")
-    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    print(f"cpu_s = {spice.child_cpu_seconds() - started:.1f}")
     return 0
 
 
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Setup plus hold window of a clocked leaf at one corner")
     parser.add_argument("--cell", choices=sorted(CELLS), required=True)
@@ -919,7 +913,7 @@ def main(argv=None):
     try:
         corner, header, netlist, folder = spice.bench_environment(
             f"window_{args.cell}", CELLS[args.cell], args.corner, args.dir, extracted=args.extracted)
-        started = cpu_seconds()
+        started = spice.child_cpu_seconds()
         if args.cell == "tx_mux2":
             spice.run(mux_deck(header, netlist), folder, "window")
             figures = mux_window(mux_read_trials(read_log(folder / "window.log")))
@@ -933,7 +927,7 @@ def main(argv=None):
     print(f"{args.cell} window at {corner}, run folder {folder}")
     if args.cell == "tx_mux2":
         mux_report(figures)
-        print(f"cpu_s = {cpu_seconds() - started:.1f}")
+        print(f"cpu_s = {spice.child_cpu_seconds() - started:.1f}")
         return 0
     for edge in ("rise", "fall"):
         print(f"{edge} data: setup {figures[f'setup_{edge}_ps']:.1f} ps, hold {figures[f'hold_{edge}_ps']:.1f} ps, "
@@ -942,7 +936,7 @@ def main(argv=None):
     for key in ("setup_rise_ps", "hold_rise_ps", "setup_fall_ps", "hold_fall_ps",
                 "window_rise_ps", "window_fall_ps", "setup_hold_ps"):
         print(f"{key} = {figures[key]:.2f}")
-    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    print(f"cpu_s = {spice.child_cpu_seconds() - started:.1f}")
     return 0
 
 
