@@ -196,9 +196,11 @@ $(addprefix lane-schematic-,$(SCHEMATIC_CORNERS)): lane-schematic-%: build
 
 # Tables of the last sign-off run's figures for the datasheet, and the lane's moves
 # from its runs on schematics (make lane-schematic) to the sign-off run's
-COMMIT ?= $(shell git rev-parse --short HEAD)
+COMMIT           ?= $(shell git rev-parse --short HEAD)
+SCHEMATIC_COMMIT ?= $(COMMIT)
 results:
-	$(PYTHON) doc/results.py --commit $(COMMIT) --schematic-lane $(SCHEMATIC_LANE) --out doc/results.rst
+	$(PYTHON) doc/results.py --commit $(COMMIT) --schematic-lane $(SCHEMATIC_LANE) \
+	    --schematic-commit $(SCHEMATIC_COMMIT) --out doc/results.rst
 
 clean:
 	rm -rf build

@@ -225,12 +225,15 @@ def moves_lines(schematic, extracted, corners):
     return table
 
 
-def render_moves(table, corners, commit, schematic_command):
+def render_moves(table, corners, commit, schematic_command, schematic_commit=None):
     """The section of results.rst that compares the lane on schematics with the extracted lane."""
+    schematic_commit = schematic_commit or commit
+    if not COMMIT.fullmatch(schematic_commit):
+        raise ResultsError(f"'{schematic_commit}' is not a commit hash")
     text = ruled("Lane on schematics against the extracted lane", "-")
-    text += [f"Each cell gives a lane figure from ``{schematic_command}`` on every leaf's schematic, then",
-             "the same figure from the sign-off run's lane on every drawn leaf's extraction, both on",
-             f"commit {commit}, and in brackets how far the extraction moved it.", "",
+    text += [f"Each cell gives a lane figure from ``{schematic_command}`` on every leaf's schematic",
+             f"(commit {schematic_commit}), then the same figure from the sign-off run's lane on every",
+             f"drawn leaf's extraction (commit {commit}), and in brackets how far the extraction moved it.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Figure", "     - Unit"] + [f"     - {corner}" for corner in corners]
     for cells in table:
@@ -287,6 +290,8 @@ def main(argv=None):
                         help="folder of the lane's runs on schematics, CORNER/command.log each")
     parser.add_argument("--schematic-command", default="make lane-schematic",
                         help="command that made the runs on schematics")
+    parser.add_argument("--schematic-commit", default=None,
+                        help="commit of the runs on schematics (default: --commit)")
     args = parser.parse_args(argv)
 
     root = Path(args.root)
@@ -304,7 +309,7 @@ def main(argv=None):
             schematic = {corner: read_lane_log(Path(args.schematic_lane) / corner / "command.log") for corner in corners}
             extracted = {corner: read_lane_log(lane / corner / "command.log") for corner in corners}
             moves = render_moves(moves_lines(schematic, extracted, corners), corners, args.commit,
-                                 args.schematic_command)
+                                 args.schematic_command, args.schematic_commit)
         text = render(runs, args.commit, args.command, moves)
     except ResultsError as error:
         print(f"results: {error}", file=sys.stderr)

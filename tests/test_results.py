@@ -203,9 +203,11 @@ def test_move_in_the_other_order():
 
 
 def test_moves_section_names_both_runs():
-    text = "\n".join(results.render_moves(moves(), ["tt"], COMMIT, "make lane-schematic"))
-    assert "``make lane-schematic``" in text and f"commit {COMMIT}" in text
+    text = "\n".join(results.render_moves(moves(), ["tt"], COMMIT, "make lane-schematic", "1f0c200"))
+    assert "``make lane-schematic``" in text and f"(commit {COMMIT})" in text and "(commit 1f0c200)" in text
     assert "     - 0 to 0 (+0)" in text
+    with pytest.raises(results.ResultsError):
+        results.render_moves(moves(), ["tt"], COMMIT, "make lane-schematic", "HEAD")
 
 
 def test_moves_need_every_corner():
