@@ -16,10 +16,9 @@ repairs one dead lane onto the spare.
 This edition covers data lane d3 and the clock lane on transistors at five corners, the
 drawn front end with its offset, headroom and delay, the link model, the logic of both
 tiers with its bench on the SystemVerilog models and through the stock OpenROAD flow,
-the lane at 2.5 Gb/s, and the budgets. The front end, rx_clkbuf, rx_flop and rx_latch
-are drawn (section 3.1), and the benches simulate their extractions. Every other
-transistor block is simulated from its schematic with estimated wire loads (section 13
-lists the open items).
+the lane at 2.5 Gb/s, and the budgets. Every leaf block is drawn (section 3.1), and the
+benches simulate their extractions; the wires between leaves are estimated loads in the
+upper-level netlists, which are never drawn (section 13 lists the open items).
 
 The figures of the current sign-off run are given in the Results document, one table a
 configuration, which ``python3 doc/results.py --commit COMMIT`` writes from the run's
@@ -718,9 +717,12 @@ The lane bench simulates d3 and the clock lane through four channel paths, with 
 neighbours (d2 and d4) toggling on PRBS7 of other seeds from their own drivers, all on
 transistors. The other lanes are present at the tree's leaves as their clock-pin gate
 loads and wire loads, and d2's and d4's replicas as the load that their front ends
-drive. The bench compares 128 bits after a warm-up of 16. Every front end in the deck,
-in d3, the clock lane and both aggressors, is the extracted layout of section 5.6, and
-the other blocks are schematics with estimated wire loads. Section 6.2 gives the
+drive. The bench compares 128 bits after a warm-up of 16. Every leaf in the deck is its
+extracted layout, the front ends' that of section 5.6; in the runs that sections 6.2
+and 6.4 name, only the front ends were drawn and the other leaves were schematics with
+estimated wire loads. The figures of the lane on every leaf's extraction, in the
+sign-off run of ``.ci/run`` on commit e16f677, are in the README's results table and the
+Results document. Section 6.2 gives the
 figures of the lane bench in the sign-off run of ``.ci/run`` on commit 7e8e976, with
 the routes sized for the extraction (531.0 um), and the run on commit c6734c9 gave the
 same figures. Section 6.4 gives the cost in the run on c6734c9, and section 6.6 plots
@@ -954,10 +956,39 @@ The cost of the other benches and of the whole ``.ci/run`` is given in section 1
 6.5 Extracted front end against the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/towstack.toml lane --corner CORNER`` runs the lane on the
-extractions of the drawn leaves, and the same command with ``--schematic`` runs it on
-their schematics, with the same code and deck. No comparison of the present design is
-recorded.
+``make lane-schematic`` runs the lane on every leaf's schematic at the five corners
+(commit d701a94), and the Results document tables each lane figure from those runs
+against the sign-off run's lane on every leaf's extraction (commit e16f677). The moves,
+least and greatest over the five corners, are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Moved by the extraction
+   * - eye height
+     - -10.6 to +4.2 mV
+   * - eye width
+     - -4.0 to +4.9 ps
+   * - sampling margin, rising / falling sampler
+     - +7.0 to +21.4 / +6.2 to +21.3 ps
+   * - sampling place, rising / falling sampler
+     - +6.1 to +9.8 / +3.9 to +12.0 ps
+   * - final mux's setup / hold
+     - -51.4 to -15.9 / +16.3 to +53.1 ps
+   * - tree against replica / I against Q
+     - +2.0 to +2.5 / -0.2 to +0.2 ps
+   * - energy
+     - +0.059 to +0.063 pJ/bit
+   * - model's eye / margin error
+     - -0.4 to +0.7 / -13.8 to -1.6 points
+
+The extracted transmit leaves are slower, so the final mux's inputs change later
+against its clock. The sampling margins grow mostly on their setup side: at ss_hot the
+drawn sampler's block run asks 63.9 ps of setup for rising data where its schematic asks
+78.6 ps, while its falling data's hold grows from 28.4 to 55.3 ps. On schematics the
+model's margin error reaches 21.5 % at ss_hot; on the extractions it stays within
+7.7 %.
 
 6.6 Eye diagrams
 ~~~~~~~~~~~~~~~~
@@ -2016,7 +2047,7 @@ layout, from an earlier run, is plotted below.
 Each planted fault is a patch in ``tests/faults/`` that a [[fault]] entry of
 ``signoff/towstack.toml`` or ``signoff/frontend.toml`` applies to a copy. They are listed
 below with the row that each must fail and the figure that the fault checks of the
-sign-off run of ``.ci/run`` on commit c6734c9 found on the patched copy.
+sign-off run of ``.ci/run`` on commit e16f677 found on the patched copy.
 
 .. list-table::
    :header-rows: 1
@@ -2038,11 +2069,12 @@ sign-off run of ``.ci/run`` on commit c6734c9 found on the patched copy.
      - in the layout script's placement table, the fourth half of the input pair, a
        ref device, given its gate on pad_gate
      - lvs
-     - 18 PMOS in the layout against 17 in the schematic, net tail unmatched
+     - 22 PMOS in the layout against 21 in the schematic, nets tail and pad_gate
+       unmatched
 
-The circuit fault sits in a netlist that is never drawn and is aimed at a short row. The
-layout fault is rebuilt with ``make layout`` and caught by LVS, so it reruns no bench.
-The figures above come from the run on commit c6734c9.
+The circuit fault sits in a netlist that is never drawn (the channel) and is aimed at a
+short row. The layout fault is rebuilt with ``make layout`` and caught by LVS, so it
+reruns no bench. The figures above come from the run on commit e16f677.
 
 A second circuit fault, which must move a row of the model, is not planted and stands
 on the pending list. Every leaf is drawn, so it must go into a netlist that is never
@@ -2057,33 +2089,32 @@ SystemVerilog model or a block run at ss_hot, and a stopped bench is no catch.
 
 The following items stand open in the pending list that CI prints.
 
-- The six leaves tx_driver, tx_mux2, tx_clkbuf, tx_div2, rx_demux2 and rx_div2 are not
-  drawn yet. Each has its configuration, and its row stands open as not drawn yet.
-
 - The front end's duty distortion is 50.5 ps at ff_hot and 22.4 ps at ss_cold on its
   extraction against the project's 15 ps, and its worst residual after trim 5.38 mV at
   ff_cold against the project's 5 mV. The converter is balanced, and the distortion
   left comes from the single-ended amplifier (design note on the front-end repairs).
 
-- At 2.5 Gb/s the lane errs at ss_hot and the rising sampler's margin there is negative.
+- At 2.5 Gb/s the lane errs at ss_hot and both samplers' margins there are negative.
   The model's agreement at 2.5 Gb/s, the training at the 156.25 MHz word clock and the
   flow at the mode's clocks are not built yet.
 
 - The circuit fault on a model row is not planted (section 12).
 
-- The lane's cost is over its caps (section 14).
+- Each lane run at 2 Gb/s spends 100 to 114 CPU s on its own block runs and typical
+  characterisation against 90 (section 14).
 
 14 Cost
 -------
 
 The cost of the whole run and of each part is given in the README's cost section, from
-the clean-clone run of ``.ci/run`` on commit 04a77f0 with no other work on the 8-core
-machine. The run took 29 minutes 5 seconds of wall time. Its parts add up to about 161
-CPU minutes against the 180 allowed. Each lane run takes 192 to 226 CPU s for the front
-end at typical, the calibration and the block runs, against the 90 allotted, so both
-lanes stand over their caps (48.3 CPU minutes against 45 at 2 Gb/s, 41.3 against 40 at
-2.5 Gb/s). Outside CI, ``make crossed`` takes about three hours on one thread (design
-note on the crossed corners).
+the clean-clone run of ``.ci/run`` on commit e16f677 with no other work on the 8-core
+machine. The run took 28 minutes 7 seconds of wall time. Its parts add up to about 145
+CPU minutes against the 180 allowed, and each part is within its cap: the lane at 2 Gb/s
+takes 42.9 CPU minutes against 45 (1.97 to 2.47 CPU s a bit), and at 2.5 Gb/s 31.4
+against 40. Each lane run at 2 Gb/s spends 100 to 114 CPU s on the front end at typical,
+the calibration, the block runs and the TX dividers' first edge, against the 90
+allotted. Outside CI, ``make crossed`` takes about three hours on one thread (design
+note on the crossed corners) and ``make lane-schematic`` about 35 CPU minutes.
 
 15 Design review
 ----------------
@@ -2118,8 +2149,9 @@ are summarised by severity in the next table.
      - R5, L1, P1, F2, S4
      - logic bench's reset test and case reset_mid_read (R5), headroom rows of
        ``signoff/frontend.toml`` (L1), fault checks of the sign-off run (P1), the
-       frontend bench's 5 mV goal (F2), the skew bench of ``signoff/rx_clkbuf.toml``
-       and the lane's row tree_replica_ps (S4)
+       frontend bench's 5 mV goal (F2), the skew benches of ``signoff/rx_clkbuf.toml``
+       and ``signoff/tx_clkbuf.toml`` and the lane's rows tree_replica_lane and iq_lane
+       (S4)
    * - medium
      - 29
      - R6 to R9, R13 to R15, C2, L2, L4, L5, FL3, FL4, P2 to P4, LR1, LR3, F3 to F5, G1,
@@ -2128,7 +2160,8 @@ are summarised by severity in the next table.
        (R13), ``make r8`` (R8), the cost recorded in section 14 (P4), the frontend
        bench's log (F3), the layout step's capacitance check (F4), the results
        generator's tests (F5), the generated results (D1, D2, D4), the notes of
-       signoff's DRC check (D5), not covered yet (G1, D3, D6, S5)
+       signoff's DRC check (D5), the window bench of ``signoff/tx_mux2.toml`` and the
+       lane's row tx_final_setup (D6), not covered yet (G1, D3, S5)
    * - low to medium
      - 6
      - R11, R16, L3, P5, P6, LR5
@@ -2144,5 +2177,6 @@ run (``make r8``, section 6.3) first found the link model's duty-cycle term a th
 short, and the term now takes the edge's slope where the converter decides. R14's
 hand-offs are port budgets of the flow's SDC (section 11.1). P4's budget of 20 CPU
 minutes for the flow is not met (section 13). Of the later findings, G1 to G4, S2, S3
-and S5 are not fixed yet and belong to the 2.5 Gb/s mode and the logic's energy work,
-and D6 and the transmit halves of S1 and S4 to the drawing of the transmit leaves.
+and S5 are not fixed yet and belong to the 2.5 Gb/s mode and the logic's energy work.
+D6 and S4 are fixed with the transmit leaves drawn, and S1 is met but for the lane's
+own block runs at 2 Gb/s (section 13).

@@ -577,13 +577,14 @@ with the reason.
        runs side by side.
      - high
      - Every cost is measured unloaded and says so. Each part has a cap, and the whole
-       run is held to 180 CPU minutes and 50 minutes on 8 cores. The receive leaves'
-       searches run in one ngspice process a corner. Not fixed yet: the lane's front
-       end at typical, calibration and block runs take 125 to 153 CPU s of each lane
-       run against 90 (design note on the model's margin per edge, section 5), and the
-       transmit leaves' searches come with the drawing of those leaves.
-     - The CPU time of each part in the sign-off run that lands the work, measured
-       unloaded and recorded. The transmit leaves' cost is not covered yet.
+       run is held to 180 CPU minutes and 50 minutes on 8 cores. Every leaf's search
+       runs in one ngspice process a corner, and the lane's typical characterisation
+       and block runs were cut to 0.44 of their CPU seconds (design note on the lane's
+       CPU cost). Not fixed yet: each lane run at 2 Gb/s still spends 100 to 114 CPU s
+       on them and on the TX dividers' first edge against 90.
+     - The CPU time of each part in the clean-clone run of ``.ci/run`` on e16f677,
+       measured unloaded and recorded in the README: 145 CPU minutes and 28 minutes of
+       wall time, every part within its cap.
    * - S2
      - At the 2.5 Gb/s clocks the upper tier's worst path (training search into the
        lane-number check), with 0.303 ns of slack at 4.0 ns, falls to about -0.5 ns

@@ -27,67 +27,77 @@ The block diagram of one data lane and the clock lane is given below.
 ## Results
 
 The table gives the figures of data lane d3 and the clock lane on transistors, with
-both neighbours toggling, from the clean-clone run of `.ci/run` on commit 04a77f0 (the
-lane bench `python3 -m sim.lane` and the others named in the run column). In every lane
-of the deck the front end, rx_clkbuf, rx_flop and rx_latch are their extracted layouts
-(Magic's capacitance, `make extract`), and the six leaves not drawn yet are schematics
-with estimated wire loads, so signoff reports the lane's rows "on the schematic". All
-figures of that run are in `doc/results.rst`, which `make results` writes from it.
+both neighbours toggling, from the clean-clone run of `.ci/run` on commit e16f677 (the
+lane bench `python3 -m sim.lane` and the others named in the run column). Every one of
+the ten leaves in every lane of the deck is its extracted layout (Magic's capacitance,
+`make extract`); the wires between leaves are estimated loads in the upper-level
+netlists, which are never drawn. All figures of that run are in `doc/results.rst`,
+which `make results` writes from it, with a table of how far each lane figure moved from
+the lane on every leaf's schematic (`make lane-schematic` on commit d701a94).
 
 | figure | limit | run | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |--------|-------|-----|----|--------|---------|--------|---------|
-| PRBS7 bit errors / bits compared | 0 / at least 127 | lane bench, four drawn leaves extracted | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
-| eye height at the amplifier output (mV) | at least 120 | lane bench, four drawn leaves extracted | 753 | 504 | 814 | 527 | 883 |
-| eye width at the amplifier output (ps) | at least 250 | lane bench, four drawn leaves extracted | 467 | 419 | 458 | 456 | 480 |
-| sampling margin, rising / falling sampler (ps) | at least 0 | lane bench, four drawn leaves extracted | 143 / 167 | 67 / 114 | 82 / 134 | 174 / 159 | 184 / 192 |
-| sampling place, rising / falling sampler (ps) | drift at most 60 | lane bench, four drawn leaves extracted | -26.5 / -2.9 | -56.3 / -6.9 | -42.4 / 9.5 | -10.3 / -24.7 | -11.8 / -3.9 |
-| tree to leaf less converter through replica (ps) | within 10 | lane bench, four drawn leaves extracted | 3.0 | 4.5 | 4.9 | 3.0 | 1.6 |
-| worst latch and demux slack, setup / hold (ps) | at least 0 | lane bench, four drawn leaves extracted | 427 / 196 | 378 / 258 | 377 / 269 | 477 / 143 | 459 / 139 |
-| energy (pJ/bit) | at most 6 at tt | lane bench, four drawn leaves extracted | 1.19 | | | | |
-| model against transistors, eye height / worse margin (% off) | at most 20 | lane bench and link model | 5.8 / 3.1 | 7.7 / 13.2 | 5.0 / 5.3 | 4.3 / 1.0 | 5.3 / 2.3 |
+| PRBS7 bit errors / bits compared | 0 / at least 127 | lane bench, every leaf extracted | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
+| eye height at the amplifier output (mV) | at least 120 | lane bench | 757 | 512 | 815 | 532 | 885 |
+| eye width at the amplifier output (ps) | at least 250 | lane bench | 470 | 428 | 464 | 459 | 485 |
+| sampling margin, rising / falling sampler (ps) | at least 0 | lane bench | 148 / 167 | 82 / 119 | 91 / 139 | 174 / 159 | 189 / 195 |
+| sampling place, rising / falling sampler (ps) | drift at most 60 | lane bench | -20.8 / -1.5 | -44.5 / -5.3 | -34.1 / 13.1 | -7.8 / -21.5 | -8.0 / -2.4 |
+| tree to leaf less converter through replica (ps) | within 10 | lane bench | 4.0 | 5.6 | 5.6 | 2.9 | 2.1 |
+| I buffer less Q buffer delay (ps) | within 5 | lane bench | -0.11 | -0.13 | -0.11 | -0.33 | -0.36 |
+| worst latch and demux slack, setup / hold (ps) | at least 0 | lane bench | 450 / 196 | 418 / 283 | 408 / 280 | 489 / 144 | 470 / 137 |
+| final TX mux's input setup / hold (ps) | at least 220 / 0 | lane bench | 625 / 357 | 467 / 512 | 477 / 503 | 716 / 272 | 734 / 254 |
+| energy (pJ/bit) | at most 6 at tt | lane bench | 1.29 | | | | |
+| model against transistors, eye height / worse margin (% off) | at most 20 | lane bench and link model | 5.3 / 3.4 | 6.2 / 7.7 | 5.1 / 6.6 | 3.7 / 1.7 | 5.1 / 2.4 |
 | channel loss at 1 GHz, 3 dB / 5 dB routes (dB) | 3.0 to 3.1 / 5.0 to 5.1 (stretch) at tt | channel deck, extracted front end | 3.05 / 5.05 | | | | |
 | offset after trim, worst of 30 samples (mV) | at most 10 | frontend bench, extracted layout | 2.98 | 4.13 | 3.13 | 4.63 | 5.38 |
 | offset before trim, worst of 30 samples (mV) | reported | frontend bench, extracted layout | 7.41 | 9.13 | 8.13 | 9.53 | 6.18 |
 | pad to dout duty distortion (ps) | at most 15 (project row, open) | delay deck, extracted layout | 2.8 | 10.7 | 22.4 | 50.5 | 12.3 |
-| tree against replica, drawn stage (ps) | within 10 | skew bench of rx_clkbuf, extracted | 3.3 | 4.6 | 4.4 | 2.6 | 2.4 |
+| tree against replica, drawn stage (ps) | within 10 | skew bench of rx_clkbuf, extracted | 3.5 | 5.1 | 4.8 | 2.8 | 2.5 |
 | sampler setup plus hold (ps) | at most 100 | window bench of rx_flop, extracted | 60.5 | 85.5 | 76.4 | 51.0 | 41.4 |
-| retiming latch setup plus hold (ps) | at most 100 | window bench of rx_latch, extracted | 5.5 | 10.8 | 12.6 | 4.0 | 5.7 |
-| eye height (mV) / sampling margin, worse sampler (ps) | at least 120 / at least 0 | model bench, link model | 797 / 145 | 543 / 75 | 855 / 85 | 550 / 159 | 929 / 184 |
+| retiming latch setup plus hold (ps) | at most 100 | window bench of rx_latch, extracted | 8.1 | 11.1 | 12.6 | 4.0 | 3.6 |
+| demux setup plus hold, worse capture edge (ps) | at most 150 | window bench of rx_demux2, extracted | 75.6 | 117.5 | 120.6 | 60.6 | 50.6 |
+| RX divider's highest clock after reset (GHz) | at least 1.5 | toggle bench of rx_div2, extracted | 2.75 | 1.91 | 1.94 | 3.69 | 3.91 |
+| pad swing after four equal bits (mV) | at least 360 | swing bench of tx_driver, extracted | 400.1 | 380.0 | 380.0 | 420.3 | 420.1 |
+| I less Q buffer delay at their loads (ps) | at most 5 | skew bench of tx_clkbuf, extracted | 0.71 | 0.87 | 0.84 | 0.74 | 0.54 |
+| final mux setup plus hold, worse input (ps) | at most 150 | window bench of tx_mux2, extracted | 46.0 | 69.5 | 66.3 | 40.2 | 32.6 |
+| TX divider's highest clock (GHz) | at least 1.5 | toggle bench of tx_div2, extracted | 2.69 | 1.84 | 1.88 | 3.66 | 3.88 |
+| eye height (mV) / sampling margin, worse sampler (ps) | at least 120 / at least 0 | model bench, link model | 797 / 143 | 543 / 77 | 856 / 85 | 551 / 156 | 930 / 184 |
 | training with one dead lane repaired (us) | at most 20 | model bench, logic on the SystemVerilog model | 13.91 | 13.91 | 13.91 | 13.91 | 13.91 |
-| log10 of the BER estimate, routes lengthened to 5 dB | below -12 (stretch) | model bench, 1.0 mV rms noise and 3.0 ps rms jitter assumed | -1253 | -372 | -1165 | -789 | -2588 |
-| PRBS7 bit errors / bits compared at 2.5 Gb/s | 0 / at least 127 (open) | lane25 bench, four drawn leaves extracted | 0 / 128 | 11 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
-| eye height / width at 2.5 Gb/s (mV, ps) | at least 120 / 200 | lane25 bench | 652 / 356 | 351 / 289 | 704 / 348 | 430 / 340 | 829 / 373 |
-| sampling margin at 2.5 Gb/s, rising / falling (ps) | at least 0 (open) | lane25 bench | 79 / 104 | -42 / 41 | 18 / 75 | 102 / 99 | 131 / 138 |
+| log10 of the BER estimate, routes lengthened to 5 dB | below -12 (stretch) | model bench, 1.0 mV rms noise and 3.0 ps rms jitter assumed | -1185 | -364 | -1236 | -811 | -2482 |
+| PRBS7 bit errors / bits compared at 2.5 Gb/s | 0 / at least 127 (open) | lane25 bench, every leaf extracted | 0 / 128 | 11 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
+| eye height / width at 2.5 Gb/s (mV, ps) | at least 120 / 200 | lane25 bench | 657 / 360 | 357 / 299 | 708 / 354 | 432 / 341 | 830 / 378 |
+| sampling margin at 2.5 Gb/s, rising / falling (ps) | at least 0 (open) | lane25 bench | 85 / 107 | -52 / -35 | 27 / 77 | 109 / 98 | 132 / 139 |
 | logic bench failures / cases run | 0 / at least 4 | logic bench, RTL on the SystemVerilog model, no corners | 0 / 46 | | | | |
 | unknown output bits during and after reset | 0 | logic bench, Icarus, no corners | 0 | | | | |
 | worst setup / hold slack, both tiers, slow and fast Liberty corners (ns) | at least 0 | flow bench, routed logic with extracted parasitics, 5 % derate | 0.303 / 0.078 | | | | |
 | detailed-route violations, both tiers / derate (%) | 0 / at least 5 | flow bench | 0 / 5 | | | | |
 
 The sampling place is the sampler's clock edge against the centre of the data eye at
-its input, and a negative value is early. The largest drift from tt is 29.7 ps (rising
+its input, and a negative value is early. The largest drift from tt is 23.7 ps (rising
 sampler at ss_hot) against 60 ps allowed. The model agrees with the transistors within
-7.7 % on the eye height and 13.2 % on the sampling margin (both at ss_hot), against the
+6.2 % on the eye height and 7.7 % on the sampling margin (both at ss_hot), against the
 specification's 20 %. The model takes the converter's delay of each data edge from a
 block run that measures it after runs of one to seven bits (design note on the model's
 margin per edge).
 
-The front end is drawn by `layout/rx_frontend.py` in 117.5 by 136.0 um (15,978 um2) with
-881 fF of extracted wiring. `signoff run signoff/frontend.toml` passes DRC, LVS,
-extraction, its abstract, the offset and headroom rows and its planted layout fault, and
-ends SIGNOFF OPEN on two project rows that stand on the pending list: the duty
-distortion (50.5 ps at ff_hot against 15) and the 5 mV residual goal (5.38 mV at
-ff_cold). rx_clkbuf (one unit stage, 1.80 by 5.29 um, 0.9 fF of wiring), rx_flop (11.50 by
-6.22 um, 15.1 fF) and rx_latch (7.42 by 6.22 um, 8.2 fF) are drawn by their own scripts,
-and their configurations end SIGNOFF PASS. The plots are `doc/plots/rx_frontend_layout.png`
-and `doc/plots/rx_leaves_layout.png`.
+Every leaf is drawn by its own script from the kit's PCells (`layout/CELL.py`), and
+every leaf's configuration ends SIGNOFF PASS but the front end's. The front end is
+drawn in 117.5 by 136.0 um (15,978 um2) with 881 fF of extracted wiring; `signoff run
+signoff/frontend.toml` passes DRC, LVS, extraction, its abstract, the offset and
+headroom rows and its planted layout fault, and ends SIGNOFF OPEN on two project rows
+that stand on the pending list: the duty distortion (50.5 ps at ff_hot against 15) and
+the 5 mV residual goal (5.38 mV at ff_cold). The datasheet lists every leaf's size and
+extracted wiring, and the plots are `doc/plots/rx_frontend_layout.png`,
+`doc/plots/rx_leaves_layout.png` and `doc/plots/leaves_layout.png`.
 
 The energy counts the driver rail, predriver, 8:1 tree, front end and its reference,
 replica, samplers, demux and RX dividers of d3, and one eighth of the shared TX clocks
-and of the clock lane with its tree. The 16:8 serialiser and the 8:16 deserialiser with
-the word alignment add 1.67 pJ/bit from the flow's power report at the typical Liberty
-corner (flow bench on commit eff4708), so a lane costs about 2.86 pJ/bit against the
-specification's 6. Each lane run characterises the front end at typical and takes its
-trim codes from the logic's calibration on the model.
+(with the Q buffer's dummy divider) and of the clock lane with its tree. The 16:8
+serialiser and the 8:16 deserialiser with the word alignment add 1.67 pJ/bit from the
+flow's power report at the typical Liberty corner (flow bench on commit eff4708), so a
+lane costs about 2.96 pJ/bit against the specification's 6. Each lane run characterises
+the front end at typical and takes its trim codes from the logic's calibration on the
+model.
 
 At 2.5 Gb/s the lane errs at ss_hot (11 bits in 128), where lone ones after runs of zeros
 are narrowed by the converter and the replica until the rising sampler misses them. The
@@ -95,9 +105,9 @@ mode's rows stand on the pending list.
 
 A short run proves no low error rate: each corner compares 128 bits of PRBS7 after a
 warm-up of 16 bits. The bit error rate is only estimated, by the link model from block
-runs with the drawn leaves extracted, with an assumed 1.0 mV rms of noise at the pad
+runs with every leaf extracted, with an assumed 1.0 mV rms of noise at the pad
 (input-referred) and 3.0 ps rms of jitter between the sampling clock and the data. Its
-log10 is -372 at ss_hot on the routes lengthened to 5 dB, the worst of the five corners.
+log10 is -364 at ss_hot on the routes lengthened to 5 dB, the worst of the five corners.
 
 ## Tools
 
@@ -130,10 +140,10 @@ machine; the others name their own run in the design note cited.
 | command | what it does | CPU time |
 |---------|--------------|----------|
 | `make setup` | installs the Python packages of `requirements.txt` | seconds |
-| `make lane` | the lane at tt (`CORNER=ss_hot` for another corner) through `signoff sim`, on the extractions of every drawn cell, which it builds first: front end at typical, the logic's calibration on the model, block runs, the transistor lane and its comparison with the model. It ends with one line per row against its limit, the netlist of each of the ten leaves and a verdict from signoff's exit status, and writes the eye diagram to `build/bench/lane/CORNER/` | 564 to 614 CPU s a corner (CI), and about 30 CPU s of build and extraction |
-| `make lane25` | the same lane at 2.5 Gb/s (1.25 GHz I and Q) | 473 to 511 CPU s a corner (CI) |
+| `make lane` | the lane at tt (`CORNER=ss_hot` for another corner) through `signoff sim`, on the extractions of every drawn cell, which it builds first: front end at typical, the logic's calibration on the model, block runs, the transistor lane and its comparison with the model. It ends with one line per row against its limit, the netlist of each of the ten leaves and a verdict from signoff's exit status, and writes the eye diagram to `build/bench/lane/CORNER/` | 463 to 565 CPU s a corner (CI), and about 40 CPU s of build and extraction |
+| `make lane25` | the same lane at 2.5 Gb/s (1.25 GHz I and Q) | 347 to 404 CPU s a corner (CI) |
 | `make test` | reads both RTL tops into Yosys, builds the lane deck and solves its operating point, runs the pytest tests, draws and extracts every drawn cell, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` | the whole CI run |
-| `make model` | the model bench at tt (`CORNER=ss_hot` for another corner), on the schematics: block runs, link model, training on the SystemVerilog model | 130 to 145 CPU s a corner (CI, on the extractions) |
+| `make model` | the model bench at tt (`CORNER=ss_hot` for another corner), on the schematics: block runs, link model, training on the SystemVerilog model | 84 to 98 CPU s a corner (CI, on the extractions) |
 | `make budget` | the swing and reach budget from block runs at the five corners | about five model benches |
 | `make model-plots` | remakes `doc/plots/bathtub_ss_hot.png`, the link model's bathtub at ss_hot on block runs with the extracted front end | about one model bench |
 | `make training-plot` | remakes `doc/plots/training_trace.png`, one bring-up of the logic on the model with d3 dead | under a minute |
@@ -144,11 +154,12 @@ machine; the others name their own run in the design note cited.
 | `make channel` | the channel's insertion loss against frequency | about 35 CPU s |
 | `make channel-size` | sizes the routes for 3 dB and 5 dB at 1 GHz after a change of the front end's input | a few channel decks |
 | `make plots` | remakes `doc/plots/channel_loss.png`, `doc/plots/eye_tt.png` and `doc/plots/eye_ss_hot.png` on the extracted front end (`make -j2 plots` runs both lanes at once) | two lanes |
-| `make layout` | draws the front end, rx_clkbuf, rx_flop and rx_latch from the kit's PCells (`layout/CELL.py`) into `build/gds/`, with their abstracts in `build/lef/` | seconds |
+| `make layout` | draws the front end and the nine other leaves from the kit's PCells (`layout/CELL.py`) into `build/gds/`, with their abstracts in `build/lef/` | seconds |
 | `make extract` | Magic's extraction of every drawn cell through the kit's match (`signoff extract`), then its fingers merged for simulation into `build/extracted/CELL_merged.spice`, which every configuration simulates; it prints the extracted capacitances of the front end's outp and outn and fails if they differ by more than 5 % | seconds |
-| `make layout-plot` | remakes `doc/plots/rx_frontend_layout.png` and `doc/plots/rx_leaves_layout.png` from the GDS | seconds |
-| `make results` | writes `doc/results.rst`, the tables of the last sign-off run's figures in `build/signoff/`, for the commit given as `COMMIT` | seconds |
-| `make flow` | both tiers' RTL through the stock OpenROAD flow into `build/flow`, then slack at the slow and the fast corner one corner at a time, route violations, derate and the serialisers' power at typical | about 2,030 CPU s, one thread a tier (CI, the flow steps' own CPU figures) |
+| `make layout-plot` | remakes `doc/plots/rx_frontend_layout.png`, `doc/plots/rx_leaves_layout.png` (the sampling path) and `doc/plots/leaves_layout.png` (the six other leaves) from the GDS | seconds |
+| `make lane-schematic` | the lane on every leaf's schematic at the five corners into `build/lane_schematic/` (`make -j5 lane-schematic` runs them at once), for the results' table of how far the extractions move each figure (not a CI bench) | 392 to 446 CPU s a corner (loaded machine, commit d701a94) |
+| `make results` | writes `doc/results.rst`, the tables of the last sign-off run's figures in `build/signoff/` for the commit given as `COMMIT`, and the lane's figures on schematics (`make lane-schematic`, commit `SCHEMATIC_COMMIT`) against the sign-off run's | seconds |
+| `make flow` | both tiers' RTL through the stock OpenROAD flow into `build/flow`, then slack at the slow and the fast corner one corner at a time, route violations, derate and the serialisers' power at typical | about 1,900 CPU s, one thread a tier (CI, the flow steps' own CPU figures) |
 | `make flow-plot` | remakes `doc/plots/logic_tx_layout.png`, the lower tier's routed layout, after `make flow` | seconds |
 
 `.ci/run` installs the Python packages and calls `make test`.
@@ -174,43 +185,45 @@ errors for it, and a case with the true alignment held counts every bit.
 ## Cost
 
 The lane deck holds d3, the clock lane with its tree and the other lanes' loads, two
-aggressor drivers with their front ends and replica loads, four extracted front ends and
-four channel paths. It simulates 182 bits at a largest step of 20 ps on one ngspice
-thread with KLU. Each lane run also characterises the front end at typical, runs the
-logic's calibration on the model and makes the block runs of its corner. The costs
-below come from one run of `.ci/run` on a clean clone of commit 04a77f0 with `../shared`
-beside it, an empty HOME and CI=true, on this 8-core machine with no other work on it
-(`/usr/bin/time -v bash .ci/run` for the whole run, and each bench's own cost line, or
-the flow steps' own CPU figures, for its part). It passed in 29 minutes 5 seconds of wall
-time.
+aggressor drivers with their front ends and replica loads, four front ends and four
+channel paths, every leaf on its extraction. It simulates 182 bits at a largest step of
+20 ps on one ngspice thread with KLU. Each lane run also characterises the front end at
+typical, runs the logic's calibration on the model, makes the block runs of its corner
+and times the TX dividers' first edge. The costs below come from one run of `.ci/run` on
+a clean clone of commit e16f677 with `../shared` beside it, an empty HOME and CI=true, on
+this 8-core machine with no other work on it (`/usr/bin/time -v bash .ci/run` for the
+whole run, and each bench's own cost line, or the flow steps' own CPU figures, for its
+part). It passed in 28 minutes 7 seconds of wall time. The front end's and the nine
+leaves' configurations print no cost line of their own; their figures are `/usr/bin/time
+signoff run` of each on the same machine with no other work on it, the front end's on
+commit e16f677 and the leaves' on f5a3155, whose benches are the same.
 
 | part | CPU s | CPU minutes | cap (CPU minutes) |
 |------|-------|-------------|-------------------|
-| lane at 2 Gb/s, five corners (1.97 to 2.23 CPU s a bit) | 2,897 | 48.3 | 45 |
-| lane at 2.5 Gb/s, five corners (1.46 to 1.71 CPU s a bit) | 2,479 | 41.3 | 40 |
-| model bench, five corners | 690 | 11.5 | 12 |
-| logic bench | 279 | 4.7 | 6 |
-| flow, both tiers | about 2,030 | 33.9 | 35 |
-| front end and the nine leaves' configurations | 681 | 11.4 | 22 |
-| faults, channel, tests, layout and extraction | about 600 | 10 | 20 |
+| lane at 2 Gb/s, five corners (1.97 to 2.47 CPU s a bit) | 2,575 | 42.9 | 45 |
+| lane at 2.5 Gb/s, five corners (1.73 to 2.00 CPU s a bit) | 1,886 | 31.4 | 40 |
+| model bench, five corners | 454 | 7.6 | 12 |
+| logic bench | 306 | 5.1 | 6 |
+| flow, both tiers | 1,899 | 31.7 | 35 |
+| front end (offset, headroom, delay, its layout fault) | 521 | 8.7 | 12 |
+| nine leaves, five corners each | 554 | 9.2 | 10 |
+| faults on towstack.toml (logic bench and channel deck) | about 340 | 5.7 | 15 |
+| channel, tests, layout and extraction | about 160 | 2.7 | 5 |
 
-The parts add up to about 9,660 CPU s (161 CPU minutes), more than the 8,581 CPU s of
+The parts add up to about 8,700 CPU s (145 CPU minutes), more than the 7,843 CPU s of
 user and system time that `time` reports for the whole run, because processes that no
 parent waits for are left out of the latter. The larger figure is within the 180 CPU
-minutes allowed, so a 2-core machine needs about 81 minutes of simulation, and somewhat
+minutes allowed, so a 2-core machine needs about 73 minutes of simulation, and somewhat
 more where the flow's single-threaded routing runs alone at the end, within its 120
-minutes. In each lane run the front end at typical, the calibration and the block runs
-take 192 to 226 CPU s against the 90 allotted, which puts the lane over its cap. Both
-lanes, and the block runs, stand on the pending list as project cases.
+minutes.
 
-Since that run the typical characterisation and the block runs have been cut to 0.43
-to 0.46 of their CPU seconds, in runs made side by side with the former code at tt and
-ss_hot on a shared machine, and a lane at 2.5 Gb/s now makes only the search at typical
-and the sampler's block run (24 CPU s at tt against 192). Set against the clean-clone
-run's 192 to 226 CPU s, that ratio gives about 83 to 104, so the 90 allotted are not yet
-shown to be met. No clean-clone run has measured the new code, and the pending cases
-stand. The design note "Lane deck over its CPU budget", section "Block runs and typical
-characterisation", gives the changes and their figures.
+Each lane run at 2 Gb/s spends 100 to 114 CPU s on the front end at typical (10 to 13),
+the calibration, the block runs of its corner (82 to 95) and the TX dividers' first edge
+(5 to 8), against the 90 allotted, and stands on the pending list as a project case. A
+lane at 2.5 Gb/s makes only the search at typical and the sampler's block run, and
+spends 28 to 40 CPU s on them. The design note "Lane deck over its CPU budget", section
+"Block runs and typical characterisation", gives the changes that cut those runs to
+0.44 of their former CPU seconds.
 
 ## Files
 
@@ -226,9 +239,9 @@ characterisation", gives the changes and their figures.
 | `tb` | the logic bench's top and the SystemVerilog models' own bench |
 | `signoff` | the configurations, the copies of the locked limits and the pending list |
 | `signoff/frontend.toml` | the front end's configuration (kind analog): its layout and abstract, the offset rows, the project's headroom, 5 mV and duty rows and the printed delay rows |
-| `signoff/CELL.toml` | one configuration (kind analog) for each other leaf, with its locked row and bench; rx_clkbuf, rx_flop and rx_latch are drawn, the six others have no layout yet |
+| `signoff/CELL.toml` | one configuration (kind analog) for each other leaf, with its layout, abstract, extraction, locked row and bench, and the drawn leaves that drive and load it in the bench |
 | `flow` | the stock OpenROAD flow's design folders of both tiers (`towstack_tx`, `towstack_rx`: config.mk and constraint.sdc, and the upper tier's pin order io.tcl), their shared settings, the flow script `run.py` and its timing and power reports |
-| `layout` | one layout script for each drawn cell (`rx_frontend.py`, `rx_clkbuf.py`, `rx_flop.py`, `rx_latch.py`), the kit's layer table, rules and via stack (`kit.py`), the abstract writer (`abstract.py`) and the plot script |
+| `layout` | one layout script for each of the ten leaves (`CELL.py`), the kit's layer table, rules and via stack (`kit.py`), the abstract writer (`abstract.py`) and the plot script |
 | `tests` | pytest tests of the measurement code, the benches' readers and searches, the link model, the SystemVerilog models and the channel, with test inputs in `tests/cases` |
 | `tests/faults` | the planted faults, patches that the fault check applies to a copy |
 | `doc` | the datasheet, the design review, design notes and plots, and `results.py`, which writes the tables of a sign-off run's figures (`doc/results.rst`) |
