@@ -172,9 +172,12 @@ file reader, the lane bench's front-end parameters, codes from the logic's calib
 model comparison and stimulus, the frontend bench's search and offset reading, the link
 model, the SystemVerilog models in Icarus, the logic bench's log reading and bit-order
 package, the crossed-corner tables, the finger merge of the extracted netlist and the
-front end's output balance check, the front end's delay measures, the sampler and latch
-window search, the tree against replica delay, the converter's delay by run length, the
-lane's leaf netlist log and its prerequisite check, the results tables of `doc/results.py`,
+front end's output balance check, the front end's delay measures, the window searches of
+the sampler, latch, demux and final mux, the dividers' toggle search, the driver's swing,
+the tree against replica and I against Q delays, the converter's delay by run length,
+the TX dividers' delay that sets the lane's launch, the lane's leaf netlist log and its
+prerequisite check, the results tables of `doc/results.py` with the lane's moves from
+the schematics,
 and the channel's pulse response against the inverse FFT of its ac response. Each works on a signal with a
 known answer and on missing or garbled input, which must fail. One case is a listed
 miss (an expected failure that does not fail CI): an inverted PRBS7 stream is not
