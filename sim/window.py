@@ -238,32 +238,48 @@ def read_log(path):
         raise WindowError(f"cannot read the window log: {error}") from None
 
 
-def read_trials(log, cell):
-    """Trial lines of the log, by test, in run order."""
-    if re.search(r"^window_error\b.*$", log, re.M):
-        raise WindowError(re.search(r"^window_error\b.*$", log, re.M).group(0))
-    found = {name: [] for name, _, _ in TESTS}
+def trial_fields(log, prefix, names):
+    """The seven numbers of each trial line that starts with prefix, by test, in run order.
+
+    A window_error line in the log, an unknown test, a field that is no number, a
+    landed flag other than 0 or 1 or a mid level at or below 0 fails.
+    """
+    error = re.search(r"^window_error\b.*$", log, re.M)
+    if error:
+        raise WindowError(error.group(0))
+    found = {name: [] for name in names}
     for line in log.splitlines():
-        if not line.startswith("window_trial"):
+        if not line.startswith(prefix):
             continue
         fields = line.split()
-        if len(fields) != 9 or fields[1] not in found:
-            raise WindowError(f"unreadable trial line: {line}")
         try:
-            _, tclk, tdat, delay, landed, qprior, vmid = (float(x) for x in fields[2:])
+            if len(fields) != 9 or fields[1] not in found:
+                raise ValueError
+            values = tuple(float(x) for x in fields[2:])
+            if values[4] not in (0.0, 1.0) or not values[6] > 0:
+                raise ValueError
         except ValueError:
             raise WindowError(f"unreadable trial line: {line}") from None
-        if landed not in (0.0, 1.0) or not vmid > 0:
-            raise WindowError(f"unreadable trial line: {line}")
-        side, edge = next((side, edge) for name, side, edge in TESTS if name == fields[1])
-        _, level, _ = levels(cell, side, edge)
-        prior = (qprior > vmid) == bool(level)
-        found[fields[1]].append(Trial(tdat - tclk, delay if landed else None, prior))
-    expected = 1 + STEPS
+        found[fields[1]].append(values)
+    return found
+
+
+def check_counts(found, expected):
     for name, trials in found.items():
         if len(trials) != expected:
             raise WindowError(f"{name}: {len(trials)} trials in the log, expected {expected}")
     return found
+
+
+def read_trials(log, cell):
+    """Trial lines of the log, by test, in run order."""
+    found = {}
+    for name, values in trial_fields(log, "window_trial", [name for name, _, _ in TESTS]).items():
+        side, edge = next((side, edge) for test, side, edge in TESTS if test == name)
+        _, level, _ = levels(cell, side, edge)
+        found[name] = [Trial(tdat - tclk, delay if landed else None, (qprior > vmid) == bool(level))
+                       for _, tclk, tdat, delay, landed, qprior, vmid in values]
+    return check_counts(found, 1 + STEPS)
 
 
 def passes(delay, settled, opening):
@@ -495,29 +511,12 @@ def mux_deck(header, netlist):
 
 def mux_read_trials(log):
     """The mux's trial lines by test, in run order, each checked as read_trials checks."""
-    error = re.search(r"^window_error\b.*$", log, re.M)
-    if error:
-        raise WindowError(error.group(0))
     finals = {name: mux_levels(side, edge)[1] for name, side, edge, _ in MUX_TESTS}
-    found = {name: [] for name in finals}
-    for line in log.splitlines():
-        if not line.startswith("window_trial"):
-            continue
-        fields = line.split()
-        try:
-            if len(fields) != 9 or fields[1] not in found:
-                raise ValueError
-            _, tclk, tdat, delay, landed, yprior, vmid = (float(x) for x in fields[2:])
-            if landed not in (0.0, 1.0) or not vmid > 0:
-                raise ValueError
-        except ValueError:
-            raise WindowError(f"unreadable trial line: {line}") from None
-        prior = (yprior > vmid) == (finals[fields[1]] == 0)
-        found[fields[1]].append(Trial(tdat - tclk, delay if landed else None, prior))
-    for name, trials in found.items():
-        if len(trials) != 1 + MUX_STEPS:
-            raise WindowError(f"{name}: {len(trials)} trials in the log, expected {1 + MUX_STEPS}")
-    return found
+    found = {}
+    for name, values in trial_fields(log, "window_trial", finals).items():
+        found[name] = [Trial(tdat - tclk, delay if landed else None, (yprior > vmid) == (finals[name] == 0))
+                       for _, tclk, tdat, delay, landed, yprior, vmid in values]
+    return check_counts(found, 1 + MUX_STEPS)
 
 
 def mux_window(found):
@@ -777,30 +776,13 @@ class Placed(NamedTuple):
 
 def demux_trials(log):
     """Trial lines of the log by test, in run order."""
-    error = re.search(r"^window_error\b.*$", log, re.M)
-    if error:
-        raise WindowError(error.group(0))
-    found = {demux_name(test): [] for test in DEMUX_TESTS}
-    for line in log.splitlines():
-        if not line.startswith("demux_trial"):
-            continue
-        fields = line.split()
-        if len(fields) != 9 or fields[1] not in found:
-            raise WindowError(f"unreadable trial line: {line}")
-        try:
-            placed, tclk, tdat, delay, landed, qprior, vmid = (float(x) for x in fields[2:])
-        except ValueError:
-            raise WindowError(f"unreadable trial line: {line}") from None
-        if landed not in (0.0, 1.0) or not vmid > 0:
-            raise WindowError(f"unreadable trial line: {line}")
-        _, side, edge = fields[1].split("_")
+    found = {}
+    for name, values in trial_fields(log, "demux_trial", [demux_name(test) for test in DEMUX_TESTS]).items():
+        _, side, edge = name.split("_")
         _, level, _ = demux_levels(side, edge)
-        found[fields[1]].append(Placed(placed, tdat - tclk, delay if landed else None,
-                                       (qprior > vmid) == bool(level)))
-    for name, trials in found.items():
-        if len(trials) != 1 + DEMUX_STEPS:
-            raise WindowError(f"{name}: {len(trials)} trials in the log, expected {1 + DEMUX_STEPS}")
-    return found
+        found[name] = [Placed(placed, tdat - tclk, delay if landed else None, (qprior > vmid) == bool(level))
+                       for placed, tclk, tdat, delay, landed, qprior, vmid in values]
+    return check_counts(found, 1 + DEMUX_STEPS)
 
 
 def demux_edge(name, trials):
