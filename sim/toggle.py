@@ -9,6 +9,7 @@ from typing import NamedTuple
 import numpy as np
 
 from sim import measure, rawfile, spice
+from sim.blocks import gate_load
 from sim.spice import ROOT
 
 # ------------------------------------------------------------------------------
@@ -54,11 +55,6 @@ class ToggleError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def gate_load(name, node, nmos_w, pmos_w):
-    return [f"XN{name} 0 {node} 0 0 sg13_lv_nmos w={nmos_w} l=0.13u",
-            f"XP{name} vdd {node} vdd vdd sg13_lv_pmos w={pmos_w} l=0.13u"]
-
-
 def clock_values(period, supply, invert=False):
     """Pulse values of a 50 % clock with EDGE edges, the first a quarter period in."""
     low, high = (supply, "0") if invert else ("0", supply)

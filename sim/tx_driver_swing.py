@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from sim import measure, rawfile, spice
-from sim.skew import netlist_kind
+from sim.skew import netlist_kind, tx_pulse_pwl
 from sim.spice import ROOT, SimulationError
 
 # ------------------------------------------------------------------------------
@@ -47,16 +47,6 @@ class SwingError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def clock_pwl(invert):
-    low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
-    points, level, when = [(0.0, low)], low, FIRST
-    while when + EDGE < STOP:
-        other = high if level == low else low
-        points += [(when - EDGE / 2, level), (when + EDGE / 2, other)]
-        level, when = other, when + PERIOD / 2
-    return "pwl(" + " ".join(f"{t:.5e} {v}" for t, v in points) + ")"
-
-
 def data_pwl():
     level = lambda bit: "{vdd}" if bit else "0"
     points = [(0.0, level(CYCLES[0]))]
@@ -90,8 +80,8 @@ def deck(header, cells):
         f"Vvdrv_up  vdrv_upper 0  {{vdrv-{TIER_DROP}}}",
         "",
         "* final mux of the tree: 1 GHz clocks and both inputs through real edges",
-        f"Vck   sck   0  {clock_pwl(False)}",
-        f"Vckb  sckb  0  {clock_pwl(True)}",
+        f"Vck   sck   0  {tx_pulse_pwl(FIRST, STOP, False)}",
+        f"Vckb  sckb  0  {tx_pulse_pwl(FIRST, STOP, True)}",
         f"Rck   sck   ck   {CLOCK_R}",
         f"Rckb  sckb  ckb  {CLOCK_R}",
         f"Vdat  sdat  0  {data_pwl()}",
