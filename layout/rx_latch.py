@@ -43,6 +43,14 @@ def track(y, x0, x1):
     return box("Metal1", x0, y - TRACK_W / 2, x1, y + TRACK_W / 2)
 
 
+def drop(x, y_nmos, y_pmos, y_track):
+    """Metal2 from the PMOS strip at x down to the NMOS strip, with a cut onto its track."""
+    for y in (y_nmos, y_pmos):
+        kit.via1(top, x, y)
+    kit.via1(top, x, y_track, m1_along_x=True)
+    box("Metal2", x - 0.1, y_nmos, x + 0.1, y_pmos)
+
+
 def port(net, shape):
     top.shapes(kit.pin_layer(ly, 1)).insert(shape)
     top.shapes(kit.pin_layer(ly, 1)).insert(db.DText(net, db.DTrans(shape.center().x, shape.center().y)))
@@ -132,31 +140,19 @@ box("Metal1", 2.62, 4.19, 3.29, 4.35)
 # to its track, and the track along the gates it drives
 # ------------------------------------------------------------------------------
 # clkb: inverter output on strip 0 to the gates of slots 1, 4 and 5
-for y in (0.20, 4.02):
-    kit.via1(top, 0.15, y)
-kit.via1(top, 0.15, CLKB_Y, m1_along_x=True)
-box("Metal2", 0.05, 0.20, 0.25, 4.02)
+drop(0.15, 0.20, 4.02, CLKB_Y)
 track(CLKB_Y, 0.00, 3.105)
 
 # clki: second inverter on strip 2 to the gates of slots 4 and 6
-for y in (0.20, 4.02):
-    kit.via1(top, 1.17, y)
-kit.via1(top, 1.17, CLKI_Y, m1_along_x=True)
-box("Metal2", 1.07, 0.20, 1.27, 4.02)
+drop(1.17, 0.20, 4.02, CLKI_Y)
 track(CLKI_Y, 1.02, 3.615)
 
 # qb: the stacks' output on strips 5 and 6 to the output inverter's gate
-for y in (0.15, 4.27):
-    kit.via1(top, 2.70, y)
-kit.via1(top, 2.70, MID_Y, m1_along_x=True)
-box("Metal2", 2.60, 0.15, 2.80, 4.27)
+drop(2.70, 0.15, 4.27, MID_Y)
 track(MID_Y, 2.55, 5.145)
 
 # q: output inverter on strip 10 to the keeper's gate
-for y in (0.40, 4.02):
-    kit.via1(top, 5.25, y)
-kit.via1(top, 5.25, Q_Y, m1_along_x=True)
-box("Metal2", 5.15, 0.40, 5.35, 4.02)
+drop(5.25, 0.40, 4.02, Q_Y)
 q_track = track(Q_Y, 3.825, 5.40)
 
 # inputs: short tracks at their gate contacts
