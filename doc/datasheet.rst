@@ -721,7 +721,7 @@ drive. The bench compares 128 bits after a warm-up of 16. Every leaf in the deck
 extracted layout, the front ends' that of section 5.6; in the runs that sections 6.2
 and 6.4 name, only the front ends were drawn and the other leaves were schematics with
 estimated wire loads. The figures of the lane on every leaf's extraction, in the
-sign-off run of ``.ci/run`` on commit e16f677, are in the README's results table and the
+sign-off run of ``.ci/run`` on commit 565c18f, are in the README's results table and the
 Results document. Section 6.2 gives the
 figures of the lane bench in the sign-off run of ``.ci/run`` on commit 7e8e976, with
 the routes sized for the extraction (531.0 um), and the run on commit c6734c9 gave the
@@ -958,7 +958,7 @@ The cost of the other benches and of the whole ``.ci/run`` is given in section 1
 
 ``make lane-schematic`` runs the lane on every leaf's schematic at the five corners
 (commit d701a94), and the Results document tables each lane figure from those runs
-against the sign-off run's lane on every leaf's extraction (commit e16f677). The moves,
+against the sign-off run's lane on every leaf's extraction (commit 565c18f). The moves,
 least and greatest over the five corners, are given below.
 
 .. list-table::
@@ -2047,7 +2047,7 @@ layout, from an earlier run, is plotted below.
 Each planted fault is a patch in ``tests/faults/`` that a [[fault]] entry of
 ``signoff/towstack.toml`` or ``signoff/frontend.toml`` applies to a copy. They are listed
 below with the row that each must fail and the figure that the fault checks of the
-sign-off run of ``.ci/run`` on commit e16f677 found on the patched copy.
+sign-off run of ``.ci/run`` on commit 565c18f found on the patched copy.
 
 .. list-table::
    :header-rows: 1
@@ -2074,7 +2074,7 @@ sign-off run of ``.ci/run`` on commit e16f677 found on the patched copy.
 
 The circuit fault sits in a netlist that is never drawn (the channel) and is aimed at a
 short row. The layout fault is rebuilt with ``make layout`` and caught by LVS, so it
-reruns no bench. The figures above come from the run on commit e16f677.
+reruns no bench. The figures above come from the run on commit 565c18f.
 
 A second circuit fault, which must move a row of the model, is not planted and stands
 on the pending list. Every leaf is drawn, so it must go into a netlist that is never
@@ -2100,18 +2100,18 @@ The following items stand open in the pending list that CI prints.
 
 - The circuit fault on a model row is not planted (section 12).
 
-- Each lane run at 2 Gb/s spends 100 to 114 CPU s on its own block runs and typical
+- Each lane run at 2 Gb/s spends 93 to 109 CPU s on its own block runs and typical
   characterisation against 90 (section 14).
 
 14 Cost
 -------
 
 The cost of the whole run and of each part is given in the README's cost section, from
-the clean-clone run of ``.ci/run`` on commit e16f677 with no other work on the 8-core
-machine. The run took 28 minutes 7 seconds of wall time. Its parts add up to about 145
+the clean-clone run of ``.ci/run`` on commit 565c18f with no other work on the 8-core
+machine. The run took 27 minutes 35 seconds of wall time. Its parts add up to about 138
 CPU minutes against the 180 allowed, and each part is within its cap: the lane at 2 Gb/s
-takes 42.9 CPU minutes against 45 (1.97 to 2.47 CPU s a bit), and at 2.5 Gb/s 31.4
-against 40. Each lane run at 2 Gb/s spends 100 to 114 CPU s on the front end at typical,
+takes 39.6 CPU minutes against 45 (1.89 to 2.31 CPU s a bit), and at 2.5 Gb/s 29.6
+against 40. Each lane run at 2 Gb/s spends 93 to 109 CPU s on the front end at typical,
 the calibration, the block runs and the TX dividers' first edge, against the 90
 allotted. Outside CI, ``make crossed`` takes about three hours on one thread (design
 note on the crossed corners) and ``make lane-schematic`` about 35 CPU minutes.

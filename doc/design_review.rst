@@ -580,10 +580,10 @@ with the reason.
        run is held to 180 CPU minutes and 50 minutes on 8 cores. Every leaf's search
        runs in one ngspice process a corner, and the lane's typical characterisation
        and block runs were cut to 0.44 of their CPU seconds (design note on the lane's
-       CPU cost). Not fixed yet: each lane run at 2 Gb/s still spends 100 to 114 CPU s
+       CPU cost). Not fixed yet: each lane run at 2 Gb/s still spends 93 to 109 CPU s
        on them and on the TX dividers' first edge against 90.
-     - The CPU time of each part in the clean-clone run of ``.ci/run`` on e16f677,
-       measured unloaded and recorded in the README: 145 CPU minutes and 28 minutes of
+     - The CPU time of each part in the clean-clone run of ``.ci/run`` on 565c18f,
+       measured unloaded and recorded in the README: 138 CPU minutes and 28 minutes of
        wall time, every part within its cap.
    * - S2
      - At the 2.5 Gb/s clocks the upper tier's worst path (training search into the

@@ -27,7 +27,7 @@ The block diagram of one data lane and the clock lane is given below.
 ## Results
 
 The table gives the figures of data lane d3 and the clock lane on transistors, with
-both neighbours toggling, from the clean-clone run of `.ci/run` on commit e16f677 (the
+both neighbours toggling, from the clean-clone run of `.ci/run` on commit 565c18f (the
 lane bench `python3 -m sim.lane` and the others named in the run column). Every one of
 the ten leaves in every lane of the deck is its extracted layout (Magic's capacitance,
 `make extract`); the wires between leaves are estimated loads in the upper-level
@@ -140,10 +140,10 @@ machine; the others name their own run in the design note cited.
 | command | what it does | CPU time |
 |---------|--------------|----------|
 | `make setup` | installs the Python packages of `requirements.txt` | seconds |
-| `make lane` | the lane at tt (`CORNER=ss_hot` for another corner) through `signoff sim`, on the extractions of every drawn cell, which it builds first: front end at typical, the logic's calibration on the model, block runs, the transistor lane and its comparison with the model. It ends with one line per row against its limit, the netlist of each of the ten leaves and a verdict from signoff's exit status, and writes the eye diagram to `build/bench/lane/CORNER/` | 463 to 565 CPU s a corner (CI), and about 40 CPU s of build and extraction |
-| `make lane25` | the same lane at 2.5 Gb/s (1.25 GHz I and Q) | 347 to 404 CPU s a corner (CI) |
+| `make lane` | the lane at tt (`CORNER=ss_hot` for another corner) through `signoff sim`, on the extractions of every drawn cell, which it builds first: front end at typical, the logic's calibration on the model, block runs, the transistor lane and its comparison with the model. It ends with one line per row against its limit, the netlist of each of the ten leaves and a verdict from signoff's exit status, and writes the eye diagram to `build/bench/lane/CORNER/` | 443 to 530 CPU s a corner (CI), and about 40 CPU s of build and extraction |
+| `make lane25` | the same lane at 2.5 Gb/s (1.25 GHz I and Q) | 317 to 398 CPU s a corner (CI) |
 | `make test` | reads both RTL tops into Yosys, builds the lane deck and solves its operating point, runs the pytest tests, draws and extracts every drawn cell, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` | the whole CI run |
-| `make model` | the model bench at tt (`CORNER=ss_hot` for another corner), on the schematics: block runs, link model, training on the SystemVerilog model | 84 to 98 CPU s a corner (CI, on the extractions) |
+| `make model` | the model bench at tt (`CORNER=ss_hot` for another corner), on the schematics: block runs, link model, training on the SystemVerilog model | 86 to 96 CPU s a corner (CI, on the extractions) |
 | `make budget` | the swing and reach budget from block runs at the five corners | about five model benches |
 | `make model-plots` | remakes `doc/plots/bathtub_ss_hot.png`, the link model's bathtub at ss_hot on block runs with the extracted front end | about one model bench |
 | `make training-plot` | remakes `doc/plots/training_trace.png`, one bring-up of the logic on the model with d3 dead | under a minute |
@@ -159,7 +159,7 @@ machine; the others name their own run in the design note cited.
 | `make layout-plot` | remakes `doc/plots/rx_frontend_layout.png`, `doc/plots/rx_leaves_layout.png` (the sampling path) and `doc/plots/leaves_layout.png` (the six other leaves) from the GDS | seconds |
 | `make lane-schematic` | the lane on every leaf's schematic at the five corners into `build/lane_schematic/` (`make -j5 lane-schematic` runs them at once), for the results' table of how far the extractions move each figure (not a CI bench) | 392 to 446 CPU s a corner (loaded machine, commit d701a94) |
 | `make results` | writes `doc/results.rst`, the tables of the last sign-off run's figures in `build/signoff/` for the commit given as `COMMIT`, and the lane's figures on schematics (`make lane-schematic`, commit `SCHEMATIC_COMMIT`) against the sign-off run's | seconds |
-| `make flow` | both tiers' RTL through the stock OpenROAD flow into `build/flow`, then slack at the slow and the fast corner one corner at a time, route violations, derate and the serialisers' power at typical | about 1,900 CPU s, one thread a tier (CI, the flow steps' own CPU figures) |
+| `make flow` | both tiers' RTL through the stock OpenROAD flow into `build/flow`, then slack at the slow and the fast corner one corner at a time, route violations, derate and the serialisers' power at typical | about 1,850 CPU s, one thread a tier (CI, the flow steps' own CPU figures) |
 | `make flow-plot` | remakes `doc/plots/logic_tx_layout.png`, the lower tier's routed layout, after `make flow` | seconds |
 
 `.ci/run` installs the Python packages and calls `make test`.
@@ -193,38 +193,38 @@ channel paths, every leaf on its extraction. It simulates 182 bits at a largest 
 20 ps on one ngspice thread with KLU. Each lane run also characterises the front end at
 typical, runs the logic's calibration on the model, makes the block runs of its corner
 and times the TX dividers' first edge. The costs below come from one run of `.ci/run` on
-a clean clone of commit e16f677 with `../shared` beside it, an empty HOME and CI=true, on
+a clean clone of commit 565c18f with `../shared` beside it, an empty HOME and CI=true, on
 this 8-core machine with no other work on it (`/usr/bin/time -v bash .ci/run` for the
 whole run, and each bench's own cost line, or the flow steps' own CPU figures, for its
-part). It passed in 28 minutes 7 seconds of wall time. The front end's and the nine
+part). It passed in 27 minutes 35 seconds of wall time. The front end's and the nine
 leaves' configurations print no cost line of their own; their figures are `/usr/bin/time
 signoff run` of each on the same machine with no other work on it, the front end's on
-commit e16f677 and the leaves' on f5a3155, whose benches are the same.
+commit 565c18f and the leaves' on f5a3155, whose benches are the same.
 
 | part | CPU s | CPU minutes | cap (CPU minutes) |
 |------|-------|-------------|-------------------|
-| lane at 2 Gb/s, five corners (1.97 to 2.47 CPU s a bit) | 2,575 | 42.9 | 45 |
-| lane at 2.5 Gb/s, five corners (1.73 to 2.00 CPU s a bit) | 1,886 | 31.4 | 40 |
-| model bench, five corners | 454 | 7.6 | 12 |
-| logic bench | 306 | 5.1 | 6 |
-| flow, both tiers | 1,899 | 31.7 | 35 |
+| lane at 2 Gb/s, five corners (1.89 to 2.31 CPU s a bit) | 2,374 | 39.6 | 45 |
+| lane at 2.5 Gb/s, five corners (1.59 to 1.98 CPU s a bit) | 1,773 | 29.6 | 40 |
+| model bench, five corners | 452 | 7.5 | 12 |
+| logic bench | 269 | 4.5 | 6 |
+| flow, both tiers | 1,848 | 30.8 | 35 |
 | front end (offset, headroom, delay, its layout fault) | 521 | 8.7 | 12 |
 | nine leaves, five corners each | 554 | 9.2 | 10 |
-| faults on towstack.toml (logic bench and channel deck) | about 340 | 5.7 | 15 |
+| faults on towstack.toml (logic bench and channel deck) | about 300 | 5.0 | 15 |
 | channel, tests, layout and extraction | about 160 | 2.7 | 5 |
 
-The parts add up to about 8,700 CPU s (145 CPU minutes), more than the 7,843 CPU s of
+The parts add up to about 8,250 CPU s (138 CPU minutes), more than the 7,538 CPU s of
 user and system time that `time` reports for the whole run, because processes that no
 parent waits for are left out of the latter. The larger figure is within the 180 CPU
-minutes allowed, so a 2-core machine needs about 73 minutes of simulation, and somewhat
+minutes allowed, so a 2-core machine needs about 69 minutes of simulation, and somewhat
 more where the flow's single-threaded routing runs alone at the end, within its 120
 minutes.
 
-Each lane run at 2 Gb/s spends 100 to 114 CPU s on the front end at typical (10 to 13),
-the calibration, the block runs of its corner (82 to 95) and the TX dividers' first edge
+Each lane run at 2 Gb/s spends 93 to 109 CPU s on the front end at typical (11 to 14),
+the calibration, the block runs of its corner (76 to 90) and the TX dividers' first edge
 (5 to 8), against the 90 allotted, and stands on the pending list as a project case. A
 lane at 2.5 Gb/s makes only the search at typical and the sampler's block run, and
-spends 28 to 40 CPU s on them. The design note "Lane deck over its CPU budget", section
+spends 28 to 38 CPU s on them. The design note "Lane deck over its CPU budget", section
 "Block runs and typical characterisation", gives the changes that cut those runs to
 0.44 of their former CPU seconds.
 
