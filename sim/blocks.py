@@ -62,7 +62,7 @@ class BlockError(RuntimeError):
 
 
 def includes():
-    return "".join(f".include {ROOT / path}\n" for path in UPPER_LEVELS)
+    return "".join(f".include {ROOT / path}\n" for path in UPPER_LEVELS) + spice.stdcell_include() + "\n"
 
 
 def check_cells(cells):
@@ -410,7 +410,9 @@ def roots_deck(header, cells, code):
                   f"Xfe_{name} pad_{name} vdd vdrvup 0 0 {trim_bits(code)} "
                   f"outp_{name} outn_{name} dout_{name} rx_frontend"]
     leaves = " ".join(f"leaf{k}" for k in range(9))
-    lines.append(f"Xtree dout_tree {leaves} vdd 0 rx_clock_tree")
+    resets = " ".join(f"rstl{k}" for k in range(9))
+    lines.append("* divider release held, so the retime flops only load the root")
+    lines.append(f"Xtree dout_tree 0 {leaves} {resets} vdd 0 rx_clock_tree")
     lines += [f"Xleafload{k} leaf{k} vdd 0 rx_leafload" for k in range(9) if k != D3_LEAF]
     lines += lane_leaf(f"leaf{D3_LEAF}")
     lines.append("Xrep dout_replica rise fall vdd 0 rx_replica")

@@ -32,7 +32,6 @@ LANES      = 9
 
 CELLS = ["rx_clkbuf", "rx_div2"]
 UPPER_LEVELS = ["circuits/rx/rx_clock_tree.sp"]
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 class ReleaseError(RuntimeError):
@@ -60,12 +59,15 @@ def lane_subcircuit():
              "XC1     leaf     vss      cparasitic c=4f",
              "XR1     leaf     clk      Rparasitic r=20.6",
              "XC2     clk      vss      cparasitic c=4f",
-             "Xclkf   clk      clkf     vdd  vss  rx_clkbuf m=1"]
+             "Xclkf   clk      clkf     vdd  vss  rx_clkbuf m=1",
+             "XC3     rstb     vss      cparasitic c=4f",
+             "XR2     rstb     rstbl    Rparasitic r=20.6",
+             "XC4     rstbl    vss      cparasitic c=4f"]
     lines += gate_load("dum", "clk", "0.5u", "1.8u")
     lines += gate_load("rise", "clk", "0.4u", "0.8u") + gate_load("latch", "clk", "0.4u", "0.8u")
     lines += gate_load("fdum", "clkf", "0.2u", "0.8u") + gate_load("fall", "clkf", "0.4u", "0.8u")
-    lines += ["Xdiv2   clk      rstb     c2   c2b  vdd  vss  rx_div2",
-              "Xdiv4   c2       rstb     c4   c4b  vdd  vss  rx_div2"]
+    lines += ["Xdiv2   clk      rstbl    c2   c2b  vdd  vss  rx_div2",
+              "Xdiv4   c2       rstbl    c4   c4b  vdd  vss  rx_div2"]
 
     # demux clock pins and the word clock's first stage
     lines += gate_load("c2", "c2", "0.8u", "1.6u") + gate_load("c2b", "c2b", "0.8u", "1.6u")
@@ -90,8 +92,8 @@ def release_wire():
 
 
 def probe(lane, node):
-    """A lane's node as the raw file names it; the reset pin is the shared wire's end."""
-    return "v(rx_div_rstb)" if node == "rstb" else f"v(xlane{lane}.{node})"
+    """A lane's node as the raw file names it, the reset at the dividers' pins."""
+    return f"v(xlane{lane}.{'rstbl' if node == 'rstb' else node})"
 
 
 def circuit():
@@ -105,9 +107,10 @@ def circuit():
              "XPd     dout     clkin    vdd  vdd  sg13_lv_pmos w=3u l=0.13u",
              ""]
     leaves = " ".join(f"leaf{k}" for k in range(LANES))
-    lines.append(f"Xtree   dout     {leaves} vdd 0 rx_clock_tree")
-    lines += ["", "* one rx_div_rstb to every lane at the same instant"] + release_wire()
-    lines += [f"Xlane{k}  leaf{k}    rx_div_rstb vdd 0 release_lane" for k in range(LANES)]
+    resets = " ".join(f"rstb{k}" for k in range(LANES))
+    lines.append(f"Xtree   dout     rx_div_rstb {leaves} {resets} vdd 0 rx_clock_tree")
+    lines += ["", "* rx_div_rstb into the tree's retime"] + release_wire()
+    lines += [f"Xlane{k}  leaf{k}    rstb{k}    vdd 0 release_lane" for k in range(LANES)]
     saved = ["v(vdd)", "v(rstsrc)"] + [probe(k, node) for k in range(LANES) for node in ("clk", "rstb", "c2", "c4")]
     saved = list(dict.fromkeys(saved))
     lines.append(".save " + " ".join(saved))
@@ -117,7 +120,7 @@ def circuit():
 def deck(header, netlist, instants, name):
     """One ngspice run: a transient for each release instant, each written to its raw file."""
     lines = [f"rx dividers of nine lanes released from one reset: {name}", with_mismatch(header, SEED),
-             spice.KLU, netlist, f".include {spice.pdk_root() / STDCELLS}"]
+             spice.KLU, netlist, spice.stdcell_include()]
     lines += [f".include {ROOT / path}" for path in UPPER_LEVELS]
     lines += lane_subcircuit()
     body, saved = circuit()

@@ -166,7 +166,7 @@ def lane_leaf(leaf):
 
 def skew_deck(header, cells):
     lines = ["tree and replica of rx_clkbuf from one converter edge", header, spice.KLU, cells]
-    lines += [f".include {ROOT / path}" for path in UPPER_LEVELS]
+    lines += [f".include {ROOT / path}" for path in UPPER_LEVELS] + [spice.stdcell_include()]
     lines += ["Vvdd vdd 0 {vdd}",
               f"Vsrc src 0 {square_pwl(FIRST, STOP, PERIOD)}"]
 
@@ -178,7 +178,9 @@ def skew_deck(header, cells):
 
     # Tree with d3's leaf as rx_lane builds it and the other leaves as in the lane
     leaves = " ".join(f"leaf{k}" for k in range(9))
-    lines.append(f"Xtree dout_tree {leaves} vdd 0 rx_clock_tree")
+    resets = " ".join(f"rstl{k}" for k in range(9))
+    lines.append("* divider release held, so the retime flops only load the root")
+    lines.append(f"Xtree dout_tree 0 {leaves} {resets} vdd 0 rx_clock_tree")
     lines += [f"Xleafload{k} leaf{k} vdd 0 rx_leafload" for k in range(9) if k != D3_LEAF]
     lines += lane_leaf(f"leaf{D3_LEAF}")
     lines.append("Xrep dout_rep drise dfall vdd 0 rx_replica")

@@ -90,6 +90,17 @@ def leaf_path(cell):
     return Path("circuits") / side / f"{cell}.sp"
 
 
+# The kit's standard cells, for the tree root's retime flops
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def stdcell_include():
+    path = pdk_root() / STDCELLS
+    if not path.is_file():
+        raise SimulationError(f"the kit holds no {STDCELLS}")
+    return f".include {path}"
+
+
 # Drawn cells' extractions as the sign-off configurations name them (make extract)
 DRAWN = ("rx_frontend", "rx_clkbuf", "rx_flop", "rx_latch", "rx_demux2", "rx_div2",
          "tx_driver", "tx_clkbuf", "tx_mux2", "tx_div2")

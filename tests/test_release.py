@@ -108,11 +108,10 @@ def test_no_lane_started_is_undecided():
 
 def test_a_trial_with_no_start_fails(monkeypatch, tmp_path):
     t, clk, rstb, c2, c4 = lane()
-    vectors = {"time": t, "v(vdd)": np.full(t.size, VDD), "v(rx_div_rstb)": rstb}
+    vectors = {"time": t, "v(vdd)": np.full(t.size, VDD)}
     for k in range(release.LANES):
-        vectors[f"v(xlane{k}.clk)"] = clk
-        vectors[f"v(xlane{k}.c2)"] = np.zeros(t.size)
-        vectors[f"v(xlane{k}.c4)"] = c4
+        for node, wave in (("clk", clk), ("rstb", rstb), ("c2", np.zeros(t.size)), ("c4", c4)):
+            vectors[release.probe(k, node)] = wave
     plot = rawfile.Plot("bench", "Transient Analysis", "time", vectors)
     monkeypatch.setattr(rawfile, "read", lambda path, analysis=None: plot)
     with pytest.raises(ReleaseError, match="no lane"):

@@ -1,7 +1,8 @@
 * ------------------------------------------------------------------------------
-* rx_clock_tree.sp    balanced 1 to 3 to 9 RX clock tree
+* rx_clock_tree.sp    RX clock tree and retimed divider release
 * ------------------------------------------------------------------------------
-.subckt rx_clock_tree in leaf0 leaf1 leaf2 leaf3 leaf4 leaf5 leaf6 leaf7 leaf8 vdd vss
+.subckt rx_clock_tree in rstb leaf0 leaf1 leaf2 leaf3 leaf4 leaf5 leaf6 leaf7 leaf8
++ rstb0 rstb1 rstb2 rstb3 rstb4 rstb5 rstb6 rstb7 rstb8 vdd vss
 
 * Every root-to-pin route is 200 um, the spare's distance from the clock lane:
 * 120 um of trunk, 40 um of branch here and 40 um of leaf wire in each lane or
@@ -81,4 +82,91 @@ X35     br5     leaf5   vdd  vss  rx_clkbuf m=2
 X36     br6     leaf6   vdd  vss  rx_clkbuf m=2
 X37     br7     leaf7   vdd  vss  rx_clkbuf m=2
 X38     br8     leaf8   vdd  vss  rx_clkbuf m=2
+
+* ------------------------------------------------------------------------------
+* Divider release
+* ------------------------------------------------------------------------------
+* rstb comes from the logic on sb_clk. Two kit flops with asynchronous clear
+* retime its release on the root's rising edge, which reaches every leaf as its
+* rising edge two stages later. The release then arrives at the dividers a flop
+* delay after a leaf edge, and they all start on the next one. The flops' two
+* clock pins on the root are mirrored in the replica.
+XS1     sync    syncb   root    vdd     rstb    vdd  vss  sg13g2_dfrbp_1
+XS2     synced  syncedb root    sync    rstb    vdd  vss  sg13g2_dfrbp_2
+
+* root stage of the reset, from the flop's faster output; on the trunks
+* directly, the flop took 370 ps at tt
+X70     syncedb rroot   vdd  vss  rx_clkbuf m=8
+
+* reset trunks beside the clock's, 120 um each
+XC70    rroot   vss     cparasitic c=4f
+XR70    rroot   u0a     Rparasitic r=20.6
+XC71    u0a     vss     cparasitic c=8f
+XR71    u0a     u0b     Rparasitic r=20.6
+XC72    u0b     vss     cparasitic c=8f
+XR72    u0b     rtrunk0 Rparasitic r=20.6
+XC73    rtrunk0 vss     cparasitic c=4f
+
+XC74    rroot   vss     cparasitic c=4f
+XR74    rroot   u1a     Rparasitic r=20.6
+XC75    u1a     vss     cparasitic c=8f
+XR75    u1a     u1b     Rparasitic r=20.6
+XC76    u1b     vss     cparasitic c=8f
+XR76    u1b     rtrunk1 Rparasitic r=20.6
+XC77    rtrunk1 vss     cparasitic c=4f
+
+XC78    rroot   vss     cparasitic c=4f
+XR78    rroot   u2a     Rparasitic r=20.6
+XC79    u2a     vss     cparasitic c=8f
+XR79    u2a     u2b     Rparasitic r=20.6
+XC80    u2b     vss     cparasitic c=8f
+XR80    u2b     rtrunk2 Rparasitic r=20.6
+XC81    rtrunk2 vss     cparasitic c=4f
+
+* second stage, three branches and three unit stages each
+X80     rtrunk0 rmid0   vdd  vss  rx_clkbuf m=4
+X81     rtrunk1 rmid1   vdd  vss  rx_clkbuf m=4
+X82     rtrunk2 rmid2   vdd  vss  rx_clkbuf m=4
+
+* reset branches, 40 um each
+XC90    rmid0   vss     cparasitic c=4f
+XR90    rmid0   rbr0    Rparasitic r=20.6
+XC91    rbr0    vss     cparasitic c=4f
+XC92    rmid0   vss     cparasitic c=4f
+XR92    rmid0   rbr1    Rparasitic r=20.6
+XC93    rbr1    vss     cparasitic c=4f
+XC94    rmid0   vss     cparasitic c=4f
+XR94    rmid0   rbr2    Rparasitic r=20.6
+XC95    rbr2    vss     cparasitic c=4f
+
+XC96    rmid1   vss     cparasitic c=4f
+XR96    rmid1   rbr3    Rparasitic r=20.6
+XC97    rbr3    vss     cparasitic c=4f
+XC98    rmid1   vss     cparasitic c=4f
+XR98    rmid1   rbr4    Rparasitic r=20.6
+XC99    rbr4    vss     cparasitic c=4f
+XC100   rmid1   vss     cparasitic c=4f
+XR100   rmid1   rbr5    Rparasitic r=20.6
+XC101   rbr5    vss     cparasitic c=4f
+
+XC102   rmid2   vss     cparasitic c=4f
+XR102   rmid2   rbr6    Rparasitic r=20.6
+XC103   rbr6    vss     cparasitic c=4f
+XC104   rmid2   vss     cparasitic c=4f
+XR104   rmid2   rbr7    Rparasitic r=20.6
+XC105   rbr7    vss     cparasitic c=4f
+XC106   rmid2   vss     cparasitic c=4f
+XR106   rmid2   rbr8    Rparasitic r=20.6
+XC107   rbr8    vss     cparasitic c=4f
+
+* leaf stage, one per lane into its reset leaf wire and two divider pins
+X90     rbr0    rstb0   vdd  vss  rx_clkbuf m=2
+X91     rbr1    rstb1   vdd  vss  rx_clkbuf m=2
+X92     rbr2    rstb2   vdd  vss  rx_clkbuf m=2
+X93     rbr3    rstb3   vdd  vss  rx_clkbuf m=2
+X94     rbr4    rstb4   vdd  vss  rx_clkbuf m=2
+X95     rbr5    rstb5   vdd  vss  rx_clkbuf m=2
+X96     rbr6    rstb6   vdd  vss  rx_clkbuf m=2
+X97     rbr7    rstb7   vdd  vss  rx_clkbuf m=2
+X98     rbr8    rstb8   vdd  vss  rx_clkbuf m=2
 .ends rx_clock_tree

@@ -8,6 +8,11 @@ XC1     clk     vss     cparasitic c=4f
 XR1     clk     clkl    Rparasitic r=20.6
 XC2     clkl    vss     cparasitic c=4f
 
+* reset leaf wire beside it, from the tree's retimed release
+XC3     rstb    vss     cparasitic c=4f
+XR2     rstb    rstbl   Rparasitic r=20.6
+XC4     rstbl   vss     cparasitic c=4f
+
 * The replica's one-unit leaf drives the rise sampler's data pin (0.6/1.6 um,
 * NMOS/PMOS) and a clock inverter (0.5/1 um), 1.1/2.6 um in all. Half of this
 * leaf's pins is 0.85/1.7 um: the rise sampler's, the latch's and the divider's
@@ -35,8 +40,8 @@ Xpol    srise   seven   vdd  vss  rx_clkbuf m=1
 Xlatch  seven   clkl    even    vdd  vss  rx_latch
 
 * dividers, 500 MHz from the leaf and 250 MHz from the 500 MHz clock
-Xdiv2   clkl    rstb    c2      c2b     vdd  vss  rx_div2
-Xdiv4   c2      rstb    c4      c4b     vdd  vss  rx_div2
+Xdiv2   clkl    rstbl   c2      c2b     vdd  vss  rx_div2
+Xdiv4   c2      rstbl   c4      c4b     vdd  vss  rx_div2
 
 * 500 MHz stage, capturing on leaf rising edges while both streams change on
 * falling edges

@@ -19,3 +19,18 @@ XP1     vdd     pins    vdd  vdd  sg13_lv_pmos w=0.85u  l=0.13u m=4  $ 3.4 um of
 XN2     vss     pins    vss  vss  sg13_lv_nmos w=0.5u   l=0.13u   $ twice 1.1 less 0.85 um
 XP2     vdd     pins    vdd  vdd  sg13_lv_pmos w=1.8u   l=0.13u   $ twice 2.6 less 1.7 um
 .ends rx_leafload
+
+* ------------------------------------------------------------------------------
+* Reset leaf wire and divider pins of one lane
+* ------------------------------------------------------------------------------
+.subckt rx_resetload rstb vdd vss
+
+* leaf wire, 40 um
+XC1     rstb    vss     cparasitic c=4f
+XR1     rstb    pins    Rparasitic r=20.6
+XC2     pins    vss     cparasitic c=4f
+
+* the rstb pins of the lane's two rx_div2
+XN1     vss     pins    vss  vss  sg13_lv_nmos w=0.4u l=0.13u m=2
+XP1     vdd     pins    vdd  vdd  sg13_lv_pmos w=0.8u l=0.13u m=2
+.ends rx_resetload

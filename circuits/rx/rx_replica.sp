@@ -14,6 +14,10 @@ X1      in      root    vdd  vss  rx_clkbuf m=5
 Xd1     in      dummy1  vdd  vss  rx_clkbuf m=5
 XCd1    dummy1  vss     cparasitic c=52f       $ one and a half trunks with their stage inputs
 
+* one of the tree root's two retime flop clock pins (rx_clock_tree)
+XNd2    vss     root    vss  vss  sg13_lv_nmos w=0.74u l=0.13u
+XPd2    vdd     root    vdd  vdd  sg13_lv_pmos w=1.12u l=0.13u
+
 * live trunk, 120 um
 XC10    root    vss     cparasitic c=2f
 XR10    root    ta      Rparasitic r=41.2
@@ -77,6 +81,8 @@ X4      out_rise out_fall vdd vss rx_clkbuf m=1
 X1      in      root    vdd  vss  rx_clkbuf m=5
 Xd1     in      dummy1  vdd  vss  rx_clkbuf m=5
 XCd1    dummy1  vss     cparasitic c=52f
+XNd2    vss     root    vss  vss  sg13_lv_nmos w=0.74u l=0.13u
+XPd2    vdd     root    vdd  vdd  sg13_lv_pmos w=1.12u l=0.13u
 
 * live trunk, 120 um
 XC10    root    vss     cparasitic c=2f
