@@ -273,6 +273,73 @@ module phy_model_tb;
     expect_clean_checks();
   endtask
 
+  // A release of rx_div_rstb swept across one 1 GHz period in steps of 125 ps
+  // (+sweep_step_ps) moves the common rotation by one divider start at most,
+  // and leaf_rstb rises no closer than 20 ps to a leaf rising edge. The clear
+  // is asynchronous, so it is not judged.
+  realtime leaf_rise_ps        = -1.0e9;
+  realtime leaf_release_ps     = -1.0e9;
+  real     release_after_ps    = 1.0e9;
+  real     release_before_ps   = 1.0e9;
+  int      releases_seen       = 0;
+  int      rises_after_release = 0;
+  bit      release_pending     = 0;
+
+  always @(posedge dut.leaf) begin
+    leaf_rise_ps = $realtime;
+    if (release_pending) begin
+      if (leaf_rise_ps - leaf_release_ps < release_before_ps)
+        release_before_ps = leaf_rise_ps - leaf_release_ps;
+      rises_after_release++;
+      release_pending = 0;
+    end
+  end
+
+  always @(posedge dut.leaf_rstb) begin
+    leaf_release_ps = $realtime;
+    if (leaf_release_ps - leaf_rise_ps < release_after_ps)
+      release_after_ps = leaf_release_ps - leaf_rise_ps;
+    releases_seen++;
+    release_pending = 1;
+  end
+
+  task automatic case_release_sweep();
+    localparam int STEPS = 9;
+    real step_ps;
+    int  common [0:STEPS-1];
+    int  moved, last_moved;
+    bit  clean_lanes;
+    if (!$value$plusargs("sweep_step_ps=%f", step_ps))
+      step_ps = 125.0;
+    calibrate();
+    for (int step = 0; step < STEPS; step++) begin
+      release_dividers(step * step_ps, $sformatf("release %0.0f ps late", step * step_ps), 1);
+      clean_lanes = 1;
+      for (int n = 1; n < DATA_LANES; n++)
+        clean_lanes &= rotation[n] == rotation[0];
+      expect_that(clean_lanes, $sformatf("release %0.0f ps late: every lane has the common rotation", step * step_ps));
+      common[step] = rotation[0];
+    end
+
+    last_moved = 0;
+    for (int step = 1; step < STEPS; step++) begin
+      moved = (common[step] - common[0] + WORD) % WORD;
+      expect_that((moved == 0 || moved == 2) && moved >= last_moved,
+                  $sformatf("release %0.0f ps late: common rotation moved by %0d, at most one divider start",
+                            step * step_ps, moved));
+      last_moved = moved;
+    end
+
+    $display("phy_model_tb: release_after_leaf_rise_ps = %0.1f", release_after_ps);
+    $display("phy_model_tb: release_before_leaf_rise_ps = %0.1f", release_before_ps);
+    expect_that(releases_seen == STEPS && rises_after_release == STEPS,
+                $sformatf("%0d releases of leaf_rstb, %0d followed by a leaf rising edge", releases_seen,
+                          rises_after_release));
+    expect_that(release_after_ps >= 20.0 && release_before_ps >= 20.0,
+                "leaf_rstb released at least 20 ps from every leaf rising edge");
+    expect_clean_checks();
+  endtask
+
   // Cal-mode dout against the threshold equation at every code; with the pad
   // held at the reference through open channels, cal low adds half a step.
   task automatic case_trim_sweep();
@@ -447,6 +514,8 @@ module phy_model_tb;
 
     if (test_case == "link")
       case_link();
+    else if (test_case == "release_sweep")
+      case_release_sweep();
     else if (test_case == "trim_sweep")
       case_trim_sweep();
     else if (test_case == "clock_stop")

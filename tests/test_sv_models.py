@@ -118,6 +118,53 @@ def test_search_ends_on_the_equation_code(image):
 
 
 # ------------------------------------------------------------------------------
+# Divider release
+# ------------------------------------------------------------------------------
+def sweep(text):
+    """Common rotations by release delay, and the release's distance to the leaf rising edges."""
+    rows = re.findall(r"^phy_model_tb: release (\d+) ps late: rotation ([\d ]+), bit errors", text, re.M)
+    rotations = {int(delay): [int(r) for r in row.split()] for delay, row in rows}
+    distance = {name: float(value) for name, value in
+                re.findall(r"^phy_model_tb: release_(after|before)_leaf_rise_ps = ([-\d.]+)$", text, re.M)}
+    return rotations, distance
+
+
+def test_release_swept_over_a_period_takes_one_divider_start(image):
+    failures, counts, text = run(image, "release_sweep")
+    assert failures == 0, text
+    assert counts["SAMPLER_WINDOW"][1] == 0 and counts["CLOCK_STOP"][1] == 0
+    rotations, distance = sweep(text)
+    assert sorted(rotations) == list(range(0, 1001, 125))
+    assert all(len(set(row)) == 1 for row in rotations.values())
+    moved = [(rotations[delay][0] - rotations[0][0]) % 8 for delay in sorted(rotations)]
+    assert set(moved) == {0, 2} and moved == sorted(moved)
+    # the release lands the flop's clock to output after a leaf rising edge
+    assert distance == pytest.approx({"after": 200.0, "before": 800.0}, abs=0.5)
+
+
+def test_release_follows_the_leaf_rising_edge(image):
+    failures, _, text = run(image, "release_sweep", retime_delay_ps=120.0, pattern_ps=-60.0, duty_error_ps=80.0)
+    assert failures == 0, text
+    _, distance = sweep(text)
+    assert distance == pytest.approx({"after": 120.0, "before": 880.0}, abs=0.5)
+
+
+@pytest.mark.parametrize("retime", [0.0, 10.0])
+def test_release_near_the_leaf_edge_fails_the_sweep(image, retime):
+    failures, _, text = run(image, "release_sweep", retime_delay_ps=retime)
+    assert failures == 1, text
+    assert "FAIL: leaf_rstb released at least 20 ps from every leaf rising edge" in text
+    _, distance = sweep(text)
+    assert distance["after"] == pytest.approx(retime, abs=0.5)
+
+
+def test_sweep_over_two_periods_fails_the_rotation_check(image):
+    failures, _, text = run(image, "release_sweep", sweep_step_ps=250.0)
+    missed = re.findall(r"^phy_model_tb: FAIL: release (\d+) ps late: common rotation moved by 4,", text, re.M)
+    assert failures == len(missed) > 0, text
+
+
+# ------------------------------------------------------------------------------
 # Edge times
 # ------------------------------------------------------------------------------
 TIMING_CASES = [

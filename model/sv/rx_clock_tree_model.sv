@@ -13,6 +13,7 @@ module rx_clock_tree_model #(
   input  real  duty_error_ps,
   input  real  pattern_ps,
   input  real  release_delay_ps,
+  input  real  retime_delay_ps,
   input  real  stop_window_ns,
   output logic leaf,
   output logic leaf_rstb
@@ -43,26 +44,37 @@ module rx_clock_tree_model #(
   // ------------------------------------------------------------------------------
   // Divider release
   // ------------------------------------------------------------------------------
-  // rstb is retimed by a flop at the tree root on a rising edge of the
-  // forwarded clock and sent with the tree, so it reaches every leaf half a
-  // period ahead of the leaf edge that clocks the dividers. It is asserted
-  // at once.
-  logic rstb_late = 1'b0;
-  logic root_rstb = 1'b0;
+  // Two flops at the tree root retime rstb, both cleared at once while it is
+  // low. Their clock is the tree's root node, the output of its first
+  // inverting stage, so they take the falling edge of root here and a release
+  // takes two of those edges.
+  // The second flop's output runs beside the tree and reaches the leaves
+  // retime_delay_ps after the leaf rising edge made by its own root edge. The
+  // dividers therefore start on the following leaf rising edge.
+  logic rstb_late  = 1'b0;
+  logic root_first = 1'b0;
+  logic root_rstb  = 1'b0;
 
   always @(rstb)
     rstb_late <= #(release_delay_ps) rstb;
 
-  always @(posedge root or negedge rstb_late)
-    if (rstb_late !== 1'b1)
-      root_rstb <= 1'b0;
-    else
-      root_rstb <= 1'b1;
+  always @(negedge root or negedge rstb_late)
+    if (rstb_late !== 1'b1) begin
+      root_first <= 1'b0;
+      root_rstb  <= 1'b0;
+    end else begin
+      root_first <= 1'b1;
+      root_rstb  <= root_first;
+    end
 
+  // Both edges take the leaf rising edge's delay, pattern and duty terms
+  // included, plus retime_delay_ps. The release then keeps its distance from
+  // that edge at any knob setting, and a clear cannot overtake a release
+  // still on its way.
   initial leaf_rstb = 1'b0;
 
   always @(root_rstb)
-    leaf_rstb <= #(tree_delay_ps) root_rstb;
+    leaf_rstb <= #(tree_delay_ps - pattern_ps - duty_error_ps / 2.0 + retime_delay_ps) root_rstb;
 
   // ------------------------------------------------------------------------------
   // Clock-stop check

@@ -49,6 +49,7 @@ module towstack_phy_model (
   real duty_error_ps       = 0.0;      // leaf high time minus 500 ps
   real pattern_ps          = 0.0;      // clock crossing ahead of the data eye centre
   real release_delay_ps    = 0.0;      // rx_div_rstb ahead of the tree-root retime
+  real retime_delay_ps     = 200.0;    // tree-root synchroniser clock to output
   real flop_setup_ps       = 30.0;
   real flop_hold_ps        = 20.0;
   real flop_delay_ps       = 60.0;     // sampler clock to output
@@ -88,6 +89,7 @@ module towstack_phy_model (
     void'($value$plusargs("duty_error_ps=%f",       duty_error_ps));
     void'($value$plusargs("pattern_ps=%f",          pattern_ps));
     void'($value$plusargs("release_delay_ps=%f",    release_delay_ps));
+    void'($value$plusargs("retime_delay_ps=%f",     retime_delay_ps));
     void'($value$plusargs("flop_setup_ps=%f",       flop_setup_ps));
     void'($value$plusargs("flop_hold_ps=%f",        flop_hold_ps));
     void'($value$plusargs("flop_delay_ps=%f",       flop_delay_ps));
@@ -133,6 +135,7 @@ module towstack_phy_model (
     $display("towstack_phy_model: duty_error_ps = %0g", duty_error_ps);
     $display("towstack_phy_model: pattern_ps = %0g", pattern_ps);
     $display("towstack_phy_model: release_delay_ps = %0g", release_delay_ps);
+    $display("towstack_phy_model: retime_delay_ps = %0g", retime_delay_ps);
     $display("towstack_phy_model: flop_setup_ps = %0g", flop_setup_ps);
     $display("towstack_phy_model: flop_hold_ps = %0g", flop_hold_ps);
     $display("towstack_phy_model: flop_delay_ps = %0g", flop_delay_ps);
@@ -319,6 +322,7 @@ module towstack_phy_model (
     .duty_error_ps    (duty_error_ps),
     .pattern_ps       (pattern_ps),
     .release_delay_ps (release_delay_ps),
+    .retime_delay_ps  (retime_delay_ps),
     .stop_window_ns   (clock_stop_ns),
     .leaf             (leaf),
     .leaf_rstb        (leaf_rstb)
