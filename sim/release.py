@@ -16,7 +16,8 @@ from sim.spice import ROOT
 # ------------------------------------------------------------------------------
 # Bench constants
 # ------------------------------------------------------------------------------
-PERIOD     = 1e-9                   # forwarded clock at the tree
+PERIODS    = {"2": 1e-9,            # forwarded clock at the tree, by the mode's rate in Gb/s
+              "2.5": 0.8e-9}
 EDGE       = 40e-12                 # clock source edges, 0 to 100 %
 CLOCK_R    = 200                    # clock source into the converter stand-in, Ohm
 FIRST      = 0.3e-9                 # first clock source edge, rising
@@ -96,10 +97,10 @@ def probe(lane, node):
     return f"v(xlane{lane}.{'rstbl' if node == 'rstb' else node})"
 
 
-def circuit():
+def circuit(period):
     lines = ["Vvdd    vdd      0        {vdd}",
              f"Vclk    clksrc   0        pulse(0 {{vdd}} {FIRST:.4e} {EDGE:.3e} {EDGE:.3e} "
-             f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+             f"{period / 2 - EDGE:.4e} {period:.4e})",
              "",
              "* the clock lane's converter output stage",
              f"Rclk    clksrc   clkin    {CLOCK_R}",
@@ -117,13 +118,13 @@ def circuit():
     return lines, saved
 
 
-def deck(header, netlist, instants, name):
+def deck(header, netlist, instants, name, period):
     """One ngspice run: a transient for each release instant, each written to its raw file."""
     lines = [f"rx dividers of nine lanes released from one reset: {name}", with_mismatch(header, SEED),
              spice.KLU, netlist, spice.stdcell_include()]
     lines += [f".include {ROOT / path}" for path in UPPER_LEVELS]
     lines += lane_subcircuit()
-    body, saved = circuit()
+    body, saved = circuit(period)
     lines += body
     lines += [".control", "set filetype=binary", "let supply = @vvdd[dc]"]
     for index, instant in enumerate(instants):
@@ -232,8 +233,8 @@ def fine_instants(instants, commons, aparts):
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
-def sweep(header, netlist, folder, instants, name):
-    spice.run(deck(header, netlist, instants, name), folder, name)
+def sweep(header, netlist, folder, instants, name, period):
+    spice.run(deck(header, netlist, instants, name, period), folder, name)
     logged = read_instants((folder / f"{name}.log").read_text(), len(instants))
     if not np.allclose(logged, instants, rtol=0, atol=1e-15):
         raise ReleaseError(f"{name}: the log's release instants are not the deck's")
@@ -243,6 +244,7 @@ def sweep(header, netlist, folder, instants, name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Nine lanes' RX dividers released from one reset, one corner")
+    parser.add_argument("--rate", choices=sorted(PERIODS), default="2", help="the mode's lane rate, Gb/s")
     parser.add_argument("--corner", default=None)
     parser.add_argument("--dir", default=None)
     parser.add_argument("--extracted", action="store_true",
@@ -253,17 +255,19 @@ def main(argv=None):
         corner, header, netlist, folder = spice.bench_environment(
             "release", CELLS, args.corner, args.dir, extracted=args.extracted)
         started = spice.child_cpu_seconds()
-        coarse = [BASE + PERIOD * k / COARSE for k in range(COARSE + 1)]
-        results = sweep(header, netlist, folder, coarse, "coarse")
+        period = PERIODS[args.rate]
+        coarse = [BASE + period * k / COARSE for k in range(COARSE + 1)]
+        results = sweep(header, netlist, folder, coarse, "coarse", period)
         fine = fine_instants(coarse, [r[2] for r in results], [r[1] for r in results])
         if fine:
-            results += sweep(header, netlist, folder, fine, "fine")
+            results += sweep(header, netlist, folder, fine, "fine", period)
         instants = coarse + fine
     except (ReleaseError, spice.SimulationError, rawfile.RawFileError, OSError) as error:
         print(f"release: {error}", file=sys.stderr)
         return 1
 
-    print(f"rx divider release at {corner}, mismatch seed {SEED}, run folder {folder}")
+    print(f"rx divider release at {corner}, {1e-9 / period:.2f} GHz forwarded clock, mismatch seed {SEED}, "
+          f"run folder {folder}")
     print("release (ns)  lanes apart  start edge  first c2 after its edge (ps)  reset after leaf edge (ps)")
     for instant, (starts, apart, common) in sorted(zip(instants, results)):
         started_lanes = [start for start in starts if start is not None]
@@ -275,6 +279,8 @@ def main(argv=None):
     print(f"release instants {len(instants)}, of them fine {len(fine)}")
     print(f"lanes_apart = {max(apart for _, apart, _ in results)}")
     print(f"first_c2_delay_max_ps = {max(start.c2_delay for start in every) * 1e12:.1f}")
+    print(f"release_after_edge_min_ps = {min(start.release_after for start in every) * 1e12:.1f}")
+    print(f"release_after_edge_max_ps = {max(start.release_after for start in every) * 1e12:.1f}")
     print(f"cpu_s = {spice.child_cpu_seconds() - started:.1f}")
     return 0
 

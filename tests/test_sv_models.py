@@ -138,8 +138,8 @@ def test_release_swept_over_a_period_takes_one_divider_start(image):
     assert all(len(set(row)) == 1 for row in rotations.values())
     moved = [(rotations[delay][0] - rotations[0][0]) % 8 for delay in sorted(rotations)]
     assert set(moved) == {0, 2} and moved == sorted(moved)
-    # the release lands the flop's clock to output after a leaf rising edge
-    assert distance == pytest.approx({"after": 200.0, "before": 800.0}, abs=0.5)
+    # the release lands the model's default retime_delay_ps after a leaf rising edge
+    assert distance == pytest.approx({"after": 280.0, "before": 720.0}, abs=0.5)
 
 
 def test_release_follows_the_leaf_rising_edge(image):

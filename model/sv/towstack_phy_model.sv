@@ -49,7 +49,7 @@ module towstack_phy_model (
   real duty_error_ps       = 0.0;      // leaf high time minus 500 ps
   real pattern_ps          = 0.0;      // clock crossing ahead of the data eye centre
   real release_delay_ps    = 0.0;      // rx_div_rstb ahead of the tree-root retime
-  real retime_delay_ps     = 200.0;    // tree-root synchroniser clock to output
+  real retime_delay_ps     = 280.0;    // release at the dividers after the leaf rising edge
   real flop_setup_ps       = 30.0;
   real flop_hold_ps        = 20.0;
   real flop_delay_ps       = 60.0;     // sampler clock to output
