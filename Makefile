@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup build rtl-check training-plot prerequisites lane-inputs lane lane25 r8 clock-edge lane-crossed model budget model-plots channel channel-size crossed plots channel-plot eye-tt eye-ss_hot flow flow-plot layout layout-plot extract pytest signoff test results lane-schematic clean $(addprefix layout-,$(DRAWN))
+.PHONY: all setup build rtl-check training-plot prerequisites lane-inputs lane lane25 release r8 clock-edge lane-crossed model budget model-plots channel channel-size crossed plots channel-plot eye-tt eye-ss_hot flow flow-plot layout layout-plot extract pytest signoff test results lane-schematic clean $(addprefix layout-,$(DRAWN))
 
 all: build
 
@@ -37,7 +37,7 @@ rtl-check:
 # The bench's log and the eye diagram stay in the run's folder, apart from the
 # standalone runs' build/lane and build/lane25, because signoff only writes into a
 # folder of its own.
-LANE_BENCHES := lane lane25
+LANE_BENCHES := lane lane25 release
 LANE_TOOLS   := pdk ngspice iverilog yosys klayout magic signoff
 
 prerequisites:

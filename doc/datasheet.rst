@@ -114,6 +114,11 @@ The main choices and their reasons are listed in the next table.
        half a 1 GHz period away from every data change.
    * - Balanced 1 -> 3 -> 9 clock tree
      - Every leaf carries the farthest lane's 200 um of wire, so no lane is favoured.
+   * - Divider release retimed at the tree root
+     - rx_div_rstb leaves the logic on sb_clk, at no fixed place in the leaf period.
+       Two flops on the root node release it, and a reset tree beside the clock tree
+       brings it to every lane's dividers a fixed time after a leaf rising edge, so
+       all nine lanes start on the same edge.
    * - Shared TX divider chain without reset
      - One chain serves ten trees. The tree's first stage takes the RTL's word on the
        falling edge of the returned 250 MHz clock, 2 ns after it changes.
@@ -183,6 +188,38 @@ below.
      - clk rstb q qb vdd vss
      - 36
      - divide by two, held at 0 while rstb is low
+
+The upper levels are netlists of these leaves, with their wires as estimated loads.
+The receive side's are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Netlist
+     - Ports
+     - Contents
+   * - rx_clock_tree
+     - in rstb leaf0 to leaf8 rstb0 to rstb8 vdd vss
+     - three rx_clkbuf stages (m = 10, 4, 2) from the clock lane's dout to the nine
+       leaves; the divider release's two retime flops (the kit's sg13g2_dfrbp_1 and
+       sg13g2_dfrbp_2) on the root node, and its reset tree (rx_clkbuf m = 8, 4, 2)
+       on the same trunk and branch lengths to rstb0 to rstb8
+   * - rx_replica
+     - in out_rise out_fall vdd vss
+     - the tree's three stages at half scale with dummy loads, one flop clock pin
+       among them, and the fall sampler's clock inverter
+   * - rx_lane
+     - din clk rstb q0 to q7 ck4 vdd vss
+     - leaf wires for clk and rstb (40 um each), replica, samplers, retiming latch,
+       both rx_div2, the 1:8 demux and the word clock's buffer
+
+rstb of the tree is rx_div_rstb. A low level clears both flops at once and holds every
+divider. A release passes the two flops on two rising edges of the root node, whose
+rising edge reaches the leaves two stages later, and the reset tree delivers it to
+every lane's dividers 193 to 397 ps after a leaf rising edge (section 6.9). The
+dividers then start on the next leaf rising edge. The flops are simulated from the
+kit's netlist of the two cells, and their clock pins are mirrored in each replica.
 
 The trim code acts as follows: a higher code raises the pad threshold, so while dout
 is high in cal mode the code must go up. The tree's leaf k serves lane k in the row
@@ -1036,6 +1073,59 @@ lane-crossed`` runs the whole lane there on the extracted front end, outside CI.
 run, on the front end before its repairs, is recorded with its figures in the design
 note on the crossed corners.
 
+6.9 Divider release
+~~~~~~~~~~~~~~~~~~~
+
+The release bench (``sim/release.py``) drives the tree from a copy of the converter's
+output stage, with each of the nine leaves carrying its lane's leaf wires, its two
+extracted rx_div2 and the other clock pins as gates, at mismatch seed 1 on every
+device. rx_div_rstb comes through the kit's sg13g2_buf_4 and 200 um of wire, as the
+logic drives it. The release is swept across one leaf period in 50 ps steps, and in
+2.5 ps steps between two instants that start on different edges. The row
+release_lanes_apart counts the lanes whose dividers start on another leaf or 500 MHz
+edge than most lanes, at the worst instant, and must be 0 at tt, ss_hot and ff_cold.
+
+A divider pair starts on a leaf edge if the release reaches its pins before its
+decision point, and on the next edge otherwise. With mismatch the nine lanes' decision
+points spread over a few tens of ps, and a release inside that spread starts the lanes
+apart. The spread and the retimed release's place are given below, from standalone
+runs of the bench on the extraction: the spread with rx_div_rstb wired to the dividers
+directly (eb288bf), the release through the retime (62df8d9), 40 to 59 instants a
+corner. The sign-off run's figures are in the Results document.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lanes split by a release (ps before the leaf edge)
+     - Retimed release (ps after the leaf edge)
+     - Clear of the spread before it (ps)
+     - Clear of the spread after it (ps)
+     - Lanes apart
+   * - tt
+     - 194 to 224
+     - 276 to 280
+     - 470
+     - 497
+     - 0
+   * - ss_hot
+     - 263 to 306
+     - 390 to 397
+     - 654
+     - 297
+     - 0
+   * - ff_cold
+     - 137 to 156
+     - 193 to 196
+     - 331
+     - 648
+     - 0
+
+At the 2.5 Gb/s mode's 1.25 GHz forwarded clock the next decision point comes 200 ps
+sooner. Standalone runs at tt and ss_hot (``--rate 2.5``, commit 96dd900) gave 0 lanes
+apart, and the release at ss_hot stays 96 ps clear of the next spread. These runs are
+not sign-off rows (design note on the RX dividers released unretimed).
+
 7 Link model
 ------------
 
@@ -1648,8 +1738,8 @@ and lane 9 the clock lane.
    * - rx_div_rstb
      - in
      - 1
-     - 0 holds the RX dividers; the release is retimed on a rising edge of the
-       forwarded clock at the tree root
+     - 0 holds the RX dividers at once; a release is retimed by two flops on the
+       tree's root node
    * - rx_ck250
      - out
      - 1
@@ -1748,6 +1838,10 @@ names the block figure from which the model bench and the lane set it
      - 0 ps
      - rx_div_rstb ahead of the tree-root retime
      - the bench
+   * - retime_delay_ps
+     - 280 ps
+     - the retimed release at the dividers after the leaf rising edge
+     - release bench at tt (193 to 397 ps over its three corners)
    * - flop_setup_ps, flop_hold_ps
      - 30, 20 ps
      - sampler window, from setup before the edge to hold after it; either may be
@@ -1816,7 +1910,9 @@ The models differ from the transistors in the following ways.
   for the length of the coupled pulse.
 - The nine leaves of the balanced tree are one leaf clock, and one divider pair stands
   for the nine lanes' dividers, so every lane is released on the same edge by
-  construction.
+  construction. The release bench checks that on the transistors (section 6.9). The
+  two retime flops take the root's edge with no setup window, so a release never
+  goes metastable in the model.
 - The converter switches with no aperture. A sampler takes the value at its edge, and
   a window violation is reported, not turned into an unknown. The flop's hold is
   negative at every corner, and the sampler takes the measured window unchanged.
@@ -1828,7 +1924,9 @@ The models differ from the transistors in the following ways.
 
 ``tests/test_sv_models.py`` compiles the models' own bench (``tb/phy_model_tb.sv``) with
 Icarus and checks the edge times inside the model, PRBS7 on nine lanes after each
-release phase from each TX divider start state, the search against the threshold
+release phase from each TX divider start state, a release swept across one 1 GHz period
+in 125 ps steps (one common rotation each, moving by one divider start at most, and the
+retimed release at least 20 ps from every leaf rising edge), the search against the threshold
 equation, each check firing where it must and staying quiet elsewhere (a window that
 closes before the edge included), a skewed and a stuck lane, and permuted bit-order
 tables. Its soak case (calibration, release and PRBS7 on nine lanes up to 10 us of link
@@ -2123,7 +2221,8 @@ The design was reviewed at eight points: the plan before circuits were drawn, th
 once more after that, the first transistor lane at five corners, the plan for the
 logic, the model, the layout and the flow, the logic against its bench, the drawn front
 end with its extraction, the signed-off specification (its front end, its logic and its
-documents), and the plan beyond the specification. Each finding was shown with a
+documents), and the plan beyond the specification. One finding, the divider release
+(E1), came later from a bench of nine lanes' dividers. Each finding was shown with a
 failing case, and no limit was eased to meet one. The findings, their fixes and the test
 or run that covers each are tabled in the design review (its table of findings). They
 are summarised by severity in the next table.
@@ -2137,13 +2236,13 @@ are summarised by severity in the next table.
      - Findings
      - Covered by
    * - high
-     - 15
-     - R1 to R4, R10, C1, C3, C4, L6, FL1, FL2, F1, S1 to S3
+     - 16
+     - R1 to R4, R10, C1, C3, C4, L6, FL1, FL2, F1, S1 to S3, E1
      - logic bench and its planted lane swap (R1, R3, R4, C3, C4), lane bench at five
        corners on the extraction (R2, C1, FL1), the front end's delay bench with its
        duty row (FL1, F1), the finger merge's tests and the model bench on the
-       extraction (FL2), the lane's and the run's recorded cost (R10, L6, S1), not
-       covered yet (S2, S3)
+       extraction (FL2), the lane's and the run's recorded cost (R10, L6, S1), the
+       release bench (E1), not covered yet (S2, S3)
    * - medium-high
      - 5
      - R5, L1, P1, F2, S4

@@ -639,3 +639,9 @@ with the reason.
        whole-tier power in data mode, with a goal of at most 1.0 pJ/bit, come with
        the logic's energy work.
      - Not covered yet.
+   * - E1
+     - rx_div_rstb reached the dividers unretimed, so a release near their decision
+       point started some lanes a leaf edge late.
+     - high
+     - Retimed by two flops at the tree root and sent beside the clock tree.
+     - Release bench, row release_lanes_apart.
