@@ -63,7 +63,7 @@ def environment(corner_option, folder_option, use_extraction=False):
 
 
 def includes():
-    return "".join(f".include {ROOT / path}\n" for path in UPPER_LEVELS)
+    return "".join(f".include {ROOT / path}\n" for path in UPPER_LEVELS) + spice.stdcell_include() + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -407,11 +407,15 @@ def lane_plan(timing):
     """Bits of every lane, the bench timing and the run's stop time."""
     words = RECEIVED_WORDS + PIPELINE_WORDS
     serial = {lane: measure.prbs7(words * bitorder.WORD, seed) for lane, seed in SEEDS.items()}
+    stop = timing.rstb + RELEASE_SPAN * timing.period + (RECEIVED_WORDS + 2) * timing.word_time + timing.ui
+    if timing.launch + words * timing.word_time < stop:
+        raise LaneError(f"the stand-in's {words} words end at {(timing.launch + words * timing.word_time) * 1e9:.2f} ns, "
+                        f"before the run's stop at {stop * 1e9:.2f} ns")
     return {
         "timing": timing,
         "serial": serial,
         "tree": bitorder.to_tree_inputs(list(serial["d3"])),
-        "stop": timing.rstb + (RECEIVED_WORDS + 2) * timing.word_time + timing.ui,
+        "stop": stop,
     }
 
 
@@ -482,7 +486,8 @@ DEMUX_INPUTS = [
 ]
 
 SAVED = ["v(outp_d3)", "v(outn_d3)", "v(rx_ck4)", "v(ck1)", "v(ck4)", "v(leaf4)", "v(dout_c)",
-         "v(dout_d3)", "v(near_d3)", "v(far_d3)", "v(near_c)", "v(far_c)", "v(ini)", "v(inq)", "v(ckq)"]
+         "v(dout_d3)", "v(near_d3)", "v(far_d3)", "v(near_c)", "v(far_c)", "v(ini)", "v(inq)", "v(ckq)",
+         "v(rx_div_rstb)", "v(xrx.rstbl)"]
 
 
 def tx_clock_lines(timing, stop):
@@ -602,16 +607,18 @@ def lane_deck(header, cells, codes, plan):
                      f"outp_{lane} outn_{lane} dout_{lane} rx_frontend")
         lines.append(f"Xrep_{lane} dout_{lane} vdd_upper vss_upper rx_replica_load")
 
-    lines.append("* clock tree: d3 on leaf 4 with the full balanced wire, the other lanes as loads")
-    leaves = " ".join(f"leaf{k}" for k in range(9))
-    lines.append(f"Xtree dout_c {leaves} vdd_tree vss_upper rx_clock_tree")
-    lines += [f"Xleafload{k} leaf{k} vdd_tree vss_upper rx_leafload" for k in range(9) if k != D3_LEAF]
-
-    lines.append("* d3 receive lane, dividers released by the retimed reset")
+    lines.append("* clock tree and its retimed release: d3 on leaf 4, the other lanes as loads")
     lines.append(f"Vs_rstb s_rstb vss_upper pwl(0 0 {timing.rstb:.5e} 0 {timing.rstb + EDGE:.5e} {{vdd}})")
-    lines.append(f"Rs_rstb s_rstb rstb {DATA_R}")
+    lines.append(f"Rs_rstb s_rstb rx_div_rstb {DATA_R}")
+    leaves = " ".join(f"leaf{k}" for k in range(9))
+    resets = " ".join(f"rstb{k}" for k in range(9))
+    lines.append(f"Xtree dout_c rx_div_rstb {leaves} {resets} vdd_tree vss_upper rx_clock_tree")
+    lines += [f"Xleafload{k} leaf{k} vdd_tree vss_upper rx_leafload" for k in range(9) if k != D3_LEAF]
+    lines += [f"Xresetload{k} rstb{k} vdd_tree vss_upper rx_resetload" for k in range(9) if k != D3_LEAF]
+
+    lines.append("* d3 receive lane")
     outputs = " ".join(bitorder.RX_OUTPUT)
-    lines.append(f"Xrx dout_d3 leaf{D3_LEAF} rstb {outputs} rx_ck4 vdd_rx vss_upper rx_lane")
+    lines.append(f"Xrx dout_d3 leaf{D3_LEAF} rstb{D3_LEAF} {outputs} rx_ck4 vdd_rx vss_upper rx_lane")
     lines += [f"Cq_{name} {name} vss_upper 5f" for name in bitorder.RX_OUTPUT]
     lines.append("Cck4 rx_ck4 vss_upper 10f")
 
@@ -641,7 +648,11 @@ DIVIDER_SPAN     = 4                 # longest I to ck4 delay the bench accepts
 LAUNCH_AFTER_CK4 = 1
 LAUNCH_WINDOW    = (0.4, 3)          # checked launch after a ck4 rising edge
 AGGRESSOR_LAG    = 0.3
-T_RSTB           = 21                # RX dividers' reset release
+T_RSTB           = 21                # rx_div_rstb released at the tree, with RSTB_PHASE
+# rx_div_rstb comes from sb_clk and bears no relation to the forwarded clock, so
+# its release lies off the quarter-UI grid of the bench's clock and data edges.
+RSTB_PHASE       = 0.37
+RELEASE_SPAN     = 4                 # leaf periods from rx_div_rstb to the dividers' start, at most
 PIPELINE_WORDS   = 6
 D3_LEAF          = 4
 TX_START_STATE   = [".ic v(xclocks.xdiv1.slave)={vdd} v(xclocks.xdiv1.slaveb)=0"
@@ -661,7 +672,7 @@ class Timing(NamedTuple):
     i_rise:    float                 # first rising edge of I
     launch:    float                 # first word of the RTL stand-in
     aggressor: float                 # first bit of the aggressors
-    rstb:      float                 # RX dividers' reset release
+    rstb:      float                 # rx_div_rstb release at the tree
 
 
 def bench_timing(rate=RATE, divider_delay=DIVIDER_DELAY):
@@ -675,7 +686,7 @@ def bench_timing(rate=RATE, divider_delay=DIVIDER_DELAY):
     i_rise = I_FIRST_RISE * ui
     launch = i_rise + CK4_FIRST_RISE * ui + divider_delay + LAUNCH_AFTER_CK4 * ui
     return Timing(rate=float(rate), ui=ui, period=2 * ui, word_time=bitorder.WORD * ui, i_rise=i_rise,
-                  launch=launch, aggressor=i_rise + AGGRESSOR_LAG * ui, rstb=T_RSTB * ui)
+                  launch=launch, aggressor=i_rise + AGGRESSOR_LAG * ui, rstb=(T_RSTB + RSTB_PHASE) * ui)
 
 
 # ------------------------------------------------------------------------------
@@ -694,13 +705,33 @@ def check_launch(data, vdd, timing):
     return rises
 
 
-def receive(data, vdd, timing):
-    """Demux words read on the RX word clock's capture edge, from the reset release on."""
+def divider_release(data, vdd, timing):
+    """rx_div_rstb's rise at the tree, and the release at d3's dividers with the leaf edge they start on."""
+    t = data.scale
+    source = rawfile.vector(data, "v(rx_div_rstb)")
+    tree = measure.crossings(t, source, vdd / 2, "both")
+    if tree.size != 1 or source[-1] < vdd / 2 or not timing.rstb <= tree[0] <= timing.rstb + timing.ui:
+        raise LaneError(f"rx_div_rstb crosses {tree.size} times, one rise within a UI of "
+                        f"{timing.rstb * 1e9:.3f} ns expected")
+    release = measure.divider_release(t, rawfile.vector(data, f"v({PROBES['rise_clk']})"),
+                                      rawfile.vector(data, "v(xrx.rstbl)"), rawfile.vector(data, "v(xrx.c2)"),
+                                      vdd / 2)
+    if release.pin < tree[0]:
+        raise LaneError(f"d3's dividers are released at {release.pin * 1e9:.3f} ns, before rx_div_rstb rises")
+    if release.start - timing.rstb > RELEASE_SPAN * timing.period:
+        raise LaneError(f"d3's dividers start at {release.start * 1e9:.3f} ns, later than the "
+                        f"{RELEASE_SPAN} leaf periods after rx_div_rstb that the run allows")
+    return float(tree[0]), release
+
+
+def receive(data, vdd, timing, start):
+    """Demux words read on the RX word clock's capture edge, from a word after the dividers' start on."""
     t = data.scale
     edges = measure.crossings(t, rawfile.vector(data, "v(rx_ck4)"), vdd / 2, RX_CAPTURE_EDGE)
-    edges = edges[edges > timing.rstb + timing.word_time][:RECEIVED_WORDS]
+    edges = edges[edges > start + timing.word_time][:RECEIVED_WORDS]
     if edges.size < RECEIVED_WORDS:
-        raise LaneError(f"{edges.size} RX word clock edges after the reset release, {RECEIVED_WORDS} needed")
+        raise LaneError(f"{edges.size} RX word clock edges a word after the dividers' start, "
+                        f"{RECEIVED_WORDS} needed")
     outputs = {name: list(measure.sample_bits(t, rawfile.vector(data, f"v({name})"), edges, vdd / 2))
                for name in bitorder.RX_OUTPUT}
     return np.array(bitorder.from_demux_outputs(outputs)), edges
@@ -1025,7 +1056,11 @@ def report(data, plan, rails, window, corner, netlist, plot=None):
 
     timing = plan["timing"]
     check_launch(data, vdd, timing)
-    received, edges = receive(data, vdd, timing)
+    released, release = divider_release(data, vdd, timing)
+    print(f"divider release: rx_div_rstb rises at {released * 1e9:.3f} ns, d3's dividers' reset pin "
+          f"{(release.pin - released) * 1e12:.1f} ps later and {release.after * 1e12:.1f} ps after the leaf "
+          f"rising edge before it; the dividers start on the leaf edge at {release.start * 1e9:.3f} ns")
+    received, edges = receive(data, vdd, timing, release.start)
     period = measure.prbs7(127, SEEDS["d3"])
     result = measure.align_and_compare(received, period, word=bitorder.WORD, warmup=WARMUP, minimum=127)
     print(f"alignment: rotation {result.rotation}, offset {result.offset}, {len(received) // 8} words read")
@@ -1036,7 +1071,7 @@ def report(data, plan, rails, window, corner, netlist, plot=None):
     t_first = measure.find_delay(t, differential, sent, timing.launch, timing.launch + 4 * word_time, ui)
     eye = measure.eye(t, differential, sent[: int((t[-1] - t_first) / ui) - 2], t_first, ui, skip=WARMUP)
 
-    start = timing.rstb + 2 * word_time
+    start = release.start + 2 * word_time
     receive_side = edge_times(data, vdd, start)
     rise = sampler_margin(receive_side, window, "rise", ui)
     fall = sampler_margin(receive_side, window, "fall", ui)

@@ -463,6 +463,44 @@ def _margin(crossings, senses, clock_edges, setup, hold, ui):
     return Margin(setup_margin, hold_margin, min(setup_margin, hold_margin), place)
 
 
+# Divider release
+
+class Release(NamedTuple):
+    pin:   float
+    after: float
+    start: float
+
+
+def divider_release(t, clock, reset, output, level):
+    """A divider's reset release at its pin and the clock rising edge it starts on.
+
+    The reset must rise once and stay high, and the output must stay low until
+    then. Returns the pin's rising crossing, its time after the clock rising edge
+    before it, and the last clock rising edge before the output's first rise
+    after the release, which must come after the release.
+    """
+    level = _finite(level, "level")
+    resets = crossings(t, reset, level, "both")
+    clock_rises = crossings(t, clock, level, "rising")
+    output_rises = crossings(t, output, level, "rising")
+    if resets.size != 1 or not np.asarray(reset, dtype=float)[-1] >= level:
+        raise MeasurementError(f"the reset crosses {resets.size} times, one rise expected")
+    pin = float(resets[0])
+    if np.any(output_rises < pin):
+        raise MeasurementError(f"the divider's output rises at {output_rises[0]:.4g} s, "
+                               f"before its release at {pin:.4g} s")
+    before = clock_rises[clock_rises < pin]
+    if before.size == 0:
+        raise MeasurementError(f"no clock rising edge before the release at {pin:.4g} s")
+    if output_rises.size == 0:
+        raise MeasurementError(f"the divider's output never rises after its release at {pin:.4g} s")
+    edges = clock_rises[clock_rises < output_rises[0]]
+    if edges[-1] <= pin:
+        raise MeasurementError(f"the divider's output rises at {output_rises[0]:.4g} s without a clock "
+                               f"rising edge after its release at {pin:.4g} s")
+    return Release(pin, pin - float(before[-1]), float(edges[-1]))
+
+
 # Energy
 
 def energy_per_bit(t, current, volts, t_start, t_stop, bit_rate=2e9):
