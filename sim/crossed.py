@@ -37,7 +37,6 @@ LOCKED = list(spice.CORNERS)
 BENCHES = ["channel", "tx_lane", "rx_flop_setup", "rx_lane"]
 
 # bench timing
-RX_RELEASE       = 4.62e-9            # divider reset released in rx_lane.sp
 WORD_TIME        = bitorder.WORD * measure.UI
 WARMUP           = 40
 LEAST_COMPARED   = 127
@@ -136,12 +135,12 @@ def swing(t, v, start, stop):
     return float(v[inside].max() - v[inside].min())
 
 
-def demux_bits(t, outputs, ck4, vdd, release=RX_RELEASE):
-    """Serial bits of the demux words, each read on a rising edge of ck4 a word after the release."""
+def demux_bits(t, outputs, ck4, vdd, start):
+    """Serial bits of the demux words, each read on a rising edge of ck4 a word after the dividers' start."""
     edges = measure.crossings(t, ck4, vdd / 2, "rising")
-    edges = edges[(edges > release + WORD_TIME) & (edges <= t[-1])]
+    edges = edges[(edges > start + WORD_TIME) & (edges <= t[-1])]
     if edges.size == 0:
-        raise CrossedError("no ck4 rising edge after the divider release")
+        raise CrossedError("no ck4 rising edge a word after the dividers' start")
     missing = [name for name in bitorder.RX_OUTPUT if name not in outputs]
     if missing:
         raise CrossedError(f"no demux output {', '.join(missing)}")
@@ -150,8 +149,8 @@ def demux_bits(t, outputs, ck4, vdd, release=RX_RELEASE):
     return np.array(bitorder.from_demux_outputs(words))
 
 
-def rx_bit_errors(t, outputs, ck4, vdd, release=RX_RELEASE):
-    bits = demux_bits(t, outputs, ck4, vdd, release)
+def rx_bit_errors(t, outputs, ck4, vdd, start):
+    bits = demux_bits(t, outputs, ck4, vdd, start)
     return measure.align_and_compare(bits, measure.prbs7(127, PRBS_SEED), word=bitorder.WORD,
                                      warmup=WARMUP, minimum=LEAST_COMPARED)
 
@@ -247,7 +246,9 @@ def run_rx_lane(header, folder, values, flop):
                   text, count=1, flags=re.M)
     text = re.sub(r"^\.csparam flop_hold_ps\s*=.*$", f".csparam flop_hold_ps  = {flop['flop_hold_ps']}",
                   text, count=1, flags=re.M)
-    text = insert_after(text, r"wrdata rx_lane_outputs\.txt .*", "wrdata crossed_clocks.txt xlane.clkl xlane.clkf")
+    text = insert_after(text, r"\.include circuits/rx/rx_clock_tree\.sp", spice.stdcell_include())
+    text = insert_after(text, r"wrdata rx_lane_outputs\.txt .*",
+                        "wrdata crossed_clocks.txt xlane.clkl xlane.clkf xlane.rstbl xlane.c2")
     return rx_lane_figures(run_expecting(text, folder, "rx_lane", RX_EXPECTED), folder, values, flop)
 
 
@@ -257,8 +258,9 @@ def rx_lane_figures(log, folder, values, flop):
 
     names = ["ck4"] + bitorder.RX_OUTPUT + ["din"]
     t, outputs = read_wrdata(Path(folder) / "rx_lane_outputs.txt", names)
-    result = rx_bit_errors(t, outputs, outputs["ck4"], values["vdd"])
-    tc, clocks = read_wrdata(Path(folder) / "crossed_clocks.txt", ["clkl", "clkf"])
+    tc, clocks = read_wrdata(Path(folder) / "crossed_clocks.txt", ["clkl", "clkf", "rstbl", "c2"])
+    release = measure.divider_release(tc, clocks["clkl"], clocks["rstbl"], clocks["c2"], values["vdd"] / 2)
+    result = rx_bit_errors(t, outputs, outputs["ck4"], values["vdd"], release.start)
 
     setup = {name: figure(log, f"{name}_setup_slack_ps") for name in RX_SLACKS}
     hold = {name: figure(log, f"{name}_hold_slack_ps") for name in RX_SLACKS}

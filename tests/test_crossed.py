@@ -169,6 +169,7 @@ def test_swing_in_window_only():
 # Demux words and bit errors
 # ------------------------------------------------------------------------------
 VDD = 1.2
+START = 4.75 * NS                     # leaf edge on which demux()'s dividers start
 
 
 def demux(serial, first_fall=5.0 * NS, step=5 * PS, clock_to_q=300 * PS):
@@ -188,7 +189,7 @@ def demux(serial, first_fall=5.0 * NS, step=5 * PS, clock_to_q=300 * PS):
 def test_clean_prbs_has_no_errors():
     serial = measure.prbs7(8 * 24, 0x7F)
     t, outputs, ck4 = demux(serial)
-    result = crossed.rx_bit_errors(t, outputs, ck4, VDD)
+    result = crossed.rx_bit_errors(t, outputs, ck4, VDD, START)
     assert result.bit_errors == 0
     assert result.bits_compared >= 127
 
@@ -196,16 +197,18 @@ def test_clean_prbs_has_no_errors():
 def test_words_are_read_on_the_rising_edge_after_the_release():
     serial = measure.prbs7(8 * 24, 0x7F)
     t, outputs, ck4 = demux(serial)
-    bits = crossed.demux_bits(t, outputs, ck4, VDD)
-    # ck4 rises at 7, 11, 15 ns; the first read after 8.62 ns is word 1
+    bits = crossed.demux_bits(t, outputs, ck4, VDD, START)
+    # ck4 rises at 7, 11, 15 ns; the first read after 8.75 ns is word 1
     assert bits.size == 8 * 23
     assert np.array_equal(bits, serial[8:])
+    # dividers that start a word later read from word 2
+    assert np.array_equal(crossed.demux_bits(t, outputs, ck4, VDD, START + 4 * NS), serial[16:])
 
 
 def test_swapped_clock_edge_reads_other_words():
     serial = measure.prbs7(8 * 24, 0x7F)
     t, outputs, ck4 = demux(serial)
-    bits = crossed.demux_bits(t, outputs, VDD - ck4, VDD)
+    bits = crossed.demux_bits(t, outputs, VDD - ck4, VDD, START)
     assert not np.array_equal(bits[:64], serial[8:72])
     assert np.array_equal(bits[:64], serial[:64])
 
@@ -216,28 +219,101 @@ def test_flipped_bits_are_counted():
         broken = serial.copy()
         broken[flips] ^= 1
         t, outputs, ck4 = demux(broken)
-        assert crossed.rx_bit_errors(t, outputs, ck4, VDD).bit_errors == len(flips)
+        assert crossed.rx_bit_errors(t, outputs, ck4, VDD, START).bit_errors == len(flips)
 
 
 def test_swapped_outputs_are_counted():
     serial = measure.prbs7(8 * 24, 0x7F)
     t, outputs, ck4 = demux(serial)
     outputs["q2"], outputs["q3"] = outputs["q3"], outputs["q2"]
-    assert crossed.rx_bit_errors(t, outputs, ck4, VDD).bit_errors > 10
+    assert crossed.rx_bit_errors(t, outputs, ck4, VDD, START).bit_errors > 10
 
 
 def test_short_or_missing_demux_output_fails():
     serial = measure.prbs7(8 * 12, 0x7F)
     t, outputs, ck4 = demux(serial)
     with pytest.raises(measure.MeasurementError, match="fewer than"):
-        crossed.rx_bit_errors(t, outputs, ck4, VDD)
+        crossed.rx_bit_errors(t, outputs, ck4, VDD, START)
     serial = measure.prbs7(8 * 24, 0x7F)
     t, outputs, ck4 = demux(serial)
     del outputs["q5"]
     with pytest.raises(CrossedError, match="q5"):
-        crossed.rx_bit_errors(t, outputs, ck4, VDD)
+        crossed.rx_bit_errors(t, outputs, ck4, VDD, START)
     with pytest.raises(CrossedError):
-        crossed.rx_bit_errors(t, {**outputs, "q5": outputs["q4"]}, np.zeros(t.size), VDD)
+        crossed.rx_bit_errors(t, {**outputs, "q5": outputs["q4"]}, np.zeros(t.size), VDD, START)
+
+
+# ------------------------------------------------------------------------------
+# RX lane bench: its deck and the dividers' start
+# ------------------------------------------------------------------------------
+FLOP = {"flop_setup_ps": 23.8, "flop_hold_ps": -20.2}
+
+
+def rx_lane_log():
+    lines = [f"flop_setup_ps = {FLOP['flop_setup_ps']}", f"flop_hold_ps = {FLOP['flop_hold_ps']}"]
+    lines += [f"{name}_{side}_slack_ps = 100" for name in crossed.RX_SLACKS for side in ("setup", "hold")]
+    lines += ["tree_delay_ps = 260", "tree_minus_replica_ps = 3.1", "fall_tree_minus_replica_ps = 2.9",
+              "lane_energy_pj_per_bit = 0.4"]
+    return "\n".join(lines) + "\n"
+
+
+def write_columns(path, t, columns):
+    np.savetxt(path, np.column_stack([value for column in columns for value in (t, column)]))
+
+
+def rx_lane_files(folder, release):
+    """Output and clock files of demux()'s lane, the reset reaching the dividers at release."""
+    serial = measure.prbs7(8 * 24, 0x7F)
+    t, outputs, ck4 = demux(serial)
+    write_columns(folder / "rx_lane_outputs.txt", t,
+                  [ck4] + [outputs[name] for name in bitorder.RX_OUTPUT] + [np.zeros(t.size)])
+    leaf = np.where((t - 0.75 * NS) % NS < 0.5 * NS, VDD, 0.0)
+    start = 0.75 * NS + NS * np.ceil((release - 0.75 * NS) / NS)
+    c2 = np.where((t >= start + 0.25 * NS) & ((t - start - 0.25 * NS) % (2 * NS) < NS), VDD, 0.0)
+    write_columns(folder / "crossed_clocks.txt", t, [leaf, VDD - leaf, np.where(t >= release, VDD, 0.0), c2])
+
+
+def test_rx_lane_words_are_read_from_the_dividers_start(tmp_path):
+    values = crossed.settings("tt")
+    rx_lane_files(tmp_path, 4.05 * NS)
+    figures = crossed.rx_lane_figures(rx_lane_log(), tmp_path, values, FLOP)
+    assert figures["bit_errors"] == 0 and figures["bits_compared"] == 8 * 23 - crossed.WARMUP
+    # a start a word later reads one word fewer
+    rx_lane_files(tmp_path, 8.05 * NS)
+    later = crossed.rx_lane_figures(rx_lane_log(), tmp_path, values, FLOP)
+    assert later["bit_errors"] == 0 and later["bits_compared"] == figures["bits_compared"] - 8
+
+
+def test_rx_lane_clocks_without_the_release_fail(tmp_path):
+    rx_lane_files(tmp_path, 4.05 * NS)
+    t, clocks = crossed.read_wrdata(tmp_path / "crossed_clocks.txt", ["clkl", "clkf", "rstbl", "c2"])
+    write_columns(tmp_path / "crossed_clocks.txt", t, [clocks["clkl"], clocks["clkf"]])
+    with pytest.raises(CrossedError, match="columns"):
+        crossed.rx_lane_figures(rx_lane_log(), tmp_path, crossed.settings("tt"), FLOP)
+    write_columns(tmp_path / "crossed_clocks.txt", t, [clocks["clkl"], clocks["clkf"], np.zeros(t.size), clocks["c2"]])
+    with pytest.raises(measure.MeasurementError):
+        crossed.rx_lane_figures(rx_lane_log(), tmp_path, crossed.settings("tt"), FLOP)
+
+
+def test_rx_lane_deck_takes_the_standard_cells_and_writes_the_release(kit, tmp_path, monkeypatch):
+    (kit / spice.STDCELLS).parent.mkdir(parents=True)
+    (kit / spice.STDCELLS).write_text("* standard cells\n")
+    decks = []
+
+    def no_simulation(text, folder, name):
+        decks.append(text)
+        raise spice.SimulationError("no simulation in this test")
+
+    monkeypatch.setattr(spice, "run", no_simulation)
+    with pytest.raises(spice.SimulationError):
+        crossed.run_rx_lane(spice.header("tt"), tmp_path, crossed.settings("tt"), FLOP)
+    lines = decks[0].splitlines()
+    tree = lines.index(".include circuits/rx/rx_clock_tree.sp")
+    assert lines[tree + 1] == spice.stdcell_include()
+    written = lines.index("wrdata crossed_clocks.txt xlane.clkl xlane.clkf xlane.rstbl xlane.c2")
+    assert lines[written - 1].startswith("wrdata rx_lane_outputs.txt ")
+    assert any(line.startswith("save ") and "xlane.rstbl" in line.split() for line in lines)
+    assert ".csparam flop_setup_ps = 23.8" in lines
 
 
 # ------------------------------------------------------------------------------

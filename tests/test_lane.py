@@ -364,13 +364,26 @@ def test_unserved_or_garbled_rate_stops_the_bench_before_any_run(tmp_path):
     assert not any(tmp_path.iterdir())
 
 
-@pytest.mark.parametrize("rate, launch, rstb, stop", [(2.0, 4.40e-9, 10.5e-9, 91.0e-9),
-                                                      (2.5, 3.65e-9, 8.4e-9, 72.8e-9)])
+@pytest.mark.parametrize("rate, launch, rstb, stop", [(2.0, 4.40e-9, 10.685e-9, 95.185e-9),
+                                                      (2.5, 3.65e-9, 8.548e-9, 76.148e-9)])
 def test_launch_reset_and_stop_follow_the_rate(rate, launch, rstb, stop):
     timing = lane.bench_timing(rate)
     assert timing.launch == pytest.approx(launch, abs=1e-15)
     assert timing.rstb == pytest.approx(rstb, abs=1e-15)
     assert lane.lane_plan(timing)["stop"] == pytest.approx(stop, abs=1e-15)
+
+
+@pytest.mark.parametrize("rate", [2.0, 2.5])
+def test_release_lies_off_the_quarter_ui_grid(rate):
+    timing = lane.bench_timing(rate)
+    quarters = timing.rstb / (timing.ui / 4)
+    assert abs(quarters - round(quarters)) > 0.1
+
+
+def test_stand_in_words_ending_before_the_stop_fail(monkeypatch):
+    monkeypatch.setattr(lane, "PIPELINE_WORDS", 0)
+    with pytest.raises(lane.LaneError, match="before the run's stop"):
+        lane.lane_plan(lane.bench_timing(2.0))
 
 
 def edge_starts(deck, name):
@@ -408,6 +421,19 @@ def test_deck_sources_follow_the_rate(rate):
     assert deck.splitlines()[-2] == f".tran 2.0e-11 {plan['stop']:.5e} 0 2.0e-11"
 
 
+def test_release_drives_the_tree_and_d3_takes_its_leafs_reset():
+    deck = lane.lane_deck("* header", "", dict.fromkeys(lane.LOGIC_INDEX, 15), lane.lane_plan(lane.bench_timing()))
+    lines = deck.splitlines()
+    leaves = " ".join(f"leaf{k}" for k in range(9))
+    resets = " ".join(f"rstb{k}" for k in range(9))
+    assert f"Xtree dout_c rx_div_rstb {leaves} {resets} vdd_tree vss_upper rx_clock_tree" in lines
+    assert "Rs_rstb s_rstb rx_div_rstb 200" in lines
+    assert any(line.startswith(f"Xrx dout_d3 leaf{lane.D3_LEAF} rstb{lane.D3_LEAF} q0 ") for line in lines)
+    loads = [line.split()[1] for line in lines if line.startswith("Xresetload")]
+    assert loads == [f"rstb{k}" for k in range(9) if k != lane.D3_LEAF]
+    assert spice.stdcell_include() in lines
+
+
 def square(t, period, first_rise, vdd=1.2):
     return np.where(((t - first_rise) % period) < period / 2, vdd, 0.0)
 
@@ -423,13 +449,60 @@ def run_of(timing, **vectors):
 def test_compare_window_follows_the_rate(rate):
     timing = lane.bench_timing(rate)
     quiet = {f"v(q{k})": np.zeros_like for k in range(8)}
-    # the first edge read comes one word time and 0.1 ns after the reset release
-    first = timing.rstb + timing.word_time + 0.1e-9
+    # the first edge read comes one word time and 0.1 ns after the dividers' start
+    start = timing.rstb + 3 * timing.period
+    first = start + timing.word_time + 0.1e-9
     run = run_of(timing, **{"v(rx_ck4)": lambda t: square(t, timing.word_time, first)}, **quiet)
-    bits, edges = lane.receive(run, 1.2, timing)
+    bits, edges = lane.receive(run, 1.2, timing, start)
     assert bits.size == 8 * lane.RECEIVED_WORDS and edges.size == lane.RECEIVED_WORDS
     assert edges[0] == pytest.approx(first, abs=6e-12)
     assert np.diff(edges) == pytest.approx(timing.word_time, abs=6e-12)
+
+
+def release_run(timing, tree_delay=0.02e-9, pin_after=2.3e-9, start_after=3.0e-9):
+    """rx_div_rstb rising tree_delay after its source, the reset at d3's dividers
+    pin_after it and c2 first rising 0.25 ns after the leaf edge start_after it,
+    on a leaf clock whose rising edges fall on whole periods from start."""
+    released = timing.rstb + tree_delay
+    start = released + start_after
+    step = lambda when: (lambda t: np.where(t >= when, 1.2, 0.0))
+    c2 = lambda t: np.where(t >= start + 0.25e-9, square(t, 2 * timing.period, start + 0.25e-9), 0.0)
+    return run_of(timing, **{"v(rx_div_rstb)": step(released), "v(xrx.rstbl)": step(released + pin_after),
+                             "v(xrx.clkl)": lambda t: square(t, timing.period, start % timing.period),
+                             "v(xrx.c2)": c2})
+
+
+@pytest.mark.parametrize("rate", [2.0, 2.5])
+def test_release_is_read_at_the_tree_and_at_d3s_dividers(rate):
+    timing = lane.bench_timing(rate)
+    released, release = lane.divider_release(release_run(timing), 1.2, timing)
+    assert released == pytest.approx(timing.rstb + 0.02e-9, abs=6e-12)
+    assert release.pin - released == pytest.approx(2.3e-9, abs=6e-12)
+    start = released + 3.0e-9
+    assert release.start == pytest.approx(start, abs=6e-12)
+    assert release.after == pytest.approx(2.3e-9 - (3.0e-9 - timing.period), abs=6e-12)
+
+
+@pytest.mark.parametrize("garble", ["tree_late", "tree_twice", "pin_first", "start_too_late", "no_pin"])
+def test_garbled_release_fails(garble):
+    timing = lane.bench_timing()
+    if garble == "tree_late":
+        run = release_run(timing, tree_delay=1.2 * timing.ui)
+    elif garble == "pin_first":
+        run = release_run(timing, pin_after=-0.3e-9)
+    elif garble == "start_too_late":
+        run = release_run(timing, pin_after=(lane.RELEASE_SPAN - 0.5) * timing.period,
+                          start_after=(lane.RELEASE_SPAN + 0.5) * timing.period)
+    else:
+        run = release_run(timing)
+        t = run.vectors["time"]
+        if garble == "tree_twice":
+            run.vectors["v(rx_div_rstb)"] = np.where((t > timing.rstb + 1e-9) & (t < timing.rstb + 1.2e-9), 0.0,
+                                                     run.vectors["v(rx_div_rstb)"])
+        else:
+            del run.vectors["v(xrx.rstbl)"]
+    with pytest.raises((lane.LaneError, lane.rawfile.RawFileError)):
+        lane.divider_release(run, 1.2, timing)
 
 
 def test_word_clock_of_the_other_rate_is_too_short_a_run():
@@ -437,7 +510,7 @@ def test_word_clock_of_the_other_rate_is_too_short_a_run():
     quiet = {f"v(q{k})": np.zeros_like for k in range(8)}
     run = run_of(fast, **{"v(rx_ck4)": lambda t: square(t, slow.word_time, 0.3e-9)}, **quiet)
     with pytest.raises(lane.LaneError, match="RX word clock edges"):
-        lane.receive(run, 1.2, fast)
+        lane.receive(run, 1.2, fast, fast.rstb + 3 * fast.period)
 
 
 @pytest.mark.parametrize("after_rise, served", [(0.41e-9, (2.0, 2.5)), (1.3e-9, (2.0,)), (0.18e-9, (2.5,)),
@@ -693,6 +766,8 @@ def test_lane_log_names_every_leafs_netlist(standalone, monkeypatch, capsys):
 @pytest.fixture
 def standalone(tmp_path, monkeypatch):
     (tmp_path / spice.MODELS).mkdir(parents=True)
+    (tmp_path / spice.STDCELLS).parent.mkdir(parents=True)
+    (tmp_path / spice.STDCELLS).write_text("* standard cells\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_VDRV"):
         monkeypatch.delenv(name, raising=False)

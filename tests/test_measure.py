@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from sim.measure import (MeasurementError, align_and_compare, bit_start, crossings,
+from sim.measure import (MeasurementError, align_and_compare, bit_start, crossings, divider_release,
                            energy_per_bit, eye, find_delay, prbs7, sample_bits, sampling_margin,
                            sampling_margin_by_edge)
 
@@ -370,6 +370,67 @@ def test_margin_by_edge_without_a_pair_fails(setup):
 def test_margin_by_edge_without_crossings_of_one_edge_fails():
     with pytest.raises(MeasurementError, match="falling"):
         sampling_margin_by_edge(RISING, [], [250 * PS], SETUP, HOLD)
+
+
+# Divider release
+
+def ramp(t, times, rising, vdd=1.2, edge=40 * PS):
+    """A logic signal starting at the other level, with linear edges centred on times."""
+    level = np.zeros_like(t) if rising[0] else np.full_like(t, vdd)
+    for when, up in zip(times, rising):
+        step = np.clip((t - when) / edge + 0.5, 0.0, 1.0)
+        level = level + (step * vdd if up else -step * vdd)
+    return level
+
+
+def divider_run(release, start_edge, period=1e-9, stop=12e-9):
+    """Leaf clock rising at 0.3 ns plus whole periods, a reset rising at release and a
+    divide-by-two output whose first rise comes 200 ps after start_edge."""
+    t = np.arange(0.0, stop, 1 * PS)
+    rises = 0.3e-9 + period * np.arange(int(stop / period))
+    clock = np.where(((t - 0.3e-9) % period < period / 2) & (t >= 0.3e-9), 1.2, 0.0)
+    first = start_edge + 0.2e-9
+    toggles = first + period * np.arange(int((stop - first) / period) + 1)
+    output = ramp(t, toggles, [k % 2 == 0 for k in range(toggles.size)])
+    return t, clock, ramp(t, [release], [True]), output, rises
+
+
+@pytest.mark.parametrize("release, start", [(4.6e-9, 5.3e-9), (4.9e-9, 5.3e-9), (4.2e-9, 4.3e-9)])
+def test_divider_release_of_known_edges(release, start):
+    t, clock, reset, output, rises = divider_run(release, start)
+    found = divider_release(t, clock, reset, output, 0.6)
+    assert found.pin == pytest.approx(release, abs=1 * PS)
+    assert found.after == pytest.approx(release - rises[rises < release][-1], abs=2 * PS)
+    assert found.start == pytest.approx(start, abs=2 * PS)
+
+
+def test_divider_starting_a_leaf_edge_late_is_seen():
+    t, clock, reset, output, _ = divider_run(4.6e-9, 6.3e-9)
+    assert divider_release(t, clock, reset, output, 0.6).start == pytest.approx(6.3e-9, abs=2 * PS)
+
+
+@pytest.mark.parametrize("garble", ["reset_twice", "reset_falls", "never_released", "runs_in_reset",
+                                    "never_starts", "starts_before_release", "no_edge_before", "nan"])
+def test_garbled_divider_release_fails(garble):
+    t, clock, reset, output, _ = divider_run(4.6e-9, 5.3e-9)
+    if garble == "reset_twice":
+        reset = ramp(t, [4.6e-9, 6e-9, 7e-9], [True, False, True])
+    elif garble == "reset_falls":
+        reset = 1.2 - reset
+    elif garble == "never_released":
+        reset = np.zeros_like(t)
+    elif garble == "runs_in_reset":
+        output = divider_run(4.6e-9, 2.3e-9)[3]
+    elif garble == "never_starts":
+        output = np.zeros_like(t)
+    elif garble == "starts_before_release":
+        reset = ramp(t, [5.45e-9], [True])
+    elif garble == "no_edge_before":
+        reset = ramp(t, [0.1e-9], [True])
+    else:
+        reset = np.where(t > 8e-9, np.nan, reset)
+    with pytest.raises(MeasurementError):
+        divider_release(t, clock, reset, output, 0.6)
 
 
 # Energy

@@ -72,12 +72,16 @@ Rdat    datsrc   datcv    200
 XPd     din      datcv    vddbench vddbench sg13_lv_pmos w=3u    l=0.13u
 XNd     din      datcv    0        0        sg13_lv_nmos w=1.5u  l=0.13u
 
-* divider reset, released between leaf rising edges
+* rx_div_rstb into the tree's retime, released between root rising edges, so the
+* dividers start on the leaf rising edge after 7 ns (7.25 ns at tt). The kit's
+* standard cells for the retime are included by the script that runs this deck.
 Vrst    rstsrc   0        pwl(0 0 4.58n 0 4.62n {vdd})
 Rrst    rstsrc   rstb     200
 
-* tree, with d3 on leaf 4 and the other lanes' clock pins on the rest
-Xtree   root     leaf0 leaf1 leaf2 leaf3 leaf4 leaf5 leaf6 leaf7 leaf8 vddtree 0 rx_clock_tree
+* tree, with d3 on leaf 4 and the other lanes' clock and reset pins on the rest
+Xtree   root     rstb
++ leaf0 leaf1 leaf2 leaf3 leaf4 leaf5 leaf6 leaf7 leaf8
++ rstb0 rstb1 rstb2 rstb3 rstb4 rstb5 rstb6 rstb7 rstb8 vddtree 0 rx_clock_tree
 Xload0  leaf0    vddtree  0        rx_leafload
 Xload1  leaf1    vddtree  0        rx_leafload
 Xload2  leaf2    vddtree  0        rx_leafload
@@ -86,7 +90,15 @@ Xload5  leaf5    vddtree  0        rx_leafload
 Xload6  leaf6    vddtree  0        rx_leafload
 Xload7  leaf7    vddtree  0        rx_leafload
 Xload8  leaf8    vddtree  0        rx_leafload
-Xlane   din      leaf4    rstb     q0 q1 q2 q3 q4 q5 q6 q7 ck4 vddlane 0 rx_lane
+Xrload0 rstb0    vddtree  0        rx_resetload
+Xrload1 rstb1    vddtree  0        rx_resetload
+Xrload2 rstb2    vddtree  0        rx_resetload
+Xrload3 rstb3    vddtree  0        rx_resetload
+Xrload5 rstb5    vddtree  0        rx_resetload
+Xrload6 rstb6    vddtree  0        rx_resetload
+Xrload7 rstb7    vddtree  0        rx_resetload
+Xrload8 rstb8    vddtree  0        rx_resetload
+Xlane   din      leaf4    rstb4    q0 q1 q2 q3 q4 q5 q6 q7 ck4 vddlane 0 rx_lane
 
 * logic inputs: a flop's data pin and 5 fF of wire on each output
 XPl0    vddbench q0       vddbench vddbench sg13_lv_pmos w=0.8u  l=0.13u
@@ -120,8 +132,8 @@ XNck    0        ck4      0        0        sg13_lv_nmos w=1u    l=0.13u
 Cwck    ck4      0        10f
 
 .control
-save root din rstb vddlane ck4 q0 q1 q2 q3 q4 q5 q6 q7 vtree#branch vlane#branch
-save xlane.clkl xlane.clkf xlane.drise xlane.dfall xlane.seven xlane.even xlane.sfall
+save root din rstb rstb4 vddlane ck4 q0 q1 q2 q3 q4 q5 q6 q7 vtree#branch vlane#branch
+save xlane.clkl xlane.clkf xlane.rstbl xlane.drise xlane.dfall xlane.seven xlane.even xlane.sfall
 save xlane.c2 xlane.c2b xlane.c4 xlane.c4b xlane.e0 xlane.e1 xlane.o0 xlane.o1
 let tstop = 100e-9
 tran 2p $&tstop 0 5p
@@ -152,7 +164,7 @@ set dnodes = ( xlane.seven xlane.even xlane.sfall xlane.e0  xlane.o0   xlane.e1 
 set clocks = ( xlane.clkl xlane.c2   xlane.c2    xlane.c4   xlane.c4   xlane.c4   xlane.c4   xlane.clkl   xlane.clkf )
 set clockb = ( xlane.clkl xlane.c2b  xlane.c2b   xlane.c4b  xlane.c4b  xlane.c4b  xlane.c4b  xlane.clkl   xlane.clkf )
 set bits   = ( 1n         1n         1n          2n         2n         2n         2n         0.5n         0.5n )
-let tbegin = 12n
+let tbegin = 14n
 let setup_slack = vector(9)
 let hold_slack = vector(9)
 let entry = 1
