@@ -175,8 +175,9 @@ package, the crossed-corner tables, the finger merge of the extracted netlist an
 front end's output balance check, the front end's delay measures, the window searches of
 the sampler, latch, demux and final mux, the dividers' toggle search, the driver's swing,
 the tree against replica and I against Q delays, the converter's delay by run length,
-the TX dividers' delay that sets the lane's launch, the lane's leaf netlist log and its
-prerequisite check, the results tables of `doc/results.py` with the lane's moves from
+the TX dividers' delay that sets the lane's launch, the RX dividers' release and the
+leaf edge they start on, the lane's leaf netlist log and its prerequisite check, the
+results tables of `doc/results.py` with the lane's moves from
 the schematics,
 and the channel's pulse response against the inverse FFT of its ac response. Each works on a signal with a
 known answer and on missing or garbled input, which must fail. One case is a listed
