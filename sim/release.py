@@ -153,25 +153,21 @@ def lane_start(t, clk, rstb, c2, c4, vdd, release):
     """Which leaf edge and which c2 edge started one lane's dividers, None if they did not."""
     level = vdd / 2
     try:
-        leaf = measure.crossings(t, clk, level, "rising")
+        rstb_rises = measure.crossings(t, rstb, level, "rising")
         c2_rises = measure.crossings(t, c2, level, "rising")
         c4_rises = measure.crossings(t, c4, level, "rising")
-        rstb_rises = measure.crossings(t, rstb, level, "rising")
+        leaf = measure.crossings(t, clk, level, "rising")
+        started = rstb_rises[rstb_rises >= release]
+        if started.size == 0 or not np.any(c2_rises > started[0]) or not np.any(c4_rises > started[0]):
+            return None
+        found = measure.divider_release(t, clk, rstb, c2, level)
     except measure.MeasurementError as error:
-        raise ReleaseError(f"unreadable waveform: {error}") from None
-    rstb_rises = rstb_rises[rstb_rises >= release]
-    if rstb_rises.size == 0:
-        return None
-    arrival = rstb_rises[0]
-    c2_rises, c4_rises = c2_rises[c2_rises > arrival], c4_rises[c4_rises > arrival]
-    if c2_rises.size == 0 or c4_rises.size == 0:
-        return None
-    before = leaf[leaf < c2_rises[0]]
-    edges_before = leaf[leaf < arrival]
-    if before.size == 0 or edges_before.size == 0:
-        raise ReleaseError("the lane's dividers started before its first leaf edge")
-    return Start(leaf_edges=int(before.size), c2_edges=int(np.count_nonzero(c2_rises < c4_rises[0])),
-                 c2_delay=float(c2_rises[0] - before[-1]), release_after=float(arrival - edges_before[-1]))
+        raise ReleaseError(f"unreadable lane: {error}") from None
+    c2_first = c2_rises[c2_rises > found.pin][0]
+    c4_first = c4_rises[c4_rises > found.pin][0]
+    return Start(leaf_edges=int(np.count_nonzero(leaf <= found.start)),
+                 c2_edges=int(np.count_nonzero((c2_rises > found.pin) & (c2_rises < c4_first))),
+                 c2_delay=float(c2_first - found.start), release_after=found.after)
 
 
 def lanes_apart(starts):
