@@ -758,7 +758,7 @@ drive. The bench compares 128 bits after a warm-up of 16. Every leaf in the deck
 extracted layout, the front ends' that of section 5.6; in the runs that sections 6.2
 and 6.4 name, only the front ends were drawn and the other leaves were schematics with
 estimated wire loads. The figures of the lane on every leaf's extraction, in the
-sign-off run of ``.ci/run`` on commit 565c18f, are in the README's results table and the
+sign-off run of ``.ci/run`` on commit 140b838, are in the README's results table and the
 Results document. Section 6.2 gives the
 figures of the lane bench in the sign-off run of ``.ci/run`` on commit 7e8e976, with
 the routes sized for the extraction (531.0 um), and the run on commit c6734c9 gave the
@@ -994,8 +994,8 @@ The cost of the other benches and of the whole ``.ci/run`` is given in section 1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make lane-schematic`` runs the lane on every leaf's schematic at the five corners
-(commit d701a94), and the Results document tables each lane figure from those runs
-against the sign-off run's lane on every leaf's extraction (commit 565c18f). The moves,
+(commit 140b838), and the Results document tables each lane figure from those runs
+against the sign-off run's lane on every leaf's extraction (the same commit). The moves,
 least and greatest over the five corners, are given below.
 
 .. list-table::
@@ -1008,24 +1008,24 @@ least and greatest over the five corners, are given below.
    * - eye width
      - -4.0 to +4.9 ps
    * - sampling margin, rising / falling sampler
-     - +7.0 to +21.4 / +6.2 to +21.3 ps
+     - +6.7 to +21.3 / +5.9 to +21.5 ps
    * - sampling place, rising / falling sampler
-     - +6.1 to +9.8 / +3.9 to +12.0 ps
+     - +5.8 to +9.7 / +3.5 to +12.4 ps
    * - final mux's setup / hold
      - -51.4 to -15.9 / +16.3 to +53.1 ps
    * - tree against replica / I against Q
-     - +2.0 to +2.5 / -0.2 to +0.2 ps
+     - +1.9 to +2.4 / -0.2 to +0.2 ps
    * - energy
-     - +0.059 to +0.063 pJ/bit
+     - +0.058 to +0.063 pJ/bit
    * - model's eye / margin error
-     - -0.4 to +0.7 / -13.8 to -1.6 points
+     - -0.4 to +0.7 / -13.9 to -1.2 points
 
 The extracted transmit leaves are slower, so the final mux's inputs change later
 against its clock. The sampling margins grow mostly on their setup side: at ss_hot the
 drawn sampler's block run asks 63.9 ps of setup for rising data where its schematic asks
 78.6 ps, while its falling data's hold grows from 28.4 to 55.3 ps. On schematics the
-model's margin error reaches 21.5 % at ss_hot; on the extractions it stays within
-7.7 %.
+model's margin error reaches 21.2 % at ss_hot; on the extractions it stays within
+7.3 %.
 
 6.6 Eye diagrams
 ~~~~~~~~~~~~~~~~
@@ -1977,7 +1977,7 @@ Results document (row energy at every corner), and the lane's log splits it by g
    * - clock lane front end and reference
      - 1/8
      -
-   * - clock tree with the other lanes' leaf loads
+   * - clock tree with its release flops and the other lanes' leaf loads
      - 1/8
      -
 
@@ -2145,7 +2145,7 @@ layout, from an earlier run, is plotted below.
 Each planted fault is a patch in ``tests/faults/`` that a [[fault]] entry of
 ``signoff/towstack.toml`` or ``signoff/frontend.toml`` applies to a copy. They are listed
 below with the row that each must fail and the figure that the fault checks of the
-sign-off run of ``.ci/run`` on commit 565c18f found on the patched copy.
+sign-off run of ``.ci/run`` on commit 140b838 found on the patched copy.
 
 .. list-table::
    :header-rows: 1
@@ -2172,7 +2172,7 @@ sign-off run of ``.ci/run`` on commit 565c18f found on the patched copy.
 
 The circuit fault sits in a netlist that is never drawn (the channel) and is aimed at a
 short row. The layout fault is rebuilt with ``make layout`` and caught by LVS, so it
-reruns no bench. The figures above come from the run on commit 565c18f.
+reruns no bench. The figures above come from the run on commit 140b838.
 
 A second circuit fault, which must move a row of the model, is not planted and stands
 on the pending list. Every leaf is drawn, so it must go into a netlist that is never
@@ -2198,21 +2198,19 @@ The following items stand open in the pending list that CI prints.
 
 - The circuit fault on a model row is not planted (section 12).
 
-- Each lane run at 2 Gb/s spends 93 to 109 CPU s on its own block runs and typical
-  characterisation against 90 (section 14).
-
 14 Cost
 -------
 
 The cost of the whole run and of each part is given in the README's cost section, from
-the clean-clone run of ``.ci/run`` on commit 565c18f with no other work on the 8-core
-machine. The run took 27 minutes 35 seconds of wall time. Its parts add up to about 138
+the clean-clone run of ``.ci/run`` on commit 140b838 with no other work on the 8-core
+machine. The run took 22 minutes 42 seconds of wall time. Its parts add up to about 128
 CPU minutes against the 180 allowed, and each part is within its cap: the lane at 2 Gb/s
-takes 39.6 CPU minutes against 45 (1.89 to 2.31 CPU s a bit), and at 2.5 Gb/s 29.6
-against 40. Each lane run at 2 Gb/s spends 93 to 109 CPU s on the front end at typical,
-the calibration, the block runs and the TX dividers' first edge, against the 90
-allotted. Outside CI, ``make crossed`` takes about three hours on one thread (design
-note on the crossed corners) and ``make lane-schematic`` about 35 CPU minutes.
+takes 30.8 CPU minutes against 45 (1.43 to 1.72 CPU s a bit), and at 2.5 Gb/s 23.3
+against 40. The release bench takes 19.5 CPU minutes at its three corners. Each lane run
+at 2 Gb/s spends 65 to 68 CPU s on the front end at typical, the calibration, the block
+runs and the TX dividers' first edge, against the 90 allotted. Outside CI, ``make
+crossed`` takes about three hours on one thread (design note on the crossed corners)
+and ``make lane-schematic`` about 30 CPU minutes.
 
 15 Design review
 ----------------

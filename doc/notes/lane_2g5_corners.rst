@@ -163,3 +163,11 @@ front end's converter is about 50 ps slower, so the rising sampler's margin at s
 went from 23.9 to -41.7 ps and the errors from 2 to 11. The mode's error and margin
 rows stay on the pending list. The drift of both sampling places from tt is at most
 41.9 ps (rising sampler at ss_hot) against the 48 ps allowed.
+
+With the divider release retimed at the tree root (clean-clone run of ``.ci/run`` on
+commit 140b838) the lane at ss_hot gives 10 errors in 128 and sampling margins of
+-25.1 and 2.2 ps. d3's dout is unchanged within 0.2 ps. The retime flops' clock pins on
+the tree root and their dummy in the replica make both paths about 5 ps slower, and two
+runt pulses at the replica's outputs that crossed the threshold before (peaks of 0.621
+and 0.748 V) now stay below it (0.529 and 0.503 V). The figure rests on pulses at the
+threshold, so a small change of the circuit moves it by several bits.

@@ -722,3 +722,10 @@ row's real load, and neither its step, its tolerances nor its sources could be c
 without moving its responses. Running the data rows and the clock rows as decks of
 their own, which would spare the data rows the clock rows' breakpoints, was estimated
 at a tenth of the link deck's CPU seconds and was not tried.
+
+In the clean-clone run of ``.ci/run`` on commit 140b838, on the machine that now runs
+the project (8 cores, no other work), the front end at typical with the calibration, the
+block runs and the TX dividers' first edge took 65 to 68 CPU s of each 2 Gb/s lane run,
+within the 90 allotted, and the whole lane 338 to 395 CPU s a corner against 443 to 530
+on 565c18f. Those runs did not change in between, so the machine, not the benches,
+closed the gap, and the case left the pending list on that run's figures.

@@ -27,32 +27,32 @@ The block diagram of one data lane and the clock lane is given below.
 ## Results
 
 The table gives the figures of data lane d3 and the clock lane on transistors, with
-both neighbours toggling, from the clean-clone run of `.ci/run` on commit 565c18f (the
+both neighbours toggling, from the clean-clone run of `.ci/run` on commit 140b838 (the
 lane bench `python3 -m sim.lane` and the others named in the run column). Every one of
 the ten leaves in every lane of the deck is its extracted layout (Magic's capacitance,
 `make extract`); the wires between leaves are estimated loads in the upper-level
 netlists, which are never drawn. All figures of that run are in `doc/results.rst`,
 which `make results` writes from it, with a table of how far each lane figure moved from
-the lane on every leaf's schematic (`make lane-schematic` on commit d701a94).
+the lane on every leaf's schematic (`make lane-schematic` on the same commit).
 
 | figure | limit | run | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |--------|-------|-----|----|--------|---------|--------|---------|
 | PRBS7 bit errors / bits compared | 0 / at least 127 | lane bench, every leaf extracted | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
 | eye height at the amplifier output (mV) | at least 120 | lane bench | 757 | 512 | 815 | 532 | 885 |
 | eye width at the amplifier output (ps) | at least 250 | lane bench | 470 | 428 | 464 | 459 | 485 |
-| sampling margin, rising / falling sampler (ps) | at least 0 | lane bench | 148 / 167 | 82 / 119 | 91 / 139 | 174 / 159 | 189 / 195 |
-| sampling place, rising / falling sampler (ps) | drift at most 60 | lane bench | -20.8 / -1.5 | -44.5 / -5.3 | -34.1 / 13.1 | -7.8 / -21.5 | -8.0 / -2.4 |
-| tree to leaf less converter through replica (ps) | within 10 | lane bench | 4.0 | 5.6 | 5.6 | 2.9 | 2.1 |
-| I buffer less Q buffer delay (ps) | within 5 | lane bench | -0.11 | -0.13 | -0.11 | -0.33 | -0.36 |
-| worst latch and demux slack, setup / hold (ps) | at least 0 | lane bench | 450 / 196 | 418 / 283 | 408 / 280 | 489 / 144 | 470 / 137 |
+| sampling margin, rising / falling sampler (ps) | at least 0 | lane bench | 149 / 168 | 82 / 120 | 91 / 139 | 174 / 160 | 189 / 195 |
+| sampling place, rising / falling sampler (ps) | drift at most 60 | lane bench | -20.0 / -0.4 | -43.0 / -3.1 | -32.8 / 15.5 | -7.3 / -21.1 | -8.1 / -1.8 |
+| tree to leaf less converter through replica (ps) | within 10 | lane bench | 4.2 | 6.0 | 5.9 | 3.1 | 2.3 |
+| I buffer less Q buffer delay (ps) | within 5 | lane bench | -0.10 | -0.13 | -0.11 | -0.33 | -0.36 |
+| worst latch and demux slack, setup / hold (ps) | at least 0 | lane bench | 450 / 196 | 418 / 283 | 408 / 280 | 488 / 144 | 471 / 138 |
 | final TX mux's input setup / hold (ps) | at least 220 / 0 | lane bench | 625 / 357 | 467 / 512 | 477 / 503 | 716 / 272 | 734 / 254 |
-| energy (pJ/bit) | at most 6 at tt | lane bench | 1.29 | | | | |
-| model against transistors, eye height / worse margin (% off) | at most 20 | lane bench and link model | 5.3 / 3.4 | 6.2 / 7.7 | 5.1 / 6.6 | 3.7 / 1.7 | 5.1 / 2.4 |
+| energy (pJ/bit) | at most 6 at tt | lane bench | 1.30 | | | | |
+| model against transistors, eye height / worse margin (% off) | at most 20 | lane bench and link model | 5.3 / 3.5 | 6.2 / 7.3 | 5.1 / 6.3 | 3.7 / 1.8 | 5.1 / 2.4 |
 | channel loss at 1 GHz, 3 dB / 5 dB routes (dB) | 3.0 to 3.1 / 5.0 to 5.1 (stretch) at tt | channel deck, extracted front end | 3.05 / 5.05 | | | | |
 | offset after trim, worst of 30 samples (mV) | at most 10 | frontend bench, extracted layout | 2.98 | 4.13 | 3.13 | 4.63 | 5.38 |
 | offset before trim, worst of 30 samples (mV) | reported | frontend bench, extracted layout | 7.41 | 9.13 | 8.13 | 9.53 | 6.18 |
 | pad to dout duty distortion (ps) | at most 15 (project row, open) | delay deck, extracted layout | 2.8 | 10.7 | 22.4 | 50.5 | 12.3 |
-| tree against replica, drawn stage (ps) | within 10 | skew bench of rx_clkbuf, extracted | 3.5 | 5.1 | 4.8 | 2.8 | 2.5 |
+| tree against replica, drawn stage (ps) | within 10 | skew bench of rx_clkbuf, extracted | 4.2 | 6.1 | 5.9 | 3.0 | 2.8 |
 | sampler setup plus hold (ps) | at most 100 | window bench of rx_flop, extracted | 60.5 | 85.5 | 76.4 | 51.0 | 41.4 |
 | retiming latch setup plus hold (ps) | at most 100 | window bench of rx_latch, extracted | 8.1 | 11.1 | 12.6 | 4.0 | 3.6 |
 | demux setup plus hold, worse capture edge (ps) | at most 150 | window bench of rx_demux2, extracted | 75.6 | 117.5 | 120.6 | 60.6 | 50.6 |
@@ -61,21 +61,22 @@ the lane on every leaf's schematic (`make lane-schematic` on commit d701a94).
 | I less Q buffer delay at their loads (ps) | at most 5 | skew bench of tx_clkbuf, extracted | 0.71 | 0.87 | 0.84 | 0.74 | 0.54 |
 | final mux setup plus hold, worse input (ps) | at most 150 | window bench of tx_mux2, extracted | 46.0 | 69.5 | 66.3 | 40.2 | 32.6 |
 | TX divider's highest clock (GHz) | at least 1.5 | toggle bench of tx_div2, extracted | 2.69 | 1.84 | 1.88 | 3.66 | 3.88 |
-| eye height (mV) / sampling margin, worse sampler (ps) | at least 120 / at least 0 | model bench, link model | 797 / 143 | 543 / 77 | 856 / 85 | 551 / 156 | 930 / 184 |
+| eye height (mV) / sampling margin, worse sampler (ps) | at least 120 / at least 0 | model bench, link model | 797 / 143 | 543 / 77 | 856 / 85 | 551 / 157 | 930 / 185 |
 | training with one dead lane repaired (us) | at most 20 | model bench, logic on the SystemVerilog model | 13.91 | 13.91 | 13.91 | 13.91 | 13.91 |
-| log10 of the BER estimate, routes lengthened to 5 dB | below -12 (stretch) | model bench, 1.0 mV rms noise and 3.0 ps rms jitter assumed | -1185 | -364 | -1236 | -811 | -2482 |
-| PRBS7 bit errors / bits compared at 2.5 Gb/s | 0 / at least 127 (open) | lane25 bench, every leaf extracted | 0 / 128 | 11 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
+| log10 of the BER estimate, routes lengthened to 5 dB | below -12 (stretch) | model bench, 1.0 mV rms noise and 3.0 ps rms jitter assumed | -1189 | -334 | -1244 | -813 | -2540 |
+| PRBS7 bit errors / bits compared at 2.5 Gb/s | 0 / at least 127 (open) | lane25 bench, every leaf extracted | 0 / 128 | 10 / 128 | 0 / 128 | 0 / 128 | 0 / 128 |
 | eye height / width at 2.5 Gb/s (mV, ps) | at least 120 / 200 | lane25 bench | 657 / 360 | 357 / 299 | 708 / 354 | 432 / 341 | 830 / 378 |
-| sampling margin at 2.5 Gb/s, rising / falling (ps) | at least 0 (open) | lane25 bench | 85 / 107 | -52 / -35 | 27 / 77 | 109 / 98 | 132 / 139 |
+| sampling margin at 2.5 Gb/s, rising / falling (ps) | at least 0 (open) | lane25 bench | 86 / 107 | -25 / 2 | 28 / 78 | 109 / 99 | 132 / 139 |
+| lanes whose RX dividers start apart, worst release instant | 0 at tt, ss_hot and ff_cold | release bench, rx_div2 and rx_clkbuf extracted, mismatch seed 1 | 0 | 0 | | | 0 |
 | logic bench failures / cases run | 0 / at least 4 | logic bench, RTL on the SystemVerilog model, no corners | 0 / 46 | | | | |
 | unknown output bits during and after reset | 0 | logic bench, Icarus, no corners | 0 | | | | |
 | worst setup / hold slack, both tiers, slow and fast Liberty corners (ns) | at least 0 | flow bench, routed logic with extracted parasitics, 5 % derate | 0.303 / 0.078 | | | | |
 | detailed-route violations, both tiers / derate (%) | 0 / at least 5 | flow bench | 0 / 5 | | | | |
 
 The sampling place is the sampler's clock edge against the centre of the data eye at
-its input, and a negative value is early. The largest drift from tt is 23.7 ps (rising
+its input, and a negative value is early. The largest drift from tt is 23.0 ps (rising
 sampler at ss_hot) against 60 ps allowed. The model agrees with the transistors within
-6.2 % on the eye height and 7.7 % on the sampling margin (both at ss_hot), against the
+6.2 % on the eye height and 7.3 % on the sampling margin (both at ss_hot), against the
 specification's 20 %. The model takes the converter's delay of each data edge from a
 block run that measures it after runs of one to seven bits (design note on the model's
 margin per edge).
@@ -94,12 +95,17 @@ The energy counts the driver rail, predriver, 8:1 tree, front end and its refere
 replica, samplers, demux and RX dividers of d3, and one eighth of the shared TX clocks
 (with the Q buffer's dummy divider) and of the clock lane with its tree. The 16:8
 serialiser and the 8:16 deserialiser with the word alignment add 1.67 pJ/bit from the
-flow's power report at the typical Liberty corner (flow bench on commit eff4708), so a
-lane costs about 2.96 pJ/bit against the specification's 6. Each lane run characterises
+flow's power report at the typical Liberty corner (flow bench of the same run), so a
+lane costs about 2.97 pJ/bit against the specification's 6. Each lane run characterises
 the front end at typical and takes its trim codes from the logic's calibration on the
 model.
 
-At 2.5 Gb/s the lane errs at ss_hot (11 bits in 128), where lone ones after runs of zeros
+The nine lanes' RX dividers start on the same leaf edge wherever rx_div_rstb is
+released. Two flops at the tree root retime the release, and the release bench finds
+it at every lane's dividers 193 to 397 ps after a leaf rising edge, at least 297 ps
+clear of the dividers' decision points (datasheet, section 6.9).
+
+At 2.5 Gb/s the lane errs at ss_hot (10 bits in 128), where lone ones after runs of zeros
 are narrowed by the converter and the replica until the rising sampler misses them. The
 mode's rows stand on the pending list.
 
@@ -107,7 +113,7 @@ A short run proves no low error rate: each corner compares 128 bits of PRBS7 aft
 warm-up of 16 bits. The bit error rate is only estimated, by the link model from block
 runs with every leaf extracted, with an assumed 1.0 mV rms of noise at the pad
 (input-referred) and 3.0 ps rms of jitter between the sampling clock and the data. Its
-log10 is -364 at ss_hot on the routes lengthened to 5 dB, the worst of the five corners.
+log10 is -334 at ss_hot on the routes lengthened to 5 dB, the worst of the five corners.
 
 ## Tools
 
@@ -117,8 +123,8 @@ models (Icarus 12 cannot compile the models), Yosys with its built-in `read_slan
 `make rtl-check`, KLayout with the kit's PCells for `make layout`, Magic and Netgen for
 the extraction and LVS that `signoff` runs, Python 3 with numpy, matplotlib and pytest
 (`requirements.txt`), GNU make, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (the kit's stock flow for platform ihp-sg13g2, whose Yosys has `read_slang` built in) for the logic of both tiers, and the sign-off command `signoff`, which the project needs and does not contain.
-`signoff run signoff/towstack.toml` (the lane, the lane at 2.5 Gb/s, model, logic, flow
-and channel), `signoff run signoff/frontend.toml` (the drawn front end's DRC, LVS,
+`signoff run signoff/towstack.toml` (the lane, the lane at 2.5 Gb/s, the dividers'
+release, model, logic, flow and channel), `signoff run signoff/frontend.toml` (the drawn front end's DRC, LVS,
 extraction, abstract, offset, headroom and delay) and `signoff run signoff/CELL.toml`
 for each of the nine other leaves (DRC, LVS, extraction, abstract and the leaf's own row
 at five corners) judge the project against the specification's locked limits. The
@@ -140,10 +146,11 @@ machine; the others name their own run in the design note cited.
 | command | what it does | CPU time |
 |---------|--------------|----------|
 | `make setup` | installs the Python packages of `requirements.txt` | seconds |
-| `make lane` | the lane at tt (`CORNER=ss_hot` for another corner) through `signoff sim`, on the extractions of every drawn cell, which it builds first: front end at typical, the logic's calibration on the model, block runs, the transistor lane and its comparison with the model. It ends with one line per row against its limit, the netlist of each of the ten leaves and a verdict from signoff's exit status, and writes the eye diagram to `build/bench/lane/CORNER/` | 443 to 530 CPU s a corner (CI), and about 40 CPU s of build and extraction |
-| `make lane25` | the same lane at 2.5 Gb/s (1.25 GHz I and Q) | 317 to 398 CPU s a corner (CI) |
+| `make lane` | the lane at tt (`CORNER=ss_hot` for another corner) through `signoff sim`, on the extractions of every drawn cell, which it builds first: front end at typical, the logic's calibration on the model, block runs, the transistor lane and its comparison with the model. It ends with one line per row against its limit, the netlist of each of the ten leaves and a verdict from signoff's exit status, and writes the eye diagram to `build/bench/lane/CORNER/` | 338 to 395 CPU s a corner (CI), and about 40 CPU s of build and extraction |
+| `make lane25` | the same lane at 2.5 Gb/s (1.25 GHz I and Q) | 263 to 303 CPU s a corner (CI) |
+| `make release` | the release bench at tt (`CORNER=ss_hot` for another) through `signoff sim`: nine lanes' extracted rx_div2 pairs on the clock tree at mismatch seed 1, rx_div_rstb swept over one leaf period, and the lanes that start apart | 382 to 394 CPU s a corner (CI) |
 | `make test` | reads both RTL tops into Yosys, builds the lane deck and solves its operating point, runs the pytest tests, draws and extracts every drawn cell, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` | the whole CI run |
-| `make model` | the model bench at tt (`CORNER=ss_hot` for another corner), on the schematics: block runs, link model, training on the SystemVerilog model | 86 to 96 CPU s a corner (CI, on the extractions) |
+| `make model` | the model bench at tt (`CORNER=ss_hot` for another corner), on the schematics: block runs, link model, training on the SystemVerilog model | 57 to 65 CPU s a corner (CI, on the extractions) |
 | `make budget` | the swing and reach budget from block runs at the five corners | about five model benches |
 | `make model-plots` | remakes `doc/plots/bathtub_ss_hot.png`, the link model's bathtub at ss_hot on block runs with the extracted front end | about one model bench |
 | `make training-plot` | remakes `doc/plots/training_trace.png`, one bring-up of the logic on the model with d3 dead | under a minute |
@@ -157,9 +164,9 @@ machine; the others name their own run in the design note cited.
 | `make layout` | draws the front end and the nine other leaves from the kit's PCells (`layout/CELL.py`) into `build/gds/`, with their abstracts in `build/lef/` | seconds |
 | `make extract` | Magic's extraction of every drawn cell through the kit's match (`signoff extract`), then its fingers merged for simulation into `build/extracted/CELL_merged.spice`, which every configuration simulates; it prints the extracted capacitances of the front end's outp and outn and fails if they differ by more than 5 % | seconds |
 | `make layout-plot` | remakes `doc/plots/rx_frontend_layout.png`, `doc/plots/rx_leaves_layout.png` (the sampling path) and `doc/plots/leaves_layout.png` (the six other leaves) from the GDS | seconds |
-| `make lane-schematic` | the lane on every leaf's schematic at the five corners into `build/lane_schematic/` (`make -j5 lane-schematic` runs them at once), for the results' table of how far the extractions move each figure (not a CI bench) | 392 to 446 CPU s a corner (loaded machine, commit d701a94) |
+| `make lane-schematic` | the lane on every leaf's schematic at the five corners into `build/lane_schematic/` (`make -j5 lane-schematic` runs them at once), for the results' table of how far the extractions move each figure (not a CI bench) | 313 to 352 CPU s a corner (five at once, commit 140b838) |
 | `make results` | writes `doc/results.rst`, the tables of the last sign-off run's figures in `build/signoff/` for the commit given as `COMMIT`, and the lane's figures on schematics (`make lane-schematic`, commit `SCHEMATIC_COMMIT`) against the sign-off run's | seconds |
-| `make flow` | both tiers' RTL through the stock OpenROAD flow into `build/flow`, then slack at the slow and the fast corner one corner at a time, route violations, derate and the serialisers' power at typical | about 1,850 CPU s, one thread a tier (CI, the flow steps' own CPU figures) |
+| `make flow` | both tiers' RTL through the stock OpenROAD flow into `build/flow`, then slack at the slow and the fast corner one corner at a time, route violations, derate and the serialisers' power at typical | about 1,440 CPU s, one thread a tier (CI, the flow steps' own CPU figures) |
 | `make flow-plot` | remakes `doc/plots/logic_tx_layout.png`, the lower tier's routed layout, after `make flow` | seconds |
 
 `.ci/run` installs the Python packages and calls `make test`.
@@ -176,7 +183,7 @@ front end's output balance check, the front end's delay measures, the window sea
 the sampler, latch, demux and final mux, the dividers' toggle search, the driver's swing,
 the tree against replica and I against Q delays, the converter's delay by run length,
 the TX dividers' delay that sets the lane's launch, the RX dividers' release and the
-leaf edge they start on, the lane's leaf netlist log and its prerequisite check, the
+leaf edge they start on, the release bench's count of lanes started apart, the lane's leaf netlist log and its prerequisite check, the
 results tables of `doc/results.py` with the lane's moves from
 the schematics,
 and the channel's pulse response against the inverse FFT of its ac response. Each works on a signal with a
@@ -188,46 +195,46 @@ errors for it, and a case with the true alignment held counts every bit.
 
 ## Cost
 
-The lane deck holds d3, the clock lane with its tree and the other lanes' loads, two
-aggressor drivers with their front ends and replica loads, four front ends and four
-channel paths, every leaf on its extraction. It simulates 182 bits at a largest step of
-20 ps on one ngspice thread with KLU. Each lane run also characterises the front end at
-typical, runs the logic's calibration on the model, makes the block runs of its corner
-and times the TX dividers' first edge. The costs below come from one run of `.ci/run` on
-a clean clone of commit 565c18f with `../shared` beside it, an empty HOME and CI=true, on
-this 8-core machine with no other work on it (`/usr/bin/time -v bash .ci/run` for the
-whole run, and each bench's own cost line, or the flow steps' own CPU figures, for its
-part). It passed in 27 minutes 35 seconds of wall time. The front end's and the nine
-leaves' configurations print no cost line of their own; their figures are `/usr/bin/time
-signoff run` of each on the same machine with no other work on it, the front end's on
-commit 565c18f and the leaves' on f5a3155, whose benches are the same.
+The lane deck holds d3, the clock tree with its release flops and the other lanes'
+loads, two aggressor drivers with their front ends and replica loads, four front ends
+and four channel paths, every leaf on its extraction. It simulates 190 bits at a
+largest step of 20 ps on one ngspice thread with KLU. Each lane run also characterises
+the front end at typical, runs the logic's calibration on the model, makes the block
+runs of its corner and times the TX dividers' first edge. The costs below come from one
+run of `.ci/run` on a clean clone of commit 140b838 with `../shared` beside it, an empty
+HOME and CI=true, on this 8-core machine with no other work on it (`/usr/bin/time -v
+bash .ci/run` for the whole run, and each bench's own cost line, or the flow steps' own
+CPU figures, for its part). It passed in 22 minutes 42 seconds of wall time. The front
+end's and the nine leaves' configurations print no cost line of their own; their
+figures are `/usr/bin/time signoff run` of each, one after another, on the same machine
+with no other work on it and the same commit.
 
 | part | CPU s | CPU minutes | cap (CPU minutes) |
 |------|-------|-------------|-------------------|
-| lane at 2 Gb/s, five corners (1.89 to 2.31 CPU s a bit) | 2,374 | 39.6 | 45 |
-| lane at 2.5 Gb/s, five corners (1.59 to 1.98 CPU s a bit) | 1,773 | 29.6 | 40 |
-| model bench, five corners | 452 | 7.5 | 12 |
-| logic bench | 269 | 4.5 | 6 |
-| flow, both tiers | 1,848 | 30.8 | 35 |
-| front end (offset, headroom, delay, its layout fault) | 521 | 8.7 | 12 |
-| nine leaves, five corners each | 554 | 9.2 | 10 |
-| faults on towstack.toml (logic bench and channel deck) | about 300 | 5.0 | 15 |
+| lane at 2 Gb/s, five corners (1.43 to 1.72 CPU s a bit) | 1,846 | 30.8 | 45 |
+| lane at 2.5 Gb/s, five corners (1.23 to 1.44 CPU s a bit) | 1,397 | 23.3 | 40 |
+| release bench, three corners | 1,168 | 19.5 | none of its own |
+| model bench, five corners | 301 | 5.0 | 12 |
+| logic bench | 210 | 3.5 | 6 |
+| flow, both tiers | 1,436 | 23.9 | 35 |
+| front end (offset, headroom, delay, its layout fault) | 358 | 6.0 | 12 |
+| nine leaves, five corners each | 524 | 8.7 | 10 |
+| faults on towstack.toml (logic bench and channel deck) | about 250 | 4.2 | 15 |
 | channel, tests, layout and extraction | about 160 | 2.7 | 5 |
 
-The parts add up to about 8,250 CPU s (138 CPU minutes), more than the 7,538 CPU s of
+The parts add up to about 7,650 CPU s (128 CPU minutes), more than the 7,096 CPU s of
 user and system time that `time` reports for the whole run, because processes that no
 parent waits for are left out of the latter. The larger figure is within the 180 CPU
-minutes allowed, so a 2-core machine needs about 69 minutes of simulation, and somewhat
-more where the flow's single-threaded routing runs alone at the end, within its 120
-minutes.
+minutes allowed for the whole run, which also bounds the release bench, so a 2-core
+machine needs about 64 minutes of simulation, and somewhat more where the flow's
+single-threaded routing runs alone at the end, within its 120 minutes.
 
-Each lane run at 2 Gb/s spends 93 to 109 CPU s on the front end at typical (11 to 14),
-the calibration, the block runs of its corner (76 to 90) and the TX dividers' first edge
-(5 to 8), against the 90 allotted, and stands on the pending list as a project case. A
-lane at 2.5 Gb/s makes only the search at typical and the sampler's block run, and
-spends 28 to 38 CPU s on them. The design note "Lane deck over its CPU budget", section
-"Block runs and typical characterisation", gives the changes that cut those runs to
-0.44 of their former CPU seconds.
+Each lane run at 2 Gb/s spends 65 to 68 CPU s on the front end at typical (8 to 12),
+the calibration, the block runs of its corner (51 to 54) and the TX dividers' first edge
+(4), within the 90 allotted. A lane at 2.5 Gb/s makes only the search at typical and
+the sampler's block run, and spends 25 to 32 CPU s on them. The same runs took 93 to 109
+CPU s on the machine of the run on 565c18f (design note "Lane deck over its CPU
+budget").
 
 ## Files
 
@@ -236,7 +243,7 @@ spends 28 to 38 CPU s on them. The design note "Lane deck over its CPU budget", 
 | `circuits/tx`, `circuits/rx` | leaf cells (one subcircuit a file) and the upper levels that benches include |
 | `circuits/channel` | the channel model, `tsv_path` and the four-path row `tsv_row4` |
 | `benches` | the channel deck, the front end's headroom and delay decks and block benches |
-| `sim` | the bench Python: lane, model, frontend, logic and crossed benches, block runs, corner headers and ngspice runs, measurement code, raw-file reader, the bit-order table, the extracted netlist's finger merge, channel and plot scripts |
+| `sim` | the bench Python: lane, release, model, frontend, logic and crossed benches, block runs, corner headers and ngspice runs, measurement code, raw-file reader, the bit-order table, the extracted netlist's finger merge, channel and plot scripts |
 | `model` | the link model (`link.py`) and the swing and reach budget (`budget.py`) |
 | `model/sv` | the SystemVerilog real-number models of the lane blocks and the channel, with their procedural checks |
 | `rtl` | the SystemVerilog logic of both tiers and the generated bit-order package |
