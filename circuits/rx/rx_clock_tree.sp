@@ -89,13 +89,13 @@ X38     br8     leaf8   vdd  vss  rx_clkbuf m=2
 * rstb comes from the logic on sb_clk. Two kit flops with asynchronous clear
 * retime its release on the root's rising edge, which reaches every leaf as its
 * rising edge two stages later. The release then arrives at the dividers a flop
-* delay after a leaf edge, and they all start on the next one. The flops' two
-* clock pins on the root are mirrored in the replica.
+* delay after a leaf edge, and they all start on the next one. The replica's
+* root carries half of the flops' clock-pin load.
 XS1     sync    syncb   root    vdd     rstb    vdd  vss  sg13g2_dfrbp_1
 XS2     synced  syncedb root    sync    rstb    vdd  vss  sg13g2_dfrbp_2
 
-* root stage of the reset, from the flop's faster output; on the trunks
-* directly, the flop took 370 ps at tt
+* Root stage of the reset. It takes the flop's faster output, Q_N, and keeps
+* the trunks' 80 fF off the flop, whose delay sets the release's place.
 X70     syncedb rroot   vdd  vss  rx_clkbuf m=8
 
 * reset trunks beside the clock's, 120 um each
@@ -123,7 +123,7 @@ XC80    u2b     vss     cparasitic c=8f
 XR80    u2b     rtrunk2 Rparasitic r=20.6
 XC81    rtrunk2 vss     cparasitic c=4f
 
-* second stage, three branches and three unit stages each
+* second stage, into three branches each
 X80     rtrunk0 rmid0   vdd  vss  rx_clkbuf m=4
 X81     rtrunk1 rmid1   vdd  vss  rx_clkbuf m=4
 X82     rtrunk2 rmid2   vdd  vss  rx_clkbuf m=4
