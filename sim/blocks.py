@@ -103,6 +103,24 @@ def gate_load(name, node, nmos_w, pmos_w):
             f"XP{name} vdd {node} vdd vdd sg13_lv_pmos w={pmos_w} l=0.13u"]
 
 
+def leaf_pin_loads(clk, clkf):
+    """The leaf's clock pins besides its dividers: the dummy, rise sampler and latch on
+    clk, and the fall sampler with its dummy on the fall clock inverter's output."""
+    lines = gate_load("dum", clk, "0.5u", "1.8u")
+    lines += gate_load("rise", clk, "0.4u", "0.8u") + gate_load("latch", clk, "0.4u", "0.8u")
+    lines += gate_load("fdum", clkf, "0.2u", "0.8u") + gate_load("fall", clkf, "0.4u", "0.8u")
+    return lines
+
+
+def divider_pin_loads(c2, c2b, c4, c4b):
+    """The demux stages' clock pins (the gates of their first inverters) and the word
+    clock's first stage on the lane's two dividers."""
+    lines = gate_load("c2", c2, "0.8u", "1.6u") + gate_load("c2b", c2b, "0.8u", "1.6u")
+    lines += gate_load("c4", c4, "1.6u", "3.2u") + gate_load("ck4", c4, "0.5u", "1u")
+    lines += gate_load("c4b", c4b, "1.6u", "3.2u")
+    return lines
+
+
 def row_lines(row, route, driven, pattern, trims):
     """One row of four channel paths: the driven lane's source, drivers, tsv_row4, front ends at trims."""
     sources = {"edges": lambda: [T_RISE, T_FALL], "clock": clock_edges, "runs": lambda: run_edges()[0]}

@@ -64,9 +64,7 @@ def retarget(header, temp, vdd, vdrv):
 
 def mismatch_header(corner, seed):
     """A standalone header with the kit's mismatch sections, as signoff writes one."""
-    text = spice.header(corner, seed)
-    return re.sub(r"^(\.lib\s+\S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+\S+)$", r"\1_mismatch",
-                  text, flags=re.M)
+    return spice.with_mismatch(spice.header(corner, seed), seed)
 
 
 # ------------------------------------------------------------------------------

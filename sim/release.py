@@ -2,7 +2,6 @@
 # release.py    nine lanes' RX dividers released from one reset
 # ------------------------------------------------------------------------------
 import argparse
-import re
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -10,7 +9,7 @@ from typing import NamedTuple
 import numpy as np
 
 from sim import measure, rawfile, spice
-from sim.blocks import gate_load
+from sim.blocks import divider_pin_loads, leaf_pin_loads
 from sim.spice import ROOT
 
 # ------------------------------------------------------------------------------
@@ -42,18 +41,6 @@ class ReleaseError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def with_mismatch(header, seed):
-    """The corner header with the kit's mismatch sections and a fixed seed."""
-    text, count = re.subn(r"^(\.lib\s+\S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+[a-z]+_[a-z]+)\s*$",
-                          r"\1_mismatch", header, flags=re.M | re.I)
-    if count != 5:
-        raise ReleaseError(f"header names {count} of the five model sections that have mismatch")
-    text, count = re.subn(r"^\.option\s+seed\s*=\s*\S+\s*$", f".option seed={seed}", text, flags=re.M | re.I)
-    if count != 1:
-        raise ReleaseError(f"header holds {count} seed options, expected one")
-    return text
-
-
 def lane_subcircuit():
     """One lane's leaf as rx_lane has it: wire, dividers and the other clock pins as gates."""
     lines = [".subckt release_lane leaf rstb vdd vss",
@@ -64,16 +51,10 @@ def lane_subcircuit():
              "XC3     rstb     vss      cparasitic c=4f",
              "XR2     rstb     rstbl    Rparasitic r=20.6",
              "XC4     rstbl    vss      cparasitic c=4f"]
-    lines += gate_load("dum", "clk", "0.5u", "1.8u")
-    lines += gate_load("rise", "clk", "0.4u", "0.8u") + gate_load("latch", "clk", "0.4u", "0.8u")
-    lines += gate_load("fdum", "clkf", "0.2u", "0.8u") + gate_load("fall", "clkf", "0.4u", "0.8u")
+    lines += leaf_pin_loads("clk", "clkf")
     lines += ["Xdiv2   clk      rstbl    c2   c2b  vdd  vss  rx_div2",
               "Xdiv4   c2       rstbl    c4   c4b  vdd  vss  rx_div2"]
-
-    # demux clock pins and the word clock's first stage
-    lines += gate_load("c2", "c2", "0.8u", "1.6u") + gate_load("c2b", "c2b", "0.8u", "1.6u")
-    lines += gate_load("c4", "c4", "1.6u", "3.2u") + gate_load("ck4", "c4", "0.5u", "1u")
-    lines += gate_load("c4b", "c4b", "1.6u", "3.2u")
+    lines += divider_pin_loads("c2", "c2b", "c4", "c4b")
     lines.append(".ends release_lane")
     return lines
 
@@ -113,14 +94,13 @@ def circuit(period):
     lines += ["", "* rx_div_rstb into the tree's retime"] + release_wire()
     lines += [f"Xlane{k}  leaf{k}    rstb{k}    vdd 0 release_lane" for k in range(LANES)]
     saved = ["v(vdd)", "v(rstsrc)"] + [probe(k, node) for k in range(LANES) for node in ("clk", "rstb", "c2", "c4")]
-    saved = list(dict.fromkeys(saved))
     lines.append(".save " + " ".join(saved))
     return lines, saved
 
 
 def deck(header, netlist, instants, name, period):
     """One ngspice run: a transient for each release instant, each written to its raw file."""
-    lines = [f"rx dividers of nine lanes released from one reset: {name}", with_mismatch(header, SEED),
+    lines = [f"rx dividers of nine lanes released from one reset: {name}", spice.with_mismatch(header, SEED),
              spice.KLU, netlist, spice.stdcell_include()]
     lines += [f".include {ROOT / path}" for path in UPPER_LEVELS]
     lines += lane_subcircuit()

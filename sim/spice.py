@@ -85,6 +85,19 @@ def settings_header(label, process, res, cap, hbt, temp, vdd, vdrv, dio=None, se
     return "\n".join(lines) + "\n"
 
 
+def with_mismatch(header_text, seed):
+    """A corner header with the kit's mismatch sections and the given seed."""
+    text, count = re.subn(r"^(\.lib[ \t]+\S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib[ \t]+[a-z]+_[a-z]+)[ \t]*$",
+                          r"\1_mismatch", header_text, flags=re.M | re.I)
+    if count != 5:
+        raise SimulationError(f"header names {count} of the five model sections that have mismatch")
+    text, count = re.subn(r"^\.option[ \t]+seed[ \t]*=[ \t]*\S+[ \t]*$", f".option seed={seed}", text,
+                          flags=re.M | re.I)
+    if count != 1:
+        raise SimulationError(f"header holds {count} seed options, expected one")
+    return text
+
+
 def leaf_path(cell):
     side = "tx" if cell.startswith("tx_") else "rx"
     return Path("circuits") / side / f"{cell}.sp"

@@ -9,7 +9,7 @@ from typing import NamedTuple
 import numpy as np
 
 from sim import measure, rawfile, spice
-from sim.blocks import gate_load
+from sim.blocks import divider_pin_loads, leaf_pin_loads
 from sim.spice import ROOT
 
 # ------------------------------------------------------------------------------
@@ -78,9 +78,7 @@ def rx_circuit():
         "XC2     clk      0        cparasitic c=4f",
         "Xclkf   clk      clkf     vdd  0    rx_clkbuf m=1",
     ]
-    lines += gate_load("dum", "clk", "0.5u", "1.8u")
-    lines += gate_load("rise", "clk", "0.4u", "0.8u") + gate_load("latch", "clk", "0.4u", "0.8u")
-    lines += gate_load("fdum", "clkf", "0.2u", "0.8u") + gate_load("fall", "clkf", "0.4u", "0.8u")
+    lines += leaf_pin_loads("clk", "clkf")
     lines += [
         "",
         "* reset low from the start, released mid clock-low phase",
@@ -95,9 +93,7 @@ def rx_circuit():
         "* 0.4/0.8 um a pin: two instances of rx_demux2 took 2.2 CPU s a step",
         "* against 0.6 without them. 500 MHz pins, then 250 MHz and the word clock.",
     ]
-    lines += gate_load("c2", "q", "0.8u", "1.6u") + gate_load("c2b", "qb", "0.8u", "1.6u")
-    lines += gate_load("c4", "c4", "1.6u", "3.2u") + gate_load("ck4", "c4", "0.5u", "1u")
-    lines += gate_load("c4b", "c4b", "1.6u", "3.2u")
+    lines += divider_pin_loads("q", "qb", "c4", "c4b")
     return lines
 
 

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from sim import rawfile, release
+from sim import rawfile, release, spice
 from sim.release import ReleaseError, Start
 
 VDD  = 1.2
@@ -156,7 +156,7 @@ HEADER = """* tt
 
 
 def test_mismatch_sections_and_seed():
-    text = release.with_mismatch(HEADER, 1)
+    text = spice.with_mismatch(HEADER, 1)
     assert ".lib /kit/cornerMOSlv.lib mos_tt_mismatch" in text
     assert ".lib /kit/cornerRES.lib res_typ_mismatch" in text
     assert ".lib /kit/cornerDIO.lib dio_tt\n" in text
@@ -164,7 +164,7 @@ def test_mismatch_sections_and_seed():
 
 
 def test_a_header_without_its_sections_or_seed_fails():
-    with pytest.raises(ReleaseError):
-        release.with_mismatch(HEADER.replace(".lib /kit/cornerMOShv.lib mos_tt\n", ""), 1)
-    with pytest.raises(ReleaseError):
-        release.with_mismatch(HEADER.replace(".option seed=7\n", ""), 1)
+    with pytest.raises(spice.SimulationError):
+        spice.with_mismatch(HEADER.replace(".lib /kit/cornerMOShv.lib mos_tt\n", ""), 1)
+    with pytest.raises(spice.SimulationError):
+        spice.with_mismatch(HEADER.replace(".option seed=7\n", ""), 1)
